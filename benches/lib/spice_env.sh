@@ -1,0 +1,35 @@
+# ngspice set-up for runs outside signoff; sourced by the bench scripts
+# usage: spice_env FOLDER; corner_header CORNER > FILE
+
+spice_env() {
+  local folder=$1
+  mkdir -p "$folder"
+  {
+    echo "set num_threads=1"
+    echo "set ng_nomodcheck"
+    echo "set norefvalue"
+    echo "set numdgt=10"
+    for lib in "$PDK_ROOT"/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $lib"; done
+  } > "$folder/.spiceinit"
+  export SPICE_USERINIT_DIR=$folder
+  export PDK=ihp-sg13g2
+}
+
+corner_header() {
+  local models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models mos rc temp vdd
+  case $1 in
+    tt) mos=tt; rc=typ; temp=27; vdd=1.2 ;;
+    slow) mos=ss; rc=wcs; temp=85; vdd=1.14 ;;
+    fast) mos=ff; rc=bcs; temp=-40; vdd=1.26 ;;
+    *) echo "unknown corner $1" >&2; return 1 ;;
+  esac
+  echo "* $1"
+  echo ".lib $models/cornerMOSlv.lib mos_$mos"
+  echo ".lib $models/cornerMOShv.lib mos_$mos"
+  echo ".lib $models/cornerRES.lib res_$rc"
+  echo ".lib $models/cornerCAP.lib cap_$rc"
+  echo ".lib $models/cornerHBT.lib hbt_$rc"
+  echo ".lib $models/cornerDIO.lib dio_$mos"
+  echo ".temp $temp"
+  echo ".param vdd=$vdd"
+}

@@ -1,0 +1,69 @@
+lifsynth pfd testbench
+.include ip/pfd.spice
+.include ip/chargepump.spice
+.include ip/bias.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param tref=9.615n lag=0
+
+* supplies
+vdd vdd 0 {vdd}
+vddc vddc 0 {vdd}
+vss vss 0 0
+ven en 0 {vdd}
+
+* ref and div through 1 kohm into kit buffers
+vref refsrc 0 pulse(0 {vdd} 1n 50p 50p {tref/2} {tref})
+rref refsrc refin 1k
+xbref ref refin vddc vss sg13g2_buf_1
+vdiv divsrc 0 pulse(0 {vdd} {1n+lag} 50p 50p {tref/2} {tref})
+rdiv divsrc divin 1k
+xbdiv div divin vddc vss sg13g2_buf_1
+
+xdut ref div en up up_b dn dn_b vdd vss pfd
+
+* pump loads, the integral pump wired inverted as in the loop
+xbias en vcm v_lo v_mid v_hi icpp icpi ilf ivco idiv ilo vddc vss bias
+xcpp up up_b dn dn_b icpp vss vss vss vss vss en en pout vddc vss chargepump
+xcpi dn dn_b up up_b icpi vss vss vss vss vss en en iout vddc vss chargepump
+* Outputs held at vcm by sources, which stand in for the loop filter here.
+vpout pout 0 {vdd/2}
+viout iout 0 {vdd/2}
+
+.option method=trap
+.tran 2p 32n
+
+.control
+set num_threads=1
+run
+meas tran vsup avg v(vdd) from=1n to=2n
+let half = vsup/2
+meas tran up_width trig v(up) val=half rise=3 targ v(up) val=half fall=3
+meas tran dn_width trig v(dn) val=half rise=3 targ v(dn) val=half fall=3
+meas tran up_rise when v(up)=half rise=3
+meas tran dn_rise when v(dn)=half rise=3
+meas tran upb_fall when v(up_b)=half fall=3
+meas tran dnb_fall when v(dn_b)=half fall=3
+meas tran up_peak max v(up) from=20n to=29n
+meas tran dn_peak max v(dn) from=20n to=29n
+let up_width_ps = up_width*1e12
+let dn_width_ps = dn_width*1e12
+let skew_ps = (up_rise-dn_rise)*1e12
+let skew_b_ps = (upb_fall-dnb_fall)*1e12
+let up_complement_ps = (upb_fall-up_rise)*1e12
+let up_peak_ratio = up_peak/vsup
+let dn_peak_ratio = dn_peak/vsup
+print up_width_ps dn_width_ps skew_ps skew_b_ps up_complement_ps up_peak_ratio dn_peak_ratio
+
+alterparam lag=200p
+reset
+run
+meas tran vsup avg v(vdd) from=1n to=2n
+let half = vsup/2
+meas tran late_up trig v(up) val=half rise=3 targ v(up) val=half fall=3
+meas tran late_dn trig v(dn) val=half rise=3 targ v(dn) val=half fall=3
+let late_up_width_ps = late_up*1e12
+let late_dn_width_ps = late_dn*1e12
+print late_up_width_ps late_dn_width_ps
+.endc
+.end

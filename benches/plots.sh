@@ -1,0 +1,48 @@
+#!/usr/bin/env bash
+# PNG plots for doc/ from finished runs: tuning curves and the lock transient
+# usage: benches/plots.sh VCO_RUN_LOG LOCK_TRACE OUTDIR CORNER
+set -euo pipefail
+vco_log=$1 trace=$2 out=$3 corner=$4
+mkdir -p "$out"
+data=$(mktemp -d)
+trap 'rm -rf "$data"' EXIT
+
+# tuning table: one column of vint, then one column a band
+awk '
+  $2 == "=" && $1 ~ /^tune_v[0-9]+$/ { k = substr($1, 7); v[k] = $3; if (k > kmax) kmax = k }
+  $2 == "=" && $1 ~ /^tune_b[0-9]+_v[0-9]+$/ {
+    split(substr($1, 7), part, "_v"); f[part[1], part[2]] = $3; if (part[1] > bmax) bmax = part[1]
+  }
+  END {
+    if (kmax == "" || bmax == "") exit 1
+    for (k = 0; k <= kmax; k++) {
+      line = v[k]
+      for (b = 0; b <= bmax; b++) line = line " " f[b, k]
+      print line
+    }
+  }' "$vco_log" > "$data/tuning.txt" || { echo "no tuning table in $vco_log" >&2; exit 1; }
+bands=$(awk 'NR == 1 { print NF - 1 }' "$data/tuning.txt")
+
+gnuplot <<GP
+set terminal pngcairo size 640,420 font ",10"
+set output "$out/tuning_curves.png"
+set xlabel "vint (V)"
+set ylabel "f (MHz)"
+set key off
+set grid
+set object 1 rect from graph 0, first 1805 to graph 1, first 1880 fc rgb "#e8f0ff" behind
+set title "VCO tuning curves, 16 bands (schematic, vco bench, $corner)"
+plot for [b=2:$bands+1] "$data/tuning.txt" using 1:b with linespoints pt 7 ps 0.4 lw 1
+GP
+
+gnuplot <<GP
+set terminal pngcairo size 640,420 font ",10"
+set output "$out/lock_transient.png"
+set xlabel "time (us)"
+set ylabel "phase error (ps)"
+set grid
+set key top right
+set title "Closed loop on transistors, 1842.0 MHz, $corner (schematic, loop bench)"
+plot "$trace" using 1:2 every ::1 with points pt 7 ps 0.2 lc rgb "#b0b0b0" title "ref to div, raw", \
+     "$trace" using 1:3 every ::1 with lines lw 1.5 lc rgb "#1f4e9e" title "less the modulator's phase"
+GP

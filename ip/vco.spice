@@ -1,0 +1,82 @@
+* LC VCO
+.subckt vco vint vprop band0 band1 band2 band3 en ibias outp outn lp ln vdd vss
+
+* enable
+xinv_en_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinv_en_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* tail mirror, 50 uA in, 3.3 mA out
+* Low current density keeps the tail in saturation at about 0.2 V drain.
+xdiode ibias ibias vss vss sg13_lv_nmos w=8u l=0.5u
+xoff ibias en_b vss vss sg13_lv_nmos w=1u l=0.13u
+xtail tail ibias vss vss sg13_lv_nmos w=8u l=0.5u m=66
+
+* cross-coupled pairs, twice minimum length for flicker noise
+* The widths are set by headroom. Narrower pairs starve the tail at 1.2 V.
+xn_p outp outn tail vss sg13_lv_nmos w=128u l=0.26u ng=32
+xn_n outn outp tail vss sg13_lv_nmos w=128u l=0.26u ng=32
+xp_p outp outn vdd vdd sg13_lv_pmos w=320u l=0.26u ng=80
+xp_n outn outp vdd vdd sg13_lv_pmos w=320u l=0.26u ng=80
+
+* tank nodes to coil pins, estimated route resistance
+rwire_p outp lp 0.3
+rwire_n outn ln 0.3
+
+* estimated wire load of each tank node, plain C
+cwire_p outp vss 20f
+cwire_n outn vss 20f
+
+* fixed tank capacitance, sets the centre of the band table
+xcfix outp outn cap_cmim w=37.55u l=37.55u
+
+* gate bias ladder, 10 kohm units, taps at 1/2 and 3/4 of vdd
+* The ladder opens at the bottom with en low and its taps rise to vdd.
+xl0 lad0 en vss vss sg13_lv_nmos w=1u l=0.13u
+xl1 lad0 tap50 vss rppd w=0.5u l=115u
+xl2 tap50 tap75 vss rppd w=0.5u l=58u
+xl3 tap75 vdd vss rppd w=0.5u l=58u
+
+* Ki varactor
+* Two equal sections with gates biased at vdd/2 and vdd put their C-V steps
+* near the two ends of the vint range. Each step is about 0.5 V wide under the
+* tank swing, so the sum has a shallow dip at v_mid. Sections between them
+* raised the middle slope and widened the local Ki spread.
+xki1 outp outn gp1 gn1 vint tap50 vss vsection wvar=80u wcap=33u
+xki2 outp outn gp2 gn2 vint vdd vss vsection wvar=80u wcap=33u
+
+* Kp varactor, steepest near vprop = vdd/2
+xkp1 outp outn gp5 gn5 vprop tap75 vss vsection wvar=44u wcap=24.5u
+
+* band bank
+xb0 outp outn band0 vdd vss bankbit weight=1
+xb1 outp outn band1 vdd vss bankbit weight=2
+xb2 outp outn band2 vdd vss bankbit weight=4
+xb3 outp outn band3 vdd vss bankbit weight=8
+.ends vco
+
+.subckt vsection outp outn gp gn ctl bias vss wvar=80u wcap=33u
+* The coupling capacitor is about three times the varactor's inversion
+* capacitance, so the gate can sit on its own bias and most of the varactor's
+* range still reaches the tank.
+xcp outp gp cap_cmim w=wcap l=wcap
+xcn outn gn cap_cmim w=wcap l=wcap
+xvp ctl gp ctl vss sg13_lv_nmos w=wvar l=0.5u ng='wvar/2u' rfmode=1
+xvn ctl gn ctl vss sg13_lv_nmos w=wvar l=0.5u ng='wvar/2u' rfmode=1
+* 20 kohm, far above the gate node's reactance, so little tank loss
+xrp gp bias vss rppd w=0.5u l=38u
+xrn gn bias vss rppd w=0.5u l=38u
+.ends vsection
+
+* Bit high removes the capacitor, so a higher band code is a higher frequency.
+.subckt bankbit outp outn bit vdd vss weight=1
+xinv_p on bit vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinv_n on bit vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcp outp sp cap_cmim w='8u*sqrt(weight)' l='8u*sqrt(weight)'
+xcn outn sn cap_cmim w='8u*sqrt(weight)' l='8u*sqrt(weight)'
+* switch width scales with the capacitor, so every branch has the same Q
+xsw sp on sn vss sg13_lv_nmos w='4.8u*weight' l=0.13u ng='2*weight'
+* The plates are pulled to the bit itself, to 0 V when the switch is on and to
+* vdd when it is off, so the off switch and its junctions stay reverse biased.
+xrp sp bit vss rppd w=0.5u l=76u
+xrn sn bit vss rppd w=0.5u l=76u
+.ends bankbit

@@ -1,0 +1,333 @@
+#include "cli.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <iomanip>
+#include <map>
+#include <optional>
+#include <set>
+#include <sstream>
+#include <utility>
+
+#include "edges.hpp"
+#include "lock.hpp"
+#include "ratios.hpp"
+#include "record.hpp"
+
+namespace lifsynth {
+
+namespace {
+
+constexpr int bit_count = 5;
+constexpr double edge_hysteresis = 0.05;
+constexpr double unlocked_us = 1000.0;
+
+const char* usage =
+    "usage: lifsynth_measure ratios --record FILE --vco-p NAME --vco-n NAME --div NAME\n"
+    "           --p NAME0,NAME1,NAME2,NAME3,NAME4 --latency L --threshold VOLTS\n"
+    "           [--vdd VOLTS] [--skip N] [--require-static A:B] [--require-changes A:B]\n"
+    "       lifsynth_measure lock --record FILE --ref NAME --div NAME --vco-p NAME --vco-n NAME\n"
+    "           --p NAMES --latency L --threshold VOLTS --int INT --frac FRAC --fref HZ\n"
+    "           --start SECONDS [--vdd VOLTS] [--window 32] [--tolerance-ps 20] [--hold-us 2]\n"
+    "           [--no-correction] [--trace FILE]\n";
+
+class Options {
+public:
+    Options(const std::vector<std::string>& arguments, const std::set<std::string>& valued,
+            const std::set<std::string>& flags)
+    {
+        for (std::size_t i = 1; i < arguments.size(); ++i) {
+            const std::string& word = arguments[i];
+            if (word.rfind("--", 0) != 0)
+                throw MeasureError("unexpected argument '" + word + "'");
+            const std::string name = word.substr(2);
+            if (flags.count(name)) {
+                flags_.insert(name);
+            } else if (valued.count(name)) {
+                if (i + 1 >= arguments.size())
+                    throw MeasureError("option --" + name + " needs a value");
+                values_[name] = arguments[++i];
+            } else {
+                throw MeasureError("unknown option --" + name);
+            }
+        }
+    }
+
+    bool has(const std::string& name) const { return values_.count(name) > 0; }
+    bool flag(const std::string& name) const { return flags_.count(name) > 0; }
+
+    const std::string& text(const std::string& name) const
+    {
+        const auto found = values_.find(name);
+        if (found == values_.end())
+            throw MeasureError("option --" + name + " is required");
+        return found->second;
+    }
+
+    double number(const std::string& name) const
+    {
+        const std::string& value = text(name);
+        char* end = nullptr;
+        errno = 0;
+        const double result = std::strtod(value.c_str(), &end);
+        if (end == value.c_str() || *end != '\0' || errno == ERANGE || !std::isfinite(result))
+            throw MeasureError("--" + name + " '" + value + "' is not a number");
+        return result;
+    }
+
+    double number(const std::string& name, double fallback) const
+    {
+        return has(name) ? number(name) : fallback;
+    }
+
+    long long integer(const std::string& name) const
+    {
+        const std::string& value = text(name);
+        char* end = nullptr;
+        errno = 0;
+        const long long result = std::strtoll(value.c_str(), &end, 10);
+        if (end == value.c_str() || *end != '\0' || errno == ERANGE)
+            throw MeasureError("--" + name + " '" + value + "' is not an integer");
+        return result;
+    }
+
+    long long integer(const std::string& name, long long fallback) const
+    {
+        return has(name) ? integer(name) : fallback;
+    }
+
+    std::vector<std::string> bits(const std::string& name) const
+    {
+        std::vector<std::string> names;
+        std::istringstream stream(text(name));
+        std::string item;
+        while (std::getline(stream, item, ','))
+            names.push_back(item);
+        if (names.size() != bit_count || std::count(names.begin(), names.end(), std::string()) > 0)
+            throw MeasureError("--" + name + " needs " + std::to_string(bit_count)
+                               + " column names, LSB first, separated by commas");
+        return names;
+    }
+
+    std::pair<int, int> range(const std::string& name) const
+    {
+        const std::string& value = text(name);
+        int low = 0;
+        int high = 0;
+        char separator = 0;
+        std::istringstream stream(value);
+        if (!(stream >> low >> separator >> high) || separator != ':' || !stream.eof() || low > high)
+            throw MeasureError("--" + name + " '" + value + "' is not a range A:B");
+        return {low, high};
+    }
+
+private:
+    std::map<std::string, std::string> values_;
+    std::set<std::string> flags_;
+};
+
+std::vector<double> vco_edges(const Record& record, const std::string& positive, const std::string& negative)
+{
+    const std::vector<double> swing = difference(record.column(positive), record.column(negative));
+    double peak = 0.0;
+    for (double value : swing)
+        peak = std::max(peak, std::fabs(value));
+    if (peak == 0.0)
+        throw MeasureError(record.source() + ": VCO columns '" + positive + "' and '" + negative
+                           + "' carry no swing");
+    return rising_edges(record.time(), swing, 0.0, edge_hysteresis * peak);
+}
+
+std::vector<double> logic_edges(const Record& record, const std::string& name, double threshold, double vdd)
+{
+    return rising_edges(record.time(), record.column(name), threshold, edge_hysteresis * vdd);
+}
+
+std::string list_ratios(const std::vector<int>& ratios)
+{
+    std::string text;
+    for (int ratio : ratios)
+        text += " " + std::to_string(ratio);
+    return text;
+}
+
+std::string list_changes(const std::vector<std::pair<int, int>>& changes)
+{
+    std::string text;
+    for (const auto& [from, to] : changes)
+        text += " " + std::to_string(from) + "->" + std::to_string(to);
+    return text;
+}
+
+int run_ratios(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
+{
+    const Options options(arguments,
+                          {"record", "vco-p", "vco-n", "div", "p", "latency", "threshold", "vdd",
+                           "skip", "require-static", "require-changes"},
+                          {});
+    const double threshold = options.number("threshold");
+    const double vdd = options.number("vdd", 2.0 * threshold);
+    const std::vector<std::string> bits = options.bits("p");
+    const int latency = static_cast<int>(options.integer("latency"));
+    const int skip = static_cast<int>(options.integer("skip", 2));
+    std::optional<std::pair<int, int>> static_range;
+    std::optional<std::pair<int, int>> change_range;
+    if (options.has("require-static"))
+        static_range = options.range("require-static");
+    if (options.has("require-changes"))
+        change_range = options.range("require-changes");
+    const Record record = Record::read(options.text("record"));
+
+    const std::vector<double> div = logic_edges(record, options.text("div"), threshold, vdd);
+    const std::vector<double> vco = vco_edges(record, options.text("vco-p"), options.text("vco-n"));
+    const RatioCheck check = check_ratios(div, vco, period_codes(record, bits, div, threshold, vdd), latency, skip);
+    if (check.periods == 0)
+        throw MeasureError(record.source() + ": no divider period to check");
+
+    std::ostringstream figures;
+    figures << "ratio_errors = " << check.errors << "\n";
+    figures << "periods = " << check.periods << "\n";
+    bool covered = true;
+    if (static_range) {
+        const auto [low, high] = *static_range;
+        const std::vector<int> missing = missing_static(check.expected, low, high);
+        figures << "static_missing = " << missing.size() << "\n";
+        if (!missing.empty()) {
+            err << "static ratios not held for two periods:" << list_ratios(missing) << "\n";
+            covered = false;
+        }
+    }
+    if (change_range) {
+        const auto [low, high] = *change_range;
+        const std::vector<std::pair<int, int>> missing = missing_changes(check.expected, low, high);
+        figures << "changes_missing = " << missing.size() << "\n";
+        if (!missing.empty()) {
+            err << "ratio changes not seen:" << list_changes(missing) << "\n";
+            covered = false;
+        }
+    }
+
+    // First few errors, for the designer
+    const std::size_t first_period = static_cast<std::size_t>(std::max(latency, skip));
+    for (std::size_t i = 0; i < check.error_periods.size() && i < 10; ++i) {
+        const std::size_t period = check.error_periods[i];
+        err << "divider period " << period << ": " << check.counted[period - first_period]
+            << " VCO edges, p asked for " << check.expected[period - first_period] << "\n";
+    }
+    out << figures.str();
+    return covered ? 0 : 1;
+}
+
+std::string reason(const LockResult& result, const LockSettings& settings)
+{
+    std::ostringstream text;
+    text << std::fixed << std::setprecision(3) << verdict_text(result.verdict);
+    switch (result.verdict) {
+    case LockVerdict::not_settled:
+        text << ", the " << settings.window << "-cycle mean stays within " << settings.tolerance * 1e12
+             << " ps of the final value only from " << result.settled_from * 1e6 << " us, and the record ends at "
+             << result.record_end * 1e6 << " us";
+        break;
+    case LockVerdict::slip:
+    case LockVerdict::ratio_error:
+        text << ", the last at " << result.last_event * 1e6 << " us, and the record ends at "
+             << result.record_end * 1e6 << " us";
+        break;
+    case LockVerdict::too_short:
+        text << ", " << result.cycles << " reference cycles after the start";
+        break;
+    case LockVerdict::locked:
+        break;
+    }
+    return text.str();
+}
+
+// per-cycle errors for plots: time, raw and corrected, in us and ps
+void write_trace(const std::string& path, const PhaseTrack& track)
+{
+    std::ofstream file(path);
+    if (!file)
+        throw MeasureError("cannot write the trace " + path);
+    file << "time_us error_ps corrected_ps\n";
+    for (std::size_t k = 0; k < track.time.size(); ++k)
+        file << track.time[k] * 1e6 << " " << track.error[k] * 1e12 << " " << track.corrected[k] * 1e12 << "\n";
+    if (!file)
+        throw MeasureError("cannot write the trace " + path);
+}
+
+int run_lock(const std::vector<std::string>& arguments, std::ostream& out)
+{
+    const Options options(arguments,
+                          {"record", "ref", "div", "vco-p", "vco-n", "p", "latency", "threshold",
+                           "vdd", "int", "frac", "fref", "start", "window", "tolerance-ps", "hold-us",
+                           "trace"},
+                          {"no-correction"});
+    LockSettings settings;
+    const double threshold = options.number("threshold");
+    const double vdd = options.number("vdd", 2.0 * threshold);
+    const std::vector<std::string> bits = options.bits("p");
+    settings.latency = static_cast<int>(options.integer("latency"));
+    settings.integer = static_cast<int>(options.integer("int"));
+    settings.fraction = options.integer("frac");
+    settings.fref = options.number("fref");
+    settings.start = options.number("start");
+    settings.window = static_cast<int>(options.integer("window", 32));
+    settings.tolerance = options.number("tolerance-ps", 20.0) * 1e-12;
+    settings.hold = options.number("hold-us", 2.0) * 1e-6;
+    settings.correction = !options.flag("no-correction");
+    if (settings.fraction < 0 || settings.fraction >= (1 << 24))
+        throw MeasureError("--frac must lie in 0 to 2^24 - 1");
+    if (settings.fref <= 0.0 || settings.window <= 0 || settings.tolerance <= 0.0 || settings.hold < 0.0)
+        throw MeasureError("--fref, --window and --tolerance-ps must be positive");
+
+    const Record record = Record::read(options.text("record"));
+    const std::vector<double> ref = logic_edges(record, options.text("ref"), threshold, vdd);
+    const std::vector<double> div = logic_edges(record, options.text("div"), threshold, vdd);
+    const std::vector<double> vco = vco_edges(record, options.text("vco-p"), options.text("vco-n"));
+    const PhaseTrack track = track_phase(ref, div, vco, period_codes(record, bits, div, threshold, vdd), settings);
+    const LockResult result = judge_lock(track.time, track.corrected, track.slip_times,
+                                         track.ratio_error_times, settings);
+    if (options.has("trace"))
+        write_trace(options.text("trace"), track);
+
+    std::ostringstream figures;
+    figures << std::fixed;
+    const bool locked = result.verdict == LockVerdict::locked;
+    figures << "lock_us = " << std::setprecision(4) << (locked ? result.lock_time * 1e6 : unlocked_us) << "\n";
+    if (!locked)
+        figures << "no lock: " << reason(result, settings) << "\n";
+    figures << "slips = " << track.slip_times.size() << "\n";
+    figures << "ratio_errors = " << track.ratio_error_times.size() << "\n";
+    figures << "cycles = " << result.cycles << "\n";
+    figures << std::setprecision(2);
+    figures << "final_error_ps = " << result.final_error * 1e12 << "\n";
+    figures << "settled_error_ps = " << result.settled_spread * 1e12 << "\n";
+    out << figures.str();
+    return 0;
+}
+
+}  // namespace
+
+int run_measure(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
+{
+    try {
+        if (arguments.empty()) {
+            err << usage;
+            return 2;
+        }
+        if (arguments.front() == "ratios")
+            return run_ratios(arguments, out, err);
+        if (arguments.front() == "lock")
+            return run_lock(arguments, out);
+        err << "lifsynth_measure: unknown command '" << arguments.front() << "'\n" << usage;
+        return 2;
+    } catch (const MeasureError& error) {
+        err << "lifsynth_measure: " << error.what() << "\n";
+        return 2;
+    }
+}
+
+}  // namespace lifsynth
