@@ -6,7 +6,9 @@ module mmd_sequence(div, p);
    output reg [4:0] p;
 
    // Every static ratio 8 to 31 is held for three periods, then the walk makes
-   // every ordered change among 14 to 22 (a -> a included) once.
+   // every ordered change among 14 to 22 (a -> a included) once. Ratio 8 gets
+   // two more periods first, which the check skips as start-up.
+   localparam WARMUP = 2;
    localparam STATIC_HOLD = 3;
    localparam STATIC_STEPS = 24 * STATIC_HOLD;
    localparam WALK_STEPS = 82;
@@ -30,10 +32,12 @@ module mmd_sequence(div, p);
 
    always @(posedge div) begin
       step = step + 1;
-      if (step < STATIC_STEPS)
-         p <= 8 + step / STATIC_HOLD;
-      else if (step < STATIC_STEPS + WALK_STEPS)
-         p <= walk[step - STATIC_STEPS];
+      if (step < WARMUP)
+         p <= 8;
+      else if (step < WARMUP + STATIC_STEPS)
+         p <= 8 + (step - WARMUP) / STATIC_HOLD;
+      else if (step < WARMUP + STATIC_STEPS + WALK_STEPS)
+         p <= walk[step - WARMUP - STATIC_STEPS];
       else
          p <= 18;
    end

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reviewers who had no part in it
-and who were given only the specification and the plan. They worked concrete
+The architecture was reviewed before any circuit work by reviewers who had no part in it
+and who were given only the specification and the architecture. They worked concrete
 cases by arithmetic and a per-cycle loop model, without circuit simulation. The
-table keeps every fault they could show, the fix taken into the plan, and the
-test or run that covers it today. A second reading of the plan, again without
+table keeps every fault they could show, the fix taken into the architecture, and the
+test or run that covers it today. A second reading of the architecture, again without
 simulation, added the cases R2-1 to R2-3.
 
 Severity is *serious* where the fault breaks a row of the specification or hides

@@ -11,7 +11,7 @@ xeninvp en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
 * needed. Bit 3 removes 7 of the 44 units of the second mirror's diode, which
 * raises its ratio by 44/37 = 2^(1/4). Bits 2 to 0 add 1, 2 and 4 units to the
 * 44 output units of that mirror, a linear step of 2.3% between quarter-octave
-* points. Every step is an increase, so the code is monotonic; the step from
+* points. Every step is an increase, so the code is monotonic. The step from
 * one MSB value to the next is about 2.6%. Code 32 gives unity, code 0 one half
 * and code 63 a ratio of 1.96.
 

@@ -4,8 +4,9 @@
 rbias ibias vss 1k
 cvi vint vss {cvar_i}
 cvp vprop vss {cvar_p}
-* phase offset against fnom, in cycles, kept small so the integrator stays accurate
-bdphi vss dphi i = 1e-12*({f0} - {fnom} + {ki}*(v(vint)-0.6) + {kp}*(v(vprop)-0.6))
+* phase offset against fnom, in cycles, kept small so the integrator stays
+* accurate; it starts at the first time point so the operating point sees 0
+bdphi vss dphi i = (time > 0) * 1e-12*({f0} - {fnom} + {ki}*(v(vint)-0.6) + {kp}*(v(vprop)-0.6))
 cdphi dphi vss 1p
 rdphi dphi vss 1g
 bp outp vss v = 0.6 + 0.4*sin(2*pi*({fnom}*time + v(dphi)))

@@ -16,7 +16,20 @@ The circuits are hand-written SPICE subcircuits in `ip/`, one block a file. `ip/
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic (no block is drawn yet) and names the bench and corner that made it. The block benches were run with `signoff sim` while the blocks were designed; the rows are judged again by every CI run.
+
+| Row of the specification | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| band_low_edge | at most 1805 MHz | 1736.9 | 1695.2 | 1766.6 | vco bench |
+| band_high_edge | at least 1880 MHz | 1940.1 | 1913.4 | 1961.4 | vco bench |
+| band_overlap | at least 30 % | 73.6 | 72.2 | 76.6 | vco bench |
+| divider_ratios | 0 errors | 0 of 156 periods | not run in full | not run in full | mmd bench (tt, before the start-up periods were added) |
+| lo_swing | at least 1000 mV | 1804 | 1602 | 2032 | lobuf bench |
+| powerdown_current | at most 10 µA | 48.97 (unmet) | | | powerdown bench |
+| lock_typical | at most 5 µs | not locked (unmet) | | | loop bench, 1.6 µs development run |
+| power | at most 90 mW | 12.2 | | | loop bench, 1.6 µs development run |
+
+The static phase error and reference spur rows need the drawn pump, the loop-model rows need the C++ model, and the logic rows need the control logic; none of these is built. doc/loop.md describes the closed-loop run, and doc/ holds a note for each block.
 
 Figures that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 

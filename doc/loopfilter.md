@@ -43,7 +43,7 @@ All figures come from the schematic, in the lfac testbench (benches/lfac.sp) at 
 | Supply current with en low (µA) | 0.006 | 0.020 | 0.002 | leakage |
 | ibias pin voltage (V) | 0.42 | 0.43 | 0.40 | |
 
-The noise figure sums the op-amp's own devices. The replica's vcm comes from a second bias cell, and with the bias cell's own noise included the input noise is 38 nV/√Hz at tt and 46 nV/√Hz at slow. That noise comes from the vcm ladder and buffer and is not part of the op-amp.
+The noise figure sums the op-amp's own devices. The replica's vcm comes from a second bias cell, and with the first bias cell's own noise included the input noise was 38 nV/√Hz at tt and 46 nV/√Hz at slow. That noise comes from the vcm ladder and buffer and is not part of the op-amp; the redesigned bias cell brings vcm's own noise to 14.5 nV/√Hz at 1 MHz (bias bench, tt).
 
 The impedances are compared with Zp and Zi from the architecture, evaluated with the corner's own sheet resistance and MIM capacitance (measured on reference devices in the same run, 1.11 and 1.10 at slow, 0.89 and 0.90 at fast) and with ωu set to the measured crossover. Zi is given with the integrator's sign removed.
 
@@ -58,7 +58,7 @@ The impedances are compared with Zp and Zi from the architecture, evaluated with
 | Zp | 3.5 MHz | 7.98, −0.9%, +2.2° | 7.74, −1.1%, +4.4° | 8.01, −0.7%, +0.7° |
 | Zp | 10 MHz | 2.66, −8.4%, +11.8° | 2.31, −4.6%, +21.1° | 3.18, −7.0%, +4.8° |
 
-At 10 MHz the integral path's excess is the op-amp's closed-loop output impedance, which the formula does not hold. It does not matter to the loop, because there the integral path carries about 3% of the proportional path's gain. The proportional path's phase error above 3 MHz comes from vcm, whose source impedance from the bias cell was measured at 0.24 kΩ at 1 MHz and 1.5 kΩ at 10 MHz (tt), and 0.40 and 2.4 kΩ at slow. The current through Cp flows into vcm and moves it. At 1 MHz the error is under 1.1° at every corner.
+At 10 MHz the integral path's excess is the op-amp's closed-loop output impedance, which the formula does not hold. It does not matter to the loop, because there the integral path carries about 3% of the proportional path's gain. The proportional path's phase error above 3 MHz in the table came from vcm, whose source impedance from the first bias cell was 0.24 kΩ at 1 MHz and 1.5 kΩ at 10 MHz (tt), and 0.40 and 2.4 kΩ at slow. The current through Cp flows into vcm and moves it. At 1 MHz the error was under 1.1° at every corner. The bias cell's vcm buffer was then redesigned (0.083 kΩ at 1 MHz, 0.28 kΩ at 10 MHz at tt, doc/pfd_pump.md), and lfac was run again at tt only: Zp is now within 0.8% and 0.5° up to 3.5 MHz and within 4.2% and 0.8° at 10 MHz, and Zi is unchanged. Slow and fast were not run again.
 
 The preset was run with vpre at 0.25 V and 0.89 V (vdd − 0.25 V at slow), hold high from 2 to 4 µs. vint settles to within 6 µV of vpre during hold. After release it moves by up to 24 mV while the op-amp takes over, and 2 µs later it sits within 0.35 mV of vpre. iint is then within 1 mV of vcm, which shows that the op-amp holds its loop at both ends of the output range.
 

@@ -9,7 +9,7 @@ Both varactor halves are built from sections of sg13_lv_nmos with rfmode=1, whic
 | Ki (vint) | 2 | 80 µm / 0.5 µm | 33 × 33 µm | vdd/2 and vdd |
 | Kp (vprop) | 1 | 44 µm / 0.5 µm | 24.5 × 24.5 µm | 3vdd/4 |
 
-The tank swing widens the C-V step of each section to about 0.5 V of control voltage. Two equal sections half a supply apart put their steps near the two ends of the vint range, so their sum has only a shallow dip at v_mid and the local Ki stays within the specification's factor of 1.5. Intermediate sections made it worse, because they stacked up at v_mid (see doc/failures.d/vco.md).
+The tank swing widens the C-V step of each section to about 0.5 V of control voltage. Two equal sections half a supply apart put their steps near the two ends of the vint range, so their sum has only a shallow dip at v_mid and the local Ki stays within the specification's factor of 1.5. Intermediate sections made it worse, because they stacked up at v_mid (see doc/failures.md).
 
 The band bank has four binary-weighted branches. Each branch is a MIM capacitor from each tank node to an NMOS switch (8 µm square and 4.8 µm wide for the LSB, scaled by the weight). A high band bit opens the switch and removes the branch, so band 15 is the highest. The two plates of a branch are pulled through 40 kΩ to the band bit itself, so they sit at 0 V when the switch is on and at vdd when it is off, which keeps the open switch and its junctions reverse biased.
 

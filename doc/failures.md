@@ -1,0 +1,190 @@
+# Design failures
+
+Each note gives what failed, its cause and the fix, block by block, in the order they were met.
+
+## VCO
+
+### Starved tail in the first core
+
+The first core had 24 µm NMOS and 48 µm PMOS cross-coupled devices. The pairs could not pass 3 mA inside 1.2 V, so the tail drain sat at 46 mV, the supply current was 1.0 mA and the differential peak only 0.12 to 0.28 V. The pairs were widened to 128 µm (NMOS) and 320 µm (PMOS), and the mirror was given a lower current density (8 µm diode, 66 tail units) so that it stays in saturation at about 0.2 V. The tail then carries 3.3 mA at tt and the peak is 0.67 to 0.82 V.
+
+### Peak difference measured as v(outp,outn)
+
+ngspice's `meas ... max v(outp,outn)` fails on every point, although the same pair of nodes works in a `when` condition. The difference is now formed with `let` in each transient plot and measured from that vector. The bench's own check on a failed measurement stopped that run with an error, as intended.
+
+### Supply read from a plot without the node
+
+With `.save` limited to the tank nodes, the operating-point plot held no vdd vector, so every quantity derived from it was undefined and the sweep ran with the wrong levels. v(vdd) was added to the saved vectors.
+
+### Local Ki spread with evenly staggered sections
+
+Four equal Ki sections with gates at 1/2, 2/3, 5/6 and 1 times vdd gave a local Ki of 34 to 67 MHz/V across the vint range (spread 1.83 at tt), because under the tank swing each section's C-V step is about 0.5 V wide and the middle sections pile up at v_mid while the top step lies partly above the range. Enlarging only the outer sections made it 1.67 with Ki at v_mid 81 MHz/V. A Gaussian fit of the two measured slope profiles showed that two equal sections at vdd/2 and vdd give the flattest sum, and the bench then measured a spread of 1.44 with 69 MHz/V at v_mid.
+
+### Time-step failure from an oversized start-up kick
+
+The first kick held 0.5 V across the tank in the operating point. Through the coil's 2.3 Ω that is 0.17 A of inductor current at t = 0, about five times the steady-state peak, and at the fast corner two of the 128 tuning points stopped with "timestep too small" (at the ibias and vint nodes). The bench's failure check caught both and printed no figures. The kick was reduced to 0.1 V, which starts the inductor near its steady-state current.
+
+## Divider
+
+### CML clock pair starved by a tail source
+
+The first div23_cml had a mirrored tail source below a DC-coupled clock pair. With the tank at 0.6 V the lv NMOS needs about 0.62 V of Vgs for 150 µA at 4 µm, so the tail drain sat at 0.11 V, the latch swung 0.1 V and nothing divided. The clock is now coupled in through MIM capacitors and the clock devices act as the tails, biased from the ibias diode through rppd.
+
+### Last cell out of step after range extension
+
+With p4 low the last cell kept running (or held) some state of its own, and the first cycle after p4 rose ended at the third cell's mid-cycle sample. In an edge-level model 14 and 15 to 16 and above failed. A gate now parks the last cell in its end-of-cycle state (q low, modout high) while p4 is low, and clocks it on from any other state until it gets there.
+
+### div tap that moved with the ratio
+
+In an edge-level model of the chain, div was first the retimed rise of q2 (gated with modin2). At ratios 9 to 11 the swallows of the first two cells fall in the last q2 pulse, so the div edge sat two or three input cycles earlier than at other ratios, and every change into or out of those ratios gave one period wrong by that amount. div now comes from a retimer that loads q1, q2 and modin2 on the rise of q0, which is one input cycle before the cycle boundary at every ratio.
+
+### p0 edge kicked the CML q master at slow
+
+In a 30-period excerpt of the bench sequence at the slow corner, every change from an odd to an even ratio gave one period one cycle long (9 of 30 periods). p0 fell from the kit flip-flop in about 50 ps while the q master was tracking, and the charge through the switch's gate held q low for one extra input cycle. The CML swing at slow was only about 0.3 V, which left little margin. p now reaches the switch through about 31 kΩ of rppd (about 150 ps), and the bias diode was narrowed from 2.7 µm to 2.2 µm, which raises each clock device from 74 µA to 90 µA.
+
+### Sequencer stepped twice per div edge
+
+The adc_bridge in front of d_cosim had in_low below in_high, so div passed through an unknown state and Icarus saw two posedge events per edge. in_low and in_high are now both vdd/2.
+
+### Operating point failed at ratio 8
+
+The transient operating point did not converge at some p codes, because TSPC nodes float while the clock is static. The deck sets rshunt = 1e10, which only matters for the operating point.
+
+### Bench run time
+
+The full sequence (72 static and 82 walk periods, 1.31 µs at 8.8 ps steps) runs at about 2.5 s per simulated ns with the five kit flip-flops and the bias cell, which is about an hour a corner. The flip-flops take more than half of that. The PFD's flip-flop clock pin was replaced by an estimated 5 fF, which saves about a fifth. The first full run at tt was stopped by signoff's 30-minute time-out. The deck now sets `xtrtol` back to 15 (the bridges had cut trtol to 1) with a 20 ps step limit, which brings a corner to about 26 minutes, and the bench has a 90-minute limit.
+
+### Divider drew 49 µA with en low
+
+With en low the CML cell stopped and so did the clocks of the three CMOS cells, but their TSPC nodes have no DC level and settled near mid-rail. Each div23 then drew about 16 µA, and the powerdown bench gave 48.97 µA at tt against the specification's 10 µA. The CMOS cells and their gates now run from vddc, which a 320 µm PMOS header connects to vdd while en is high. With en low an NMOS clamp holds vddc at vss.
+
+### Floating switched rail broke the operating point
+
+The first switched rail had a header only, and with en low the powerdown bench's operating point did not converge with vddc and every node behind it left floating. With the NMOS clamp to vss they have a defined level, and the operating point converges.
+
+### MIM decoupling broke the mmd operating point at slow
+
+A 40 by 40 µm MIM capacitor on vddc made the transient operating point of the 30-period copy of the mmd testbench fail at slow (gmin and source stepping both failed), while the same netlist without it converged. The decoupling is now an NMOS gate of about the same capacitance (2.5 pF in 200 µm²).
+
+### Switched rail broke the loop's operating point
+
+With the switched rail and its clamp, the closed-loop deck's operating point failed at tt (gmin and source stepping, then the transient start ended with "timestep too small" at the bias cell's mirror gate), although the divider's own bench converged. Without the divider the top converged, and a `.nodeset` of vddc did not help. The divider went back to its version without the switched rail, so the powerdown row stays open at 48.97 µA until the rail is made to converge in the whole top.
+
+## Bias, PFD and charge pump
+
+### Pump up current limited by wide single-finger devices
+The first pump drew far less current from a 24 um PMOS than from four 6 um ones at the same bias, and the equalizing loop ran out of range. The kit's lv model loses current once a finger is wider than about 10 um. Every wide device is now split into fingers of 8 um or less with `m`.
+
+### Up/dn mismatch from finger widths
+With the output switches at 8 um fingers and their replicas at 5 um and 2 um single fingers, the pump showed 1.2% mismatch at out = 0.6 V even with the replica node at out. The main switches now use the replica's finger width (5 um PMOS, 2 um NMOS, eight fingers each), and the mismatch fell below 0.3% (pumpdc, tt).
+
+### Equalizing loop referenced to the dummy node
+The equalizing amplifier first compared the replica with the dummy node. In a long up-only or dn-only state the dummy buffer cannot supply the steered source, the dummy node goes to a rail, and the loop pinned pg so that the up source turned off. The amplifier now compares the replica with out itself.
+
+### Source-side switch in a weak-inversion diode
+A PMOS enable switch in series with the source of the second mirror's diode dropped a few mV, which in weak inversion raised the output legs by 40% over the diode. The trim3 switch moved to the drain side and the diode's own enable switch was removed (the pull-up on p1 disables it).
+
+### Mirror gain from drain voltage in weak inversion
+Mirrors whose diode sits near 0.3 V while the outputs sit near 0.5 to 0.7 V gain 10 to 40% in this kit at weak inversion. Lengths of 1 um halved the effect. The input diode of the pump was enlarged to 146 units to bring the proportional pump to about 320 uA at code 32. A self-cascode on the output mirror was tried and removed, because its lower devices stayed in triode and the up/dn mismatch rose to 1.6%. The integral pump, which runs eight times lower in density, still gives about 60 uA rather than 40 uA (see doc/pfd_pump.md).
+
+### Timestep too small in the PFD bench
+With a 5 ps print step the PFD bench stopped at the third reference edge with "timestep too small" at both slow and fast. A 2 ps step runs through.
+
+### Integral pump at 62 uA instead of 40 uA
+Both the first mirror (input diode near 0.2 to 0.3 V, legs near 0.75 V) and the output mirror (nt near 0.2 to 0.3 V, sources near 0.5 V) gained from drain voltage in weak inversion. Measured on their own at tt, the first mirror gained 1.21 at 40 uA and 1.47 at 5 uA, and the output mirror 1.14 and 1.39, so no fixed diode size could suit both pumps. Each of these mirrors now has a cascode of the same density as a diode-connected cascode on its diode, which holds the mirror devices at the diode's own drain voltage. The integral pump now gives 41.3 uA from 5.04 uA (pumpdc, tt).
+
+### Enable switch above the input stack
+With the enable switch between the ibias pin and the new diode-connected cascode, its source sat at 0.63 V, it ran in saturation, and it dropped 0.45 V at 40 uA. The bias cell's output then ran out of headroom and gave 30 uA instead of 40 uA. The switch now sits between the cascode and the diode, where its gate drive is about 0.9 V.
+
+### Cascode diode stacked on nt
+Stacking the output cascode's diode on nt itself lifted the drains of the second mirror's legs to 0.62 V. Their NMOS switches then pinched off, and the second mirror gave 0.85 instead of 1.0 at 40 uA. The cascode gate now comes from its own branch, a quarter unit into a copy of one nt finger under a diode-connected cascode.
+
+### Bias buffer latched with vcm high
+With the first-stage tail raised to 20 uA and the loads shrunk to 1u/2u for noise, the vcm buffer settled at vcm = 1.17 V, with both first-stage outputs down near the tail node (0.23 V). That is a second operating point outside the first stage's range, and the DC solution found it from the default start. The loads are now 8u/1u with 5 kohm source resistors, and the buffer settles at vcm near 0.6 V at every corner and in the start-up transient.
+
+## Loop filter
+
+### First-stage pair in triode
+
+The first op-amp had 3 µm wide PMOS loads at 1 µm. At 25 µA they needed 0.79 V of gate drive, so the pair's drains sat at 0.37 to 0.41 V, 0.1 V above the tail, and the DC gain was 35 dB. The loads were widened to 48 µm, which brings their gate drive near 0.54 V and the pair's drains to about 0.65 V.
+
+### Gain short of 60 dB with long NMOS devices
+
+Lengthening the NMOS input pair from 1 to 1.5 µm and the current sources from 2 to 3 µm raised the gain only from 55.8 to 57.7 dB, because the kit's thin-oxide NMOS keeps an output conductance of 0.14 to 0.3 per volt of drain current even at 2 to 4 µm. Each NMOS current source and input device was split into two stacked devices on one gate, the lower one at 1 to 3 µm and the upper one at 0.5 to 1 µm. The gain then reached 61.4 dB at slow and 65.5 dB at fast with the second stage at 150 µA.
+
+### Input noise read from the whole replica
+
+The first noise figure, 38 nV/√Hz at 1 MHz, was the replica's total input noise, and the per-device summary showed that the vcm ladder and buffer of the bias cell made most of it. The testbench now sums only the op-amp's own devices (9 nV/√Hz at tt) and prints the total beside it.
+
+### Phase margin lost when the second stage was reduced
+
+Cutting the second stage from 200 to 100 µA to gain 3 dB dropped the loop's phase margin to 50° at tt. The stage was set to 150 µA, and the nulling resistor was raised from 1.4 to 2.1 kΩ, which gave 61° to 74° over the corners.
+
+## LO buffer
+
+### Supply current in power-down
+
+With en low both inverter chains rest in the same state, and a weak cross-coupled inverter pair between the second stages then fought the second inverters, drawing 355 µA at tt. A header on the pair's pull-up fixed the current, and the pair was later removed (see the next note).
+
+### Cross-coupled latch held the chain at slow
+
+At the slow corner the self-biased inverter swung only 0.3 V, and the cross-coupled pair between the second inverters held its state, so lo_p and lo_n stopped. The cross-coupled pair was removed. The differential duty cycle is set by the two halves' symmetry.
+
+### Starved CML tail at the tank common mode
+
+With the pair's gates at the tank common mode (0.57 V at slow), the tail node sat at 0.07 to 0.11 V and the tail mirror was in triode, so the CML stage swung only 0.26 V a side and the chain did not toggle. The pair was AC-coupled and biased at three quarters of vdd, the CML loads were raised to 1 kΩ, and the first two inverters were made three and two times wider to raise their gain at 1.84 GHz.
+
+### Single-ended duty cycle at 44%
+
+With 40 µm PMOS drivers, lo_p was high for only 44% of a period at tt, because its pull-up was slower than its pull-down into the polyphase load. The driver PMOS was widened to 50 µm, which brings lo_p to 50.5 to 51.4% over the corners.
+
+## Modulator
+
+### FRAC for the 1842 MHz loop channel
+FRAC 11937083 gives 104 MHz x (17 + 11937083/2^24) = 1841.996582 MHz, which is 3418 Hz low and far outside the 3.1 Hz channel error. The value for 1842.0 MHz is round((1842/104 - 17) x 2^24) = 11937634, which lands 2.86 Hz low. The testbench now prints this arithmetic and checks the 3.1 Hz bound, and rtl/rtl.mk uses 11937634 for the record and the d_cosim library.
+
+### Icarus sensitivity warning on part selects
+Icarus 13 reported "constant selects in always_* processes are not fully supported" for the carry bits taken from the adder sums in always_comb. The adders and the noise cancellation were rewritten as continuous assignments, which Icarus and Verilator both accept without warnings.
+
+### Reset value read as x at time 0
+The first testbench check read y and p as x, because reset_n was declared low at time 0 and the asynchronous reset never saw a falling edge. The testbench now starts with reset_n high and pulls it low after 1 ns. The smoke deck does the same with a short high pulse on reset_n, since the Verilated model also needs the edge.
+
+### Verilator rejected -G values on sized parameters
+vlnggen stopped with WIDTHTRUNC because -GINT_RATIO=17 arrives as a 32-bit constant and the parameters were declared logic [4:0] and logic [23:0]. The wrapper parameters are now int unsigned and are cast where they enter lifsynth_mash.
+
+### vlnggen wrote a hidden ".so"
+vlnggen takes the library name from the first source that ends in ".v". With only .sv sources the name came out empty, so the library was written as build/cosim/.so, and ngspice still exited with status 0. The make rule now deletes any old library, checks that .so exists after the build and renames it to lifsynth_mash_cosim.so.
+
+### Denormals in wrdata output compared as strings
+The first cosim check found p stuck at 17. ngspice writes values such as 7.97e-311 on the settled div node, mawk does not take them as numbers and compared them as strings, so every sample looked like a div edge. The check script now adds 0 to every field before comparing.
+
+## Measurements
+
+### Lock verdict blamed ratio errors for a lost divider edge
+
+A divider edge removed near the end of a record gave "no lock: ratio error" instead of "slip". The lost edge merges two periods, and with a latency of one the code of the period after it no longer matches either, so the last ratio error came one reference period after the last slip. Ratio errors within a window of the last slip are now put down to the slip.
+
+### Final error is not the static phase error
+
+The first lock test expected final_error_ps to equal the static offset of the synthetic loop (-30 ps) and got -541 ps. S is anchored at the first paired edge, so the corrected error keeps that edge's own quantization phase as a constant. The test now expects the anchored value, and doc/measure.md says that final_error_ps carries this offset.
+
+### Chord error of the edge finder away from mid-rail
+
+An edge-finder test at a threshold of 0.9 V on a 0.6 ± 0.6 V sine, sampled at about 60 points a cycle, missed the exact crossing by up to 1.5 ps. Linear interpolation is exact to third order only at the inflection point, and off it the error grows with the square of the time step. That test now samples at 200 points a cycle, and the records of the benches should cross the threshold near mid-swing where the slope is steepest.
+
+## Closed loop
+
+### Loop bring-up: ngspice crashed on .ic at the behavioural oscillator
+The bring-up oscillator drives its tank pins from B sources through 1 Ohm, and the loop deck's start-up `.ic` on lp and ln made ngspice 45 exit with a segmentation fault before printing anything. The kick is now written only when the transistor VCO is in the deck; the behavioural one needs none.
+
+### Loop bring-up: one d_cosim model a process
+A Verilog stand-in for the divider next to the modulator crashed ngspice whenever both were d_cosim models: two Verilator libraries, Verilator with Icarus, and two Icarus images ("This VVP simulation has already run and can not be reused") all ended in a segmentation fault. The modulator keeps the one d_cosim slot, and the bring-up loop uses the transistor divider from the start.
+
+### Loop bring-up: phase integrator without a DC path
+The behavioural oscillator integrates its phase offset on a capacitor fed by a current source, which left the node without a DC path, and the operating point fell back to gmin stepping. A 1 GOhm resistor across it fixes that and drifts the phase by under a microcycle in a 5 us run.
+
+### Loop deck: no operating point with the p register
+The whole analog top found its operating point alone, but not with the five kit flip-flops of the p register and the modulator's bridges in front of the divider: gmin and source stepping failed and ngspice fell back to its transient start, which did not finish in five minutes. The latches and the divider have many stable states and the solver wandered between them. A `.nodeset` of p and of the register inputs at ratio 17 gives the operating point in 20 s.
+
+### Loop deck: the polyphase network has no DC path
+The 2 pF coupling capacitors leave the polyphase network floating at DC, so the operating point saw a singular matrix. `rshunt=1e12` gives every node a path that no AC figure notices.
