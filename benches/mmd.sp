@@ -44,7 +44,7 @@ adac [s0 s1 s2 s3 s4] [d0 d1 d2 d3 d4] d_bridge
 
 * rshunt only helps the operating point, where the dynamic nodes float
 .option method=trap rshunt=1e10
-.tran 10p 1.33u 0 20p
+.tran 10p 1.36u 0 20p
 
 .control
 set num_threads=1
@@ -55,7 +55,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata mmd_record.txt v(inp) v(inn) v(div) v(p0) v(p1) v(p2) v(p3) v(p4)
-meas tran mmd_current avg i(vdd) from=20n to=1.33u
+meas tran mmd_current avg i(vdd) from=20n to=1.36u
 let mmd_power = -1000 * mmd_current * v(vdd)[0]
 echo "mmd_power_mw = $&mmd_power"
 

@@ -41,7 +41,7 @@ With en low the bias node is pulled to vss, which turns off every CML latch and 
 
 benches/mmd.sp drives inp and inn with a differential sine at 2.256 GHz (1.2 times 1880 MHz), 0.6 V peak-to-peak differential around 0.6 V, through about 200 Ω of rppd on each side. This is the low end of the tank swing. ibias comes from the bias cell. div drives an estimated 5 fF for the PFD's flip-flop clock pin and the clocks of five sg13g2_dfrbpq_1, which hold p[4:0]. Their D inputs come from benches/mmd_sequence.v through d_cosim (Icarus), also clocked by div, through dac bridges with 80 ps edges. The sequence holds every ratio 8 to 31 for three periods and then walks through all 81 ordered changes among 14 to 22. The deck writes mmd_record.txt, which `lifsynth_measure ratios` checks with latency 0, and prints mmd_power_mw (the mmd's own supply) and the 20 to 80% edge times of div.
 
-The full sequence is 154 periods after two start-up periods at ratio 8, which the check skips. The deck runs it for 1.33 µs with time steps of at most 20 ps and `xtrtol` set back to 15, because the bridges would otherwise cut ngspice's trtol to 1 and triple the time points. That takes about 26 minutes of CPU a corner. The first full run at tt, with the sequence before the two start-up periods were added, gave ratio_errors = 0 over the 156 periods it checked and all 81 changes, but ratio 8 was held for only one checked period, so the coverage check failed. The two start-up periods were added for that reason.
+The full sequence is 154 periods after two start-up periods at ratio 8, which the check skips. The deck runs it for 1.36 µs with time steps of at most 20 ps and `xtrtol` set back to 15, because the bridges would otherwise cut ngspice's trtol to 1 and triple the time points. That takes about 26 minutes of CPU a corner. The first full run at tt, with the sequence before the two start-up periods were added, gave ratio_errors = 0 over the 156 periods it checked and all 81 changes, but ratio 8 was held for only one checked period, so the coverage check failed. The two start-up periods were added for that reason.
 
 Until then the corners were checked with a copy of the deck whose sequence is a 30-period excerpt: 18, 18, 18, 15, 16, 15, 22, 14, 22, 23, 24, 23, 8, 9, 8, 31, 8, 11, 12, 10, 20, 14, 14, 21, 15, 17, 16, 19, 18, 18. It crosses 16 both ways, changes p3 both ways, enters and leaves 8 to 12, and jumps between 8 and 31. Its record was judged by `lifsynth_measure ratios` with latency 0, without the coverage options.
 
