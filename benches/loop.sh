@@ -9,7 +9,7 @@ work=${SIGNOFF_DIR:-${LIFSYNTH_WORK:-$root/build/loop/$corner}}
 mkdir -p "$work"
 behavioural=" ${LIFSYNTH_BEHAV:-} "
 tstep=${LIFSYNTH_TSTEP:-20p}
-settle=${LIFSYNTH_SETTLE_US:-2.8}
+settle=${LIFSYNTH_SETTLE_US:-2.4}
 # ngspice cuts trtol to 1 once there are XSPICE bridges, which tripled the
 # loop's time points, so it is set back explicitly
 xtrtol=${LIFSYNTH_XTRTOL:-15}
@@ -42,7 +42,7 @@ grep -v '^\.include' ip/lifsynth_analog.spice > "$work/analog.spice"
 kit=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 if [ -n "${SIGNOFF_HEADER:-}" ]; then
   : > "$work/kit.spice"
-  for cell in sg13g2_buf_2 sg13g2_buf_4; do
+  for cell in sg13g2_dfrbpq_1 sg13g2_buf_4; do
     grep -qi "^\.subckt $cell " "$work/cells.spice" || awk -v c="$cell" 'tolower($1) == ".subckt" && $2 == c { on = 1 } on { print } on && tolower($1) == ".ends" { on = 0 }' "$kit" >> "$work/kit.spice"
   done
 else
@@ -119,23 +119,23 @@ xrref refsrc refr 0 rppd w=1u l=2u
 xbref1 ref_b1 refr vddd 0 sg13g2_buf_4
 xbref2 ref_pfd ref_b1 vddd 0 sg13g2_buf_4
 
-* modulator through d_cosim, clocked by div; its p output is the register
-* clocked by div, with 120 ps for the flip-flop's clock-to-output
+* modulator through d_cosim, clocked by div
 .model mash_in adc_bridge(in_low={vdd_run/2-0.05} in_high={vdd_run/2+0.05} rise_delay=1p fall_delay=1p)
 .model mash_out dac_bridge(out_low=0 out_high={vdd_run} t_rise=60p t_fall=60p)
-.model mash d_cosim simulation="$cosim" delay=120p
+.model mash d_cosim simulation="$cosim" delay=100p
 * the Verilated model takes reset on a falling edge only
 vrstn rstn 0 pwl(0 {vdd_run} 0.5n {vdd_run} 0.6n 0 5n 0 5.1n {vdd_run})
 amash_in [div rstn] [ddiv drstn] mash_in
 amash [ddiv drstn] [dq4 dq3 dq2 dq1 dq0] mash
 amash_out [dq0 dq1 dq2 dq3 dq4] [d0 d1 d2 d3 d4] mash_out
 
-* p drivers of the logic
-xp0 p0 d0 vddd 0 sg13g2_buf_2
-xp1 p1 d1 vddd 0 sg13g2_buf_2
-xp2 p2 d2 vddd 0 sg13g2_buf_2
-xp3 p3 d3 vddd 0 sg13g2_buf_2
-xp4 p4 d4 vddd 0 sg13g2_buf_2
+* p register of kit flip-flops clocked by div; with kit buffers in its place
+* the operating point failed
+xp0 p0 div d0 vddd vddd 0 sg13g2_dfrbpq_1
+xp1 p1 div d1 vddd vddd 0 sg13g2_dfrbpq_1
+xp2 p2 div d2 vddd vddd 0 sg13g2_dfrbpq_1
+xp3 p3 div d3 vddd vddd 0 sg13g2_dfrbpq_1
+xp4 p4 div d4 vddd vddd 0 sg13g2_dfrbpq_1
 
 bvd vd 0 v = v(lp) - v(ln)
 .option method=trap rshunt=1e12
