@@ -22,16 +22,18 @@ ftarget=$(awk -v n=$int_ratio -v f=$frac -v r=$fref 'BEGIN { printf "%.6f", r * 
 
 # models and cells
 if [ -n "${SIGNOFF_HEADER:-}" ]; then
-  cp "$SIGNOFF_HEADER" "$work/models.spice"
-  cp "$SIGNOFF_NETLIST" "$work/cells.spice"
+  models=$SIGNOFF_HEADER
+  cells=$SIGNOFF_NETLIST
   vdd=$SIGNOFF_VDD
 else
   spice_env "$work"
-  corner_header "$corner" > "$work/models.spice"
-  vdd=$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$work/models.spice")
+  models=$work/models.spice
+  cells=$work/cells.spice
+  corner_header "$corner" > "$models"
+  vdd=$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$models")
   for cell in bias pfd chargepump loopfilter vco coil div23_cml div23 lobuf; do
     if [[ $behavioural == *" $cell "* ]]; then cat "benches/behav/$cell.spice"; else cat "ip/$cell.spice"; fi
-  done > "$work/cells.spice"
+  done > "$cells"
 fi
 # ngspice holds one d_cosim model a process, and the modulator takes it, so the
 # divider is never replaced by a Verilog stand-in
@@ -43,7 +45,7 @@ kit=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 if [ -n "${SIGNOFF_HEADER:-}" ]; then
   : > "$work/kit.spice"
   for cell in sg13g2_dfrbpq_1 sg13g2_buf_4; do
-    grep -qi "^\.subckt $cell " "$work/cells.spice" || awk -v c="$cell" 'tolower($1) == ".subckt" && $2 == c { on = 1 } on { print } on && tolower($1) == ".ends" { on = 0 }' "$kit" >> "$work/kit.spice"
+    grep -qi "^\.subckt $cell " "$cells" || awk -v c="$cell" 'tolower($1) == ".subckt" && $2 == c { on = 1 } on { print } on && tolower($1) == ".ends" { on = 0 }' "$kit" >> "$work/kit.spice"
   done
 else
   cp "$kit" "$work/kit.spice"
@@ -61,8 +63,8 @@ run() {
   local name=$1
   {
     echo "lifsynth loop $name"
-    echo ".include $work/models.spice"
-    echo ".include $work/cells.spice"
+    echo ".include $models"
+    echo ".include $cells"
     echo ".include $work/kit.spice"
     echo ".include $work/mmd.spice"
     echo ".include $work/analog.spice"
