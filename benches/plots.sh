@@ -43,6 +43,7 @@ set ylabel "phase error (ps)"
 set grid
 set key top right
 set title "Closed loop on transistors, 1842.0 MHz, $corner (schematic, loop bench)"
+set label 1 "per-cycle errors from lifsynth_measure --trace" at graph 0.02, graph 0.06
 plot "$trace" using 1:2 every ::1 with points pt 7 ps 0.2 lc rgb "#b0b0b0" title "ref to div, raw", \
      "$trace" using 1:3 every ::1 with lines lw 1.5 lc rgb "#1f4e9e" title "less the modulator's phase"
 GP

@@ -188,3 +188,15 @@ The whole analog top found its operating point alone, but not with the five kit 
 
 ### Loop deck: the polyphase network has no DC path
 The 2 pF coupling capacitors leave the polyphase network floating at DC, so the operating point saw a singular matrix. `rshunt=1e12` gives every node a path that no AC figure notices.
+
+### Loop deck: kit buffers in place of the p register
+
+To save device evaluations the five kit flip-flops of the p register were once replaced by kit buffers fed straight from the modulator's bridges. The closed-loop deck then lost its operating point at tt (gmin stepping and the transient start failed at vint). The register went back, with the `.nodeset` that it needs.
+
+### Lock read with the wrong divider latency
+
+The first closed run was judged with a latency of one divider period between the logged p and the period it sets, and reported 146 ratio errors in 166 cycles. The divider reads p in the same period (latency 0, doc/mmd.md), and the same record then gave no ratio error.
+
+### Closed loop oscillates at 3.1 MHz (open)
+
+The first closed run at tt held frequency lock but oscillated at about 3.1 MHz, with vprop swinging 0.33 to 0.8 V. The detector and pump gain was measured on its own and is as designed, and the designed loop gain at 3 MHz is well under one, so neither explains it. The cause is not found yet, and the row lock_typical is open.
