@@ -9,7 +9,7 @@ work=${SIGNOFF_DIR:-${LIFSYNTH_WORK:-$root/build/loop/$corner}}
 mkdir -p "$work"
 behavioural=" ${LIFSYNTH_BEHAV:-} "
 tstep=${LIFSYNTH_TSTEP:-20p}
-settle=${LIFSYNTH_SETTLE_US:-2.4}
+settle=${LIFSYNTH_SETTLE_US:-2.2}
 # ngspice cuts trtol to 1 once there are XSPICE bridges, which tripled the
 # loop's time points, so it is set back explicitly
 xtrtol=${LIFSYNTH_XTRTOL:-15}

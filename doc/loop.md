@@ -9,11 +9,11 @@ The bench starts the loop the way the sequencer would leave it after calibration
 1. Band search. The VCO alone, with its bias cell and an estimate of its loads, is run at v_mid for four trial bands by successive approximation. The band nearer to the target of the two counted bands that bracket it is kept.
 2. vint preset. The whole top is run for 46 ns with the loop held open (hold high, PFD disabled) at vint = 0.42 vdd and 0.58 vdd, and the VCO frequency is counted over 40 cycles. The preset is interpolated between them.
 3. A third open run at that preset gives the divider edge times. Because the circuit is the same up to the closing time, the closed run reproduces them.
-4. The closed run places the first reference edge 250 ps ahead of a divider edge, raises the PFD enable and drops hold 1 ns before it, and runs for 2.4 µs after closure.
+4. The closed run places the first reference edge 250 ps ahead of a divider edge, raises the PFD enable and drops hold 1 ns before it, and runs for 2.2 µs after closure.
 
 The operating point is solved with hold high, so vint starts exactly at the preset. ngspice needs a `.nodeset` of the p register at ratio 17 to find it, and it failed when the kit flip-flops of the p register were replaced by kit buffers driven straight from the modulator's bridges, so the register stays.
 
-The closed run lasts 2.4 µs after closure so that a corner fits CI's 120 minutes (the bench has a 95-minute limit a corner). A lock later than 0.4 µs after closure therefore reads as not locked, because the measurement needs 2 µs of record after the lock edge.
+The closed run lasts 2.2 µs after closure so that a corner fits CI's 120 minutes (the bench has a 95-minute limit a corner). A lock later than 0.2 µs after closure therefore reads as not locked, because the measurement needs 2 µs of record after the lock edge.
 
 ## Lock measurement
 
@@ -37,4 +37,4 @@ The detector and pumps were checked on their own after that run, with the transf
 
 ## Run time
 
-The development run took 62 minutes of CPU in all (band search, three preset runs of 62 ns, as the bench then had them, and 1.6 µs closed), 55 of them in the closed run, so the closed loop costs about 34 minutes of CPU for each microsecond simulated. That is on one core, with ngspice's trtol set back to 15 (XSPICE bridges otherwise cut it to 1 and triple the time points) and time steps limited to 20 ps. The loop deck holds 665 MOS devices (497 in the analog top, 160 in the p register, 8 in the reference buffers), 59 kit resistors and 48 MIM capacitors. At 2.4 µs after closure a corner therefore takes about 90 minutes of CPU, well over the 25 minutes a corner that the architecture allows, and the two-run alternative of the specification is not built. A 20 ns profile of the same deck spent 86% of its time loading the matrix, which is device evaluation in the PSP model at about 9 µs a device and Newton iteration, with about four iterations a time step.
+The development run took 62 minutes of CPU in all (band search, three preset runs of 62 ns, as the bench then had them, and 1.6 µs closed), 55 of them in the closed run, so the closed loop costs about 34 minutes of CPU for each microsecond simulated. That is on one core, with ngspice's trtol set back to 15 (XSPICE bridges otherwise cut it to 1 and triple the time points) and time steps limited to 20 ps. The loop deck holds 665 MOS devices (497 in the analog top, 160 in the p register, 8 in the reference buffers), 59 kit resistors and 48 MIM capacitors. At 2.2 µs after closure a corner therefore takes about 82 minutes of CPU, well over the 25 minutes a corner that the architecture allows, and the two-run alternative of the specification is not built. A 20 ns profile of the same deck spent 86% of its time loading the matrix, which is device evaluation in the PSP model at about 9 µs a device and Newton iteration, with about four iterations a time step.
