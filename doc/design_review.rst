@@ -129,8 +129,11 @@ a broken one.
      - The figure is the ref-to-div offset at which the integral pump, at its
        40 uA bias with its output held at vcm, delivers zero net charge, mismatch
        included.
-     - None yet. The extracted pfdcp bench is not built (pending). The pumpdc
-       bench already prints mismatch at the integral pump's current.
+     - The extracted pfdcp bench is not built (pending). The case holds on the
+       schematic: the detector and pump transfer (pdgain bench, tt, no
+       mismatch) puts the integral pump's zero net charge at a 90 ps offset,
+       where the proportional pump's is at -25 ps, so the loop's offset is
+       already above the 80 ps row before mismatch.
    * - R2-3
      - With a forced band 25 MHz below the channel the loop keeps slipping, but
        slips come 74 reference cycles apart, so 64 slip-free cycles let locked
