@@ -120,3 +120,14 @@ The net charge per cycle in lock is positive at every corner measured. Its cause
 vcm sits 5 to 8 mV above vdd/2, from the buffer's systematic offset. Everything that uses vcm takes it as its reference, so this only shifts the operating point.
 
 The mismatch figures are systematic only. Nothing here has been simulated with layout parasitics or mismatch samples, so the 3σ mismatch is still open.
+
+## Detector and pump transfer
+
+benches/pdgain.sp runs the PFD with both pumps, ref and div through kit buffers, and holds both pump outputs at vdd/2. It sweeps the div delay from -800 ps to +800 ps and integrates the charge into each output over the fourth reference period. At tt on the schematic, without mismatch:
+
+| Offset (ps) | -800 | -400 | -200 | -100 | -50 | 0 | 50 | 100 | 200 | 400 | 800 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| proportional pump (fC) | -234.5 | -117.7 | -57.4 | -25.7 | -8.9 | 9.0 | 26.5 | 42.5 | 73.2 | 132.8 | 248.8 |
+| integral pump (fC) | 35.1 | 21.5 | 13.9 | 9.6 | 7.2 | 4.5 | 1.8 | -0.5 | -4.5 | -11.7 | -25.0 |
+
+A positive offset is div late, and a positive charge flows into the pump output. The integral pump is wired inverted, so its charge falls as the offset grows. The proportional pump gives 341 µA × offset within ±100 ps and 302 µA × offset at ±800 ps, and the integral pump about 38 µA × offset. Their zero net charge sits at -25 ps and +90 ps. In lock the integrator sets the offset where the integral pump's charge is zero, so the loop's static phase error on this schematic is about 90 ps before mismatch, above the specification's 80 ps. The table was taken from a run of the same circuit and sweep from a scratch copy of the deck, whose prints had the opposite sign.
