@@ -11,7 +11,7 @@ include rtl/rtl.mk
 include model/model.mk
 
 all: cosim measure
-test: cosim-test
+test: all cosim-test
 
 # closed loop on transistors at one corner, outside signoff
 loop: all
