@@ -13,7 +13,7 @@ The bench starts the loop the way the sequencer would leave it after calibration
 
 The operating point is solved with hold high, so vint starts exactly at the preset. ngspice needs a `.nodeset` of the p register at ratio 17 to find it, and it failed when the kit flip-flops of the p register were replaced by kit buffers driven straight from the modulator's bridges, so the register stays.
 
-The closed run lasts 2.2 µs after closure so that a corner fits CI's 120 minutes (the bench has a 95-minute limit a corner). A lock later than 0.2 µs after closure therefore reads as not locked, because the measurement needs 2 µs of record after the lock edge.
+The closed run lasts 2.2 µs after closure so that a corner fits CI's 120 minutes (the bench has a 95-minute limit a corner). That is too short to show any lock, because the first 32-cycle window ends about 0.31 µs after closure and the measurement then needs 2 µs of record after the lock edge. The run length must grow once the loop is stable, and CI's time will need the two-run alternative or a faster deck.
 
 ## Lock measurement
 
