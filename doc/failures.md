@@ -199,4 +199,4 @@ The first closed run was judged with a latency of one divider period between the
 
 ### Closed loop oscillates at 3.1 MHz (open)
 
-The first closed run at tt held frequency lock but oscillated at about 3.1 MHz, with vprop swinging 0.33 to 0.8 V. The detector and pump gain was measured on its own and is as designed, and the designed loop gain at 3 MHz is well under one, so neither explains it. The cause is not found yet, and the row lock_typical is open.
+The first closed run at tt held frequency lock but oscillated at about 3.1 MHz, with vprop swinging 0.33 to 0.8 V. The detector and pump gain was measured on its own and is as designed, and the designed loop gain at 3 MHz is well under one, so neither explains it. The same loop with an ideal loop filter of the designed values oscillated too, at about 3.3 MHz, so the transistor filter is not the cause either. The cause is not found yet, and the row lock_typical is open.

@@ -33,7 +33,7 @@ The loop has not locked yet. The development run at tt (schematic, 1.6 µs after
 
 The divider counted every period right (latency 0, the same as the mmd bench) and no cycle slipped, so the loop held frequency lock. But it oscillated at about 3.1 MHz: vprop swung from 0.33 V to 0.8 V, vint carried about 15 mV of the same tone and drifted down from 0.63 V to 0.57 V, and the corrected phase error swung by about 500 ps peak to peak around its mean. While hold was still high, the VCO's start-up pulled vint up by about 60 mV for the first 30 ns before it returned to the preset, so the tank couples into the control nodes more strongly than the loop filter's own bench shows.
 
-The detector and pumps were checked on their own after that run, with the transfer deck now in benches/pdgain.sp (tt, schematic): the proportional pump delivers 341 µA × offset within ±100 ps of zero and 302 µA × offset at ±800 ps, with a static 9 fC a cycle, and the integral pump 38 µA × offset. That is the designed gain, so the oscillation does not come from a high detector-pump gain. Worked by hand with the designed Kp of 28 MHz/V, the proportional path's loop gain at 3 MHz is about 0.2, so a linear instability of the designed loop does not explain it either. The bring-up deck with behavioural blocks, which would tell the blocks apart, was run once with a divider version since withdrawn and did not reach its operating point, and the swap runs with one behavioural block each were stopped unfinished to leave the cores to CI. The row lock_typical stays open with this figure.
+The detector and pumps were checked on their own after that run, with the transfer deck now in benches/pdgain.sp (tt, schematic): the proportional pump delivers 341 µA × offset within ±100 ps of zero and 302 µA × offset at ±800 ps, with a static 9 fC a cycle, and the integral pump 38 µA × offset. That is the designed gain, so the oscillation does not come from a high detector-pump gain. Worked by hand with the designed Kp of 28 MHz/V, the proportional path's loop gain at 3 MHz is about 0.2, so a linear instability of the designed loop does not explain it either. One swap run was finished: the same loop with the bring-up model of the loop filter (ideal op-amp integrator, ideal Rp, Cp, R4 and C4 of the designed values, `LIFSYNTH_BEHAV=loopfilter`, 0.8 µs after closure, tt). It oscillated as well, at about 3.3 MHz with vprop swinging 0.35 to 0.75 V and no slip or ratio error, so the transistor loop filter is not the cause. The runs with the bring-up pumps alone and with bring-up pumps, filter and bias together did not reach their operating point, and the whole bring-up deck was run once, with a divider version since withdrawn, without reaching it either. The row lock_typical stays open with this figure.
 
 ## Run time
 
