@@ -270,7 +270,7 @@ set xtrtol=$xtrtol
 set wr_singlescale
 set wr_vecnames
 run
-rusage totcputime
+rusage all
 wrdata loop_record.txt v(ref_pfd) v(div) v(lp) v(ln) v(p0) v(p1) v(p2) v(p3) v(p4) v(xtop.vint) v(xtop.vprop)
 meas tran ianalog avg i(vdda) from={$tstop-2u} to=$tstop
 let power = -ianalog * $vdd * 1e3
@@ -281,7 +281,7 @@ DECK
 } | run closed
 
 value power_mw "$work/closed.log" | sed 's/^/power_mw = /'
-awk -F= '/Total CPU time/ { gsub(/ /, "", $2); print "closed_loop_cpu_s = " $2 }' "$work/closed.log"
+awk -F= '/^Total analysis time/ { gsub(/ /, "", $2); print "closed_loop_analysis_s = " $2 }' "$work/closed.log"
 "$root/build/bin/lifsynth_measure" lock --record "$work/loop_record.txt" \
   --ref 'v(ref_pfd)' --div 'v(div)' --vco-p 'v(lp)' --vco-n 'v(ln)' \
   --p 'v(p0),v(p1),v(p2),v(p3),v(p4)' --latency 0 --threshold "$vmid" \
