@@ -23,7 +23,7 @@ Every figure comes from the schematic (no block is drawn yet) and names the benc
 | band_low_edge | at most 1805 MHz | 1735.9 | 1695.2 | 1766.6 | vco bench, CI run of commit 5a6c4d4 |
 | band_high_edge | at least 1880 MHz | 1940.7 | 1913.4 | 1961.4 | vco bench, CI run of commit 5a6c4d4 |
 | band_overlap | at least 30 % | 74.7 | 72.2 | 76.5 | vco bench, CI run of commit 5a6c4d4 |
-| divider_ratios | 0 errors | 0 in 163 periods | 0 in 163 periods | still running when this was written | mmd bench, CI run of commit 45297b5, all 24 static ratios and 81 changes covered |
+| divider_ratios | 0 errors | 0 in 163 periods | 0 in 163 periods | 0 in 163 periods | mmd bench, CI run of commit 45297b5, all 24 static ratios and 81 changes covered |
 | lo_swing | at least 1000 mV | 1804 | 1602 | 2032 | lobuf bench, CI run of commit 5a6c4d4 |
 | powerdown_current | at most 10 µA | 48.97 (unmet) | 19.28 (unmet) | 109.7 (unmet) | powerdown bench, CI run of commit 5a6c4d4 |
 | lock_typical | at most 5 µs | not locked (unmet): the loop oscillates at about 3.1 MHz | | | loop bench, 1.6 µs development run |
