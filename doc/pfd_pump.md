@@ -130,4 +130,4 @@ benches/pdgain.sp runs the PFD with both pumps, ref and div through kit buffers,
 | proportional pump (fC) | -234.5 | -117.7 | -57.4 | -25.7 | -8.9 | 9.0 | 26.5 | 42.5 | 73.2 | 132.8 | 248.8 |
 | integral pump (fC) | 35.1 | 21.5 | 13.9 | 9.6 | 7.2 | 4.5 | 1.8 | -0.5 | -4.5 | -11.7 | -25.0 |
 
-A positive offset is div late, and a positive charge flows into the pump output. The integral pump is wired inverted, so its charge falls as the offset grows. The proportional pump gives 341 µA × offset within ±100 ps and 302 µA × offset at ±800 ps, and the integral pump about 38 µA × offset. Their zero net charge sits at -25 ps and +90 ps. In lock the integrator sets the offset where the integral pump's charge is zero, so the loop's static phase error on this schematic is about 90 ps before mismatch, above the specification's 80 ps. The table was taken from a run of the same circuit and sweep from a scratch copy of the deck, whose prints had the opposite sign.
+A positive offset is div late, and a positive charge flows into the pump output. The integral pump is wired inverted, so its charge falls as the offset grows. The proportional pump gives 341 µA × offset within ±100 ps and 302 µA × offset at ±800 ps, and the integral pump about 38 µA × offset. Their zero net charge sits at -25 ps and +90 ps. In lock the integrator sets the offset where the integral pump's charge is zero, so the loop's static phase error on this schematic is about 90 ps before mismatch, above the specification's 80 ps. The table was taken from a run of the same circuit and sweep from a scratch copy of the deck, whose prints had the opposite sign. The committed deck, run through signoff at tt, gave the same -234.5 and 35.1 fC at -800 ps and -117.7 and 21.5 fC at -400 ps before that run was stopped, and its other points were not run.
