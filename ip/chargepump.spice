@@ -1,5 +1,7 @@
-* lifsynth charge pump
-.subckt chargepump up up_b dn dn_b ibias trim0 trim1 trim2 trim3 trim4 trim5 en out vdd vss
+* lifsynth charge pumps
+
+* one pump
+.subckt chargepump_half up up_b dn dn_b ibias trim0 trim1 trim2 trim3 trim4 trim5 en out vdd vss
 
 * enable
 xeninvn en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -117,4 +119,13 @@ xbmir dummy bld vdd vdd sg13_lv_pmos w=4u l=0.5u
 * The buffer cannot follow a single pulse, so the capacitor holds the dummy
 * node while the sources are steered apart (320 uA for 2 ns moves it 0.16 V).
 xcdum dummy vss cap_cmim w=52u l=52u
+.ends
+
+* proportional and integral pumps
+.subckt chargepump up up_b dn dn_b ibias_p ibias_i trimp0 trimp1 trimp2 trimp3 trimp4 trimp5
++ trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 en iprop iint vdd vss
+xprop up up_b dn dn_b ibias_p trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 en iprop vdd vss chargepump_half
+* The integrator inverts, so up and dn are swapped: a leading reference pulls
+* charge out of iint, which raises vint.
+xint dn dn_b up up_b ibias_i trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 en iint vdd vss chargepump_half
 .ends

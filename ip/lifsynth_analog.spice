@@ -1,30 +1,20 @@
 * lifsynth analog top
 .include mmd.spice
 
-.subckt lifsynth_analog ref p0 p1 p2 p3 p4 band0 band1 band2 band3
+* bias, detector, pumps and loop filter
+.subckt lifsynth_control ref div en close hold vpre
 + trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimi0 trimi1 trimi2 trimi3 trimi4 trimi5
-+ en close hold vpre lp ln lo_p lo_n div vdd vss
++ vint vprop ivco idiv ilo vdd vss
 
-* references and unit currents
 xbias en vcm v_lo v_mid v_hi icpp icpi ilf ivco idiv ilo vdd vss bias
 
 * detector, enabled once the loop is closed
 xpfd ref div close up up_b dn dn_b vdd vss pfd
 
-* proportional pump
-xcpp up up_b dn dn_b icpp trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 en iprop vdd vss chargepump
-
-* Integral pump with up and dn swapped: the integrator inverts, so a leading
-* reference must pull charge out of iint to raise vint.
-xcpi dn dn_b up up_b icpi trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 en iint vdd vss chargepump
+xcp up up_b dn dn_b icpp icpi trimp0 trimp1 trimp2 trimp3 trimp4 trimp5
++ trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 en iprop iint vdd vss chargepump
 
 xlf iint iprop vcm vpre hold en ilf vint vprop vdd vss loopfilter
-
-xvco vint vprop band0 band1 band2 band3 en ivco outp outn lp ln vdd vss vco
-
-xmmd outp outn p0 p1 p2 p3 p4 en idiv div vdd vss mmd
-
-xlo outp outn en ilo lo_p lo_n vdd vss lobuf
 
 * estimated wire loads
 cw_up up vss 5f
@@ -33,6 +23,22 @@ cw_upb up_b vss 5f
 cw_dnb dn_b vss 5f
 cw_iprop iprop vss 10f
 cw_iint iint vss 10f
+.ends
+
+.subckt lifsynth_analog ref p0 p1 p2 p3 p4 band0 band1 band2 band3
++ trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimi0 trimi1 trimi2 trimi3 trimi4 trimi5
++ en close hold vpre lp ln lo_p lo_n div vdd vss
+
+xctl ref div en close hold vpre trimp0 trimp1 trimp2 trimp3 trimp4 trimp5
++ trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 vint vprop ivco idiv ilo vdd vss lifsynth_control
+
+xvco vint vprop band0 band1 band2 band3 en ivco outp outn lp ln vdd vss vco
+
+xmmd outp outn p0 p1 p2 p3 p4 en idiv div vdd vss mmd
+
+xlo outp outn en ilo lo_p lo_n vdd vss lobuf
+
+* estimated wire loads
 cw_div div vss 8f
 cw_outp outp vss 10f
 cw_outn outn vss 10f
