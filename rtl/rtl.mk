@@ -72,3 +72,43 @@ cosim-test: $(COSIM_SO) $(BUILD)/rtl/mash_tb.vvp
 	awk -v int_ratio=$(MASH_INT) -v count=200 -f tests/rtl/cosim_check.awk \
 	  $(BUILD)/cosim/expected_y.txt $(BUILD)/cosim/cosim_smoke.data | tee $(BUILD)/cosim/cosim_check.log
 	@grep -qx '[0-9]* passed, 0 failed' $(BUILD)/cosim/cosim_check.log
+
+# control logic
+# The sources are listed once, in rtl/lifsynth_ctrl.f, for Icarus, Verilator
+# and Yosys alike.
+CTRL_RTL := $(shell cat rtl/lifsynth_ctrl.f)
+CTRL_BENCHES := gray_sync_tb lock_detect_tb band_search_tb trim_tb ctrl_tb
+VERILATOR ?= verilator
+YOSYS ?= yosys
+
+.PHONY: ctrl-test ctrl-lint reset-test ctrl-synth
+.SECONDARY: $(CTRL_BENCHES:%=$(BUILD)/rtl/%.vvp)
+
+test: ctrl-lint ctrl-test reset-test
+
+$(BUILD)/rtl/%_tb.vvp: tests/rtl/%_tb.sv $(CTRL_RTL) rtl/lifsynth_ctrl.f
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s $*_tb -o $@ -c rtl/lifsynth_ctrl.f $<
+
+ctrl-test: $(addprefix ctrl-test-,$(CTRL_BENCHES))
+
+ctrl-test-%: $(BUILD)/rtl/%.vvp
+	$(VVP) -n $< | tee $(BUILD)/rtl/$*.log
+	@grep -qx '[0-9]* passed, 0 failed' $(BUILD)/rtl/$*.log
+
+ctrl-lint:
+	$(VERILATOR) --lint-only -Wall -f rtl/lifsynth_ctrl.f --top-module lifsynth_ctrl
+
+reset-test:
+	bash tests/rtl/reset_test.sh $(BUILD)/rtl
+	@grep -qx 'unknowns = 0' $(BUILD)/rtl/ctrl_reset_tb.log
+
+# Cell counts, not part of make test: the whole block flattened, and the
+# divider domain on its own.
+ctrl-synth:
+	@mkdir -p $(BUILD)/rtl
+	TMPDIR=/tmp $(YOSYS) -q -l $(BUILD)/rtl/ctrl_synth.log \
+	  -p 'read_slang $(CTRL_RTL) --top lifsynth_ctrl; synth -top lifsynth_ctrl; tee -o $(BUILD)/rtl/ctrl_stat.txt stat'
+	TMPDIR=/tmp $(YOSYS) -q -l $(BUILD)/rtl/div_synth.log \
+	  -p 'read_slang $(CTRL_RTL) --top lifsynth_div_domain; synth -top lifsynth_div_domain; tee -o $(BUILD)/rtl/div_stat.txt stat'
+	@grep -H ' cells$$' $(BUILD)/rtl/ctrl_stat.txt $(BUILD)/rtl/div_stat.txt

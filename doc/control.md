@@ -1,0 +1,157 @@
+# Control logic
+
+rtl/lifsynth_ctrl.sv is the synthesizer's digital part. It holds the register block, the sequencer that brings the loop up, the band search, the pump-current trim, lock and loss-of-lock detection and the MASH modulator (rtl/lifsynth_mash.sv). It runs on two clocks. The reference domain (104 MHz) holds everything except the modulator, a Gray-coded divider cycle counter and the ratio register that feeds them, which run on the divider output. The reference domain never reads the VCO directly. It measures frequency by sampling the divider's Gray count, so the only paths between the domains are that count, going one way, and the ratio, going the other.
+
+The submodules each have their own file in rtl/, and rtl/lifsynth_ctrl.f lists the sources in compile order for Icarus, Verilator and Yosys.
+
+| Module | Clock | Function |
+|---|---|---|
+| lifsynth_ctrl | ref_clk | registers, sequencer, frequency counter, outputs |
+| lifsynth_div_domain | div_clk | reset synchroniser, ratio hand-over, MASH, Gray counter |
+| lifsynth_gray_counter | div_clk | 4-bit cycle counter with a registered Gray output |
+| lifsynth_sync | either edge | flip-flop synchroniser with asynchronous reset |
+| lifsynth_lock_detect | ref_clk | divider step per cycle, slips, locked, lost |
+| lifsynth_band_search | ref_clk | binary search with the nearer-band choice |
+| lifsynth_trim | ref_clk | trim code from the Kv counts, hop rescale |
+| lifsynth_log2 | ref_clk | base-2 logarithm, one step a cycle |
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| ref_clk | in | | 104 MHz reference, 50 ± 15% duty |
+| rst_n | in | async | reset, active low, released through a two-flop synchroniser in each domain |
+| div_clk | in | | divider output, one rising edge per divider cycle |
+| addr[2:0], write, wdata[31:0] | in | ref | register port, written on the rising edge when write is high |
+| rdata[31:0] | out | ref | register at addr, combinational |
+| en | out | ref | analog enable |
+| close | out | ref | PFD enable, loop closed |
+| hold | out | ref | loop filter preset |
+| vpre_sel[1:0] | out | ref | preset tap: 0 v_mid, 1 v_lo, 2 v_hi |
+| band[3:0] | out | ref | VCO band |
+| trimp[5:0], trimi[5:0] | out | ref | trim codes of the proportional and integral pumps (the same code) |
+| p[4:0] | out | div | divider ratio, from a register clocked by div_clk |
+| locked, lost, cal_done, cal_fail | out | ref | status |
+
+The port list is the one that the C++ model will wrap. No port was added.
+
+## Registers
+
+| Address | Name | Bits | Reset | Access | Meaning |
+|---|---|---|---|---|---|
+| 0 | CTRL | [1:0] mode, [2] start | 0 | read/write, start reads 0 | mode 0 power-down, 1 integer, 2 fractional (3 is taken as 0). Writing start = 1 with mode 1 or 2 starts the sequence. |
+| 1 | INT | [4:0] | 17 | read/write | integer part of N, 8 to 31 in integer mode and 11 to 27 in fractional mode, so that p stays within the divider's range |
+| 2 | FRAC | [23:0] | 0 | read/write | fractional part of N in units of 2^-24, ignored in integer mode |
+| 3 | SETTLE | [10:0] | 1150 | read/write | wait after loop closure before lock may be declared, in reference cycles |
+| 4 | STATUS | [0] locked, [1] lost, [2] cal_done, [3] cal_fail, [7:4] band, [13:8] trim | | read only | flags and the band and trim codes on the outputs |
+| 5 | FORCE | see below | 0 | read/write | test overrides |
+| 6 | KV | [10:0] count at v_lo, [26:16] count at v_hi | 0 | read only | the last Kv counts |
+| 7 | | | | | reads 0 |
+
+SETTLE has 11 bits, because 1150 does not fit in 10. INT and FRAC are taken when start is written, so they can be changed at any time without disturbing a running loop.
+
+| FORCE bits | Meaning |
+|---|---|
+| [3:0], [4] | band value, band override on |
+| [10:5], [11] | trim value for both pumps, trim override on |
+| [12], [13], [14], [16:15], [17] | en, close, hold and vpre_sel values, override of all four on |
+
+With the band forced, the sequencer skips the band search and does not judge reach, so that a bench can close the loop on a band of its choice. The Kv windows and the trim still run. The trim and analog overrides act on the outputs only.
+
+## Sequence
+
+A start from power-down, from a failure or from a calibration that has not measured Kv yet is a cold start. A start once Kv has been measured (while the loop runs, during a hop, or in the trim phase of a cold start) is a hop. Power-down (a CTRL write with mode 0 or 3) takes effect on the next cycle and drops every analog control.
+
+| Phase | Cycles | Time | en | hold | vpre_sel | close | p | band |
+|---|---|---|---|---|---|---|---|---|
+| power-down | | | 0 | 0 | v_mid | 0 | held | held |
+| bias and VCO start | 312 | 3.0 µs | 1 | 1 | v_mid | 0 | 8 | 8 |
+| band trial, four times | 4 × (52 + 416) | 18.0 µs | 1 | 1 | v_mid | 0 | 8 | trial |
+| Kv at v_lo | 52 + 520 | 5.5 µs | 1 | 1 | v_lo | 0 | 8 | chosen |
+| Kv at v_hi | 52 + 520 | 5.5 µs | 1 | 1 | v_hi | 0 | 8 | chosen |
+| trim and preset | 52 | 0.5 µs | 1 | 1 | v_mid | 0 | channel | chosen |
+| closed, settle wait and lock | SETTLE + 64 | 11.7 µs | 1 | 0 | v_mid | 1 | channel | chosen |
+
+Each counting window follows 52 cycles (0.5 µs) of settling after a change of band or tap. The trim phase lets the ratio reach the divider and the filter return to v_mid before the loop closes, and the trim arithmetic runs inside it (about 25 cycles). close and hold change on the same edge. cal_done rises when the loop closes.
+
+A cold start therefore calibrates in 3380 cycles (32.5 µs) and locks 1215 cycles after closure, 44.2 µs after the start in the sequence testbench. The 43 µs in the architecture's Control logic section leave out the 0.5 µs preset before closure and the 64 cycles after the settle wait. A hop opens the loop, presets v_mid, runs the four band trials and the trim phase and closes again 1924 cycles (18.5 µs) after the start. It locks 30.2 µs after the start. The specification's limits are 50 µs for a cold start and 40 µs for a full-band hop, both judged on the model.
+
+When the chosen band cannot reach the channel, or the Kv counts do not rise from v_lo to v_hi, cal_fail is set and the logic stays with en and hold high at v_mid. The loop is never closed, so locked cannot assert. The next start is a cold start.
+
+## Counting the VCO
+
+The divider domain counts its cycles in a 4-bit counter whose Gray code is registered, so only one bit changes per divider edge. The reference domain samples that code on the falling reference edge through two flip-flops (lifsynth_sync with FALLING set), converts it to binary on the rising edge and takes the step since the previous cycle. At ratio 8 and 1.2 times the top of the band the divider runs at 282 MHz, which is less than three cycles per reference cycle, so four bits never wrap between samples.
+
+A window of W reference cycles adds W consecutive steps. The result is the number of divider edges between two sampling instants exactly W periods apart, so it is the count from the last divider edge before the first sample to the last divider edge before the second, and it differs from f·W·T_ref/8 by less than one. That is the aligned window that DR-10 asks for, in the form of a sampled count, and the sequence testbench finds every window within 0.25 counts of f·T.
+
+## Band search
+
+At ratio 8 a window of 416 cycles (4 µs) holds 52·N divider cycles for a VCO at N times the reference, and a window of 520 cycles (5 µs) holds 65·N. The targets are computed from the channel taken at start, with eight fractional bits.
+
+For 1842.0 MHz, INT = 17 and FRAC = 11937634, so N = 17.711538 and the band target is 921.00 counts (the Kv target 1151.25). One count of the band window is 2 MHz at the VCO, and a band step of 10 MHz is about 5 counts.
+
+The search starts at band 8 and keeps a trial bit when the trial count is at or below the target. After four trials the result r is the highest band that counts at or below the target, and r + 1 is always among the trials, because it is the trial that was rejected at the lowest zero bit of r. Every trial count is kept, and the logic picks r or r + 1, whichever count is nearer the target (r on a tie). For example, suppose band 6 counts 910 and band 7 counts 915. A channel with target 914.75, which is 0.95 of a step above band 6, ends the search at r = 6, and the nearer-band rule takes band 7, 0.25 counts away. Two edge cases need their own rule. If every trial counts above the target, band 0 was never counted, and its count is taken as one step below band 1 from the trials of bands 1 and 2. If every trial is kept, band 15 is taken.
+
+Reach is judged after the Kv windows. The channel's Kv target must lie between the counts at v_lo and v_hi of the chosen band, otherwise the calibration fails. A hop has no new Kv counts, so it places the stored span symmetrically around the band's own count, scaled by 1.25 to the 5 µs window, and needs the target within half the span of it. The taps are 0.3 and 0.9 V, inside the 0.25 to 0.95 V that vint can reach, so the test is conservative by 0.05 V at each end.
+
+## Pump trim
+
+The Kv windows count the chosen band at v_lo and v_hi with vprop held at vcm, so the span between the two counts is Ki times 0.6 V times 0.625 µs (5 µs at ratio 8), that is 0.375 counts per MHz/V. The trim is exponential, code 32 is the nominal current and one step is 2^(1/32), 2.2%. To hold Ki·Icp at its target, the current must scale with target/span, so
+
+level = 32 · log2(KV_TARGET / (count_high − count_low)),  code = 32 + round(level), held to 0 to 63,
+
+and both pumps get the same code. KV_TARGET is a parameter of lifsynth_trim in sixteenths of a count, 390 (24.375 counts, 65 MHz/V over 0.6 V). A span of 23 counts (61 MHz/V) gives level 2.68 and code 35. One count of span is about 4% at 65 MHz/V, or 1.9 trim steps, which is the resolution DR-10 accepts.
+
+Note that the span measures the secant of the tuning curve from 0.3 to 0.9 V, while the loop is designed for the local Ki at its operating point. At tt the vco bench gives about 61 MHz/V over 0.25 to 0.95 V in band 8 against 69 MHz/V at v_mid (doc/vco.md), so KV_TARGET should carry that ratio. It has not been refitted, because the ratio should come from the model's tuning tables.
+
+The logarithms come from lifsynth_log2 by multiplicative normalisation. The input is shifted to a mantissa in [1, 2). Step k multiplies it by 1 + 2^-k (a shift and an add) while the product stays below 2 and adds log2(1 + 2^-k) from a table of twenty constants. The result is the exponent plus one minus that sum, with 16 fractional bits, and it is within 1e-5 of the exact value over the 29-bit input range (trim testbench). A log takes 22 cycles. The logs of KV_TARGET and of N are taken while the first Kv window runs, so the trim phase only waits for the log of the span.
+
+## Hops
+
+The VCO gain of an LC tank goes as f³, so a hop keeps the measured Kv and sets Icp_new = Icp_cal·(f_cal/f_new)³. In trim steps that is
+
+level = level_cal + 96 · log2(N_cal / N_new).
+
+level_cal is the unrounded level of the last Kv measurement and log2(N_cal) is kept beside it. Every hop computes its code from these two alone and never from the previous hop's rounded code, so a scan in single channels cannot ratchet the trim (R2-1). For example, a calibration at 1842.0 MHz with a span of 26 counts gives level −2.98 and code 29. A hop to 1879.8 MHz adds 96·log2(17.711538/18.075) = −2.81, so level −5.79 and code 26. A hop up lowers Icp. A full-band hop moves the trim by 5.6 steps.
+
+## Lock detection
+
+While the loop is closed, the step of the sampled divider count is exactly one per reference cycle. Any other step means that the difference between the reference and divider counts has changed, and that is a slip. Sampling on the falling edge keeps the sample 4.8 ns away from the edges that the loop aligns, so the modulator's ±1.1 ns on the divider edge never changes the sample (DR-6). With a duty cycle of 35% the margin is still 2.3 ns.
+
+lifsynth_lock_detect counts the cycles since closure and the slip-free cycles since the last slip. locked asserts once the settle wait and 64 further cycles have passed and no slip has occurred in the last 500 cycles of the wait or since (DR-7, R2-3). With the default SETTLE of 1150 that needs 564 slip-free cycles, and with SETTLE below 500 the whole wait must be slip-free. A slip while locked drops locked and sets lost, which stays set until the next start or power-down. locked may assert again after another 564 clean cycles. locked and lost follow a slip by at most three reference cycles (two falling edges to pass the synchroniser and the rising edge that acts on it).
+
+A loop that runs off frequency slips once every 104 MHz·N/Δf reference cycles. Up to about 3.3 MHz of VCO error at N = 17.7 the slips come more than 564 cycles apart, so such a loop can show locked between two slips and then lost. A cycle counter cannot tell that error from lock in 5 µs, and the loop's own settling within the wait is what rules it out in normal operation.
+
+## Divider domain and clock crossings
+
+The reference domain keeps the ratio for the divider (INT, FRAC, fractional) in registers that change only when the phase changes between calibration and the channel, and flips a toggle with each change. The divider domain synchronises the toggle in two flip-flops and loads all 30 bits at once when it differs from the last one taken, which is two divider cycles after the bits settled. The modulator then runs from the loaded copy, so p never sees a mixture of old and new bits. The divider domain's reset is released through its own two-flop synchroniser, so with div_clk stopped it stays in reset and p rests at 8.
+
+The flow needs these exceptions, which are not written yet:
+
+| Path | Constraint |
+|---|---|
+| ratio registers to the divider domain's copy | max delay of one divider period at ratio 8 (3.5 ns) |
+| Gray register to the first falling-edge sampler | max delay well under one divider period, so that only one bit is in flight |
+| toggle and reset into their synchronisers | asynchronous |
+| falling-edge sampler to the rising-edge slip logic | half a reference cycle (3.4 ns at 35% duty), a real path |
+
+The divider domain must be timed at 282 MHz, the ratio-8 calibration rate. The MASH's three cascaded 24-bit adders are then its longest path, although the accumulators are held cleared during calibration. If that path misses, the flow can time the modulator at the fractional rate in a mode of its own.
+
+Yosys (generic cells, `make ctrl-synth`) gives 5412 cells for the whole block, flattened, with 639 flip-flops. The divider domain on its own is 641 cells (122 flip-flops), and the reference domain is the rest, about 4770 cells, of which the log unit and the trim take about 2200.
+
+## Tests
+
+`make test` lints the block with Verilator (-Wall, `make ctrl-lint`) and runs the testbenches below with Icarus, and it fails on any failed check. The unit testbenches drive the submodules directly. ctrl_tb runs the whole block around a behavioural VCO and divider: band centres 10 MHz apart from 1760 MHz, a Kv of 60 MHz/V at 1842 MHz rising as f³, vint within 0.25 to 0.95 V, and a closed loop that puts the divider edge 250 ps after a reference edge and then runs at exactly N times the reference, so that only the modulator moves it.
+
+| Testbench | Checks | Result |
+|---|---|---|
+| gray_sync_tb | Gray steps of one bit, synchroniser latency on either edge, reset values, a Gray count sampled across clocks within one count of f·T | 13 passed |
+| lock_detect_tb | lock at SETTLE + 64 in integer mode, fractional lock with ±1.1 ns of dither at 35, 50 and 65% duty held for 20 µs, an extra or a missing divider edge giving lost within three cycles, a slip every 74 cycles (and a steady offset with that period) never locking in 20000 cycles, a slip late in the wait, a short wait, relock after a loss | 22 passed |
+| band_search_tb | targets 0.95 of a step from a band's count both ways, ties, both ends of the range, the trials and their stored counts, all 376 channels on a table with uneven steps | 15 passed |
+| trim_tb | log2 against $ln, trim codes on four spans, unequal spans in both orders, counts that do not rise, clamping, hop direction, a 200-channel scan up and one hop back, five full-band hops | 19 passed |
+| ctrl_tb | registers and FORCE, cold start at 1842.0 MHz (band, trim, Kv·Icp within 7%, p = 8 in every window, counts against f·T, lock time), 20 µs of fractional lock, hops up and back, an extra divider cycle, integer mode, power-down, a channel no band reaches, a band forced 25 MHz below the channel, a start during calibration | 33 passed |
+| ctrl_reset_tb | unknown output bits in and after reset (signoff bench reset) | unknowns = 0 |
+
+The reset test (tests/rtl/reset_test.sh) holds rst_n low for 2 µs with every input driven and both clocks running, releases it, programs a fractional cold start, asserts reset again in mid-sequence, then runs an integer start, a hop and power-down. It samples every output bit just after each edge of both clocks and prints the number of bits that were ever x or z. `signoff sim signoff/lifsynth.toml reset` gave unknowns = 0. A copy of the logic with the reset of the trial band removed gave 8 (the band outputs and their STATUS bits), which shows that the test sees a missing reset.
+
+The logic bench with the C++ model, its cases (the 10 MHz residual of DR-7, the sweep of all channels and corners of DR-8, the Kv counts forced two counts off of DR-10) and the OpenROAD flow are not built yet.
