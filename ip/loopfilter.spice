@@ -46,11 +46,20 @@ xholddp hold_d hold_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xholddbn hold_db hold_d vss vss sg13_lv_nmos w=0.5u l=0.13u
 xholddbp hold_db hold_d vdd vdd sg13_lv_pmos w=1u l=0.13u
 
+* op-amp reference
+* The + input takes vcm through 100 kohm and 20 pF (80 kHz), so the pump
+* current that returns through vcm stays off vint. rhigh keeps the resistor
+* short, and it carries no DC current, so it adds no flicker noise.
+xrref vcm vref vss rhigh w=0.5u l=30.8u
+xcref vref vss cap_cmim w=115.5u l=115.5u
+
 * integral path
-xamp iint vcm amp ibias en en_b vdd vss loopfilter_opamp
+* C4i is 1.61 pF, so that with the Ki varactor's 1.39 pF at v_mid the pole
+* stays at the 3.0 pF that the loop values assume.
+xamp iint vref amp ibias en en_b vdd vss loopfilter_opamp
 xci iint opout cap_cmim w=139u l=139u
 xr4i opout vint vss rppd w=1u l=58.11u
-xc4i vint vss cap_cmim w=38.25u l=38.25u
+xc4i vint vss cap_cmim w=32.7u l=32.7u
 
 * output switch, closed outside hold
 * It closes two inverter delays after hold falls, so it never overlaps the
@@ -59,8 +68,8 @@ xoutn amp hold_db opout vss sg13_lv_nmos w=10u l=0.13u ng=2
 xoutp amp hold_d opout vdd sg13_lv_pmos w=20u l=0.13u ng=4
 
 * Preset. While hold is high the op-amp output is cut from Ci and the op-amp
-* is a unity follower of vcm, so it holds iint at vcm and never fights vpre,
-* which charges Ci to vpre - vcm. On release the charge on Ci carries vint on
+* is a unity follower of vref, so it holds iint at vref and never fights vpre,
+* which charges Ci to vpre - vref. On release the charge on Ci carries vint on
 * from vpre.
 xfbn iint hold amp vss sg13_lv_nmos w=1u l=0.13u
 xfbp iint hold_b amp vdd sg13_lv_pmos w=2u l=0.13u
@@ -68,14 +77,24 @@ xpren vpre hold opout vss sg13_lv_nmos w=4u l=0.13u
 xprep vpre hold_b opout vdd sg13_lv_pmos w=8u l=0.13u
 
 * proportional path
-xrp iprop vcm vss rppd w=1u l=46.45u
-xcp iprop vcm cap_cmim w=36.5u l=36.5u
+* Rp is 11.4 kohm, so that with Rv and the buffer's 90 ohm it still makes the
+* 12 kohm of the loop values. C4p is 0.5 pF beside the Kp varactor's 0.2 pF.
+xrp iprop vcmp vss rppd w=1u l=44.1u
+xcp iprop vcmp cap_cmim w=36.5u l=36.5u
 xr4p iprop vprop vss rppd w=0.5u l=78.5u
-xc4p vprop vss cap_cmim w=14.1u l=14.1u
+xc4p vprop vss cap_cmim w=18.2u l=18.2u
 
-* proportional preset to vcm
-xpprn iprop hold vcm vss sg13_lv_nmos w=2u l=0.13u
-xpprp iprop hold_b vcm vdd sg13_lv_pmos w=4u l=0.13u
-xvprn vprop hold vcm vss sg13_lv_nmos w=2u l=0.13u
-xvprp vprop hold_b vcm vdd sg13_lv_pmos w=4u l=0.13u
+* vcmp, the return of Rp and Cp
+* Each pump pulse lands on the 25 pF of vcmp, and Rv (500 ohm) with the
+* 10 pF on vcm keeps it off the buffer. Rv also damps the buffer's inductive
+* output against the 10 pF.
+xrv vcm vcmp vss rppd w=2u l=3.6u
+xcv vcmp vss cap_cmim w=129u l=129u
+xcvcm vcm vss cap_cmim w=81.6u l=81.6u
+
+* proportional preset to vcmp
+xpprn iprop hold vcmp vss sg13_lv_nmos w=2u l=0.13u
+xpprp iprop hold_b vcmp vdd sg13_lv_pmos w=4u l=0.13u
+xvprn vprop hold vcmp vss sg13_lv_nmos w=2u l=0.13u
+xvprp vprop hold_b vcmp vdd sg13_lv_pmos w=4u l=0.13u
 .ends

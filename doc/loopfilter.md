@@ -1,10 +1,10 @@
 # Loop filter
 
-The loop filter has two paths that meet only at the VCO's split varactor. The integral pump drives iint, the inverting input of an op-amp integrator with Ci = 29 pF to the op-amp output, and R4i = 15 kΩ with C4i = 2.2 pF smooths the output into vint. The proportional pump drives iprop, which sees Rp = 12 kΩ in parallel with Cp = 2.0 pF to vcm, and R4p = 40 kΩ with C4p = 0.3 pF carries that node to vprop. Every resistor is rppd and every capacitor is cmim. Note that charge into iint lowers vint, and the integral pump is wired inverted in the analog top to suit.
+The loop filter has two paths that meet only at the VCO's split varactor. The integral pump drives iint, the inverting input of an op-amp integrator with Ci = 29 pF to the op-amp output, and R4i = 15 kΩ with C4i = 1.61 pF smooths the output into vint. The proportional pump drives iprop, which sees Rp = 11.4 kΩ in parallel with Cp = 2.0 pF to a node of its own, vcmp, and R4p = 40 kΩ with C4p = 0.5 pF carries iprop to vprop. vcmp has 25 pF of MIM to vss and is fed from vcm through Rv = 500 Ω. The op-amp's + input (vref) takes vcm through 100 kΩ and 20 pF. Every resistor is rppd, except the 100 kΩ, which is rhigh, and every capacitor is cmim. Note that charge into iint lowers vint, and the integral pump is wired inverted in the analog top to suit.
 
 | Port | Direction | Use |
 |---|---|---|
-| iint | in | integral pump output, held at vcm by the op-amp |
+| iint | in | integral pump output, held at vref by the op-amp |
 | iprop | in | proportional pump output |
 | vcm | in | vdd/2 from the bias cell |
 | vpre | in | preset level for vint |
@@ -15,58 +15,131 @@ The loop filter has two paths that meet only at the VCO's split varactor. The in
 | vprop | out | Kp varactor control |
 | vdd, vss | supply | |
 
+| Part | Value | Device | Why |
+|---|---|---|---|
+| Ci | 29 pF | cmim 139 × 139 µm | integral gain |
+| R4i, C4i | 15 kΩ, 1.61 pF | rppd 1 × 58.1 µm, cmim 32.7 µm | with the Ki varactor's 1.39 pF, the 3.0 pF of the loop values (pole at 3.5 MHz) |
+| Rp, Cp | 11.4 kΩ, 2.0 pF | rppd 1 × 44.1 µm, cmim 36.5 µm | with Rv and the buffer, the 12 kΩ of the loop values |
+| R4p, C4p | 40 kΩ, 0.5 pF | rppd 0.5 × 78.5 µm, cmim 18.2 µm | with the Kp varactor's 0.2 pF, the 0.7 pF of the loop values |
+| Rv | 500 Ω | rppd 2 × 3.6 µm | isolates vcm from vcmp |
+| vcmp capacitor | 25 pF | cmim 129 µm | takes the pump pulses |
+| vcm capacitor | 10 pF | cmim 81.6 µm | holds vcm above the buffer's bandwidth |
+| vref resistor, capacitor | 100 kΩ, 20 pF | rhigh 0.5 × 30.8 µm, cmim 115.5 µm | 80 kHz low-pass into the op-amp's + input |
+
+## vcm, vcmp and vref
+
+Each proportional pump pulse (320 µA for about 1 ns, 320 fC) returns through Cp and Rp. When they returned to vcm, which was also the op-amp's + input, every pulse kicked vcm by about 0.3 V and the op-amp copied the kick onto vint (DR-13). The pulses now land on the 25 pF of vcmp, which moves by about 12 mV. Rv and the 10 pF on vcm form a 32 MHz low-pass, so vcm moves by about 4 mV, and the op-amp sees vcm only through vref's 80 kHz low-pass, which leaves about 0.02 mV.
+
+Above a few tens of MHz the ratio of vcmp to iprop is close to Cp/(Cp + 25 pF), about 0.08, and Rv against the 10 pF takes vcm well below that. Between 10 and 50 MHz the buffer's output impedance rises with frequency like an inductance. A plain capacitor on vcm would resonate with it, but Rv in series with the vcmp capacitor loads that resonance with about the buffer's characteristic impedance, so the vcm node peaks at only 0.21 to 0.33 kΩ (bias bench).
+
+The pump's low-frequency current still flows through Rv and the buffer, so the loop sees Rv plus the buffer's output impedance (about 90 Ω at tt) in series with Rp. Rp is 11.4 kΩ so that the sum stays at the 12 kΩ of the loop values, and Rv tracks Rp because it is the same rppd. vref keeps that current off vint above 80 kHz (vint follows vcm by 0.076 at 1 MHz at tt).
+
+vref settles with a time constant of 2 µs, so it needs about 13 µs after enable to come within 1 mV. The start-up sequence (the architecture, Control logic section) closes the loop about 40 µs after enable, and a preset taken before vref has settled only shifts the charge on Ci by what vref has still to move.
+
+## Loop values
+
+The vco_cap bench (tt, schematic) gives 1.39 pF on vint at v_mid and 0.20 pF on vprop at vcm, against the 0.8 pF and 0.4 pF that the loop values first assumed. C4i and C4p were re-placed so that the totals stay at C4i' = 3.0 pF and C4p' = 0.7 pF. Across the vint range the Ki varactor runs from 2.05 pF (0.25 V) to 0.44 pF (0.95 V), so C4i' spans 3.66 to 2.05 pF. Evaluated with the architecture's loop-gain formula at tt, that moves fc from 1.001 to 1.018 MHz and PM from 60.0° to 59.7°, which is why we kept R4i and did not enlarge C4i further.
+
+With Kp 30 MHz/V, Ki 65 MHz/V, Icp_p 320 µA, B = 8, N = 17.71, half a reference period of delay and Zp including Rv and the buffer, lfac gives at tt fc = 1.007 MHz and PM = 60.4° from the simulated impedances, and 1.007 MHz and 60.5° from the formulas. The architecture's 12 kΩ with the buffer left out gives 1.008 MHz and 59.8°.
+
 ## Op-amp
 
 We chose a two-stage Miller op-amp with an NMOS input pair. The inputs sit at vcm, about 0.57 V at the slow corner, so a PMOS pair would leave its tail source with about 0.1 V. A folded cascode has the same problem and needs more current for the same noise. The first stage runs at 100 µA and the second at 150 µA, both mirrored from ibias. Compensation is 1.5 pF with a 2.1 kΩ nulling resistor.
 
 The kit's thin-oxide NMOS keeps a high output conductance even at 3 µm length, so lengthening devices gave only 56 to 58 dB. Every NMOS current source and the input devices are therefore built as two stacked devices on one gate (a self-cascode). The lower device runs near triode and shields the upper one, and the gain rose to 61 to 66 dB without a cascode bias line. The PMOS load mirror and the output device are plain 1 to 1.5 µm devices, whose output conductance is low enough.
 
-In the loop the op-amp sees Ci back to its own input, so its "unity-gain frequency in this use" is the crossover of the loop gain with Ci, R4i, C4i and the 0.8 pF varactor attached. The bench measures it on a replica with the loop broken at the inverting gate.
+In the loop the op-amp sees Ci back to its own input, so its unity-gain frequency in this use is the crossover of the loop gain with Ci, R4i, C4i and the Ki varactor attached. The bench measures it on a replica with the loop broken at the inverting gate and a second VCO as its load.
 
 ## Preset
 
-While hold is high, a switch ties the op-amp output to its inverting input, so the op-amp follows vcm and holds iint there. A second switch cuts the op-amp output from Ci and R4i, and a third drives that node to vpre, so Ci charges to vpre minus vcm and the op-amp never fights the preset. iprop and vprop are tied to vcm. When hold falls, the output switch closes two inverter delays after the others open, so that Ci cannot discharge through both switches at once. The charge on Ci then carries vint on from vpre.
+While hold is high, a switch ties the op-amp output to its inverting input, so the op-amp follows vref and holds iint there. A second switch cuts the op-amp output from Ci and R4i, and a third drives that node to vpre, so Ci charges to vpre minus vref and the op-amp never fights the preset. iprop and vprop are tied to vcmp, so Rp and Cp carry no charge when hold falls. When hold falls, the output switch closes two inverter delays after the others open, so that Ci cannot discharge through both switches at once. The charge on Ci then carries vint on from vpre.
 
 With en low, the ibias stack is pulled to vss and the first-stage output is pulled to vdd, so the op-amp draws leakage only and its output floats on Ci.
 
+## Testbenches
+
+benches/lfac.sp loads the filter with the VCO (ip/vco.spice with its coil, bias and 30 fF on each tank node) and takes vcm from the bias cell. It first finds the band nearest 1842 MHz at v_mid and the vint of 1842 MHz in it, from transients of 10.8 ns at a 10 ps step read as in the vco bench, and then runs the AC analyses at that vint with the tank not oscillating. The integrator has no DC path of its own, so two 1 GΩ resistors into iint set vint (pole near 10 Hz). Zp and Zi are compared with the architecture's formulas, evaluated with this corner's sheet resistance and MIM capacitance (measured on reference devices in the same run) and the varactors' tt values from vco_cap. The Zp formula has Rv plus the buffer's output impedance (measured in the same run, with the 10 pF on vcm) in series with Rp, and the vcmp capacitor across them. ωu in Zi is the replica's measured crossover. The loop figures use the loop values of tt with Icp scaled by the resistor corner, because the pump current is v_mid over rppd. The preset runs disable the VCOs, so that the tanks do not run for 6 µs.
+
+benches/vcmkick.sp loads the bias cell with the filter as the loop does (Rv, vcmp, the 10 pF and vref's RC) and the varactors as MIM capacitors of their vco_cap values, because the VCO would oscillate in the transient. The AC run drives iprop with a test current. The pulse run steers an ideal 320 µA source into iprop for 1 ns through kit switches (20 µm PMOS, 10 µm NMOS), which kit buffers and inverters drive from a 1 kΩ source, once up and once down, and reads the charge through a 0 V meter.
+
 ## Results
 
-All figures come from the schematic, in the lfac testbench (benches/lfac.sp) at the corner named. vcm and the bias current come from the bias cell. The varactors are stood in for by cmim capacitors of 0.8 pF at vint and 0.4 pF at vprop, and a 50 fF capacitor at each pump node stands for the pump's output and wiring. The integrator has no DC path of its own, so a 1 GΩ resistor from vint to iint sets the operating point. Its pole is near 5 Hz.
+All figures come from the schematic, from `signoff sim` runs of benches lfac, vcmkick and bias at the corner named (tt, slow = ss, 1.14 V, 85 °C, resistors and capacitors worst case, fast = ff, 1.26 V, -40 °C, best case).
 
-| Figure | tt | slow | fast | Requirement |
+| Figure (lfac) | tt | slow | fast | Requirement |
 |---|---|---|---|---|
-| DC gain (dB) | 63.4 | 61.4 | 65.5 | ≥ 60 |
-| Unity-gain frequency with Ci and load (MHz) | 62.8 | 42.7 | 95.9 | ≥ 30 |
-| Phase margin of that loop (°) | 69 | 74 | 61 | |
-| Input noise at 1 MHz, op-amp devices (nV/√Hz) | 9.0 | 11.5 | 6.7 | ≤ 15 |
-| Op-amp supply current (µA) | 255 | 213 | 306 | |
-| Supply current with en low (µA) | 0.006 | 0.020 | 0.002 | leakage |
-| ibias pin voltage (V) | 0.42 | 0.43 | 0.40 | |
+| band, vint of 1842 MHz (V) | 9, 0.617 | 12, 0.513 | 7, 0.624 | |
+| op-amp DC gain (dB) | 63.3 | 61.3 | 65.4 | ≥ 60 |
+| op-amp unity-gain frequency with Ci and load (MHz) | 67.6 | 44.9 | 106.1 | ≥ 30 |
+| phase margin of that loop (°) | 77.6 | 80.7 | 71.2 | |
+| op-amp input noise at 1 MHz, own devices (nV/√Hz) | 9.0 | 11.5 | 6.7 | ≤ 15 |
+| op-amp supply current (µA) | 256 | 214 | 307 | |
+| supply current with en low (µA) | 0.008 | 0.025 | 0.001 | leakage |
+| buffer output impedance at 1 MHz, 10 MHz (Ω) | 88, 183 | 141, 323 | 50, 91 | under about 500 to 10 MHz |
+| fc (MHz), PM (°) from the simulated impedances | 1.007, 60.4 | 0.993, 58.2 | 1.019, 61.8 | |
+| fc (MHz), PM (°) from the formulas | 1.007, 60.5 | 0.992, 58.0 | 1.021, 62.3 | |
 
-The noise figure sums the op-amp's own devices. The replica's vcm comes from a second bias cell, and with the first bias cell's own noise included the input noise was 38 nV/√Hz at tt and 46 nV/√Hz at slow. That noise comes from the vcm ladder and buffer and is not part of the op-amp; the redesigned bias cell brings vcm's own noise to 14.5 nV/√Hz at 1 MHz (bias bench, tt).
-
-The impedances are compared with Zp and Zi from the architecture, evaluated with the corner's own sheet resistance and MIM capacitance (measured on reference devices in the same run, 1.11 and 1.10 at slow, 0.89 and 0.90 at fast) and with ωu set to the measured crossover. Zi is given with the integrator's sign removed.
-
-| Path | Frequency | tt |Z| (kΩ), error | slow |Z| (kΩ), error | fast |Z| (kΩ), error |
+| Path | Frequency | tt \|Z\| (kΩ), error | slow \|Z\| (kΩ), error | fast \|Z\| (kΩ), error |
 |---|---|---|---|---|
-| Zi | 125 kHz | 43.86, −0.1%, 0.0° | 39.85, −0.1%, 0.0° | 48.75, −0.1%, 0.0° |
-| Zi | 1 MHz | 5.30, +0.3%, −0.1° | 4.75, +0.8%, −0.2° | 5.95, +0.1%, −0.1° |
-| Zi | 3.5 MHz | 1.16, +4.5%, −0.4° | 1.00, +10.5%, −0.8° | 1.39, +1.9%, −0.2° |
-| Zi | 10 MHz | 0.247, +37%, −0.2° | 0.251, +86%, +0.1° | 0.284, +16%, −0.2° |
-| Zp | 125 kHz | 12.14, +1.2%, +0.1° | 13.54, +1.7%, +0.1° | 10.79, +0.9%, 0.0° |
-| Zp | 1 MHz | 11.60, +1.0%, +0.5° | 12.67, +1.4%, +1.0° | 10.48, +0.7%, +0.1° |
-| Zp | 3.5 MHz | 7.98, −0.9%, +2.2° | 7.74, −1.1%, +4.4° | 8.01, −0.7%, +0.7° |
-| Zp | 10 MHz | 2.66, −8.4%, +11.8° | 2.31, −4.6%, +21.1° | 3.18, −7.0%, +4.8° |
+| Zi | 125 kHz | 43.85, −0.1%, 0.0° | 39.84, −0.1%, 0.0° | 48.73, −0.1%, −0.1° |
+| Zi | 1 MHz | 5.27, −0.2%, −0.1° | 4.74, +0.2%, 0.0° | 5.89, −0.7%, −0.5° |
+| Zi | 3.5 MHz | 1.16, +4.1%, +1.5° | 1.02, +10.0%, +1.3° | 1.33, −0.8%, +0.8° |
+| Zi | 10 MHz | 0.261, +44%, +1.5° | 0.262, +86%, +0.8° | 0.280, +19%, +2.3° |
+| Zp | 125 kHz | 11.97, 0.0%, 0.0° | 13.33, 0.0%, 0.0° | 10.67, +0.1%, −0.1° |
+| Zp | 1 MHz | 11.49, −0.1%, −0.1° | 12.60, +0.1%, +0.2° | 10.35, −0.2%, −0.6° |
+| Zp | 3.5 MHz | 8.14, −0.3%, −0.2° | 8.16, +0.7%, +0.4° | 7.91, −1.7%, −1.3° |
+| Zp | 10 MHz | 3.02, −0.7%, −0.2° | 2.66, +1.1%, +0.2° | 3.33, −3.7%, −1.0° |
 
-At 10 MHz the integral path's excess is the op-amp's closed-loop output impedance, which the formula does not hold. It does not matter to the loop, because there the integral path carries about 3% of the proportional path's gain. The proportional path's phase error above 3 MHz in the table came from vcm, whose source impedance from the first bias cell was 0.24 kΩ at 1 MHz and 1.5 kΩ at 10 MHz (tt), and 0.40 and 2.4 kΩ at slow. The current through Cp flows into vcm and moves it. At 1 MHz the error was under 1.1° at every corner. The bias cell's vcm buffer was then redesigned (0.083 kΩ at 1 MHz, 0.28 kΩ at 10 MHz at tt, doc/pfd_pump.md), and lfac was run again at tt only: Zp is now within 0.8% and 0.5° up to 3.5 MHz and within 4.2% and 0.8° at 10 MHz, and Zi is unchanged. Slow and fast were not run again.
+At 10 MHz the integral path's excess is the op-amp's closed-loop output impedance, which the formula does not hold. It does not matter to the loop, because there the integral path carries about 3% of the proportional path's gain. Zp now follows its formula within 1.2% and 0.4° at tt and slow. At fast Zp is 3.7% and 1.0° off at 10 MHz. The formula takes the varactors' tt values, and their capacitance at the other corners has not been measured.
 
-The preset was run with vpre at 0.25 V and 0.89 V (vdd − 0.25 V at slow), hold high from 2 to 4 µs. vint settles to within 6 µV of vpre during hold. After release it moves by up to 24 mV while the op-amp takes over, and 2 µs later it sits within 0.35 mV of vpre. iint is then within 1 mV of vcm, which shows that the op-amp holds its loop at both ends of the output range.
+| Figure (vcmkick) | tt | slow | fast | Requirement |
+|---|---|---|---|---|
+| peak \|v(vcm)/v(iprop)\|, 1 kHz to 1 GHz | 0.037 at 36 MHz | 0.040 at 20 MHz | 0.034 at 67 MHz | < 0.05 |
+| \|v(vcm)/v(iprop)\| at 1 kHz, 10 MHz, 1 GHz | 0.0065, 0.022, 0.0023 | 0.0088, 0.034, 0.0019 | 0.0043, 0.011, 0.0029 | |
+| peak \|v(vcmp)/v(iprop)\| | 0.079 | 0.080 | 0.078 | |
+| charge of the up and dn pulses (fC) | 319, −323 | 320, −325 | 320, −322 | |
+| vcm kick, largest of up and dn (mV) | 4.27 | 4.23 | 4.21 | |
+| vcmp kick, up and dn (mV) | 11.7, 11.9 | 10.7, 10.9 | 12.8, 12.9 | |
+| movement of vref, the op-amp's + input (mV) | 0.019 | 0.024 | 0.015 | < 5 |
 
-| Preset figure | tt | slow | fast |
+The preset was run with vpre at 0.25 V and at vdd − 0.25 V, hold high from 2 to 4 µs. vint settles to within 1 mV of vpre during hold. After release it moves by up to 31 mV while the op-amp takes over, and 2 µs later it sits within 0.35 mV of the held value. iint is then within 1.1 mV of vref, which shows that the op-amp holds its loop at both ends of the output range.
+
+| Preset figure (lfac) | tt | slow | fast |
 |---|---|---|---|
-| Step 2 µs after release at 0.25 V (mV) | +0.27 | +0.31 | +0.23 |
-| Step 2 µs after release at 0.89 V (mV) | −0.25 | −0.35 | −0.18 |
-| Largest excursion after release (mV) | 22.8 | 22.8 | 24.0 |
-| vprop minus vcm during hold (mV) | 0.0 | 0.0 | 0.0 |
+| upper end of the range (V) | 0.95 | 0.89 | 1.01 |
+| step 2 µs after release at 0.25 V (mV) | +0.28 | +0.34 | +0.22 |
+| step 2 µs after release at the upper end (mV) | −0.29 | −0.33 | −0.26 |
+| largest excursion after release (mV) | 29.5 | 29.5 | 30.8 |
+| vprop minus vcmp during hold (mV) | 0.00 | 0.00 | 0.00 |
 
-Not yet run: the testbench with the VCO cell as the varactor load, the crossings of the corners, and mismatch.
+## Noise
+
+lfac reads the noise at vint and vprop with the filter open (no loop), from .noise at the AC operating point. These densities feed the jitter estimate, which is an estimate from simulated device noise and not a measured jitter. The buffer line holds the vcm buffer's devices and the seed, the ladder line the four ladder segments that the buffer copies through v_mid, and R4 both R4i and R4p.
+
+| Density at 1 MHz (nV/√Hz) | vint tt | vint slow | vint fast | vprop tt | vprop slow | vprop fast |
+|---|---|---|---|---|---|---|
+| Rv | 0.003 | 0.005 | 0.002 | 2.78 | 3.15 | 2.35 |
+| vref RC (100 kΩ) | 3.09 | 2.90 | 3.25 | 0.03 | 0.06 | 0.02 |
+| vcm buffer | 0.85 | 0.90 | 0.78 | 10.8 | 13.7 | 7.9 |
+| ladder | 0.76 | 0.63 | 0.93 | 9.3 | 9.0 | 9.1 |
+| op-amp | 8.7 | 11.0 | 6.6 | 0.001 | 0.001 | 0.001 |
+| Rp | 0.000 | 0.000 | 0.001 | 13.2 | 14.9 | 11.1 |
+| R4 | 15.1 | 17.2 | 12.7 | 24.9 | 28.4 | 20.9 |
+| total | 17.8 | 20.7 | 14.7 | 31.7 | 36.2 | 26.7 |
+
+| Density at tt (nV/√Hz) | vint 100 kHz | vint 10 MHz | vprop 100 kHz | vprop 10 MHz |
+|---|---|---|---|---|
+| Rv | 0.002 | 0.003 | 2.88 | 0.96 |
+| vref RC | 25.4 | 0.11 | 0.02 | 0.03 |
+| vcm buffer | 12.1 | 0.05 | 19.3 | 3.5 |
+| ladder | 12.7 | 0.04 | 20.2 | 0.38 |
+| op-amp | 14.3 | 3.0 | 0.000 | 0.001 |
+| Rp | 0.000 | 0.000 | 13.7 | 3.4 |
+| R4 | 15.8 | 5.6 | 25.7 | 11.3 |
+| total | 37.5 | 7.3 | 40.6 | 12.5 |
+
+vcm reaches vprop almost whole below 10 MHz (0.96 at 1 MHz), because vcmp follows vcm there, so the buffer and the ladder add about as much at vprop as Rp does. At vint the vref RC removes most of it above 100 kHz.
+
+## Not yet run
+
+The crossings of the corners, mismatch samples and layout parasitics have not been run. The varactor load is the one at the DC operating point with the tank not oscillating; under oscillation it is the average over the cycle and will differ. The pulse bench uses one pulse each way and no train, so a slow drift of vcm's mean under many pulses has not been looked for.
