@@ -42,4 +42,6 @@ xlo outp outn en ilo lo_p lo_n vdd vss lobuf
 cw_div div vss 8f
 cw_outp outp vss 10f
 cw_outn outn vss 10f
+cw_vint vint vss 10f
+cw_vprop vprop vss 10f
 .ends
