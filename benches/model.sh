@@ -1,0 +1,262 @@
+#!/usr/bin/env bash
+# Loop model at one corner: block decks, the parameter file they give, model figures
+set -euo pipefail
+root=$PWD
+. benches/lib/spice_env.sh
+
+corner=${SIGNOFF_CORNER:-${LIFSYNTH_CORNER:-tt}}
+work=${SIGNOFF_DIR:-${LIFSYNTH_WORK:-$root/build/model/bench/$corner}}
+mkdir -p "$work"
+start_seconds=$SECONDS
+
+make -s model > "$work/build.log" 2>&1 || { tail -30 "$work/build.log" >&2; exit 1; }
+model=$root/build/bin/lifsynth_model
+
+# models and cells
+if [ -n "${SIGNOFF_HEADER:-}" ]; then
+  header=$SIGNOFF_HEADER
+  cells=$SIGNOFF_NETLIST
+  vdd=$SIGNOFF_VDD
+  temp=$SIGNOFF_TEMP
+else
+  spice_env "$work"
+  header=$work/header.spice
+  cells=$work/cells.spice
+  corner_header "$corner" > "$header"
+  vdd=$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$header")
+  temp=$(awk '/^\.temp / { print $2 }' "$header")
+  cat ip/{bias,pfd,chargepump,loopfilter,vco,coil,div23_cml,div23,lobuf}.spice > "$cells"
+fi
+cp ip/mmd.spice "$work/mmd.spice"
+
+# the netlist with the files it includes, to find cells and the filter's passives
+netlist_text() {
+  awk '{ print } tolower($1) == ".include" { file = $2; gsub(/"/, "", file); while ((getline line < file) > 0) print line; close(file) }' "$cells"
+}
+
+# kit cells that the deck, the fixtures it includes and the cells use, and the netlist lacks
+kit=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+kit_cells() {
+  local deck=$1 out=$2
+  : > "$out"
+  local used
+  used=$({ awk '{ print } tolower($1) == ".include" { while ((getline line < $2) > 0) print line; close($2) }' "$deck"; netlist_text; } \
+    | { grep -oE 'sg13g2_[a-z0-9]+_[0-9]+' || true; } | sort -u)
+  for cell in $used; do
+    netlist_text | grep -qi "^\.subckt $cell " && continue
+    awk -v c="$cell" 'tolower($1) == ".subckt" && $2 == c { on = 1 } on { print } on && tolower($1) == ".ends" { on = 0 }' "$kit" >> "$out"
+  done
+}
+
+# deck NAME SOURCE [PARAMETERS]: the source's title, the models, cells and kit cells,
+# then its body without its own includes of cells; other includes are made absolute
+deck() {
+  local name=$1 source=$2 parameters=${3:-}
+  local body=$work/$name.body
+  tail -n +2 "$source" | awk -v root="$root" '
+    tolower($1) == ".include" && ($2 ~ /^ip\// || $2 ~ /sg13g2_stdcell\.spice$/) { next }
+    tolower($1) == ".include" && $2 !~ /^\// { $2 = root "/" $2 }
+    { print }' > "$body"
+  kit_cells "$body" "$work/$name.kit.spice"
+  {
+    head -1 "$source"
+    echo ".include $header"
+    echo ".include $cells"
+    echo ".include $work/$name.kit.spice"
+    [ -z "$parameters" ] || echo ".param $parameters"
+    cat "$body"
+  } > "$work/$name.sp"
+}
+
+# run NAME...: runs the decks, two at a time, and fails on any ngspice error
+run() {
+  local name status=0
+  for name in "$@"; do
+    # outside signoff a folder's finished decks may be kept while the rest is mended
+    if [ "${LIFSYNTH_REUSE:-0}" = 1 ] && [ -z "${SIGNOFF_DIR:-}" ] && [ "$(cat "$work/$name.status" 2>/dev/null)" = 0 ]; then
+      echo "reusing $work/$name.log" >&2
+      continue
+    fi
+    rm -f "$work/$name.status"
+    while [ "$(jobs -rp | wc -l)" -ge 2 ]; do wait -n || true; done
+    ( cd "$work" && { ngspice -b "$name.sp" > "$name.log" 2>&1 && echo 0 || echo 1; } > "$name.status" ) &
+  done
+  wait
+  for name in "$@"; do
+    if [ "$(cat "$work/$name.status" 2>/dev/null)" != 0 ]; then
+      echo "ngspice failed in $name, see $work/$name.log" >&2; status=1
+    # An echo of a figure that a deck failed to form is left to the figures read
+    # below, which fail when missing; other errors void the deck.
+    elif grep -Ei '^(error|fatal)|timestep too small|simulation\(s\) aborted' "$work/$name.log" \
+        | grep -Evq '^Error: &[A-Za-z_0-9]+: no such variable\.$'; then
+      echo "ngspice reported an error in $name, see $work/$name.log" >&2; status=1
+    fi
+  done
+  [ $status -eq 0 ] || exit 1
+}
+
+# value NAME LOG: the last 'NAME = number' of a log
+value() {
+  awk -v n="$1" '$1 == n && $2 == "=" { v = $3 } END { if (v == "") exit 1; print v }' "$2" \
+    || { echo "no $1 in $2" >&2; exit 1; }
+}
+
+# the loop filter's passives as drawn, each on its own source
+netlist_text | awk '
+  tolower($1) == ".subckt" { inside = ($2 == "loopfilter") }
+  tolower($1) == ".ends" { inside = 0 }
+  inside && $1 ~ /^x(rp|r4p|rv|r4i|rref)$/ {
+    name = substr($1, 2); line = "x" name " a" name " 0 0"
+    for (i = 5; i <= NF; i++) line = line " " $i
+    print line; print "v" name " a" name " 0 dc 0.1"; found[name] = 1 }
+  inside && $1 ~ /^x(cp|c4p|cv|cvcm|ci|c4i|cref)$/ {
+    name = substr($1, 2); line = "x" name " a" name " 0"
+    for (i = 4; i <= NF; i++) line = line " " $i
+    print line; print "v" name " a" name " 0 dc 0 ac 1"; found[name] = 1 }
+  END {
+    n = split("rp r4p rv r4i rref cp c4p cv cvcm ci c4i cref", names, " ")
+    for (i = 1; i <= n; i++) if (!(names[i] in found)) { print "loop filter has no x" names[i] > "/dev/stderr"; exit 1 }
+  }' > "$work/passives.spice"
+{
+  head -1 benches/model/passives.sp
+  echo ".include $header"
+  echo ".include $work/passives.spice"
+  tail -n +2 benches/model/passives.sp
+} > "$work/passives.sp"
+
+# block decks of the other benches, and this bench's own
+deck vco benches/vco.sp
+deck vco_cap benches/vco_cap.sp
+deck pumpdc benches/pumpdc.sp
+deck pfd benches/pfd.sp
+deck lfac benches/lfac.sp
+deck bias benches/bias.sp
+deck varlag benches/model/varlag.sp
+deck pumpnoise benches/model/pumpnoise.sp
+run vco lfac pumpdc pfd vco_cap bias varlag pumpnoise passives
+
+# divider delay at the tank's swing and common mode, from the divider's own deck
+swing=$(value swing_v "$work/vco.log")
+deck divdelay benches/divdelay.sp "vdd_run=$vdd tstep=10e-12 ftank=1842e6 tank_peak=$swing tank_cm=$(awk -v v=$vdd 'BEGIN { print v / 2 }')"
+sed -i "s|^\.include $work/divdelay.kit.spice|&\n.include $work/mmd.spice|" "$work/divdelay.sp"
+run divdelay
+spice_seconds=$((SECONDS - start_seconds))
+
+# parameter file
+params=$work/model.params
+{
+  echo "# lifsynth loop model parameters at corner $corner, written by benches/model.sh"
+  echo "# from the block decks in this folder (schematic)"
+  echo "fref_hz = 104e6"
+  awk -v v=$vdd -v t=$temp 'BEGIN {
+    printf "vdd_v = %s\nvcm_v = %.6g\nv_lo_v = %.6g\nv_mid_v = %.6g\nv_hi_v = %.6g\n", v, v / 2, v / 4, v / 2, 3 * v / 4
+    printf "vint_min_v = 0.25\nvint_max_v = %.6g\ntemperature_k = %.6g\n", v - 0.25, t + 273.15 }'
+
+  # filter passives as drawn at this corner, the varactor loads, the pump's own
+  # output capacitance and the top's wire estimate
+  wire_iprop=$(awk '$1 == "cw_iprop" { v = $4; sub(/f$/, "e-15", v); print v }' ip/lifsynth_analog.spice)
+  wire_iint=$(awk '$1 == "cw_iint" { v = $4; sub(/f$/, "e-15", v); print v }' ip/lifsynth_analog.spice)
+  [ -n "$wire_iprop" ] && [ -n "$wire_iint" ] || { echo "no wire loads of iprop and iint in ip/lifsynth_analog.spice" >&2; exit 1; }
+  echo "rp_ohm = $(value r_rp "$work/passives.log")"
+  echo "cp_f = $(value c_cp "$work/passives.log")"
+  echo "c_iprop_f = $(awk -v a="$(value pump_prop_c_f "$work/pumpnoise.log")" -v b=$wire_iprop 'BEGIN { print a + b }')"
+  echo "r4p_ohm = $(value r_r4p "$work/passives.log")"
+  echo "c4p_f = $(value c_c4p "$work/passives.log")"
+  echo "cvar_prop_f = $(awk -v a="$(value cvprop_mid_ff "$work/vco_cap.log")" 'BEGIN { print a * 1e-15 }')"
+  echo "rv_ohm = $(value r_rv "$work/passives.log")"
+  echo "c_vcmp_f = $(value c_cv "$work/passives.log")"
+  echo "c_vcm_f = $(value c_cvcm "$work/passives.log")"
+  echo "r_buffer_ohm = $(value vcm_zout_1mhz_ohm "$work/lfac.log")"
+  echo "ci_f = $(value c_ci "$work/passives.log")"
+  echo "c_iint_f = $(awk -v a="$(value pump_int_c_f "$work/pumpnoise.log")" -v b=$wire_iint 'BEGIN { print a + b }')"
+  echo "opamp_gain = $(awk -v g="$(value amp_dc_gain_db "$work/lfac.log")" 'BEGIN { print 10 ^ (g / 20) }')"
+  echo "opamp_ugf_hz = $(awk -v f="$(value amp_ugf_mhz "$work/lfac.log")" 'BEGIN { print f * 1e6 }')"
+  echo "r_ref_ohm = $(value r_rref "$work/passives.log")"
+  echo "c_ref_f = $(value c_cref "$work/passives.log")"
+  echo "r4i_ohm = $(value r_r4i "$work/passives.log")"
+  echo "c4i_f = $(value c_c4i "$work/passives.log")"
+  echo "cvar_int_f = $(awk -v a="$(value cvint_mid_ff "$work/vco_cap.log")" 'BEGIN { print a * 1e-15 }')"
+
+  echo "ki_hf_ratio = $(value ki_hf_ratio "$work/varlag.log")"
+  echo "ki_tau_s = $(value ki_tau_s "$work/varlag.log")"
+  echo "kp_hf_ratio = $(value kp_hf_ratio "$work/varlag.log")"
+  echo "kp_tau_s = $(value kp_tau_s "$work/varlag.log")"
+
+  # detector reset: the aligned pulse, while both pumps conduct
+  echo "pfd_reset_s = $(awk -v u="$(value up_width_ps "$work/pfd.log")" -v d="$(value dn_width_ps "$work/pfd.log")" 'BEGIN { print (u + d) / 2 * 1e-12 }')"
+  echo "div_delay_s = $(awk -v a="$(value div_delay_0 "$work/divdelay.log")" -v b="$(value div_delay_1 "$work/divdelay.log")" 'BEGIN { print (a + b) / 2 }')"
+  # The sequencer waits 3 us for bias and VCO start, and no figure depends on the
+  # start within it, so the bias cell's start-up time stands in for the VCO's.
+  echo "vco_start_s = $(awk -v s="$(value startup_us "$work/bias.log")" 'BEGIN { print s * 1e-6 }')"
+
+  # Random pump mismatch has no bench yet, so the 3 sigma values are the
+  # architecture's budgets.
+  echo "mismatch_prop_3sigma = 0.015"
+  echo "mismatch_int_3sigma = 0.05"
+
+  # The VCO's impulse sensitivity run is not built, so its noise is the budget of
+  # -122 dBc/Hz at 1 MHz; the detector and divider edge jitter is the budget too.
+  echo "vco_noise_dbc_hz = -122"
+  echo "vco_noise_offset_hz = 1e6"
+  echo "vco_flicker_corner_hz = 100e3"
+  echo "pump_prop_noise_a2_hz = $(value pump_prop_noise_a2_hz "$work/pumpnoise.log")"
+  echo "pump_int_noise_a2_hz = $(value pump_int_noise_a2_hz "$work/pumpnoise.log")"
+  echo "opamp_noise_v2_hz = $(awk -v n="$(value amp_noise_nv "$work/lfac.log")" 'BEGIN { print (n * 1e-9) ^ 2 }')"
+  echo "vcm_noise_v2_hz = $(awk -v n="$(value vcm_noise_nv_1mhz "$work/bias.log")" 'BEGIN { print (n * 1e-9) ^ 2 }')"
+  echo "edge_jitter_s = 0.2e-12"
+
+  # f(vint) of every band with the local slope from neighbouring points
+  awk '
+    $1 ~ /^tune_v[0-9]+$/ && $2 == "=" { k = substr($1, 7); v[k] = $3; if (k + 0 > kmax) kmax = k + 0 }
+    $1 ~ /^tune_b[0-9]+_v[0-9]+$/ && $2 == "=" { split(substr($1, 7), part, "_v"); f[part[1] + 0, part[2] + 0] = $3 * 1e6; bands[part[1] + 0] = 1 }
+    END {
+      print "\ntable tuning band vint_v freq_hz ki_hz_per_v"
+      for (b = 0; b < 16; b++) {
+        if (!(b in bands)) { print "no tuning of band " b > "/dev/stderr"; exit 1 }
+        for (k = 0; k <= kmax; k++) {
+          lo = k > 0 ? k - 1 : k; hi = k < kmax ? k + 1 : k
+          printf "%d %.6g %.9g %.6g\n", b, v[k], f[b, k], (f[b, hi] - f[b, lo]) / (v[hi] - v[lo])
+        }
+      }
+      print "end"
+    }' "$work/vco.log"
+
+  # Kp of the band that the vco bench reads, scaled to the others as f^3, as the
+  # gain of a varactor on an LC tank goes
+  awk -v kp="$(value kp_mhz_per_v "$work/vco.log")" -v kb="$(value ki_band "$work/vco.log")" -v vm=$(awk -v v=$vdd 'BEGIN { print v / 2 }') '
+    $1 ~ /^tune_v[0-9]+$/ && $2 == "=" { v[substr($1, 7) + 0] = $3 }
+    $1 ~ /^tune_b[0-9]+_v[0-9]+$/ && $2 == "=" { split(substr($1, 7), part, "_v"); f[part[1] + 0, part[2] + 0] = $3 }
+    END {
+      # each band at v_mid, interpolated between the two points around it
+      for (b = 0; b < 16; b++) {
+        for (k = 0; v[k + 1] != "" && v[k + 1] < vm; k++) ;
+        mid[b] = f[b, k] + (f[b, k + 1] - f[b, k]) * (vm - v[k]) / (v[k + 1] - v[k])
+      }
+      print "\ntable kp band kp_hz_per_v"
+      for (b = 0; b < 16; b++) printf "%d %.6g\n", b, kp * 1e6 * (mid[b] / mid[kb]) ^ 3
+      print "end"
+    }' "$work/vco.log"
+
+  # up currents by code; down in the ratio that the pump shows at code 32
+  awk -v pu="$(value cpp_up_ua "$work/pumpdc.log")" -v pd="$(value cpp_dn_ua "$work/pumpdc.log")" \
+      -v iu="$(value cpi_up_ua "$work/pumpdc.log")" -v id="$(value cpi_dn_ua "$work/pumpdc.log")" '
+    $1 ~ /^cpp_ua_code[0-9]+$/ && $2 == "=" { p[substr($1, 12) + 0] = $3 }
+    $1 ~ /^cpi_ua_code[0-9]+$/ && $2 == "=" { i[substr($1, 12) + 0] = $3 }
+    END {
+      print "\ntable pump code prop_up_a prop_dn_a int_up_a int_dn_a"
+      for (c = 0; c < 64; c++) if (c in p && c in i)
+        printf "%d %.6g %.6g %.6g %.6g\n", c, p[c] * 1e-6, p[c] * pd / pu * 1e-6, i[c] * 1e-6, i[c] * id / iu * 1e-6
+      print "end"
+    }' "$work/pumpdc.log"
+} > "$params"
+
+# the model, which refuses a file with a missing, garbled or unknown value
+"$model" figures --params "$params" > "$work/figures.log" || { echo "the model failed on $params" >&2; exit 1; }
+cat "$work/figures.log"
+
+# CPU of this corner: ngspice and the model, as children of this shell (times is
+# written to a file because in a pipe it would run in a subshell with no children)
+times > "$work/times.txt"
+awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "cpu_minutes = %.2f\n", u[1] + u[2] / 60 + s[1] + s[2] / 60 }' "$work/times.txt"
+echo "wall_minutes = $(awk -v s=$((SECONDS - start_seconds)) 'BEGIN { printf "%.2f", s / 60 }')"
+echo "spice_wall_minutes = $(awk -v s=$spice_seconds 'BEGIN { printf "%.2f", s / 60 }')"

@@ -1,0 +1,300 @@
+#include "cli.hpp"
+
+#include <cmath>
+#include <exception>
+#include <iomanip>
+#include <sstream>
+
+#include "analysis.hpp"
+#include "compare.hpp"
+#include "edges.hpp"
+#include "ratios.hpp"
+#include "record.hpp"
+#include "figures.hpp"
+#include "options.hpp"
+
+namespace lifsynth::model {
+
+namespace {
+
+const char* usage =
+    "usage: lifsynth_model figures --params FILE [--channels N] [--jitter-cycles N] [--spur-cycles N]\n"
+    "           [--spur-channels N]\n"
+    "       lifsynth_model compare --params FILE --trace FILE --record FILE --div NAME --p NAMES\n"
+    "           --threshold V --int N --frac N --band B --trim T --vint V [--early-ps 250] [--span-us 2]\n"
+    "       lifsynth_model logic --params FILE\n"
+    "       lifsynth_model margins --params FILE --band B --trim T --mhz F\n";
+
+constexpr double unsettled_us = 1000.0;
+constexpr double tolerance_hz = 1e3;
+constexpr double jitter_low = 10e3;
+constexpr double jitter_high = 40e6;
+
+std::string mhz(double hz)
+{
+    std::ostringstream text;
+    text << std::fixed << std::setprecision(1) << hz / 1e6;
+    return text.str();
+}
+
+void print_sweep(std::ostream& out, const std::string& name, const Extremes& worst)
+{
+    out << std::fixed << std::setprecision(4);
+    out << name << "_bw_low_mhz = " << worst.bandwidth_low.value / 1e6 << "\n";
+    out << name << "_bw_low_channel_mhz = " << mhz(worst.bandwidth_low.channel) << "\n";
+    out << name << "_bw_high_mhz = " << worst.bandwidth_high.value / 1e6 << "\n";
+    out << name << "_bw_high_channel_mhz = " << mhz(worst.bandwidth_high.channel) << "\n";
+    out << std::setprecision(2);
+    out << name << "_pm_deg = " << worst.phase_margin_low.value << "\n";
+    out << name << "_pm_channel_mhz = " << mhz(worst.phase_margin_low.channel) << "\n";
+    out << name << "_failures = " << worst.failures << "\n";
+}
+
+// the systematic up-current error of the pumps at a trim code
+void systematic(const LoopParameters& p, int trim, double& prop, double& integral)
+{
+    prop = p.pump_prop[trim].up / p.pump_prop[trim].down - 1.0;
+    integral = p.pump_int[trim].up / p.pump_int[trim].down - 1.0;
+}
+
+double worst_sign(double systematic_part) { return systematic_part < 0.0 ? -1.0 : 1.0; }
+
+}  // namespace
+
+int run_model(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
+{
+    if (arguments.empty()) {
+        err << usage;
+        return 2;
+    }
+    const std::string& command = arguments.front();
+    const std::vector<std::string> rest(arguments.begin() + 1, arguments.end());
+    try {
+        std::ostringstream figures;
+        int status = 2;
+        if (command == "figures")
+            status = run_figures(rest, figures);
+        else if (command == "compare")
+            status = run_compare(rest, figures);
+        else if (command == "logic")
+            status = run_logic(rest, figures);
+        else if (command == "margins")
+            status = run_margins(rest, figures);
+        else {
+            err << "unknown command " << command << "\n" << usage;
+            return 2;
+        }
+        out << figures.str();
+        return status;
+    } catch (const std::exception& error) {
+        err << "lifsynth_model " << command << ": " << error.what() << "\n";
+        return 2;
+    }
+}
+
+int run_margins(const std::vector<std::string>& arguments, std::ostream& out)
+{
+    const Options options(arguments, {"params", "band", "trim", "mhz"});
+    const LoopParameters parameters = LoopParameters::read(options.text("params"));
+    const int band = static_cast<int>(options.integer("band"));
+    const int trim = static_cast<int>(options.integer("trim"));
+    if (band < 0 || band >= band_count || trim < 0 || trim >= trim_codes)
+        throw ModelError("band must lie in 0 to 15 and trim in 0 to 63");
+    const Channel channel = channel_of(options.number("mhz") * 1e6, parameters.fref);
+    const Filter filter(parameters);
+    const OperatingPoint point = operating_point(parameters, band, trim, channel.ratio());
+    if (std::isnan(point.vint))
+        throw ModelError("band " + std::to_string(band) + " does not reach the channel");
+    const Margins result = margins(LoopGain(filter, point));
+    out << std::fixed << std::setprecision(4);
+    out << "vint_v = " << point.vint << "\n";
+    out << "ki_mhz_per_v = " << point.ki / 1e6 << "\n";
+    out << "kp_mhz_per_v = " << point.kp / 1e6 << "\n";
+    out << "icp_prop_ua = " << point.icp_prop * 1e6 << "\n";
+    out << "icp_int_ua = " << point.icp_int * 1e6 << "\n";
+    if (!result.found)
+        throw ModelError("the open-loop gain has no crossover between 1 kHz and 1 GHz");
+    out << "bw_mhz = " << result.bandwidth / 1e6 << "\n";
+    out << std::setprecision(2) << "pm_deg = " << result.phase_margin << "\n";
+    return 0;
+}
+
+int run_figures(const std::vector<std::string>& arguments, std::ostream& out)
+{
+    const Options options(arguments, {"params", "channels", "jitter-cycles", "spur-cycles", "spur-channels"});
+    const LoopParameters parameters = LoopParameters::read(options.text("params"));
+    std::vector<double> channels = band_channels();
+    const long channel_count = options.integer("channels", static_cast<long>(channels.size()));
+    if (channel_count < 2 || channel_count > static_cast<long>(channels.size()))
+        throw ModelError("--channels must lie in 2 to 376");
+    if (channel_count < static_cast<long>(channels.size())) {
+        std::vector<double> spread;
+        for (long i = 0; i < channel_count; ++i)
+            spread.push_back(channels[static_cast<std::size_t>(i * (channels.size() - 1) / (channel_count - 1))]);
+        channels = spread;
+    }
+    const long jitter_cycles = options.integer("jitter-cycles", 16384);
+    const long spur_cycles = options.integer("spur-cycles", 8192);
+    const long spur_count = options.integer("spur-channels", 4);
+    if (jitter_cycles < 8192 || spur_cycles < 1024 || spur_count < 1)
+        throw ModelError("--jitter-cycles must be at least 8192, --spur-cycles 1024 and --spur-channels 1");
+
+    // margins over the channels, from cold starts and after full-band hops
+    const std::vector<ChannelResult> cold = sweep_channels(parameters, channels, false);
+    const std::vector<ChannelResult> hopped = sweep_channels(parameters, channels, true);
+    const Extremes cold_worst = extremes(cold);
+    const Extremes hop_worst = extremes(hopped);
+    std::vector<ChannelResult> both = cold;
+    both.insert(both.end(), hopped.begin(), hopped.end());
+    const Extremes worst = extremes(both);
+    print_sweep(out, "cold", cold_worst);
+    print_sweep(out, "hops", hop_worst);
+    // a channel without margins fails both rows that look for the lowest value
+    out << "channels = " << channels.size() << "\n";
+    out << "sweep_failures = " << worst.failures << "\n";
+    for (const ChannelResult& result : both)
+        if (!result.calibration.done || !result.margins.found)
+            out << "no margins: channel " << mhz(result.frequency) << " MHz, "
+                << (result.calibration.failed ? "cal_fail" : "no crossover") << "\n";
+    const bool complete = worst.failures == 0;
+    out << std::setprecision(4);
+    out << "bw_low_mhz = " << (complete ? worst.bandwidth_low.value / 1e6 : 0.0) << "\n";
+    out << "bw_high_mhz = " << worst.bandwidth_high.value / 1e6 << "\n";
+    out << std::setprecision(2) << "pm_deg = " << (complete ? worst.phase_margin_low.value : 0.0) << "\n";
+
+    // cold start and full-band hop
+    double cold_start_us = 0.0;
+    for (double channel : {channels.front(), 1842.0e6, channels.back()}) {
+        const Settling run = cold_start(parameters, channel, tolerance_hz);
+        const bool good = run.calibrated && run.lock >= 0.0 && run.settle >= 0.0;
+        const double us = good ? std::max(run.lock, run.settle) * 1e6 : unsettled_us;
+        out << std::setprecision(3) << "cold_start_" << mhz(channel) << "_lock_us = " << (run.lock >= 0 ? run.lock * 1e6 : unsettled_us) << "\n";
+        out << "cold_start_" << mhz(channel) << "_settle_us = " << (run.settle >= 0 ? run.settle * 1e6 : unsettled_us) << "\n";
+        if (!good)
+            out << "no lock: cold start at " << mhz(channel) << " MHz "
+                << (!run.calibrated ? "did not calibrate" : run.lock < 0 ? "never locked" : "did not settle within 1 kHz")
+                << "\n";
+        cold_start_us = std::max(cold_start_us, us);
+    }
+    out << "cold_start_us = " << cold_start_us << "\n";
+
+    double hop_us = 0.0;
+    const double low = channels.front();
+    const double high = channels.back();
+    for (const auto& [from, to] : {std::pair<double, double>{low, high}, std::pair<double, double>{high, low}}) {
+        const Settling run = hop(parameters, from, to, tolerance_hz);
+        const bool good = run.calibrated && run.lock >= 0.0 && run.settle >= 0.0;
+        const double us = good ? run.settle * 1e6 : unsettled_us;
+        const std::string name = "hop_" + mhz(from) + "_" + mhz(to);
+        out << name << "_settle_us = " << (run.settle >= 0 ? run.settle * 1e6 : unsettled_us) << "\n";
+        out << name << "_lock_us = " << (run.lock >= 0 ? run.lock * 1e6 : unsettled_us) << "\n";
+        if (!good)
+            out << "no lock: hop from " << mhz(from) << " to " << mhz(to) << " MHz "
+                << (!run.calibrated ? "did not calibrate" : run.lock < 0 ? "never locked" : "did not settle within 1 kHz")
+                << "\n";
+        hop_us = std::max(hop_us, us);
+    }
+    out << "hop_us = " << hop_us << "\n";
+
+    // jitter at the channel of the highest bandwidth, with the proportional pump's
+    // systematic mismatch plus 3 sigma, and again with none
+    const double jitter_channel = worst.bandwidth_high.channel > 0 ? worst.bandwidth_high.channel : 1842.0e6;
+    const ChannelResult* chosen = nullptr;
+    for (const ChannelResult& result : cold)
+        if (result.frequency == jitter_channel)
+            chosen = &result;
+    const int trim = chosen ? chosen->calibration.trim : 32;
+    double prop = 0.0, integral = 0.0;
+    systematic(parameters, trim, prop, integral);
+    const JitterResult with = jitter(parameters, jitter_channel, jitter_cycles,
+                                     worst_sign(prop) * parameters.mismatch_prop_3sigma,
+                                     worst_sign(integral) * parameters.mismatch_int_3sigma, jitter_low, jitter_high);
+    const JitterResult without = jitter(parameters, jitter_channel, jitter_cycles, 1.0 / (1.0 + prop) - 1.0,
+                                        1.0 / (1.0 + integral) - 1.0, jitter_low, jitter_high);
+    if (with.total < 0.0 || without.total < 0.0)
+        throw ModelError("the jitter run at " + mhz(jitter_channel) + " MHz did not lock");
+    out << std::setprecision(4);
+    out << "jitter_channel_mhz = " << mhz(jitter_channel) << "\n";
+    out << "jitter_trim = " << trim << "\n";
+    out << "mismatch_prop_systematic_pct = " << 100.0 * prop << "\n";
+    out << "mismatch_prop_3sigma_pct = " << 100.0 * parameters.mismatch_prop_3sigma << "\n";
+    out << "jitter_vco_ps = " << with.random.vco * 1e12 << "\n";
+    out << "jitter_pumps_ps = " << with.random.pumps * 1e12 << "\n";
+    out << "jitter_filter_ps = " << with.random.filter * 1e12 << "\n";
+    out << "jitter_edges_ps = " << with.random.edges * 1e12 << "\n";
+    out << "jitter_modulator_ps = " << with.modulator * 1e12 << "\n";
+    out << "jitter_modulator_no_mismatch_ps = " << without.modulator * 1e12 << "\n";
+    out << "jitter_no_mismatch_ps = " << without.total * 1e12 << "\n";
+    out << "pump_duty = " << with.pump_duty << "\n";
+    out << "jitter_ps = " << with.total * 1e12 << "\n";
+
+    // fractional spur
+    Spur spur;
+    spur.level = -400.0;
+    for (double channel : spur_channels(parameters.fref, static_cast<std::size_t>(spur_count))) {
+        const Spur found = fractional_spur(parameters, channel, spur_cycles, worst_sign(prop) * parameters.mismatch_prop_3sigma,
+                                           worst_sign(integral) * parameters.mismatch_int_3sigma);
+        out << std::setprecision(2) << "spur_" << mhz(channel) << "_dbc = " << found.level << "\n";
+        if (found.level > spur.level)
+            spur = found;
+    }
+    out << "frac_spur_channel_mhz = " << mhz(spur.channel) << "\n";
+    out << std::setprecision(4) << "frac_spur_offset_mhz = " << spur.offset / 1e6 << "\n";
+    out << std::setprecision(2) << "frac_spur_dbc = " << spur.level << "\n";
+    return 0;
+}
+
+int run_compare(const std::vector<std::string>& arguments, std::ostream& out)
+{
+    const Options options(arguments, {"params", "trace", "record", "div", "p", "threshold", "vdd", "int", "frac",
+                                      "band", "trim", "vint", "early-ps", "span-us"});
+    const LoopParameters parameters = LoopParameters::read(options.text("params"));
+    StartSettings start;
+    start.channel.integer = static_cast<int>(options.integer("int"));
+    const long fraction = options.integer("frac");
+    if (fraction < 0 || fraction >= (1L << 24))
+        throw ModelError("--frac must lie in 0 to 2^24 - 1");
+    start.channel.fraction = static_cast<std::uint32_t>(fraction);
+    start.band = static_cast<int>(options.integer("band"));
+    start.trim = static_cast<int>(options.integer("trim"));
+    if (start.band < 0 || start.band >= band_count || start.trim < 0 || start.trim >= trim_codes)
+        throw ModelError("band must lie in 0 to 15 and trim in 0 to 63");
+    start.vint = options.number("vint");
+    start.early = options.number("early-ps", 250.0) * 1e-12;
+    const double span = options.number("span-us", 2.0) * 1e-6;
+
+    // the run's divider codes, from the period that starts at each paired edge
+    PhaseTrace run = read_trace(options.text("trace"));
+    const double threshold = options.number("threshold");
+    const double vdd = options.number("vdd", 2.0 * threshold);
+    std::vector<std::string> bits;
+    {
+        std::istringstream list(options.text("p"));
+        std::string bit;
+        while (std::getline(list, bit, ','))
+            bits.push_back(bit);
+    }
+    if (bits.size() != 5)
+        throw ModelError("--p must name five columns, LSB first");
+    const Record record = Record::read(options.text("record"));
+    const std::vector<double> div = rising_edges(record.time(), record.column(options.text("div")), threshold,
+                                                 0.05 * vdd);
+    const CodeSource codes = period_codes(record, bits, div, threshold, vdd);
+    const std::size_t anchor = nearest_edge(div, run.time.front());
+    for (std::size_t k = 0; k < run.time.size(); ++k) {
+        if (anchor + k + 1 >= div.size())
+            break;
+        run.codes.push_back(codes(anchor + k));
+    }
+
+    const Comparison result = compare_runs(parameters, start, run, span);
+    out << std::fixed << std::setprecision(2);
+    out << "model_error_pct = " << result.error_pct << "\n";
+    out << "model_difference_rms_ps = " << result.difference_rms * 1e12 << "\n";
+    out << "run_rms_ps = " << result.reference_rms * 1e12 << "\n";
+    out << "compared_cycles = " << result.cycles << "\n";
+    out << "first_modulator_cycle = " << result.first_code << "\n";
+    return 0;
+}
+
+}  // namespace lifsynth::model

@@ -1,0 +1,94 @@
+// Loop figures of the model: margins over the channels, settling, jitter, spurs
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "analysis.hpp"
+#include "loop_parameters.hpp"
+#include "scenario.hpp"
+
+namespace lifsynth::model {
+
+struct ChannelResult {
+    double frequency = 0.0;
+    Calibration calibration;
+    OperatingPoint point;
+    Margins margins;
+};
+
+// Cold start at each channel in turn, or, with hops set, a cold start at the first
+// band edge, five full-band hops and then a hop to each channel in turn
+std::vector<ChannelResult> sweep_channels(const LoopParameters& parameters, const std::vector<double>& channels,
+                                          bool hops);
+
+struct Extreme {
+    double value = 0.0;
+    double channel = 0.0;
+};
+
+struct Extremes {
+    Extreme bandwidth_low;
+    Extreme bandwidth_high;
+    Extreme phase_margin_low;
+    int failures = 0;
+};
+
+// Extremes over channels that calibrated; a channel that failed or has no
+// crossover counts in failures
+Extremes extremes(const std::vector<ChannelResult>& results);
+
+struct Settling {
+    double lock = -1.0;
+    double settle = -1.0;
+    bool calibrated = false;
+};
+
+// Cold start at a channel: locked from the run with the modulator, settling within
+// tolerance from its twin with the exact ratio, both from the start write
+Settling cold_start(const LoopParameters& parameters, double channel, double tolerance);
+
+// Hop from a locked channel to another, timed from the hop's start write
+Settling hop(const LoopParameters& parameters, double from, double to, double tolerance);
+
+// Lock run with the modulator, sampled at every reference edge after settle
+struct PhaseRecord {
+    std::vector<double> phase;
+    double pump_duty = 0.0;
+    Calibration calibration;
+    double channel = 0.0;
+};
+
+PhaseRecord locked_phase(const LoopParameters& parameters, double channel, long cycles, double mismatch_prop,
+                         double mismatch_int);
+
+// One-sided phase spectrum of a sampled phase, Hann-windowed Welch segments with half overlap
+void phase_spectrum(const std::vector<double>& phase, double rate, std::size_t segment, std::vector<double>& frequency,
+                    std::vector<double>& density);
+
+// Peak amplitude of the tone at f in a sampled signal, Hann window
+double tone_amplitude(const std::vector<double>& signal, double rate, double f);
+
+struct JitterResult {
+    RandomJitter random;
+    double modulator = 0.0;
+    double total = 0.0;
+    double pump_duty = 0.0;
+};
+
+JitterResult jitter(const LoopParameters& parameters, double channel, long cycles, double mismatch_prop,
+                    double mismatch_int, double low, double high);
+
+struct Spur {
+    double level = -400.0;
+    double channel = 0.0;
+    double offset = 0.0;
+};
+
+// Channels whose low-order fractional spurs fall nearest the carrier
+std::vector<double> spur_channels(double fref, std::size_t count);
+
+Spur fractional_spur(const LoopParameters& parameters, double channel, long cycles, double mismatch_prop,
+                     double mismatch_int);
+
+}  // namespace lifsynth::model

@@ -1,0 +1,90 @@
+// Loop filter, vcm network and varactor lead-lags as one linear state equation
+#pragma once
+
+#include <array>
+#include <complex>
+#include <vector>
+
+#include "linear.hpp"
+#include "loop_parameters.hpp"
+
+namespace lifsynth::model {
+
+// Node voltages relative to the ideal vcm, and the two gate-bias lags
+enum State : int {
+    s_iprop,
+    s_vcmp,
+    s_vcm,
+    s_vprop,
+    s_vref,
+    s_iint,
+    s_opout,
+    s_vint,
+    s_lag_int,
+    s_lag_prop,
+    state_count
+};
+
+// Pump currents first, then the noise sources
+enum Input : int {
+    in_prop,
+    in_int,
+    in_rp,
+    in_r4p,
+    in_rv,
+    in_r4i,
+    in_rref,
+    in_opamp,
+    in_buffer,
+    input_count
+};
+
+using Vector = std::array<double, state_count>;
+
+// x(t) = E x(0) + G u for inputs held over t
+struct Propagator {
+    Matrix e;
+    Matrix g;
+
+    Vector apply(const Vector& x, double i_prop, double i_int) const;
+};
+
+class Filter {
+public:
+    explicit Filter(const LoopParameters& parameters);
+
+    const Matrix& a() const { return a_; }
+    const Matrix& b() const { return b_; }
+    std::vector<double> input(Input which) const;
+
+    // Closed-loop propagator over t; the pump inputs only
+    Propagator propagator(double t) const;
+
+    // Frequency deviation of the tank from the state, Hz, with the local slopes
+    std::vector<double> frequency_row(double ki, double kp) const;
+
+    // Effective control voltages behind the gate-bias lead-lags, absolute
+    double vint_effective(const Vector& x) const;
+    double vprop_effective(const Vector& x) const;
+    double vint(const Vector& x) const { return parameters_.vcm + x[s_vint]; }
+
+    // State set by the preset switches: the op-amp output at vpre, vint
+    // following it through R4i, and every other node at vcm
+    Vector preset(const Vector& x, double vpre) const;
+    // The preset state after t more of hold
+    Vector held(const Vector& x, double t) const;
+
+    // Output clamp of the op-amp
+    void clamp(Vector& x) const;
+
+    const LoopParameters& parameters() const { return parameters_; }
+
+private:
+    Vector derivative(const Vector& x, const std::array<double, input_count>& u) const;
+
+    LoopParameters parameters_;
+    Matrix a_;
+    Matrix b_;
+};
+
+}  // namespace lifsynth::model

@@ -1,0 +1,121 @@
+#include <cmath>
+#include <fstream>
+#include <sstream>
+#include <string>
+
+#include "check.hpp"
+#include "loop_parameters.hpp"
+
+using lifsynth::model::LoopParameters;
+using lifsynth::model::ModelError;
+using lifsynth::model::ParameterFile;
+
+namespace {
+
+std::string nominal_path() { return test::cases() + "/model_nominal.params"; }
+
+std::string nominal_text()
+{
+    std::ifstream input(nominal_path());
+    std::stringstream text;
+    text << input.rdbuf();
+    return text.str();
+}
+
+// error text of a parse that must fail, empty when it did not fail
+std::string failure(const std::string& text)
+{
+    try {
+        std::istringstream input(text);
+        LoopParameters::from(ParameterFile::parse(input, "case"));
+    } catch (const ModelError& error) {
+        return error.what();
+    }
+    return "";
+}
+
+std::string replaced(const std::string& from, const std::string& to)
+{
+    std::string text = nominal_text();
+    const auto at = text.find(from);
+    if (at == std::string::npos)
+        return "no '" + from + "' in the nominal file";
+    return text.replace(at, from.size(), to);
+}
+
+}  // namespace
+
+test::Register nominal("model parameters: nominal file", [](test::Checker& check) {
+    const LoopParameters p = LoopParameters::read(nominal_path());
+    check.near(p.rp, 11.42e3, 1e-6, "rp");
+    check.near(p.c4i_total(), 3.0e-12, 1e-18, "C4i'");
+    check.near(p.c4p_total(), 0.7e-12, 1e-18, "C4p'");
+    check.near(p.tuning[8].at(0.6), 1840e6, 1.0, "band 8 at v_mid");
+    check.near(p.ki(8, 0.6) / 1e6, 65.0 * std::pow(1840.0 / 1842.0, 3.0), 1e-6, "local Ki of band 8 at v_mid");
+    check.near(p.kp[8] / 1e6, 30.0 * std::pow(1840.0 / 1842.0, 3.0), 1e-6, "Kp of band 8");
+    check.near(p.pump_prop[32].up, 320e-6, 1e-12, "proportional pump at code 32");
+    check.near(p.pump_int[0].down, 20e-6, 1e-12, "integral pump at code 0");
+});
+
+test::Register tuning_inverse("model parameters: tuning curve and its inverse", [](test::Checker& check) {
+    const LoopParameters p = LoopParameters::read(nominal_path());
+    const double v = p.tuning[8].solve(1845e6);
+    check.near(p.tuning[8].at(v), 1845e6, 1.0, "f(solve(f))");
+    check(v > 0.6 && v < 0.75, "1845 MHz lies above v_mid in band 8");
+    check(std::isnan(p.tuning[8].solve(1900e6)), "a frequency out of the band's reach gives NaN");
+});
+
+test::Register pump_interpolation("model parameters: pump currents between given codes", [](test::Checker& check) {
+    std::string text = nominal_text();
+    const auto begin = text.find("table pump");
+    const auto end = text.find("end", begin);
+    text.replace(begin, end - begin,
+                 "table pump code prop_up_a prop_dn_a int_up_a int_dn_a\n"
+                 "0 100e-6 100e-6 10e-6 10e-6\n"
+                 "32 400e-6 300e-6 40e-6 40e-6\n"
+                 "63 800e-6 800e-6 80e-6 80e-6\n");
+    std::istringstream input(text);
+    const LoopParameters p = LoopParameters::from(ParameterFile::parse(input, "case"));
+    check.near(p.pump_prop[16].up, 200e-6, 1e-12, "geometric mean between codes 0 and 32");
+    check.near(p.pump_prop[32].up, 400e-6, 1e-12, "a given code is kept");
+    check.near(p.pump_prop[32].down, 300e-6, 1e-12, "down differs from up");
+});
+
+test::Register missing_file("model parameters: a missing file fails", [](test::Checker& check) {
+    bool failed = false;
+    try {
+        LoopParameters::read(test::scratch() + "/none.params");
+    } catch (const ModelError& error) {
+        failed = std::string(error.what()).find("cannot open") != std::string::npos;
+    }
+    check(failed, "a missing file must fail with 'cannot open'");
+});
+
+test::Register garbled("model parameters: garbled files fail", [](test::Checker& check) {
+    const struct {
+        std::string from;
+        std::string to;
+        std::string says;
+    } cases[] = {
+        {"rp_ohm = 11.42e3", "rp_ohm = 11.4k", "not a number"},
+        {"rp_ohm = 11.42e3", "", "rp_ohm is missing"},
+        {"rp_ohm = 11.42e3", "rp_ohms = 11.42e3", "rp_ohm is missing"},
+        {"cp_f = 2.0e-12", "cp_f = 2.0e-12\ncp_f = 2.0e-12", "given twice"},
+        {"cp_f = 2.0e-12", "cp_f = -2.0e-12", "must be positive"},
+        {"cp_f = 2.0e-12", "cp_f 2.0e-12", "expected 'name = value'"},
+        {"0 0.25 ", "0 0.25 1 ", "fields"},
+        {"table kp band kp_hz_per_v", "table kp band kp_hz", "no column kp_hz_per_v"},
+        {"\nend\n\ntable kp", "\n\ntable kp", "table"},
+        {"8 0.60 1840000000.000000", "8 0.60 1830000000.000000", "does not rise"},
+    };
+    for (const auto& entry : cases) {
+        const std::string text = replaced(entry.from, entry.to);
+        const std::string error = failure(text);
+        check(!error.empty(), "'" + entry.from + "' -> '" + entry.to + "' was accepted");
+        check(error.find(entry.says) != std::string::npos,
+              "'" + entry.to + "' failed with '" + error + "', not '" + entry.says + "'");
+    }
+    check(!failure("").empty(), "an empty file must fail");
+    check(failure("extra_ohm = 1\n" + nominal_text()).find("unknown parameters extra_ohm") != std::string::npos,
+          "an unknown name must fail");
+});
