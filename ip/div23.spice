@@ -1,5 +1,5 @@
 * CMOS 2/3 cell
-.subckt div23 clk p modin fo modout vdd vss
+.subckt div23 clk p modin fo modout en enb vdd vss
 
 * q_next = not (q or (modout and p)), modout_next = q and modin, fo = not q
 * Both registers are single-phase (TSPC) stages. The first copy runs at up to
@@ -38,6 +38,15 @@ xmn5 mb2 clk vss vss sg13_lv_nmos w=1u l=0.13u
 xmp6 modout my vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn6 modout clk mb3 vss sg13_lv_nmos w=1u l=0.13u
 xmn7 mb3 my vss vss sg13_lv_nmos w=1u l=0.13u
+
+* power-down
+* With en low every clock in the chain rests high, because the CML cell holds
+* fo0 high and each cell here then holds its fo high. These devices pull the
+* dynamic nodes into that state (q low, modout low), so that no stage rests
+* near mid-rail. Each of them meets only an off stack.
+xqoff qx enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xqon qy en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xmon my en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * fo drives the next cell's clock, about 12 fF of gates
 xfop fo q vdd vdd sg13_lv_pmos w=2u l=0.13u

@@ -3,9 +3,13 @@
 
 * chain
 x0 inp inn p0 mod1 en ibias fo0 mod0 vdd vss div23_cml
-x1 fo0 p1 mod2 fo1 mod1 vdd vss div23
-x2 fo1 p2 modin2 fo2 mod2 vdd vss div23
-x3 clk3 p3 vdd fo3 mod3 vdd vss div23
+x1 fo0 p1 mod2 fo1 mod1 en enb vdd vss div23
+x2 fo1 p2 modin2 fo2 mod2 en enb vdd vss div23
+x3 clk3 p3 vdd fo3 mod3 en enb vdd vss div23
+
+* enable
+xenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * range extension, p4 low takes the last cell out
 xp4ip p4b p4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -31,7 +35,8 @@ xgn3 gb2 mod3 vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * last cell clock
 * The two inverters hold back the last cell's clock, which widens the margin
-* for p3 and p4 after a div edge.
+* for p3 and p4 after a div edge. With en low mod3 is low, so park is high and
+* the clock rests high with fo2d.
 xd1p fo2x fo2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xd1n fo2x fo2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xd2p fo2d fo2x vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -64,6 +69,9 @@ xrn5 rb2 q0 vss vss sg13_lv_nmos w=1u l=0.13u
 xrp6 rq ry vdd vdd sg13_lv_pmos w=1u l=0.13u
 xrn6 rq q0 rb3 vss sg13_lv_nmos w=1u l=0.13u
 xrn7 rb3 ry vss vss sg13_lv_nmos w=1u l=0.13u
+* With en low q0 stays low and rq would float, so it is pulled low. div then
+* gives no edge when en rises.
+xroff rq enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * output, held low while en is low (last stage sized for about 30 fF)
 xop1 divb rq vdd vdd sg13_lv_pmos w=1u l=0.13u
