@@ -2,14 +2,23 @@ vco varactor load on vint and vprop
 .include ip/vco.spice
 .include ip/coil.spice
 .include ip/bias.spice
+.include sg13g2_stdcell.spice
 
 vsup vdd 0 dc {vdd}
-ven en 0 dc {vdd}
-vb0 band0 0 dc {vdd}
-vb1 band1 0 dc {vdd}
-vb2 band2 0 dc {vdd}
-vb3 band3 0 dc 0
+vdig vddd 0 dc {vdd}
 xbias en vcm v_lo v_mid v_hi ibias_cpp ibias_cpi ibias_lf ibias ibias_div ibias_lo vdd 0 bias
+
+* enable and band 8 through kit inverters
+ven en_b 0 dc 0
+xinv_en en en_b vddd 0 sg13g2_inv_1
+vb0 band0_b 0 dc 0
+vb1 band1_b 0 dc 0
+vb2 band2_b 0 dc 0
+vb3 band3_b 0 dc {vdd}
+xinv_b0 band0 band0_b vddd 0 sg13g2_inv_1
+xinv_b1 band1 band1_b vddd 0 sg13g2_inv_1
+xinv_b2 band2 band2_b vddd 0 sg13g2_inv_1
+xinv_b3 band3 band3_b vddd 0 sg13g2_inv_1
 
 vvint vint 0 dc {vdd/2} ac 1
 vvprop vprop 0 dc {vdd/2} ac 0
