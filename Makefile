@@ -4,26 +4,25 @@ CXX ?= g++
 CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra
 CORNER ?= tt
 
-.PHONY: all test loop loop-behavioural signoff clean
+.PHONY: all test signoff clean
 all:
 
 include rtl/rtl.mk
 include model/model.mk
+include benches/benches.mk
 
 all: cosim measure
 test: all cosim-test
 
-# closed loop on transistors at one corner, outside signoff
-loop: all
-	LIFSYNTH_WORK=$(CURDIR)/$(BUILD)/loop/$(CORNER) LIFSYNTH_CORNER=$(CORNER) bash benches/loop.sh
-
-# the same start with the bring-up models of every block but the divider
-loop-behavioural: all
-	LIFSYNTH_WORK=$(CURDIR)/$(BUILD)/loop/behavioural \
-	LIFSYNTH_BEHAV="bias pfd chargepump loopfilter vco lobuf coil" bash benches/loop.sh
-
 signoff: all
 	signoff run signoff/lifsynth.toml
+
+# whole transistor loop from the settling run's start, outside CI; it takes the
+# oscillator fit that make loop leaves at the same corner
+LOOP_FIT ?= $(BUILD)/loop/$(CORNER)/fit.txt
+.PHONY: loop-transistor
+loop-transistor: all
+	LIFSYNTH_CORNER=$(CORNER) bash benches/loop_transistor.sh $(LOOP_FIT) $(BUILD)/loop-transistor/$(CORNER)
 
 clean:
 	rm -rf $(BUILD)

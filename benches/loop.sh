@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Closed loop at one corner: band and vint presets, the locked run, its measurement
+# Loop bench at one corner: band search, oscillator fit, settling run, ten cycles
 set -euo pipefail
 root=$PWD
 . benches/lib/spice_env.sh
@@ -7,36 +7,41 @@ root=$PWD
 corner=${SIGNOFF_CORNER:-${LIFSYNTH_CORNER:-tt}}
 work=${SIGNOFF_DIR:-${LIFSYNTH_WORK:-$root/build/loop/$corner}}
 mkdir -p "$work"
-behavioural=" ${LIFSYNTH_BEHAV:-} "
-tstep=${LIFSYNTH_TSTEP:-20p}
-settle=${LIFSYNTH_SETTLE_US:-2.2}
-# ngspice cuts trtol to 1 once there are XSPICE bridges, which tripled the
-# loop's time points, so it is set back explicitly
-xtrtol=${LIFSYNTH_XTRTOL:-15}
+
+# Decks with a tank step at tstep, the step of the ten cycles, and every fit is made
+# there (DR-16). The band search reads each band after band_settle or band_trial
+# (DR-17). The fit starts from a settled state and reads its first plateau after
+# fit_settle.
+tstep=5e-12
+band_settle=250e-9
+band_trial=120e-9
+fit_settle=50e-9
+plateau=80e-9
+dvint=0.05
+dvprop=0.3
+# Settling run: closed for 7 us, which shows a lock at 5 us with its 2 us hold. The
+# step limit keeps the frequency that d_osc reads no older than 0.5 ns.
+settle_length=7e-6
+settle_step=0.5e-9
+
+# Outside signoff, LIFSYNTH_SETTLE_LENGTH shortens the settling run, and
+# LIFSYNTH_REUSE=1 keeps the result of every deck that an earlier run in the same
+# folder made from the same text.
+reuse=0
+if [ -z "${SIGNOFF_DIR:-}" ]; then
+  settle_length=${LIFSYNTH_SETTLE_LENGTH:-$settle_length}
+  reuse=${LIFSYNTH_REUSE:-0}
+fi
 
 # channel 1842.0 MHz, fractional
 int_ratio=17
 frac=11937634
 fref=104e6
-ftarget=$(awk -v n=$int_ratio -v f=$frac -v r=$fref 'BEGIN { printf "%.6f", r * (n + f / 16777216) / 1e6 }')
+ftarget=$(awk -v n=$int_ratio -v f=$frac -v r=$fref 'BEGIN { printf "%.6f", r * (n + f / 16777216) }')
+tvco=$(awk -v f=$ftarget 'BEGIN { printf "%.6e", 1 / f }')
 
 # models and cells
-if [ -n "${SIGNOFF_HEADER:-}" ]; then
-  models=$SIGNOFF_HEADER
-  cells=$SIGNOFF_NETLIST
-  vdd=$SIGNOFF_VDD
-else
-  spice_env "$work"
-  models=$work/models.spice
-  cells=$work/cells.spice
-  corner_header "$corner" > "$models"
-  vdd=$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$models")
-  for cell in bias pfd chargepump loopfilter vco coil div23_cml div23 lobuf; do
-    if [[ $behavioural == *" $cell "* ]]; then cat "benches/behav/$cell.spice"; else cat "ip/$cell.spice"; fi
-  done > "$cells"
-fi
-# ngspice holds one d_cosim model a process, and the modulator takes it, so the
-# divider is never replaced by a Verilog stand-in
+bench_models "$work" "$corner" bias pfd chargepump loopfilter vco coil div23_cml div23 lobuf
 cp ip/mmd.spice "$work/mmd.spice"
 grep -v '^\.include' ip/lifsynth_analog.spice > "$work/analog.spice"
 
@@ -44,245 +49,190 @@ grep -v '^\.include' ip/lifsynth_analog.spice > "$work/analog.spice"
 kit=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 if [ -n "${SIGNOFF_HEADER:-}" ]; then
   : > "$work/kit.spice"
-  for cell in sg13g2_dfrbpq_1 sg13g2_buf_4; do
+  for cell in sg13g2_buf_1 sg13g2_buf_2 sg13g2_buf_4 sg13g2_dfrbpq_1 sg13g2_tiehi sg13g2_tielo; do
     grep -qi "^\.subckt $cell " "$cells" || awk -v c="$cell" 'tolower($1) == ".subckt" && $2 == c { on = 1 } on { print } on && tolower($1) == ".ends" { on = 0 }' "$kit" >> "$work/kit.spice"
   done
 else
   cp "$kit" "$work/kit.spice"
 fi
 
-# start-up kick for the tank; ngspice crashes on .ic at the behavioural oscillator's nodes
-kick='.ic v(lp)={vdd_run/2+0.1} v(ln)={vdd_run/2-0.1}'
-[[ $behavioural == *" vco "* ]] && kick='* no kick'
+divider=$root/build/behav/lifsynth_divider_cosim.so
+[ -f "$divider" ] || { echo "missing $divider: run make behav" >&2; exit 1; }
+ln -sf "$divider" "$work/lifsynth_divider_cosim.so"
+measure=$root/build/bin/lifsynth_measure
+[ -x "$measure" ] || { echo "missing $measure: run make measure" >&2; exit 1; }
 
-cosim=$root/build/cosim/lifsynth_mash_cosim.so
-[ -f "$cosim" ] || { echo "missing $cosim: run make cosim" >&2; exit 1; }
-
-# run DECKNAME: assembles and runs one deck from the body on stdin
-run() {
-  local name=$1
+# deck NAME TEMPLATE PARAMETERS INCLUDES...: the template's title, the includes and the
+# parameters, then the rest of the template, run in the work folder
+deck() {
+  local name=$1 template=$2 parameters=$3
+  shift 3
   {
-    echo "lifsynth loop $name"
+    head -1 "$template"
     echo ".include $models"
     echo ".include $cells"
     echo ".include $work/kit.spice"
-    echo ".include $work/mmd.spice"
-    echo ".include $work/analog.spice"
-    echo ".include $root/benches/polyphase_load.spice"
-    echo ".param ftarget=${ftarget}e6 tref={1/$fref}"
-    cat
-  } > "$work/$name.sp"
-  (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1) || { echo "ngspice failed in $name, see $work/$name.log" >&2; exit 1; }
-  if grep -Eiq '^(error|fatal)|timestep too small|simulation\(s\) aborted' "$work/$name.log"; then
+    for extra in "$@"; do echo ".include $extra"; done
+    echo ".param vdd_run=$vdd $parameters"
+    tail -n +2 "$template"
+  } > "$work/$name.next"
+  if [ "$reuse" = 1 ] && cmp -s "$work/$name.next" "$work/$name.sp" && [ -s "$work/$name.cpu" ] \
+     && ! grep -Eiq "$failure" "$work/$name.log"; then
+    echo "reusing the run of $name.sp" >&2
+    rm "$work/$name.next"
+    return
+  fi
+  mv "$work/$name.next" "$work/$name.sp"
+  local TIMEFORMAT=%U
+  { time (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1); } 2> "$work/$name.cpu" \
+    || { rm -f "$work/$name.cpu"; echo "ngspice failed in $name, see $work/$name.log" >&2; exit 1; }
+  if grep -Eiq "$failure" "$work/$name.log"; then
+    rm -f "$work/$name.cpu"
     echo "ngspice reported an error in $name, see $work/$name.log" >&2; exit 1
   fi
 }
+failure='^(error|fatal)|timestep too small|simulation\(s\) aborted|in the past|impossible delay'
 
-# value NAME LOG: the last 'NAME = number' of a log
+# value NAME FILE: the last 'NAME = number' of a log
 value() {
   awk -v n="$1" '$1 == n && $2 == "=" { v = $3 } END { if (v == "") exit 1; print v }' "$2" \
     || { echo "no $1 in $2" >&2; exit 1; }
 }
 
-# loop body: the analog top, the p register, the reference path, supplies
-loop_body() {
-  local band=$1 vpre=$2 tref_delay=$3 t_close=$4
-  cat <<DECK
-.param vdd_run=$vdd band=$band
-vdda vdda 0 {vdd_run}
-vddd vddd 0 {vdd_run}
-
-* band and trims from the calibration, mid trim on both pumps
-vb0 band0 0 {vdd_run*(floor(band/1)-2*floor(band/2))}
-vb1 band1 0 {vdd_run*(floor(band/2)-2*floor(band/4))}
-vb2 band2 0 {vdd_run*(floor(band/4)-2*floor(band/8))}
-vb3 band3 0 {vdd_run*(floor(band/8)-2*floor(band/16))}
-vtlo tlo 0 0
-vthi thi 0 {vdd_run}
-
-* preset and closure from the sequencer
-ven en 0 {vdd_run}
-vclose close 0 pwl(0 0 $t_close 0 {$t_close+50p} {vdd_run})
-vhold hold 0 pwl(0 {vdd_run} $t_close {vdd_run} {$t_close+50p} 0)
-vpresrc vpresrc 0 $vpre
-xrpre vpresrc vpre 0 rppd w=1u l=4u
-
-xtop ref_pfd p0 p1 p2 p3 p4 band0 band1 band2 band3
-+ tlo tlo tlo tlo tlo thi tlo tlo tlo tlo tlo thi
-+ en close hold vpre lp ln lo_p lo_n div vdda 0 lifsynth_analog
-xcoil lp ln coil
-
-* LO into the receiver's polyphase network
-xload lo_p lo_n pin_p pin_n 0 polyphase_load
-
-* reference: 104 MHz through a source resistance and kit buffers
-vrefsrc refsrc 0 pulse(0 {vdd_run} $tref_delay 100p 100p {tref/2-100p} {tref})
-xrref refsrc refr 0 rppd w=1u l=2u
-xbref1 ref_b1 refr vddd 0 sg13g2_buf_4
-xbref2 ref_pfd ref_b1 vddd 0 sg13g2_buf_4
-
-* modulator through d_cosim, clocked by div
-.model mash_in adc_bridge(in_low={vdd_run/2-0.05} in_high={vdd_run/2+0.05} rise_delay=1p fall_delay=1p)
-.model mash_out dac_bridge(out_low=0 out_high={vdd_run} t_rise=60p t_fall=60p)
-.model mash d_cosim simulation="$cosim" delay=100p
-* the Verilated model takes reset on a falling edge only
-vrstn rstn 0 pwl(0 {vdd_run} 0.5n {vdd_run} 0.6n 0 5n 0 5.1n {vdd_run})
-amash_in [div rstn] [ddiv drstn] mash_in
-amash [ddiv drstn] [dq4 dq3 dq2 dq1 dq0] mash
-amash_out [dq0 dq1 dq2 dq3 dq4] [d0 d1 d2 d3 d4] mash_out
-
-* p register of kit flip-flops clocked by div; with kit buffers in its place
-* the operating point failed
-xp0 p0 div d0 vddd vddd 0 sg13g2_dfrbpq_1
-xp1 p1 div d1 vddd vddd 0 sg13g2_dfrbpq_1
-xp2 p2 div d2 vddd vddd 0 sg13g2_dfrbpq_1
-xp3 p3 div d3 vddd vddd 0 sg13g2_dfrbpq_1
-xp4 p4 div d4 vddd vddd 0 sg13g2_dfrbpq_1
-
-bvd vd 0 v = v(lp) - v(ln)
-.option method=trap rshunt=1e12
-* The p register and the divider latches have many operating points; without
-* a hint at ratio 17 the operating point fails and ngspice falls back to a slow
-* transient start.
-.nodeset v(p0)={vdd_run} v(p1)=0 v(p2)=0 v(p3)=0 v(p4)={vdd_run}
-+ v(d0)={vdd_run} v(d1)=0 v(d2)=0 v(d3)=0 v(d4)={vdd_run}
-$kick
-DECK
+# cpu_minutes NAME: user CPU of a deck's ngspice, in minutes
+cpu_minutes() {
+  awk 'NF == 1 && $1 + 0 == $1 { printf "%.2f", $1 / 60; found = 1 } END { if (!found) exit 1 }' "$work/$1.cpu" \
+    || { echo "no CPU time for $1" >&2; exit 1; }
 }
 
-# 1. band search: four trials at v_mid, successive approximation, then the
-# nearer of the two counted bands that bracket the target
-vmid=$(awk -v v=$vdd 'BEGIN { print v / 2 }')
-trial_band() {
-  local band=$1
-  {
-    cat <<DECK
-.param vdd_run=$vdd band=$band
-vdda vdda 0 {vdd_run}
-vbias_en en 0 {vdd_run}
-xbias en vcm v_lo v_mid v_hi icpp icpi ilf ivco idiv ilo vdda 0 bias
-vvint vint 0 $vmid
-vvprop vprop 0 $vmid
-vb0 band0 0 {vdd_run*(floor(band/1)-2*floor(band/2))}
-vb1 band1 0 {vdd_run*(floor(band/2)-2*floor(band/4))}
-vb2 band2 0 {vdd_run*(floor(band/4)-2*floor(band/8))}
-vb3 band3 0 {vdd_run*(floor(band/8)-2*floor(band/16))}
-xvco vint vprop band0 band1 band2 band3 en ivco outp outn lp ln vdda 0 vco
-xcoil lp ln coil
-* divider and buffer inputs, estimated
-cload_p outp 0 40f
-cload_n outn 0 40f
-bvd vd 0 v = v(lp) - v(ln)
-.option method=trap rshunt=1e12
-$kick
-.tran 5p 22n 0 5p
-.control
-set num_threads=1
-run
-meas tran ta when v(vd)=0 rise=1 td=12n
-meas tran tb when v(vd)=0 rise=11 td=12n
-let f = 10 / (tb - ta) / 1e6
-echo "band_mhz = \$&f"
-.endc
-.end
-DECK
-  } | run "band_$band"
-  value band_mhz "$work/band_$band.log"
+# fit_oscillator: steps 1 to 3, which write $fit and $work/vcofit_figures.txt
+fit_oscillator() {
+  # 1. band search: four trials at v_mid by successive approximation in one run, then
+  # the nearer of the two counted bands that bracket the target
+  deck bands benches/bands.sp "tstep=10e-12 tsettle=$band_settle ttrial=$band_trial ftarget=$ftarget"
+  awk '$1 ~ /^band_[0-9]+$/ && $2 == "=" { sub(/band_/, "", $1); print $1, $3 }' "$work/bands.log" > "$work/bands.txt"
+  [ "$(wc -l < "$work/bands.txt")" -eq 4 ] || { echo "band search gave $(wc -l < "$work/bands.txt") trials, not 4" >&2; exit 1; }
+  read -r band fband < <(awk -v t=$ftarget '
+    $2 <= t && ($1 > low || low == "") { low = $1; flow = $2 }
+    $2 > t && ($1 < high || high == "") { high = $1; fhigh = $2 }
+    END {
+      if (low == "" && high == "") exit 1
+      if (low == "") { print high, fhigh; exit }
+      if (high == "") { print low, flow; exit }
+      if (t - flow <= fhigh - t) print low, flow; else print high, fhigh
+    }' "$work/bands.txt") || { echo "band search measured nothing" >&2; exit 1; }
+  echo "band = $band"
+
+  # 2. oscillator fit about the channel's vint, from the band's frequency at v_mid and
+  # the plan's Ki of 65 MHz/V
+  vprop0=$(awk -v v=$vdd 'BEGIN { print v / 2 }')
+  vint0=$(awk -v v=$vdd -v f=$fband -v t=$ftarget 'BEGIN {
+    x = v / 2 + (t - f) / 65e6
+    if (x < 0.3) x = 0.3
+    if (x > v - 0.3) x = v - 0.3
+    printf "%.4f", x }')
+  deck vcofit benches/vcofit.sp \
+    "tstep=$tstep band=$band vint0=$vint0 vprop0=$vprop0 dvint=$dvint dvprop=$dvprop tsettle=$fit_settle tplateau=$plateau" \
+    "$root/benches/polyphase_load.spice"
+  tank_peak=$(value tank_peak_v "$work/vcofit.log")
+  tank_cm=$(value tank_cm_v "$work/vcofit.log")
+
+  # 3. divider delay at the tank's swing, taken at least 0.2 ns, a bound below any
+  # path through the CML cell, the retimer and the output stage
+  deck divdelay benches/divdelay.sp "tstep=$tstep ftank=$ftarget tank_peak=$tank_peak tank_cm=$tank_cm" \
+    "$work/mmd.spice"
+  delay_a=$(value div_delay_0 "$work/divdelay.log")
+  delay_b=$(value div_delay_1 "$work/divdelay.log")
+  div_delay=$(awk -v a=$delay_a -v b=$delay_b -v t=$tvco 'BEGIN {
+    if (a - b > 5e-12 || b - a > 5e-12) exit 1
+    d = (a + b) / 2
+    while (d < 0.2e-9) d += t
+    printf "%.4e", d }') || { echo "divider delay differs between edges: $delay_a, $delay_b s" >&2; exit 1; }
+
+  "$measure" vcofit --record "$work/vcofit_record.txt" --tank 'v(vd)' --vint 'v(vint)' --vprop 'v(vprop)' \
+    --iint 'i(vvint)' --iprop 'i(vvprop)' --from "$(awk -v t=$fit_settle 'BEGIN { print t - 30e-9 }')" \
+    --vint0 "$vint0" --vprop0 "$vprop0" --band "$band" --tstep "$tstep" --div-delay "$div_delay" \
+    --target "$ftarget" --out "$fit" | tee "$work/vcofit_figures.txt"
+  echo "div_delay_ns = $(awk -v d=$div_delay 'BEGIN { print d * 1e9 }')"
+  echo "tank_peak_v = $tank_peak"
 }
 
-code=0
-: > "$work/bands.txt"
-for bit in 8 4 2 1; do
-  trial=$((code + bit))
-  f=$(trial_band $trial)
-  echo "$trial $f" >> "$work/bands.txt"
-  if awk -v f=$f -v t=$ftarget 'BEGIN { exit !(f <= t) }'; then code=$trial; fi
-done
-band=$(awk -v t=$ftarget '
-  $2 <= t && ($1 > low || low == "") { low = $1; flow = $2 }
-  $2 > t && ($1 < high || high == "") { high = $1; fhigh = $2 }
-  END {
-    if (low == "" && high == "") exit 1
-    if (low == "") { print high; exit }
-    if (high == "") { print low; exit }
-    print (t - flow <= fhigh - t) ? low : high
-  }' "$work/bands.txt") || { echo "band search measured nothing" >&2; exit 1; }
-echo "band = $band"
+fit=$work/fit.txt
+fit_oscillator
+band=$(value band "$fit")
+vpre=$(value vint_preset_v "$work/vcofit_figures.txt")
+div_delay=$(value div_delay_s "$fit")
+awk -F' = ' 'NF == 2 { printf ".param %s=%s\n", $1, $2 }' "$fit" > "$work/fit.param"
 
-# 2. vint preset: the closed-off loop at two vint values, then the interpolated one
-prerun() {
-  local name=$1 vpre=$2
-  { loop_body "$band" "$vpre" 0 1 | sed 's/^vclose .*/vclose close 0 0/; s/^vhold .*/vhold hold 0 {vdd_run}/'
-    cat <<DECK
-.tran 5p 46n 0 $tstep
-.control
-set num_threads=1
-set xtrtol=$xtrtol
-run
-meas tran ta when v(vd)=0 rise=1 td=20n
-meas tran tb when v(vd)=0 rise=41 td=20n
-let f = 40 / (tb - ta) / 1e6
-echo "f_mhz = \$&f"
-meas tran tdiv when v(div)=$vmid rise=1 td=34n
-meas tran tref when v(ref_pfd)=$vmid rise=1 td=10n
-echo "tdiv = \$&tdiv"
-echo "tref_edge = \$&tref"
-.endc
-.end
-DECK
-  } | run "$name"
-}
-
-va=$(awk -v v=$vdd 'BEGIN { print 0.42 * v }')
-vb=$(awk -v v=$vdd 'BEGIN { print 0.58 * v }')
-prerun pre_a "$va"
-prerun pre_b "$vb"
-fa=$(value f_mhz "$work/pre_a.log")
-fb=$(value f_mhz "$work/pre_b.log")
-vstar=$(awk -v a=$va -v b=$vb -v fa=$fa -v fb=$fb -v t=$ftarget 'BEGIN {
-  if (fb == fa) exit 1
-  v = a + (t - fa) * (b - a) / (fb - fa); print v }') || { echo "flat tuning between $va and $vb V" >&2; exit 1; }
-awk -v v=$vstar -v d=$vdd 'BEGIN { exit !(v > 0.2 && v < d - 0.2) }' \
-  || { echo "vint preset $vstar V is outside the usable range; band $band does not reach $ftarget MHz" >&2; exit 1; }
-prerun pre_c "$vstar"
-fc=$(value f_mhz "$work/pre_c.log")
-tdiv=$(value tdiv "$work/pre_c.log")
-tref_edge=$(value tref_edge "$work/pre_c.log")
-echo "vint_preset_v = $vstar"
-echo "preset_mhz = $fc"
-
-# 3. closed loop: reference 250 ps ahead of the divider edge, loop closed 1 ns before it
+# 4. settling run, first open for 60 ns to find the div and reference edges. Everything
+# before the loop closes is the same in both runs, so the closed run reproduces them
+# with div moved by the change of the divider's delay.
 tref=$(awk -v r=$fref 'BEGIN { printf "%.9e", 1 / r }')
-# the pre-run source starts at 0 with its 50% point at 50 ps; lag is the buffer delay
-delay=$(awk -v d=$tdiv -v e=$tref_edge -v t=$tref 'BEGIN {
-  lag = e - 50e-12 - int(e / t) * t
-  first = d - 250e-12 - 50e-12 - lag
-  first -= int(first / t) * t
-  printf "%.6e", first }')
-tclose=$(awk -v d=$tdiv 'BEGIN { printf "%.6e", d - 1.25e-9 }')
-tstop=$(awk -v c=$tclose -v s=$settle 'BEGIN { printf "%.6e", c + s * 1e-6 }')
-{ loop_body "$band" "$vstar" "$delay" "$tclose"
-  cat <<DECK
-.tran 5p $tstop 0 $tstep
-.control
-set num_threads=1
-set xtrtol=$xtrtol
-set wr_singlescale
-set wr_vecnames
-run
-rusage all
-wrdata loop_record.txt v(ref_pfd) v(div) v(lp) v(ln) v(p0) v(p1) v(p2) v(p3) v(p4) v(xtop.vint) v(xtop.vprop)
-meas tran ianalog avg i(vdda) from={$tstop-2u} to=$tstop
-let power = -ianalog * $vdd * 1e3
-echo "power_mw = \$&power"
-.endc
-.end
-DECK
-} | run closed
+probe_delay=0.2e-9
+deck settle_open benches/settle.sp \
+  "vpre=$vpre tref_delay=0 tclose=1 tstop=60e-9 tmax=$settle_step divider_delay=$probe_delay probe_from=40e-9" \
+  "$work/analog.spice" "$root/benches/behav/vco.spice" "$work/fit.param"
+div_edge=$(value div_edge_s "$work/settle_open.log")
+ref_edge=$(value ref_edge_s "$work/settle_open.log")
+buffer_delay=$(value buffer_delay_s "$work/settle_open.log")
 
-value power_mw "$work/closed.log" | sed 's/^/power_mw = /'
-awk -F= '/^Total analysis time/ { gsub(/ /, "", $2); print "closed_loop_analysis_s = " $2 }' "$work/closed.log"
-"$root/build/bin/lifsynth_measure" lock --record "$work/loop_record.txt" \
-  --ref 'v(ref_pfd)' --div 'v(div)' --vco-p 'v(lp)' --vco-n 'v(ln)' \
-  --p 'v(p0),v(p1),v(p2),v(p3),v(p4)' --latency 0 --threshold "$vmid" \
-  --int $int_ratio --frac $frac --fref $fref --start "$tclose" --trace "$work/lock_trace.txt"
+# The phase error that the loop removes is the mean of the ref-to-div error, and the
+# modulator's accumulated quantization phase moves each div edge by up to about a
+# nanosecond from that mean. The divider alone, run from the same reset, gives the
+# ratios of the whole run, so the reference is placed 250 ps ahead of the mean div
+# phase rather than of one div edge.
+deck sequence benches/behav/sequence.sp "fvco=$ftarget tstop=$(awk -v l=$settle_length 'BEGIN { print l + 0.2e-6 }')"
+level=$(awk -v v=$vdd 'BEGIN { print v / 2 }')
+anchor=$(value div_index "$work/settle_open.log")
+quantization=$(awk -v level=$level -v anchor=$anchor -v cycles="$(awk -v l=$settle_length -v r=$fref 'BEGIN { print int(l * r) }')" \
+  -v n=$int_ratio -v f=$frac -v t=$tvco 'NR > 1 {
+    if (previous < level && $2 >= level) { edges++; sample = $1 + 4e-9; code = -1 }
+    if (code < 0 && edges > 0 && $1 >= sample) {
+      code = ($3 >= level) + 2 * ($4 >= level) + 4 * ($5 >= level) + 8 * ($6 >= level) + 16 * ($7 >= level)
+      ratio[edges] = code }
+    previous = $2 }
+  END {
+    if (edges < anchor + cycles) exit 1
+    s = 0; sum = 0
+    for (j = anchor; j < anchor + cycles; j++) { sum += s; s += ratio[j] - n - f / 16777216 }
+    printf "%.4e", t * sum / cycles }' "$work/sequence_record.txt") \
+  || { echo "the divider sequence is shorter than the settling run" >&2; exit 1; }
+echo "start_quantization_ps = $(awk -v q=$quantization 'BEGIN { printf "%.1f", q * 1e12 }')"
+
+# the behavioural divider's delay is the fitted one less half the bridge ramp and the
+# buffer, and at least 50 ps, so that d_cosim rarely has to cut a time step
+divider_delay=$(awk -v d=$div_delay -v b=$buffer_delay -v t=$tvco 'BEGIN {
+  x = d - 25e-12 - b
+  while (x < 50e-12) x += t
+  printf "%.6e", x }')
+read -r tref_delay tclose tstop < <(awk -v d=$div_edge -v e=$ref_edge -v t=$tref -v x=$divider_delay \
+  -v p=$probe_delay -v q=$quantization -v l=$settle_length 'BEGIN {
+  div = d + x - p
+  reference = div - 250e-12 + q
+  lag = e - 50e-12 - int(e / t) * t
+  first = reference - 50e-12 - lag
+  first -= int(first / t) * t
+  closing = (reference < div ? reference : div) - 1e-9
+  printf "%.6e %.6e %.6e\n", first, closing, closing + l }')
+deck settle benches/settle.sp \
+  "vpre=$vpre tref_delay=$tref_delay tclose=$tclose tstop=$tstop tmax=$settle_step divider_delay=$divider_delay probe_from=$tclose" \
+  "$work/analog.spice" "$root/benches/behav/vco.spice" "$work/fit.param"
+for run in bands vcofit divdelay settle_open settle; do
+  [ -f "$work/$run.cpu" ] && echo "${run}_cpu_min = $(cpu_minutes $run)"
+done
+echo "settle_cpu_min_per_us = $(awk -v m="$(cpu_minutes settle)" -v l=$settle_length 'BEGIN { printf "%.2f", m / (l * 1e6) }')"
+echo "settle_points_per_ref_cycle = $(awk -v c=$tclose -v l=$settle_length -v t=$tref 'NR > 1 && $1 >= c { n++ } END { printf "%.1f", n / (l / t) }' "$work/settle_record.txt")"
+
+"$measure" settle --record "$work/settle_record.txt" --vco-toggles "$work/settle_osc.txt" \
+  --ref 'v(ref_pfd)' --div 'v(div_pfd)' --p 'v(p0),v(p1),v(p2),v(p3),v(p4)' \
+  --vint 'v(vint)' --vprop 'v(vprop)' --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --vdd "$vdd" \
+  --int $int_ratio --frac $frac --fref $fref --start "$tclose" \
+  --trace "$work/lock_trace.txt" --settled "$work/settled.txt"
+
+# 5. ten reference cycles of the whole loop on transistors, started in lock
+if [ -f benches/cycles.sh ]; then
+  bash benches/cycles.sh "$fit" "$work/settled.txt" "$work"
+else
+  echo "benches/cycles.sh is missing: the ten-cycle run is not built" >&2
+  exit 1
+fi

@@ -41,7 +41,7 @@ kit_cells() {
   : > "$out"
   local used
   used=$({ awk '{ print } tolower($1) == ".include" { while ((getline line < $2) > 0) print line; close($2) }' "$deck"; netlist_text; } \
-    | { grep -oE 'sg13g2_[a-z0-9]+_[0-9]+' || true; } | sort -u)
+    | { grep -oE 'sg13g2_[a-z0-9]+(_[0-9]+)?' || true; } | sort -u)
   for cell in $used; do
     netlist_text | grep -qi "^\.subckt $cell " && continue
     awk -v c="$cell" 'tolower($1) == ".subckt" && $2 == c { on = 1 } on { print } on && tolower($1) == ".ends" { on = 0 }' "$kit" >> "$out"
@@ -85,10 +85,7 @@ run() {
   for name in "$@"; do
     if [ "$(cat "$work/$name.status" 2>/dev/null)" != 0 ]; then
       echo "ngspice failed in $name, see $work/$name.log" >&2; status=1
-    # An echo of a figure that a deck failed to form is left to the figures read
-    # below, which fail when missing; other errors void the deck.
-    elif grep -Ei '^(error|fatal)|timestep too small|simulation\(s\) aborted' "$work/$name.log" \
-        | grep -Evq '^Error: &[A-Za-z_0-9]+: no such variable\.$'; then
+    elif grep -Eiq '^(error|fatal)|timestep too small|simulation\(s\) aborted' "$work/$name.log"; then
       echo "ngspice reported an error in $name, see $work/$name.log" >&2; status=1
     fi
   done

@@ -24,7 +24,7 @@ awk '
 bands=$(awk 'NR == 1 { print NF - 1 }' "$data/tuning.txt")
 
 gnuplot <<GP
-set terminal pngcairo size 640,420 font ",10"
+set terminal pngcairo size 640,420 font ",10" noenhanced
 set output "$out/tuning_curves.png"
 set xlabel "vint (V)"
 set ylabel "f (MHz)"
@@ -36,14 +36,14 @@ plot for [b=2:$bands+1] "$data/tuning.txt" using 1:b with linespoints pt 7 ps 0.
 GP
 
 gnuplot <<GP
-set terminal pngcairo size 640,420 font ",10"
+set terminal pngcairo size 640,420 font ",10" noenhanced
 set output "$out/lock_transient.png"
 set xlabel "time (us)"
 set ylabel "phase error (ps)"
 set grid
 set key top right
-set title "Closed loop on transistors, 1842.0 MHz, $corner (schematic, loop bench)"
-set label 1 "per-cycle errors from lifsynth_measure --trace" at graph 0.02, graph 0.06
+set title "Settling run, 1842.0 MHz, $corner (schematic, loop bench)"
+set label 1 "per-cycle errors from lifsynth_measure settle --trace" at graph 0.02, graph 0.06
 plot "$trace" using 1:2 every ::1 with points pt 7 ps 0.2 lc rgb "#b0b0b0" title "ref to div, raw", \
      "$trace" using 1:3 every ::1 with lines lw 1.5 lc rgb "#1f4e9e" title "less the modulator's phase"
 GP

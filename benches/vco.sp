@@ -327,6 +327,8 @@ alterparam enb = $&vddv
 reset
 op
 let ioff = -i(vsup)*1e6
+* kept as text: destroy all below removes the plot that holds the vector
+set ioff_text = "$&ioff"
 let i = 0
 while i < 19
   let j = i + 1
@@ -355,6 +357,7 @@ if voff < -5
   echo "error: power-down point failed to measure"
   quit 1
 end
+set voff_text = "$&voff"
 destroy all
 
 * tuning table
@@ -479,8 +482,8 @@ echo "kp_mhz_per_v = $&kp"
 echo "swing_v = $&vpkmid"
 echo "swing_min_v = $&swmin"
 echo "power_mw = $&power"
-echo "off_current_ua = $&ioff"
-echo "off_swing_v = $&voff"
+echo "off_current_ua = $ioff_text"
+echo "off_swing_v = $voff_text"
 echo "settle_runs_mean = $&runs_mean"
 echo "settle_runs_most = $&runs_most"
 .endc

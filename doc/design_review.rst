@@ -6,7 +6,9 @@ and who were given only the specification and the architecture. They worked conc
 cases by arithmetic and a per-cycle loop model, without circuit simulation. The
 table keeps every fault they could show, the fix taken into the architecture, and the
 test or run that covers it today. A second reading of the architecture, again without
-simulation, added the cases R2-1 to R2-3.
+simulation, added the cases R2-1 to R2-3. A review of the first closed loop, made with
+copies of its decks, added DR-12 to DR-20, and a second review of those repairs added
+DR-21 to DR-25.
 
 Severity is *serious* where the fault breaks a row of the specification or hides
 a broken one.
@@ -39,7 +41,11 @@ a broken one.
      - serious
      - Compare corrected errors of DR-1, aligned by the logged y, over the RMS of
        the transistor's corrected error in its first 2 us.
-     - None yet. The model is not built, and the row model_agreement is pending.
+     - The comparison is built (``lifsynth_model compare``) with the unit tests of
+       this case: an identical run scores 0, a shifted sequence is realigned, and
+       Kp × 1.5 scores above 20% (model_compare_test). The loop bench does not run
+       it yet, so model_agreement is pending, and the recorded comparison with the
+       whole transistor run is not made.
    * - DR-3
      - R4p loads the Rp-Cp node, which moved the proportional poles and left
        46° of phase margin at tt.
@@ -47,17 +53,22 @@ a broken one.
      - Poles placed with the loaded second-order term and the varactor counted
        in C4 (Cp 2.0 pF, R4p 40 kOhm with 0.3 pF, R4i 15 kOhm with 2.2 pF,
        Ci 29 pF).
-     - The lfac bench prints the filter's transimpedances at three corners
-       against Zp and Zi. The model's phase margin with trim forced two steps
-       each way is not built yet (pending).
+     - The lfac bench prints the filter's transimpedances with the VCO's varactors
+       attached at three corners against Zp (with Rv and the buffer in series) and
+       Zi: fc 1.007, 0.993 and 1.019 MHz, PM 60.4°, 58.2° and 61.8° (tt, slow,
+       fast, schematic). The model bench prints the phase margin over all channels
+       (56.0°, 55.0° and 57.5° at tt, slow and fast). The model's phase margin with trim forced two steps each way
+       is not built (pending).
    * - DR-4
      - Pump up/dn mismatch folds the ±1 ns modulator phase swing into the
        band; 5% on the proportional pump gives 1.5 ps of jitter at slow.
      - serious
      - Proportional pump within 1.5% and integral pump within 5% at 3σ, no
        bleed current.
-     - The pumpdc bench prints up/dn mismatch at both pump currents (schematic).
-       The model's jitter with and without mismatch is not built yet (pending).
+     - The pumpdc bench prints up/dn mismatch over 0.2 to 1.0 V at both pumps
+       (schematic). The model bench prints jitter with the 3σ mismatch and again
+       with none: 1.47 and 1.35 ps at slow, where the row is judged (estimate
+       from simulated sensitivities and device noise).
    * - DR-5
      - Modulator ratio changes cross the range-extension boundary at 16. If p
        changes inside a 2/3 cell's read window, that period is wrong by one
@@ -75,36 +86,44 @@ a broken one.
      - serious
      - Sample on the falling reference edge through a two-flop synchroniser and
        treat any change of the count difference as a slip.
-     - None yet. The control logic is not built (pending).
+     - lock_detect_tb (fractional lock with ±1.1 ns of dither held for 20 µs, an
+       extra or missing divider edge), ctrl_tb and the logic bench's fractional and
+       integer lock cases (rows logic_bench and logic_cases).
    * - DR-7
      - Lock was declared 0.6 us after closure while the VCO was still up to
        6.7 MHz off.
      - serious
      - locked needs the SETTLE wait (1150 cycles) and 64 slip-free cycles.
-     - None yet. The control logic is not built (pending).
+     - lock_detect_tb and the logic bench's case of a 10 MHz residual at closure,
+       in which locked must not assert before the twin run is within 1 kHz.
    * - DR-8
      - Binary search at v_mid ends in the band above the target, not the
        nearest, and sets cal_fail where a neighbour band would reach.
      - serious
      - Keep every trial count and pick the nearer of the two bracketing bands.
        Aim at 40% overlap and reach from v_mid with 2 MHz to spare.
-     - The vco bench prints overlap_pct and the reach margin over all channels.
-       The logic case and the model sweep of 376 channels are not built yet.
+     - band_search_tb (0.95 of a step both ways, ties, all 376 channels on a table
+       with uneven steps) and the logic bench's case of 0.95 of a step above and
+       below a band. The vco bench prints overlap_pct and the reach margin.
    * - DR-9
      - Bandwidth and phase margin were checked at two channels only with one Ki
        per band, and a hop scaled Icp the wrong way.
      - serious
      - All 376 channels with the local slope, five full-band hops,
        Icp_new = Icp_old·(f_old/f_new)³, local Ki within ×1.5.
-     - The vco bench prints the Ki spread of a band. The model sweep is not
-       built yet (pending).
+     - The model bench sweeps all 376 channels after a cold start and again after
+       five full-band hops (bandwidth_low, bandwidth_high, phase_margin). trim_tb
+       checks the hop rescale. bandwidth_high is not met at tt and fast (1.264 and
+       1.349 MHz, pending): Kp and the secant Kv of the trim are off the loop
+       values (doc/model.md).
    * - DR-10
      - Unaligned Kv windows and a linear trim gave more gain error than the
        loop tolerated.
      - serious
      - Kv windows on divider edges, exponential trim of 2.2% a step.
-     - The pumpdc bench prints the current at trim codes 0 to 63. The logic
-       and model tests are not built yet (pending).
+     - trim_tb (log2 against $ln, trim codes on four spans, unequal spans in both
+       orders) and ctrl_tb (Kv windows counted on divider edges, Kv·Icp within 7%).
+       The pumpdc bench prints the current at trim codes 0 to 63 in steps of 8.
    * - DR-11
      - Kit cells give a 0.35 to 0.76 ns reset pulse with no added delay, so a
        150 to 400 ps budget was impossible.
@@ -112,7 +131,8 @@ a broken one.
      - Budget 0.3 to 0.8 ns, no delay beyond a full reset at fast, and
        pulse × integral-pump mismatch + skew within 50 ps.
      - The pfd bench prints up and dn pulse widths at tt, slow and fast
-       (schematic). The extracted pfdcp bench with 10 samples is pending.
+       (schematic, 0.29 to 0.58 ns). The extracted pfdcp bench with 10 samples is
+       pending with the drawn pump.
    * - R2-1
      - Hops of mixed sizes ratchet the pump trim upwards: a scan up in single
        channels rounds every step to no change, and one hop back applies the
@@ -120,7 +140,8 @@ a broken one.
      - serious
      - Keep the frequency and the unrounded Icp of the last Kv measurement and
        compute every hop's trim code from those.
-     - None yet. The control logic and the model are not built (pending).
+     - trim_tb (a 200-channel scan up and one hop back, five full-band hops) and
+       the logic bench's hop up the band and back, which checks the trim code.
    * - R2-2
      - A static phase error bench that reads the proportional pump, or sums both
        pumps, passes while the loop misses the row, because only the integral
@@ -129,15 +150,161 @@ a broken one.
      - The figure is the ref-to-div offset at which the integral pump, at its
        40 uA bias with its output held at vcm, delivers zero net charge, mismatch
        included.
-     - The extracted pfdcp bench is not built (pending). The case holds on the
-       schematic: the detector and pump transfer (pdgain bench, tt, no
-       mismatch) puts the integral pump's zero net charge at a 90 ps offset,
-       where the proportional pump's is at -25 ps, so the loop's offset is
-       already above the 80 ps row before mismatch.
+     - The extracted pfdcp bench is not built (pending). On the schematic the
+       detector and pump transfer (pdgain bench, no mismatch) now puts the
+       integral pump's zero net charge at 3.0 ps at tt and 13.6 ps at slow,
+       after its switches were cut to one eighth (DR-15).
    * - R2-3
      - With a forced band 25 MHz below the channel the loop keeps slipping, but
        slips come 74 reference cycles apart, so 64 slip-free cycles let locked
        assert on a loop that never locked.
      - serious
      - Also require the last 500 cycles of the settle wait to be slip-free.
-     - None yet. The control logic is not built (pending).
+     - lock_detect_tb (a slip every 74 cycles never locks in 20000 cycles),
+       ctrl_tb and the logic bench's forced out-of-reach band, in which locked
+       never asserts in 100 µs.
+   * - DR-12
+     - The proportional pump's equalizing amplifier compared the replica with out
+       itself, and on the Rp-Cp load the pump was a relaxation oscillator at about
+       3.4 MHz. This was the first closed loop's oscillation.
+     - blocks lock
+     - The amplifier compares the replica with out through a 0.3 µs low-pass
+       (0.6 MΩ of rhigh and 0.5 pF), so the up current is fixed within a
+       reference cycle (doc/pfd_pump.md).
+     - The pumptf bench (PFD and both pumps into the real loop filter, three
+       corners, schematic): a constant 100 ps offset gives a tone of 1.0, 1.7
+       and 0.5% of the mean charge, the modulator sequence a charge error of
+       5.2, 3.5 and 7.8% rms, and a 3.1 MHz sine of 200 ps a gain of 1.03, 1.01
+       and 1.03 with -4.0°, -5.0° and -2.7° (tt, slow, fast). The settling run locks at every corner (rows lock and
+       lock_typical).
+   * - DR-13
+     - Rp-Cp returned to vcm, the integrator's + input, so every pump pulse
+       kicked vcm and the op-amp copied it onto vint.
+     - blocks lock
+     - Rp-Cp return to vcmp (25 pF of MIM) through Rv (500 Ω of rppd) from vcm,
+       10 pF on vcm, and the op-amp's + input takes vcm through 100 kΩ and 20 pF.
+     - The vcmkick bench loads vcm as the loop does: peak v(vcm)/v(iprop) up to
+       1 GHz 0.037, 0.040 and 0.034, and 0.019, 0.024 and 0.015 mV at the
+       op-amp's + input under 320 µA for 1 ns (tt, slow, fast, schematic).
+   * - DR-14
+     - The proportional pump's output spans 0.34 to 0.98 V under the modulator,
+       and at slow the up current collapsed below 0.35 V. The benches held out at
+       vdd/2 and could not show it.
+     - misses rows
+     - The equalizer adds NMOS-pair and PMOS-pair difference currents to a fixed
+       unit, so a pair out of range loses gain but never moves the up current.
+       Smaller source and switch devices cut the charge sharing.
+     - pumpdc sweeps out from 0.2 to 1.0 V and prints the window of 1.5%:
+       0.20 to 0.94 V, 0.20 to 0.87 V and 0.20 to 1.00 V (tt, slow, fast). pdgain drives the real filter and reads the
+       current through a 0 V meter.
+   * - DR-15
+     - Both pumps had the same switches, so the integral pump's switch charge put
+       its zero net charge at +90 ps.
+     - misses a row
+     - The integral pump is the proportional one scaled to one eighth, switches
+       included, inside the same cell.
+     - pdgain prints the zero-net-charge offset: 3.0 ps at tt and 13.6 ps
+       at slow for the integral pump (schematic, no mismatch). The extracted
+       pfdcp bench is pending with the drawn pump.
+   * - DR-16
+     - The loop deck stepped at 20 ps, where trap runs the tank about 8 MHz slow,
+       and the step changes when the loop closes.
+     - weakens lock and model figures
+     - Every deck with the tank in the loop bench runs at a 5 ps maximum step, and
+       the fit is made at that step.
+     - The vco_step bench measures the frequency error against 2.5 ps: -0.33 MHz
+       at 4 ps, about -0.5 MHz at 5 ps and -2.05 MHz at 10 ps, and the change when
+       the loop's edges cut the step stays under 0.05 MHz (tt, schematic,
+       doc/vco.md).
+   * - DR-17
+     - The vco bench and the loop's presets read frequencies 4 to 42 ns after a
+       step while the gate-bias nodes settle over 22 to 54 ns, and Kp and Ki fall
+       above a few MHz.
+     - weakens figures
+     - Frequencies are read from a settled state (the vco bench's settled start
+       values, the fit's secant start), and the fit and the model carry a
+       lead-lag for Kp and Ki.
+     - The vco bench (settled tuning table, three corners), the oscillator fit of
+       the loop bench (lead-lag of each control), and the model's Kp(s) and
+       Ki(s) from its own decks.
+   * - DR-18
+     - The varactor gate taps had no capacitor, which alone gave about
+       -121 dBc/Hz at 1 MHz, over the -122 budget.
+     - weakens jitter
+     - 20 pF of MIM on each tap, and the tap network in the VCO's noise estimate.
+     - vco_noise bench: L(1 MHz) -123.0 dBc/Hz at tt and -122.1 at slow
+       (estimate from .noise at the cycle's bias points and the simulated impulse
+       sensitivity, schematic).
+   * - DR-19
+     - The whole transistor loop cost 34 CPU minutes per µs, and its free operating
+       point failed in a third of the runs.
+     - blocks CI
+     - The two runs: a settling run with the oscillator and divider behavioural
+       and fitted at the corner, and ten cycles of the whole transistor loop from
+       the settled state. Every latch starts from an explicit state
+       (mmd_start for the divider and p register, .ic for the PFD).
+     - Rows lock, lock_typical, lock_cycles_count and lock_cycles_correction in
+       the loop bench at every corner. ``make loop-transistor`` runs the whole
+       transistor loop outside CI (doc/loop.md).
+   * - DR-20
+     - Bench slips: a duty figure that could not fail, a failed meas printing the
+       previous value, a 0.6 V threshold at slow, ideal PWL close and hold.
+     - weakens figures
+     - Single-ended duty and the crossing of lo_p and lo_n, every meas guarded,
+       the threshold at vdd/2 of the corner, close and hold through rppd and kit
+       buffers.
+     - The lobuf, pdgain, mmd, settle and ten-cycle decks themselves.
+   * - DR-21
+     - With the tank's vprop pin on a wrong net, or a tank 30 MHz off its fit, the
+       count and sign rows still pass, since they see only the divider and the
+       pumps.
+     - serious
+     - The ten cycles start 250 ps early and the corrected offset must fall by at
+       least half of the prediction, and the tank must stay within 1 MHz of the
+       fit at each cycle's vint and vprop.
+     - Rows lock_cycles_correction and lock_cycles_tracking, and the unit tests of
+       ``lifsynth_measure cycles``: a known answer, a swapped pump sign that is
+       caught, a tank that ignores vprop, which fails tracking, and garbled
+       records and fits that fail.
+   * - DR-22
+     - Switch widths as parameters of one pump cell would not survive extraction,
+       which gives a flat netlist without parameters.
+     - serious
+     - One cell, chargepump, holds both pumps with fixed sizes.
+     - The cell is in place and every bench uses it. Its layout, LVS and the
+       extracted pfdcp bench are not built (pending).
+   * - DR-23
+     - With vcmp, the low-frequency pump current still flows through Rv and the
+       buffer, which raised fc to 1.18 to 1.25 MHz at tt.
+     - misses bandwidth_high
+     - The op-amp's + input takes vcm through its own RC, the buffer stays under
+       500 Ω to 10 MHz, and Zp carries Rv and the buffer's impedance in series
+       with Rp (Rp 11.4 kΩ).
+     - bias bench: buffer output impedance at 10 MHz 182, 322 and 91 Ω (tt, slow,
+       fast). lfac with the formula of Zp: fc 1.007, 0.993 and 1.019 MHz. The
+       model's filter holds Rv, vcmp and the buffer.
+   * - DR-24
+     - Even without a tank the settling run would cost 80 to 190 minutes a corner
+       with a 10 ps cap, and the ten cycles from an operating point need 250 ns
+       of VCO settling first.
+     - blocks CI
+     - No 10 ps cap in the settling run (0.5 ns), div edges as d_osc events, the
+       ten cycles from a saved settled state, and both runs measured on a 0.5 µs
+       trial first.
+     - doc/loop.md, Run time: the settling run takes 3.1 to 3.4 CPU minutes per
+       simulated µs (21.6 to 23.7 minutes a corner for 7 µs), and the ten cycles
+       about 100 CPU minutes per simulated µs (24 to 28 minutes a corner), on a
+       shared machine. The trials gave 2.0 (settling) and 95 to 104 (whole loop)
+       CPU minutes per µs at tt and slow.
+   * - DR-25
+     - A settling run with a static f(vint, vprop) has no varactor capacitance and
+       no gate-bias lag, so it overstates the phase margin, and the comparison
+       cannot see fit errors.
+     - misses model_agreement or hides PM
+     - The behavioural oscillator carries the fitted varactor capacitance and a
+       lead-lag on each control. The model is to be compared once with the whole
+       transistor run at tt.
+     - The loop bench's fit (cint, cprop and the lead-lags at each corner). The
+       comparison with the model in the loop bench and the recorded whole
+       transistor run are not built yet (model_agreement pending).
+

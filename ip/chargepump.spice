@@ -1,29 +1,20 @@
 * lifsynth charge pumps
 
-* one pump
-.subckt chargepump_half up up_b dn dn_b ibias trim0 trim1 trim2 trim3 trim4 trim5 en out vdd vss
-
-* enable
-xeninvn en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
-xeninvp en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
-
-* Trim, gain 2^((code-32)/32) approximated piecewise.
+* Trim mirrors of one pump, from ibias to the trimmed unit current into nt.
+* The gain is 2^((code-32)/32) approximated piecewise.
 * Bits 5 and 4 multiply by (1 + trim5)(1 + 0.414 trim4) in the first mirror.
 * The product term is one leg behind two switches in series, so no decoder is
 * needed. Bit 3 removes 7 of the 44 units of the second mirror's diode, which
 * raises its ratio by 44/37 = 2^(1/4). Bits 2 to 0 add 1, 2 and 4 units to the
 * 44 output units of that mirror, a linear step of 2.3% between quarter-octave
-* points. Every step is an increase, so the code is monotonic. The step from
-* one MSB value to the next is about 2.6%. Code 32 gives unity, code 0 one half
-* and code 63 a ratio of 1.96.
-
+* points. Every step is an increase, so the code is monotonic.
+.subckt chargepump_trim ibias trim0 trim1 trim2 trim3 trim4 trim5 en en_b nt p1 vdd vss
 * input diode stack
 * A diode-connected cascode sits on the input diode, and every leg has a
-* cascode of the same density on the pin node. The legs then see the diode's
-* own drain voltage at any input current, which plain 1 um mirrors did not
-* (they gained 20 to 47% in weak inversion). The diode has 109 units against
-* 106 in the legs to take out the 3% that the second mirror gains from its
-* higher leg drain voltage. The pin sits near 0.5 V at 5 uA and 0.7 V at 40 uA.
+* cascode of the same density on the pin node, so the legs see the diode's own
+* drain voltage at any input current. The diode has 109 units against 106 in
+* the legs to take out the 3% that the second mirror gains from its higher leg
+* drain voltage.
 xn0c ibias ibias n0s vss sg13_lv_nmos w=0.5u l=0.26u m=109
 xnin n0s en n0 vss sg13_lv_nmos w=4u l=0.13u
 xn0 n0 n0 vss vss sg13_lv_nmos w=0.5u l=1u m=109
@@ -61,71 +52,253 @@ xpb2 db2 p1 vdd vdd sg13_lv_pmos w=1u l=1u m=2
 xsb2 nt trim1 db2 vss sg13_lv_nmos w=0.5u l=0.13u
 xpb3 db3 p1 vdd vdd sg13_lv_pmos w=1u l=1u m=4
 xsb3 nt trim2 db3 vss sg13_lv_nmos w=0.5u l=0.13u
+.ends
 
-* trimmed unit current, eight times in the output sources
-xnt nt nt vss vss sg13_lv_nmos w=8u l=1u m=4
+* proportional pump
+.subckt chargepump_prop up up_b dn dn_b ibias trim0 trim1 trim2 trim3 trim4 trim5 en out vdd vss
+
+* enable
+xeninvn en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xeninvp en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+xtrim ibias trim0 trim1 trim2 trim3 trim4 trim5 en en_b nt p1 vdd vss chargepump_trim
+
+* trimmed unit current Iu, 40 uA at code 32; eight units in the output sources
+xnt nt nt vss vss sg13_lv_nmos w=32u l=1u ng=4
 xntoff nt en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* output cascode bias
-* A quarter unit flows through a copy of one nt diode finger and a cascode of
-* the output density, so the output sources sit at the drain voltage of nt.
-* Stacking the cascode on nt itself would lift the legs into nt until their
-* NMOS switches pinch off.
+* NMOS cascode bias
+* A quarter unit flows through a copy of one nt finger and a cascode of the
+* output density, so every cascoded NMOS source sits at the drain voltage of nt.
 xpbc ncb p1 vdd vdd sg13_lv_pmos w=1u l=1u m=11
-xncc ncb ncb ncs vss sg13_lv_nmos w=8u l=0.26u m=1
-xncs ncs ncs vss vss sg13_lv_nmos w=8u l=1u m=1
+xncc ncb ncb ncs vss sg13_lv_nmos w=1u l=0.13u
+xncs ncs ncs vss vss sg13_lv_nmos w=8u l=1u
 
-* output sources, long and wide for matching, cascoded
-* Wide devices are split into fingers of 8 um or less, because the kit model
-* loses current above about 10 um a finger.
-xndn ndnb nt vss vss sg13_lv_nmos w=8u l=1u m=32
-xndc ndn ncb ndnb vss sg13_lv_nmos w=8u l=0.26u m=32
-xpup nup pg vdd vdd sg13_lv_pmos w=8u l=1u m=48
+* PMOS tail bias, half a unit
+xptbl ptb nt vss vss sg13_lv_nmos w=16u l=1u ng=2
+xptb ptb ptb vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+xptboff ptb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* steering switches
-* The switches use the same finger width as their replicas; different finger
-* widths alone gave 1.2% of up/dn mismatch.
-xsdo ndn dn out vss sg13_lv_nmos w=2u l=0.13u m=8
-xsdd ndn dn_b dummy vss sg13_lv_nmos w=2u l=0.13u m=8
-xsuo nup up_b out vdd sg13_lv_pmos w=5u l=0.13u m=8
-xsud nup up dummy vdd sg13_lv_pmos w=5u l=0.13u m=8
+* output sources
+* Every femtofarad on nup and ndn is charged with out during a pulse and then
+* dumped into the dummy, which costs gain. The up source is therefore only
+* 96 um wide (0.5 um long to keep its headroom at slow), and the down source
+* hides behind a 32 um cascode. Fingers stay under 10 um, where the kit model
+* holds its current.
+xndn ndnb nt vss vss sg13_lv_nmos w=256u l=1u ng=32
+xndc ndn ncb ndnb vss sg13_lv_nmos w=32u l=0.13u ng=8
+xpup nup pg vdd vdd sg13_lv_pmos w=96u l=0.5u ng=16
 
 * replica at one eighth, switches always on
-xprep prep pg vdd vdd sg13_lv_pmos w=8u l=1u m=6
-xsrp prep en_b rep vdd sg13_lv_pmos w=5u l=0.13u
-xsrn rep en nrep vss sg13_lv_nmos w=2u l=0.13u
-xnrepc nrep ncb nrepb vss sg13_lv_nmos w=8u l=0.26u m=4
-xnrep nrepb nt vss vss sg13_lv_nmos w=8u l=1u m=4
+xprep prep pg vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
+xsrp prep en_b rep vdd sg13_lv_pmos w=2.5u l=0.13u
+xsrn rep en nrep vss sg13_lv_nmos w=1u l=0.13u
+xnrepc nrep ncb nrepb vss sg13_lv_nmos w=4u l=0.13u
+xnrep nrepb nt vss vss sg13_lv_nmos w=32u l=1u ng=4
 * The replica node has two current sources on it, so its capacitor sets the
 * dominant pole of the equalizing loop.
 xcrep rep vss cap_cmim w=73u l=73u
 
-* equalizing amplifier, pg is a diode node so its pole stays high
-xatail atail nt vss vss sg13_lv_nmos w=8u l=1u m=4
-xaref pg out atail vss sg13_lv_nmos w=8u l=0.26u
-xarep aload rep atail vss sg13_lv_nmos w=8u l=0.26u
-* The pg diode is 15% narrower than half the replica source, which balances
-* the pair with rep at out.
-xapd pg pg vdd vdd sg13_lv_pmos w=6.8u l=1u m=3
-xapl aload aload vdd vdd sg13_lv_pmos w=8u l=1u m=3
+* equalizer input, slow average of out
+* 0.6 Mohm and 0.5 pF, 0.3 us. Within a reference cycle the up current is then
+* fixed, and out's pulses cannot drive the equalizing loop. rhigh keeps the
+* branch's load on out fifty times below Rp's.
+xrlp out outlp vss rhigh w=0.5u l=184u
+xclp outlp vss cap_cmim w=18.3u l=18.3u
+
+* up source gate: a fixed unit plus the equalizer's correction
+* pg carries Iu + (in1 - in2) + (ip2 - ip1). At balance the pairs cancel, so a
+* pair that leaves its common-mode range only loses gain and never moves the
+* up current.
+xapd pg pg vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
+xfixc pg ncb fixb vss sg13_lv_nmos w=4u l=0.13u
+xfix fixb nt vss vss sg13_lv_nmos w=32u l=1u ng=4
 xpgoff pg en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* dummy buffer, follower on out
-xbtail btail nt vss vss sg13_lv_nmos w=8u l=1u m=4
-xbin bld out btail vss sg13_lv_nmos w=8u l=0.26u
-xbfb dummy dummy btail vss sg13_lv_nmos w=8u l=0.26u
-xbld bld bld vdd vdd sg13_lv_pmos w=4u l=0.5u
-xbmir dummy bld vdd vdd sg13_lv_pmos w=4u l=0.5u
-* The buffer cannot follow a single pulse, so the capacitor holds the dummy
-* node while the sources are steered apart (320 uA for 2 ns moves it 0.16 V).
-xcdum dummy vss cap_cmim w=52u l=52u
+* equalizer, NMOS pair for the upper part of out's range
+xent ent nt vss vss sg13_lv_nmos w=16u l=1u ng=2
+xen1 pg outlp ent vss sg13_lv_nmos w=16u l=0.5u ng=2
+xen2 pm rep ent vss sg13_lv_nmos w=16u l=0.5u ng=2
+
+* equalizer, PMOS pair for the lower part
+xept ept ptb vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+xep1 nd1 outlp ept vdd sg13_lv_pmos w=16u l=0.5u ng=2
+xep2 nd2 rep ept vdd sg13_lv_pmos w=16u l=0.5u ng=2
+
+* correction mirrors: pm pushes into pg, nd2 pulls from pg, nd1 pulls from pm
+xpm pm pm vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+xpmo pg pm vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+xpmoff pm en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnd1 nd1 nd1 vss vss sg13_lv_nmos w=8u l=1u
+xnd1o pm nd1 vss vss sg13_lv_nmos w=8u l=1u
+xnd1off nd1 en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnd2 nd2 nd2 vss vss sg13_lv_nmos w=8u l=1u
+xnd2o pg nd2 vss vss sg13_lv_nmos w=8u l=1u
+xnd2off nd2 en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* dummy buffer, unity-gain follower of out with complementary input pairs
+* It settles within a reference cycle, because every mV between dummy and out
+* moves charge of nup and ndn into out at each switch-on. The input devices
+* are small, since their gates load out as well; twice the width cost 1% of
+* gain.
+xbnt bnt nt vss vss sg13_lv_nmos w=48u l=1u ng=6
+xbn1 pa out bnt vss sg13_lv_nmos w=4u l=0.26u
+xbn2 dummy dummy bnt vss sg13_lv_nmos w=4u l=0.26u
+xpa pa pa vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3
+xpao dummy pa vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3
+xpaoff pa en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xbpt bpt ptb vdd vdd sg13_lv_pmos w=48u l=1u ng=6
+xbp1 na out bpt vdd sg13_lv_pmos w=4u l=0.26u
+xbp2 dummy dummy bpt vdd sg13_lv_pmos w=4u l=0.26u
+xna na na vss vss sg13_lv_nmos w=12u l=0.5u ng=3
+xnao dummy na vss vss sg13_lv_nmos w=12u l=0.5u ng=3
+xnaoff na en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+* 5.8 pF takes the idle source's current while the other source is on out.
+* Its dip reaches out through nup or ndn at the reset overlap, and doubling
+* it from 2.9 pF gained 1% at the fast corner.
+xcdum dummy vss cap_cmim w=62u l=62u
+
+* steering switches, the same finger width as their replicas
+* Different finger widths alone gave 1.2% of up/dn mismatch. Half the earlier
+* width, for less capacitance on nup and ndn.
+xsdo ndn dn out vss sg13_lv_nmos w=8u l=0.13u ng=8
+xsdd ndn dn_b dummy vss sg13_lv_nmos w=8u l=0.13u ng=8
+xsuo nup up_b out vdd sg13_lv_pmos w=20u l=0.13u ng=8
+xsud nup up dummy vdd sg13_lv_pmos w=20u l=0.13u ng=8
+
+* estimated wire loads
+cw_pg pg vss 10f
+cw_nup nup vss 10f
+cw_ndn ndn vss 10f
+cw_dummy dummy vss 10f
+cw_rep rep vss 5f
+.ends
+
+* integral pump, the same circuit at one eighth of the current
+* Every device that the unit current scales is one eighth as wide, so the
+* densities stay near the proportional pump's, and the switches are one eighth
+* of the proportional pump's. At full width the switch charge set the zero net
+* charge near +90 ps, and full-width sources behind small switches made the
+* small-signal charge about 20% high.
+.subckt chargepump_int up up_b dn dn_b ibias trim0 trim1 trim2 trim3 trim4 trim5 en out vdd vss
+* enable
+xeninvn en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xeninvp en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+xtrim ibias trim0 trim1 trim2 trim3 trim4 trim5 en en_b nt p1 vdd vss chargepump_trim
+
+* trimmed unit current Iu, 5 uA at code 32; eight units in the output sources
+xnt nt nt vss vss sg13_lv_nmos w=4u l=1u
+xntoff nt en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* NMOS cascode bias
+* A quarter unit flows through a quarter copy of nt and a cascode of the
+* output density, so every cascoded NMOS source sits at the drain voltage of nt.
+xpbc ncb p1 vdd vdd sg13_lv_pmos w=1u l=1u m=11
+xncc ncb ncb ncs vss sg13_lv_nmos w=1u l=0.26u
+xncs ncs ncs vss vss sg13_lv_nmos w=1u l=1u
+
+* PMOS tail bias, half a unit
+xptbl ptb nt vss vss sg13_lv_nmos w=2u l=1u
+xptb ptb ptb vdd vdd sg13_lv_pmos w=2u l=1u
+xptboff ptb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* output sources, long for matching, down source cascoded
+xndn ndnb nt vss vss sg13_lv_nmos w=32u l=1u ng=8
+xndc ndn ncb ndnb vss sg13_lv_nmos w=32u l=0.26u ng=8
+xpup nup pg vdd vdd sg13_lv_pmos w=48u l=1u ng=8
+
+* replica at one eighth, switches always on
+xprep prep pg vdd vdd sg13_lv_pmos w=6u l=1u
+xsrp prep en_b rep vdd sg13_lv_pmos w=0.31u l=0.13u
+xsrn rep en nrep vss sg13_lv_nmos w=0.15u l=0.13u
+xnrepc nrep ncb nrepb vss sg13_lv_nmos w=4u l=0.26u
+xnrep nrepb nt vss vss sg13_lv_nmos w=4u l=1u
+* The replica node has two current sources on it, so its capacitor sets the
+* dominant pole of the equalizing loop.
+xcrep rep vss cap_cmim w=26u l=26u
+
+* equalizer input, slow average of out
+* 0.6 Mohm and 0.5 pF, 0.3 us. Within a reference cycle the up current is then
+* fixed, and out's pulses cannot drive the equalizing loop. rhigh keeps the
+* branch's load on out fifty times below Rp's.
+xrlp out outlp vss rhigh w=0.5u l=184u
+xclp outlp vss cap_cmim w=18.3u l=18.3u
+
+* up source gate: a fixed unit plus the equalizer's correction
+* pg carries Iu + (in1 - in2) + (ip2 - ip1). At balance the pairs cancel, so a
+* pair that leaves its common-mode range only loses gain and never moves the
+* up current.
+xapd pg pg vdd vdd sg13_lv_pmos w=6u l=1u
+xfixc pg ncb fixb vss sg13_lv_nmos w=4u l=0.26u
+xfix fixb nt vss vss sg13_lv_nmos w=4u l=1u
+xpgoff pg en vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* equalizer, NMOS pair for the upper part of out's range
+xent ent nt vss vss sg13_lv_nmos w=2u l=1u
+xen1 pg outlp ent vss sg13_lv_nmos w=2u l=0.5u
+xen2 pm rep ent vss sg13_lv_nmos w=2u l=0.5u
+
+* equalizer, PMOS pair for the lower part
+xept ept ptb vdd vdd sg13_lv_pmos w=2u l=1u
+xep1 nd1 outlp ept vdd sg13_lv_pmos w=2u l=0.5u
+xep2 nd2 rep ept vdd sg13_lv_pmos w=2u l=0.5u
+
+* correction mirrors: pm pushes into pg, nd2 pulls from pg, nd1 pulls from pm
+xpm pm pm vdd vdd sg13_lv_pmos w=2u l=1u
+xpmo pg pm vdd vdd sg13_lv_pmos w=2u l=1u
+xpmoff pm en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnd1 nd1 nd1 vss vss sg13_lv_nmos w=1u l=1u
+xnd1o pm nd1 vss vss sg13_lv_nmos w=1u l=1u
+xnd1off nd1 en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnd2 nd2 nd2 vss vss sg13_lv_nmos w=1u l=1u
+xnd2o pg nd2 vss vss sg13_lv_nmos w=1u l=1u
+xnd2off nd2 en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* dummy buffer, unity-gain follower of out with complementary input pairs
+xbnt bnt nt vss vss sg13_lv_nmos w=6u l=1u
+xbn1 pa out bnt vss sg13_lv_nmos w=2u l=0.26u
+xbn2 dummy dummy bnt vss sg13_lv_nmos w=2u l=0.26u
+xpa pa pa vdd vdd sg13_lv_pmos w=3u l=0.5u
+xpao dummy pa vdd vdd sg13_lv_pmos w=3u l=0.5u
+xpaoff pa en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xbpt bpt ptb vdd vdd sg13_lv_pmos w=6u l=1u
+xbp1 na out bpt vdd sg13_lv_pmos w=2u l=0.26u
+xbp2 dummy dummy bpt vdd sg13_lv_pmos w=2u l=0.26u
+xna na na vss vss sg13_lv_nmos w=1.5u l=0.5u
+xnao dummy na vss vss sg13_lv_nmos w=1.5u l=0.5u
+xnaoff na en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcdum dummy vss cap_cmim w=22u l=22u
+
+* steering switches, one eighth of the proportional pump's
+* The NMOS replica switch is at the kit's least width, a little over one eighth.
+xsdo ndn dn out vss sg13_lv_nmos w=1u l=0.13u
+xsdd ndn dn_b dummy vss sg13_lv_nmos w=1u l=0.13u
+xsuo nup up_b out vdd sg13_lv_pmos w=2.5u l=0.13u
+xsud nup up dummy vdd sg13_lv_pmos w=2.5u l=0.13u
+
+* Gate loads for the other seven eighths, so that the PFD's four outputs switch
+* together. Their channels sit at a rail, where a gate draws more charge than a
+* switch's gate does with its channel near out, so they were sized on the pfd
+* bench for equal edges (skews within 2 ps at tt and slow) rather than equal width.
+xldn vss dn vss vss sg13_lv_nmos w=4.2u l=0.13u ng=7
+xldnb vss dn_b vss vss sg13_lv_nmos w=4.2u l=0.13u ng=7
+xlup vdd up vdd vdd sg13_lv_pmos w=9.1u l=0.13u ng=7
+xlupb vdd up_b vdd vdd sg13_lv_pmos w=17.5u l=0.13u ng=7
+
+* estimated wire loads
+cw_pg pg vss 10f
+cw_nup nup vss 10f
+cw_ndn ndn vss 10f
+cw_dummy dummy vss 10f
+cw_rep rep vss 5f
 .ends
 
 * proportional and integral pumps
 .subckt chargepump up up_b dn dn_b ibias_p ibias_i trimp0 trimp1 trimp2 trimp3 trimp4 trimp5
 + trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 en iprop iint vdd vss
-xprop up up_b dn dn_b ibias_p trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 en iprop vdd vss chargepump_half
+xprop up up_b dn dn_b ibias_p trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 en iprop vdd vss chargepump_prop
 * The integrator inverts, so up and dn are swapped: a leading reference pulls
 * charge out of iint, which raises vint.
-xint dn dn_b up up_b ibias_i trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 en iint vdd vss chargepump_half
+xint dn dn_b up up_b ibias_i trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 en iint vdd vss chargepump_int
 .ends

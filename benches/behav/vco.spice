@@ -1,16 +1,24 @@
-* behavioural VCO, loop bring-up only (phase model, tuning fitted by hand)
-.subckt vco vint vprop band0 band1 band2 band3 en ibias outp outn lp ln vdd vss
-.param fnom=1842e6 f0=1842e6 ki=65e6 kp=30e6 cvar_i=0.8p cvar_p=0.4p
-rbias ibias vss 1k
-cvi vint vss {cvar_i}
-cvp vprop vss {cvar_p}
-* phase offset against fnom, in cycles, kept small so the integrator stays
-* accurate; it starts at the first time point so the operating point sees 0
-bdphi vss dphi i = (time > 0) * 1e-12*({f0} - {fnom} + {ki}*(v(vint)-0.6) + {kp}*(v(vprop)-0.6))
-cdphi dphi vss 1p
-rdphi dphi vss 1g
-bp outp vss v = 0.6 + 0.4*sin(2*pi*({fnom}*time + v(dphi)))
-bn outn vss v = 0.6 - 0.4*sin(2*pi*({fnom}*time + v(dphi)))
-rlp outp lp 1
-rln outn ln 1
+* behavioural VCO of the settling run, analog part
+* fctl is half the oscillator frequency in GHz, for a d_osc that toggles once a VCO
+* cycle. The parameters are the names of the oscillator fit.
+.subckt behavioural_vco vint vprop fctl vss
+
+* Varactor load as fitted. A kit MIM capacitor would add its own corner spread to a
+* value already read at the corner.
+cint vint vss {cint_f}
+cprop vprop vss {cprop_f}
+
+* gate-bias lag of each control, 1 uA/V into tau x 1 uF/F
+blagi vss lagi i = (v(vint, vss) - v(lagi, vss)) * 1e-6
+clagi lagi vss {ki_tau_s * 1e-6}
+blagp vss lagp i = (v(vprop, vss) - v(lagp, vss)) * 1e-6
+clagp lagp vss {kp_tau_s * 1e-6}
+
+* control offsets after the lead-lag
+bdi di vss v = ki_hf_ratio * (v(vint, vss) - vint0_v) + (1 - ki_hf_ratio) * (v(lagi, vss) - vint0_v)
+bdp dp vss v = kp_hf_ratio * (v(vprop, vss) - vprop0_v) + (1 - kp_hf_ratio) * (v(lagp, vss) - vprop0_v)
+
+bfctl fctl vss v = (f0_hz + ki_hz_per_v * v(di, vss) + kp_hz_per_v * v(dp, vss)
++ + kii_hz_per_v2 * v(di, vss) * v(di, vss) + kpp_hz_per_v2 * v(dp, vss) * v(dp, vss)
++ + kip_hz_per_v2 * v(di, vss) * v(dp, vss)) / 2e9
 .ends

@@ -33,3 +33,23 @@ corner_header() {
   echo ".temp $temp"
   echo ".param vdd=$vdd"
 }
+
+# bench_models FOLDER CORNER CELL...: sets models, cells and vdd for a bench script,
+# from signoff's header and netlist when it runs the bench, else from the kit's
+# corner and the named cells of ip/
+bench_models() {
+  local folder=$1 corner=$2 cell
+  shift 2
+  if [ -n "${SIGNOFF_HEADER:-}" ]; then
+    models=$SIGNOFF_HEADER
+    cells=$SIGNOFF_NETLIST
+    vdd=$SIGNOFF_VDD
+  else
+    spice_env "$folder"
+    models=$folder/models.spice
+    cells=$folder/cells.spice
+    corner_header "$corner" > "$models"
+    vdd=$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$models")
+    for cell in "$@"; do cat "ip/$cell.spice"; done > "$cells"
+  fi
+}

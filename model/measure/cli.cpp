@@ -12,10 +12,16 @@
 #include <sstream>
 #include <utility>
 
+#include "arguments.hpp"
+#include "cycles.hpp"
 #include "edges.hpp"
 #include "lock.hpp"
+#include "pump.hpp"
 #include "ratios.hpp"
 #include "record.hpp"
+#include "settle.hpp"
+#include "vcofit.hpp"
+#include "vco_noise.hpp"
 
 namespace lifsynth {
 
@@ -32,102 +38,20 @@ const char* usage =
     "       lifsynth_measure lock --record FILE --ref NAME --div NAME --vco-p NAME --vco-n NAME\n"
     "           --p NAMES --latency L --threshold VOLTS --int INT --frac FRAC --fref HZ\n"
     "           --start SECONDS [--vdd VOLTS] [--window 32] [--tolerance-ps 20] [--hold-us 2]\n"
-    "           [--no-correction] [--trace FILE]\n";
-
-class Options {
-public:
-    Options(const std::vector<std::string>& arguments, const std::set<std::string>& valued,
-            const std::set<std::string>& flags)
-    {
-        for (std::size_t i = 1; i < arguments.size(); ++i) {
-            const std::string& word = arguments[i];
-            if (word.rfind("--", 0) != 0)
-                throw MeasureError("unexpected argument '" + word + "'");
-            const std::string name = word.substr(2);
-            if (flags.count(name)) {
-                flags_.insert(name);
-            } else if (valued.count(name)) {
-                if (i + 1 >= arguments.size())
-                    throw MeasureError("option --" + name + " needs a value");
-                values_[name] = arguments[++i];
-            } else {
-                throw MeasureError("unknown option --" + name);
-            }
-        }
-    }
-
-    bool has(const std::string& name) const { return values_.count(name) > 0; }
-    bool flag(const std::string& name) const { return flags_.count(name) > 0; }
-
-    const std::string& text(const std::string& name) const
-    {
-        const auto found = values_.find(name);
-        if (found == values_.end())
-            throw MeasureError("option --" + name + " is required");
-        return found->second;
-    }
-
-    double number(const std::string& name) const
-    {
-        const std::string& value = text(name);
-        char* end = nullptr;
-        errno = 0;
-        const double result = std::strtod(value.c_str(), &end);
-        if (end == value.c_str() || *end != '\0' || errno == ERANGE || !std::isfinite(result))
-            throw MeasureError("--" + name + " '" + value + "' is not a number");
-        return result;
-    }
-
-    double number(const std::string& name, double fallback) const
-    {
-        return has(name) ? number(name) : fallback;
-    }
-
-    long long integer(const std::string& name) const
-    {
-        const std::string& value = text(name);
-        char* end = nullptr;
-        errno = 0;
-        const long long result = std::strtoll(value.c_str(), &end, 10);
-        if (end == value.c_str() || *end != '\0' || errno == ERANGE)
-            throw MeasureError("--" + name + " '" + value + "' is not an integer");
-        return result;
-    }
-
-    long long integer(const std::string& name, long long fallback) const
-    {
-        return has(name) ? integer(name) : fallback;
-    }
-
-    std::vector<std::string> bits(const std::string& name) const
-    {
-        std::vector<std::string> names;
-        std::istringstream stream(text(name));
-        std::string item;
-        while (std::getline(stream, item, ','))
-            names.push_back(item);
-        if (names.size() != bit_count || std::count(names.begin(), names.end(), std::string()) > 0)
-            throw MeasureError("--" + name + " needs " + std::to_string(bit_count)
-                               + " column names, LSB first, separated by commas");
-        return names;
-    }
-
-    std::pair<int, int> range(const std::string& name) const
-    {
-        const std::string& value = text(name);
-        int low = 0;
-        int high = 0;
-        char separator = 0;
-        std::istringstream stream(value);
-        if (!(stream >> low >> separator >> high) || separator != ':' || !stream.eof() || low > high)
-            throw MeasureError("--" + name + " '" + value + "' is not a range A:B");
-        return {low, high};
-    }
-
-private:
-    std::map<std::string, std::string> values_;
-    std::set<std::string> flags_;
-};
+    "           [--no-correction] [--trace FILE]\n"
+    "       lifsynth_measure cycles --record FILE --fit FILE (--prediction-trace FILE | --predicted-change-ps PS)\n"
+    "           --ref NAME --div NAME --vco-p NAME --vco-n NAME --p NAMES --vint NAME --vprop NAME\n"
+    "           --iprop NAME --iint NAME --latency L --threshold VOLTS --int INT --frac FRAC --fref HZ\n"
+    "           --start SECONDS [--settled-from SECONDS] [--vdd VOLTS] [--cycles 10] [--table FILE]\n"
+    "       lifsynth_measure settle --record FILE --vco-toggles FILE --ref NAME --div NAME --p NAMES\n"
+    "           --vint NAME --vprop NAME --threshold VOLTS --int INT --frac FRAC --fref HZ --start SECONDS\n"
+    "           --trace FILE --settled FILE [--vdd VOLTS] [--window 32] [--tolerance-ps 20] [--hold-us 2]\n"
+    "       lifsynth_measure vcofit --record FILE --tank NAME --vint NAME --vprop NAME --iint NAME\n"
+    "           --iprop NAME --from SECONDS --vint0 VOLTS --vprop0 VOLTS --band N --tstep SECONDS\n"
+    "           --div-delay SECONDS --out FILE [--target HZ]\n"
+    "       lifsynth_measure pump --record FILE --ref NAME --div NAME --current NAME --threshold VOLTS\n"
+    "           --fref HZ --icp AMPS --case constant|sequence|sine [--frequency HZ] [--start SECONDS]\n"
+    "           [--vdd VOLTS] [--inverted] [--prefix NAME] [--limit-pct P] [--limit-deg D] [--tone-limit-pct P]\n";
 
 std::vector<double> vco_edges(const Record& record, const std::string& positive, const std::string& negative)
 {
@@ -164,13 +88,13 @@ std::string list_changes(const std::vector<std::pair<int, int>>& changes)
 
 int run_ratios(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
 {
-    const Options options(arguments,
+    const Arguments options(arguments,
                           {"record", "vco-p", "vco-n", "div", "p", "latency", "threshold", "vdd",
                            "skip", "require-static", "require-changes"},
                           {});
     const double threshold = options.number("threshold");
     const double vdd = options.number("vdd", 2.0 * threshold);
-    const std::vector<std::string> bits = options.bits("p");
+    const std::vector<std::string> bits = options.list("p", bit_count);
     const int latency = static_cast<int>(options.integer("latency"));
     const int skip = static_cast<int>(options.integer("skip", 2));
     std::optional<std::pair<int, int>> static_range;
@@ -260,7 +184,7 @@ void write_trace(const std::string& path, const PhaseTrack& track)
 
 int run_lock(const std::vector<std::string>& arguments, std::ostream& out)
 {
-    const Options options(arguments,
+    const Arguments options(arguments,
                           {"record", "ref", "div", "vco-p", "vco-n", "p", "latency", "threshold",
                            "vdd", "int", "frac", "fref", "start", "window", "tolerance-ps", "hold-us",
                            "trace"},
@@ -268,7 +192,7 @@ int run_lock(const std::vector<std::string>& arguments, std::ostream& out)
     LockSettings settings;
     const double threshold = options.number("threshold");
     const double vdd = options.number("vdd", 2.0 * threshold);
-    const std::vector<std::string> bits = options.bits("p");
+    const std::vector<std::string> bits = options.list("p", bit_count);
     settings.latency = static_cast<int>(options.integer("latency"));
     settings.integer = static_cast<int>(options.integer("int"));
     settings.fraction = options.integer("frac");
@@ -320,8 +244,18 @@ int run_measure(const std::vector<std::string>& arguments, std::ostream& out, st
         }
         if (arguments.front() == "ratios")
             return run_ratios(arguments, out, err);
+        if (arguments.front() == "cycles")
+            return run_cycles(arguments, out, err);
         if (arguments.front() == "lock")
             return run_lock(arguments, out);
+        if (arguments.front() == "pump")
+            return run_pump(arguments, out, err);
+        if (arguments.front() == "settle")
+            return run_settle(arguments, out, err);
+        if (arguments.front() == "vcofit")
+            return run_vcofit(arguments, out, err);
+        if (arguments.front() == "vco-noise")
+            return run_vco_noise(arguments, out, err);
         err << "lifsynth_measure: unknown command '" << arguments.front() << "'\n" << usage;
         return 2;
     } catch (const MeasureError& error) {

@@ -79,6 +79,45 @@ PhaseTrack track_phase(const std::vector<double>& ref_edges, const std::vector<d
     return track;
 }
 
+Alignment align_events(const std::vector<double>& events, const std::vector<double>& div_edges,
+                       double vco_period)
+{
+    if (events.size() < 2 || div_edges.empty())
+        throw MeasureError("no VCO events or divider edges to align");
+
+    // offsets from the preceding event, folded about the first one
+    std::vector<double> offsets;
+    for (double edge : div_edges) {
+        const auto above = std::upper_bound(events.begin(), events.end(), edge);
+        if (above == events.begin() || above == events.end())
+            continue;
+        offsets.push_back(edge - *(above - 1));
+    }
+    if (offsets.empty())
+        throw MeasureError("no divider edge lies among the VCO events");
+    const double origin = offsets.front();
+    std::vector<double> folded;
+    for (double offset : offsets)
+        folded.push_back(offset - origin - vco_period * std::round((offset - origin) / vco_period));
+    std::vector<double> sorted = folded;
+    std::nth_element(sorted.begin(), sorted.begin() + static_cast<std::ptrdiff_t>(sorted.size() / 2), sorted.end());
+    const double median = sorted[sorted.size() / 2];
+    double wander = 0.0;
+    for (double value : folded)
+        wander = std::max(wander, std::fabs(value - median));
+    if (wander > 0.25 * vco_period)
+        throw MeasureError("divider edges wander by " + std::to_string(wander * 1e12)
+                           + " ps against the VCO events, more than a quarter of a VCO period");
+
+    const double shift = origin + median - 0.5 * vco_period;
+    Alignment aligned;
+    aligned.wander = wander;
+    aligned.events.reserve(events.size());
+    for (double event : events)
+        aligned.events.push_back(event + shift);
+    return aligned;
+}
+
 LockResult judge_lock(const std::vector<double>& time, const std::vector<double>& error,
                       const std::vector<double>& slip_times,
                       const std::vector<double>& ratio_error_times, const LockSettings& settings)

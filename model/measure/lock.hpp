@@ -42,6 +42,17 @@ PhaseTrack track_phase(const std::vector<double>& ref_edges, const std::vector<d
                        const std::vector<double>& vco_edges, const CodeSource& codes,
                        const LockSettings& settings);
 
+// VCO events of a behavioural oscillator, moved by the divider's own delay less half a
+// VCO period, so that every divider edge lies half a period from the nearest event.
+// wander is the largest distance of a divider edge from that place.
+struct Alignment {
+    std::vector<double> events;
+    double wander = 0.0;
+};
+
+Alignment align_events(const std::vector<double>& events, const std::vector<double>& div_edges,
+                       double vco_period);
+
 enum class LockVerdict { locked, not_settled, slip, ratio_error, too_short };
 
 struct LockResult {

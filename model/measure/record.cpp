@@ -131,3 +131,91 @@ double Record::value_at(const std::vector<double>& column, double t) const
 }
 
 }  // namespace lifsynth
+
+namespace lifsynth {
+
+double mean_over(const std::vector<double>& time, const std::vector<double>& value, double begin, double end)
+{
+    double area = 0.0;
+    for (std::size_t i = 1; i < time.size(); ++i) {
+        const double low = std::max(begin, time[i - 1]);
+        const double high = std::min(end, time[i]);
+        if (high <= low)
+            continue;
+        const double span = time[i] - time[i - 1];
+        const double at_low = value[i - 1] + (value[i] - value[i - 1]) * (low - time[i - 1]) / span;
+        const double at_high = value[i - 1] + (value[i] - value[i - 1]) * (high - time[i - 1]) / span;
+        area += 0.5 * (at_low + at_high) * (high - low);
+    }
+    return area / (end - begin);
+}
+
+std::vector<double> read_toggles(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError("cannot open event log " + path);
+    return parse_toggles(file, path);
+}
+
+// The data section follows "Time or Step" and the node name, one "time state" pair
+// a line (state 0, 1 or U with a strength letter), and ends at the next "****" line.
+std::vector<double> parse_toggles(std::istream& input, const std::string& source)
+{
+    std::string line;
+    std::size_t line_number = 0;
+    bool header = false;
+    while (!header && std::getline(input, line)) {
+        ++line_number;
+        header = line.find("Time or Step") != std::string::npos;
+    }
+    if (!header)
+        throw MeasureError(source + ": no eprint data section ('Time or Step')");
+
+    std::string node;
+    while (node.empty() && std::getline(input, line)) {
+        ++line_number;
+        const std::vector<std::string> fields = split(line);
+        if (fields.size() > 1)
+            throw MeasureError(source + ": eprint of more than one node");
+        if (!fields.empty())
+            node = fields.front();
+    }
+
+    std::vector<double> toggles;
+    std::size_t entries = 0;
+    char level = 0;
+    double last_time = -INFINITY;
+    while (std::getline(input, line)) {
+        ++line_number;
+        if (line.rfind("****", 0) == 0)
+            break;
+        const std::vector<std::string> fields = split(line);
+        if (fields.empty())
+            continue;
+        const std::string where = source + " line " + std::to_string(line_number);
+        double t = 0.0;
+        if (fields.size() != 2 || !parse_number(fields[0], t) || fields[1].size() != 2)
+            throw MeasureError(where + ": '" + line + "' is not a time and a logic state");
+        const char state = fields[1][0];
+        if (state != '0' && state != '1' && state != 'U')
+            throw MeasureError(where + ": state '" + fields[1] + "' is not 0, 1 or U");
+        if (t < last_time)
+            throw MeasureError(where + ": time goes back");
+        ++entries;
+        if (state == 'U') {
+            if (entries > 1)
+                throw MeasureError(where + ": node " + node + " goes unknown at " + fields[0] + " s");
+            continue;
+        }
+        if (level != 0 && state != level)
+            toggles.push_back(t);
+        level = state;
+        last_time = t;
+    }
+    if (toggles.size() < 2)
+        throw MeasureError(source + ": fewer than two changes of node '" + node + "'");
+    return toggles;
+}
+
+}  // namespace lifsynth

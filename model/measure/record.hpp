@@ -33,4 +33,11 @@ private:
     std::vector<std::vector<double>> columns_;
 };
 
+// Time average of a piecewise-linear column over [begin, end]
+double mean_over(const std::vector<double>& time, const std::vector<double>& value, double begin, double end);
+
+// Times at which a digital node written by ngspice's eprint changes between 0 and 1
+std::vector<double> read_toggles(const std::string& path);
+std::vector<double> parse_toggles(std::istream& input, const std::string& source);
+
 }  // namespace lifsynth

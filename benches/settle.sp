@@ -1,0 +1,121 @@
+lifsynth loop settling run
+* benches/loop.sh adds the models, the cells, the analog top's levels, the oscillator fit
+* as parameters, and vdd_run, vpre, tref_delay, tclose, tstop, tmax, divider_delay and
+* probe_from. lifsynth_control (bias, PFD, both pumps, loop filter) is on transistors;
+* the VCO and the divider are behavioural (benches/behav).
+
+.param tref={1/104e6}
+
+vdda vdda 0 {vdd_run}
+vddd vddd 0 {vdd_run}
+
+* enable and trims, code 32 on both pumps
+ven en 0 {vdd_run}
+vtlo tlo 0 0
+vthi thi 0 {vdd_run}
+
+* vint preset, through the sequencer's source resistance
+vpresrc vpresrc 0 {vpre}
+xrpre vpresrc vpre 0 rppd w=1u l=4u
+
+* close and hold from the sequencer
+vclosesrc closesrc 0 pwl(0 0 {tclose} 0 {tclose+100p} {vdd_run})
+xrclose closesrc closer 0 rppd w=1u l=2u
+xbclose close closer vddd 0 sg13g2_buf_1
+vholdsrc holdsrc 0 pwl(0 {vdd_run} {tclose} {vdd_run} {tclose+100p} 0)
+xrhold holdsrc holdr 0 rppd w=1u l=2u
+xbhold hold holdr vddd 0 sg13g2_buf_1
+
+* reference, 104 MHz through a source resistance and kit buffers
+vrefsrc refsrc 0 pulse(0 {vdd_run} {tref_delay} 100p 100p {tref/2-100p} {tref})
+xrref refsrc refr 0 rppd w=1u l=2u
+xbref1 ref_b1 refr vddd 0 sg13g2_buf_4
+xbref2 ref_pfd ref_b1 vddd 0 sg13g2_buf_4
+
+xctl ref_pfd div_pfd en close hold vpre tlo tlo tlo tlo tlo thi tlo tlo tlo tlo tlo thi
++ vint vprop ivco idiv ilo vdda 0 lifsynth_control
+
+* bias inputs of the VCO, the divider and the LO buffer
+xdvco ivco ivco 0 0 sg13_lv_nmos w=8u l=0.5u
+xddiv idiv idiv 0 0 sg13_lv_nmos w=2.2u l=0.13u
+xdlo ilo ilo 0 0 sg13_lv_nmos w=4u l=0.5u
+
+* behavioural VCO, toggling osc once a VCO cycle. d_osc places each toggle from the
+* frequency it reads three quarters into the cycle before, and it has no delay of its own.
+xvco vint vprop fctl 0 behavioural_vco
+aosc fctl osc oscillator
+.model oscillator d_osc cntl_array=[1 10] freq_array=[1e9 10e9] duty_cycle=0.5 init_phase=0
+
+* behavioural divider and modulator, reset once at the start; its output delay is the
+* divider's less the bridge and the buffer
+vresetsrc resetsrc 0 pwl(0 {vdd_run} 0.5n {vdd_run} 0.6n 0 2n 0 2.1n {vdd_run})
+areset [resetsrc] [reset_n] reset_bridge
+.model reset_bridge adc_bridge in_low={vdd_run/2} in_high={vdd_run/2} rise_delay=1p fall_delay=1p
+adivider [osc reset_n] [div_d p4_d p3_d p2_d p1_d p0_d] divider
+.model divider d_cosim simulation="./lifsynth_divider_cosim.so" delay={divider_delay}
+aanalog [div_d p0_d p1_d p2_d p3_d p4_d] [divb p0 p1 p2 p3 p4] divider_bridge
+.model divider_bridge dac_bridge out_low=0 out_high={vdd_run} t_rise=50p t_fall=50p
+
+* div to the PFD through a kit buffer; the p register's five clock pins and the
+* wire, estimated
+xrdiv divb divr 0 rppd w=1u l=2u
+xbdiv div_pfd divr vddd 0 sg13g2_buf_2
+xcdiv div_pfd 0 cap_cmim w=3.9u l=3.9u
+
+* detector flip-flops from their reset state (DR-19)
+.ic v(xctl.xpfd.qup)=0 v(xctl.xpfd.qdn)=0
++ v(xctl.xpfd.xfup.net5)=0 v(xctl.xpfd.xfup.net4)=0 v(xctl.xpfd.xfup.net6)={vdd_run}
++ v(xctl.xpfd.xfup.net2)={vdd_run}
++ v(xctl.xpfd.xfdn.net5)=0 v(xctl.xpfd.xfdn.net4)=0 v(xctl.xpfd.xfdn.net6)={vdd_run}
++ v(xctl.xpfd.xfdn.net2)={vdd_run}
+
+.option method=trap rshunt=1e12
+
+.csparam run_length={tstop}
+.csparam step_limit={tmax}
+.csparam level={vdd_run/2}
+.csparam probe={probe_from}
+
+.control
+set num_threads=1
+* The bridges cut trtol to 1; 7 is ngspice's own value for an analog deck.
+set xtrtol=7
+tran 1n $&run_length 0 $&step_limit
+rusage all
+
+* edges after probe_from, for the alignment of the next run
+let div_edge = -1
+let bridge_edge = -1
+let ref_edge = -1
+meas tran div_edge when v(div_pfd)=$&level rise=1 from=$&probe
+meas tran bridge_edge when v(divb)=$&level rise=1 from=$&probe
+meas tran ref_edge when v(ref_pfd)=$&level rise=1 from=$&probe
+if div_edge < 0 or bridge_edge < 0 or ref_edge < 0
+  echo "settling run: no div or reference edge after $&probe s"
+  quit 1
+end
+let buffer_delay = div_edge - bridge_edge
+
+* index of that div edge from the start, for the divider's sequence
+let div_index = 0
+let crossing = 0
+while crossing < div_edge - 1p
+  let div_index = div_index + 1
+  let crossing = -1
+  meas tran crossing when v(div_pfd)=$&level rise=$&div_index
+  if crossing < 0
+    echo "settling run: div edges are not counted"
+    quit 1
+  end
+end
+echo "div_index = $&div_index"
+echo "div_edge_s = $&div_edge"
+echo "ref_edge_s = $&ref_edge"
+echo "buffer_delay_s = $&buffer_delay"
+
+set wr_singlescale
+set wr_vecnames
+wrdata settle_record.txt v(ref_pfd) v(div_pfd) v(p0) v(p1) v(p2) v(p3) v(p4) v(vint) v(vprop)
+eprint osc > settle_osc.txt
+.endc
+.end

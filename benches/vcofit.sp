@@ -1,0 +1,187 @@
+lifsynth loop oscillator fit
+* benches/loop.sh adds the models, the cells and vdd_run, tstep, band, vint0, vprop0,
+* dvint, dvprop, tsettle and tplateau.
+* The VCO runs open loop with its real loads (the divider's CML input cell, the LO buffer
+* into the receiver's polyphase network, the bias cell, the coil) at the step of the
+* ten-cycle run. It starts from a settled state, holds (vint0, vprop0) for tsettle, then
+* steps vint and vprop in turn, one at a time, and holds each plateau for tplateau:
+*   (0, 0) (+dvint, 0) (-dvint, 0) (-dvint, +dvprop) (-dvint, -dvprop) (0, -dvprop) (0, +dvprop/2)
+* lifsynth_measure vcofit fits the polynomial and the two lead-lags to the per-cycle
+* frequency and the varactor loads to the charge that each control source delivers.
+* The controls are ideal sources, because the loop filter's R4-C4 would blur the
+* lead-lag, and their currents give the varactor charge.
+
+.param tramp=100p
+.param t1={tsettle} t2={t1+tplateau} t3={t2+tplateau} t4={t3+tplateau} t5={t4+tplateau}
+.param t6={t5+tplateau} tend={t6+tplateau}
+
+vdda vdda 0 {vdd_run}
+ven en 0 {vdd_run}
+xbias en vcm v_lo v_mid v_hi icpp icpi ilf ivco idiv ilo vdda 0 bias
+
+* control steps
+vvint vint 0 pwl(0 {vint0} {t1} {vint0} {t1+tramp} {vint0+dvint} {t2} {vint0+dvint}
++ {t2+tramp} {vint0-dvint} {t5} {vint0-dvint} {t5+tramp} {vint0})
+vvprop vprop 0 pwl(0 {vprop0} {t3} {vprop0} {t3+tramp} {vprop0+dvprop} {t4} {vprop0+dvprop}
++ {t4+tramp} {vprop0-dvprop} {t6} {vprop0-dvprop} {t6+tramp} {vprop0+dvprop/2})
+
+vb0 band0 0 {vdd_run*(floor(band/1)-2*floor(band/2))}
+vb1 band1 0 {vdd_run*(floor(band/2)-2*floor(band/4))}
+vb2 band2 0 {vdd_run*(floor(band/4)-2*floor(band/8))}
+vb3 band3 0 {vdd_run*(floor(band/8)-2*floor(band/16))}
+
+xvco vint vprop band0 band1 band2 band3 en ivco outp outn lp ln vdda 0 vco
+xcoil lp ln coil
+
+* divider input cell, dividing by 2, into the next cell's clock (estimated)
+vplo plo 0 0
+xcml outp outn plo plo en idiv fo0 mod0 vdda 0 div23_cml
+xcfo fo0 0 cap_cmim w=1.83u l=1.83u
+
+* LO buffer into the receiver's polyphase network
+xlo outp outn en ilo lo_p lo_n vdda 0 lobuf
+xload lo_p lo_n pin_p pin_n 0 polyphase_load
+
+* wire loads of the tank nodes, as in the analog top
+cw_outp outp 0 10f
+cw_outn outn 0 10f
+
+bvd vd 0 v = v(outp) - v(outn)
+bcm cm 0 v = (v(outp) + v(outn)) / 2
+
+* settled start
+* The gate-bias taps take up the charge that the varactor gates shed when the
+* oscillation starts, with a time constant of about 0.6 us, so a start from the
+* operating point drifts for microseconds. Every slow node therefore starts where
+* its cycle average sits once settled, found below in short runs, and the tank
+* starts near its orbit.
+.param kick=0.09 ic_cm={0.62*vdd_run} ic_tail=0.32
+.param ic_gp1={vdd_run/2} ic_gn1={vdd_run/2} ic_gp2={vdd_run} ic_gn2={vdd_run}
+.param ic_gp5={0.75*vdd_run} ic_gn5={0.75*vdd_run} ic_tap50={vdd_run/2} ic_tap75={0.75*vdd_run}
+.param ic_b0p=0 ic_b0n=0 ic_b1p=0 ic_b1n=0 ic_b2p=0 ic_b2n=0 ic_b3p=0 ic_b3n=0
+.ic v(outp)={ic_cm+kick/2} v(outn)={ic_cm-kick/2} v(xvco.tail)={ic_tail}
+.ic v(xvco.gp1)={ic_gp1} v(xvco.gn1)={ic_gn1} v(xvco.gp2)={ic_gp2} v(xvco.gn2)={ic_gn2}
+.ic v(xvco.gp5)={ic_gp5} v(xvco.gn5)={ic_gn5} v(xvco.tap50)={ic_tap50} v(xvco.tap75)={ic_tap75}
+.ic v(xvco.xb0.sp)={ic_b0p} v(xvco.xb0.sn)={ic_b0n} v(xvco.xb1.sp)={ic_b1p} v(xvco.xb1.sn)={ic_b1n}
+.ic v(xvco.xb2.sp)={ic_b2p} v(xvco.xb2.sn)={ic_b2n} v(xvco.xb3.sp)={ic_b3p} v(xvco.xb3.sn)={ic_b3n}
+
+.option method=trap rshunt=1e12
+.save v(vd) v(cm) v(vint) v(vprop) i(vvint) i(vvprop) v(xvco.tail)
++ v(xvco.gp1) v(xvco.gn1) v(xvco.gp2) v(xvco.gn2) v(xvco.gp5) v(xvco.gn5) v(xvco.tap50) v(xvco.tap75)
++ v(xvco.xb0.sp) v(xvco.xb0.sn) v(xvco.xb1.sp) v(xvco.xb1.sn) v(xvco.xb2.sp) v(xvco.xb2.sn)
++ v(xvco.xb3.sp) v(xvco.xb3.sn)
+
+.csparam run_length={tend}
+.csparam window_end={t1}
+.csparam step_limit={tstep}
+
+.control
+set num_threads=1
+set nodes = ( xvco.gp1 xvco.gn1 xvco.gp2 xvco.gn2 xvco.gp5 xvco.gn5 xvco.tap50 xvco.tap75 xvco.xb0.sp xvco.xb0.sn xvco.xb1.sp xvco.xb1.sn xvco.xb2.sp xvco.xb2.sn xvco.xb3.sp xvco.xb3.sn )
+set names = ( gp1 gn1 gp2 gn2 gp5 gn5 tap50 tap75 b0p b0n b1p b1n b2p b2n b3p b3n )
+
+* targets: the operating point, where no resistor carries a net current
+op
+let target = vector(16)*0
+let i = 0
+while i < 16
+  let j = i + 1
+  let target[i] = v($nodes[$&j])
+  let i = i + 1
+end
+setplot const
+let target = op1.target
+let offset = vector(16)*0
+let correction = vector(16)*0
+let worst = 1
+
+* settled start: runs of 9 ns at the fit's step, each moving every slow node's start
+* by the offset of its average from the target, until all are within 0.5 mV. Vectors
+* that outlive a run are made here, in the constants plot, because destroy all
+* removes the run's own.
+let runs = 0
+let settled = 0
+while settled = 0
+  let i = 0
+  while i < 16
+    let j = i + 1
+    let start = target[i] + correction[i]
+    alterparam ic_$names[$&j] = $&start
+    let i = i + 1
+  end
+  reset
+  tran $&step_limit 9n 0 $&step_limit
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(vd)=0 rise=1 td=2n
+  meas tran tb when v(vd)=0 rise=11 td=2n
+  if ta < 0 or tb <= ta
+    echo "oscillator fit: settling run $&runs has no ten periods"
+    quit 1
+  end
+  let i = 0
+  while i < 16
+    let j = i + 1
+    let average = -100
+    meas tran average avg v($nodes[$&j]) from=$&ta to=$&tb
+    if average < -50
+      echo "oscillator fit: no average of $nodes[$&j]"
+      quit 1
+    end
+    let offset[i] = average - target[i]
+    let i = i + 1
+  end
+  let tank_cm = -100
+  let tail = -100
+  let peak = -100
+  meas tran tank_cm avg v(cm) from=$&ta to=$&tb
+  meas tran tail avg v(xvco.tail) from=$&ta to=$&tb
+  meas tran peak max v(vd) from=$&ta to=$&tb
+  if tank_cm < -50 or tail < -50 or peak < 0
+    echo "oscillator fit: no tank average in settling run $&runs"
+    quit 1
+  end
+  let frequency = 10 / (tb - ta)
+  let worst = maximum(abs(offset))
+  echo "settling run $&runs: $&frequency Hz, worst slow-node offset $&worst V"
+  alterparam ic_cm = $&tank_cm
+  alterparam ic_tail = $&tail
+  * the coil current of the orbit, through the coil's loss and the route
+  let kick_value = peak * 2.91 / (2 * pi * frequency * 2e-9)
+  alterparam kick = $&kick_value
+  destroy all
+  let runs = runs + 1
+  if worst < 0.5e-3
+    let settled = 1
+  else
+    let correction = correction - offset
+    if runs >= 16
+      echo "oscillator fit: no settled state after 16 runs"
+      quit 1
+    end
+  end
+end
+echo "settling_runs = $&runs"
+
+reset
+tran $&step_limit $&run_length 0 $&step_limit
+rusage all
+
+* tank swing and common mode over the last 20 ns before the first step, for the divider run
+let tank_peak = -1
+let tank_cm = -1
+let window_begin = window_end - 20n
+meas tran tank_peak max v(vd) from=$&window_begin to=$&window_end
+meas tran tank_cm avg v(cm) from=$&window_begin to=$&window_end
+if tank_peak <= 0 or tank_cm <= 0
+  echo "oscillator fit: the tank is not oscillating"
+  quit 1
+end
+echo "tank_peak_v = $&tank_peak"
+echo "tank_cm_v = $&tank_cm"
+
+set wr_singlescale
+set wr_vecnames
+wrdata vcofit_record.txt v(vd) v(vint) v(vprop) i(vvint) i(vvprop)
+.endc
+.end

@@ -1,62 +1,74 @@
 # lifsynth
 
-lifsynth is a fractional-N LC frequency synthesizer IP for the receive LO of a DCS-1800 low-IF transceiver. It covers 1805 to 1880 MHz on the 200 kHz channel grid from a 104 MHz reference, in IHP SG13G2 at 1.2 V. The loop uses a dual-path filter: an op-amp integrator and an Rp-Cp proportional network, each fed by its own charge pump, tune the two halves of a split MOS varactor in a complementary LC oscillator. A multi-modulus divider (8 to 31) closes the loop, and a MASH 1-1-1 modulator sets its ratio every divider cycle.
+lifsynth is a fractional-N LC frequency synthesizer IP for the receive LO of a DCS-1800 low-IF transceiver. It covers 1805 to 1880 MHz on the 200 kHz channel grid from a 104 MHz reference, in IHP SG13G2 at 1.2 V. The loop uses a dual-path filter: an op-amp integrator and an Rp-Cp proportional network, each fed by its own charge pump, tune the two halves of a split MOS varactor in a complementary LC oscillator. A multi-modulus divider (8 to 31) closes the loop, and a MASH 1-1-1 modulator sets its ratio every divider cycle. Control logic calibrates the band and the pump gain, detects lock and runs hops.
 
 ```
  ref --> PFD --up/dn--> pump I  --> integrator Ci --R4i--> varactor Ki --+
-                   \--> pump BI --> Rp || Cp ----R4p-----> varactor Kp  |  LC VCO, 4-bit bank --> LO buffer --> lo_p, lo_n
-  ^                                                                     |  coil (external, pi model)
-  |  div                                                                |
-  +---- MMD 8..31: CML 2/3, three CMOS 2/3, range extension <-----------+
+                   \--> pump P  --> Rp || Cp (vcmp) -R4p--> varactor Kp  |  LC VCO, 4-bit bank --> LO buffer --> lo_p, lo_n
+  ^                                                                      |  coil (external, pi model)
+  |  div                                                                 |
+  +---- MMD 8..31: CML 2/3, three CMOS 2/3, range extension <------------+
            ^ p[4:0], register clocked by div
-           +---- MASH 1-1-1 (24-bit), clocked by div
+           +---- MASH 1-1-1 (24-bit) in the control logic: registers, sequencer,
+                 band search, Kv trim, lock detection, hop rescale
 ```
 
-The circuits are hand-written SPICE subcircuits in `ip/`, one block a file. `ip/lifsynth_analog.spice` connects them. The modulator is SystemVerilog in `rtl/`, and the measurement code of the benches is C++ in `model/measure/`. The control logic (sequencer, band search, pump trim, lock detection, registers) and the C++ loop model are not built yet.
+The circuits are hand-written SPICE subcircuits in `ip/`, one block a file, and `ip/lifsynth_analog.spice` connects them. The control logic and the modulator are SystemVerilog in `rtl/`. The measurement code of the benches is C++ in `model/measure/`, and the event-driven loop model around the Verilated control logic is C++ in `model/loop/`.
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet) and names the bench and corner that made it. The block benches were run with `signoff sim` while the blocks were designed, and every CI run judges the rows again.
+Every circuit figure comes from the schematic: no block is drawn yet, so none comes from an extracted layout. Each names the bench and the run that made it. Block benches were run with `signoff sim` at each corner while the blocks were designed, the loop bench with `make loop` (and its equivalent at slow and fast, `benches/loop.sh` with LIFSYNTH_CORNER), and every CI run judges all rows again. Model figures come from the C++ model with parameters read from the block decks at that corner.
 
 | Row of the specification | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| band_low_edge | at most 1805 MHz | 1735.9 | 1695.2 | 1766.6 | vco bench, CI run of commit 5a6c4d4 |
-| band_high_edge | at least 1880 MHz | 1940.7 | 1913.4 | 1961.4 | vco bench, CI run of commit 5a6c4d4 |
-| band_overlap | at least 30 % | 74.7 | 72.2 | 76.5 | vco bench, CI run of commit 5a6c4d4 |
-| divider_ratios | 0 errors | 0 in 163 periods | 0 in 163 periods | 0 in 163 periods | mmd bench, CI run of commit 45297b5, all 24 static ratios and 81 changes covered |
-| lo_swing | at least 1000 mV | 1804 | 1602 | 2032 | lobuf bench, CI run of commit 5a6c4d4 |
-| powerdown_current | at most 10 µA | 48.97 (unmet) | 19.28 (unmet) | 109.7 (unmet) | powerdown bench, CI run of commit 5a6c4d4 |
-| lock_typical | at most 5 µs | not locked (unmet): the loop oscillates at about 3.1 MHz | | | loop bench, 1.6 µs development run |
-| power | at most 90 mW | 12.2 | | | loop bench, 1.6 µs development run, averaged over the run |
+| band_low_edge | at most 1805 MHz | 1729.7 | 1687.3 | 1765.6 | vco bench, schematic |
+| band_high_edge | at least 1880 MHz | 1937.6 | 1903.2 | 1963.5 | vco bench, schematic |
+| band_overlap | at least 30 % | 74.8 | 71.8 | 77.3 | vco bench, schematic |
+| divider_ratios | 0 errors | 0 in 117 periods | 0 in 116 periods | 0 in 118 periods | mmd bench, schematic, all 24 static ratios and 81 changes |
+| lo_swing | at least 1000 mV | 1804 | 1602 | 2032 | lobuf bench, schematic |
+| powerdown_current | at most 10 µA | 1.02 | 2.77 | 0.24 | powerdown bench, schematic |
+| lock_typical, lock | at most 5 µs | 0.77 | 1.34 | 0.67 | loop bench, settling run (transistor detector, pumps, filter and bias; fitted oscillator and divider), schematic |
+| lock_cycles_count | 0 | 0 | 0 | 0 | loop bench, ten cycles of the whole transistor loop, schematic |
+| lock_cycles_correction | 0 | 0 | 0 | 0 | the same ten cycles |
+| lock_cycles_tracking | 0 | 0 (worst 0.21 MHz) | 0 (worst 0.36 MHz) | 0 (worst 0.37 MHz) | the same ten cycles |
+| power | at most 90 mW | 12.66 | | | the same ten cycles, analog supply |
+| bandwidth_low | at least 0.8 MHz | 1.154 | 1.050 | 1.221 | model bench |
+| bandwidth_high | at most 1.2 MHz | 1.264 (unmet) | 1.133 | 1.349 (unmet) | model bench |
+| phase_margin | at least 50° | 56.0 | 55.0 | 57.5 | model bench |
+| jitter | at most 1.5 ps at slow | (1.49 at tt) | 1.47 | (1.74 at fast) | model bench, estimate from simulated sensitivities and device noise |
+| cold_start | at most 50 µs | 44.2 | 45.6 | 44.2 | model bench |
+| hop | at most 40 µs | 28.9 | 32.1 | 28.1 | model bench |
+| fractional_spur (stretch) | at most −50 dBc | −51.5 | −51.8 | −50.2 | model bench |
+| logic_bench, logic_cases | 0 failures, at least 7 cases | 0 failures in 10 cases | | | logic bench (model around the Verilated logic) |
+| reset | 0 unknown bits | 0 | | | Icarus reset test |
 
-The closed loop holds frequency lock with no slip and no divider error, but it oscillates at about 3.1 MHz and has not met the lock row yet (doc/loop.md). It takes about 34 minutes of CPU for each microsecond simulated, with 665 MOS devices. The static phase error and reference spur rows need the drawn pump, the loop-model rows need the C++ model, and the logic rows need the control logic. None of these is built. doc/loop.md describes the closed-loop run, and doc/ holds a note for each block.
-
-Figures that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+Rows not met, and rows of the specification not built yet (static phase error and reference spur on the extracted pump, model agreement, the digital flow), are listed with their reasons and figures in `signoff/pending`, which CI prints. The closed loop is described in doc/loop.md, the model in doc/model.md, the control logic in doc/control.md, and each block in its own note in doc/. doc/design_review.rst lists every fault the design reviews found and the test or run that covers it, and doc/failures.md keeps each design failure with its cause and fix.
 
 ## Set-up and use
 
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and `vlnggen`, Icarus Verilog, Verilator, g++ and make. It also needs `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Run the closed loop on transistors at the typical corner:
+Run the main job, the loop bench at the typical corner (the oscillator fit, the settling run and ten cycles of the whole loop on transistors; about 70 CPU minutes):
 
     make loop
 
-Run the tests (the modulator's self-checking bench, its d_cosim smoke test, and the unit tests of the measurement code):
+Run the tests (the RTL testbenches and reset test, the d_cosim smoke tests, and the unit tests of the measurement code and the model):
 
     make test
 
-CI (`.ci/run`) installs the Debian packages it uses, runs `make test`, then `signoff run signoff/lifsynth.toml` at every corner, and prints `signoff/pending`.
+`make loop-transistor` runs the whole loop on transistors at tt from the settling run's start, outside CI (hours of CPU, doc/loop.md). CI (`.ci/run`) installs the Debian packages it uses, runs `make test`, then `signoff run signoff/lifsynth.toml` at every corner, and prints `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | ip/ | circuits, one subcircuit a file, and the analog top |
-| rtl/ | modulator RTL and its d_cosim wrapper |
-| model/measure/ | lock and divider-ratio measurements (C++) |
-| benches/ | ngspice testbenches and the closed-loop script |
-| tests/ | unit tests, test cases, fault patches |
+| rtl/ | control logic, modulator and its d_cosim wrapper |
+| model/measure/ | measurements of the benches (C++) |
+| model/loop/ | loop model around the Verilated control logic (C++) |
+| benches/ | ngspice testbenches, the loop bench and the model bench |
+| tests/ | unit tests, RTL testbenches, test cases, fault patches |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | block notes, design review, failure notes, plots |
 
-The plots in doc/ are generated by `benches/plots.sh`: doc/tuning_curves.png from the vco bench's log at tt (CI run of commit 5a6c4d4, schematic) and doc/lock_transient.png from the per-cycle trace of the 1.6 µs development run of the loop at tt (schematic).
+The plots in doc/ are generated by `benches/plots.sh`.

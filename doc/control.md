@@ -154,4 +154,4 @@ Yosys (generic cells, `make ctrl-synth`) gives 5412 cells for the whole block, f
 
 The reset test (tests/rtl/reset_test.sh) holds rst_n low for 2 µs with every input driven and both clocks running, releases it, programs a fractional cold start, asserts reset again in mid-sequence, then runs an integer start, a hop and power-down. It samples every output bit just after each edge of both clocks and prints the number of bits that were ever x or z. `signoff sim signoff/lifsynth.toml reset` gave unknowns = 0. A copy of the logic with the reset of the trial band removed gave 8 (the band outputs and their STATUS bits), which shows that the test sees a missing reset.
 
-The logic bench with the C++ model, its cases (the 10 MHz residual of DR-7, the sweep of all channels and corners of DR-8, the Kv counts forced two counts off of DR-10) and the OpenROAD flow are not built yet.
+The logic bench, which closes the logic's loops around the C++ model (rows logic_bench and logic_cases), is described in doc/model.md. Its cases do not yet include a sweep of every channel at every corner (DR-8) or Kv counts forced two counts off (DR-10). The logic has not been through the OpenROAD flow yet.

@@ -70,6 +70,30 @@ A 40 by 40 µm MIM capacitor on vddc made the transient operating point of the 3
 
 With the switched rail and its clamp, the closed-loop deck's operating point failed at tt (gmin and source stepping, then the transient start ended with "timestep too small" at the bias cell's mirror gate), although the divider's own bench converged. Without the divider the top converged, and a `.nodeset` of vddc did not help. The divider went back to its version without the switched rail, so the powerdown row stays open at 48.97 µA until the rail is made to converge in the whole top.
 
+### Divider power-down without a switched rail
+
+The fix for the 49 µA is now three small devices in each CMOS cell that drive its dynamic nodes to a rail while en is low (doc/mmd.md, Enable and power-down). They sit only on off stacks while en is high. The powerdown bench gives 1.02 µA at tt, 2.77 at slow and 0.24 at fast for the whole top with every enable low (signoff sim, schematic).
+
+### Spurious div edge when en rose
+
+With the first power-down state, the retimer's output could rise as soon as en rose, before any count had ended, so the PFD would have seen a div edge that belongs to no period. The retimer's output is now pulled low with en low (device xroff), and div gives no edge when en rises (mmd bench, every period from the first edge checked).
+
+### Free operating point of the divider
+
+Once the power-down devices were in, the whole top with the p register no longer found an operating point at tt from a `.nodeset` of p alone (gmin and source stepping, then the transient start failed). Every deck that runs the transistor divider now starts it, and the p register, from an explicit state written by `benches/lib/mmd_start.sh`.
+
+### CML clock gates started equal
+
+Started from an operating point with a kicked tank, the CML cell's clock gates began equal and reached the tank's difference only through their coupling capacitors, so the clock was offset by the kick for about 6 ns. mmd_start now takes the tank's difference at t = 0 and starts the gates at 0.6 V ± half of it.
+
+### Input cycles counted on the rising crossing
+
+At tt the tank's rising zero crossings lay within about 8 ps of the div edge at 2.256 GHz, so whether a crossing fell inside a period depended on interpolation, and the ratio check could miscount. The post-check (`benches/mmd_post.sh`) counts the falling crossings. It also drops a repeated final time point, which ngspice sometimes writes at the end of the mixed-mode run and which the reader rejected as time not increasing.
+
+### LO duty falls with the input swing (open)
+
+The LO buffer's single-ended duty is near 50% at a 0.3 V input but falls to 44.7% at slow with a 0.9 V input (lobuf bench). Its cause is the limiting stage's asymmetric rise and fall at large input. It is listed as open (signoff/pending, lobuf_duty_high_swing).
+
 ## Bias, PFD and charge pump
 
 ### Pump up current limited by wide single-finger devices
@@ -102,6 +126,42 @@ Stacking the output cascode's diode on nt itself lifted the drains of the second
 ### Bias buffer latched with vcm high
 With the first-stage tail raised to 20 uA and the loads shrunk to 1u/2u for noise, the vcm buffer settled at vcm = 1.17 V, with both first-stage outputs down near the tail node (0.23 V). That is a second operating point outside the first stage's range, and the DC solution found it from the default start. The loads are now 8u/1u with 5 kohm source resistors, and the buffer settles at vcm near 0.6 V at every corner and in the start-up transient.
 
+### Equalizer fed from out within the cycle
+
+The first proportional pump's equalizing amplifier compared the replica node with out itself. On its Rp-Cp load each pulse moved out by up to 0.17 V, the amplifier followed, and the pump became a relaxation oscillator near 3.4 MHz, which was the first closed loop's oscillation. The amplifier now compares the replica with out through 0.6 MΩ of rhigh and 0.5 pF (0.3 µs), so the up current is fixed within a reference cycle. The pumptf constant case settles with a tone under 2% of its charge at every corner.
+
+### Equalizer input out of range at slow
+
+The equalizer had one NMOS pair whose output current was the up source's gate current. Below about 0.35 V at slow the pair's tail ran out of headroom, its output current fell and the up current collapsed with it. pg now carries a fixed unit current, and an NMOS pair and a PMOS pair add only their difference currents to it, so a pair that leaves its range loses gain but never moves the up current. The proportional pump stays within 1.5% from 0.2 to 0.87 V at slow (pumpdc).
+
+### Pump gain lost to its own drain nodes
+
+With a 384 µm up source, a 256 µm NMOS cascode and full-width switches, the proportional pump delivered 0.87 of Icp·Δt under the modulator, and the sequence case missed its bound at 12.8% rms (pumptf, tt). The source drain nodes follow out during a pulse and dump that charge into the dummy when the switch opens, and the idle source's node jumps from the dipped dummy to out at the reset overlap. The up source was cut to 96 µm by 0.5 µm, the cascode to 32 µm, the switches to half width and the follower's input devices to 4 µm, and the dummy capacitor doubled to 5.8 pF. The error fell to 5.2% at tt and 7.8% at fast.
+
+### Low-pass of rppd loading out
+
+The equalizer's first low-pass was 0.1 MΩ of rppd with 2.9 pF, which hangs on iprop beside Rp. Above 0.5 MHz it shunts Rp with about a ninth of its conductance, and the current into it was missing from the per-cycle charge at the meter (about 1.5% of gain at fast). The resistor is now 0.6 MΩ of rhigh with 0.5 pF, the same 0.3 µs at a sixth of the load.
+
+### Low-pass taken from the dummy node
+
+Taking the equalizer's input from the dummy node instead of out removes its load on out entirely, and the transfer improved. In the DC bench, though, one source is steered to out for good, the follower has to carry its whole current, the dummy collapses, and the mismatch read 38% at slow. The input stays on out.
+
+### Integral pump with full-width sources
+
+With full-width sources behind one-eighth switches, the integral pump's charge near zero offset was 22% above Icp·Δt and its sequence error was 10.7% rms, because the large drain capacitance met the switches' higher resistance. The integral pump is now the whole circuit scaled to one eighth, and its sequence error is 1.3% at tt.
+
+### Integral pump switch below its replica's width
+
+Halving the NMOS switches of both pumps made the integral pump's 0.5 µm switch only 3.3 times its 0.15 µm replica switch, the kit's least width. Its mismatch went to 6.8% at slow and its zero net charge from +4 to +28 ps (pdgain, tt). The NMOS switches stay at 8 µm and 1 µm.
+
+### Gate loads at the rail
+
+The integral pump's gate loads on the PFD outputs were first the missing seven eighths of its switch widths, with their channels at a rail. They draw more gate charge than switches whose channel sits near out, and the PFD's up to dn skew went to -13 ps at tt and -18 ps at slow (pfd bench). They were resized on the pfd bench for equal edges, which brought both skews within 2 ps at tt and slow.
+
+### Failed measurement printed the previous charge
+
+pdgain printed each offset's charge straight from `meas`, and ngspice keeps a failed measurement's old value, so a failed point printed the previous point's charge (DR-20). Every measurement now starts from an impossible value and is checked, and a failed point stops the run with an error.
+
 ## Loop filter
 
 ### First-stage pair in triode
@@ -119,6 +179,18 @@ The first noise figure, 38 nV/√Hz at 1 MHz, was the replica's total input nois
 ### Phase margin lost when the second stage was reduced
 
 Cutting the second stage from 200 to 100 µA to gain 3 dB dropped the loop's phase margin to 50° at tt. The stage was set to 150 µA, and the nulling resistor was raised from 1.4 to 2.1 kΩ, which gave 61° to 74° over the corners.
+
+### Pump pulses on vcm
+
+Rp-Cp returned to vcm, which is also the integrator's + input, so each 320 µA pulse of the proportional pump kicked vcm, and the op-amp copied the kick onto vint (DR-13). Rp-Cp now return to their own node vcmp (25 pF of MIM), fed from vcm through Rv (500 Ω of rppd), and the op-amp's + input takes vcm through its own 100 kΩ and 20 pF. A first vcmp of 20 pF behind 300 Ω still left v(vcm)/v(iprop) at 0.08, over the 0.05 the review asks, and 10 pF directly on vcm brought it to 0.034 to 0.040 (vcmkick bench, three corners).
+
+### Control vectors lost across plots
+
+A bench computed a figure with `let` and printed it after a later analysis. Each analysis makes a new plot, and the figure's vector stayed behind in the old one, so the echo printed an error instead of a number. Figures that outlive their analysis are now kept as `set` variables or in the const plot (lfac, vcmkick, and the vco bench's power-down figures).
+
+### String test written as a vector test
+
+`if $x eq high` in an ngspice control block compares vectors, not strings, so a branch on a text setting was not taken as written. The bench now branches on a number.
 
 ## LO buffer
 
@@ -157,6 +229,28 @@ vlnggen takes the library name from the first source that ends in ".v". With onl
 
 ### Denormals in wrdata output compared as strings
 The first cosim check found p stuck at 17. ngspice writes values such as 7.97e-311 on the settled div node, mawk does not take them as numbers and compared them as strings, so every sample looked like a div edge. The check script now adds 0 to every field before comparing.
+
+## Loop model
+
+### Register writes lost in the model
+
+The model first applied several register writes to the Verilated logic without a reference edge for each, and writes were lost. Each write now waits in a queue and goes in on its own reference edge.
+
+### Verilator model hung on destruction
+
+A model of the logic destroyed in a Verilator context of its own hung on the context's scope lock at the end of a run. Every model now shares one context that lives to the end of the process.
+
+### Jitter estimate NaN
+
+The jitter integral runs a power law between neighbouring points of each noise spectrum. Where a measured spectrum jumps between close bins, the power law overflowed and the estimate became NaN. Such a segment is now integrated as a trapezoid.
+
+### Comparison insensitive to loop gain
+
+The model comparison first divided the rms difference by the rms of each trace about its own final value, which the modulator's dither dominates, so a model with 1.5 times the loop gain scored under 20% (DR-2). It now compares the corrected errors, aligned by the logged y, over the rms of the settling run's corrected error in its first 2 µs, and the unit test with Kp × 1.5 scores above 20%.
+
+### Pump node past the rails
+
+The model's pump output nodes had no limit, so with the loop open they ran past the supply. They are now held a margin inside each rail, where the current stops, as the pump's output stages do.
 
 ## Measurements
 
@@ -197,6 +291,31 @@ To save device evaluations the five kit flip-flops of the p register were once r
 
 The first closed run was judged with a latency of one divider period between the logged p and the period it sets, and reported 146 ratio errors in 166 cycles. The divider reads p in the same period (latency 0, doc/mmd.md), and the same record then gave no ratio error.
 
-### Closed loop oscillates at 3.1 MHz (open)
+### Closed loop oscillated at 3.1 MHz
 
-The first closed run at tt held frequency lock but oscillated at about 3.1 MHz, with vprop swinging 0.33 to 0.8 V. The detector and pump gain was measured on its own and is as designed, and the designed loop gain at 3 MHz is well under one, so neither explains it. The same loop with an ideal loop filter of the designed values oscillated too, at about 3.3 MHz, so the transistor filter is not the cause either. The cause is not found yet, and the row lock_typical is open.
+The first closed run at tt held frequency lock but oscillated at about 3.1 MHz, with vprop swinging 0.33 to 0.8 V. The detector and pump gain measured with the output held was as designed, and the same loop with an ideal loop filter oscillated too, so neither the filter nor the small-signal gain explained it. The cause was in the proportional pump: its equalizing amplifier compared the replica with out itself, and on the Rp-Cp load each pulse moved out by up to 0.17 V within the cycle, so the pump was a relaxation oscillator on its own (see "Equalizer fed from out within the cycle" under the pump). Its bench held out at a fixed voltage and could not show it. A second cause was the pump current's return through vcm (see "Pump pulses on vcm" under the loop filter). With the equalizer fed from a 0.3 µs low-pass of out and Rp-Cp returned to vcmp, the settling run locks at every corner (doc/loop.md), and the pump transfer bench (pumptf) drives the real filter instead of a held output.
+
+### Fits read before the VCO had settled
+
+The first oscillator fits read the tank 35 to 300 ns after an open start. The varactor gate taps (10 pF behind the ladder) take up the charge that the gates shed when the oscillation starts, with a time constant of about 0.6 µs, and the tail's gate filter holds an offset for longer, so the tank was still moving by 0.16 to 1.4 MHz a microsecond and a fit read from it was off by 1 to 2 MHz from the settled tank. The ten cycles, which start from settled nodes, then missed the fit by 1.1 to 1.9 MHz in every cycle (tracking_errors 10 at every corner). The fit now starts from settled start values of every slow node, found by short runs that move each node's `.ic` by its offset, and the ten cycles start the same way.
+
+### Tuning read before the gate bias had settled
+
+The vco bench first read Kp 4 to 9 ns after the control step, before the varactor gates had settled through their 20 kΩ, and gave 27.9 MHz/V where the settled value was 35.6 MHz/V (tt, DR-17). Every point is now read from a settled state.
+
+### Settling run started 250 ps from one div edge
+
+The settling run first placed its reference 250 ps ahead of one div edge, which the modulator's accumulated quantization moves by up to about a nanosecond from its mean place, so the loop saw a step anywhere between about -0.9 and +1.3 ns and its first ten cycles could not be compared with the ten-cycle run. Both runs now place the reference 250 ps ahead of the mean div phase, from the divider's sequence run alone from the same reset.
+
+### Kick of 0.2 V failed at fast
+
+The ten-cycle run's tank kick of 0.2 V across the coil stopped with a time step too small in the pumps at the fast corner. The kick is 0.1 V, near the coil's final peak current.
+
+### Swing remembers the kick
+
+After a 90 ns open lead-in, the tank started with a 0.1 V kick ran 6.4 MHz below the same tank started with 0.2 V at the same preset (tt), because the swing settles through the tail over some 60 ns and more. Frequencies read from an open start therefore depend on how the tank was started. This is open: no start value tried shortened the swing's own settling, and the ten-cycle run waits it out with its 90 ns open lead-in.
+
+### Bench script edited while it ran
+
+A change to a bench script while a run of it was in progress broke that run, because bash reads a script as it goes. Scripts are no longer edited while a run of them is going.
+

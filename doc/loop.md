@@ -1,40 +1,271 @@
-# Closed loop on transistors
+# Closed loop
 
-The loop bench (`benches/loop.sh`, signoff bench `loop`) runs the whole synthesizer on transistors at one corner: bias, PFD, both charge pumps, loop filter, VCO with its coil, divider and LO buffer, from `ip/lifsynth_analog.spice`. The modulator acts through d_cosim (Verilator, `rtl/lifsynth_mash.sv`) clocked by div, and p reaches the divider through a register of five kit flip-flops (sg13g2_dfrbpq_1) clocked by div. The reference is a 104 MHz pulse with 100 ps edges through a 2 µm rppd (about 0.6 kΩ) and two sg13g2_buf_4, and the LO drives the receiver's polyphase network through 2 pF (`benches/polyphase_load.spice`). The channel is 1842.0 MHz in fractional mode (INT 17, FRAC 11937634), which crosses ratio 16.
+The whole analog top on transistors costs about 100 minutes of CPU for each simulated microsecond at the 5 ps step that the tank needs (34 minutes at the first loop's 20 ps), so a run from a start near lock to 2 µs after lock would take hours a corner. The loop bench (`benches/loop.sh`, signoff bench `loop`) therefore makes two runs at each corner, as the specification allows. The settling run keeps the detector, both pumps, the loop filter and the bias cell on transistors (the level `lifsynth_control` of `ip/lifsynth_analog.spice`) and replaces the VCO and the divider with behavioural models fitted at the same corner. It gives lock_us. The ten-cycle run (`benches/cycles.sh`) runs the whole top on transistors for ten reference cycles, started in lock from the settling run's final state. Both run at 1842.0 MHz in fractional mode (INT 17, FRAC 11937634), which crosses ratio 16, with the modulator acting through d_cosim and the 104 MHz reference through a 2 µm rppd and two sg13g2_buf_4.
 
-## Start near lock
+`make loop` runs everything at tt into `build/loop/tt`. Under signoff the same script runs at every corner in `$SIGNOFF_DIR`. The script runs these steps in order, and any step that fails stops it with a non-zero status:
 
-The bench starts the loop the way the sequencer would leave it after calibration, in four steps.
+| Step | Deck | Result |
+|---|---|---|
+| band search | benches/bands.sp | band |
+| oscillator fit | benches/vcofit.sp | fit.txt, tank swing |
+| divider delay | benches/divdelay.sp | div_delay_s in fit.txt |
+| settling run, open | benches/settle.sp | div and reference edge times |
+| divider sequence | benches/behav/sequence.sp | ratio of every period, for the reference's place |
+| settling run | benches/settle.sp | lock_us, settled.txt, lock_trace.txt |
+| ten cycles | benches/cycles.sh | cycle_count_errors, correction_sign_errors, tracking_errors, power_mw |
 
-1. Band search. The VCO alone, with its bias cell and an estimate of its loads, is run at v_mid for four trial bands by successive approximation. The band nearer to the target of the two counted bands that bracket it is kept.
-2. vint preset. The whole top is run for 46 ns with the loop held open (hold high, PFD disabled) at vint = 0.42 vdd and 0.58 vdd, and the VCO frequency is counted over 40 cycles. The preset is interpolated between them.
-3. A third open run at that preset gives the divider edge times. Because the circuit is the same up to the closing time, the closed run reproduces them.
-4. The closed run places the first reference edge 250 ps ahead of a divider edge, raises the PFD enable and drops hold 1 ns before it, and runs for 2.2 µs after closure.
+## Oscillator and divider fits
 
-The operating point is solved with hold high, so vint starts exactly at the preset. ngspice needs a `.nodeset` of the p register at ratio 17 to find it, and it failed when the kit flip-flops of the p register were replaced by kit buffers driven straight from the modulator's bridges, so the register stays.
+The behavioural VCO and divider are fitted in the loop bench itself, at its corner, before the settling run. Every deck with the tank runs at the step of the ten-cycle run (trap, 5 ps maximum step), because trap runs the tank slow by (ωh)²/12 and a fit made at another step would carry another error (DR-16). At 5 ps that error is about 0.5 MHz, and the change when the loop's edges cut the step stays under 0.01 MHz (vco_step bench, tt).
 
-The closed run lasts 2.2 µs after closure so that a corner fits CI's 120 minutes (the bench has a 95-minute limit a corner). That is too short to show any lock, because the first 32-cycle window ends about 0.31 µs after closure and the measurement then needs 2 µs of record after the lock edge. The run length must grow once the loop is stable, and CI's time will need the two-run alternative or a faster deck.
+### Band search
 
-## Lock measurement
+`benches/bands.sp` runs the VCO with its bias cell and an estimate of its loads (40 fF of MIM on each tank node) at vint = vprop = v_mid, at a 10 ps step, which is only used to choose the band. The four trials of the successive approximation follow one another in one transient. The first band is read after 250 ns, and the control section changes the band bits with `alter` and `resume`s for 120 ns before each later trial. Each frequency is counted over 30 periods in the last 20 ns before the band changes. The band nearer to the target of the two counted bands that bracket it is kept, as the logic will do.
 
-`lifsynth_measure lock` reads the record of the closed run (ref and div at the PFD inputs, the tank, the p register). It checks every divider period against the logged ratio by counting tank cycles, removes the modulator's accumulated quantization phase from the per-cycle ref-to-div error, and reports lock_us as the time after closure from which the 32-cycle mean of the corrected error stays within 20 ps of its final value, with no slip and no ratio error, held for 2 µs. doc/measure.md defines it in full. power_mw is the analog supply power averaged over the last 2 µs.
+### Fit transient
 
-## Results
+`benches/vcofit.sp` runs the VCO open loop with its real loads at the fit's step: the divider's CML input cell (dividing by 2, into an estimated 5 fF), the LO buffer into the receiver's polyphase network, the bias cell and the coil. vint and vprop come from ideal sources, because the loop filter's R4-C4 would blur the lead-lag, and the currents of those sources give the varactor charge.
 
-The loop has not locked yet. The development run at tt (schematic, 1.6 µs after closure, the same deck with the p register of kit flip-flops) gave these figures:
+From an operating point the VCO takes microseconds to settle, because the gate-bias taps (10 pF each behind the ladder) take up the charge that the varactor gates shed when the oscillation starts, with a time constant of about 0.6 µs (vco_step bench). The fit therefore starts from a settled state. The control section first runs the VCO for 9 ns at a time and moves the start value (`.ic`) of every slow node (the six varactor gates, both taps, the eight bank plates) by the offset of its cycle average from its operating-point value, where no resistor carries a net current, until every offset is under 0.5 mV. It also starts the tank at its settled common mode and the tail node at its average, with a difference across the tank that starts the coil near its orbit current. This takes four to seven runs.
 
-| Figure | Value |
+The fit transient then holds (vint0, vprop0) for 50 ns and steps the controls one at a time, with 100 ps ramps, holding each plateau for 80 ns:
+
+| Plateau | vint - vint0 | vprop - vprop0 |
+|---|---|---|
+| 0 | 0 | 0 |
+| 1 | +50 mV | 0 |
+| 2 | -50 mV | 0 |
+| 3 | -50 mV | +0.3 V |
+| 4 | -50 mV | -0.3 V |
+| 5 | 0 | -0.3 V |
+| 6 | 0 | +0.15 V |
+
+vprop0 is vdd/2 (vcm), and vint0 is v_mid plus the band's distance from the target at v_mid over the plan's Ki of 65 MHz/V, so that the fit is centred near the channel's vint.
+
+### Fit
+
+`lifsynth_measure vcofit` reads the fit record (tank difference, vint, vprop and the two source currents) from 30 ns before the first step. The frequency of each cycle is one over the time between rising zero crossings of v(outp) - v(outn). A cycle in which either control moves by more than 1 mV is left out, because no polynomial of the mean controls gives its mean frequency. The model is
+
+```
+f = f0 + ki di + kp dp + kii di^2 + kpp dp^2 + kip di dp + drift (t - t0)
+di = ki_hf_ratio (vint - vint0) + (1 - ki_hf_ratio) lowpass(vint - vint0, ki_tau)
+dp = kp_hf_ratio (vprop - vprop0) + (1 - kp_hf_ratio) lowpass(vprop - vprop0, kp_tau)
+```
+
+where the lowpass is first order and is applied to the recorded control waveforms. For given lead-lags the coefficients come from linear least squares over the cycle means. The two ratios (0.2 to 1) and time constants (2 ns to 100 ns) are searched on a grid, one path at a time, and then on a finer grid about the best. The lag is the gate-bias RC of the varactors (20 kΩ with 1 to 2 pF), and in a run of a few hundred nanoseconds anything much slower trades off against the static gain and the drift, so the search stops at 100 ns. The drift term takes up what is left of the start-up, and the fit file leaves it out.
+
+The varactor capacitance is dQ/dV at vint0 and vprop0. The charge that each source has delivered is averaged over the last 10 ns of each plateau and fitted with a quadratic in that control plus a drift in time. Because the charge still relaxes with the gate RC, an 80 ns plateau reads it a few percent low.
+
+A fit fails with an error, not a figure, when there are fewer than 200 cycles or five plateaus, when a control was not stepped, when ki or kp is not positive, when a lead-lag ratio sits at the bottom of its range, or when a capacitance is not positive.
+
+### Divider delay
+
+`benches/divdelay.sp` runs `ip/mmd.spice` at a static ratio 17 for 70 ns, driven from a sine with the tank's frequency, the peak difference and the common mode that the fit transient measured, through about 200 Ω a side as in the mmd bench. p comes from a register of five kit flip-flops clocked by div, with D from kit tie cells, as in the loop, and the register starts holding 17. The divider starts in power-down, as in the mmd bench, and en rises through a kit buffer at 1 ns. div also carries 11 fF for the PFD's clock pin and the wire (estimated). The delay is read from the rising zero crossing of v(inp) - v(inn) to div at vdd/2 for two div edges, which must agree within 5 ps. It is known only modulo a VCO period, because a whole period moves the end of a count to the next tank cycle and changes nothing else, so the bench takes the value of at least 0.2 ns, a bound below any path through the CML cell, the retimer and the output stage.
+
+### Fit file
+
+The bench writes `fit.txt` in the run folder, one `name = value` a line in SI units, in this order. The ten-cycle run and its measurement read it.
+
+| Name | Meaning |
 |---|---|
-| band chosen, vint preset | 9, 0.630 V |
-| VCO frequency at the preset, loop open | 1841.53 MHz |
-| lock_us | not locked (printed as 1000) |
-| slips, ratio errors | 0, 0 over 166 reference cycles |
-| power_mw, averaged over the run | 12.2 |
+| band | band of the band search |
+| tstep_s | maximum time step of the fit, and of every deck with the tank |
+| vint0_v, vprop0_v | operating point of the polynomial |
+| f0_hz | frequency at vint0 and vprop0, settled |
+| ki_hz_per_v, kp_hz_per_v | settled gains |
+| kii_hz_per_v2, kpp_hz_per_v2, kip_hz_per_v2 | second-order terms |
+| ki_hf_ratio, ki_tau_s | lead-lag of vint |
+| kp_hf_ratio, kp_tau_s | lead-lag of vprop |
+| cint_f, cprop_f | varactor capacitance seen from vint and vprop |
+| div_delay_s | delay from the tank crossing to div |
 
-The divider counted every period right (latency 0, the same as the mmd bench) and no cycle slipped, so the loop held frequency lock. But it oscillated at about 3.1 MHz: vprop swung from 0.33 V to 0.8 V, vint carried about 15 mV of the same tone and drifted down from 0.63 V to 0.57 V, and the corrected phase error swung by about 500 ps peak to peak around its mean. While hold was still high, the VCO's start-up pulled vint up by about 60 mV for the first 30 ns before it returned to the preset, so the tank couples into the control nodes more strongly than the loop filter's own bench shows.
+## Behavioural oscillator and divider
 
-The detector and pumps were checked on their own after that run, with the transfer deck now in benches/pdgain.sp (tt, schematic): the proportional pump delivers 341 µA × offset within ±100 ps of zero and 302 µA × offset at ±800 ps, with a static 9 fC a cycle, and the integral pump 38 µA × offset. That is the designed gain, so the oscillation does not come from a high detector-pump gain. Worked by hand with the designed Kp of 28 MHz/V, the proportional path's loop gain at 3 MHz is about 0.2, so a linear instability of the designed loop does not explain it either. One swap run was finished: the same loop with the bring-up model of the loop filter (ideal op-amp integrator, ideal Rp, Cp, R4 and C4 of the designed values, `LIFSYNTH_BEHAV=loopfilter`, 0.8 µs after closure, tt). It oscillated as well, at about 3.3 MHz with vprop swinging 0.35 to 0.75 V and no slip or ratio error, so the transistor loop filter is not the cause. The runs with the bring-up pumps alone and with bring-up pumps, filter and bias together did not reach their operating point, and the whole bring-up deck was run once, with a divider version since withdrawn, without reaching it either. The row lock_typical stays open with this figure.
+The behavioural VCO (`benches/behav/vco.spice`) senses vint and vprop through B sources and loads them with the fitted capacitances, as plain capacitors because a kit MIM would add its corner spread a second time. Each control passes through its lead-lag (a 1 µA/V source into τ × 1 µF, so a lowpass of time constant τ, mixed with the direct value by the fitted ratio), and the polynomial gives the frequency. The node fctl carries half that frequency in GHz.
 
-## Run time
+An XSPICE d_osc turns fctl into the digital node osc, which toggles once a VCO cycle. d_osc places each toggle from the frequency that it reads three quarters of the way into the cycle before, so the toggle falls at the interpolated crossing of the phase as an event. It needs no analog time point of its own, and it has no delay parameter that acts (the ngspice 45 model ignores rise_delay and fall_delay).
 
-The development run took 62 minutes of CPU in all (band search, three preset runs of 62 ns, as the bench then had them, and 1.6 µs closed), 55 of them in the closed run, so the closed loop costs about 34 minutes of CPU for each microsecond simulated. That is on one core, with ngspice's trtol set back to 15 (XSPICE bridges otherwise cut it to 1 and triple the time points) and time steps limited to 20 ps. The loop deck holds 665 MOS devices (497 in the analog top, 160 in the p register, 8 in the reference buffers), 59 kit resistors and 48 MIM capacitors. At 2.2 µs after closure a corner therefore takes about 82 minutes of CPU, well over the 25 minutes a corner that the architecture allows, and the two-run alternative of the specification is not built. A 20 ns profile of the same deck spent 86% of its time loading the matrix, which is device evaluation in the PSP model at about 9 µs a device and Newton iteration, with about four iterations a time step.
+The divider (`benches/behav/lifsynth_divider_cosim.sv`) is a Verilator model in d_cosim that holds a counter and `rtl/lifsynth_mash.sv`, because ngspice takes one d_cosim library a process (see doc/failures.md). The counter is clocked by both edges of osc. A period ends on the toggle that completes its count, div rises there and stays high for two VCO cycles, and the count of the next period is the modulator's output loaded on that toggle, while the modulator itself is clocked by div. That is the transistor divider's latency of 0 with its p register (doc/mmd.md). The model's outputs (div and the ratio p of the current period) leave d_cosim after the digital delay and reach the analog side through dac bridges with 50 ps ramps. div goes through 0.6 kΩ of rppd and an sg13g2_buf_2 to the PFD, with 23 fF for the p register's five clock pins and the wire (estimated). The p bits are only recorded.
+
+The digital delay is the fitted divider delay less half the bridge ramp and less the rppd and buffer, which the open settling run measures (about 0.1 ns). ngspice's dac bridge starts some of its ramps up to 2 ps late when the event comes from d_cosim's delay, so a few div edges carry up to 2 ps of extra delay. The settling run prints the largest such offset as div_wander_ps.
+
+The bias outputs that fed the VCO, the divider and the LO buffer (ivco, idiv, ilo) end in diode-connected NMOS of the same sizes as the blocks' own input diodes.
+
+### What the behavioural parts leave out
+
+- the tank's amplitude and common-mode dynamics, its noise and the coupling of the tank into vint and vprop (the first closed loop showed vint pulled by about 60 mV at start-up),
+- the varactor's charge beyond a constant capacitance at the operating point, and any lag slower than 100 ns,
+- frequency terms above second order, which matter at the ends of the ±0.3 V vprop range,
+- the divider's own jitter, its supply current and any dependence of its delay on ratio or swing (the delay is read at ratio 17), and the retiming of p,
+- the LO buffer, which the fit includes only as a load.
+
+## Settling run
+
+`benches/settle.sp` is the settling run. It holds lifsynth_control on transistors (bias, PFD, both pumps, loop filter), the behavioural VCO and divider, the reference through rppd and two sg13g2_buf_4, and close and hold from PWL sources through rppd and an sg13g2_buf_1 each (DR-20). Both pumps run at trim code 32, since the trim logic does not exist yet, and en is high from the start. The PFD's flip-flops start from their reset state through `.ic` of their internal nodes, and the behavioural divider from its reset, so no latch depends on a free operating point (DR-19).
+
+The start is the one the sequencer will leave after calibration. The band is the one of the band search, and vint is preset through the loop filter's preset switches to the value at which the fit gives the target with vprop at vprop0. The operating point is solved with hold high, so vint starts at the preset. A first run of 60 ns with the loop open gives the time and the index of a div edge near 50 ns and the time of the reference edge before it. Everything before closure is the same in both runs except the divider's delay, so the closed run knows where that div edge will be.
+
+The phase error that the loop removes is the mean ref-to-div error, and the modulator's accumulated quantization phase moves each div edge by up to about a nanosecond from it. The bench therefore runs the behavioural divider alone from the same reset (`benches/behav/sequence.sp`, a few seconds), takes the ratio of every period of the run from it, and finds the mean quantization phase from that div edge on, T_vco times the mean of S in the notation of doc/measure.md. It was -469 ps for this channel and reset at every corner. The reference source is placed so that its edge at the PFD comes 250 ps before the mean div phase, which puts the first edge's raw error at 250 ps less that mean (about 720 ps), and close rises and hold falls 1 ns before the first of the two edges. The closed run then lasts 7 µs after closure, which shows a lock as late as 5 µs with its 2 µs hold. The length is fixed, because ngspice cannot stop on the lock criterion.
+
+`lifsynth_measure settle` measures the run as the lock measurement does (doc/measure.md), with the VCO edges taken from the toggle log of osc. It prints lock_us and writes `settled.txt` (vint_v and vprop_v as means over the last 64 reference cycles, lock_us, and the path of the per-cycle trace `lock_trace.txt`), from which the ten-cycle run starts.
+
+### Time step
+
+Without a tank the step follows the edges. The run has no 10 ps cap (DR-24), only a 0.5 ns maximum that keeps d_osc's frequency readings close together, and xtrtol is set to 7, ngspice's value for an analog deck, because the bridges would cut trtol to 1. The d_osc toggles and the modulator's events are digital and force no analog time point. The analog time points come from the PFD and pump pulses, the reference, div and p bridge edges and the 0.5 ns cap.
+
+### Results
+
+All figures come from the schematic, from one run of `benches/loop.sh` at each corner outside signoff (folders `build/loop/CORNER`), with the circuits as committed. The band search and the fit come from the same run as lock_us. The fast run was made before the divider-delay deck took p from a register of kit flip-flops in place of DC sources. The new deck, run alone at fast with the same tank, gave the same delay (340.4 ps).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| band, band search at v_mid (MHz, bands tried) | 9 (8: 1829.0, 12: 1873.7, 10: 1850.9, 9: 1839.8) | 12 (8: 1790.7, 12: 1838.4, 14: 1863.3, 13: 1850.6) | 6 (8: 1858.8, 4: 1820.0, 6: 1839.0, 7: 1848.6) |
+| vint0, vprop0 (V) | 0.6338, 0.60 | 0.6257, 0.57 | 0.6760, 0.63 |
+| f0 (MHz) | 1842.612 | 1843.045 | 1842.885 |
+| ki, kp (MHz/V) | 67.5, 32.3 | 78.4, 32.2 | 63.8, 31.9 |
+| kii, kpp, kip (MHz/V²) | -27, -21, 27 | -1, -36, 26 | -50, -8, 22 |
+| Ki lead-lag, ratio and τ | 0.89, 14.7 ns | 0.87, 14.2 ns | 0.89, 13.4 ns |
+| Kp lead-lag, ratio and τ | 0.94, 6.1 ns | 0.95, 7.2 ns | 0.93, 5.3 ns |
+| varactor load on vint, vprop (pF) | 1.17, 0.33 | 1.03, 0.30 | 1.26, 0.36 |
+| fit residual, rms (kHz) | 60 | 48 | 64 |
+| drift left out (MHz/µs) | 1.34 | 1.42 | 1.05 |
+| tank peak difference (V) | 0.74 | 0.64 | 0.83 |
+| divider delay (ns) | 0.438 | 0.577 | 0.340 |
+| vint preset (V) | 0.6248 | 0.6124 | 0.6623 |
+| lock_us | 0.770 | 1.338 | 0.674 |
+| slips, ratio errors | 0, 0 in 727 cycles | 0, 0 in 727 cycles | 0, 0 in 727 cycles |
+| spread of the 32-cycle mean after lock (ps) | 24.4 | 25.2 | 25.3 |
+| settled vint, vprop (V) | 0.6252, 0.5984 | 0.6094, 0.5769 | 0.6640, 0.6260 |
+| raw ref-to-div error, mean of the last 64 cycles (ps) | -28.9 | -28.9 | -24.2 |
+| largest div edge offset against the toggles, div_wander_ps | 16.5 | 19.3 | 11.0 |
+
+Every corner locks well inside the 5 µs of the lock rows. The fit starts from settled values of the slow nodes, so its first plateau is flat and the lead-lags are short (the gate RC of the varactors). The drift that the fit leaves out, about 1.0 to 1.4 MHz per µs, is what the taps and the tail still move after the settled start.
+
+The corrected phase error below is the mean of the 32 cycles ending at each time after the first cycle (ps). It starts from the anchor of the first paired edge, so its final value is not the static phase error (doc/measure.md). The raw error of the first cycle was 719 ps at tt, which is 250 ps ahead of the mean div phase as intended.
+
+| Time (µs) | tt | slow | fast |
+|---|---|---|---|
+| 0.35 | 557 | 567 | 552 |
+| 0.5 | 440 | 431 | 445 |
+| 0.75 | 417 | 393 | 428 |
+| 1 | 425 | 414 | 432 |
+| 1.5 | 432 | 423 | 437 |
+| 2 | 431 | 425 | 440 |
+| 3 | 438 | 436 | 443 |
+| 4 | 442 | 442 | 446 |
+| 5 | 443 | 443 | 447 |
+| 6 | 446 | 445 | 447 |
+| 6.9 | 441 | 443 | 445 |
+| final (last 64 cycles) | 442 | 442 | 446 |
+
+The corrected error falls by about 300 ps in the first 0.6 µs, undershoots its final value by 25 ps at tt and 49 ps at slow, and comes back over a few microseconds with the integral path. The slow corner's deeper undershoot sets its later lock. The per-cycle traces are `build/loop/CORNER/lock_trace.txt` (time, raw and corrected error), and doc/lock_transient.png plots the one of tt.
+
+The reference and div edges at the PFD carry about 10 ps of timing noise from the step: the div edges wander by up to 20 ps against the oscillator's toggles (div_wander_ps). The noise averages out in the 32-cycle mean, but it is there in every cycle of the run.
+
+### Run time
+
+DR-24 asked for the settling run's CPU on a 0.5 µs trial before the bench was built. The trial deck (the same detector, pumps, filter and bias, the behavioural parts with placeholder fit values, xtrtol 15, the loop closed at 20 ns without phase alignment) ran 0.52 µs in 62 s at tt and 61 s at slow, about 2.0 CPU minutes per simulated µs, with 73 accepted time points a reference cycle, on a lightly loaded machine. The same deck at tt with xtrtol 7 and with 15 needed 25 300 and 23 300 Newton iterations for 0.55 µs, so 15 saves only 8%, and the bench keeps 7.
+
+The full runs were made on a machine shared by other ngspice jobs (about ten on 8 cores), which slows each iteration. Their user CPU was:
+
+| Step | tt | slow | fast |
+|---|---|---|---|
+| band search (0.61 µs at 10 ps) | 3.0 min | 2.9 min | 3.2 min |
+| fit, settled start and 0.53 µs at 5 ps | 12.7 min | 11.5 min | 13.1 min |
+| divider delay (70 ns at 5 ps) | 3.3 min | 3.4 min | 1.9 min |
+| settling run, open (60 ns) | 0.2 min | 0.2 min | 0.3 min |
+| settling run (7.05 µs) | 21.6 min | 22.1 min | 23.7 min |
+| settling run per simulated µs | 3.1 min | 3.2 min | 3.4 min |
+| accepted time points a reference cycle | 79 | 75 | 83 |
+| ten cycles (see below) | 24.1 min | 23.9 min | 27.6 min |
+| loop bench in all | 64.9 min | 63.9 min | 69.8 min |
+
+The settling run costs about 22 CPU minutes a corner on the shared machine against the 15 minutes of the plan, because of the transistors of lifsynth_control (about 270 MOS devices) at about five Newton iterations a time point (306 000 iterations at tt). The fits and the band search add about 18 minutes a corner, and the ten cycles take the most.
+
+## Ten cycles on transistors
+
+The settling run keeps the oscillator and the divider behavioural, so the loop bench follows it with ten reference cycles of the whole loop on transistors, started in lock. `benches/loop.sh` calls `benches/cycles.sh` with the oscillator fit, the settled state and its work folder, and the script works in the subfolder `cycles/`. The deck holds the analog top (`ip/lifsynth_analog.spice`) with the coil and the polyphase load, the modulator through d_cosim, the p register of kit flip-flops clocked by div, the reference through a 2 µm rppd and two sg13g2_buf_4, and close and hold each through an rppd and an sg13g2_buf_2. The band comes from the fit, both pump trims sit at code 32, and the channel is 1842.0 MHz (INT 17, FRAC 11937634). The time step is limited to the fit's own step (tstep_s, 5 ps), so that the tank and the fit carry the same integration error. `benches/lib/whole_loop.sh` holds the deck and its start, which `make loop-transistor` shares.
+
+The script puts a 0 V meter between each pump output and the filter in a copy of the top. It finds the pump instance by its cell name and the two nets by the cell's port list, so the copy follows later edits of `ip/lifsynth_analog.spice`. Each meter reads the current from its pump into the filter.
+
+| Meter | A reference that leads div must give |
+|---|---|
+| vmeter_prop, proportional pump into Rp-Cp | positive net charge, which raises vprop |
+| vmeter_int, integral pump into the integrator's input | negative net charge, because the pump's up and dn are swapped inside the cell and the integrator inverts, which raises vint |
+
+### Starting in lock
+
+The loop starts open, with hold high and the detector disabled. Every latch starts from an explicit state: the divider at the start of a ratio-17 cycle and the p register holding 17 (`benches/lib/mmd_start.sh`), and both detector flip-flops cleared. The tank starts from a 0.1 V kick across the coil, about 30 mA in the coil and near its final peak current. A 0.2 V kick failed on time step in the pumps at the fast corner. Hold ties vprop to vcm until the loop closes, so vint is preset where the fit gives the channel less what vprop's move to the settled vprop_v will add.
+
+A free start is far from settled, which the tank would show as a drift of several megahertz over the ten cycles (DR-17). The varactor gates hang on 20 kΩ from ladder taps that carry 10 pF each, and the tank's start-up moves the gate means by up to 150 mV and vint by about 25 mV. So the script first runs the open top three times for 20 ns at a 20 ps step and moves the start values (`.ic`) of the six gates, vint and vprop until each one's mean over whole tank periods from 12 ns equals its DC value, which the running tank keeps because each of them is loaded by capacitors only. Each run takes one secant step a node, and the taps start at their DC value and follow. The largest error left after the third run is printed as settle_error_mv. The swing is a different matter. It settles through the tail over some 60 ns at the slow corner (from 0.71 to 0.63 V, moving the tank by 6 MHz, VCO with its loads, slow, schematic), and neither a smaller kick nor start values for the tail and its mirror gate shortened that. A kick of 0.18 V in place of 0.2 V left the swing from 12 ns unchanged, and start values for the tail and the mirror gate held the swing at 0.737 V, 5 MHz off, for all of 140 ns (tt). The open loop therefore runs 90 ns (LIFSYNTH_LEAD_NS) before it closes.
+
+It stops 0.6 ns after the first div edge after 90 ns. From the ratio in the p register (latency 0) and the tank period over the last 20 cycles, the control section predicts the next div edge. A locked loop holds each div edge off its mean place by the modulator's accumulated quantization, T_vco (S - mean S) with S = Σ(y - FRAC/2^24), up to about a nanosecond, so the reference is placed 250 ps ahead of that mean place rather than of the edge itself. Otherwise the loop would see a step anywhere between about -0.9 and +1.3 ns. S comes from the p codes in the record since the modulator's reset, checked against the sequence recorded from the RTL (tests/cases/mash_y_1842.txt), and is printed as quantization_ps.
+
+The reference period is trimmed at the same point, so that the channel is the open tank's frequency plus what vprop's move to vprop_v adds (by the fit's Kp). The loop then starts in lock on the tank as it is, and the offset shows the loop's own correction rather than an error of the fit, which tracking_errors reports on its own. The trim is printed as channel_mhz (1842.0 MHz untrimmed). The control section moves the reference pulse with `alter`, raises close and drops hold 1 ns before the edge, and resumes for ten reference periods and 2 ns. The record holds ref and div at the detector, lp and ln, the p register, vint, vprop and both meters.
+
+### Measurement
+
+`lifsynth_measure cycles` reads the record and the fit. Cycle k runs from the k-th reference edge after `--start` to the next one, and its offset is div edge k less reference edge k, positive when the reference leads.
+
+| Figure | Meaning |
+|---|---|
+| cycle_count_errors | div periods, one a cycle, whose count of tank cycles differs from the p code sampled in that period (latency 0) |
+| correction_sign_errors | cycles with an offset over 100 ps in magnitude in which either pump's net charge over the reference period around the edge has the wrong sign, plus one if the corrected offset has not moved at least half as far as the prediction, the same way |
+| tracking_errors | cycles in which the tank's frequency differs by more than 1 MHz from the fit |
+| start_offset_ps, end_offset_ps, offset_change_ps | corrected offset of the first cycle, its mean over the last three, and the change between them |
+| predicted_change_ps | the same change in the settling run's trace (`--prediction-trace`) or given (`--predicted-change-ps`) |
+| worst_tracking_mhz | tank less fit in the worst cycle, with its sign |
+
+The corrected offset removes the modulator's accumulated quantization phase from the first cycle on, as in the lock measurement (doc/measure.md), so the first cycle keeps its own quantization phase as a constant and only the change is compared. The review's linear loop predicts a fall from 250 to about 186 ps at tt (-64 ps). Until the C++ loop model exists, the prediction is the settling run's own first ten cycles from its 250 ps start, which compares the transistor loop with the behavioural oscillator and divider rather than with a linear model.
+
+The tank's frequency in a cycle is the count of whole tank periods between the first and the last tank edge inside it, over their span. The fit is averaged over the same span, with vint and vprop each passed through the fit's gate-bias lag (x·r + (1 - r)·lowpass(x, tau), r the high-frequency ratio). The lag starts settled at 12 ns (`--settled-from`), where the open loop has settled. A `--table` file lists every cycle with its offset, corrected offset, both charges, mean vint and vprop, tank and fit frequency, ratio and count.
+
+power_mw is the analog supply's power averaged over the ten cycles, printed by the deck.
+
+### Results
+
+All figures come from the schematic (nothing is drawn yet), from the same runs of `benches/loop.sh` as the settling run's results above. The fit, the settled state and the prediction come from the settling run at the same corner.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| cycle_count_errors | 0 | 0 | 0 |
+| correction_sign_errors | 0 | 0 | 0 |
+| wrong-sign pump charges over 100 ps | 0 in 8 cycles | 0 in 8 cycles | 0 in 8 cycles |
+| offset_change_ps, predicted by the settling run | -58.4, -60.1 | -43.3, -50.5 | -67.7, -77.0 |
+| tracking_errors, worst_tracking_mhz | 0, +0.21 | 0, +0.36 | 0, -0.37 |
+| power_mw | 12.66 | 9.95 | 15.83 |
+| open tank at the preset (MHz), channel after the trim (MHz) | 1842.03, 1841.760 | 1841.39, 1841.352 | 1841.93, 1841.631 |
+| quantization at the closing edge (ps), first offset (ps) | -219, 31.3 | -219, 31.2 | -219, 30.9 |
+| largest start-value error of the slow nodes, settle_error_mv | 6.2 | 4.8 | 6.6 |
+
+Every div period counted its ratio, every pump charge had the sign of its offset, and the corrected offset fell by at least 86% of the change that the settling run made over its own first ten cycles from the same 250 ps start. Over the ten cycles the proportional pump delivered about 322 µA (tt), 274 µA (slow) and 377 µA (fast) times the offset, and the integral pump about 43, 34 and 50 µA, against the 317, 264 and 382 µA and 41, 34 and 49 µA that pumptf gives for Icp at those corners.
+
+The tank stayed within 0.4 MHz of the fit in every cycle. Before the fit started from settled slow nodes, it was read 35 to 300 ns after a free start, and the tank of these runs ran 1.1 to 1.9 MHz off it at every corner (doc/failures.md, Fits read before the VCO had settled).
+
+power_mw is the analog supply over the ten cycles. The loop bench has no other figure of the whole loop's power.
+
+### Run time
+
+The whole top with the p register and the reference, close and hold buffers holds 723 MOS devices (547 in the analog top, 160 in the p register, 16 in the kit buffers), 68 kit resistors and 56 MIM capacitors. The step is limited to 5 ps and ngspice's trtol is set back to 15, as in the loop bench.
+
+The trials of DR-24 ran the same deck for 48 reference cycles after closure, 0.5 µs in all, at tt and slow, with the first version of the start (20 ns open lead-in). They took 48 CPU minutes at tt and 52 at slow, about 95 and 104 CPU minutes per simulated µs. The ten-cycle runs above took:
+
+| Corner | Open runs (20 ps step) | Closed run, 203 ns simulated with the 90 ns lead-in | In all | Per simulated µs of the closed run |
+|---|---|---|---|---|
+| tt | 3.5 min | 20.7 min | 24.1 min | 102 min |
+| slow | 3.3 min | 20.6 min | 23.9 min | 102 min |
+| fast | 4.1 min | 23.4 min | 27.6 min | 115 min |
+
+That is over the 15 CPU minutes a corner that the plan allows. The 90 ns open lead-in costs about 9 minutes of it, and it can only be shortened once the swing can be started settled. About 88% of the time goes into loading the matrix, which is device evaluation in the PSP model, at about 3.1 Newton iterations a time point. With the settling run and the fits, the loop bench takes 64 to 70 CPU minutes a corner.
+
+## Whole transistor loop
+
+`make loop-transistor` runs the whole loop on transistors at one corner (CORNER, tt by default) outside CI, from the settling run's start: the fit's band, vint where the fit gives the channel at vprop0, vprop at vcm, the reference at 104 MHz and 250 ps ahead of the mean place of a div edge, and the same explicit latch states, settled slow nodes and 90 ns open lead-in as the ten cycles. It takes the fit that `make loop` leaves in build/loop/CORNER/fit.txt (LOOP_FIT). The deck judges lock every microsecond of simulated time (LIFSYNTH_CHECK_US) with `lifsynth_measure lock` on the record so far, and stops once the loop has locked and held for 2 µs, or after 8 µs (LIFSYNTH_RUN_US). It prints lock_us with the lock measurement's other figures, power_mw over the last 2 µs and its CPU time, and leaves the per-cycle trace in build/loop-transistor/CORNER/lock_trace.txt.
+
+A full run has not been made. One was started at tt with LIFSYNTH_RUN_US=3 and LIFSYNTH_CHECK_US=0.5 from the loop bench's tt fit (band 9, vint preset 0.6248 V), while CI and the other benches shared the machine. At about 100 CPU minutes per simulated µs (the ten-cycle runs above) a run to lock plus its 2 µs hold takes five hours or more. The run had not reached its first check when these figures were written, so no lock_us, corrected-error plot or CPU time of the whole transistor loop is recorded yet.
+
+## First closed loop on transistors
+
+The first closed loop ran the whole top on transistors, in the form this bench had before the two runs (1.6 µs after closure at tt, schematic, with the p register of five kit flip-flops and the reference through kit buffers). It held frequency lock with no slip and no ratio error over 166 reference cycles, but it oscillated at about 3.1 MHz, with vprop swinging from 0.33 V to 0.8 V and the corrected phase error by about 500 ps peak to peak. The review traced the oscillation to the proportional pump's equalizing loop (DR-12) and the pump current's return through vcm (DR-13). While hold was high, the VCO's start-up pulled vint up by about 60 mV for the first 30 ns, so the tank couples into the control nodes more strongly than the loop filter's own bench shows.
+
+That run took 62 minutes of CPU, 55 of them in the closed run, so the whole transistor loop costs about 34 minutes of CPU for each simulated microsecond (665 MOS devices, trtol set back to 15, steps limited to 20 ps). A 20 ns profile spent 86% of its time loading the matrix, which is device evaluation in the PSP model at about 9 µs a device and Newton iteration, with about four iterations a time step. The whole transistor loop from a start near lock at tt outside CI is not built in this form yet.

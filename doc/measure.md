@@ -100,6 +100,42 @@ lifsynth_measure lock --record build/loop.txt --ref 'v(ref)' --div 'v(div)' \
 
 A record that cannot be measured (a missing p column, a garbled bit, a code outside the MASH range) is an error with exit status 2. A loop that simply does not lock is not an error, and the command exits with status 0 and lock_us = 1000.
 
+### Settling run
+
+The settling run has no tank. Its oscillator is an XSPICE d_osc whose output toggles once a VCO cycle, and its divider counts those toggles, so `lifsynth_measure settle` takes the VCO edges from the toggle log that ngspice writes with `eprint osc > FILE`. Every change of the logged state between 0 and 1 is one VCO edge. The log is refused when it is missing, has no data section, holds more than one node, has a line that is not a time and a state, goes back in time, goes unknown after its first entry, or changes fewer than two times.
+
+The behavioural div edge is the toggle that ends a count plus a fixed delay, which puts every div edge at the same place within a VCO period. The command therefore moves the toggles by that delay less half a VCO period (the median over all div edges of the offset from the preceding toggle), so that each div edge lies half a VCO period from the nearest moved toggle and the count of a period cannot depend on which side of a boundary a toggle falls. A div edge that sits more than a quarter of a VCO period away from the median offset is an error. After that the command is the lock measurement above, with latency 0:
+
+```
+lifsynth_measure settle --record settle_record.txt --vco-toggles settle_osc.txt \
+    --ref 'v(ref_pfd)' --div 'v(div_pfd)' --p 'v(p0),v(p1),v(p2),v(p3),v(p4)' \
+    --vint 'v(vint)' --vprop 'v(vprop)' --threshold 0.6 --vdd 1.2 \
+    --int 17 --frac 11937634 --fref 104e6 --start 48e-9 \
+    --trace lock_trace.txt --settled settled.txt
+```
+
+It prints the figures of `lock`, div_wander_ps (the largest distance of a div edge from its place against the toggles), and vint_settled_v and vprop_settled_v, the means of the two control columns over the last 64 reference periods of the record. The same values go to the file given with `--settled`, which the ten-cycle run reads (here from the loop bench at tt):
+
+```
+vint_v = 0.543781
+vprop_v = 0.59699
+lock_us = 0.9625
+trace = /work/main/build/loop/tt/lock_trace.txt
+```
+
+lock_us there is 1000 when the run did not lock, as on stdout. `--trace` is required here.
+
+## Other commands
+
+`lifsynth_measure` has four more commands, each described beside the bench that uses it. Each prints `name = value` lines, exits with status 1 when a judged case misses its bound and with status 2 when an input is missing or garbled, and has its own unit tests (tests/unit).
+
+| Command | Bench | Described in |
+|---|---|---|
+| vcofit | oscillator fit of the loop bench | doc/loop.md, Oscillator and divider fits |
+| cycles | ten cycles of the whole transistor loop | doc/loop.md, Ten cycles on transistors |
+| pump | pump transfer (pumptf) | doc/pfd_pump.md, Transfer on the loop filter |
+| vco-noise | VCO phase-noise estimate (vco_noise) | doc/vco.md, Phase noise |
+
 ## Unit tests
 
 `make measure-test` builds and runs the unit tests from the project root. They work on edge lists and sequences in memory and on small records that the tests write to a scratch folder in the layout ngspice uses. tests/cases/measure_wrdata.txt is a record written by ngspice from tests/cases/measure_wrdata.sp, and the lock tests use the MASH output recorded from the RTL in tests/cases/mash_y_1842.txt.
@@ -111,3 +147,5 @@ t = tau * ln(250 ps * G / 20 ps),   G = (1/32) * sum for n = 0..31 of exp(n * T_
 ```
 
 which is 1.67 us after the start, and the measurement must find lock at the first reference edge after that, within one cycle. Steps of -250 ps and 125 ps are checked the same way. The same record without the correction, a correction with a different FRAC, a y record shifted by one cycle and a VCO with a constant frequency error of 20 ppm must all give no lock.
+
+The settle tests write the same scene as a record and a toggle log, with div delays of 0.45 ns and of 0.54 ns (3 ps short of a VCO period, where the raw toggles sit on the period boundaries), and must find the same lock time, no ratio error and the known means of a falling vint and a constant vprop. One toggle removed 1.1 µs before the end must give a ratio error and no lock. A missing toggle log, a missing column and each kind of garbled log fail with their messages.

@@ -110,24 +110,25 @@ benches/logic.sh (signoff bench logic, no corners) runs `lifsynth_model logic` o
 
 ## Results
 
-Every figure below comes from the model. The tt column is the model bench run at tt outside signoff (`benches/model.sh` with LIFSYNTH_CORNER=tt), whose parameters come from the block decks on the schematic at tt. The nominal column is `lifsynth_model figures` on tests/cases/model_nominal.params, the architecture's loop values with a synthetic tuning table. The slow and fast corners have not been run yet.
+Every figure below comes from the model. The corner columns are the model bench run outside signoff (`benches/model.sh` with LIFSYNTH_CORNER set), whose parameters come from the block decks on the schematic at that corner, with the circuits as committed. The nominal column is `lifsynth_model figures` on tests/cases/model_nominal.params, the architecture's loop values with a synthetic tuning table.
 
-| Figure | Limit | tt (model bench) | nominal set |
-|---|---|---|---|
-| bw_low_mhz | at least 0.8 | 1.134 (after hops, 1880.0 MHz) | 0.993 (1864.8 MHz) |
-| bw_high_mhz | at most 1.2 | 1.275 (cold start, 1847.4 MHz), not met | 1.129 (1825.4 MHz) |
-| pm_deg | at least 50 | 52.3 (1848.4 MHz) | 54.7 (1829.0 MHz) |
-| cold_start_us | at most 50 | 44.2 (locked; twin within 1 kHz at 38.7 to 41.1) | 44.2 |
-| hop_us | at most 40 | 30.4 (1805.0 to 1880.0 MHz) | 27.8 |
-| jitter_ps, estimate | at most 1.5 at slow | 1.43 at tt (1847.4 MHz) | 1.11 |
-| jitter_no_mismatch_ps, estimate | | 1.29 | |
-| frac_spur_dbc | at most −50, stretch | −52.2 (1871.8 MHz, 200 kHz offset) | −50.9 (1872.2 MHz) |
+| Figure | Limit | tt | slow | fast | nominal set |
+|---|---|---|---|---|---|
+| bw_low_mhz | at least 0.8 | 1.154 (cold start, 1879.8 MHz) | 1.050 (after hops, 1880.0 MHz) | 1.221 (cold start, 1858.8 MHz) | 0.993 (1864.8 MHz) |
+| bw_high_mhz | at most 1.2 | 1.264 (cold start, 1854.2 MHz), not met | 1.133 (cold start, 1834.2 MHz) | 1.349 (cold start, 1870.0 MHz), not met | 1.129 (1825.4 MHz) |
+| pm_deg | at least 50 | 56.0 (1858.6 MHz) | 55.0 (1835.0 MHz) | 57.5 (1873.8 MHz) | 54.7 (1829.0 MHz) |
+| cold_start_us | at most 50 | 44.2 | 45.6 | 44.2 | 44.2 |
+| hop_us | at most 40 | 28.9 | 32.1 | 28.1 | 27.8 |
+| jitter_ps, estimate | at most 1.5 at slow | 1.49 | 1.47 | 1.74 | 1.11 |
+| jitter_no_mismatch_ps, estimate | | 1.38 | 1.35 | 1.64 | |
+| frac_spur_dbc | at most −50, stretch | −51.5 (1872.2 MHz, 200 kHz offset) | −51.8 | −50.2 | −50.9 (1872.2 MHz) |
 
-At tt the jitter estimate splits into 1.14 ps from the modulator with the 1.5% mismatch (0.95 ps with none), 0.83 ps from the pumps, 0.20 ps from the filter's resistors, op-amp and vcm, 0.15 ps from the VCO budget and 0.05 ps from the edge budget. The pumps' part comes from their .noise of 43 pA/√Hz (proportional) and 23 pA/√Hz (integral) at 1 MHz while conducting, over a duty of 7.4%.
+The jitter row is judged at slow only, where the estimate is 1.47 ps. It splits into 1.05 ps from the modulator with the 1.5% mismatch (0.87 ps with none), 0.98 ps from the pumps, 0.26 ps from the filter's resistors, op-amp and vcm, 0.16 ps from the VCO and 0.04 ps from the edge budget. At fast the modulator's part is larger (1.60 ps), because the loop is wider there.
 
-The bandwidth misses its limit at tt because the vco bench now gives Kp = 37.6 MHz/V in band 8 against the 30 MHz/V that the loop values assume, and because the trim sets Icp from the secant Ki over 0.3 to 0.9 V while the loop runs on the local Ki, which the tuning table shows dipping to 56 MHz/V at v_mid and rising to 75 MHz/V at the ends of band 8. The hop sweep stays within 1.13 to 1.19 MHz, since a hop scales Icp from the cold start's own Kv.
+The bandwidth misses its limit at tt and fast. The model takes Kp from the vco bench, 38.0 MHz/V in band 9 at tt, against the 30 MHz/V that the loop values assume, and the trim sets Icp from the secant Ki over 0.3 to 0.9 V while the loop runs on the local Ki. The loop bench's own fit of the loaded VCO gives only 32.3 MHz/V in the same band at tt (doc/loop.md). The vco bench loads each tank node with an estimated 30 fF, where the fit has the divider's input cell and the LO buffer, which is a likely cause of the difference that has not been checked. The spread over the corners (1.05 to 1.35 MHz) fits inside the 0.8 to 1.2 MHz window, so a lower Kv target of the trim would also centre the band, at the cost of phase margin.
 
-The bench took 7.8 minutes of wall time at tt with the vco and lfac decks taken from an earlier pass in the same folder. On its first pass the vco deck alone took about 16 minutes of CPU and lfac about 4, pfd about 6 on a loaded machine, and the model about 45 seconds, so a corner costs about 28 minutes of CPU, most of it in decks that other benches run as well.
+Each corner's bench took about 28 CPU minutes (cpu_minutes), on a machine shared with other runs, most of it in the vco deck (about 16 minutes), which the vco bench runs as well.
+
 ## What the model leaves out
 
 The pumps switch instantly and carry no switch charge, charge sharing or equalizer dynamics, so the 0.8 to 0.85 gain and the lag that DR-14 measured on the pump's real load do not appear, and the static offset comes only from the table's up/dn mismatch. The divider has one fixed delay. The VCO has no amplitude, and its tuning is taken from settled frequencies with a small-signal lead-lag, not from a run under oscillation. At tt that lead-lag gives ratios of 0.86 (Ki) and 0.92 (Kp) with 40 and 18 ns, while DR-17 measured 0.76 to 0.8 under oscillation, so the model's phase margin is likely a little high. Kp is read at one band and scaled as f³, and the pump's down current is scaled from code 32. Noise enters the jitter estimate only, never the time-domain runs.
