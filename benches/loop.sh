@@ -19,9 +19,10 @@ fit_settle=50e-9
 plateau=80e-9
 dvint=0.05
 dvprop=0.3
-# Settling run: closed for 7 us, which shows a lock at 5 us with its 2 us hold. The
-# step limit keeps the frequency that d_osc reads no older than 0.5 ns.
-settle_length=7e-6
+# Settling run: closed for 5 us, which shows a lock up to 3 us with its 2 us hold.
+# A later lock reads as none, which keeps the run inside CI's time. The step
+# limit keeps the frequency that d_osc reads no older than 0.5 ns.
+settle_length=5e-6
 settle_step=0.5e-9
 
 # Outside signoff, LIFSYNTH_SETTLE_LENGTH shortens the settling run, and

@@ -48,7 +48,7 @@ Rows not met, and rows of the specification not built yet (static phase error an
 
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and `vlnggen`, Icarus Verilog, Verilator, g++ and make. It also needs `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Run the main job, the loop bench at the typical corner (the oscillator fit, the settling run and ten cycles of the whole loop on transistors; about 70 CPU minutes):
+Run the main job, the loop bench at the typical corner (the oscillator fit, the settling run and ten cycles of the whole loop on transistors; about 65 CPU minutes):
 
     make loop
 
@@ -56,7 +56,7 @@ Run the tests (the RTL testbenches and reset test, the d_cosim smoke tests, and 
 
     make test
 
-`make loop-transistor` runs the whole loop on transistors at tt from the settling run's start, outside CI (hours of CPU, doc/loop.md). CI (`.ci/run`) installs the Debian packages it uses, runs `make test`, then `signoff run signoff/lifsynth.toml` at every corner, and prints `signoff/pending`.
+The design benches of the blocks, whose figures no row reads (bias, pfd, pdgain, pumpdc, pumptf, lfac, vcmkick, vco_cap, vco_step, vco_noise), are kept out of CI and run one at a time with `signoff sim signoff/lifsynth_benches.toml BENCH --corner tt` (or slow, fast). `make loop-transistor` runs the whole loop on transistors at tt from the settling run's start, outside CI (hours of CPU, doc/loop.md). CI (`.ci/run`) installs the Debian packages it uses, runs `make test`, then `signoff run signoff/lifsynth.toml` at every corner, and prints `signoff/pending`.
 
 ## Layout of the repository
 

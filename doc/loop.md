@@ -105,7 +105,7 @@ The bias outputs that fed the VCO, the divider and the LO buffer (ivco, idiv, il
 
 The start is the one the sequencer will leave after calibration. The band is the one of the band search, and vint is preset through the loop filter's preset switches to the value at which the fit gives the target with vprop at vprop0. The operating point is solved with hold high, so vint starts at the preset. A first run of 60 ns with the loop open gives the time and the index of a div edge near 50 ns and the time of the reference edge before it. Everything before closure is the same in both runs except the divider's delay, so the closed run knows where that div edge will be.
 
-The phase error that the loop removes is the mean ref-to-div error, and the modulator's accumulated quantization phase moves each div edge by up to about a nanosecond from it. The bench therefore runs the behavioural divider alone from the same reset (`benches/behav/sequence.sp`, a few seconds), takes the ratio of every period of the run from it, and finds the mean quantization phase from that div edge on, T_vco times the mean of S in the notation of doc/measure.md. It was -469 ps for this channel and reset at every corner. The reference source is placed so that its edge at the PFD comes 250 ps before the mean div phase, which puts the first edge's raw error at 250 ps less that mean (about 720 ps), and close rises and hold falls 1 ns before the first of the two edges. The closed run then lasts 7 µs after closure, which shows a lock as late as 5 µs with its 2 µs hold. The length is fixed, because ngspice cannot stop on the lock criterion.
+The phase error that the loop removes is the mean ref-to-div error, and the modulator's accumulated quantization phase moves each div edge by up to about a nanosecond from it. The bench therefore runs the behavioural divider alone from the same reset (`benches/behav/sequence.sp`, a few seconds), takes the ratio of every period of the run from it, and finds the mean quantization phase from that div edge on, T_vco times the mean of S in the notation of doc/measure.md. It was -469 ps for this channel and reset at every corner. The reference source is placed so that its edge at the PFD comes 250 ps before the mean div phase, which puts the first edge's raw error at 250 ps less that mean (about 720 ps), and close rises and hold falls 1 ns before the first of the two edges. The closed run then lasts 5 µs after closure, which shows a lock as late as 3 µs with its 2 µs hold. A lock between 3 and 5 µs, which the lock rows would accept, reads as no lock, so the bench is stricter than the rows there. The results below come from runs of 7 µs, and the length was cut to 5 µs afterwards to keep the loop bench inside CI's time. The length is fixed, because ngspice cannot stop on the lock criterion.
 
 `lifsynth_measure settle` measures the run as the lock measurement does (doc/measure.md), with the VCO edges taken from the toggle log of osc. It prints lock_us and writes `settled.txt` (vint_v and vprop_v as means over the last 64 reference cycles, lock_us, and the path of the per-cycle trace `lock_trace.txt`), from which the ten-cycle run starts.
 
