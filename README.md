@@ -27,8 +27,8 @@ Every circuit figure comes from the schematic: no block is drawn yet, so none co
 | divider_ratios | 0 errors | 0 in 117 periods | 0 in 116 periods | 0 in 118 periods | mmd bench, schematic, all 24 static ratios and 81 changes |
 | lo_swing | at least 1000 mV | 1804 | 1602 | 2032 | lobuf bench, schematic |
 | powerdown_current | at most 10 µA | 1.02 | 2.77 | 0.24 | powerdown bench, schematic |
-| lock_typical, lock | at most 5 µs | 0.77 | 1.34 | 0.67 | loop bench, settling run (transistor detector, pumps, filter and bias; fitted oscillator and divider), schematic |
-| lock_cycles_count | 0 | 0 | 0 | 0 | loop bench, ten cycles of the whole transistor loop, schematic |
+| lock_typical, lock | at most 5 µs | 0.77 | 1.31 | 0.74 | loop bench in a whole `.ci/run` on a fresh clone, settling run (transistor detector, pumps, filter and bias; fitted oscillator and divider), schematic |
+| lock_cycles_count | 0 | 0 | 0 | 0 | the same run, ten cycles of the whole transistor loop, schematic |
 | lock_cycles_correction | 0 | 0 | 0 | 0 | the same ten cycles |
 | lock_cycles_tracking | 0 | 0 (worst 0.21 MHz) | 0 (worst 0.36 MHz) | 0 (worst 0.37 MHz) | the same ten cycles |
 | power | at most 90 mW | 12.66 | | | the same ten cycles, analog supply |
@@ -41,6 +41,8 @@ Every circuit figure comes from the schematic: no block is drawn yet, so none co
 | fractional_spur (stretch) | at most −50 dBc | −51.5 | −51.8 | −50.2 | model bench |
 | logic_bench, logic_cases | 0 failures, at least 7 cases | 0 failures in 10 cases | | | logic bench (model around the Verilated logic) |
 | reset | 0 unknown bits | 0 | | | Icarus reset test |
+
+CI also plants three deliberate bugs, each in a copy of the project (tests/faults/), and each must fail its row: the VCO bank's MSB with twice its weight (band_overlap), the band search keeping its last trial band (logic_bench), and the pump's second mirror with twice its units (jitter at slow, 2.12 ps in a model bench run on a patched copy against 1.47 ps unpatched).
 
 Rows not met, and rows of the specification not built yet (static phase error and reference spur on the extracted pump, model agreement, the digital flow), are listed with their reasons and figures in `signoff/pending`, which CI prints. The closed loop is described in doc/loop.md, the model in doc/model.md, the control logic in doc/control.md, and each block in its own note in doc/. doc/design_review.rst lists every fault the design reviews found and the test or run that covers it, and doc/failures.md keeps each design failure with its cause and fix.
 
@@ -56,7 +58,7 @@ Run the tests (the RTL testbenches and reset test, the d_cosim smoke tests, and 
 
     make test
 
-The design benches of the blocks, whose figures no row reads (bias, pfd, pdgain, pumpdc, pumptf, lfac, vcmkick, vco_cap, vco_step, vco_noise), are kept out of CI and run one at a time with `signoff sim signoff/lifsynth_benches.toml BENCH --corner tt` (or slow, fast). `make loop-transistor` runs the whole loop on transistors at tt from the settling run's start, outside CI (hours of CPU, doc/loop.md). CI (`.ci/run`) installs the Debian packages it uses, runs `make test`, then `signoff run signoff/lifsynth.toml` at every corner, and prints `signoff/pending`.
+The design benches of the blocks, whose figures no row reads (bias, pfd, pdgain, pumpdc, pumptf, lfac, vcmkick, vco_cap, vco_step, vco_noise), are kept out of CI and run one at a time with `signoff sim signoff/lifsynth_benches.toml BENCH --corner tt` (or slow, fast). `make loop-transistor` runs the whole loop on transistors at tt from the settling run's start, outside CI (hours of CPU, doc/loop.md). CI (`.ci/run`) installs the Debian packages it uses, runs `make test`, then `signoff run signoff/lifsynth.toml` at every corner, and prints `signoff/pending`. A whole `.ci/run` on a fresh clone of commit 9eb7172, with an empty HOME, ended with SIGNOFF OPEN (every failure on the pending list) and exit status 0 in 6785 s on eight cores, against the 30 minutes aimed at. `make test` took about 2 minutes, the spec runs 80 minutes and the faults 29 minutes. The spec runs' wall times a corner were 57 to 59 minutes for the loop bench, which set the total, 22 to 23 for mmd, 16 to 20 for model, 14 to 17 for vco, and under a minute each for lobuf, powerdown, logic and reset. That run planted the pump fault as a halved mirror against bandwidth_low, judged at three corners (0.645 MHz at tt on a patched copy). It now doubles the mirror against jitter, judged at slow alone, which should shorten the faults by about ten minutes (not yet measured in a whole run).
 
 ## Layout of the repository
 

@@ -319,3 +319,7 @@ After a 90 ns open lead-in, the tank started with a 0.1 V kick ran 6.4 MHz below
 
 A change to a bench script while a run of it was in progress broke that run, because bash reads a script as it goes. Scripts are no longer edited while a run of them is going.
 
+### Fit's Kp read low over the whole vprop range
+
+The loop bench's oscillator fit gives kp = 32 MHz/V at vcm, while the vco bench and a development copy of the fit deck with a single 0.1 V step of vprop give 36 to 38 MHz/V (tt). The fit's quadratic in vprop is fitted over ±0.3 V, where higher terms most likely bend it, so the settling run's behavioural oscillator carries too little proportional gain near lock. It is open: the fit's vprop range has not been narrowed yet.
+

@@ -139,7 +139,7 @@ All figures come from the schematic, from one run of `benches/loop.sh` at each c
 | raw ref-to-div error, mean of the last 64 cycles (ps) | -28.9 | -28.9 | -24.2 |
 | largest div edge offset against the toggles, div_wander_ps | 16.5 | 19.3 | 11.0 |
 
-Every corner locks well inside the 5 µs of the lock rows. The fit starts from settled values of the slow nodes, so its first plateau is flat and the lead-lags are short (the gate RC of the varactors). The drift that the fit leaves out, about 1.0 to 1.4 MHz per µs, is what the taps and the tail still move after the settled start.
+Every corner locks well inside the 5 µs of the lock rows. The fit's kp of about 32 MHz/V is below the 36 to 38 MHz/V that the VCO shows for small steps of vprop near vcm (doc/model.md, Results), most likely because the quadratic is fitted over ±0.3 V of vprop. The settling run's oscillator therefore carries about 15% too little proportional gain near lock, which the ten cycles, whose tank is the transistor one, do not share. The fit starts from settled values of the slow nodes, so its first plateau is flat and the lead-lags are short (the gate RC of the varactors). The drift that the fit leaves out, about 1.0 to 1.4 MHz per µs, is what the taps and the tail still move after the settled start.
 
 The corrected phase error below is the mean of the 32 cycles ending at each time after the first cycle (ps). It starts from the anchor of the first paired edge, so its final value is not the static phase error (doc/measure.md). The raw error of the first cycle was 719 ps at tt, which is 250 ps ahead of the mean div phase as intended.
 
@@ -262,7 +262,13 @@ That is over the 15 CPU minutes a corner that the plan allows. The 90 ns open le
 
 `make loop-transistor` runs the whole loop on transistors at one corner (CORNER, tt by default) outside CI, from the settling run's start: the fit's band, vint where the fit gives the channel at vprop0, vprop at vcm, the reference at 104 MHz and 250 ps ahead of the mean place of a div edge, and the same explicit latch states, settled slow nodes and 90 ns open lead-in as the ten cycles. It takes the fit that `make loop` leaves in build/loop/CORNER/fit.txt (LOOP_FIT). The deck judges lock every microsecond of simulated time (LIFSYNTH_CHECK_US) with `lifsynth_measure lock` on the record so far, and stops once the loop has locked and held for 2 µs, or after 8 µs (LIFSYNTH_RUN_US). It prints lock_us with the lock measurement's other figures, power_mw over the last 2 µs and its CPU time, and leaves the per-cycle trace in build/loop-transistor/CORNER/lock_trace.txt.
 
-A full run has not been made. One was started at tt with LIFSYNTH_RUN_US=3 and LIFSYNTH_CHECK_US=0.5 from the loop bench's tt fit (band 9, vint preset 0.6248 V), while CI and the other benches shared the machine. At about 100 CPU minutes per simulated µs (the ten-cycle runs above) a run to lock plus its 2 µs hold takes five hours or more. The run had not reached its first check when these figures were written, so no lock_us, corrected-error plot or CPU time of the whole transistor loop is recorded yet.
+A full run has not been made. One was started at tt with LIFSYNTH_RUN_US=3 and LIFSYNTH_CHECK_US=0.5 from the loop bench's tt fit (band 9, vint preset 0.6248 V), while CI and the other benches shared the machine. At about 100 CPU minutes per simulated µs (the ten-cycle runs above) a run to lock plus its 2 µs hold takes five hours or more. The run was stopped after its first check, at 0.59 µs after closure (51 reference cycles), to leave the machine to CI. The deck had then run for about 64 minutes of wall time for its 90 ns lead-in and 0.59 µs of closed loop, about 94 minutes per simulated µs, on a machine shared with about ten other ngspice jobs. At that check the lock measurement gave no verdict (record too short for a lock and its 2 µs hold), with no slip and no ratio error. The corrected phase error (doc/measure.md, anchored at the first edge) went as follows (ps):
+
+| Time (µs) | 0.10 | 0.15 | 0.20 | 0.25 | 0.30 | 0.35 | 0.39 | 0.44 | 0.49 | 0.54 | 0.59 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| corrected error, whole transistor loop | 31 | 18 | -43 | -117 | -180 | -230 | -255 | -267 | -266 | -258 | -252 |
+
+It fell by 298 ps in the first 0.35 µs and turned back by 15 ps after 0.44 µs, as the settling run at tt fell by 302 ps to its undershoot at about 0.75 µs (table above, which starts from the settling run's own anchor). So the whole transistor loop settles with the same direction, size and shape of step as the settling run, and a little faster. No lock_us, CPU figure or plot of a whole run exists yet.
 
 ## First closed loop on transistors
 

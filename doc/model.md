@@ -125,7 +125,7 @@ Every figure below comes from the model. The corner columns are the model bench 
 
 The jitter row is judged at slow only, where the estimate is 1.47 ps. It splits into 1.05 ps from the modulator with the 1.5% mismatch (0.87 ps with none), 0.98 ps from the pumps, 0.26 ps from the filter's resistors, op-amp and vcm, 0.16 ps from the VCO and 0.04 ps from the edge budget. At fast the modulator's part is larger (1.60 ps), because the loop is wider there.
 
-The bandwidth misses its limit at tt and fast. The model takes Kp from the vco bench, 38.0 MHz/V in band 9 at tt, against the 30 MHz/V that the loop values assume, and the trim sets Icp from the secant Ki over 0.3 to 0.9 V while the loop runs on the local Ki. The loop bench's own fit of the loaded VCO gives only 32.3 MHz/V in the same band at tt (doc/loop.md). The vco bench loads each tank node with an estimated 30 fF, where the fit has the divider's input cell and the LO buffer, which is a likely cause of the difference that has not been checked. The spread over the corners (1.05 to 1.35 MHz) fits inside the 0.8 to 1.2 MHz window, so a lower Kv target of the trim would also centre the band, at the cost of phase margin.
+The bandwidth misses its limit at tt and fast. The model takes Kp from the vco bench, 38.0 MHz/V in band 9 at tt, against the 30 MHz/V that the loop values assume, and the trim sets Icp from the secant Ki over 0.3 to 0.9 V while the loop runs on the local Ki. The loop bench's own fit of the loaded VCO gives only 32.3 MHz/V in the same band at tt (doc/loop.md). A development copy of the loop bench's fit deck at tt (band 9, the real loads, 10 ps step, not kept as a bench) held vprop 0.1 V above vcm after a settled start. The tank moved by 35.9 MHz/V at 75 ns after the step and by 36.1 MHz/V at 1.5 µs, and the same deck without the step held its frequency within 3 kHz, so Kp(s) has no slow part to speak of. With the fit's curvature that is about 38 MHz/V at vcm, as the vco bench gives, so the model's Kp is right. The loop bench's fit reads 32.3 MHz/V, most likely because its quadratic in vprop is fitted over ±0.3 V, where higher terms bend it. The bandwidth therefore needs a smaller Kp varactor or a lower Kv target, and the fit a narrower vprop range. The spread over the corners (1.05 to 1.35 MHz) fits inside the 0.8 to 1.2 MHz window, so a lower Kv target of the trim would also centre the band, at the cost of phase margin.
 
 Each corner's bench took about 28 CPU minutes (cpu_minutes), on a machine shared with other runs, most of it in the vco deck (about 16 minutes), which the vco bench runs as well.
 
