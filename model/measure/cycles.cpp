@@ -10,6 +10,7 @@
 #include <set>
 #include <sstream>
 
+#include "arguments.hpp"
 #include "edges.hpp"
 #include "ratios.hpp"
 
@@ -64,72 +65,6 @@ double integral(const std::vector<double>& time, const std::vector<double>& valu
     sum += 0.5 * (v + at(end)) * (end - t);
     return sum;
 }
-
-class CycleOptions {
-public:
-    CycleOptions(const std::vector<std::string>& arguments, const std::set<std::string>& known)
-    {
-        for (std::size_t i = 1; i < arguments.size(); ++i) {
-            const std::string& word = arguments[i];
-            if (word.rfind("--", 0) != 0)
-                throw MeasureError("unexpected argument '" + word + "'");
-            const std::string name = word.substr(2);
-            if (!known.count(name))
-                throw MeasureError("unknown option --" + name);
-            if (i + 1 >= arguments.size())
-                throw MeasureError("option --" + name + " needs a value");
-            values_[name] = arguments[++i];
-        }
-    }
-
-    bool has(const std::string& name) const { return values_.count(name) > 0; }
-
-    const std::string& text(const std::string& name) const
-    {
-        const auto found = values_.find(name);
-        if (found == values_.end())
-            throw MeasureError("option --" + name + " is required");
-        return found->second;
-    }
-
-    double number(const std::string& name) const
-    {
-        double value = 0.0;
-        if (!parse_number(text(name), value))
-            throw MeasureError("--" + name + " '" + text(name) + "' is not a number");
-        return value;
-    }
-
-    double number(const std::string& name, double fallback) const { return has(name) ? number(name) : fallback; }
-
-    long long integer(const std::string& name) const
-    {
-        const std::string& value = text(name);
-        char* end = nullptr;
-        errno = 0;
-        const long long result = std::strtoll(value.c_str(), &end, 10);
-        if (end == value.c_str() || *end != '\0' || errno == ERANGE)
-            throw MeasureError("--" + name + " '" + value + "' is not an integer");
-        return result;
-    }
-
-    long long integer(const std::string& name, long long fallback) const { return has(name) ? integer(name) : fallback; }
-
-    std::vector<std::string> list(const std::string& name, std::size_t count) const
-    {
-        std::vector<std::string> names;
-        std::istringstream stream(text(name));
-        std::string item;
-        while (std::getline(stream, item, ','))
-            names.push_back(item);
-        if (names.size() != count || std::count(names.begin(), names.end(), std::string()) > 0)
-            throw MeasureError("--" + name + " needs " + std::to_string(count) + " column names separated by commas");
-        return names;
-    }
-
-private:
-    std::map<std::string, std::string> values_;
-};
 
 }  // namespace
 
@@ -352,7 +287,7 @@ CycleResult judge_cycles(const std::vector<double>& ref_edges, const std::vector
 
 int run_cycles(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
 {
-    const CycleOptions options(arguments,
+    const Arguments options(arguments,
                             {"record", "fit", "prediction-trace", "predicted-change-ps", "ref", "div", "vco-p",
                              "vco-n", "p", "vint", "vprop", "iprop", "iint", "latency", "threshold", "vdd", "int",
                              "frac", "fref", "start", "settled-from", "cycles", "table"});

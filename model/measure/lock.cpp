@@ -2,6 +2,9 @@
 
 #include <algorithm>
 #include <cmath>
+#include <fstream>
+#include <iomanip>
+#include <sstream>
 
 #include "edges.hpp"
 
@@ -217,6 +220,43 @@ const char* verdict_text(LockVerdict verdict)
         return "record too short";
     }
     return "unknown";
+}
+
+std::string verdict_reason(const LockResult& result, const LockSettings& settings)
+{
+    std::ostringstream text;
+    text << std::fixed << std::setprecision(3) << verdict_text(result.verdict);
+    switch (result.verdict) {
+    case LockVerdict::not_settled:
+        text << ", the " << settings.window << "-cycle mean stays within " << settings.tolerance * 1e12
+             << " ps of the final value only from " << result.settled_from * 1e6 << " us, and the record ends at "
+             << result.record_end * 1e6 << " us";
+        break;
+    case LockVerdict::slip:
+    case LockVerdict::ratio_error:
+        text << ", the last at " << result.last_event * 1e6 << " us, and the record ends at "
+             << result.record_end * 1e6 << " us";
+        break;
+    case LockVerdict::too_short:
+        text << ", " << result.cycles << " reference cycles after the start";
+        break;
+    case LockVerdict::locked:
+        break;
+    }
+    return text.str();
+}
+
+// per-cycle errors for plots: time, raw and corrected, in us and ps
+void write_trace(const std::string& path, const PhaseTrack& track)
+{
+    std::ofstream file(path);
+    if (!file)
+        throw MeasureError("cannot write the trace " + path);
+    file << "time_us error_ps corrected_ps\n";
+    for (std::size_t k = 0; k < track.time.size(); ++k)
+        file << track.time[k] * 1e6 << " " << track.error[k] * 1e12 << " " << track.corrected[k] * 1e12 << "\n";
+    if (!file)
+        throw MeasureError("cannot write the trace " + path);
 }
 
 }  // namespace lifsynth

@@ -73,4 +73,10 @@ LockResult judge_lock(const std::vector<double>& time, const std::vector<double>
 
 const char* verdict_text(LockVerdict verdict);
 
+// The verdict with the times that explain it, for the figures' comment line
+std::string verdict_reason(const LockResult& result, const LockSettings& settings);
+
+// Per-cycle errors for plots: time, raw and corrected, in us and ps
+void write_trace(const std::string& path, const PhaseTrack& track);
+
 }  // namespace lifsynth

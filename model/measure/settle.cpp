@@ -20,34 +20,6 @@ constexpr double edge_hysteresis = 0.05;
 constexpr double unlocked_us = 1000.0;
 constexpr std::size_t settled_cycles = 64;
 
-std::string reason(const LockResult& result, const LockSettings& settings)
-{
-    std::ostringstream text;
-    text << std::fixed << std::setprecision(3) << verdict_text(result.verdict);
-    if (result.verdict == LockVerdict::not_settled)
-        text << ", the " << settings.window << "-cycle mean stays within " << settings.tolerance * 1e12
-             << " ps of the final value only from " << result.settled_from * 1e6 << " us, and the record ends at "
-             << result.record_end * 1e6 << " us";
-    else if (result.verdict == LockVerdict::slip || result.verdict == LockVerdict::ratio_error)
-        text << ", the last at " << result.last_event * 1e6 << " us, and the record ends at "
-             << result.record_end * 1e6 << " us";
-    else if (result.verdict == LockVerdict::too_short)
-        text << ", " << result.cycles << " reference cycles after the start";
-    return text.str();
-}
-
-void write_trace(const std::string& path, const PhaseTrack& track)
-{
-    std::ofstream file(path);
-    if (!file)
-        throw MeasureError("cannot write the trace " + path);
-    file << "time_us error_ps corrected_ps\n";
-    for (std::size_t k = 0; k < track.time.size(); ++k)
-        file << track.time[k] * 1e6 << " " << track.error[k] * 1e12 << " " << track.corrected[k] * 1e12 << "\n";
-    if (!file)
-        throw MeasureError("cannot write the trace " + path);
-}
-
 }  // namespace
 
 SettledState settled_state(const std::vector<double>& time, const std::vector<double>& vint,
@@ -108,7 +80,7 @@ int run_settle(const std::vector<std::string>& arguments, std::ostream& out, std
     std::ostringstream figures;
     figures << std::fixed << std::setprecision(4) << "lock_us = " << lock_us << "\n";
     if (!locked)
-        figures << "no lock: " << reason(result, settings) << "\n";
+        figures << "no lock: " << verdict_reason(result, settings) << "\n";
     figures << "slips = " << track.slip_times.size() << "\n";
     figures << "ratio_errors = " << track.ratio_error_times.size() << "\n";
     figures << "cycles = " << result.cycles << "\n";
