@@ -58,7 +58,7 @@ Run the tests (the RTL testbenches and reset test, the d_cosim smoke tests, and 
 
     make test
 
-The design benches of the blocks, whose figures no row reads (bias, pfd, pdgain, pumpdc, pumptf, lfac, vcmkick, vco_cap, vco_step, vco_noise), are kept out of CI and run one at a time with `signoff sim signoff/lifsynth_benches.toml BENCH --corner tt` (or slow, fast). `make loop-transistor` runs the whole loop on transistors at tt from the settling run's start, outside CI (hours of CPU, doc/loop.md). CI (`.ci/run`) installs the Debian packages it uses, runs `make test`, then `signoff run signoff/lifsynth.toml` at every corner, and prints `signoff/pending`. A whole `.ci/run` on a fresh clone of commit 9eb7172, with an empty HOME, ended with SIGNOFF OPEN (every failure on the pending list) and exit status 0 in 6785 s on eight cores, against the 30 minutes aimed at. `make test` took about 2 minutes, the spec runs 80 minutes and the faults 29 minutes. The spec runs' wall times a corner were 57 to 59 minutes for the loop bench, which set the total, 22 to 23 for mmd, 16 to 20 for model, 14 to 17 for vco, and under a minute each for lobuf, powerdown, logic and reset. That run planted the pump fault as a halved mirror against bandwidth_low, judged at three corners (0.645 MHz at tt on a patched copy). It now doubles the mirror against jitter, judged at slow alone, which should shorten the faults by about ten minutes (not yet measured in a whole run).
+The design benches of the blocks, whose figures no row reads (bias, pfd, pdgain, pumpdc, pumptf, lfac, vcmkick, vco_cap, vco_step, vco_noise), are kept out of CI and run one at a time with `signoff sim benches/lifsynth_benches.toml BENCH --corner tt` (or slow, fast). `make loop-transistor` runs the whole loop on transistors at tt from the settling run's start, outside CI (hours of CPU, doc/loop.md). CI (`.ci/run`) installs the Debian packages it uses, runs `make test`, then `signoff run signoff/lifsynth.toml` at every corner, and prints `signoff/pending`. A whole `.ci/run` on a fresh clone of commit 9eb7172, with an empty HOME, ended with SIGNOFF OPEN (every failure on the pending list) and exit status 0 in 6785 s on eight cores, against the 30 minutes aimed at. `make test` took about 2 minutes, the spec runs 80 minutes and the faults 29 minutes. The spec runs' wall times a corner were 57 to 59 minutes for the loop bench, which set the total, 22 to 23 for mmd, 16 to 20 for model, 14 to 17 for vco, and under a minute each for lobuf, powerdown, logic and reset. That run planted the pump fault as a halved mirror against bandwidth_low, judged at three corners (0.645 MHz at tt on a patched copy). It now doubles the mirror against jitter, judged at slow alone, which should shorten the faults by about ten minutes (not yet measured in a whole run).
 
 ## Layout of the repository
 

@@ -68,11 +68,11 @@ The vco bench itself runs at 10 ps to keep its run time down, so its frequencies
 
 benches/vco.sp (signoff bench vco) runs all 16 bands at 8 vint points from 0.25 V to vdd-0.25 V with vprop at vdd/2, then Ki at v_mid ± 50 mV and Kp at vdd/2 ± 0.1 V in the band nearest 1842 MHz, then swing and power in band 8 at v_mid. Every point starts settled (above) and is read over six periods. vint and vprop are fed through the loop filter's last sections (15 kΩ with 2.2 pF, 40 kΩ with 0.3 pF), the band bits and en come from kit inverters, ibias comes from the bias cell, and each tank node carries a 30 fF MIM capacitor in place of the divider and LO buffer inputs. The off-state current is the supply current at the operating point with en low. A failed measurement or a point that does not settle in 8 runs stops the run with an error and no figures. The bench prints the full table as tune_b<band>_v<k> in MHz with the vint points as tune_v<k>. It takes 10.5 CPU minutes at tt (12.7 at slow and 11.7 at fast on the circuit before the tail filter).
 
-benches/vco_cap.sp (design bench vco_cap in signoff/lifsynth_benches.toml) reads the varactor load seen from vint and vprop by an AC analysis at 1 MHz around the DC operating point, with the tank not oscillating.
+benches/vco_cap.sp (design bench vco_cap in benches/lifsynth_benches.toml) reads the varactor load seen from vint and vprop by an AC analysis at 1 MHz around the DC operating point, with the tank not oscillating.
 
-benches/vco_step.sp (design bench vco_step in signoff/lifsynth_benches.toml) is the time-step study above. It takes about 8 CPU minutes.
+benches/vco_step.sp (design bench vco_step in benches/lifsynth_benches.toml) is the time-step study above. It takes about 8 CPU minutes.
 
-benches/vco_noise.sp (design bench vco_noise in signoff/lifsynth_benches.toml) is the phase-noise estimate below.
+benches/vco_noise.sp (design bench vco_noise in benches/lifsynth_benches.toml) is the phase-noise estimate below.
 
 ## Results
 
