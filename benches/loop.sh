@@ -18,11 +18,13 @@ band_trial=120e-9
 fit_settle=50e-9
 plateau=80e-9
 dvint=0.05
-dvprop=0.3
-# Settling run: closed for 5 us, which shows a lock up to 3 us with its 2 us hold.
-# A later lock reads as none, which keeps the run inside CI's time. The step
-# limit keeps the frequency that d_osc reads no older than 0.5 ns.
-settle_length=5e-6
+dvprop=0.1
+# Settling run: lock is judged every 0.5 us from 2.5 us after closure, and the run
+# ends once it has held for 2 us, or at 7 us, which shows a lock up to the 5 us row.
+# The step limit keeps the frequency that d_osc reads no older than 0.5 ns.
+settle_length=7e-6
+settle_check_from=2.5e-6
+settle_check_step=0.5e-6
 settle_step=0.5e-9
 
 # Outside signoff, LIFSYNTH_SETTLE_LENGTH shortens the settling run, and
@@ -158,6 +160,12 @@ fit_oscillator() {
   echo "tank_peak_v = $tank_peak"
 }
 
+# the model's decks of the other blocks, alongside the fit, for the comparison
+model_work=$work/model
+mkdir -p "$model_work"
+( LIFSYNTH_CORNER=$corner LIFSYNTH_MODEL_WORK=$model_work bash benches/model.sh blocks > "$model_work/blocks.log" 2>&1 ) &
+model_blocks=$!
+
 fit=$work/fit.txt
 fit_oscillator
 band=$(value band "$fit")
@@ -171,7 +179,7 @@ awk -F' = ' 'NF == 2 { printf ".param %s=%s\n", $1, $2 }' "$fit" > "$work/fit.pa
 tref=$(awk -v r=$fref 'BEGIN { printf "%.9e", 1 / r }')
 probe_delay=0.2e-9
 deck settle_open benches/settle.sp \
-  "vpre=$vpre tref_delay=0 tclose=1 tstop=60e-9 tmax=$settle_step divider_delay=$probe_delay probe_from=40e-9" \
+  "vpre=$vpre tref_delay=0 tclose=1 tstop=60e-9 tmax=$settle_step divider_delay=$probe_delay probe_from=40e-9 check_from=1 check_step=1 checks=0" \
   "$work/analog.spice" "$root/benches/behav/vco.spice" "$work/fit.param"
 div_edge=$(value div_edge_s "$work/settle_open.log")
 ref_edge=$(value ref_edge_s "$work/settle_open.log")
@@ -215,25 +223,75 @@ read -r tref_delay tclose tstop < <(awk -v d=$div_edge -v e=$ref_edge -v t=$tref
   first -= int(first / t) * t
   closing = (reference < div ? reference : div) - 1e-9
   printf "%.6e %.6e %.6e\n", first, closing, closing + l }')
+# the lock measurement, on the record so far at each check and on the whole at the end
+settle_measure() {
+  "$measure" settle --record "$work/settle_record.txt" --vco-toggles "$work/settle_osc.txt" \
+    --ref 'v(ref_pfd)' --div 'v(div_pfd)' --p 'v(p0),v(p1),v(p2),v(p3),v(p4)' \
+    --vint 'v(vint)' --vprop 'v(vprop)' --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --vdd "$vdd" \
+    --int $int_ratio --frac $frac --fref $fref --start "$tclose" "$@"
+}
+{
+  echo "#!/usr/bin/env bash"
+  declare -f settle_measure
+  printf 'measure=%q work=%q vdd=%q int_ratio=%q frac=%q fref=%q tclose=%q\n' \
+    "$measure" "$work" "$vdd" "$int_ratio" "$frac" "$fref" "$tclose"
+  echo 'settle_measure --trace "$work/judge_trace.txt" --settled "$work/judge_settled.txt" > "$work/judge.txt" || exit 1'
+  echo 'printf "%s\n" "*ng_script" > "$work/judge.ng"'
+  echo 'awk '"'"'$1 == "lock_us" { print "let locked = " ($3 < 1000) }'"'"' "$work/judge.txt" >> "$work/judge.ng"'
+} > "$work/judge.sh"
+checks=$(awk -v l=$settle_length -v f=$settle_check_from -v s=$settle_check_step 'BEGIN { n = int((l - f) / s + 1e-6); print n + 1 }')
+check_from=$(awk -v c=$tclose -v f=$settle_check_from 'BEGIN { printf "%.6e", c + f }')
+rm -f "$work/judge.ng"
 deck settle benches/settle.sp \
-  "vpre=$vpre tref_delay=$tref_delay tclose=$tclose tstop=$tstop tmax=$settle_step divider_delay=$divider_delay probe_from=$tclose" \
+  "vpre=$vpre tref_delay=$tref_delay tclose=$tclose tstop=$tstop tmax=$settle_step divider_delay=$divider_delay probe_from=$tclose check_from=$check_from check_step=$settle_check_step checks=$checks" \
   "$work/analog.spice" "$root/benches/behav/vco.spice" "$work/fit.param"
+settle_end=$(awk 'NR > 1 { t = $1 } END { printf "%.6e", t }' "$work/settle_record.txt")
+settle_us=$(awk -v e=$settle_end -v c=$tclose 'BEGIN { printf "%.3f", (e - c) * 1e6 }')
+echo "settle_closed_us = $settle_us"
 for run in bands vcofit divdelay settle_open settle; do
   [ -f "$work/$run.cpu" ] && echo "${run}_cpu_min = $(cpu_minutes $run)"
 done
-echo "settle_cpu_min_per_us = $(awk -v m="$(cpu_minutes settle)" -v l=$settle_length 'BEGIN { printf "%.2f", m / (l * 1e6) }')"
-echo "settle_points_per_ref_cycle = $(awk -v c=$tclose -v l=$settle_length -v t=$tref 'NR > 1 && $1 >= c { n++ } END { printf "%.1f", n / (l / t) }' "$work/settle_record.txt")"
+echo "settle_cpu_min_per_us = $(awk -v m="$(cpu_minutes settle)" -v l=$settle_us 'BEGIN { printf "%.2f", m / l }')"
+echo "settle_points_per_ref_cycle = $(awk -v c=$tclose -v l=$settle_us -v t=$tref 'NR > 1 && $1 >= c { n++ } END { printf "%.1f", n / (l * 1e-6 / t) }' "$work/settle_record.txt")"
 
-"$measure" settle --record "$work/settle_record.txt" --vco-toggles "$work/settle_osc.txt" \
-  --ref 'v(ref_pfd)' --div 'v(div_pfd)' --p 'v(p0),v(p1),v(p2),v(p3),v(p4)' \
-  --vint 'v(vint)' --vprop 'v(vprop)' --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --vdd "$vdd" \
-  --int $int_ratio --frac $frac --fref $fref --start "$tclose" \
-  --trace "$work/lock_trace.txt" --settled "$work/settled.txt"
+settle_measure --trace "$work/lock_trace.txt" --settled "$work/settled.txt"
 
 # 5. ten reference cycles of the whole loop on transistors, started in lock
-if [ -f benches/cycles.sh ]; then
-  bash benches/cycles.sh "$fit" "$work/settled.txt" "$work"
-else
-  echo "benches/cycles.sh is missing: the ten-cycle run is not built" >&2
-  exit 1
-fi
+bash benches/cycles.sh "$fit" "$work/settled.txt" "$work"
+
+# 6. the model against the settling run, with the other blocks' decks and this bench's
+# oscillator fit: the band's tuning about the fit's vint, its Kp, lags, varactor loads
+# and divider delay. The model's first div edge comes as late as the run's, 250 ps
+# plus the mean quantization phase after the reference.
+wait $model_blocks || { tail -20 "$model_work/blocks.log" >&2; echo "the model's block decks failed, see $model_work" >&2; exit 1; }
+{
+  cat "$model_work/blocks.params"
+  echo
+  echo "# oscillator and divider, from the loop bench's fit ($fit)"
+  awk -F' = ' '
+    $1 == "cprop_f" { print "cvar_prop_f = " $2 }
+    $1 == "cint_f" { print "cvar_int_f = " $2 }
+    $1 ~ /^k[ip]_(hf_ratio|tau_s)$/ || $1 == "div_delay_s" { print $1 " = " $2 }' "$fit"
+  # The model refers vprop to the bias cell's vcm and the fit to vprop0, so the band's
+  # frequencies carry Kp times their difference.
+  awk -F' = ' -v vdd=$vdd -v vcm="$(value vcm_v "$model_work/blocks.params")" '
+    { fit[$1] = $2 }
+    END {
+      shift = fit["kp_hz_per_v"] * (vcm - fit["vprop0_v"])
+      print "\ntable tuning band vint_v freq_hz ki_hz_per_v"
+      for (k = -4; k <= 4; k++) {
+        v = fit["vint0_v"] + 0.05 * k
+        if (v < 0.25 - 1e-9 || v > vdd - 0.25 + 1e-9) continue
+        d = v - fit["vint0_v"]
+        printf "%d %.6g %.9g %.6g\n", fit["band"], v, fit["f0_hz"] + shift + fit["ki_hz_per_v"] * d + fit["kii_hz_per_v2"] * d * d, fit["ki_hz_per_v"] + 2 * fit["kii_hz_per_v2"] * d
+      }
+      print "end\n\ntable kp band kp_hz_per_v"
+      printf "%d %.6g\nend\n", fit["band"], fit["kp_hz_per_v"]
+    }' "$fit"
+} > "$work/compare.params"
+"$root/build/bin/lifsynth_model" compare --params "$work/compare.params" --trace "$work/lock_trace.txt" \
+  --record "$work/settle_record.txt" --div 'v(div_pfd)' --p 'v(p0),v(p1),v(p2),v(p3),v(p4)' \
+  --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --vdd "$vdd" --int $int_ratio --frac $frac \
+  --band "$band" --trim 32 --vint "$vpre" --early-ps "$(awk -v q=$quantization 'BEGIN { printf "%.1f", 250 - q * 1e12 }')" \
+  --span-us 2 --model-trace "$work/compare_trace.txt" | tee "$work/compare.txt"
+grep -q '^model_error_pct = ' "$work/compare.txt" || { echo "the comparison gave no model_error_pct" >&2; exit 1; }

@@ -1,11 +1,17 @@
 #!/usr/bin/env bash
 # Loop model at one corner: block decks, the parameter file they give, model figures
+# With the argument blocks it runs only the decks of the blocks other than the VCO and
+# the divider, and leaves their part of the parameter file in blocks.params; the loop
+# bench adds its own oscillator fit to it.
 set -euo pipefail
 root=$PWD
 . benches/lib/spice_env.sh
 
+parts=${1:-all}
+case $parts in all|blocks) ;; *) echo "usage: bash benches/model.sh [blocks]" >&2; exit 2 ;; esac
 corner=${SIGNOFF_CORNER:-${LIFSYNTH_CORNER:-tt}}
 work=${SIGNOFF_DIR:-${LIFSYNTH_WORK:-$root/build/model/bench/$corner}}
+[ "$parts" = all ] || work=${LIFSYNTH_MODEL_WORK:?the blocks part needs LIFSYNTH_MODEL_WORK}
 mkdir -p "$work"
 start_seconds=$SECONDS
 
@@ -122,31 +128,36 @@ netlist_text | awk '
 } > "$work/passives.sp"
 
 # block decks of the other benches, and this bench's own
-deck vco benches/vco.sp
-deck vco_cap benches/vco_cap.sp
 deck pumpdc benches/pumpdc.sp
 deck pfd benches/pfd.sp
 deck lfac benches/lfac.sp
 deck bias benches/bias.sp
-deck varlag benches/model/varlag.sp
 deck pumpnoise benches/model/pumpnoise.sp
-run vco lfac pumpdc pfd vco_cap bias varlag pumpnoise passives
+if [ "$parts" = all ]; then
+  deck vco benches/vco.sp
+  deck vco_cap benches/vco_cap.sp
+  deck varlag benches/model/varlag.sp
+  run vco lfac pumpdc pfd vco_cap bias varlag pumpnoise passives
 
-# divider delay at the tank's swing and common mode, from the divider's own deck
-swing=$(value swing_v "$work/vco.log")
-deck divdelay benches/divdelay.sp "vdd_run=$vdd tstep=10e-12 ftank=1842e6 tank_peak=$swing tank_cm=$(awk -v v=$vdd 'BEGIN { print v / 2 }')"
-sed -i "s|^\.include $work/divdelay.kit.spice|&\n.include $work/mmd.spice|" "$work/divdelay.sp"
-run divdelay
+  # divider delay at the tank's swing and common mode, from the divider's own deck
+  swing=$(value swing_v "$work/vco.log")
+  deck divdelay benches/divdelay.sp "vdd_run=$vdd tstep=10e-12 ftank=1842e6 tank_peak=$swing tank_cm=$(awk -v v=$vdd 'BEGIN { print v / 2 }')"
+  sed -i "s|^\.include $work/divdelay.kit.spice|&\n.include $work/mmd.spice|" "$work/divdelay.sp"
+  run divdelay
+else
+  run pfd lfac pumpdc bias pumpnoise passives
+fi
 spice_seconds=$((SECONDS - start_seconds))
 
-# parameter file
+# parameter file, the blocks' part first
 params=$work/model.params
+blocks=$work/blocks.params
 {
   echo "# lifsynth loop model parameters at corner $corner, written by benches/model.sh"
   echo "# from the block decks in this folder (schematic)"
   echo "fref_hz = 104e6"
-  awk -v v=$vdd -v t=$temp 'BEGIN {
-    printf "vdd_v = %s\nvcm_v = %.6g\nv_lo_v = %.6g\nv_mid_v = %.6g\nv_hi_v = %.6g\n", v, v / 2, v / 4, v / 2, 3 * v / 4
+  awk -v v=$vdd -v t=$temp -v cm="$(value vcm_mv "$work/bias.log")" 'BEGIN {
+    printf "vdd_v = %s\nvcm_v = %.6g\nv_lo_v = %.6g\nv_mid_v = %.6g\nv_hi_v = %.6g\n", v, cm / 1000, v / 4, v / 2, 3 * v / 4
     printf "vint_min_v = 0.25\nvint_max_v = %.6g\ntemperature_k = %.6g\n", v - 0.25, t + 273.15 }'
 
   # filter passives as drawn at this corner, the varactor loads, the pump's own
@@ -159,7 +170,6 @@ params=$work/model.params
   echo "c_iprop_f = $(awk -v a="$(value pump_prop_c_f "$work/pumpnoise.log")" -v b=$wire_iprop 'BEGIN { print a + b }')"
   echo "r4p_ohm = $(value r_r4p "$work/passives.log")"
   echo "c4p_f = $(value c_c4p "$work/passives.log")"
-  echo "cvar_prop_f = $(awk -v a="$(value cvprop_mid_ff "$work/vco_cap.log")" 'BEGIN { print a * 1e-15 }')"
   echo "rv_ohm = $(value r_rv "$work/passives.log")"
   echo "c_vcmp_f = $(value c_cv "$work/passives.log")"
   echo "c_vcm_f = $(value c_cvcm "$work/passives.log")"
@@ -172,16 +182,9 @@ params=$work/model.params
   echo "c_ref_f = $(value c_cref "$work/passives.log")"
   echo "r4i_ohm = $(value r_r4i "$work/passives.log")"
   echo "c4i_f = $(value c_c4i "$work/passives.log")"
-  echo "cvar_int_f = $(awk -v a="$(value cvint_mid_ff "$work/vco_cap.log")" 'BEGIN { print a * 1e-15 }')"
-
-  echo "ki_hf_ratio = $(value ki_hf_ratio "$work/varlag.log")"
-  echo "ki_tau_s = $(value ki_tau_s "$work/varlag.log")"
-  echo "kp_hf_ratio = $(value kp_hf_ratio "$work/varlag.log")"
-  echo "kp_tau_s = $(value kp_tau_s "$work/varlag.log")"
 
   # detector reset: the aligned pulse, while both pumps conduct
   echo "pfd_reset_s = $(awk -v u="$(value up_width_ps "$work/pfd.log")" -v d="$(value dn_width_ps "$work/pfd.log")" 'BEGIN { print (u + d) / 2 * 1e-12 }')"
-  echo "div_delay_s = $(awk -v a="$(value div_delay_0 "$work/divdelay.log")" -v b="$(value div_delay_1 "$work/divdelay.log")" 'BEGIN { print (a + b) / 2 }')"
   # The sequencer waits 3 us for bias and VCO start, and no figure depends on the
   # start within it, so the bias cell's start-up time stands in for the VCO's.
   echo "vco_start_s = $(awk -v s="$(value startup_us "$work/bias.log")" 'BEGIN { print s * 1e-6 }')"
@@ -201,6 +204,35 @@ params=$work/model.params
   echo "opamp_noise_v2_hz = $(awk -v n="$(value amp_noise_nv "$work/lfac.log")" 'BEGIN { print (n * 1e-9) ^ 2 }')"
   echo "vcm_noise_v2_hz = $(awk -v n="$(value vcm_noise_nv_1mhz "$work/bias.log")" 'BEGIN { print (n * 1e-9) ^ 2 }')"
   echo "edge_jitter_s = 0.2e-12"
+
+  # up currents by code; down in the ratio that the pump shows at code 32
+  awk -v pu="$(value cpp_up_ua "$work/pumpdc.log")" -v pd="$(value cpp_dn_ua "$work/pumpdc.log")" \
+      -v iu="$(value cpi_up_ua "$work/pumpdc.log")" -v id="$(value cpi_dn_ua "$work/pumpdc.log")" '
+    $1 ~ /^cpp_ua_code[0-9]+$/ && $2 == "=" { p[substr($1, 12) + 0] = $3 }
+    $1 ~ /^cpi_ua_code[0-9]+$/ && $2 == "=" { i[substr($1, 12) + 0] = $3 }
+    END {
+      print "\ntable pump code prop_up_a prop_dn_a int_up_a int_dn_a"
+      for (c = 0; c < 64; c++) if (c in p && c in i)
+        printf "%d %.6g %.6g %.6g %.6g\n", c, p[c] * 1e-6, p[c] * pd / pu * 1e-6, i[c] * 1e-6, i[c] * id / iu * 1e-6
+      print "end"
+    }' "$work/pumpdc.log"
+} > "$blocks"
+if [ "$parts" = blocks ]; then
+  echo "blocks_params = $blocks"
+  exit 0
+fi
+
+# the oscillator's and divider's part
+{
+  cat "$blocks"
+  echo
+  echo "# oscillator and divider"
+  echo "cvar_prop_f = $(awk -v a="$(value cvprop_mid_ff "$work/vco_cap.log")" 'BEGIN { print a * 1e-15 }')"
+  echo "cvar_int_f = $(awk -v a="$(value cvint_mid_ff "$work/vco_cap.log")" 'BEGIN { print a * 1e-15 }')"
+  for lag in ki_hf_ratio ki_tau_s kp_hf_ratio kp_tau_s; do
+    echo "$lag = $(value $lag "$work/varlag.log")"
+  done
+  echo "div_delay_s = $(awk -v a="$(value div_delay_0 "$work/divdelay.log")" -v b="$(value div_delay_1 "$work/divdelay.log")" 'BEGIN { print (a + b) / 2 }')"
 
   # f(vint) of every band with the local slope from neighbouring points
   awk '
@@ -234,17 +266,6 @@ params=$work/model.params
       print "end"
     }' "$work/vco.log"
 
-  # up currents by code; down in the ratio that the pump shows at code 32
-  awk -v pu="$(value cpp_up_ua "$work/pumpdc.log")" -v pd="$(value cpp_dn_ua "$work/pumpdc.log")" \
-      -v iu="$(value cpi_up_ua "$work/pumpdc.log")" -v id="$(value cpi_dn_ua "$work/pumpdc.log")" '
-    $1 ~ /^cpp_ua_code[0-9]+$/ && $2 == "=" { p[substr($1, 12) + 0] = $3 }
-    $1 ~ /^cpi_ua_code[0-9]+$/ && $2 == "=" { i[substr($1, 12) + 0] = $3 }
-    END {
-      print "\ntable pump code prop_up_a prop_dn_a int_up_a int_dn_a"
-      for (c = 0; c < 64; c++) if (c in p && c in i)
-        printf "%d %.6g %.6g %.6g %.6g\n", c, p[c] * 1e-6, p[c] * pd / pu * 1e-6, i[c] * 1e-6, i[c] * id / iu * 1e-6
-      print "end"
-    }' "$work/pumpdc.log"
 } > "$params"
 
 # the model, which refuses a file with a missing, garbled or unknown value

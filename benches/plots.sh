@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
-# PNG plots for doc/ from finished runs: tuning curves and the lock transient
-# usage: benches/plots.sh VCO_RUN_LOG LOCK_TRACE OUTDIR CORNER
+# PNG plots for doc/ from finished runs: tuning curves, the lock transient and the
+# model against the settling run
+# usage: benches/plots.sh VCO_RUN_LOG LOCK_TRACE OUTDIR CORNER [COMPARE_TRACE]
 set -euo pipefail
-vco_log=$1 trace=$2 out=$3 corner=$4
+vco_log=$1 trace=$2 out=$3 corner=$4 compare=${5:-}
 mkdir -p "$out"
 data=$(mktemp -d)
 trap 'rm -rf "$data"' EXIT
@@ -46,4 +47,19 @@ set title "Settling run, 1842.0 MHz, $corner (schematic, loop bench)"
 set label 1 "per-cycle errors from lifsynth_measure settle --trace" at graph 0.02, graph 0.06
 plot "$trace" using 1:2 every ::1 with points pt 7 ps 0.2 lc rgb "#b0b0b0" title "ref to div, raw", \
      "$trace" using 1:3 every ::1 with lines lw 1.5 lc rgb "#1f4e9e" title "less the modulator's phase"
+GP
+
+[ -n "$compare" ] || exit 0
+[ -s "$compare" ] || { echo "no comparison trace $compare" >&2; exit 1; }
+gnuplot <<GP
+set terminal pngcairo size 640,420 font ",10" noenhanced
+set output "$out/model_comparison.png"
+set xlabel "time after closure (us)"
+set ylabel "corrected phase error (ps)"
+set grid
+set key top right
+set title "Model against the settling run, 1842.0 MHz, $corner"
+set label 1 "lifsynth_model compare --model-trace (schematic run, model)" at graph 0.3, graph 0.7
+plot "$compare" using 1:2 every ::1 with lines lw 1.5 lc rgb "#1f4e9e" title "settling run", \
+     "$compare" using 1:3 every ::1 with lines lw 1.5 lc rgb "#c0392b" title "model"
 GP

@@ -1,7 +1,7 @@
 lifsynth loop settling run
 * benches/loop.sh adds the models, the cells, the analog top's levels, the oscillator fit
-* as parameters, and vdd_run, vpre, tref_delay, tclose, tstop, tmax, divider_delay and
-* probe_from. lifsynth_control (bias, PFD, both pumps, loop filter) is on transistors;
+* as parameters, and vdd_run, vpre, tref_delay, tclose, tstop, tmax, divider_delay,
+* probe_from, and check_from, check_step and checks for the lock checks. lifsynth_control (bias, PFD, both pumps, loop filter) is on transistors;
 * the VCO and the divider are behavioural (benches/behav).
 
 .param tref={1/104e6}
@@ -75,12 +75,50 @@ xcdiv div_pfd 0 cap_cmim w=3.9u l=3.9u
 .csparam step_limit={tmax}
 .csparam level={vdd_run/2}
 .csparam probe={probe_from}
+.csparam check_from={check_from}
+.csparam check_step={check_step}
+.csparam checks={checks}
 
 .control
 set num_threads=1
 * The bridges cut trtol to 1; 7 is ngspice's own value for an analog deck.
 set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+let check = check_from
+if check < run_length
+  stop when time > $&check
+end
 tran 1n $&run_length 0 $&step_limit
+
+* lock judged on the record so far at each check; the run ends once lock has held
+* for 2 us, and judge.sh leaves its verdict in judge.ng
+let locked = 0
+let checked = 0
+while checked < checks
+  let checked = checked + 1
+  let now = time[length(time) - 1]
+  if locked = 0 and now < run_length - 1p
+    wrdata settle_record.txt v(ref_pfd) v(div_pfd) v(p0) v(p1) v(p2) v(p3) v(p4) v(vint) v(vprop)
+    eprint osc > settle_osc.txt
+    shell bash judge.sh
+    let locked = -1
+    source judge.ng
+    if locked < 0
+      echo "settling run: lock not judged"
+      quit 1
+    end
+    echo "judged_s = $&now"
+    if locked = 0
+      delete all
+      let check = check + check_step
+      if check < run_length
+        stop when time > $&check
+      end
+      resume
+    end
+  end
+end
 rusage all
 
 * edges after probe_from, for the alignment of the next run
@@ -113,8 +151,6 @@ echo "div_edge_s = $&div_edge"
 echo "ref_edge_s = $&ref_edge"
 echo "buffer_delay_s = $&buffer_delay"
 
-set wr_singlescale
-set wr_vecnames
 wrdata settle_record.txt v(ref_pfd) v(div_pfd) v(p0) v(p1) v(p2) v(p3) v(p4) v(vint) v(vprop)
 eprint osc > settle_osc.txt
 .endc

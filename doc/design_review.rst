@@ -43,9 +43,12 @@ a broken one.
        the transistor's corrected error in its first 2 us.
      - The comparison is built (``lifsynth_model compare``) with the unit tests of
        this case: an identical run scores 0, a shifted sequence is realigned, and
-       Kp × 1.5 scores above 20% (model_compare_test). The loop bench does not run
-       it yet, so model_agreement is pending, and the recorded comparison with the
-       whole transistor run is not made.
+       Kp × 1.5 scores above 20% (model_compare_test). The loop bench runs it at
+       every corner on its settling run (model_error_pct 32.4, 43.7 and 24.9% at tt, slow and
+       fast, pending),
+       and the pump fault that doubles the mirror moves the model's jitter at slow
+       from 1.33 to 1.83 ps and its bandwidth to 1.52 to 1.64 MHz (model bench
+       on a patched copy).
    * - DR-3
      - R4p loads the Rp-Cp node, which moved the proportional poles and left
        46° of phase margin at tt.
@@ -57,8 +60,11 @@ a broken one.
        attached at three corners against Zp (with Rv and the buffer in series) and
        Zi: fc 1.007, 0.993 and 1.019 MHz, PM 60.4°, 58.2° and 61.8° (tt, slow,
        fast, schematic). The model bench prints the phase margin over all channels
-       (56.0°, 55.0° and 57.5° at tt, slow and fast). The model's phase margin with trim forced two steps each way
-       is not built (pending).
+       (58.8°, 57.3° and 60.0° at tt, slow and fast) and again with the trim
+       forced two codes under and over the logic's choice (59.4° and 58.1° at tt,
+       57.9° and 56.7° at slow, 60.5° and 59.4° at fast; model, parameters from
+       the schematic decks, model bench runs outside signoff). Unit tests cover
+       the trim offset, codes beyond 0 to 63 failing, and both orders.
    * - DR-4
      - Pump up/dn mismatch folds the ±1 ns modulator phase swing into the
        band; 5% on the proportional pump gives 1.5 ps of jitter at slow.
@@ -104,7 +110,10 @@ a broken one.
        Aim at 40% overlap and reach from v_mid with 2 MHz to spare.
      - band_search_tb (0.95 of a step both ways, ties, all 376 channels on a table
        with uneven steps) and the logic bench's case of 0.95 of a step above and
-       below a band. The vco bench prints overlap_pct and the reach margin.
+       below a band. The vco bench prints overlap_pct and the reach margin. The
+       model bench's cold start at all 376 channels waits for locked:
+       channel_cal_fail 0 and channel_lock_fail 0 at tt, slow and fast (model,
+       schematic decks). The sweep at the crossings is not run (pending).
    * - DR-9
      - Bandwidth and phase margin were checked at two channels only with one Ki
        per band, and a hop scaled Icp the wrong way.
@@ -113,9 +122,9 @@ a broken one.
        Icp_new = Icp_old·(f_old/f_new)³, local Ki within ×1.5.
      - The model bench sweeps all 376 channels after a cold start and again after
        five full-band hops (bandwidth_low, bandwidth_high, phase_margin). trim_tb
-       checks the hop rescale. bandwidth_high is not met at tt and fast (1.264 and
-       1.349 MHz, pending): Kp and the secant Kv of the trim are off the loop
-       values (doc/model.md).
+       checks the hop rescale. With the Kp section sized for 30 MHz/V the
+       bandwidth is 0.972 to 1.062, 0.881 to 0.964 and 1.047 to 1.146 MHz at tt,
+       slow and fast (model, schematic decks).
    * - DR-10
      - Unaligned Kv windows and a linear trim gave more gain error than the
        loop tolerated.
@@ -124,6 +133,11 @@ a broken one.
      - trim_tb (log2 against $ln, trim codes on four spans, unequal spans in both
        orders) and ctrl_tb (Kv windows counted on divider edges, Kv·Icp within 7%).
        The pumpdc bench prints the current at trim codes 0 to 63 in steps of 8.
+       The model bench at 1805.2 MHz with the Kv count forced two counts low and
+       high, on the model's side of the counter: bandwidth 1.062 and 0.910 MHz at
+       tt, 0.988 and 0.851 at slow, 1.200 and 1.029 at fast, phase margin 57.9°
+       and 60.4° at slow (model, schematic decks). The 1.200 MHz at fast is at the
+       row's edge (pending).
    * - DR-11
      - Kit cells give a 0.35 to 0.76 ns reset pulse with no added delay, so a
        150 to 400 ps budget was impossible.
@@ -291,9 +305,9 @@ a broken one.
      - No 10 ps cap in the settling run (0.5 ns), div edges as d_osc events, the
        ten cycles from a saved settled state, and both runs measured on a 0.5 µs
        trial first.
-     - doc/loop.md, Run time: the settling run takes 3.1 to 3.4 CPU minutes per
-       simulated µs (21.6 to 23.7 minutes a corner for 7 µs), and the ten cycles
-       about 100 CPU minutes per simulated µs (24 to 28 minutes a corner), on a
+     - doc/loop.md, Run time: the settling run takes 3.3 to 3.7 CPU minutes per
+       simulated µs and stops 2 µs after lock (8.2 to 12.7 minutes a corner), and
+       the ten cycles about 120 CPU minutes per simulated µs (26 to 28 minutes a corner), on a
        shared machine. The trials gave 2.0 (settling) and 95 to 104 (whole loop)
        CPU minutes per µs at tt and slow.
    * - DR-25
@@ -304,7 +318,10 @@ a broken one.
      - The behavioural oscillator carries the fitted varactor capacitance and a
        lead-lag on each control. The model is to be compared once with the whole
        transistor run at tt.
-     - The loop bench's fit (cint, cprop and the lead-lags at each corner). The
-       comparison with the model in the loop bench and the recorded whole
-       transistor run are not built yet (model_agreement pending).
+     - The loop bench's fit (cint, cprop and the lead-lags at each corner) and its
+       comparison with the model, which takes the same fit (model_error_pct
+       32.4, 43.7 and 24.9% at tt, slow and fast, over the 20% row, pending). The recorded whole transistor
+       run at tt is described in doc/loop.md, Whole transistor loop; no run has
+       reached lock and its hold yet, so the comparison with it is not made
+       (pending).
 

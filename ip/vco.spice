@@ -53,7 +53,8 @@ cwire_p outp vss 20f
 cwire_n outn vss 20f
 
 * fixed tank capacitance, sets the centre of the band table
-xcfix outp outn cap_cmim w=37.55u l=37.55u
+* It carries the 10.6 fF that the smaller Kp varactor gave up, so the bands stay put.
+xcfix outp outn cap_cmim w=37.65u l=37.65u
 
 * gate bias ladder, 120 kohm, taps at 1/2 and 3/4 of vdd
 * The ladder opens at the bottom with en low and its taps rise to vdd.
@@ -78,7 +79,9 @@ xki1 outp outn gp1 gn1 vint tap50 vss vsection wvar=80u wcap=33u
 xki2 outp outn gp2 gn2 vint vdd vss vsection wvar=80u wcap=33u lbias=9.6u
 
 * Kp varactor, steepest near vprop = vdd/2, with 5 kohm gate resistors as above
-xkp1 outp outn gp5 gn5 vprop tap75 vss vsection wvar=44u wcap=24.5u lbias=9.6u
+* Sized for the loop's Kp of 30 MHz/V at 1842 MHz. Under the tank's swing its
+* differential capacitance falls 127 fF/V at vprop = vdd/2 (62.6 fF at 44 um read 38 MHz/V).
+xkp1 outp outn gp5 gn5 vprop tap75 vss vsection wvar=36u wcap=22.2u lbias=9.6u
 
 * band bank
 xb0 outp outn band0 vdd vss bankbit weight=1

@@ -25,10 +25,10 @@ OperatingPoint operating_point(const LoopParameters& parameters, int band, int t
     point.trim = trim;
     point.ratio = ratio;
     const double target = ratio * parameters.fref;
-    point.vint = parameters.tuning.at(band).solve(target);
+    point.vint = parameters.curve(band).solve(target);
     const double slope_at = std::isnan(point.vint) ? parameters.v_mid : point.vint;
     point.ki = parameters.ki(band, slope_at);
-    point.kp = parameters.kp.at(band);
+    point.kp = parameters.kp_of(band);
     const PumpCurrents& prop = parameters.pump_prop.at(trim);
     const PumpCurrents& integral = parameters.pump_int.at(trim);
     point.icp_prop = 0.5 * (prop.up + prop.down);

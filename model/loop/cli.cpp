@@ -1,7 +1,9 @@
 #include "cli.hpp"
 
 #include <cmath>
+#include <cstdlib>
 #include <exception>
+#include <fstream>
 #include <iomanip>
 #include <sstream>
 
@@ -59,6 +61,46 @@ void systematic(const LoopParameters& p, int trim, double& prop, double& integra
 
 double worst_sign(double systematic_part) { return systematic_part < 0.0 ? -1.0 : 1.0; }
 
+// "minus2", "nominal", "plus2"
+std::string offset_name(int offset)
+{
+    if (offset == 0)
+        return "nominal";
+    return (offset < 0 ? "minus" : "plus") + std::to_string(std::abs(offset));
+}
+
+void print_trim_offset(std::ostream& out, const LoopParameters& parameters, const std::vector<ChannelResult>& both,
+                       int offset)
+{
+    const std::string name = offset_name(offset);
+    const Extremes worst = extremes(with_trim_offset(parameters, both, offset));
+    const bool complete = worst.failures == 0;
+    out << std::fixed << std::setprecision(4);
+    out << "bw_trim_" << name << "_low_mhz = " << (complete ? worst.bandwidth_low.value / 1e6 : 0.0) << "\n";
+    out << "bw_trim_" << name << "_high_mhz = " << worst.bandwidth_high.value / 1e6 << "\n";
+    out << std::setprecision(2);
+    out << "pm_trim_" << name << "_deg = " << (complete ? worst.phase_margin_low.value : 0.0) << "\n";
+    out << "pm_trim_" << name << "_channel_mhz = " << mhz(worst.phase_margin_low.channel) << "\n";
+    out << "trim_" << name << "_failures = " << worst.failures << "\n";
+}
+
+void print_kv_trial(std::ostream& out, const LoopParameters& parameters, double channel, int offset)
+{
+    const std::string name = "kv_" + offset_name(offset);
+    const KvTrial trial = kv_trial(parameters, channel, offset);
+    const bool good = trial.calibration.done && trial.margins.found;
+    out << std::fixed;
+    out << name << "_span = " << trial.count_high - trial.count_low << "\n";
+    out << name << "_cal_fail = " << (trial.calibration.done ? 0 : 1) << "\n";
+    out << name << "_band = " << trial.calibration.band << "\n";
+    out << name << "_trim = " << trial.calibration.trim << "\n";
+    out << std::setprecision(4) << name << "_bw_mhz = " << (good ? trial.margins.bandwidth / 1e6 : 0.0) << "\n";
+    out << std::setprecision(2) << name << "_pm_deg = " << (good ? trial.margins.phase_margin : 0.0) << "\n";
+    if (!good)
+        out << "no margins: Kv count " << offset_name(offset) << " at " << mhz(channel) << " MHz, "
+            << (trial.calibration.done ? "no crossover" : "did not calibrate") << "\n";
+}
+
 }  // namespace
 
 int run_model(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
@@ -100,6 +142,7 @@ int run_margins(const std::vector<std::string>& arguments, std::ostream& out)
     const int trim = static_cast<int>(options.integer("trim"));
     if (band < 0 || band >= band_count || trim < 0 || trim >= trim_codes)
         throw ModelError("band must lie in 0 to 15 and trim in 0 to 63");
+    parameters.require_band(band, "margins --band");
     const Channel channel = channel_of(options.number("mhz") * 1e6, parameters.fref);
     const Filter filter(parameters);
     const OperatingPoint point = operating_point(parameters, band, trim, channel.ratio());
@@ -123,6 +166,7 @@ int run_figures(const std::vector<std::string>& arguments, std::ostream& out)
 {
     const Options options(arguments, {"params", "channels", "jitter-cycles", "spur-cycles", "spur-channels"});
     const LoopParameters parameters = LoopParameters::read(options.text("params"));
+    parameters.require_every_band("figures");
     std::vector<double> channels = band_channels();
     const long channel_count = options.integer("channels", static_cast<long>(channels.size()));
     if (channel_count < 2 || channel_count > static_cast<long>(channels.size()))
@@ -161,6 +205,26 @@ int run_figures(const std::vector<std::string>& arguments, std::ostream& out)
     out << "bw_low_mhz = " << (complete ? worst.bandwidth_low.value / 1e6 : 0.0) << "\n";
     out << "bw_high_mhz = " << worst.bandwidth_high.value / 1e6 << "\n";
     out << std::setprecision(2) << "pm_deg = " << (complete ? worst.phase_margin_low.value : 0.0) << "\n";
+
+    // cal_fail and lock of the cold starts, one a channel (DR-8)
+    const ChannelFailures failures = channel_failures(cold);
+    for (const ChannelResult& result : cold)
+        if (result.calibration.done && !result.locked)
+            out << "no lock: channel " << mhz(result.frequency) << " MHz, locked low " << lock_wait_cycles
+                << " reference cycles after closure\n";
+    out << "channel_cal_fail = " << failures.cal_fail << "\n";
+    out << "channel_lock_fail = " << failures.lock_fail << "\n";
+    out << "channel_lock_latest_cycles = " << failures.latest_lock_cycles << "\n";
+
+    // margins with the trim two codes either side of the logic's (DR-3)
+    for (int offset : {-2, 2})
+        print_trim_offset(out, parameters, both, offset);
+
+    // Kv count two counts either side at the bottom channel (DR-10)
+    const double kv_channel = 1805.2e6;
+    out << "kv_channel_mhz = " << mhz(kv_channel) << "\n";
+    for (int offset : {-2, 0, 2})
+        print_kv_trial(out, parameters, kv_channel, offset);
 
     // cold start and full-band hop
     double cold_start_us = 0.0;
@@ -247,7 +311,7 @@ int run_figures(const std::vector<std::string>& arguments, std::ostream& out)
 int run_compare(const std::vector<std::string>& arguments, std::ostream& out)
 {
     const Options options(arguments, {"params", "trace", "record", "div", "p", "threshold", "vdd", "int", "frac",
-                                      "band", "trim", "vint", "early-ps", "span-us"});
+                                      "band", "trim", "vint", "early-ps", "span-us", "model-trace"});
     const LoopParameters parameters = LoopParameters::read(options.text("params"));
     StartSettings start;
     start.channel.integer = static_cast<int>(options.integer("int"));
@@ -259,6 +323,7 @@ int run_compare(const std::vector<std::string>& arguments, std::ostream& out)
     start.trim = static_cast<int>(options.integer("trim"));
     if (start.band < 0 || start.band >= band_count || start.trim < 0 || start.trim >= trim_codes)
         throw ModelError("band must lie in 0 to 15 and trim in 0 to 63");
+    parameters.require_band(start.band, "compare --band");
     start.vint = options.number("vint");
     start.early = options.number("early-ps", 250.0) * 1e-12;
     const double span = options.number("span-us", 2.0) * 1e-6;
@@ -294,6 +359,17 @@ int run_compare(const std::vector<std::string>& arguments, std::ostream& out)
     out << "run_rms_ps = " << result.reference_rms * 1e12 << "\n";
     out << "compared_cycles = " << result.cycles << "\n";
     out << "first_modulator_cycle = " << result.first_code << "\n";
+
+    // both corrected errors, cycle by cycle, for a plot
+    if (options.has("model-trace")) {
+        std::ofstream trace(options.text("model-trace"));
+        trace << "time_us run_ps model_ps\n" << std::setprecision(6);
+        for (std::size_t k = 0; k < result.cycles; ++k)
+            trace << (run.time[k] - run.time.front()) * 1e6 << " " << run.corrected[k] * 1e12 << " "
+                  << result.model.corrected[k] * 1e12 << "\n";
+        if (!trace)
+            throw ModelError("cannot write " + options.text("model-trace"));
+    }
     return 0;
 }
 

@@ -191,7 +191,8 @@ Comparison compare_runs(const LoopParameters& parameters, const StartSettings& s
     Comparison result;
     result.first_code = align_codes(sequence, codes);
     result.cycles = cycles;
-    const PhaseTrace model = model_start(parameters, start, result.first_code, cycles);
+    result.model = model_start(parameters, start, result.first_code, cycles);
+    const PhaseTrace& model = result.model;
 
     // The corrected error keeps the anchor edge's own quantization phase as an
     // offset, which both runs share, so the run's rms is taken about its final value.

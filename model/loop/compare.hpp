@@ -52,6 +52,7 @@ struct Comparison {
     double final_value = 0.0;
     std::size_t first_code = 0;
     std::size_t cycles = 0;
+    PhaseTrace model;
 };
 
 // rms of the difference over span from the first cycle, over the rms of the run's

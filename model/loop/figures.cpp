@@ -115,6 +115,13 @@ std::vector<ChannelResult> sweep_channels(const LoopParameters& parameters, cons
         result.frequency = frequency;
         result.calibration = calibrate(frequency);
         const Channel channel = channel_of(frequency, parameters.fref);
+        if (!hops && result.calibration.done) {
+            const long closed = loop.reference_edges();
+            result.locked = loop.run_until(loop.time() + lock_wait_cycles * loop.reference_period(),
+                                           [&] { return loop.outputs().locked; });
+            if (result.locked)
+                result.lock_cycles = loop.reference_edges() - closed;
+        }
         if (result.calibration.done) {
             result.point = operating_point(parameters, result.calibration.band, result.calibration.trim,
                                            channel.ratio());
@@ -146,6 +153,60 @@ Extremes extremes(const std::vector<ChannelResult>& results)
         first = false;
     }
     return worst;
+}
+
+ChannelFailures channel_failures(const std::vector<ChannelResult>& results)
+{
+    ChannelFailures failures;
+    for (const ChannelResult& result : results) {
+        failures.cal_fail += !result.calibration.done;
+        failures.lock_fail += !result.locked;
+        if (result.locked)
+            failures.latest_lock_cycles = std::max(failures.latest_lock_cycles, result.lock_cycles);
+    }
+    return failures;
+}
+
+std::vector<ChannelResult> with_trim_offset(const LoopParameters& parameters, const std::vector<ChannelResult>& results,
+                                            int offset)
+{
+    const Filter filter(parameters);
+    std::vector<ChannelResult> moved;
+    for (ChannelResult result : results) {
+        result.margins = Margins{};
+        const int trim = result.calibration.trim + offset;
+        if (result.calibration.done && trim >= 0 && trim < trim_codes) {
+            const Channel channel = channel_of(result.frequency, parameters.fref);
+            result.point = operating_point(parameters, result.calibration.band, trim, channel.ratio());
+            if (!std::isnan(result.point.vint))
+                result.margins = margins(LoopGain(filter, result.point));
+        }
+        moved.push_back(result);
+    }
+    return moved;
+}
+
+KvTrial kv_trial(const LoopParameters& parameters, double frequency, int offset)
+{
+    LoopOptions options;
+    options.kv_offset = offset;
+    Loop loop(parameters, options);
+    loop.run_cycles(4);
+    const Channel channel = channel_of(frequency, parameters.fref);
+    program(loop, channel, true);
+    KvTrial trial;
+    trial.calibration = await_calibration(loop, loop.time() + calibration_limit);
+    const std::uint32_t counts = loop.read(reg::kv);
+    trial.count_low = static_cast<int>(counts & 0x7ff);
+    trial.count_high = static_cast<int>((counts >> 16) & 0x7ff);
+    if (trial.calibration.done) {
+        const Filter filter(parameters);
+        const OperatingPoint point = operating_point(parameters, trial.calibration.band, trial.calibration.trim,
+                                                     channel.ratio());
+        if (!std::isnan(point.vint))
+            trial.margins = margins(LoopGain(filter, point));
+    }
+    return trial;
 }
 
 Settling cold_start(const LoopParameters& parameters, double frequency, double tolerance)

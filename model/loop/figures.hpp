@@ -15,12 +15,34 @@ struct ChannelResult {
     Calibration calibration;
     OperatingPoint point;
     Margins margins;
+    // cold starts only: locked, and the reference cycles from closure to it
+    bool locked = false;
+    long lock_cycles = -1;
 };
 
-// Cold start at each channel in turn, or, with hops set, a cold start at the first
-// band edge, five full-band hops and then a hop to each channel in turn
+// A cold start that has not locked this many reference cycles after closure
+// (40 us, against 1215 in a clean start) counts as a failed lock
+constexpr long lock_wait_cycles = 4160;
+
+// Cold start at each channel in turn, each waiting for locked, or, with hops set,
+// a cold start at the first band edge, five full-band hops and then a hop to each
+// channel in turn
 std::vector<ChannelResult> sweep_channels(const LoopParameters& parameters, const std::vector<double>& channels,
                                           bool hops);
+
+struct ChannelFailures {
+    int cal_fail = 0;
+    // every channel whose locked never rose, including those with cal_fail
+    int lock_fail = 0;
+    long latest_lock_cycles = 0;
+};
+
+ChannelFailures channel_failures(const std::vector<ChannelResult>& results);
+
+// Margins of every calibrated channel with the trim moved offset codes from the
+// logic's own choice; a code beyond 0 to 63 counts as a failure
+std::vector<ChannelResult> with_trim_offset(const LoopParameters& parameters, const std::vector<ChannelResult>& results,
+                                            int offset);
 
 struct Extreme {
     double value = 0.0;
@@ -37,6 +59,17 @@ struct Extremes {
 // Extremes over channels that calibrated; a channel that failed or has no
 // crossover counts in failures
 Extremes extremes(const std::vector<ChannelResult>& results);
+
+// A cold start with the Kv count offset (LoopOptions::kv_offset), and the margins
+// at the band and trim that the logic then chose
+struct KvTrial {
+    Calibration calibration;
+    int count_low = 0;
+    int count_high = 0;
+    Margins margins;
+};
+
+KvTrial kv_trial(const LoopParameters& parameters, double channel, int offset);
 
 struct Settling {
     double lock = -1.0;

@@ -2,8 +2,14 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdint>
+#include <cstring>
 
 namespace lifsynth::model {
+
+namespace {
+constexpr int cache_bits = 8;
+}  // namespace
 
 Vector Propagator::apply(const Vector& x, double i_prop, double i_int) const
 {
@@ -18,7 +24,7 @@ Vector Propagator::apply(const Vector& x, double i_prop, double i_int) const
 }
 
 Filter::Filter(const LoopParameters& parameters) : parameters_(parameters), a_(state_count, state_count),
-                                                   b_(state_count, input_count)
+                                                   b_(state_count, input_count), cache_(std::size_t{1} << cache_bits)
 {
     for (int j = 0; j < state_count; ++j) {
         Vector x{};
@@ -83,6 +89,18 @@ std::vector<double> Filter::input(Input which) const
 }
 
 Propagator Filter::propagator(double t) const
+{
+    std::uint64_t bits = 0;
+    std::memcpy(&bits, &t, sizeof bits);
+    Cached& entry = cache_[(bits * 0x9e3779b97f4a7c15ull) >> (64 - cache_bits)];
+    if (entry.t != t) {
+        entry.propagator = compute_propagator(t);
+        entry.t = t;
+    }
+    return entry.propagator;
+}
+
+Propagator Filter::compute_propagator(double t) const
 {
     // e^([[A, B], [0, 0]] t) holds e^(At) and the integral of e^(As) B
     const int n = state_count;

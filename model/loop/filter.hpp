@@ -81,10 +81,20 @@ public:
 
 private:
     Vector derivative(const Vector& x, const std::array<double, input_count>& u) const;
+    Propagator compute_propagator(double t) const;
 
     LoopParameters parameters_;
     Matrix a_;
     Matrix b_;
+
+    // Propagators by their exact step. Most spans between events recur to the
+    // bit, so a small direct-mapped table saves over half of the matrix
+    // exponentials and changes no result.
+    struct Cached {
+        double t = -1.0;
+        Propagator propagator;
+    };
+    mutable std::vector<Cached> cache_;
 };
 
 }  // namespace lifsynth::model

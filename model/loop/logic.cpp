@@ -71,7 +71,7 @@ int nearest_band(const LoopParameters& p, double f)
 {
     int best = 0;
     for (int band = 1; band < band_count; ++band)
-        if (std::fabs(p.tuning[band].at(p.v_mid) - f) < std::fabs(p.tuning[best].at(p.v_mid) - f))
+        if (std::fabs(p.curve(band).at(p.v_mid) - f) < std::fabs(p.curve(best).at(p.v_mid) - f))
             best = band;
     return best;
 }
@@ -91,7 +91,7 @@ double lock_from_cold(Loop& loop, const Channel& channel, bool fractional)
 Verdict unreachable_channel(const LoopParameters& p)
 {
     Loop loop(p);
-    const double top = p.tuning[band_count - 1].at(p.vint_max);
+    const double top = p.curve(band_count - 1).at(p.vint_max);
     const Channel channel{static_cast<int>(std::ceil((top + 40e6) / p.fref)), 0};
     loop.run_cycles(4);
     program(loop, channel, false);
@@ -158,9 +158,9 @@ Verdict residual_at_closure(const LoopParameters& p)
     // The band is forced and the channel placed 10 MHz under its v_mid frequency,
     // so the loop closes from the preset 10 MHz off.
     const int forced = std::min(nearest_band(p, 1842.0e6) + 1, band_count - 1);
-    const double frequency = std::round((p.tuning[forced].at(p.v_mid) - 10e6) / 0.2e6) * 0.2e6;
+    const double frequency = std::round((p.curve(forced).at(p.v_mid) - 10e6) / 0.2e6) * 0.2e6;
     const Channel channel = channel_of(frequency, p.fref);
-    const double residual = p.tuning[forced].at(p.v_mid) - channel.ratio() * p.fref;
+    const double residual = p.curve(forced).at(p.v_mid) - channel.ratio() * p.fref;
 
     LoopOptions modulated_options;
     Loop modulated(p, modulated_options);
@@ -188,8 +188,8 @@ Verdict residual_at_closure(const LoopParameters& p)
 
 Verdict near_band_step(const LoopParameters& p, int band, int direction)
 {
-    const double from = p.tuning[band].at(p.v_mid);
-    const double to = p.tuning[band + direction].at(p.v_mid);
+    const double from = p.curve(band).at(p.v_mid);
+    const double to = p.curve(band + direction).at(p.v_mid);
     const double frequency = from + 0.95 * (to - from);
     Loop loop(p);
     const Channel channel = channel_of(frequency, p.fref);
@@ -256,7 +256,7 @@ Verdict forced_out_of_reach(const LoopParameters& p)
     const double frequency = 1842.0e6;
     int forced = -1;
     for (int band = band_count - 1; band >= 0; --band)
-        if (p.tuning[band].at(p.vint_max) < frequency - 20e6) {
+        if (p.curve(band).at(p.vint_max) < frequency - 20e6) {
             forced = band;
             break;
         }
@@ -287,6 +287,7 @@ int run_logic(const std::vector<std::string>& arguments, std::ostream& out)
 {
     const Options options(arguments, {"params"});
     const LoopParameters p = LoopParameters::read(options.text("params"));
+    p.require_every_band("the logic bench");
     const int middle = nearest_band(p, 1842.0e6);
 
     const std::vector<std::pair<std::string, std::function<Verdict()>>> cases = {

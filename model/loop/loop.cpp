@@ -2,12 +2,22 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
+#include <string>
 
 namespace lifsynth::model {
 
 namespace {
 
 constexpr double divider_pulse = 0.5e-9;
+
+// The Kv window at v_hi counts from 52 to 572 cycles after the tap is set, so the
+// offset edges go in from cycle 200, one every 50 cycles. An added edge follows a
+// real one by 2 ns, well inside a ratio-8 period (4 ns at the top of band 15).
+constexpr long kv_first_cycle = 200;
+constexpr long kv_spacing = 50;
+constexpr double kv_extra_after = 2e-9;
+constexpr int tap_high = 2;
 
 // Time within [0, h] at which the phase of a tank whose frequency runs through
 // fa, fm and fb at 0, h/2 and h has grown by need
@@ -32,6 +42,9 @@ double crossing_time(double fa, double fm, double fb, double h, double need)
 Loop::Loop(const LoopParameters& parameters, const LoopOptions& options)
     : parameters_(parameters), options_(options), filter_(parameters), period_(1.0 / parameters.fref)
 {
+    if (std::abs(options.kv_offset) > kv_offset_limit)
+        throw ModelError("a Kv offset of " + std::to_string(options.kv_offset) + " counts is outside +-"
+                         + std::to_string(kv_offset_limit));
     controller_.reset(true);
     controller_.reset(false);
     next_rise_ = period_;
@@ -204,6 +217,22 @@ void Loop::apply_outputs(const ControlOutputs& before)
 
 void Loop::inject_divider_edge(double after) { extra_after_ = after; }
 
+void Loop::offset_kv_count()
+{
+    const ControlOutputs& now = controller_.outputs();
+    if (now.en && now.hold && now.vpre_sel == tap_high)
+        ++high_tap_cycles_;
+    else
+        high_tap_cycles_ = 0;
+    const long since = high_tap_cycles_ - kv_first_cycle;
+    if (since < 0 || since % kv_spacing != 0 || since / kv_spacing >= std::abs(options_.kv_offset))
+        return;
+    if (options_.kv_offset > 0)
+        inject_divider_edge(kv_extra_after);
+    else
+        ++hidden_edges_;
+}
+
 void Loop::align_divider(double t)
 {
     const double f = tank(x_);
@@ -258,8 +287,14 @@ bool Loop::run_until(double limit, const std::function<bool()>& done)
                 extra_edges_.erase(extra_edges_.begin());
                 injected_edge_ = next;
             }
-            controller_.divider(true);
-            divider_fall_at_ = next + divider_pulse;
+            // a hidden edge still runs the divider but never reaches the logic
+            const bool hidden = real && hidden_edges_ > 0;
+            if (hidden) {
+                --hidden_edges_;
+            } else {
+                controller_.divider(true);
+                divider_fall_at_ = next + divider_pulse;
+            }
             if (real) {
                 Controller& c = controller_;
                 const double ratio = options_.exact_ratio
@@ -271,7 +306,7 @@ bool Loop::run_until(double limit, const std::function<bool()>& done)
                 if (options_.record_divider)
                     divider_edges.push_back({next, ratio, c.loaded_fractional()});
             }
-            if (controller_.outputs().close) {
+            if (!hidden && controller_.outputs().close) {
                 down_ = true;
                 if (up_)
                     reset_at_ = next + parameters_.pfd_reset;
@@ -287,6 +322,8 @@ bool Loop::run_until(double limit, const std::function<bool()>& done)
                     reset_at_ = next + parameters_.pfd_reset;
             }
             apply_outputs(before);
+            if (options_.kv_offset != 0)
+                offset_kv_count();
             if (options_.record_cycles)
                 cycles.push_back({next, phase_, vint(), vprop(), controller_.outputs().close});
             if (done && done())

@@ -24,7 +24,13 @@ struct LoopOptions {
     bool record_divider = false;
     // Preset in place of the v_mid tap, NaN for the tap
     double preset = std::numeric_limits<double>::quiet_NaN();
+    // Divider edges added to (positive) or hidden from (negative) the logic's
+    // counter in the Kv window at v_hi, so the span the trim reads moves by this
+    int kv_offset = 0;
 };
+
+// Largest Kv offset, in counts, that fits the window at one count per 50 cycles
+constexpr int kv_offset_limit = 8;
 
 // Taken at every rising reference edge
 struct CycleSample {
@@ -87,6 +93,7 @@ private:
     double tank(const Vector& x) const;
     void crossing(double t, const Vector& x);
     void apply_outputs(const ControlOutputs& before);
+    void offset_kv_count();
     double tap() const;
     void pump_currents(double& i_prop, double& i_int) const;
 
@@ -120,6 +127,10 @@ private:
 
     double next_rise_ = 0.0;
     double next_fall_ = 0.0;
+
+    // Kv offset
+    long high_tap_cycles_ = 0;
+    int hidden_edges_ = 0;
 };
 
 }  // namespace lifsynth::model

@@ -42,6 +42,32 @@ double ratio(const ParameterFile& file, const std::string& name)
     return value;
 }
 
+// "9", "0, 3" or "0 to 8 and 10 to 15"
+std::string band_list(const std::vector<int>& bands)
+{
+    std::vector<std::string> runs;
+    for (std::size_t i = 0; i < bands.size();) {
+        std::size_t j = i;
+        while (j + 1 < bands.size() && bands[j + 1] == bands[j] + 1)
+            ++j;
+        runs.push_back(j > i + 1 ? std::to_string(bands[i]) + " to " + std::to_string(bands[j])
+                                 : std::to_string(bands[i]));
+        if (j == i + 1)
+            runs.push_back(std::to_string(bands[j]));
+        i = j + 1;
+    }
+    std::string text;
+    for (std::size_t i = 0; i < runs.size(); ++i)
+        text += (i == 0 ? "" : i + 1 == runs.size() ? " and " : ", ") + runs[i];
+    return text;
+}
+
+void usable(const TuningCurve& curve)
+{
+    if (curve.vint.size() < 2)
+        throw ModelError("a tuning curve with fewer than two points was read");
+}
+
 int whole(const ParameterFile& file, double value, const std::string& what, int low, int high)
 {
     if (value != std::floor(value) || value < low || value > high)
@@ -54,6 +80,7 @@ int whole(const ParameterFile& file, double value, const std::string& what, int 
 
 double TuningCurve::at(double v) const
 {
+    usable(*this);
     const std::size_t i = segment(vint, v);
     const double h = vint[i + 1] - vint[i];
     const double t = (v - vint[i]) / h;
@@ -69,6 +96,7 @@ double TuningCurve::at(double v) const
 
 double TuningCurve::slope_at(double v) const
 {
+    usable(*this);
     const std::size_t i = segment(vint, v);
     const double h = vint[i + 1] - vint[i];
     const double t = (v - vint[i]) / h;
@@ -83,6 +111,7 @@ double TuningCurve::slope_at(double v) const
 
 double TuningCurve::solve(double f) const
 {
+    usable(*this);
     double low = vint.front();
     double high = vint.back();
     if (f < at(low) || f > at(high))
@@ -106,6 +135,7 @@ LoopParameters LoopParameters::read(const std::string& path)
 LoopParameters LoopParameters::from(const ParameterFile& file)
 {
     LoopParameters p;
+    p.source = file.source();
     p.fref = positive(file, "fref_hz");
     p.vdd = positive(file, "vdd_v");
     p.vcm = positive(file, "vcm_v");
@@ -161,7 +191,8 @@ LoopParameters LoopParameters::from(const ParameterFile& file)
     if (p.vco_noise_dbc > -60.0)
         throw ModelError(file.source() + ": vco_noise_dbc_hz must be a phase noise in dBc/Hz");
 
-    // tuning: band vint_v freq_hz ki_hz_per_v, vint rising within each band
+    // tuning: band vint_v freq_hz ki_hz_per_v, vint rising within each band. A file
+    // may hold some bands only, each of them complete.
     const Table& tuning = file.table("tuning");
     const std::size_t band_column = tuning.column("band");
     const std::size_t vint_column = tuning.column("vint_v");
@@ -182,6 +213,8 @@ LoopParameters LoopParameters::from(const ParameterFile& file)
     }
     for (int band = 0; band < band_count; ++band) {
         const TuningCurve& curve = p.tuning[band];
+        if (curve.vint.empty())
+            continue;
         if (curve.vint.size() < 2)
             throw ModelError(file.source() + ": tuning band " + std::to_string(band) + " has fewer than two points");
         for (std::size_t i = 1; i < curve.frequency.size(); ++i)
@@ -191,17 +224,22 @@ LoopParameters LoopParameters::from(const ParameterFile& file)
     }
 
     const Table& kp = file.table("kp");
-    p.kp.assign(band_count, -1.0);
+    const std::size_t kp_band_column = kp.column("band");
+    const std::size_t kp_column = kp.column("kp_hz_per_v");
+    p.kp.assign(band_count, 0.0);
     for (const auto& row : kp.rows) {
-        const int band = whole(file, row[kp.column("band")], "kp band", 0, band_count - 1);
-        const double value = row[kp.column("kp_hz_per_v")];
-        if (!(value > 0.0) || p.kp[band] >= 0.0)
+        const int band = whole(file, row[kp_band_column], "kp band", 0, band_count - 1);
+        const double value = row[kp_column];
+        if (!(value > 0.0) || p.kp[band] > 0.0)
             throw ModelError(file.source() + ": kp band " + std::to_string(band) + " is not positive or given twice");
         p.kp[band] = value;
     }
-    for (int band = 0; band < band_count; ++band)
-        if (p.kp[band] < 0.0)
+    for (int band = 0; band < band_count; ++band) {
+        if (p.kp[band] > 0.0 && p.tuning[band].vint.empty())
+            throw ModelError(file.source() + ": kp has band " + std::to_string(band) + ", which tuning lacks");
+        if (!(p.kp[band] > 0.0) && !p.tuning[band].vint.empty())
             throw ModelError(file.source() + ": kp has no band " + std::to_string(band));
+    }
 
     // Pump currents at some codes, interpolated in log between them, because the
     // trim is exponential
@@ -251,9 +289,56 @@ LoopParameters LoopParameters::from(const ParameterFile& file)
     return p;
 }
 
+bool LoopParameters::has_band(int band) const
+{
+    return band >= 0 && band < static_cast<int>(tuning.size()) && !tuning[band].vint.empty();
+}
+
+std::vector<int> LoopParameters::bands() const
+{
+    std::vector<int> present;
+    for (int band = 0; band < band_count; ++band)
+        if (has_band(band))
+            present.push_back(band);
+    return present;
+}
+
+const TuningCurve& LoopParameters::curve(int band) const
+{
+    if (!has_band(band))
+        throw ModelError(source + ": no tuning curve of band " + std::to_string(band));
+    return tuning[band];
+}
+
+double LoopParameters::kp_of(int band) const
+{
+    if (!has_band(band) || band >= static_cast<int>(kp.size()))
+        throw ModelError(source + ": no Kp of band " + std::to_string(band));
+    return kp[band];
+}
+
+void LoopParameters::require_band(int band, const std::string& use) const
+{
+    if (!has_band(band))
+        throw ModelError(source + " has no tuning curve of band " + std::to_string(band) + ", which " + use
+                         + " needs (the file holds band" + (bands().size() == 1 ? " " : "s ") + band_list(bands())
+                         + ")");
+}
+
+void LoopParameters::require_every_band(const std::string& use) const
+{
+    std::vector<int> missing;
+    for (int band = 0; band < band_count; ++band)
+        if (!has_band(band))
+            missing.push_back(band);
+    if (!missing.empty())
+        throw ModelError(use + " needs all 16 bands, and " + source + " lacks band" + (missing.size() == 1 ? " " : "s ")
+                         + band_list(missing));
+}
+
 double LoopParameters::vco_frequency(int band, double vint_effective, double vprop_effective) const
 {
-    return tuning[band].at(vint_effective) + kp[band] * (vprop_effective - vcm);
+    return curve(band).at(vint_effective) + kp_of(band) * (vprop_effective - vcm);
 }
 
 }  // namespace lifsynth::model

@@ -87,16 +87,26 @@ struct LoopParameters {
     double vcm_noise = 0.0;
     double edge_jitter = 0.0;
 
+    // A band that the file leaves out has an empty curve and a Kp of zero
     std::vector<TuningCurve> tuning;
     std::vector<double> kp;
     std::vector<PumpCurrents> pump_prop;
     std::vector<PumpCurrents> pump_int;
+    std::string source;
 
     static LoopParameters from(const ParameterFile& file);
     static LoopParameters read(const std::string& path);
 
+    bool has_band(int band) const;
+    std::vector<int> bands() const;
+    // Throw a ModelError naming the band, or the bands, that the file lacks
+    const TuningCurve& curve(int band) const;
+    double kp_of(int band) const;
+    void require_band(int band, const std::string& use) const;
+    void require_every_band(const std::string& use) const;
+
     double vco_frequency(int band, double vint_effective, double vprop_effective) const;
-    double ki(int band, double vint) const { return tuning.at(band).slope_at(vint); }
+    double ki(int band, double vint) const { return curve(band).slope_at(vint); }
     double c4p_total() const { return c4p + cvar_prop; }
     double c4i_total() const { return c4i + cvar_int; }
 };

@@ -1,10 +1,13 @@
-#include <functional>
+#include <algorithm>
 #include <cmath>
 #include <fstream>
+#include <functional>
+#include <sstream>
 #include <string>
 #include <vector>
 
 #include "check.hpp"
+#include "cli.hpp"
 #include "compare.hpp"
 
 using namespace lifsynth::model;
@@ -30,6 +33,45 @@ PhaseTrace stand_in(const LoopParameters& p, std::size_t first)
     return model_start(p, start_at_1842(), first, 230);
 }
 
+// the nominal file with band 8 alone in its tuning and kp tables, written to the scratch folder
+std::string one_band_file()
+{
+    std::ifstream input(test::cases() + "/model_nominal.params");
+    const std::string path = test::scratch() + "/one_band.params";
+    std::ofstream output(path);
+    std::string line;
+    bool cutting = false;
+    while (std::getline(input, line)) {
+        std::istringstream words(line);
+        std::string first, name;
+        words >> first >> name;
+        if (first == "table")
+            cutting = name == "tuning" || name == "kp";
+        else if (first == "end")
+            cutting = false;
+        else if (cutting && first != "8")
+            continue;
+        output << line << "\n";
+    }
+    return path;
+}
+
+struct Run {
+    int status = 0;
+    std::string out;
+    std::string err;
+};
+
+Run model(const std::vector<std::string>& arguments)
+{
+    std::ostringstream out, err;
+    Run run;
+    run.status = run_model(arguments, out, err);
+    run.out = out.str();
+    run.err = err.str();
+    return run;
+}
+
 bool fails(const std::function<void()>& run, const std::string& says)
 {
     try {
@@ -49,6 +91,12 @@ test::Register identical("model compare: an identical run scores 0", [](test::Ch
     check.equal(static_cast<long long>(result.first_code), 700, "aligned on the run's modulator cycle");
     check.near(result.error_pct, 0.0, 1e-6, "model error");
     check(result.reference_rms > 20e-12, "the step gives a corrected error to compare");
+    check.equal(static_cast<long long>(result.model.corrected.size()), static_cast<long long>(result.cycles),
+                "the model's trace holds every compared cycle");
+    double largest = 0.0;
+    for (std::size_t k = 0; k < result.cycles; ++k)
+        largest = std::max(largest, std::abs(result.model.corrected[k] - run.corrected[k]));
+    check.near(largest, 0.0, 1e-15, "the model's trace is the run's, cycle by cycle");
 });
 
 test::Register realigned("model compare: a shifted sequence is realigned", [](test::Checker& check) {
@@ -109,4 +157,43 @@ test::Register traces("model compare: trace files", [](test::Checker& check) {
     check(fails([&] { read_trace(path); }, "not three numbers"), "a garbled line fails");
     write("time_us error_ps corrected_ps\n1.0 250 250\n0.9 240 238\n");
     check(fails([&] { read_trace(path); }, "does not rise"), "time that falls fails");
+});
+
+test::Register one_band_compare("model compare: a file with the settling run's band alone", [](test::Checker& check) {
+    const LoopParameters full = nominal();
+    const LoopParameters one = LoopParameters::read(one_band_file());
+    check(one.has_band(8) && one.bands().size() == 1, "band 8 alone");
+    const PhaseTrace run = stand_in(full, 700);
+    const Comparison result = compare_runs(one, start_at_1842(), run, 2e-6);
+    check.equal(static_cast<long long>(result.first_code), 700, "aligned on the run's modulator cycle");
+    check.near(result.error_pct, 0.0, 1e-6, "the one-band model matches the full one");
+});
+
+test::Register one_band_commands("model compare: commands on a one-band file", [](test::Checker& check) {
+    const std::string path = one_band_file();
+    const Run figures = model({"figures", "--params", path});
+    check.equal(figures.status, 2, "figures exit status");
+    check(figures.err.find("figures needs all 16 bands") != std::string::npos
+              && figures.err.find("lacks bands 0 to 7 and 9 to 15") != std::string::npos,
+          "figures said '" + figures.err + "'");
+    check(figures.out.empty(), "figures printed nothing");
+
+    const Run logic = model({"logic", "--params", path});
+    check.equal(logic.status, 2, "logic exit status");
+    check(logic.err.find("the logic bench needs all 16 bands") != std::string::npos, "logic said '" + logic.err + "'");
+
+    // the band is checked before the trace and record are read
+    auto compare = [&](const std::string& band) {
+        return model({"compare", "--params", path, "--trace", test::scratch() + "/none.txt", "--record",
+                      test::scratch() + "/none.raw", "--div", "v(div)", "--p", "v(p0),v(p1),v(p2),v(p3),v(p4)",
+                      "--threshold", "0.6", "--int", "17", "--frac", "11937634", "--band", band, "--trim", "34",
+                      "--vint", "0.63"});
+    };
+    const Run missing = compare("7");
+    check.equal(missing.status, 2, "compare on band 7 exit status");
+    check(missing.err.find("no tuning curve of band 7, which compare --band needs") != std::string::npos,
+          "compare on band 7 said '" + missing.err + "'");
+    const Run present = compare("8");
+    check.equal(present.status, 2, "compare on band 8 stops at the missing trace");
+    check(present.err.find("cannot open trace") != std::string::npos, "compare on band 8 said '" + present.err + "'");
 });

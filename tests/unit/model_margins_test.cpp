@@ -171,9 +171,20 @@ test::Register ki_bump("model margins: a Ki bump at one channel is reported ther
     const std::vector<ChannelResult> results = sweep_channels(bumped, channels, false);
     const Extremes worst = extremes(results);
     check.equal(worst.failures, 0, "every channel calibrated");
-    check.near(worst.bandwidth_high.channel, 1840.0e6, 1.0, "highest fc at the bump");
     check.near(worst.phase_margin_low.channel, 1840.0e6, 1.0, "lowest PM at the bump");
     check.equal(results[2].calibration.band, 8, "the bump's channel is in band 8");
     check(results[2].margins.bandwidth > plain[2].margins.bandwidth, "the bump raises fc");
     check(results[2].margins.phase_margin < plain[2].margins.phase_margin - 3.0, "and costs over 3 degrees of PM");
+
+    // The trim moves by up to two codes from channel to channel with the Kv count's
+    // own quantization, more than the bump's 1.3% in fc, so we look for the bump as
+    // the largest rise of fc against the same sweep without it.
+    std::size_t largest = 0;
+    for (std::size_t i = 0; i < results.size(); ++i) {
+        check.equal(results[i].calibration.trim, plain[i].calibration.trim, "the bump leaves every trim alone");
+        if (results[i].margins.bandwidth - plain[i].margins.bandwidth
+            > results[largest].margins.bandwidth - plain[largest].margins.bandwidth)
+            largest = i;
+    }
+    check.near(results[largest].frequency, 1840.0e6, 1.0, "largest rise of fc at the bump");
 });

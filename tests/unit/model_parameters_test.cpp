@@ -1,8 +1,11 @@
+#include <algorithm>
 #include <cmath>
 #include <fstream>
+#include <functional>
 #include <sstream>
 #include <string>
 
+#include "analysis.hpp"
 #include "check.hpp"
 #include "loop_parameters.hpp"
 
@@ -28,6 +31,49 @@ std::string failure(const std::string& text)
     try {
         std::istringstream input(text);
         LoopParameters::from(ParameterFile::parse(input, "case"));
+    } catch (const ModelError& error) {
+        return error.what();
+    }
+    return "";
+}
+
+// the nominal file with the rows of the tuning and kp tables cut to the given bands
+std::string with_bands(const std::vector<int>& bands)
+{
+    std::istringstream input(nominal_text());
+    std::ostringstream output;
+    std::string line;
+    bool cutting = false;
+    while (std::getline(input, line)) {
+        std::istringstream words(line);
+        std::string first;
+        words >> first;
+        if (first == "table") {
+            std::string name;
+            words >> name;
+            cutting = name == "tuning" || name == "kp";
+        } else if (first == "end") {
+            cutting = false;
+        } else if (cutting && !first.empty() && first[0] != '#') {
+            if (std::find(bands.begin(), bands.end(), std::stoi(first)) == bands.end())
+                continue;
+        }
+        output << line << "\n";
+    }
+    return output.str();
+}
+
+LoopParameters parsed(const std::string& text)
+{
+    std::istringstream input(text);
+    return LoopParameters::from(ParameterFile::parse(input, "case"));
+}
+
+// error text of a call that must fail, empty when it did not fail
+std::string thrown(const std::function<void()>& run)
+{
+    try {
+        run();
     } catch (const ModelError& error) {
         return error.what();
     }
@@ -118,4 +164,61 @@ test::Register garbled("model parameters: garbled files fail", [](test::Checker&
     check(!failure("").empty(), "an empty file must fail");
     check(failure("extra_ohm = 1\n" + nominal_text()).find("unknown parameters extra_ohm") != std::string::npos,
           "an unknown name must fail");
+});
+
+test::Register one_band("model parameters: a file with one band", [](test::Checker& check) {
+    const LoopParameters p = parsed(with_bands({8}));
+    check(p.has_band(8) && !p.has_band(7) && !p.has_band(9), "band 8 alone");
+    check.equal(static_cast<long long>(p.bands().size()), 1, "bands present");
+    check.near(p.curve(8).at(0.6), 1840e6, 1.0, "band 8 at v_mid");
+    check.near(p.kp_of(8) / 1e6, 30.0 * std::pow(1840.0 / 1842.0, 3.0), 1e-6, "Kp of band 8");
+    check(thrown([&] { p.require_band(8, "compare --band"); }).empty(), "compare's band 8 is there");
+
+    // every use of a band without a curve names the band
+    const std::string curve = thrown([&] { p.curve(3); });
+    check(curve.find("no tuning curve of band 3") != std::string::npos, "curve(3) failed with '" + curve + "'");
+    check(thrown([&] { p.vco_frequency(7, 0.6, 0.6); }).find("band 7") != std::string::npos,
+          "the VCO in band 7 must fail");
+    check(thrown([&] { p.ki(9, 0.6); }).find("band 9") != std::string::npos, "Ki of band 9 must fail");
+    check(thrown([&] { lifsynth::model::operating_point(p, 15, 32, 18.0); }).find("band 15") != std::string::npos,
+          "an operating point in band 15 must fail");
+    const std::string compare = thrown([&] { p.require_band(7, "compare --band"); });
+    check(compare.find("band 7, which compare --band needs") != std::string::npos
+              && compare.find("holds band 8") != std::string::npos,
+          "compare's band 7 failed with '" + compare + "'");
+    const std::string figures = thrown([&] { p.require_every_band("figures"); });
+    check(figures.find("figures needs all 16 bands") != std::string::npos
+              && figures.find("lacks bands 0 to 7 and 9 to 15") != std::string::npos,
+          "figures failed with '" + figures + "'");
+
+    const LoopParameters two = parsed(with_bands({0, 15}));
+    check(two.has_band(0) && two.has_band(15) && two.bands().size() == 2, "bands 0 and 15");
+    check(thrown([&] { two.require_every_band("figures"); }).find("lacks bands 1 to 14") != std::string::npos,
+          "the gap between 0 and 15 is named");
+    check(thrown([&] { LoopParameters::read(nominal_path()).require_every_band("figures"); }).empty(),
+          "the nominal file has every band");
+});
+
+test::Register incomplete_band("model parameters: an incomplete band fails", [](test::Checker& check) {
+    // band 8 cut to its first point
+    std::string single = with_bands({8});
+    const auto second = single.find("8 0.30 ");
+    single.erase(second, single.find("\nend", second) - second + 1);
+    check(thrown([&] { parsed(single); }).find("tuning band 8 has fewer than two points") != std::string::npos,
+          "a band of one point must fail");
+
+    // a Kp of band 9 for a file that tunes band 8 alone
+    std::string other = with_bands({8});
+    const auto kp_row = other.find("\n8 ", other.find("table kp"));
+    other.insert(kp_row + 1, "9 30e6\n");
+    const std::string lacking = thrown([&] { parsed(other); });
+    check(lacking.find("kp has band 9, which tuning lacks") != std::string::npos,
+          "a Kp without a curve failed with '" + lacking + "'");
+
+    // band 9 tuned without its Kp
+    std::string no_kp = with_bands({8, 9});
+    const auto row = no_kp.find("\n9 ", no_kp.find("table kp"));
+    no_kp.erase(row, no_kp.find('\n', row + 1) - row);
+    const std::string missing = thrown([&] { parsed(no_kp); });
+    check(missing.find("kp has no band 9") != std::string::npos, "a curve without Kp failed with '" + missing + "'");
 });

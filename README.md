@@ -17,40 +17,41 @@ The circuits are hand-written SPICE subcircuits in `ip/`, one block a file, and 
 
 ## Results
 
-Every circuit figure comes from the schematic: no block is drawn yet, so none comes from an extracted layout. Each names the bench and the run that made it. Block benches were run with `signoff sim` at each corner while the blocks were designed, the loop bench with `make loop` (and its equivalent at slow and fast, `benches/loop.sh` with LIFSYNTH_CORNER), and every CI run judges all rows again. Model figures come from the C++ model with parameters read from the block decks at that corner.
+Every circuit figure comes from the schematic: no block is drawn yet, so none comes from an extracted layout. Each names the bench and the run that made it. Block benches were run with `signoff sim` at each corner while the blocks were designed, the loop bench with `make loop` (and its equivalent at slow and fast, `benches/loop.sh` with LIFSYNTH_CORNER), the model bench with `benches/model.sh` and LIFSYNTH_CORNER, and every CI run judges all rows again. The rows that the VCO's Kp section moves (band edges and overlap, the loop and the model) come from runs with the section as committed. Model figures come from the C++ model with parameters read from the block decks at that corner.
 
 | Row of the specification | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| band_low_edge | at most 1805 MHz | 1729.7 | 1687.3 | 1765.6 | vco bench, schematic |
-| band_high_edge | at least 1880 MHz | 1937.6 | 1903.2 | 1963.5 | vco bench, schematic |
-| band_overlap | at least 30 % | 74.8 | 71.8 | 77.3 | vco bench, schematic |
+| band_low_edge | at most 1805 MHz | 1729.3 | 1686.6 | 1765.6 | vco deck (tt: vco bench; slow, fast: model bench), schematic |
+| band_high_edge | at least 1880 MHz | 1937.1 | 1902.1 | 1963.4 | vco deck (tt: vco bench; slow, fast: model bench), schematic |
+| band_overlap | at least 30 % | 74.8 | 71.8 | 77.3 | vco deck (tt: vco bench; slow, fast: model bench), schematic |
 | divider_ratios | 0 errors | 0 in 117 periods | 0 in 116 periods | 0 in 118 periods | mmd bench, schematic, all 24 static ratios and 81 changes |
 | lo_swing | at least 1000 mV | 1804 | 1602 | 2032 | lobuf bench, schematic |
 | powerdown_current | at most 10 µA | 1.02 | 2.77 | 0.24 | powerdown bench, schematic |
-| lock_typical, lock | at most 5 µs | 0.77 | 1.31 | 0.74 | loop bench in a whole `.ci/run` on a fresh clone, settling run (transistor detector, pumps, filter and bias; fitted oscillator and divider), schematic |
-| lock_cycles_count | 0 | 0 | 0 | 0 | the same run, ten cycles of the whole transistor loop, schematic |
+| lock_typical, lock | at most 5 µs | 0.43 | 1.25 | 0.66 | loop bench (`make loop` and benches/loop.sh outside signoff), settling run (transistor detector, pumps, filter and bias; fitted oscillator and divider), schematic |
+| lock_cycles_count | 0 | 0 | 0 | 0 | the same runs, ten cycles of the whole transistor loop, schematic |
 | lock_cycles_correction | 0 | 0 | 0 | 0 | the same ten cycles |
-| lock_cycles_tracking | 0 | 0 (worst 0.21 MHz) | 0 (worst 0.36 MHz) | 0 (worst 0.37 MHz) | the same ten cycles |
-| power | at most 90 mW | 12.66 | | | the same ten cycles, analog supply |
-| bandwidth_low | at least 0.8 MHz | 1.154 | 1.050 | 1.221 | model bench |
-| bandwidth_high | at most 1.2 MHz | 1.264 (unmet) | 1.133 | 1.349 (unmet) | model bench |
-| phase_margin | at least 50° | 56.0 | 55.0 | 57.5 | model bench |
-| jitter | at most 1.5 ps at slow | (1.49 at tt) | 1.47 | (1.74 at fast) | model bench, estimate from simulated sensitivities and device noise |
-| cold_start | at most 50 µs | 44.2 | 45.6 | 44.2 | model bench |
-| hop | at most 40 µs | 28.9 | 32.1 | 28.1 | model bench |
-| fractional_spur (stretch) | at most −50 dBc | −51.5 | −51.8 | −50.2 | model bench |
+| lock_cycles_tracking | 0 | 0 (worst 0.39 MHz) | 0 (worst 0.30 MHz) | 0 (worst 0.59 MHz) | the same ten cycles |
+| power | at most 90 mW | 12.66 | | | the same ten cycles at tt, analog supply |
+| bandwidth_low | at least 0.8 MHz | 0.972 | 0.881 | 1.047 | model bench |
+| bandwidth_high | at most 1.2 MHz | 1.062 | 0.964 | 1.146 | model bench |
+| phase_margin | at least 50° | 58.8 | 57.3 | 60.0 | model bench |
+| jitter | at most 1.5 ps at slow | (1.34 at tt) | 1.33 | (1.55 at fast) | model bench, estimate from simulated sensitivities and device noise |
+| cold_start | at most 50 µs | 44.2 | 44.2 | 44.2 | model bench |
+| hop | at most 40 µs | 26.3 | 29.7 | 25.9 | model bench |
+| fractional_spur (stretch) | at most −50 dBc | −50.3 | −50.6 | −49.2 (not met) | model bench |
+| model_agreement | at most 20 % | 32.4 (not met) | 43.7 (not met) | 24.9 (not met) | comparison step of the loop bench on the same settling runs (slow and fast recomputed after a failed first pass), model against schematic |
 | logic_bench, logic_cases | 0 failures, at least 7 cases | 0 failures in 10 cases | | | logic bench (model around the Verilated logic) |
 | reset | 0 unknown bits | 0 | | | Icarus reset test |
 
-CI also plants three deliberate bugs, each in a copy of the project (tests/faults/), and each must fail its row: the VCO bank's MSB with twice its weight (band_overlap), the band search keeping its last trial band (logic_bench), and the pump's second mirror with twice its units (jitter at slow, 2.12 ps in a model bench run on a patched copy against 1.47 ps unpatched).
+CI also plants three deliberate bugs, each in a copy of the project (tests/faults/), and each must fail its row: the VCO bank's MSB with twice its weight (band_overlap), the band search keeping its last trial band (logic_bench), and the pump's second mirror with twice its units (jitter at slow, 1.83 ps in a model bench run on a patched copy against 1.33 ps unpatched).
 
-Rows not met, and rows of the specification not built yet (static phase error and reference spur on the extracted pump, model agreement, the digital flow), are listed with their reasons and figures in `signoff/pending`, which CI prints. The closed loop is described in doc/loop.md, the model in doc/model.md, the control logic in doc/control.md, and each block in its own note in doc/. doc/design_review.rst lists every fault the design reviews found and the test or run that covers it, and doc/failures.md keeps each design failure with its cause and fix.
+Rows not met, and rows of the specification not built yet (static phase error and reference spur on the extracted pump, the digital flow), are listed with their reasons and figures in `signoff/pending`, which CI prints. The closed loop is described in doc/loop.md, the model in doc/model.md, the control logic in doc/control.md, and each block in its own note in doc/. doc/design_review.rst lists every fault the design reviews found and the test or run that covers it, and doc/failures.md keeps each design failure with its cause and fix.
 
 ## Set-up and use
 
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and `vlnggen`, Icarus Verilog, Verilator, g++ and make. It also needs `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Run the main job, the loop bench at the typical corner (the oscillator fit, the settling run and ten cycles of the whole loop on transistors; about 65 CPU minutes):
+Run the main job, the loop bench at the typical corner (the oscillator fit, the settling run, ten cycles of the whole loop on transistors and the comparison with the model; about 60 CPU minutes):
 
     make loop
 
@@ -58,7 +59,7 @@ Run the tests (the RTL testbenches and reset test, the d_cosim smoke tests, and 
 
     make test
 
-The design benches of the blocks, whose figures no row reads (bias, pfd, pdgain, pumpdc, pumptf, lfac, vcmkick, vco_cap, vco_step, vco_noise), are kept out of CI and run one at a time with `signoff sim benches/lifsynth_benches.toml BENCH --corner tt` (or slow, fast). `make loop-transistor` runs the whole loop on transistors at tt from the settling run's start, outside CI (hours of CPU, doc/loop.md). CI (`.ci/run`) installs the Debian packages it uses, runs `make test`, then `signoff run signoff/lifsynth.toml` at every corner, and prints `signoff/pending`. A whole `.ci/run` on a fresh clone of commit 9eb7172, with an empty HOME, ended with SIGNOFF OPEN (every failure on the pending list) and exit status 0 in 6785 s on eight cores, against the 30 minutes aimed at. `make test` took about 2 minutes, the spec runs 80 minutes and the faults 29 minutes. The spec runs' wall times a corner were 57 to 59 minutes for the loop bench, which set the total, 22 to 23 for mmd, 16 to 20 for model, 14 to 17 for vco, and under a minute each for lobuf, powerdown, logic and reset. That run planted the pump fault as a halved mirror against bandwidth_low, judged at three corners (0.645 MHz at tt on a patched copy). It now doubles the mirror against jitter, judged at slow alone, which should shorten the faults by about ten minutes (not yet measured in a whole run).
+The design benches of the blocks, whose figures no row reads (bias, pfd, pdgain, pumpdc, pumptf, lfac, vcmkick, vco_cap, vco_step, vco_noise), are kept out of CI and run one at a time with `signoff sim benches/lifsynth_benches.toml BENCH --corner tt` (or slow, fast). `make loop-transistor` runs the whole loop on transistors at tt from the settling run's start, outside CI (hours of CPU, doc/loop.md). CI (`.ci/run`) installs the Debian packages it uses, runs `make test`, then `signoff run signoff/lifsynth.toml` at every corner, and prints `signoff/pending`. The last whole `.ci/run` on a fresh clone measured here, of commit 9eb7172 with an empty HOME, ended with SIGNOFF OPEN (every failure on the pending list) and exit status 0 in 6785 s on eight cores, against the 30 minutes aimed at; the CI of the landed commit f7ca444, with the pump fault at slow alone, took 6499 s. In the first, `make test` took about 2 minutes, the spec runs 80 minutes and the faults 29 minutes, and the spec runs' wall times a corner were 57 to 59 minutes for the loop bench, which set the total, 22 to 23 for mmd, 16 to 20 for model, 14 to 17 for vco, and under a minute each for lobuf, powerdown, logic and reset. The settling run now stops 2 µs after lock, and the loop bench runs the model's block decks alongside its fit for the comparison.
 
 ## Layout of the repository
 

@@ -321,5 +321,29 @@ A change to a bench script while a run of it was in progress broke that run, bec
 
 ### Fit's Kp read low over the whole vprop range
 
-The loop bench's oscillator fit gives kp = 32 MHz/V at vcm, while the vco bench and a development copy of the fit deck with a single 0.1 V step of vprop give 36 to 38 MHz/V (tt). The fit's quadratic in vprop is fitted over ±0.3 V, where higher terms most likely bend it, so the settling run's behavioural oscillator carries too little proportional gain near lock. It is open: the fit's vprop range has not been narrowed yet.
+The loop bench's oscillator fit gave kp = 32 MHz/V at vcm, while the vco bench and a development copy of the fit deck with a single 0.1 V step of vprop gave 36 to 38 MHz/V (tt). The fit's quadratic in vprop was fitted over ±0.3 V, where higher terms bend it, so the settling run's behavioural oscillator carried too little proportional gain near lock. The fit now steps vprop by ±0.1 V. With the smaller Kp section below, it reads 31.8 MHz/V at tt against the vco bench's 31.2, and its residual fell from 60 to 16 kHz rms.
 
+### Kp section sized on an unsettled reading
+
+The model bench gave bandwidth_high 1.264 MHz at tt and 1.349 MHz at fast, over the 1.2 MHz row. The Kp section had been sized while the vco bench still read Kp a few nanoseconds after the step, and read settled it gave 38.0, 38.8 and 36.5 MHz/V against the 30 MHz/V of the loop values. The section was scaled from 44 to 36 µm with 22.2 µm couplers, from its differential capacitance under the tank's swing (157 and 127 fF/V at vdd/2), and the fixed MIM took the capacitance it gave up. Kp is now 31.2, 31.8 and 30.3 MHz/V, and the model gives bandwidths of 0.881 to 0.964 MHz at slow and 1.047 to 1.146 MHz at fast.
+
+### Model compared from a different start
+
+The first comparison of the model with the settling run scored 180% at tt. The model's first div edge came 250 ps after the reference, while the settling run places its reference 250 ps ahead of the mean div phase, which puts its first edge 719 ps after the reference at this channel, so the two loops settled in opposite directions. The model now starts its first edge as late as the run's (250 ps less the mean quantization phase), which gave 43%.
+
+### Model's vprop referred to vdd/2
+
+With the starts aligned, the model still settled about 30 ps above the run. The model refers vprop to vcm, which its parameter file gave as vdd/2, while the bias cell holds vcm 6.4 mV higher (606.4 mV at tt), and the fit refers its frequencies to vprop0 = vdd/2. The run's oscillator therefore started 0.2 MHz above the model's. The parameter file now takes vcm from the bias deck, and the band's frequencies from the fit carry Kp times the difference, which gave 32% at tt.
+
+### Pump static charge did not explain the rest
+
+After the two corrections above, the settling run at tt still settles to a ref-to-div offset about 35 ps more negative than the model's, and its vprop sits 12 mV under vcm, which is that offset times the proportional pump's current. The charge each pump leaves per cycle with aligned inputs (pdgain at tt: -3.36 fC proportional, +0.14 fC integral) was added to the model as a constant current on a development copy and made the comparison worse (42%), and the pump transfer bench's sequence case leaves the integral pump only -0.1 fC a cycle (fast), about 2 ps. So neither explains the offset, and the change was not kept. The source of the offset in the closed loop is open.
+
+
+### Lock wait moved the next channel's calibration
+
+Judging lock in the model's cold-start sweep of all channels leaves the shared loop in another state before the next channel, so some Kv counts and with them some trims changed. The Ki-bump unit test's check that the highest fc sits at the bump then failed, because a neighbour channel's trim rose by two codes, more than the bump's 1.3%. The test now looks for the largest rise of fc against the same sweep without the bump and still checks the lowest phase margin at the bump.
+
+### Lock judging made the model four times slower
+
+Waiting for 376 locks took the model's figures at tt from 50 to 187 s of CPU, because every closed-loop step computed a 12 by 12 matrix exponential. A table of exponentials keyed by the exact step, and a flat-array exponential in the same order of operations, bring it to about 100 s with bit-identical output.

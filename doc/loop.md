@@ -13,6 +13,8 @@ The whole analog top on transistors costs about 100 minutes of CPU for each simu
 | divider sequence | benches/behav/sequence.sp | ratio of every period, for the reference's place |
 | settling run | benches/settle.sp | lock_us, settled.txt, lock_trace.txt |
 | ten cycles | benches/cycles.sh | cycle_count_errors, correction_sign_errors, tracking_errors, power_mw |
+| model's block decks, alongside the first three steps | benches/model.sh blocks | blocks.params |
+| comparison with the model | lifsynth_model compare | model_error_pct |
 
 ## Oscillator and divider fits
 
@@ -35,12 +37,12 @@ The fit transient then holds (vint0, vprop0) for 50 ns and steps the controls on
 | 0 | 0 | 0 |
 | 1 | +50 mV | 0 |
 | 2 | -50 mV | 0 |
-| 3 | -50 mV | +0.3 V |
-| 4 | -50 mV | -0.3 V |
-| 5 | 0 | -0.3 V |
-| 6 | 0 | +0.15 V |
+| 3 | -50 mV | +0.1 V |
+| 4 | -50 mV | -0.1 V |
+| 5 | 0 | -0.1 V |
+| 6 | 0 | +0.05 V |
 
-vprop0 is vdd/2 (vcm), and vint0 is v_mid plus the band's distance from the target at v_mid over the plan's Ki of 65 MHz/V, so that the fit is centred near the channel's vint.
+vprop0 is vdd/2, and vint0 is v_mid plus the band's distance from the target at v_mid over the plan's Ki of 65 MHz/V, so that the fit is centred near the channel's vint.
 
 ### Fit
 
@@ -95,7 +97,7 @@ The bias outputs that fed the VCO, the divider and the LO buffer (ivco, idiv, il
 
 - the tank's amplitude and common-mode dynamics, its noise and the coupling of the tank into vint and vprop (the first closed loop showed vint pulled by about 60 mV at start-up),
 - the varactor's charge beyond a constant capacitance at the operating point, and any lag slower than 100 ns,
-- frequency terms above second order, which matter at the ends of the ±0.3 V vprop range,
+- frequency terms above second order, which matter where vprop leaves the ±0.1 V of the fit,
 - the divider's own jitter, its supply current and any dependence of its delay on ratio or swing (the delay is read at ratio 17), and the retiming of p,
 - the LO buffer, which the fit includes only as a load.
 
@@ -105,7 +107,7 @@ The bias outputs that fed the VCO, the divider and the LO buffer (ivco, idiv, il
 
 The start is the one the sequencer will leave after calibration. The band is the one of the band search, and vint is preset through the loop filter's preset switches to the value at which the fit gives the target with vprop at vprop0. The operating point is solved with hold high, so vint starts at the preset. A first run of 60 ns with the loop open gives the time and the index of a div edge near 50 ns and the time of the reference edge before it. Everything before closure is the same in both runs except the divider's delay, so the closed run knows where that div edge will be.
 
-The phase error that the loop removes is the mean ref-to-div error, and the modulator's accumulated quantization phase moves each div edge by up to about a nanosecond from it. The bench therefore runs the behavioural divider alone from the same reset (`benches/behav/sequence.sp`, a few seconds), takes the ratio of every period of the run from it, and finds the mean quantization phase from that div edge on, T_vco times the mean of S in the notation of doc/measure.md. It was -469 ps for this channel and reset at every corner. The reference source is placed so that its edge at the PFD comes 250 ps before the mean div phase, which puts the first edge's raw error at 250 ps less that mean (about 720 ps), and close rises and hold falls 1 ns before the first of the two edges. The closed run then lasts 5 µs after closure, which shows a lock as late as 3 µs with its 2 µs hold. A lock between 3 and 5 µs, which the lock rows would accept, reads as no lock, so the bench is stricter than the rows there. The results below come from runs of 7 µs, and the length was cut to 5 µs afterwards to keep the loop bench inside CI's time. The length is fixed, because ngspice cannot stop on the lock criterion.
+The phase error that the loop removes is the mean ref-to-div error, and the modulator's accumulated quantization phase moves each div edge by up to about a nanosecond from it. The bench therefore runs the behavioural divider alone from the same reset (`benches/behav/sequence.sp`, a few seconds), takes the ratio of every period of the run from it, and finds the mean quantization phase from that div edge on, T_vco times the mean of S in the notation of doc/measure.md. It was -469 ps for this channel and reset at every corner. The reference source is placed so that its edge at the PFD comes 250 ps before the mean div phase, which puts the first edge's raw error at 250 ps less that mean (about 720 ps), and close rises and hold falls 1 ns before the first of the two edges. The closed run stops 2 µs after lock. From 2.5 µs after closure the deck pauses every 0.5 µs, writes the record so far and runs the lock measurement on it (`judge.sh` in the work folder, which leaves its verdict in an ngspice script that the deck sources), and it ends at the first check at which the loop has locked and held for 2 µs. Without a lock it runs to 7 µs after closure, which shows a lock as late as the 5 µs of the lock rows.
 
 `lifsynth_measure settle` measures the run as the lock measurement does (doc/measure.md), with the VCO edges taken from the toggle log of osc. It prints lock_us and writes `settled.txt` (vint_v and vprop_v as means over the last 64 reference cycles, lock_us, and the path of the per-cycle trace `lock_trace.txt`), from which the ten-cycle run starts.
 
@@ -115,50 +117,47 @@ Without a tank the step follows the edges. The run has no 10 ps cap (DR-24), onl
 
 ### Results
 
-All figures come from the schematic, from one run of `benches/loop.sh` at each corner outside signoff (folders `build/loop/CORNER`), with the circuits as committed. The band search and the fit come from the same run as lock_us. The fast run was made before the divider-delay deck took p from a register of kit flip-flops in place of DC sources. The new deck, run alone at fast with the same tank, gave the same delay (340.4 ps).
+All figures come from the schematic, from one run of `benches/loop.sh` at each corner outside signoff (folders `build/loop/CORNER`), with the circuits as committed (Kp section of 36 µm, fit over ±0.1 V of vprop). The band search and the fit come from the same run as lock_us.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| band, band search at v_mid (MHz, bands tried) | 9 (8: 1829.0, 12: 1873.7, 10: 1850.9, 9: 1839.8) | 12 (8: 1790.7, 12: 1838.4, 14: 1863.3, 13: 1850.6) | 6 (8: 1858.8, 4: 1820.0, 6: 1839.0, 7: 1848.6) |
-| vint0, vprop0 (V) | 0.6338, 0.60 | 0.6257, 0.57 | 0.6760, 0.63 |
-| f0 (MHz) | 1842.612 | 1843.045 | 1842.885 |
-| ki, kp (MHz/V) | 67.5, 32.3 | 78.4, 32.2 | 63.8, 31.9 |
-| kii, kpp, kip (MHz/V²) | -27, -21, 27 | -1, -36, 26 | -50, -8, 22 |
-| Ki lead-lag, ratio and τ | 0.89, 14.7 ns | 0.87, 14.2 ns | 0.89, 13.4 ns |
-| Kp lead-lag, ratio and τ | 0.94, 6.1 ns | 0.95, 7.2 ns | 0.93, 5.3 ns |
-| varactor load on vint, vprop (pF) | 1.17, 0.33 | 1.03, 0.30 | 1.26, 0.36 |
-| fit residual, rms (kHz) | 60 | 48 | 64 |
-| drift left out (MHz/µs) | 1.34 | 1.42 | 1.05 |
-| tank peak difference (V) | 0.74 | 0.64 | 0.83 |
+| band, band search at v_mid (MHz, bands tried) | 9 (8: 1828.7, 12: 1873.4, 10: 1850.6, 9: 1839.5) | 12 (8: 1789.9, 12: 1837.5, 14: 1862.4, 13: 1849.7) | 6 (8: 1859.0, 4: 1820.2, 6: 1839.2, 7: 1848.8) |
+| vint0, vprop0 (V) | 0.6391, 0.60 | 0.6386, 0.57 | 0.6731, 0.63 |
+| f0 (MHz) | 1842.565 | 1843.133 | 1842.822 |
+| ki, kp (MHz/V) | 66.6, 31.8 | 78.4, 32.7 | 62.9, 30.6 |
+| kii, kpp, kip (MHz/V²) | 33, -18, 6 | 52, -36, 3 | 3, -6, 6 |
+| Ki lead-lag, ratio and τ | 0.88, 13.2 ns | 0.86, 13.5 ns | 0.89, 12.5 ns |
+| Kp lead-lag, ratio and τ | 0.91, 4.9 ns | 0.92, 5.6 ns | 0.90, 4.2 ns |
+| varactor load on vint, vprop (pF) | 1.16, 0.27 | 1.00, 0.24 | 1.27, 0.29 |
+| fit residual, rms (kHz) | 16 | 14 | 23 |
+| drift left out (kHz/µs) | 36 | 40 | 24 |
+| tank peak difference (V) | 0.75 | 0.64 | 0.83 |
 | divider delay (ns) | 0.438 | 0.577 | 0.340 |
-| vint preset (V) | 0.6248 | 0.6124 | 0.6623 |
-| lock_us | 0.770 | 1.338 | 0.674 |
-| slips, ratio errors | 0, 0 in 727 cycles | 0, 0 in 727 cycles | 0, 0 in 727 cycles |
-| spread of the 32-cycle mean after lock (ps) | 24.4 | 25.2 | 25.3 |
-| settled vint, vprop (V) | 0.6252, 0.5984 | 0.6094, 0.5769 | 0.6640, 0.6260 |
-| raw ref-to-div error, mean of the last 64 cycles (ps) | -28.9 | -28.9 | -24.2 |
-| largest div edge offset against the toggles, div_wander_ps | 16.5 | 19.3 | 11.0 |
+| vint preset (V) | 0.6306 | 0.6240 | 0.6600 |
+| lock_us | 0.434 | 1.251 | 0.665 |
+| closed run, stopped at (µs after closure) | 2.5 | 3.5 | 3.0 |
+| slips, ratio errors | 0, 0 in 259 cycles | 0, 0 in 363 cycles | 0, 0 in 311 cycles |
+| spread of the 32-cycle mean after lock (ps) | 34.4 | 23.2 | 20.8 |
+| settled vint, vprop (V) | 0.6321, 0.5960 | 0.6218, 0.5752 | 0.6611, 0.6270 |
+| largest div edge offset against the toggles, div_wander_ps | 16.3 | 19.2 | 10.8 |
 
-Every corner locks well inside the 5 µs of the lock rows. The fit's kp of about 32 MHz/V is below the 36 to 38 MHz/V that the VCO shows for small steps of vprop near vcm (doc/model.md, Results), most likely because the quadratic is fitted over ±0.3 V of vprop. The settling run's oscillator therefore carries about 15% too little proportional gain near lock, which the ten cycles, whose tank is the transistor one, do not share. The fit starts from settled values of the slow nodes, so its first plateau is flat and the lead-lags are short (the gate RC of the varactors). The drift that the fit leaves out, about 1.0 to 1.4 MHz per µs, is what the taps and the tail still move after the settled start.
+Every corner locks well inside the 5 µs of the lock rows. The fit's kp now agrees with the vco bench's settled Kp within 5% (31.2, 31.8 and 30.3 MHz/V, doc/vco.md), since the fit steps vprop by ±0.1 V. The fit starts from settled values of the slow nodes, so its first plateau is flat and the lead-lags are short (the gate RC of the varactors).
 
 The corrected phase error below is the mean of the 32 cycles ending at each time after the first cycle (ps). It starts from the anchor of the first paired edge, so its final value is not the static phase error (doc/measure.md). The raw error of the first cycle was 719 ps at tt, which is 250 ps ahead of the mean div phase as intended.
 
 | Time (µs) | tt | slow | fast |
 |---|---|---|---|
-| 0.35 | 557 | 567 | 552 |
-| 0.5 | 440 | 431 | 445 |
-| 0.75 | 417 | 393 | 428 |
-| 1 | 425 | 414 | 432 |
-| 1.5 | 432 | 423 | 437 |
-| 2 | 431 | 425 | 440 |
-| 3 | 438 | 436 | 443 |
-| 4 | 442 | 442 | 446 |
-| 5 | 443 | 443 | 447 |
-| 6 | 446 | 445 | 447 |
-| 6.9 | 441 | 443 | 445 |
-| final (last 64 cycles) | 442 | 442 | 446 |
+| 0.35 | 542 | 552 | 540 |
+| 0.5 | 446 | 437 | 452 |
+| 0.75 | 421 | 394 | 429 |
+| 1 | 425 | 413 | 431 |
+| 1.5 | 430 | 424 | 437 |
+| 2 | 430 | 424 | 442 |
+| 2.5 | 437 | 436 | 447 |
+| 3 | | 435 | 448 |
+| final (last 64 cycles) | 434 | 438 | 448 |
 
-The corrected error falls by about 300 ps in the first 0.6 µs, undershoots its final value by 25 ps at tt and 49 ps at slow, and comes back over a few microseconds with the integral path. The slow corner's deeper undershoot sets its later lock. The per-cycle traces are `build/loop/CORNER/lock_trace.txt` (time, raw and corrected error), and doc/lock_transient.png plots the one of tt.
+The corrected error falls by about 300 ps in the first 0.6 µs, undershoots its final value by 13 ps at tt and 44 ps at slow, and comes back over a few microseconds with the integral path. The slow corner's deeper undershoot sets its later lock. The per-cycle traces are `build/loop/CORNER/lock_trace.txt` (time, raw and corrected error), and doc/lock_transient.png plots the one of tt.
 
 The reference and div edges at the PFD carry about 10 ps of timing noise from the step: the div edges wander by up to 20 ps against the oscillator's toggles (div_wander_ps). The noise averages out in the 32-cycle mean, but it is there in every cycle of the run.
 
@@ -166,21 +165,21 @@ The reference and div edges at the PFD carry about 10 ps of timing noise from th
 
 DR-24 asked for the settling run's CPU on a 0.5 µs trial before the bench was built. The trial deck (the same detector, pumps, filter and bias, the behavioural parts with placeholder fit values, xtrtol 15, the loop closed at 20 ns without phase alignment) ran 0.52 µs in 62 s at tt and 61 s at slow, about 2.0 CPU minutes per simulated µs, with 73 accepted time points a reference cycle, on a lightly loaded machine. The same deck at tt with xtrtol 7 and with 15 needed 25 300 and 23 300 Newton iterations for 0.55 µs, so 15 saves only 8%, and the bench keeps 7.
 
-The full runs were made on a machine shared by other ngspice jobs (about ten on 8 cores), which slows each iteration. Their user CPU was:
+The full runs were made on a machine shared by other ngspice jobs (eight to ten on 8 cores), which slows each iteration. Their user CPU was:
 
 | Step | tt | slow | fast |
 |---|---|---|---|
-| band search (0.61 µs at 10 ps) | 3.0 min | 2.9 min | 3.2 min |
-| fit, settled start and 0.53 µs at 5 ps | 12.7 min | 11.5 min | 13.1 min |
-| divider delay (70 ns at 5 ps) | 3.3 min | 3.4 min | 1.9 min |
-| settling run, open (60 ns) | 0.2 min | 0.2 min | 0.3 min |
-| settling run (7.05 µs) | 21.6 min | 22.1 min | 23.7 min |
-| settling run per simulated µs | 3.1 min | 3.2 min | 3.4 min |
-| accepted time points a reference cycle | 79 | 75 | 83 |
-| ten cycles (see below) | 24.1 min | 23.9 min | 27.6 min |
-| loop bench in all | 64.9 min | 63.9 min | 69.8 min |
+| band search (0.61 µs at 10 ps) | 3.1 min | 3.5 min | 3.9 min |
+| fit, settled start and 0.61 µs at 5 ps | 14.0 min | 13.2 min | 14.9 min |
+| divider delay (70 ns at 5 ps) | 3.8 min | 3.8 min | 3.8 min |
+| settling run, open (60 ns) | 0.3 min | 0.3 min | 0.3 min |
+| settling run, to 2 µs after lock | 8.2 min (2.5 µs) | 12.7 min (3.5 µs) | 11.0 min (3.0 µs) |
+| settling run per simulated µs | 3.3 min | 3.6 min | 3.7 min |
+| accepted time points a reference cycle | 79 | 75 | 84 |
+| ten cycles (see below) | 27.9 min | 26.1 min | 27.6 min |
+| loop bench in all | 57 min | 60 min | 62 min |
 
-The settling run costs about 22 CPU minutes a corner on the shared machine against the 15 minutes of the plan, because of the transistors of lifsynth_control (about 270 MOS devices) at about five Newton iterations a time point (306 000 iterations at tt). The fits and the band search add about 18 minutes a corner, and the ten cycles take the most.
+The model's block decks for the comparison (pfd, lfac, pumpdc, bias, pumpnoise and the passives) run two at a time alongside the band search and the fit and take about 12 CPU minutes more, most of it in the pfd deck. The settling run costs 3.3 to 3.7 CPU minutes per simulated µs against the plan's 15 minutes a run, because of the transistors of lifsynth_control (about 270 MOS devices) at about five Newton iterations a time point. Stopping it 2 µs after lock saves 5 to 10 minutes a corner against the fixed 5 µs it ran before. The ten cycles take the most.
 
 ## Ten cycles on transistors
 
@@ -230,17 +229,16 @@ All figures come from the schematic (nothing is drawn yet), from the same runs o
 |---|---|---|---|
 | cycle_count_errors | 0 | 0 | 0 |
 | correction_sign_errors | 0 | 0 | 0 |
-| wrong-sign pump charges over 100 ps | 0 in 8 cycles | 0 in 8 cycles | 0 in 8 cycles |
-| offset_change_ps, predicted by the settling run | -58.4, -60.1 | -43.3, -50.5 | -67.7, -77.0 |
-| tracking_errors, worst_tracking_mhz | 0, +0.21 | 0, +0.36 | 0, -0.37 |
+| offset_change_ps, predicted by the settling run | -55.3, -62.0 | -40.3, -49.8 | -59.6, -78.7 |
+| tracking_errors, worst_tracking_mhz | 0, -0.39 | 0, -0.30 | 0, -0.59 |
 | power_mw | 12.66 | 9.95 | 15.83 |
-| open tank at the preset (MHz), channel after the trim (MHz) | 1842.03, 1841.760 | 1841.39, 1841.352 | 1841.93, 1841.631 |
-| quantization at the closing edge (ps), first offset (ps) | -219, 31.3 | -219, 31.2 | -219, 30.9 |
-| largest start-value error of the slow nodes, settle_error_mv | 6.2 | 4.8 | 6.6 |
+| open tank at the preset (MHz), channel after the trim (MHz) | 1841.93, 1841.591 | 1841.18, 1841.086 | 1841.72, 1841.467 |
+| quantization at the closing edge (ps), first offset (ps) | -219, 31.0 | -219, 31.5 | -219, 31.3 |
+| largest start-value error of the slow nodes, settle_error_mv | 6.1 | 5.4 | 6.2 |
 
-Every div period counted its ratio, every pump charge had the sign of its offset, and the corrected offset fell by at least 86% of the change that the settling run made over its own first ten cycles from the same 250 ps start. Over the ten cycles the proportional pump delivered about 322 µA (tt), 274 µA (slow) and 377 µA (fast) times the offset, and the integral pump about 43, 34 and 50 µA, against the 317, 264 and 382 µA and 41, 34 and 49 µA that pumptf gives for Icp at those corners.
+Every div period counted its ratio, every pump charge had the sign of its offset, and the corrected offset fell by at least 76% of the change that the settling run made over its own first ten cycles from the same 250 ps start. The runs before the smaller Kp section gave the pump currents: over the ten cycles the proportional pump delivered about 322 µA (tt), 274 µA (slow) and 377 µA (fast) times the offset, and the integral pump about 43, 34 and 50 µA, against the 317, 264 and 382 µA and 41, 34 and 49 µA that pumptf gives for Icp at those corners.
 
-The tank stayed within 0.4 MHz of the fit in every cycle. Before the fit started from settled slow nodes, it was read 35 to 300 ns after a free start, and the tank of these runs ran 1.1 to 1.9 MHz off it at every corner (doc/failures.md, Fits read before the VCO had settled).
+The tank stayed within 0.6 MHz of the fit in every cycle. Before the fit started from settled slow nodes, it was read 35 to 300 ns after a free start, and the tank of these runs ran 1.1 to 1.9 MHz off it at every corner (doc/failures.md, Fits read before the VCO had settled).
 
 power_mw is the analog supply over the ten cycles. The loop bench has no other figure of the whole loop's power.
 
@@ -252,11 +250,23 @@ The trials of DR-24 ran the same deck for 48 reference cycles after closure, 0.5
 
 | Corner | Open runs (20 ps step) | Closed run, 203 ns simulated with the 90 ns lead-in | In all | Per simulated µs of the closed run |
 |---|---|---|---|---|
-| tt | 3.5 min | 20.7 min | 24.1 min | 102 min |
-| slow | 3.3 min | 20.6 min | 23.9 min | 102 min |
-| fast | 4.1 min | 23.4 min | 27.6 min | 115 min |
+| tt | 3.8 min | 24.0 min | 27.9 min | 119 min |
+| slow | 3.6 min | 22.5 min | 26.1 min | 111 min |
+| fast | 4.3 min | 23.4 min | 27.6 min | 115 min |
 
-That is over the 15 CPU minutes a corner that the plan allows. The 90 ns open lead-in costs about 9 minutes of it, and it can only be shortened once the swing can be started settled. About 88% of the time goes into loading the matrix, which is device evaluation in the PSP model, at about 3.1 Newton iterations a time point. With the settling run and the fits, the loop bench takes 64 to 70 CPU minutes a corner.
+That is over the 15 CPU minutes a corner that the plan allows. The 90 ns open lead-in costs about 9 minutes of it, and it can only be shortened once the swing can be started settled. About 88% of the time goes into loading the matrix, which is device evaluation in the PSP model, at about 3.1 Newton iterations a time point. With the settling run and the fits, the loop bench takes 57 to 62 CPU minutes a corner.
+
+## Comparison with the model
+
+The last step runs the C++ model from the settling run's start and compares the two corrected errors over the first 2 µs (`lifsynth_model compare`, doc/model.md). The model takes the other blocks from their own decks at the corner, which `benches/model.sh blocks` runs alongside the fit, and the oscillator and divider from this bench's fit, so that both sides share them. model_error_pct is the rms difference over the rms of the run's own corrected error about its final value.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| model_error_pct | 32.4 | 43.7 | 24.9 |
+| rms difference (ps) | 21.5 | 31.8 | 15.2 |
+| rms of the run's corrected error (ps) | 66.4 | 72.9 | 61.3 |
+
+The figures come from the settling runs of the results above (schematic) and the model. In the slow and fast runs the comparison step failed on a first pass, because benches/model.sh was edited while those runs used it, and the same step was run again on their records. Every corner misses the 20% row. The model follows the run's fall within about 10 ps for the first 0.4 µs, and then settles 30 to 40 ps above it and keeps rising slowly, while the run stays flat (doc/model_comparison.png, tt). In lock the run holds vprop about 12 mV under vcm, which is its ref-to-div offset of about -35 ps times the proportional pump's current, so the run carries a static offset that the model lacks. The pumps' static charge with aligned inputs does not explain it (doc/failures.md, Pump static charge did not explain the rest).
 
 ## Whole transistor loop
 

@@ -31,7 +31,7 @@ The detector is the tri-state PFD: a reference edge raises up, a divider edge ra
 
 ## Events
 
-The model steps from event to event: rising and falling reference edges (the logic samples the divider's Gray count on the falling one), divider edges, their falling edges, the detector's reset, and the VCO start after en rises. Between events the pump currents are constant, so the filter advances exactly through the matrix exponential of [[A, B], [0, 0]]. The VCO phase is the integral of f over the state, which the model takes by Simpson's rule on sub-steps of at most 0.25 ns, and a divider edge is placed where the phase reaches the next count, solved on the quadratic that the sub-step's three frequencies define. The divider output follows that crossing by the divider's delay and clocks the logic, whose new p sets the next count. While hold is high the op-amp output sits at the preset tap, vint follows it through R4i and the lags follow vint, all in closed form, so a calibration costs about 0.08 s.
+The model steps from event to event: rising and falling reference edges (the logic samples the divider's Gray count on the falling one), divider edges, their falling edges, the detector's reset, and the VCO start after en rises. Between events the pump currents are constant, so the filter advances exactly through the matrix exponential of [[A, B], [0, 0]]. The exponentials are kept in a small table by their exact step, because most spans between events recur to the bit, which saves more than half of them and changes no result. The VCO phase is the integral of f over the state, which the model takes by Simpson's rule on sub-steps of at most 0.25 ns, and a divider edge is placed where the phase reaches the next count, solved on the quadratic that the sub-step's three frequencies define. The divider output follows that crossing by the divider's delay and clocks the logic, whose new p sets the next count. While hold is high the op-amp output sits at the preset tap, vint follows it through R4i and the lags follow vint, all in closed form, so a calibration costs about 0.08 s.
 
 The twin run replaces p by the exact ratio that the logic has loaded into its divider domain (INT + FRAC/2^24 in fractional mode), so its frequency settles without the modulator's dither. The logic still runs in the twin, and calibration is identical in both.
 
@@ -41,9 +41,11 @@ A parameter file holds `name = value` lines in SI units and tables. A table star
 
 | Table | Columns | Use |
 |---|---|---|
-| tuning | band, vint_v, freq_hz, ki_hz_per_v | F(band, vint) and its local slope, every band, vint rising |
-| kp | band, kp_hz_per_v | Kp of every band at vprop = vcm |
+| tuning | band, vint_v, freq_hz, ki_hz_per_v | F(band, vint) and its local slope, vint rising within each band |
+| kp | band, kp_hz_per_v | Kp of each band at vprop = vcm |
 | pump | code, prop_up_a, prop_dn_a, int_up_a, int_dn_a | pump currents at some trim codes including 0 and 63, interpolated geometrically between them |
+
+The tuning and kp tables may hold some of the 16 bands only. The loop bench writes such a file for the comparison, with the one band of its oscillator fit. Every band that appears must be complete in both tables, with at least two points and its frequency rising, and any use of a band that the file lacks stops the model with an error that names the band. `figures` and `logic` sweep the bands, so they refuse a file that lacks any band and list the missing ones. `compare` only checks that the band given by --band is there.
 
 tests/cases/model_nominal.params is the nominal set that the logic bench and the unit tests use. It is typed from the architecture's loop values with a synthetic tuning table, and its header says so. The model bench writes its own file at each corner.
 
@@ -58,6 +60,9 @@ tests/cases/model_nominal.params is the nominal set that the logic bench and the
 | hop_us | Twin settling within 1 kHz after a full-band hop, from the hop's start write, worst of both directions. The run with the modulator must lock as well, or the figure is 1000. |
 | jitter_ps | Estimate at the channel of the highest bandwidth, 10 kHz to 40 MHz. The modulator's part comes from the phase spectrum of a 16384-cycle locked run with the proportional pump's systematic mismatch plus 3σ (and the integral pump's), and the device noise (VCO, pumps, filter resistors, op-amp, vcm, detector and divider edges) is integrated through the loop's transfer from each source. jitter_no_mismatch_ps repeats it with both pumps matched. |
 | frac_spur_dbc | Largest tone at m·FRAC·fref folded into 40 MHz (m = 1 to 4), from 8192-cycle locked runs with the 3σ mismatch at the four channels whose low-order spurs fall nearest the carrier |
+| channel_cal_fail, channel_lock_fail | Counts over the cold-start sweep (DR-8). At every channel the sweep waits for the logic's own locked, for at most 4160 reference cycles (40 µs) after closure, which holds the SETTLE wait and the 64 slip-free cycles with room to spare. channel_cal_fail counts the channels whose calibration ended in cal_fail, and channel_lock_fail every channel where locked never rose, those with cal_fail included. channel_lock_latest_cycles is the slowest lock after closure, 1217 cycles in a clean start. |
+| pm_trim_minus2_deg, pm_trim_plus2_deg | The margins of both sweeps again, with the trim of both pumps two codes under (minus2) and over (plus2) the code that the logic chose at each channel (DR-3). Each prints the least PM with its channel and the bandwidth range (bw_trim_minus2_low_mhz and so on). A code beyond 0 to 63 counts as a failure and sets the least PM and the lowest bandwidth to 0. |
+| kv_minus2_pm_deg, kv_plus2_pm_deg | A cold start at 1805.2 MHz with the Kv count at v_hi two counts low and two counts high (DR-10), and one with no offset (kv_nominal). The model hides divider edges from the logic's counter, or adds one 2 ns after a real edge, at cycles 200 and 250 of the v_hi window, so the RTL is untouched and the span that the trim reads moves by exactly the offset. Each prints the span, cal_fail, the band and trim chosen and the bandwidth and PM at them (kv_minus2_bw_mhz and so on). |
 
 Settling within 1 kHz is read per reference cycle as the VCO's mean frequency over that cycle, and the twin must stay within it to the end of the run, at least 10 µs later.
 
@@ -67,11 +72,17 @@ Settling within 1 kHz is read per reference cycle as the VCO's mean frequency ov
 
     lifsynth_model compare --params FILE --trace TRACE --record RECORD --div 'v(div)' \
         --p 'v(p0),v(p1),v(p2),v(p3),v(p4)' --threshold 0.6 --int 17 --frac 11937634 \
-        --band B --trim T --vint V [--early-ps 250] [--span-us 2]
+        --band B --trim T --vint V [--early-ps 250] [--span-us 2] [--model-trace FILE]
 
 TRACE is the per-cycle file of `lifsynth_measure lock --trace` of the settling run, and RECORD is the run's record, from which the divider code of each paired period is read. The model finds where that code sequence starts in its own modulator's sequence, which begins when the logic loads the channel (DR-2). It then repeats the run's start with the band, trim and vint preset forced, closes the loop so that its first paired divider edge is the same modulator cycle, and places that edge `early` after the first reference edge. Both corrected errors are formed in the same way as the lock measurement forms them. model_error_pct is the rms difference of the two over the first 2 µs, divided by the rms of the run's corrected error about its final value (the mean of its last 64 cycles) over the same span. The final value is taken out because the corrected error keeps the anchor edge's own quantization phase as an offset of up to a nanosecond, which both runs share and which would otherwise hide a wrong loop gain.
 
-The run's modulator must start less than 4096 cycles before its first paired edge.
+The run's modulator must start less than 4096 cycles before its first paired edge. With --model-trace the command also writes both corrected errors, cycle by cycle, for a plot.
+
+The loop bench writes the comparison's parameter file from the model's decks of the other blocks (`benches/model.sh blocks`, run alongside the fit) and its own oscillator fit: the band's tuning about the fit's vint, its Kp, lead-lags, varactor loads and divider delay. The model refers vprop to vcm, which the bias deck gives (606.4 mV at tt), while the fit refers its frequencies to vprop0 = vdd/2, so the band's frequencies carry Kp times the difference. The settling run places its reference 250 ps ahead of the mean div phase, so its first paired edge comes 250 ps plus the mean quantization phase after the reference (719 ps at this channel), and the bench gives that as `--early-ps`.
+
+On the settling runs of doc/loop.md the comparison gives 32.4, 43.7 and 24.9% at tt, slow and fast, over the 20% row. The model follows the run's fall for the first 0.4 µs and then settles 30 to 40 ps above it (doc/model_comparison.png), because the run carries a static ref-to-div offset of about -35 ps that the model lacks (doc/failures.md).
+
+The parameter file of the comparison holds only the band of the settling run. Its tuning curve carries the fit's kii term, but the model's Kp stays linear, so the fit's kpp·dvprop² and kip·dvint·dvprop terms are left out. We measured what they are worth by running the model against a scratch copy of itself (not kept) with the two terms added, through compare's own arithmetic, on compare files built like the loop bench's from the fits and model-bench parameters at each corner (schematic). In the previous tt settling run vprop swings from −24 to +90 mV about the fit's centre in the first 2 µs, where kpp·dvprop² reaches −0.18 MHz against 2.9 MHz from the linear Kp. For starts whose corrected error has 57 to 110 ps rms, like the settling runs' 62 to 74 ps, the two terms give a model_error_pct of 1.5 to 4.6% at tt, 2.5 to 7.7% at slow (kpp −35.8 MHz/V²) and 0.5 to 2.1% at fast, almost all of it from kpp. That is small against the 20% limit, but not negligible at slow, and it grows with the transient (12% at tt and 20% at slow for starts with about 300 ps rms). For comparison, a Kp 10% low gives 8.5%.
 
 ## Model bench
 
@@ -110,24 +121,41 @@ benches/logic.sh (signoff bench logic, no corners) runs `lifsynth_model logic` o
 
 ## Results
 
-Every figure below comes from the model. The corner columns are the model bench run outside signoff (`benches/model.sh` with LIFSYNTH_CORNER set), whose parameters come from the block decks on the schematic at that corner, with the circuits as committed. The nominal column is `lifsynth_model figures` on tests/cases/model_nominal.params, the architecture's loop values with a synthetic tuning table.
+Every figure below comes from the model. The corner columns are `lifsynth_model figures` on the parameter files that the model bench wrote outside signoff (`benches/model.sh` with LIFSYNTH_CORNER set, build/model/bench2/CORNER), from the block decks on the schematic at that corner with the circuits as committed (Kp section of 36 µm). At slow and fast the files were written before the bench took vcm from the bias deck, so their vcm_v line was replaced by the bias deck's vcm of the same run (577.1 and 635.2 mV) before the figures were run. The nominal column is the same command on tests/cases/model_nominal.params, the architecture's loop values with a synthetic tuning table. The cold-start sweep waits for lock at each channel, so the next channel's calibration starts from the state that lock leaves.
 
 | Figure | Limit | tt | slow | fast | nominal set |
 |---|---|---|---|---|---|
-| bw_low_mhz | at least 0.8 | 1.154 (cold start, 1879.8 MHz) | 1.050 (after hops, 1880.0 MHz) | 1.221 (cold start, 1858.8 MHz) | 0.993 (1864.8 MHz) |
-| bw_high_mhz | at most 1.2 | 1.264 (cold start, 1854.2 MHz), not met | 1.133 (cold start, 1834.2 MHz) | 1.349 (cold start, 1870.0 MHz), not met | 1.129 (1825.4 MHz) |
-| pm_deg | at least 50 | 56.0 (1858.6 MHz) | 55.0 (1835.0 MHz) | 57.5 (1873.8 MHz) | 54.7 (1829.0 MHz) |
-| cold_start_us | at most 50 | 44.2 | 45.6 | 44.2 | 44.2 |
-| hop_us | at most 40 | 28.9 | 32.1 | 28.1 | 27.8 |
-| jitter_ps, estimate | at most 1.5 at slow | 1.49 | 1.47 | 1.74 | 1.11 |
-| jitter_no_mismatch_ps, estimate | | 1.38 | 1.35 | 1.64 | |
-| frac_spur_dbc | at most −50, stretch | −51.5 (1872.2 MHz, 200 kHz offset) | −51.8 | −50.2 | −50.9 (1872.2 MHz) |
+| bw_low_mhz | at least 0.8 | 0.972 (after hops, 1880.0 MHz) | 0.881 (after hops, 1880.0 MHz) | 1.047 (cold start, 1868.4 MHz) | 0.992 (1865.0 MHz) |
+| bw_high_mhz | at most 1.2 | 1.062 (cold start, 1805.2 MHz) | 0.964 (cold start, 1812.4 MHz) | 1.146 (cold start, 1871.0 MHz) | 1.129 (1825.8 MHz) |
+| pm_deg | at least 50 | 58.8 (1815.0 MHz) | 57.3 (1809.6 MHz) | 60.0 (1873.8 MHz) | 54.7 (1828.8 MHz) |
+| cold_start_us | at most 50 | 44.2 | 44.2 | 44.2 | 44.2 |
+| hop_us | at most 40 | 26.3 | 29.7 | 25.9 | 27.8 |
+| jitter_ps, estimate | at most 1.5 at slow | 1.34 | 1.33 | 1.55 | 1.07 |
+| jitter_no_mismatch_ps, estimate | | 1.22 | 1.18 | 1.44 | |
+| frac_spur_dbc | at most −50, stretch | −50.3 (1872.2 MHz, 200 kHz offset) | −50.6 | −49.2 (not met) | −50.9 (1872.2 MHz) |
 
-The jitter row is judged at slow only, where the estimate is 1.47 ps. It splits into 1.05 ps from the modulator with the 1.5% mismatch (0.87 ps with none), 0.98 ps from the pumps, 0.26 ps from the filter's resistors, op-amp and vcm, 0.16 ps from the VCO and 0.04 ps from the edge budget. At fast the modulator's part is larger (1.60 ps), because the loop is wider there.
+The jitter row is judged at slow only, where the estimate is 1.33 ps. It splits into 0.94 ps from the modulator with the 1.5% mismatch (0.73 ps with none), 0.89 ps from the pumps, 0.22 ps from the filter's resistors, op-amp and vcm, 0.17 ps from the VCO and 0.04 ps from the edge budget. At fast the modulator's part is larger (1.40 ps), because the loop is wider there.
 
-The bandwidth misses its limit at tt and fast. The model takes Kp from the vco bench, 38.0 MHz/V in band 9 at tt, against the 30 MHz/V that the loop values assume, and the trim sets Icp from the secant Ki over 0.3 to 0.9 V while the loop runs on the local Ki. The loop bench's own fit of the loaded VCO gives only 32.3 MHz/V in the same band at tt (doc/loop.md). A development copy of the loop bench's fit deck at tt (band 9, the real loads, 10 ps step, not kept as a bench) held vprop 0.1 V above vcm after a settled start. The tank moved by 35.9 MHz/V at 75 ns after the step and by 36.1 MHz/V at 1.5 µs, and the same deck without the step held its frequency within 3 kHz, so Kp(s) has no slow part to speak of. With the fit's curvature that is about 38 MHz/V at vcm, as the vco bench gives, so the model's Kp is right. The loop bench's fit reads 32.3 MHz/V, most likely because its quadratic in vprop is fitted over ±0.3 V, where higher terms bend it. The bandwidth therefore needs a smaller Kp varactor or a lower Kv target, and the fit a narrower vprop range. The spread over the corners (1.05 to 1.35 MHz) fits inside the 0.8 to 1.2 MHz window, so a lower Kv target of the trim would also centre the band, at the cost of phase margin.
+The bandwidth sits inside its window at every corner. It first missed the 1.2 MHz limit at tt and fast (1.265 and 1.349 MHz), because the VCO's settled Kp was 38.0 MHz/V in band 9 at tt against the 30 MHz/V of the loop values. A development copy of the loop bench's fit deck at tt (band 9, the real loads, 10 ps step, not kept as a bench) then held vprop 0.1 V above vcm after a settled start and read 35.9 MHz/V at 75 ns after the step and 36.1 MHz/V at 1.5 µs, so Kp(s) has no slow part to speak of and the model's Kp was right. The Kp section was made smaller (doc/vco.md), which brought Kp to 31.2, 31.8 and 30.3 MHz/V and the bandwidth to the figures above.
 
-Each corner's bench took about 28 CPU minutes (cpu_minutes), on a machine shared with other runs, most of it in the vco deck (about 16 minutes), which the vco bench runs as well.
+The design review's checks come from the same runs.
+
+| Figure | tt | slow | fast | nominal set |
+|---|---|---|---|---|
+| channel_cal_fail, channel_lock_fail (DR-8) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| channel_lock_latest_cycles | 1217 | 1217 | 1217 | 1217 |
+| pm_trim_minus2_deg (DR-3) | 59.4 (1815.0 MHz) | 57.9 (1809.6 MHz) | 60.5 (1873.8 MHz) | 55.5 (1828.8 MHz) |
+| bandwidth, trim two codes under | 0.935 to 1.022 | 0.848 to 0.929 | 1.007 to 1.103 | 0.955 to 1.087 |
+| pm_trim_plus2_deg (DR-3) | 58.1 (1815.0 MHz) | 56.7 (1809.6 MHz) | 59.4 (1873.8 MHz) | 53.9 (1828.6 MHz) |
+| bandwidth, trim two codes over | 1.010 to 1.103 | 0.915 to 1.000 | 1.088 to 1.191 | 1.032 to 1.173 |
+| Kv span at 1805.2 MHz, −2, none, +2 (DR-10) | 23, 25, 27 | 23, 25, 27 | 21, 23, 25 | 19, 21, 23 |
+| band and trims | 6: 35, 31, 27 | 9: 35, 31, 27 | 2: 39, 35, 31 | 5: 44, 39, 35 |
+| kv_*_bw_mhz | 1.062, 0.984, 0.910 | 0.988, 0.918, 0.851 | 1.200, 1.111, 1.029 | 1.217, 1.108, 1.026 |
+| kv_*_pm_deg | 60.1, 61.3, 62.4 | 57.9, 59.2, 60.4 | 59.7, 60.8, 61.8 | 53.1, 55.2, 56.7 |
+
+Every channel calibrates and locks at every corner. Two codes of trim (±4.4% in Icp) keep the phase margin at 56.7° or more at every corner, above the 55° that DR-3 aims at with ±12% of loop-gain error. Two Kv counts (8 to 10% of the span) move the trim by four codes, and at fast two counts low take the bandwidth at 1805.2 MHz to 1.200 MHz, the edge of the bandwidth rows. Note that the sweep's own trims already wander by up to two codes between neighbouring channels, which is the Kv count's quantization that DR-10 describes.
+
+Each corner's bench took 29 to 31 CPU minutes (cpu_minutes) on a machine shared with other runs, most of it in the vco deck, which the vco bench runs as well, and about 100 s in the model itself.
 
 ## What the model leaves out
 
@@ -135,4 +163,4 @@ The pumps switch instantly and carry no switch charge, charge sharing or equaliz
 
 ## Tests
 
-`make model-test` runs tests/unit/model_*_test.cpp: parameter files (the nominal set, garbled and missing files), margins (a loop whose fc and PM follow by hand, the architecture's values at 1.005 MHz and 59.5°, the state equation against the closed form, the integral pump's sign, extremes in both orders, a Ki bump at one channel that the sweep reports there), the loop (channel ratios, settling within 1 kHz on a known decay, the divider period with the loop held, a cold start that locks at 44.2 µs, tone and spectrum of a sampled phase) and the comparison (an identical run scores 0, a shifted sequence is realigned, Kp × 1.5 scores above 20%, trace files that are missing or garbled fail).
+`make model-test` runs tests/unit/model_*_test.cpp: parameter files (the nominal set, garbled and missing files, a file with one band or two, and bands left incomplete), margins (a loop whose fc and PM follow by hand, the architecture's values at 1.005 MHz and 59.5°, the state equation against the closed form, the integral pump's sign, extremes in both orders, a Ki bump at one channel that the sweep reports there), the loop (channel ratios, settling within 1 kHz on a known decay, the divider period with the loop held, a cold start that locks at 44.2 µs, tone and spectrum of a sampled phase), the comparison (an identical run scores 0, a shifted sequence is realigned, Kp × 1.5 scores above 20%, trace files that are missing or garbled fail, a one-band file scores 0 against the full one, and figures, logic and a missing --band refuse a one-band file) and the design review's sweeps (locked 1214 to 1220 cycles after closure at three channels, cal_fail at 1976 MHz and a failed lock with pumps a thousand times too weak both counted, the counts in both orders, the trim two codes either side giving 1.08 in fc for 1.09 in Icp and failing beyond codes 0 and 63, the Kv offset moving exactly the v_hi count and the trim by the logic's own formula, and an offset beyond ±8 or an unreachable channel failing).

@@ -8,7 +8,7 @@ Both varactor halves are built from sections of sg13_lv_nmos with rfmode=1, whic
 |---|---|---|---|---|
 | Ki, lower | 80 µm / 0.5 µm | 33 × 33 µm | tap50 (vdd/2) | 10 kΩ |
 | Ki, upper | 80 µm / 0.5 µm | 33 × 33 µm | vdd | 5 kΩ |
-| Kp | 44 µm / 0.5 µm | 24.5 × 24.5 µm | tap75 (3vdd/4) | 5 kΩ |
+| Kp | 36 µm / 0.5 µm | 22.2 × 22.2 µm | tap75 (3vdd/4) | 5 kΩ |
 
 The gate resistors are a noise trade. Their thermal noise moves the gates and so the frequency, which favours low values, while their loss on the tank favours high ones. The two sections with the largest frequency sensitivity to their gates got 5 kΩ.
 
@@ -76,25 +76,25 @@ benches/vco_noise.sp (design bench vco_noise in benches/lifsynth_benches.toml) i
 
 ## Results
 
-All figures come from the schematic, bench vco, run with `signoff sim` at the kit corners tt, slow (1.14 V, ss, 85 °C, resistors and capacitors wcs) and fast (1.26 V, ff, -40 °C, bcs), at a 10 ps step.
+All figures come from the schematic and the deck of bench vco at a 10 ps step, at the kit corners tt, slow (1.14 V, ss, 85 °C, resistors and capacitors wcs) and fast (1.26 V, ff, -40 °C, bcs). The tt column is a `signoff sim` run of the bench, and the slow and fast columns are the same deck in runs of the model bench (`benches/model.sh` outside signoff), all with the Kp section as committed.
 
 | Figure | tt | slow | fast | Limit or target |
 |---|---|---|---|---|
-| fmin_mhz (band 0, vint 0.25 V) | 1729.7 | 1687.3 | 1765.6 | at most 1805 |
-| fmax_mhz (band 15, vint vdd-0.25 V) | 1937.6 | 1903.2 | 1963.5 | at least 1880 |
+| fmin_mhz (band 0, vint 0.25 V) | 1729.3 | 1686.6 | 1765.6 | at most 1805 |
+| fmax_mhz (band 15, vint vdd-0.25 V) | 1937.1 | 1902.1 | 1963.4 | at least 1880 |
 | overlap_pct | 74.8 | 71.8 | 77.3 | at least 30 (target 40) |
-| reach_margin_mhz | 17.3 | 16.7 | 18.0 | at least 2 |
-| ki_mhz_per_v at v_mid, settled | 64.1 (band 9) | 68.5 (band 12) | 61.4 (band 6) | about 65 |
-| ki_spread | 1.24 | 1.37 | 1.12 | at most 1.5 |
-| kp_mhz_per_v at vdd/2, settled | 38.0 | 38.8 | 36.5 | about 30 |
-| swing_v, band 8 at v_mid | 0.743 | 0.615 | 0.843 | at least 0.6 |
-| swing_min_v, all 128 points | 0.679 | 0.528 (not met) | 0.794 | at least 0.6 |
-| power_mw, band 8 at v_mid | 3.99 | 3.09 | 5.05 | 4 at tt |
+| reach_margin_mhz | 17.4 | 16.6 | 18.0 | at least 2 |
+| ki_mhz_per_v at v_mid, settled | 64.2 (band 9) | 68.4 (band 12) | 61.5 (band 6) | about 65 |
+| ki_spread | 1.23 | 1.37 | 1.11 | at most 1.5 |
+| kp_mhz_per_v at vdd/2, settled | 31.2 | 31.8 | 30.3 | about 30 |
+| swing_v, band 8 at v_mid | 0.745 | 0.616 | 0.845 | at least 0.6 |
+| swing_min_v, all 128 points | 0.680 | 0.529 (not met) | 0.795 | at least 0.6 |
+| power_mw, band 8 at v_mid | 3.99 | 3.10 | 5.05 | 4 at tt |
 | off_current_ua, en low | 0.92 | 2.57 | 0.14 | leakage |
 | off_swing_v, en low | 0.0003 | 0.0005 | 0.0003 | no oscillation |
-| settle_runs_mean | 1.48 | 1.71 | 1.58 | |
+| settle_runs_mean | 1.49 | 1.70 | 1.54 | |
 
-Read from a settled state, Kp is higher than the first bench gave (27.9 MHz/V at tt, read 4 to 9 ns after the kick), because vprop behind R4p-C4p was still moving then. The local Ki at tt now peaks at the low end of the vint range (about 74 MHz/V in band 9) and dips to about 60 MHz/V near 0.5 V.
+Read from a settled state, Kp was higher than the first bench gave (27.9 MHz/V at tt, read 4 to 9 ns after the kick), because vprop behind R4p-C4p was still moving then. The section of 44 µm with 24.5 µm couplers then gave 38.0, 38.8 and 36.5 MHz/V, which put the loop's bandwidth above 1.2 MHz at tt and fast. Under the tank's swing its differential capacitance fell 157 fF/V at vdd/2, so the section was scaled to 36 µm with 22.2 µm couplers (127 fF/V), and the fixed MIM took the 10.6 fF that the section gave up, so the band table moved by under 0.6 MHz. The local Ki at tt now peaks at the low end of the vint range (about 74 MHz/V in band 9) and dips to about 60 MHz/V near 0.5 V.
 
 ## Swing at slow
 
