@@ -10,6 +10,7 @@ all:
 include rtl/rtl.mk
 include model/model.mk
 include benches/benches.mk
+include benches/crossings.mk
 
 all: cosim measure
 test: all cosim-test

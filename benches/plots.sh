@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
 # PNG plots for doc/ from finished runs: tuning curves, the lock transient and the
 # model against the settling run
-# usage: benches/plots.sh VCO_RUN_LOG LOCK_TRACE OUTDIR CORNER [COMPARE_TRACE]
+# usage: benches/plots.sh VCO_RUN_LOG LOCK_TRACE OUTDIR CORNER [COMPARE_TRACE [WHOLE_TRACE]]
 set -euo pipefail
-vco_log=$1 trace=$2 out=$3 corner=$4 compare=${5:-}
+vco_log=$1 trace=$2 out=$3 corner=$4 compare=${5:-} whole=${6:-}
 mkdir -p "$out"
 data=$(mktemp -d)
 trap 'rm -rf "$data"' EXIT
@@ -36,18 +36,22 @@ set title "VCO tuning curves, 16 bands (schematic, vco bench, $corner)"
 plot for [b=2:$bands+1] "$data/tuning.txt" using 1:b with linespoints pt 7 ps 0.4 lw 1
 GP
 
-gnuplot <<GP
+# transient FILE TRACE TITLE KEY: raw and corrected per-cycle errors of a trace
+transient() {
+  gnuplot <<GP
 set terminal pngcairo size 640,420 font ",10" noenhanced
-set output "$out/lock_transient.png"
+set output "$out/$1"
 set xlabel "time (us)"
 set ylabel "phase error (ps)"
 set grid
-set key top right
-set title "Settling run, 1842.0 MHz, $corner (schematic, loop bench)"
-set label 1 "per-cycle errors from lifsynth_measure settle --trace" at graph 0.02, graph 0.06
-plot "$trace" using 1:2 every ::1 with points pt 7 ps 0.2 lc rgb "#b0b0b0" title "ref to div, raw", \
-     "$trace" using 1:3 every ::1 with lines lw 1.5 lc rgb "#1f4e9e" title "less the modulator's phase"
+set key $4
+set title "$3"
+plot "$2" using 1:2 every ::1 with points pt 7 ps 0.2 lc rgb "#b0b0b0" title "ref to div, raw", \
+     "$2" using 1:3 every ::1 with lines lw 1.5 lc rgb "#1f4e9e" title "less the modulator's phase"
 GP
+}
+
+transient lock_transient.png "$trace" "Settling run, 1842.0 MHz, $corner (schematic, loop bench, lifsynth_measure settle --trace)" "top right"
 
 [ -n "$compare" ] || exit 0
 [ -s "$compare" ] || { echo "no comparison trace $compare" >&2; exit 1; }
@@ -63,3 +67,7 @@ set label 1 "lifsynth_model compare --model-trace (schematic run, model)" at gra
 plot "$compare" using 1:2 every ::1 with lines lw 1.5 lc rgb "#1f4e9e" title "settling run", \
      "$compare" using 1:3 every ::1 with lines lw 1.5 lc rgb "#c0392b" title "model"
 GP
+
+[ -n "$whole" ] || exit 0
+[ -s "$whole" ] || { echo "no whole-loop trace $whole" >&2; exit 1; }
+transient whole_loop_transient.png "$whole" "Whole loop on transistors, 1842.0 MHz, $corner (schematic, make loop-transistor)" "bottom left"

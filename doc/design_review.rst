@@ -113,7 +113,9 @@ a broken one.
        below a band. The vco bench prints overlap_pct and the reach margin. The
        model bench's cold start at all 376 channels waits for locked:
        channel_cal_fail 0 and channel_lock_fail 0 at tt, slow and fast (model,
-       schematic decks). The sweep at the crossings is not run (pending).
+       schematic decks). The sweep at the crossings is not run, and the vco deck
+       at the crossings gives a reach margin of -1.3 MHz at slow_bcs and
+       -15.6 MHz at fast_wcs (crossings run, pending).
    * - DR-9
      - Bandwidth and phase margin were checked at two channels only with one Ki
        per band, and a hop scaled Icp the wrong way.
@@ -145,8 +147,10 @@ a broken one.
      - Budget 0.3 to 0.8 ns, no delay beyond a full reset at fast, and
        pulse × integral-pump mismatch + skew within 50 ps.
      - The pfd bench prints up and dn pulse widths at tt, slow and fast
-       (schematic, 0.29 to 0.58 ns). The extracted pfdcp bench with 10 samples is
-       pending with the drawn pump.
+       (schematic, 0.29 to 0.58 ns), and at the four crossings of `make
+       crossings` 0.29 to 0.58 ns, with 298 and 293 ps at fast_wcs as at fast
+       (pending). The extracted pfdcp bench with 10 samples is pending with the
+       drawn pump.
    * - R2-1
      - Hops of mixed sizes ratchet the pump trim upwards: a scan up in single
        channels rounds every step to no change, and one hop back applies the
@@ -209,8 +213,10 @@ a broken one.
        unit, so a pair out of range loses gain but never moves the up current.
        Smaller source and switch devices cut the charge sharing.
      - pumpdc sweeps out from 0.2 to 1.0 V and prints the window of 1.5%:
-       0.20 to 0.94 V, 0.20 to 0.87 V and 0.20 to 1.00 V (tt, slow, fast). pdgain drives the real filter and reads the
-       current through a 0 V meter.
+       0.20 to 0.94 V, 0.20 to 0.87 V and 0.20 to 1.00 V (tt, slow, fast), and
+       at the four crossings it stays within 1.5% over vdd/2 ± 0.25 V (worst
+       0.90% at slow_bcs, crossings run). pdgain drives the real filter and reads
+       the current through a 0 V meter.
    * - DR-15
      - Both pumps had the same switches, so the integral pump's switch charge put
        its zero net charge at +90 ps.

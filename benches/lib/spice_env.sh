@@ -21,6 +21,11 @@ corner_header() {
     tt) mos=tt; rc=typ; temp=27; vdd=1.2 ;;
     slow) mos=ss; rc=wcs; temp=85; vdd=1.14 ;;
     fast) mos=ff; rc=bcs; temp=-40; vdd=1.26 ;;
+    # crossings of the ranges that the three corners above leave out, outside CI
+    slow_cold) mos=ss; rc=wcs; temp=-40; vdd=1.14 ;;
+    fast_hot_low) mos=ff; rc=bcs; temp=85; vdd=1.14 ;;
+    slow_bcs) mos=ss; rc=bcs; temp=85; vdd=1.14 ;;
+    fast_wcs) mos=ff; rc=wcs; temp=-40; vdd=1.26 ;;
     *) echo "unknown corner $1" >&2; return 1 ;;
   esac
   echo "* $1"

@@ -1,0 +1,4 @@
+# block benches at the crossings of the corners, outside CI (about an hour on two cores)
+.PHONY: crossings
+crossings: measure
+	LIFSYNTH_WORK=$(CURDIR)/$(BUILD)/crossings bash benches/crossings.sh

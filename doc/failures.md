@@ -48,7 +48,7 @@ The adc_bridge in front of d_cosim had in_low below in_high, so div passed throu
 
 ### Operating point failed at ratio 8
 
-The transient operating point did not converge at some p codes, because TSPC nodes float while the clock is static. The deck sets rshunt = 1e10, which only matters for the operating point.
+The transient operating point did not converge at some p codes, because TSPC nodes float while the clock is static. The deck then set rshunt = 1e10, which only matters for the operating point. It no longer does since the divider's start was given explicit states, and at slow_cold the operating point fails again (see "mmd operating point at -40 °C" below).
 
 ### Bench run time
 
@@ -347,3 +347,23 @@ Judging lock in the model's cold-start sweep of all channels leaves the shared l
 ### Lock judging made the model four times slower
 
 Waiting for 376 locks took the model's figures at tt from 50 to 187 s of CPU, because every closed-loop step computed a 12 by 12 matrix exponential. A table of exponentials keyed by the exact step, and a flat-array exponential in the same order of operations, bring it to about 100 s with bit-identical output.
+
+### Band table off the range at the crossings
+
+The vco deck misses band_low_edge at slow_bcs (1806.3 MHz) and band_high_edge at fast_wcs (1864.4 MHz) in the crossings run. The MIM corner moves the table by about 5.5%, and the devices, temperature and supply move it the other way by 2 to 2.6%. CI's corners pair the two so that they partly cancel, and at the crossings they add. The fix is a wider band step for about 12% more span, and it is not built.
+
+### CML cell stuck at a small clock at bcs and 85 °C
+
+After en rises, the divider's first cell passes through a state in which its latches swing about 0.3 V and fo0 does not toggle. At slow it leaves that state after about 12 ns, and at slow_bcs it never leaves it with the mmd bench's 0.3 V peak drive. The likely cause is less cross-coupled gain when rppd falls, because I·R stays fixed while gm grows only with the root of the current. With the tank's own least swing there (0.70 V peak) a copy of the deck divides correctly. It is open.
+
+### mmd operating point at -40 °C
+
+The transient operating point of the mmd deck fails at slow_cold, with gmin and source stepping both failing, because the TSPC nodes float on tiny leakage at that temperature. A copy of the deck with `.option rshunt=1e12` converges and divides correctly. The deck itself is not changed yet.
+
+### VCO tail leaks in power-down at fast and hot
+
+powerdown_current is 27.5 µA at fast_hot_low, 24.8 µA of it in the VCO's tail. The tail is off, but its drain sits at 0.74 V behind the pairs, and at ff and 85 °C it leaks about 23 nA/µm. A switch that cuts the core in power-down is the fix. It costs headroom and is not built.
+
+### Figure line split by ngspice's stderr
+
+In the first crossings run a note that ngspice wrote to stderr landed in the middle of lfac's `preset_high_error_mv` line in the combined log, and the error check then read the rest of the line as an error. The crossings script writes stderr to its own file. The benches that still send both streams to one log are listed in the pending list.

@@ -272,13 +272,17 @@ The figures come from the settling runs of the results above (schematic) and the
 
 `make loop-transistor` runs the whole loop on transistors at one corner (CORNER, tt by default) outside CI, from the settling run's start: the fit's band, vint where the fit gives the channel at vprop0, vprop at vcm, the reference at 104 MHz and 250 ps ahead of the mean place of a div edge, and the same explicit latch states, settled slow nodes and 90 ns open lead-in as the ten cycles. It takes the fit that `make loop` leaves in build/loop/CORNER/fit.txt (LOOP_FIT). The deck judges lock every microsecond of simulated time (LIFSYNTH_CHECK_US) with `lifsynth_measure lock` on the record so far, and stops once the loop has locked and held for 2 µs, or after 8 µs (LIFSYNTH_RUN_US). It prints lock_us with the lock measurement's other figures, power_mw over the last 2 µs and its CPU time, and leaves the per-cycle trace in build/loop-transistor/CORNER/lock_trace.txt.
 
-A full run has not been made. One was started at tt with LIFSYNTH_RUN_US=3 and LIFSYNTH_CHECK_US=0.5 from the loop bench's tt fit (band 9, vint preset 0.6248 V), while CI and the other benches shared the machine. At about 100 CPU minutes per simulated µs (the ten-cycle runs above) a run to lock plus its 2 µs hold takes five hours or more. The run was stopped after its first check, at 0.59 µs after closure (51 reference cycles), to leave the machine to CI. The deck had then run for about 64 minutes of wall time for its 90 ns lead-in and 0.59 µs of closed loop, about 94 minutes per simulated µs, on a machine shared with about ten other ngspice jobs. At that check the lock measurement gave no verdict (record too short for a lock and its 2 µs hold), with no slip and no ratio error. The corrected phase error (doc/measure.md, anchored at the first edge) went as follows (ps):
+No run has yet reached lock and its 2 µs hold, which at 115 to 125 CPU minutes per simulated µs would take about five hours. One run was made at tt with LIFSYNTH_RUN_US=1 and LIFSYNTH_CHECK_US=1, from the loop bench's tt fit of the results above (band 9, vint preset 0.6306 V, Kp section of 36 µm), on a machine shared with eight to twelve other ngspice jobs. It ran 1.0 µs after closure, 103 reference cycles, in 125 CPU minutes with its 90 ns lead-in (open runs 3.8 minutes more). The lock measurement at its end gave no verdict, because the record is shorter than a lock and its hold. It found no slip and no ratio error, and the 32-cycle mean of the corrected error stayed within 20 ps of its final value from 0.49 µs after the first edge, where the settling run at tt locked at 0.43 µs. The analog supply took 12.65 mW over the last microsecond.
 
-| Time (µs) | 0.10 | 0.15 | 0.20 | 0.25 | 0.30 | 0.35 | 0.39 | 0.44 | 0.49 | 0.54 | 0.59 |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| corrected error, whole transistor loop | 31 | 18 | -43 | -117 | -180 | -230 | -255 | -267 | -266 | -258 | -252 |
+The corrected error (doc/measure.md, anchored at the first edge, the mean of 32 cycles from 0.5 µs and single cycles before) went as follows (ps), and doc/whole_loop_transient.png plots it:
 
-It fell by 298 ps in the first 0.35 µs and turned back by 15 ps after 0.44 µs, as the settling run at tt fell by 302 ps to its undershoot at about 0.75 µs (table above, which starts from the settling run's own anchor). So the whole transistor loop settles with the same direction, size and shape of step as the settling run, and a little faster. No lock_us, CPU figure or plot of a whole run exists yet.
+| Time after the first edge (µs) | 0.1 | 0.2 | 0.3 | 0.35 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 | 0.9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| corrected error, whole transistor loop | 0 | -14 | -144 | -191 | -222 | -173 | -227 | -247 | -248 | -245 |
+
+This run starts as the ten cycles do, with its first offset 31 ps and the reference 250 ps ahead of the mean div phase, so its step of about 275 ps settles in the same direction and size as the settling run's and with no visible undershoot. The model could not be compared with it: its 99 divider codes in the first 0.95 µs appear twice in the modulator's first 4096 cycles (at cycles 10 and 114), and `lifsynth_model compare` refuses an ambiguous alignment, so the comparison of DR-25 needs a longer run.
+
+An earlier run of the same deck with the previous Kp section was stopped at 0.59 µs after closure. Its corrected error fell by 298 ps in the first 0.35 µs and turned back by 15 ps after 0.44 µs.
 
 ## First closed loop on transistors
 
