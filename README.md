@@ -59,7 +59,7 @@ Run the tests (the RTL testbenches and reset test, the d_cosim smoke tests, and 
 
     make test
 
-The design benches of the blocks, whose figures no row reads (bias, pfd, pdgain, pumpdc, pumptf, lfac, vcmkick, vco_cap, vco_step, vco_noise), are kept out of CI and run one at a time with `signoff sim benches/lifsynth_benches.toml BENCH --corner tt` (or slow, fast). `make loop-transistor` runs the whole loop on transistors at tt from the settling run's start, outside CI (hours of CPU, doc/loop.md), and `make crossings` runs each block's shortest bench at the four crossings of the ranges that CI's corners leave out, also outside CI (about an hour on two cores, doc/crossings.md). CI (`.ci/run`) installs the Debian packages it uses, runs `make test`, then `signoff run signoff/lifsynth.toml` at every corner, and prints `signoff/pending`. The last whole `.ci/run` on a fresh clone measured here, of commit 9eb7172 with an empty HOME, ended with SIGNOFF OPEN (every failure on the pending list) and exit status 0 in 6785 s on eight cores, against the 30 minutes aimed at; the CI of the landed commit f7ca444, with the pump fault at slow alone, took 6499 s. In the first, `make test` took about 2 minutes, the spec runs 80 minutes and the faults 29 minutes, and the spec runs' wall times a corner were 57 to 59 minutes for the loop bench, which set the total, 22 to 23 for mmd, 16 to 20 for model, 14 to 17 for vco, and under a minute each for lobuf, powerdown, logic and reset. The settling run now stops 2 µs after lock, and the loop bench runs the model's block decks alongside its fit for the comparison.
+The design benches of the blocks, whose figures no row reads (bias, pfd, pdgain, pumpdc, pumptf, lfac, vcmkick, vco_cap, vco_step, vco_noise), are kept out of CI and run one at a time with `signoff sim benches/lifsynth_benches.toml BENCH --corner tt` (or slow, fast). `make loop-transistor` runs the whole loop on transistors at tt from the settling run's start, outside CI (hours of CPU, doc/loop.md), and `make crossings` runs each block's shortest bench at the four crossings of the ranges that CI's corners leave out, also outside CI (about an hour on two cores, doc/crossings.md). CI (`.ci/run`) installs the Debian packages it uses, runs `make test`, then `signoff run signoff/lifsynth.toml` at every corner, and prints `signoff/pending`. The last whole `.ci/run` on a fresh clone measured here, of commit 14f17ad with an empty HOME, ended with SIGNOFF OPEN (every failure on the pending list, every fault failing its row) and exit status 0 in 6969 s on eight cores, against the 30 minutes aimed at and CI's limit of 120 minutes. The spec runs took 5360 s and the faults 1338 s. The loop bench took 59 to 61 minutes a corner and started 23 to 30 minutes into the spec runs, once the vco, mmd and model benches (19 to 22, 30 to 33 and 25 to 31 minutes) had freed their workers. During the first hour of that run the machine also ran the whole transistor loop and the crossings run (three more ngspice processes), which slowed every bench; the CI of the earlier landed commit f7ca444 took 6499 s.
 
 ## Layout of the repository
 
