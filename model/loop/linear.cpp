@@ -109,67 +109,6 @@ Matrix solve(Matrix a, Matrix b)
     return x;
 }
 
-namespace {
-
-// c = a b for square matrices, in the order of Matrix::operator*
-void multiply(const double* a, const double* b, double* c, std::size_t n)
-{
-    std::fill(c, c + n * n, 0.0);
-    for (std::size_t i = 0; i < n; ++i) {
-        double* const out = c + i * n;
-        for (std::size_t k = 0; k < n; ++k) {
-            const double value = a[i * n + k];
-            if (value == 0.0)
-                continue;
-            const double* const row = b + k * n;
-            for (std::size_t j = 0; j < n; ++j)
-                out[j] += value * row[j];
-        }
-    }
-}
-
-// x = a^-1 b for square matrices, in the order of solve(); a and b are overwritten
-void solve_square(double* a, double* b, double* x, std::size_t n)
-{
-    for (std::size_t column = 0; column < n; ++column) {
-        std::size_t pivot = column;
-        for (std::size_t row = column + 1; row < n; ++row)
-            if (std::fabs(a[row * n + column]) > std::fabs(a[pivot * n + column]))
-                pivot = row;
-        if (a[pivot * n + column] == 0.0)
-            throw std::runtime_error("singular matrix");
-        if (pivot != column) {
-            std::swap_ranges(a + pivot * n, a + pivot * n + n, a + column * n);
-            std::swap_ranges(b + pivot * n, b + pivot * n + n, b + column * n);
-        }
-        const double* const top = a + column * n;
-        const double* const top_b = b + column * n;
-        for (std::size_t row = column + 1; row < n; ++row) {
-            double* const line = a + row * n;
-            const double factor = line[column] / top[column];
-            if (factor == 0.0)
-                continue;
-            for (std::size_t j = column; j < n; ++j)
-                line[j] -= factor * top[j];
-            double* const line_b = b + row * n;
-            for (std::size_t j = 0; j < n; ++j)
-                line_b[j] -= factor * top_b[j];
-        }
-    }
-    for (std::size_t j = 0; j < n; ++j)
-        for (std::size_t i = n; i-- > 0;) {
-            double sum = b[i * n + j];
-            for (std::size_t k = i + 1; k < n; ++k)
-                sum -= a[i * n + k] * x[k * n + j];
-            x[i * n + j] = sum / a[i * n + i];
-        }
-}
-
-}  // namespace
-
-// The steps run on one flat workspace in the same order of operations as the
-// whole-matrix arithmetic, so the result is the same to the last bit. The loop
-// model spends most of its time here.
 Matrix exponential(const Matrix& a)
 {
     static const double pade[] = {64764752532480000.0, 32382376266240000.0, 7771770303897600.0,
@@ -178,63 +117,27 @@ Matrix exponential(const Matrix& a)
                                   40840800.0,          960960.0,            16380.0,
                                   182.0,               1.0};
     const std::size_t n = a.rows();
-    const std::size_t size = n * n;
     const double norm = a.norm_one();
     int squarings = 0;
     if (norm > 5.371920351148152)
         squarings = static_cast<int>(std::ceil(std::log2(norm / 5.371920351148152)));
-    const double scale = std::ldexp(1.0, -squarings);
+    const Matrix scaled = a * std::ldexp(1.0, -squarings);
 
-    std::vector<double> work(8 * size);
-    double* const scaled = work.data();
-    double* const a2 = scaled + size;
-    double* const a4 = a2 + size;
-    double* const a6 = a4 + size;
-    double* const inner = a6 + size;
-    double* const sum = inner + size;
-    double* const u = sum + size;
-    double* const v = u + size;
-    for (std::size_t i = 0; i < n; ++i)
-        for (std::size_t j = 0; j < n; ++j)
-            scaled[i * n + j] = a(i, j) * scale;
-    multiply(scaled, scaled, a2, n);
-    multiply(a2, a2, a4, n);
-    multiply(a4, a2, a6, n);
+    const Matrix identity = Matrix::identity(n);
+    const Matrix a2 = scaled * scaled;
+    const Matrix a4 = a2 * a2;
+    const Matrix a6 = a4 * a2;
+    const Matrix u_inner = a6 * pade[13] + a4 * pade[11] + a2 * pade[9];
+    const Matrix u = scaled * (a6 * u_inner + a6 * pade[7] + a4 * pade[5] + a2 * pade[3] + identity * pade[1]);
+    const Matrix v_inner = a6 * pade[12] + a4 * pade[10] + a2 * pade[8];
+    const Matrix v = a6 * v_inner + a6 * pade[6] + a4 * pade[4] + a2 * pade[2] + identity * pade[0];
 
-    // the identity's terms, zero off the diagonal
-    auto identity = [n](std::size_t k, double weight) { return k % (n + 1) == 0 ? weight : 0.0; };
-
-    for (std::size_t k = 0; k < size; ++k)
-        inner[k] = a6[k] * pade[13] + a4[k] * pade[11] + a2[k] * pade[9];
-    multiply(a6, inner, sum, n);
-    for (std::size_t k = 0; k < size; ++k)
-        sum[k] = sum[k] + a6[k] * pade[7] + a4[k] * pade[5] + a2[k] * pade[3] + identity(k, pade[1]);
-    multiply(scaled, sum, u, n);
-
-    for (std::size_t k = 0; k < size; ++k)
-        inner[k] = a6[k] * pade[12] + a4[k] * pade[10] + a2[k] * pade[8];
-    multiply(a6, inner, v, n);
-    for (std::size_t k = 0; k < size; ++k)
-        v[k] = v[k] + a6[k] * pade[6] + a4[k] * pade[4] + a2[k] * pade[2] + identity(k, pade[0]);
-
-    // numerator in sum, denominator in inner, result in a2, squarings through a4
-    for (std::size_t k = 0; k < size; ++k) {
-        sum[k] = v[k] + u[k];
-        inner[k] = v[k] + u[k] * -1.0;
-    }
-    solve_square(inner, sum, a2, n);
-    double* result = a2;
-    double* spare = a4;
-    for (int i = 0; i < squarings; ++i) {
-        multiply(result, result, spare, n);
-        std::swap(result, spare);
-    }
-
-    Matrix full(n, n);
-    for (std::size_t i = 0; i < n; ++i)
-        for (std::size_t j = 0; j < n; ++j)
-            full(i, j) = result[i * n + j];
-    return full;
+    Matrix numerator = v + u;
+    Matrix denominator = v + u * -1.0;
+    Matrix result = solve(denominator, numerator);
+    for (int i = 0; i < squarings; ++i)
+        result = result * result;
+    return result;
 }
 
 std::complex<double> transfer(const Matrix& a, const std::vector<double>& b, const std::vector<double>& c,

@@ -346,7 +346,7 @@ Judging lock in the model's cold-start sweep of all channels leaves the shared l
 
 ### Lock judging made the model four times slower
 
-Waiting for 376 locks took the model's figures at tt from 50 to 187 s of CPU, because every closed-loop step computed a 12 by 12 matrix exponential. A table of exponentials keyed by the exact step, and a flat-array exponential in the same order of operations, bring it to about 100 s with bit-identical output.
+Waiting for 376 locks took the model's figures at tt from 50 to 187 s of CPU, because every closed-loop step computed a 12 by 12 matrix exponential. A table of exponentials keyed by the exact step and a row-wise matrix product bring it to about 100 s with bit-identical output. A second copy of the exponential on flat arrays, which gained about 13 s more, was taken out again, because it wrote the matrix product and the solver a second time.
 
 ### Band table off the range at the crossings
 
