@@ -4,6 +4,7 @@
 set -euo pipefail
 root=$PWD
 . benches/lib/spice_env.sh
+. benches/lib/block_deck.sh
 
 corners=("$@")
 [ ${#corners[@]} -gt 0 ] || corners=(slow_cold fast_hot_low slow_bcs fast_wcs)
@@ -25,8 +26,6 @@ export ROOT=$root
 mmd_stop=320n
 mmd_edge=30
 
-kit=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 declare -A source=(
   [bias]=benches/bias.sp [pfd]=benches/pfd.sp [pumpdc]=benches/pumpdc.sp [lfac]=benches/lfac.sp
   [vco]=benches/vco.sp [vco_start]=benches/crossings/vco_start.sp [mmd]=benches/mmd.sp
@@ -47,26 +46,12 @@ corner_folder() {
   } > "$work/cells.spice"
 }
 
-# kit cells that a deck body and the cells use, and the cells lack
-kit_cells() {
-  local body=$1 cells=$2 out=$3 cell
-  : > "$out"
-  for cell in $({ awk '{ print } tolower($1) == ".include" { while ((getline line < $2) > 0) print line; close($2) }' "$body"; cat "$cells"; } \
-                 | { grep -oE 'sg13g2_[a-z0-9]+(_[0-9]+)?' || true; } | sort -u); do
-    grep -qi "^\.subckt $cell " "$cells" && continue
-    awk -v c="$cell" 'tolower($1) == ".subckt" && $2 == c { on = 1 } on { print } on && tolower($1) == ".ends" { on = 0 }' "$kit" >> "$out"
-  done
-}
-
 # deck CORNER BENCH: the source's title, models, cells and kit cells, then its
 # body without its own includes of cells; other includes are made absolute
 deck() {
   local work=$top/$1 name=$2 src=${source[$2]}
   local body=$work/$name.body
-  tail -n +2 "$src" | awk -v root="$root" '
-    tolower($1) == ".include" && ($2 ~ /^ip\// || $2 ~ /sg13g2_stdcell\.spice$/) { next }
-    tolower($1) == ".include" && $2 !~ /^\// { $2 = root "/" $2 }
-    { print }' > "$body"
+  block_body "$src" "$body"
   if [ "$name" = mmd ]; then
     sed -i -e "s/^\.tran 10p 980n 0 20p$/.tran 10p $mmd_stop 0 20p/" -e "s/to=980n/to=$mmd_stop/" \
       -e "s/rise=100/rise=$mmd_edge/g" -e "s/fall=100/fall=$mmd_edge/g" "$body"
@@ -77,13 +62,7 @@ deck() {
     fi
   fi
   kit_cells "$body" "$work/cells.spice" "$work/$name.kit.spice"
-  {
-    head -1 "$src"
-    echo ".include $work/header.spice"
-    echo ".include $work/cells.spice"
-    echo ".include $work/$name.kit.spice"
-    cat "$body"
-  } > "$work/$name.sp"
+  block_deck "$src" "$work/header.spice" "$work/cells.spice" "$work/$name.kit.spice" "$body" > "$work/$name.sp"
 }
 
 for corner in "${corners[@]}"; do

@@ -3,6 +3,8 @@
 set -euo pipefail
 root=$PWD
 . benches/lib/spice_env.sh
+. benches/lib/lock_judge.sh
+. benches/lib/compare_params.sh
 
 corner=${SIGNOFF_CORNER:-${LIFSYNTH_CORNER:-tt}}
 work=${SIGNOFF_DIR:-${LIFSYNTH_WORK:-$root/build/loop/$corner}}
@@ -64,9 +66,12 @@ divider=$root/build/behav/lifsynth_divider_cosim.so
 ln -sf "$divider" "$work/lifsynth_divider_cosim.so"
 measure=$root/build/bin/lifsynth_measure
 [ -x "$measure" ] || { echo "missing $measure: run make measure" >&2; exit 1; }
+model=$root/build/bin/lifsynth_model
+[ -x "$model" ] || { echo "missing $model: run make model" >&2; exit 1; }
 
 # deck NAME TEMPLATE PARAMETERS INCLUDES...: the template's title, the includes and the
-# parameters, then the rest of the template, run in the work folder
+# parameters, then the rest of the template, run in the work folder. Figures are read
+# from NAME.log alone, and ngspice's notes on stderr go to NAME.err.
 deck() {
   local name=$1 template=$2 parameters=$3
   shift 3
@@ -80,18 +85,18 @@ deck() {
     tail -n +2 "$template"
   } > "$work/$name.next"
   if [ "$reuse" = 1 ] && cmp -s "$work/$name.next" "$work/$name.sp" && [ -s "$work/$name.cpu" ] \
-     && ! grep -Eiq "$failure" "$work/$name.log"; then
+     && [ -f "$work/$name.err" ] && ! grep -Eiq "$failure" "$work/$name.log" "$work/$name.err"; then
     echo "reusing the run of $name.sp" >&2
     rm "$work/$name.next"
     return
   fi
   mv "$work/$name.next" "$work/$name.sp"
   local TIMEFORMAT=%U
-  { time (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1); } 2> "$work/$name.cpu" \
-    || { rm -f "$work/$name.cpu"; echo "ngspice failed in $name, see $work/$name.log" >&2; exit 1; }
-  if grep -Eiq "$failure" "$work/$name.log"; then
+  { time (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2> "$name.err"); } 2> "$work/$name.cpu" \
+    || { rm -f "$work/$name.cpu"; echo "ngspice failed in $name, see $work/$name.log and $name.err" >&2; exit 1; }
+  if grep -Eiq "$failure" "$work/$name.log" "$work/$name.err"; then
     rm -f "$work/$name.cpu"
-    echo "ngspice reported an error in $name, see $work/$name.log" >&2; exit 1
+    echo "ngspice reported an error in $name, see $work/$name.log and $name.err" >&2; exit 1
   fi
 }
 failure='^(error|fatal)|timestep too small|simulation\(s\) aborted|in the past|impossible delay'
@@ -224,21 +229,12 @@ read -r tref_delay tclose tstop < <(awk -v d=$div_edge -v e=$ref_edge -v t=$tref
   closing = (reference < div ? reference : div) - 1e-9
   printf "%.6e %.6e %.6e\n", first, closing, closing + l }')
 # the lock measurement, on the record so far at each check and on the whole at the end
-settle_measure() {
-  "$measure" settle --record "$work/settle_record.txt" --vco-toggles "$work/settle_osc.txt" \
-    --ref 'v(ref_pfd)' --div 'v(div_pfd)' --p 'v(p0),v(p1),v(p2),v(p3),v(p4)' \
-    --vint 'v(vint)' --vprop 'v(vprop)' --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --vdd "$vdd" \
-    --int $int_ratio --frac $frac --fref $fref --start "$tclose" "$@"
-}
-{
-  echo "#!/usr/bin/env bash"
-  declare -f settle_measure
-  printf 'measure=%q work=%q vdd=%q int_ratio=%q frac=%q fref=%q tclose=%q\n' \
-    "$measure" "$work" "$vdd" "$int_ratio" "$frac" "$fref" "$tclose"
-  echo 'settle_measure --trace "$work/judge_trace.txt" --settled "$work/judge_settled.txt" > "$work/judge.txt" || exit 1'
-  echo 'printf "%s\n" "*ng_script" > "$work/judge.ng"'
-  echo 'awk '"'"'$1 == "lock_us" { print "let locked = " ($3 < 1000) }'"'"' "$work/judge.txt" >> "$work/judge.ng"'
-} > "$work/judge.sh"
+settle_measure=("$measure" settle --record "$work/settle_record.txt" --vco-toggles "$work/settle_osc.txt"
+  --ref 'v(ref_pfd)' --div 'v(div_pfd)' --p 'v(p0),v(p1),v(p2),v(p3),v(p4)'
+  --vint 'v(vint)' --vprop 'v(vprop)' --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --vdd "$vdd"
+  --int $int_ratio --frac $frac --fref $fref --start "$tclose")
+lock_judge_script "$work/judge.sh" "$work/judge.txt" "${settle_measure[@]}" \
+  --trace "$work/judge_trace.txt" --settled "$work/judge_settled.txt"
 checks=$(awk -v l=$settle_length -v f=$settle_check_from -v s=$settle_check_step 'BEGIN { n = int((l - f) / s + 1e-6); print n + 1 }')
 check_from=$(awk -v c=$tclose -v f=$settle_check_from 'BEGIN { printf "%.6e", c + f }')
 rm -f "$work/judge.ng"
@@ -254,7 +250,7 @@ done
 echo "settle_cpu_min_per_us = $(awk -v m="$(cpu_minutes settle)" -v l=$settle_us 'BEGIN { printf "%.2f", m / l }')"
 echo "settle_points_per_ref_cycle = $(awk -v c=$tclose -v l=$settle_us -v t=$tref 'NR > 1 && $1 >= c { n++ } END { printf "%.1f", n / (l * 1e-6 / t) }' "$work/settle_record.txt")"
 
-settle_measure --trace "$work/lock_trace.txt" --settled "$work/settled.txt"
+"${settle_measure[@]}" --trace "$work/lock_trace.txt" --settled "$work/settled.txt"
 
 # 5. ten reference cycles of the whole loop on transistors, started in lock
 bash benches/cycles.sh "$fit" "$work/settled.txt" "$work"
@@ -264,32 +260,8 @@ bash benches/cycles.sh "$fit" "$work/settled.txt" "$work"
 # and divider delay. The model's first div edge comes as late as the run's, 250 ps
 # plus the mean quantization phase after the reference.
 wait $model_blocks || { tail -20 "$model_work/blocks.log" >&2; echo "the model's block decks failed, see $model_work" >&2; exit 1; }
-{
-  cat "$model_work/blocks.params"
-  echo
-  echo "# oscillator and divider, from the loop bench's fit ($fit)"
-  awk -F' = ' '
-    $1 == "cprop_f" { print "cvar_prop_f = " $2 }
-    $1 == "cint_f" { print "cvar_int_f = " $2 }
-    $1 ~ /^k[ip]_(hf_ratio|tau_s)$/ || $1 == "div_delay_s" { print $1 " = " $2 }' "$fit"
-  # The model refers vprop to the bias cell's vcm and the fit to vprop0, so the band's
-  # frequencies carry Kp times their difference.
-  awk -F' = ' -v vdd=$vdd -v vcm="$(value vcm_v "$model_work/blocks.params")" '
-    { fit[$1] = $2 }
-    END {
-      shift = fit["kp_hz_per_v"] * (vcm - fit["vprop0_v"])
-      print "\ntable tuning band vint_v freq_hz ki_hz_per_v"
-      for (k = -4; k <= 4; k++) {
-        v = fit["vint0_v"] + 0.05 * k
-        if (v < 0.25 - 1e-9 || v > vdd - 0.25 + 1e-9) continue
-        d = v - fit["vint0_v"]
-        printf "%d %.6g %.9g %.6g\n", fit["band"], v, fit["f0_hz"] + shift + fit["ki_hz_per_v"] * d + fit["kii_hz_per_v2"] * d * d, fit["ki_hz_per_v"] + 2 * fit["kii_hz_per_v2"] * d
-      }
-      print "end\n\ntable kp band kp_hz_per_v"
-      printf "%d %.6g\nend\n", fit["band"], fit["kp_hz_per_v"]
-    }' "$fit"
-} > "$work/compare.params"
-"$root/build/bin/lifsynth_model" compare --params "$work/compare.params" --trace "$work/lock_trace.txt" \
+compare_params "$fit" "$model_work/blocks.params" "$vdd" > "$work/compare.params"
+"$model" compare --params "$work/compare.params" --trace "$work/lock_trace.txt" \
   --record "$work/settle_record.txt" --div 'v(div_pfd)' --p 'v(p0),v(p1),v(p2),v(p3),v(p4)' \
   --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --vdd "$vdd" --int $int_ratio --frac $frac \
   --band "$band" --trim 32 --vint "$vpre" --early-ps "$(awk -v q=$quantization 'BEGIN { printf "%.1f", 250 - q * 1e12 }')" \

@@ -1,12 +1,68 @@
 #!/usr/bin/env bash
 # Whole loop on transistors from the settling run's start, until it has locked and held
-# usage: bash benches/loop_transistor.sh FIT_FILE WORK_DIR
+# usage: bash benches/loop_transistor.sh [--compare] FIT_FILE WORK_DIR
+# With --compare it only compares the model with the finished run in WORK_DIR.
 set -euo pipefail
 . benches/lib/spice_env.sh
 . benches/lib/whole_loop.sh
+. benches/lib/lock_judge.sh
+. benches/lib/compare_params.sh
 
-[ $# -eq 2 ] || { echo "usage: bash benches/loop_transistor.sh FIT_FILE WORK_DIR" >&2; exit 2; }
+usage="usage: bash benches/loop_transistor.sh [--compare] FIT_FILE WORK_DIR"
+compare_only=0
+if [ "${1:-}" = --compare ]; then
+  compare_only=1
+  shift
+fi
+[ $# -eq 2 ] || { echo "$usage" >&2; exit 2; }
 [ -s "$1" ] || { echo "missing or empty fit $1: run the loop bench at this corner first" >&2; exit 1; }
+
+# recorded_compare: the model against the whole-loop record, with the other blocks'
+# decks that the loop bench left beside the fit and the preset of the run's deck. The
+# modulator leaves reset about 130 ns before closure and this channel's codes repeat
+# every 104 cycles, so the run's codes are looked for in the model's first 64 cycles,
+# where they occur once.
+#
+# The deck places the reference 250 ps plus the closing edge's quantization phase
+# ahead of that edge (whole_loop_close), so the model starts 250 + quantization_ps
+# early. The loop bench subtracts its phase instead, because the settling run counts
+# it the other way, as the mean div phase less the first edge.
+recorded_compare() {
+  local model=$root/build/bin/lifsynth_model closed_us cycles vpre quantization
+  [ -x "$model" ] || { echo "missing $model: run make model" >&2; return 1; }
+  closed_us=$(value closed_us "$work/loop.log")
+  cycles=$(awk -v u="$closed_us" -v f=$fref 'BEGIN { printf "%d", u * 1e-6 * f + 1e-6 }')
+  if [ "$cycles" -lt 32 ]; then
+    echo "recorded comparison left out: the record holds $cycles reference cycles after closure, under 32" >&2
+    return 0
+  fi
+  vpre=$(awk '$1 == "vpresrc" && $2 == "vpresrc" && $3 == 0 { v = $4; n++ } END { if (n != 1) exit 1; print v }' "$work/loop.sp") \
+    || { echo "no single vpresrc line in $work/loop.sp" >&2; return 1; }
+  quantization=$(value quantization_ps "$work/loop.log")
+  compare_params "$fit" "$(dirname "$fit")/model/blocks.params" "$vdd" > "$work/recorded_compare.params"
+  "$model" compare --params "$work/recorded_compare.params" --trace "$work/lock_trace.txt" \
+    --record "$work/loop_record.txt" --div 'v(div)' --p 'v(p0),v(p1),v(p2),v(p3),v(p4)' \
+    --threshold "$vmid" --vdd "$vdd" --int $int_ratio --frac $frac --band "$band" --trim 32 --vint "$vpre" \
+    --early-ps "$(awk -v q="$quantization" 'BEGIN { printf "%.1f", 250 + q }')" --span-us 2 --search-cycles 64 \
+    --model-trace "$work/recorded_compare_trace.txt" > "$work/recorded_compare.txt"
+  grep -q '^model_error_pct = ' "$work/recorded_compare.txt" \
+    || { echo "the recorded comparison gave no model_error_pct" >&2; return 1; }
+  sed 's/^/recorded_/' "$work/recorded_compare.txt"
+}
+
+if [ $compare_only = 1 ]; then
+  [ -d "$2" ] || { echo "missing run folder $2" >&2; exit 1; }
+  fit=$(realpath "$1")
+  work=$(realpath "$2")
+  root=$PWD
+  band=$(field band "$fit")
+  vdd=$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$work/models.spice")
+  [ -n "$vdd" ] || { echo "no vdd in $work/models.spice" >&2; exit 1; }
+  vmid=$(awk -v v=$vdd 'BEGIN { print v / 2 }')
+  recorded_compare
+  exit 0
+fi
+
 mkdir -p "$2"
 whole_loop_setup "$(realpath "$1")" "$(realpath "$2")"
 
@@ -22,15 +78,12 @@ vpre=$(fit_vint "$ftarget" "$(field vprop0_v "$fit")")
 echo "vint_preset_v = $vpre"
 whole_loop_settle "$vpre"
 
-# Lock is judged on the record so far at every check; judge.sh leaves the verdict
-# in an ngspice script that the control section sources.
-cat > "$work/judge.sh" <<SCRIPT
-"$measure" lock --record "$work/loop_record.txt" --ref 'v(ref_pfd)' --div 'v(div)' \\
-  --vco-p 'v(lp)' --vco-n 'v(ln)' --p 'v(p0),v(p1),v(p2),v(p3),v(p4)' --latency 0 --threshold $vmid \\
-  --int $int_ratio --frac $frac --fref $fref --start "\$1" --trace "$work/lock_trace.txt" > "$work/lock.txt" || exit 1
-printf '%s\n' '*ng_script' > "$work/judge.ng"
-awk '\$1 == "lock_us" { print "let locked = " (\$3 < 1000) }' "$work/lock.txt" >> "$work/judge.ng"
-SCRIPT
+# Lock is judged on the record so far at every check; judge.sh takes the closing
+# time and leaves the verdict in an ngspice script that the control section sources.
+lock_measure=("$measure" lock --record "$work/loop_record.txt" --ref 'v(ref_pfd)' --div 'v(div)'
+  --vco-p 'v(lp)' --vco-n 'v(ln)' --p 'v(p0),v(p1),v(p2),v(p3),v(p4)' --latency 0 --threshold "$vmid"
+  --int $int_ratio --frac $frac --fref $fref)
+lock_judge_script "$work/judge.sh" "$work/lock.txt" "${lock_measure[@]}" --trace "$work/lock_trace.txt" --start
 
 span=$(awk -v r=$run_us -v l=${LIFSYNTH_LEAD_NS:-90} 'BEGIN { printf "%.6e", (l + 40) * 1e-9 + r * 1e-6 }')
 { whole_loop_top "$vpre" "$work/settle3.ic"
@@ -45,7 +98,7 @@ resume
 repeat $checks
   if locked = 0
     wrdata loop_record.txt v(ref_pfd) v(div) v(lp) v(ln) v(p0) v(p1) v(p2) v(p3) v(p4) v(xtop.vint) v(xtop.vprop)
-    shell sh judge.sh \$&closing
+    shell bash judge.sh \$&closing
     let locked = -1
     source judge.ng
     if locked < 0
@@ -90,6 +143,6 @@ closing=$(value closing_s "$work/loop.log")
 value power_mw "$work/loop.log" | sed 's/^/power_mw = /'
 value closed_us "$work/loop.log" | sed 's/^/closed_us = /'
 echo "loop_cpu_min = $(awk -v s=$(cpu_seconds settle0 settle1 settle2 loop) 'BEGIN { printf "%.1f", s / 60 }')"
-"$measure" lock --record "$work/loop_record.txt" --ref 'v(ref_pfd)' --div 'v(div)' \
-  --vco-p 'v(lp)' --vco-n 'v(ln)' --p 'v(p0),v(p1),v(p2),v(p3),v(p4)' --latency 0 --threshold "$vmid" \
-  --int $int_ratio --frac $frac --fref $fref --start "$closing" --trace "$work/lock_trace.txt"
+"${lock_measure[@]}" --start "$closing" --trace "$work/lock_trace.txt"
+
+recorded_compare

@@ -6,6 +6,7 @@
 set -euo pipefail
 root=$PWD
 . benches/lib/spice_env.sh
+. benches/lib/block_deck.sh
 
 parts=${1:-all}
 case $parts in all|blocks) ;; *) echo "usage: bash benches/model.sh [blocks]" >&2; exit 2 ;; esac
@@ -15,8 +16,12 @@ work=${SIGNOFF_DIR:-${LIFSYNTH_WORK:-$root/build/model/bench/$corner}}
 mkdir -p "$work"
 start_seconds=$SECONDS
 
-make -s model > "$work/build.log" 2>&1 || { tail -30 "$work/build.log" >&2; exit 1; }
+# The blocks part runs no make. The loop bench starts it alongside its own decks, and
+# under signoff several such makes in one build tree would race with each other.
 model=$root/build/bin/lifsynth_model
+if [ "$parts" = all ]; then
+  make -s model > "$work/build.log" 2>&1 || { tail -30 "$work/build.log" >&2; exit 1; }
+fi
 
 # models and cells
 if [ -n "${SIGNOFF_HEADER:-}" ]; then
@@ -35,46 +40,17 @@ else
 fi
 cp ip/mmd.spice "$work/mmd.spice"
 
-# the netlist with the files it includes, to find cells and the filter's passives
-netlist_text() {
-  awk '{ print } tolower($1) == ".include" { file = $2; gsub(/"/, "", file); while ((getline line < file) > 0) print line; close(file) }' "$cells"
-}
-
-# kit cells that the deck, the fixtures it includes and the cells use, and the netlist lacks
-kit=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-kit_cells() {
-  local deck=$1 out=$2
-  : > "$out"
-  local used
-  used=$({ awk '{ print } tolower($1) == ".include" { while ((getline line < $2) > 0) print line; close($2) }' "$deck"; netlist_text; } \
-    | { grep -oE 'sg13g2_[a-z0-9]+(_[0-9]+)?' || true; } | sort -u)
-  for cell in $used; do
-    netlist_text | grep -qi "^\.subckt $cell " && continue
-    awk -v c="$cell" 'tolower($1) == ".subckt" && $2 == c { on = 1 } on { print } on && tolower($1) == ".ends" { on = 0 }' "$kit" >> "$out"
-  done
-}
-
 # deck NAME SOURCE [PARAMETERS]: the source's title, the models, cells and kit cells,
 # then its body without its own includes of cells; other includes are made absolute
 deck() {
   local name=$1 source=$2 parameters=${3:-}
-  local body=$work/$name.body
-  tail -n +2 "$source" | awk -v root="$root" '
-    tolower($1) == ".include" && ($2 ~ /^ip\// || $2 ~ /sg13g2_stdcell\.spice$/) { next }
-    tolower($1) == ".include" && $2 !~ /^\// { $2 = root "/" $2 }
-    { print }' > "$body"
-  kit_cells "$body" "$work/$name.kit.spice"
-  {
-    head -1 "$source"
-    echo ".include $header"
-    echo ".include $cells"
-    echo ".include $work/$name.kit.spice"
-    [ -z "$parameters" ] || echo ".param $parameters"
-    cat "$body"
-  } > "$work/$name.sp"
+  block_body "$source" "$work/$name.body"
+  kit_cells "$work/$name.body" "$cells" "$work/$name.kit.spice"
+  block_deck "$source" "$header" "$cells" "$work/$name.kit.spice" "$work/$name.body" "$parameters" > "$work/$name.sp"
 }
 
-# run NAME...: runs the decks, two at a time, and fails on any ngspice error
+# run NAME...: runs the decks, two at a time, and fails on any ngspice error. Notes
+# on stderr go to NAME.err, where they cannot split a figure line of the log.
 run() {
   local name status=0
   for name in "$@"; do
@@ -85,14 +61,14 @@ run() {
     fi
     rm -f "$work/$name.status"
     while [ "$(jobs -rp | wc -l)" -ge 2 ]; do wait -n || true; done
-    ( cd "$work" && { ngspice -b "$name.sp" > "$name.log" 2>&1 && echo 0 || echo 1; } > "$name.status" ) &
+    ( cd "$work" && { ngspice -b "$name.sp" > "$name.log" 2> "$name.err" && echo 0 || echo 1; } > "$name.status" ) &
   done
   wait
   for name in "$@"; do
     if [ "$(cat "$work/$name.status" 2>/dev/null)" != 0 ]; then
-      echo "ngspice failed in $name, see $work/$name.log" >&2; status=1
-    elif grep -Eiq '^(error|fatal)|timestep too small|simulation\(s\) aborted' "$work/$name.log"; then
-      echo "ngspice reported an error in $name, see $work/$name.log" >&2; status=1
+      echo "ngspice failed in $name, see $work/$name.log and $name.err" >&2; status=1
+    elif grep -Eiq '^(error|fatal)|timestep too small|simulation\(s\) aborted' "$work/$name.log" "$work/$name.err"; then
+      echo "ngspice reported an error in $name, see $work/$name.log and $name.err" >&2; status=1
     fi
   done
   [ $status -eq 0 ] || exit 1
@@ -105,7 +81,7 @@ value() {
 }
 
 # the loop filter's passives as drawn, each on its own source
-netlist_text | awk '
+netlist_text "$cells" | awk '
   tolower($1) == ".subckt" { inside = ($2 == "loopfilter") }
   tolower($1) == ".ends" { inside = 0 }
   inside && $1 ~ /^x(rp|r4p|rv|r4i|rref)$/ {

@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
-# PNG plots for doc/ from finished runs: tuning curves, the lock transient and the
-# model against the settling run
-# usage: benches/plots.sh VCO_RUN_LOG LOCK_TRACE OUTDIR CORNER [COMPARE_TRACE [WHOLE_TRACE]]
+# PNG plots for doc/ from finished runs: tuning curves, the lock transients and the
+# model against the settling run and the whole transistor loop
+# usage: benches/plots.sh VCO_RUN_LOG LOCK_TRACE OUTDIR CORNER [COMPARE_TRACE [WHOLE_TRACE [WHOLE_COMPARE_TRACE]]]
 set -euo pipefail
-vco_log=$1 trace=$2 out=$3 corner=$4 compare=${5:-} whole=${6:-}
+vco_log=$1 trace=$2 out=$3 corner=$4 compare=${5:-} whole=${6:-} whole_compare=${7:-}
 mkdir -p "$out"
 data=$(mktemp -d)
 trap 'rm -rf "$data"' EXIT
@@ -55,19 +55,29 @@ transient lock_transient.png "$trace" "Settling run, 1842.0 MHz, $corner (schema
 
 [ -n "$compare" ] || exit 0
 [ -s "$compare" ] || { echo "no comparison trace $compare" >&2; exit 1; }
-gnuplot <<GP
+
+# comparison FILE TRACE TITLE RUN: model against a run, from lifsynth_model compare --model-trace
+comparison() {
+  gnuplot <<GP
 set terminal pngcairo size 640,420 font ",10" noenhanced
-set output "$out/model_comparison.png"
+set output "$out/$1"
 set xlabel "time after closure (us)"
 set ylabel "corrected phase error (ps)"
 set grid
 set key top right
-set title "Model against the settling run, 1842.0 MHz, $corner"
+set title "$3"
 set label 1 "lifsynth_model compare --model-trace (schematic run, model)" at graph 0.3, graph 0.7
-plot "$compare" using 1:2 every ::1 with lines lw 1.5 lc rgb "#1f4e9e" title "settling run", \
-     "$compare" using 1:3 every ::1 with lines lw 1.5 lc rgb "#c0392b" title "model"
+plot "$2" using 1:2 every ::1 with lines lw 1.5 lc rgb "#1f4e9e" title "$4", \\
+     "$2" using 1:3 every ::1 with lines lw 1.5 lc rgb "#c0392b" title "model"
 GP
+}
+
+comparison model_comparison.png "$compare" "Model against the settling run, 1842.0 MHz, $corner" "settling run"
 
 [ -n "$whole" ] || exit 0
 [ -s "$whole" ] || { echo "no whole-loop trace $whole" >&2; exit 1; }
 transient whole_loop_transient.png "$whole" "Whole loop on transistors, 1842.0 MHz, $corner (schematic, make loop-transistor)" "bottom left"
+
+[ -n "$whole_compare" ] || exit 0
+[ -s "$whole_compare" ] || { echo "no comparison trace $whole_compare" >&2; exit 1; }
+comparison whole_loop_model.png "$whole_compare" "Model against the whole transistor loop, 1842.0 MHz, $corner" "whole transistor loop"

@@ -30,7 +30,8 @@ else
   cp "$kit" "$work/kit.spice"
 fi
 
-# run NAME: assembles and runs one deck from the body on stdin
+# run NAME: assembles and runs one deck from the body on stdin, its figures in
+# NAME.log and ngspice's notes on stderr in NAME.err
 run() {
   local name=$1
   {
@@ -40,9 +41,10 @@ run() {
     echo ".include $work/kit.spice"
     cat
   } > "$work/$name.sp"
-  (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1) || { echo "ngspice failed in $name, see $work/$name.log" >&2; exit 1; }
-  if grep -Eiq '^(error|fatal)|timestep too small|simulation\(s\) aborted' "$work/$name.log"; then
-    echo "ngspice reported an error in $name, see $work/$name.log" >&2; exit 1
+  (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2> "$name.err") \
+    || { echo "ngspice failed in $name, see $work/$name.log and $name.err" >&2; exit 1; }
+  if grep -Eiq '^(error|fatal)|timestep too small|simulation\(s\) aborted' "$work/$name.log" "$work/$name.err"; then
+    echo "ngspice reported an error in $name, see $work/$name.log and $name.err" >&2; exit 1
   fi
 }
 

@@ -326,8 +326,8 @@ a broken one.
        transistor run at tt.
      - The loop bench's fit (cint, cprop and the lead-lags at each corner) and its
        comparison with the model, which takes the same fit (model_error_pct
-       32.4, 43.7 and 24.9% at tt, slow and fast, over the 20% row, pending). The recorded whole transistor
-       run at tt is described in doc/loop.md, Whole transistor loop; no run has
-       reached lock and its hold yet, so the comparison with it is not made
-       (pending).
+       32.4, 43.7 and 24.9% at tt, slow and fast, over the 20% row, pending).
+       Against the recorded whole transistor run at tt (1.0 µs, 103 cycles, no
+       lock verdict yet) the same model gives 13.5%, with codes searched over
+       the modulator's first 64 cycles (doc/loop.md, Whole transistor loop).
 

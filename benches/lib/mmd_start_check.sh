@@ -125,14 +125,15 @@ echo "tank_peak_v = \$&tank_peak_v"
 DECK
 } > "$work/run.sp"
 
-(cd "$work" && ngspice -b run.sp > run.log 2>&1) || { echo "ngspice failed, see $work/run.log" >&2; exit 1; }
-if grep -Eiq '^(error|fatal)|timestep too small|simulation\(s\) aborted' "$work/run.log"; then
-  echo "ngspice reported an error, see $work/run.log" >&2; exit 1
+(cd "$work" && ngspice -b run.sp > run.log 2> run.err) || { echo "ngspice failed, see $work/run.log and run.err" >&2; exit 1; }
+if grep -Eiq '^(error|fatal)|timestep too small|simulation\(s\) aborted' "$work/run.log" "$work/run.err"; then
+  echo "ngspice reported an error, see $work/run.log and run.err" >&2; exit 1
 fi
 
-# operating point: Newton iterations and whether ngspice had to step
-awk '/^Total iterations/ { total = $NF } /^Transient iterations =/ { tran = $NF } /^Total analysis time/ { time = $NF }
-     /gmin stepping|source stepping/ { stepped = 1 }
+# operating point: Newton iterations and whether ngspice had to step. ngspice
+# writes its stepping notes to stderr, so those are looked for in both files.
+if grep -Eq 'gmin stepping|source stepping' "$work/run.log" "$work/run.err"; then stepped=1; else stepped=0; fi
+awk -v stepped=$stepped '/^Total iterations/ { total = $NF } /^Transient iterations =/ { tran = $NF } /^Total analysis time/ { time = $NF }
      END { printf "op_iterations = %d\nop_stepped = %d\nanalysis_s = %s\n", total - tran, stepped, time }' "$work/run.log"
 grep -E '^(first_delay_ps|delay_ps|tank_peak_v) = ' "$work/run.log"
 

@@ -107,7 +107,8 @@ whole_loop_setup() {
 }
 
 # whole_loop_run DECKNAME: assembles and runs one deck from the body on stdin,
-# leaving its CPU seconds in DECKNAME.cpu
+# leaving its CPU seconds in DECKNAME.cpu, its figures in DECKNAME.log and
+# ngspice's notes on stderr in DECKNAME.err
 whole_loop_run() {
   local name=$1
   {
@@ -121,10 +122,10 @@ whole_loop_run() {
     cat
   } > "$work/$name.sp"
   local TIMEFORMAT=%U
-  { time (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1); } 2> "$work/$name.cpu" \
-    || { echo "ngspice failed in $name, see $work/$name.log" >&2; return 1; }
-  if grep -Eiq '^(error|fatal)|timestep too small|simulation\(s\) aborted|no such vector|measure.*failed' "$work/$name.log"; then
-    echo "ngspice reported an error in $name, see $work/$name.log" >&2; return 1
+  { time (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2> "$name.err"); } 2> "$work/$name.cpu" \
+    || { echo "ngspice failed in $name, see $work/$name.log and $name.err" >&2; return 1; }
+  if grep -Eiq '^(error|fatal)|timestep too small|simulation\(s\) aborted|no such vector|measure.*failed' "$work/$name.log" "$work/$name.err"; then
+    echo "ngspice reported an error in $name, see $work/$name.log and $name.err" >&2; return 1
   fi
 }
 

@@ -24,6 +24,7 @@ const char* usage =
     "           [--spur-channels N]\n"
     "       lifsynth_model compare --params FILE --trace FILE --record FILE --div NAME --p NAMES\n"
     "           --threshold V --int N --frac N --band B --trim T --vint V [--early-ps 250] [--span-us 2]\n"
+    "           [--search-cycles 4096]\n"
     "       lifsynth_model logic --params FILE\n"
     "       lifsynth_model margins --params FILE --band B --trim T --mhz F\n";
 
@@ -311,7 +312,8 @@ int run_figures(const std::vector<std::string>& arguments, std::ostream& out)
 int run_compare(const std::vector<std::string>& arguments, std::ostream& out)
 {
     const Options options(arguments, {"params", "trace", "record", "div", "p", "threshold", "vdd", "int", "frac",
-                                      "band", "trim", "vint", "early-ps", "span-us", "model-trace"});
+                                      "band", "trim", "vint", "early-ps", "span-us", "search-cycles",
+                                      "model-trace"});
     const LoopParameters parameters = LoopParameters::read(options.text("params"));
     StartSettings start;
     start.channel.integer = static_cast<int>(options.integer("int"));
@@ -327,6 +329,12 @@ int run_compare(const std::vector<std::string>& arguments, std::ostream& out)
     start.vint = options.number("vint");
     start.early = options.number("early-ps", 250.0) * 1e-12;
     const double span = options.number("span-us", 2.0) * 1e-6;
+
+    // The settling run's modulator leaves reset about a microsecond before closure.
+    // A run that closes sooner needs a shorter search where its channel's codes repeat.
+    const long search = options.integer("search-cycles", 4096);
+    if (search < 1)
+        throw ModelError("--search-cycles must be at least 1");
 
     // the run's divider codes, from the period that starts at each paired edge
     PhaseTrace run = read_trace(options.text("trace"));
@@ -352,7 +360,7 @@ int run_compare(const std::vector<std::string>& arguments, std::ostream& out)
         run.codes.push_back(codes(anchor + k));
     }
 
-    const Comparison result = compare_runs(parameters, start, run, span);
+    const Comparison result = compare_runs(parameters, start, run, span, static_cast<std::size_t>(search));
     out << std::fixed << std::setprecision(2);
     out << "model_error_pct = " << result.error_pct << "\n";
     out << "model_difference_rms_ps = " << result.difference_rms * 1e12 << "\n";

@@ -173,8 +173,10 @@ PhaseTrace model_start(const LoopParameters& parameters, const StartSettings& st
 }
 
 Comparison compare_runs(const LoopParameters& parameters, const StartSettings& start, const PhaseTrace& run,
-                        double span)
+                        double span, std::size_t search)
 {
+    if (search == 0)
+        throw ModelError("the search for the run's codes must cover at least one modulator cycle");
     std::size_t cycles = 0;
     while (cycles < run.time.size() && run.time[cycles] - run.time.front() < span)
         ++cycles;
@@ -185,8 +187,6 @@ Comparison compare_runs(const LoopParameters& parameters, const StartSettings& s
         throw ModelError("the run has fewer divider codes than cycles");
 
     const std::vector<int> codes(run.codes.begin(), run.codes.begin() + static_cast<std::ptrdiff_t>(cycles));
-    // the settling run's modulator starts from reset about a microsecond before closure
-    const std::size_t search = 4096;
     const std::vector<int> sequence = modulator_codes(parameters, start, search + cycles);
     Comparison result;
     result.first_code = align_codes(sequence, codes);

@@ -57,9 +57,10 @@ struct Comparison {
 
 // rms of the difference over span from the first cycle, over the rms of the run's
 // own corrected error about its final value (the mean of its last 64 cycles) over
-// the same span
+// the same span. The run's codes are looked for in the modulator's first search
+// cycles.
 Comparison compare_runs(const LoopParameters& parameters, const StartSettings& start, const PhaseTrace& run,
-                        double span);
+                        double span, std::size_t search = 4096);
 
 // `lifsynth_measure lock --trace` files: time_us error_ps corrected_ps
 PhaseTrace read_trace(const std::string& path);

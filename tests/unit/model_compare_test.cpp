@@ -132,6 +132,20 @@ test::Register stronger_kp("model compare: Kp x 1.5 scores above 20%", [](test::
     check(unchanged.error_pct < 1e-6, "the unchanged model still scores 0");
 });
 
+test::Register short_record("model compare: a record that closes soon after reset", [](test::Checker& check) {
+    // a microsecond of this channel's codes from cycle 10 recurs 104 cycles on
+    const LoopParameters p = nominal();
+    const PhaseTrace run = model_start(p, start_at_1842(), 10, 110);
+    check(fails([&] { compare_runs(p, start_at_1842(), run, 1e-6); }, "appear at modulator cycles 10 and 114"),
+          "the full search finds the codes twice");
+    const Comparison result = compare_runs(p, start_at_1842(), run, 1e-6, 64);
+    check.equal(static_cast<long long>(result.first_code), 10, "aligned within the first 64 cycles");
+    check.near(result.error_pct, 0.0, 1e-6, "model error");
+    check(fails([&] { compare_runs(p, start_at_1842(), run, 1e-6, 8); }, "appear nowhere"),
+          "a search that stops short of the run fails");
+    check(fails([&] { compare_runs(p, start_at_1842(), run, 1e-6, 0); }, "at least one"), "an empty search fails");
+});
+
 test::Register alignment("model compare: codes that are absent or repeated fail", [](test::Checker& check) {
     const std::vector<int> sequence = {17, 18, 16, 17, 19, 17, 18, 16, 17, 20};
     check.equal(static_cast<long long>(align_codes(sequence, {19, 17, 18})), 4, "unique match");

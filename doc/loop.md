@@ -270,7 +270,7 @@ The figures come from the settling runs of the results above (schematic) and the
 
 ## Whole transistor loop
 
-`make loop-transistor` runs the whole loop on transistors at one corner (CORNER, tt by default) outside CI, from the settling run's start: the fit's band, vint where the fit gives the channel at vprop0, vprop at vcm, the reference at 104 MHz and 250 ps ahead of the mean place of a div edge, and the same explicit latch states, settled slow nodes and 90 ns open lead-in as the ten cycles. It takes the fit that `make loop` leaves in build/loop/CORNER/fit.txt (LOOP_FIT). The deck judges lock every microsecond of simulated time (LIFSYNTH_CHECK_US) with `lifsynth_measure lock` on the record so far, and stops once the loop has locked and held for 2 µs, or after 8 µs (LIFSYNTH_RUN_US). It prints lock_us with the lock measurement's other figures, power_mw over the last 2 µs and its CPU time, and leaves the per-cycle trace in build/loop-transistor/CORNER/lock_trace.txt.
+`make loop-transistor` runs the whole loop on transistors at one corner (CORNER, tt by default) outside CI, from the settling run's start: the fit's band, vint where the fit gives the channel at vprop0, vprop at vcm, the reference at 104 MHz and 250 ps ahead of the mean place of a div edge, and the same explicit latch states, settled slow nodes and 90 ns open lead-in as the ten cycles. It takes the fit that `make loop` leaves in build/loop/CORNER/fit.txt (LOOP_FIT). The deck judges lock every microsecond of simulated time (LIFSYNTH_CHECK_US) with `lifsynth_measure lock` on the record so far, and stops once the loop has locked and held for 2 µs, or after 8 µs (LIFSYNTH_RUN_US). It prints lock_us with the lock measurement's other figures, power_mw over the last 2 µs and its CPU time, and leaves the per-cycle trace in build/loop-transistor/CORNER/lock_trace.txt. When the record holds at least 32 reference cycles after closure, the script then compares the model with it (DR-25). The parameter file is built from the fit and the block decks that the loop bench left beside it, and the model starts from the run's vint preset with its first div edge 250 ps plus the closing edge's quantization phase after the reference, as the deck placed it. The figures are printed with the prefix recorded_, and `bash benches/loop_transistor.sh --compare FIT WORK` repeats this step on a finished run.
 
 No run has yet reached lock and its 2 µs hold, which at 115 to 125 CPU minutes per simulated µs would take about five hours. One run was made at tt with LIFSYNTH_RUN_US=1 and LIFSYNTH_CHECK_US=1, from the loop bench's tt fit of the results above (band 9, vint preset 0.6306 V, Kp section of 36 µm), on a machine shared with eight to twelve other ngspice jobs. It ran 1.0 µs after closure, 103 reference cycles, in 125 CPU minutes with its 90 ns lead-in (open runs 3.8 minutes more). The lock measurement at its end gave no verdict, because the record is shorter than a lock and its hold. It found no slip and no ratio error, and the 32-cycle mean of the corrected error stayed within 20 ps of its final value from 0.49 µs after the first edge, where the settling run at tt locked at 0.43 µs. The analog supply took 12.65 mW over the last microsecond.
 
@@ -280,7 +280,16 @@ The corrected error (doc/measure.md, anchored at the first edge, the mean of 32 
 |---|---|---|---|---|---|---|---|---|---|---|
 | corrected error, whole transistor loop | 0 | -14 | -144 | -191 | -222 | -173 | -227 | -247 | -248 | -245 |
 
-This run starts as the ten cycles do, with its first offset 31 ps and the reference 250 ps ahead of the mean div phase, so its step of about 275 ps settles in the same direction and size as the settling run's and with no visible undershoot. The model could not be compared with it: its 99 divider codes in the first 0.95 µs appear twice in the modulator's first 4096 cycles (at cycles 10 and 114), and `lifsynth_model compare` refuses an ambiguous alignment, so the comparison of DR-25 needs a longer run.
+This run starts as the ten cycles do, with its first offset 31 ps and the reference 250 ps ahead of the mean div phase, so its step of about 275 ps settles in the same direction and size as the settling run's and with no visible undershoot. The model was compared with this run as DR-25 asks, with `lifsynth_model compare`, the loop bench's tt parameter file (vprop referred to the bias cell's vcm) and the run's own start: band 9, trim 32, vint 0.63058 V, first paired div edge 30.7 ps after the reference. The search for the run's codes covers the modulator's first 64 cycles, because this channel's codes repeat every 104 cycles and the full search of 4096 finds a 1 µs record twice (at cycles 10 and 114). The run aligns on cycle 10. Over the record's 103 cycles the rms difference is 13.4 ps against the run's 99.8 ps about its final value, so the model's error is 13.5% (model against the whole transistor loop, schematic, 1.0 µs rather than the 2 µs of the model_agreement row):
+
+| Time after the first edge (µs) | 0.08 | 0.15 | 0.23 | 0.31 | 0.38 | 0.46 | 0.62 | 0.77 | 0.92 |
+|---|---|---|---|---|---|---|---|---|---|
+| whole transistor loop (ps) | -3 | -100 | -185 | -231 | -252 | -253 | -243 | -244 | -241 |
+| model (ps) | -19 | -124 | -206 | -247 | -265 | -265 | -255 | -250 | -241 |
+
+The model settles 12 to 24 ps below the run until 0.6 µs and meets it at 0.9 µs (doc/whole_loop_model.png). It shows no static offset against this run, unlike against the settling run, which ends 30 to 40 ps below the model. Near 1 µs the whole loop holds vint at 0.635 V and vprop 6.6 mV under vcm, against 0.632 V and 10.5 mV in the settling run at lock.
+
+A run to lock and its 2 µs hold needs about 2.5 µs after closure, five hours of CPU in one piece. We looked for a way to shorten it on copies of this deck (30 ns from the settled start, tt, development runs). The time goes mostly to the PSP model: a profile of 3 ns, set-up included, spent 40% of it in the model's compiled code, 12% in the maths library and 36% in ngspice itself. KLU in place of Sparse 1.3 took the same time (243 s against 237 s for 30 ns, identical time points). Raising the step limit from 5 ps to 10 ps saves under 20%, because the truncation error then holds the step near 5.5 ps (6334 against 7012 points). ngspice's snsave, which could split the run into pieces, refuses XSPICE devices, and the modulator and its bridges are such devices.
 
 An earlier run of the same deck with the previous Kp section was stopped at 0.59 µs after closure. Its corrected error fell by 298 ps in the first 0.35 µs and turned back by 15 ps after 0.44 µs.
 

@@ -72,15 +72,18 @@ Settling within 1 kHz is read per reference cycle as the VCO's mean frequency ov
 
     lifsynth_model compare --params FILE --trace TRACE --record RECORD --div 'v(div)' \
         --p 'v(p0),v(p1),v(p2),v(p3),v(p4)' --threshold 0.6 --int 17 --frac 11937634 \
-        --band B --trim T --vint V [--early-ps 250] [--span-us 2] [--model-trace FILE]
+        --band B --trim T --vint V [--early-ps 250] [--span-us 2] [--search-cycles 4096] \
+        [--model-trace FILE]
 
 TRACE is the per-cycle file of `lifsynth_measure lock --trace` of the settling run, and RECORD is the run's record, from which the divider code of each paired period is read. The model finds where that code sequence starts in its own modulator's sequence, which begins when the logic loads the channel (DR-2). It then repeats the run's start with the band, trim and vint preset forced, closes the loop so that its first paired divider edge is the same modulator cycle, and places that edge `early` after the first reference edge. Both corrected errors are formed in the same way as the lock measurement forms them. model_error_pct is the rms difference of the two over the first 2 µs, divided by the rms of the run's corrected error about its final value (the mean of its last 64 cycles) over the same span. The final value is taken out because the corrected error keeps the anchor edge's own quantization phase as an offset of up to a nanosecond, which both runs share and which would otherwise hide a wrong loop gain.
 
-The run's modulator must start less than 4096 cycles before its first paired edge. With --model-trace the command also writes both corrected errors, cycle by cycle, for a plot.
+The run's modulator must start less than 4096 cycles (--search-cycles) before its first paired edge, and the run's codes must appear only once in that search. At 1842.0 MHz, FRAC is within half an LSB of 37/52 of 2^24, so the codes repeat every 104 cycles for a long time, and a record shorter than about 2 µs is found twice. The whole transistor run closes about 13 cycles after the modulator's reset, so its comparison searches 64 cycles. With --model-trace the command also writes both corrected errors, cycle by cycle, for a plot.
 
 The loop bench writes the comparison's parameter file from the model's decks of the other blocks (`benches/model.sh blocks`, run alongside the fit) and its own oscillator fit: the band's tuning about the fit's vint, its Kp, lead-lags, varactor loads and divider delay. The model refers vprop to vcm, which the bias deck gives (606.4 mV at tt), while the fit refers its frequencies to vprop0 = vdd/2, so the band's frequencies carry Kp times the difference. The settling run places its reference 250 ps ahead of the mean div phase, so its first paired edge comes 250 ps plus the mean quantization phase after the reference (719 ps at this channel), and the bench gives that as `--early-ps`.
 
 On the settling runs of doc/loop.md the comparison gives 32.4, 43.7 and 24.9% at tt, slow and fast, over the 20% row. The model follows the run's fall for the first 0.4 µs and then settles 30 to 40 ps above it (doc/model_comparison.png), because the run carries a static ref-to-div offset of about -35 ps that the model lacks (doc/failures.md).
+
+The model was also compared once with the recorded whole transistor run at tt (DR-25, doc/loop.md, Whole transistor loop), with the same parameter file and that run's own start. Over the record's 103 cycles (1.0 µs, half the row's span) it gives 13.5%. There the model settles 12 to 24 ps below the run between 0.1 and 0.6 µs and meets it at 0.9 µs, with no offset of the kind the settling run shows. Much of the settling run's miss therefore sits in its behavioural oscillator and divider rather than in the model.
 
 The parameter file of the comparison holds only the band of the settling run. Its tuning curve carries the fit's kii term, but the model's Kp stays linear, so the fit's kpp·dvprop² and kip·dvint·dvprop terms are left out. We measured what they are worth by running the model against a scratch copy of itself (not kept) with the two terms added, through compare's own arithmetic, on compare files built like the loop bench's from the fits and model-bench parameters at each corner (schematic). In the previous tt settling run vprop swings from −24 to +90 mV about the fit's centre in the first 2 µs, where kpp·dvprop² reaches −0.18 MHz against 2.9 MHz from the linear Kp. For starts whose corrected error has 57 to 110 ps rms, like the settling runs' 62 to 74 ps, the two terms give a model_error_pct of 1.5 to 4.6% at tt, 2.5 to 7.7% at slow (kpp −35.8 MHz/V²) and 0.5 to 2.1% at fast, almost all of it from kpp. That is small against the 20% limit, but not negligible at slow, and it grows with the transient (12% at tt and 20% at slow for starts with about 300 ps rms). For comparison, a Kp 10% low gives 8.5%.
 
