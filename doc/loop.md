@@ -289,7 +289,7 @@ This run starts as the ten cycles do, with its first offset 31 ps and the refere
 
 The model settles 12 to 24 ps below the run until 0.6 µs and meets it at 0.9 µs (doc/whole_loop_model.png). It shows no static offset against this run, unlike against the settling run, which ends 30 to 40 ps below the model. Near 1 µs the whole loop holds vint at 0.635 V and vprop 6.6 mV under vcm, against 0.632 V and 10.5 mV in the settling run at lock.
 
-A run to lock and its 2 µs hold needs about 2.5 µs after closure, five hours of CPU in one piece. We looked for a way to shorten it on copies of this deck (30 ns from the settled start, tt, development runs). The time goes mostly to the PSP model: a profile of 3 ns, set-up included, spent 40% of it in the model's compiled code, 12% in the maths library and 36% in ngspice itself. KLU in place of Sparse 1.3 took the same time (243 s against 237 s for 30 ns, identical time points). Raising the step limit from 5 ps to 10 ps saves under 20%, because the truncation error then holds the step near 5.5 ps (6334 against 7012 points). ngspice's snsave, which could split the run into pieces, refuses XSPICE devices, and the modulator and its bridges are such devices.
+A run to lock and its 2 µs hold needs about 2.5 µs after closure, five hours of CPU in one piece. We looked for a way to shorten it on copies of this deck (30 ns from the settled start, tt, development runs). The time goes mostly to the PSP model: a profile of 3 ns, set-up included, spent 40% of it in the model's compiled code, 12% in the maths library and 36% in ngspice itself. KLU in place of Sparse 1.3 took the same time (243 s against 237 s for 30 ns, identical time points). Raising the step limit from 5 ps to 10 ps saves under 20%, because the truncation error then holds the step near 5.5 ps (6334 against 7012 points). ngspice's snsave, which could split the run into pieces, ignores the command in any deck with an XSPICE device (tried on a small deck with one adc_bridge), and the modulator and its bridges are such devices.
 
 An earlier run of the same deck with the previous Kp section was stopped at 0.59 µs after closure. Its corrected error fell by 298 ps in the first 0.35 µs and turned back by 15 ps after 0.44 µs.
 
