@@ -5,6 +5,8 @@
 // modulator and its ratio. A cold start brings up the analog blocks, searches
 // the band, measures Kv at v_lo and v_hi, sets the trim and closes the loop.
 // A hop searches the band again and rescales the trim from the last Kv.
+// A start whose ratio the divider cannot take, or a mode that does not
+// exist, powers the loop down and sets cfg_err instead.
 
 `timescale 1ns / 1ps
 
@@ -12,6 +14,7 @@ module lifsynth_ctrl (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        div_clk,
+    input  logic        vint_rail,
     input  logic [2:0]  addr,
     input  logic        write,
     // no register is wider than 24 bits
@@ -41,6 +44,11 @@ module lifsynth_ctrl (
     localparam int unsigned PRESET_CYCLES = 52;    // 0.5 us
 
     localparam logic [4:0] CAL_RATIO = 5'd8;
+    localparam logic [4:0] RATIO_MIN = 5'd8;
+    localparam logic [4:0] RATIO_MAX = 5'd31;
+    // modulator output swing
+    localparam logic [4:0] SWING_DOWN = 5'd3;
+    localparam logic [4:0] SWING_UP = 5'd4;
     localparam int unsigned GRAY_BITS = 4;
     localparam int unsigned COUNT_BITS = 11;
 
@@ -53,6 +61,7 @@ module lifsynth_ctrl (
     localparam logic [2:0] ADDR_FORCE = 3'd5;
     localparam logic [2:0] ADDR_KV = 3'd6;
 
+    localparam logic [1:0] MODE_OFF = 2'd0;
     localparam logic [1:0] MODE_INTEGER = 2'd1;
     localparam logic [1:0] MODE_FRACTIONAL = 2'd2;
 
@@ -96,18 +105,26 @@ module lifsynth_ctrl (
     assign force_vpre      = force_reg[16:15];
     assign force_analog_on = force_reg[17];
 
-    logic write_ctrl, start_request, stop_request;
+    logic write_ctrl, start_request, stop_request, config_request, config_error;
+    logic mode_known, int_low, int_high;
     logic [1:0] mode_written;
 
-    assign write_ctrl    = write && (addr == ADDR_CTRL);
-    assign mode_written  = wdata[1:0];
-    assign stop_request  = write_ctrl && mode_written != MODE_INTEGER
-                                      && mode_written != MODE_FRACTIONAL;
-    assign start_request = write_ctrl && wdata[2] && !stop_request;
+    // INT plus the modulator's swing must stay within the divider's ratios
+    assign int_low  = (mode_written == MODE_FRACTIONAL) ? int_reg < RATIO_MIN + SWING_DOWN
+                                                        : int_reg < RATIO_MIN;
+    assign int_high = (mode_written == MODE_FRACTIONAL) && int_reg > RATIO_MAX - SWING_UP;
+
+    assign write_ctrl     = write && (addr == ADDR_CTRL);
+    assign mode_written   = wdata[1:0];
+    assign mode_known     = (mode_written == MODE_INTEGER) || (mode_written == MODE_FRACTIONAL);
+    assign config_request = write_ctrl && (mode_known ? wdata[2] && (int_low || int_high)
+                                                      : mode_written != MODE_OFF);
+    assign stop_request   = (write_ctrl && mode_written == MODE_OFF) || config_request;
+    assign start_request  = write_ctrl && wdata[2] && !stop_request;
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
-            mode_reg   <= 2'd0;
+            mode_reg   <= MODE_OFF;
             int_reg    <= 5'd17;
             frac_reg   <= '0;
             settle_reg <= 11'd1150;
@@ -166,7 +183,11 @@ module lifsynth_ctrl (
 
     // lock detection
     logic [GRAY_BITS-1:0] delta;
-    logic                 detector_locked, clear_status;
+    logic                 detector_locked, clear_status, rail_synced;
+
+    lifsynth_sync #(.WIDTH(1), .STAGES(2)) rail_sync (
+        .clk(ref_clk), .rst_n(ref_rst_n), .d(vint_rail), .q(rail_synced)
+    );
 
     /* verilator lint_off PINCONNECTEMPTY */
     lifsynth_lock_detect #(.WIDTH(GRAY_BITS)) lock_detect (
@@ -174,6 +195,7 @@ module lifsynth_ctrl (
         .rst_n(ref_rst_n),
         .div_gray(div_gray_sampled),
         .closed(close),
+        .rail(rail_synced),
         .clear(clear_status),
         .settle(settle_reg),
         .delta(delta),
@@ -296,7 +318,9 @@ module lifsynth_ctrl (
     logic [1:0] vpre_seq;
     logic cal_done_flag, cal_fail_flag;
 
-    assign clear_status = start_request || stop_request;
+    // The loop stays closed for a cycle after a start, so lost is held clear
+    // until the sequencer runs the loop again.
+    assign clear_status = start_request || stop_request || (state != S_RUN);
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
@@ -313,6 +337,7 @@ module lifsynth_ctrl (
             trim_ready         <= 1'b0;
             cal_done_flag      <= 1'b0;
             cal_fail_flag      <= 1'b0;
+            config_error       <= 1'b0;
             channel_int        <= 5'd17;
             channel_frac       <= '0;
             channel_fractional <= 1'b0;
@@ -346,12 +371,14 @@ module lifsynth_ctrl (
                 hopping       <= 1'b0;
                 cal_done_flag <= 1'b0;
                 cal_fail_flag <= 1'b0;
+                config_error  <= config_request;
             end else if (start_request) begin
                 channel_int        <= int_reg;
                 channel_frac       <= frac_reg;
                 channel_fractional <= (mode_written == MODE_FRACTIONAL);
                 cal_done_flag      <= 1'b0;
                 cal_fail_flag      <= 1'b0;
+                config_error       <= 1'b0;
                 search_begin       <= !force_band_on;
 
                 // A hop needs the Kv of this run, which power-down, a cold
@@ -484,7 +511,7 @@ module lifsynth_ctrl (
             ADDR_INT:    rdata = {27'd0, int_reg};
             ADDR_FRAC:   rdata = {8'd0, frac_reg};
             ADDR_SETTLE: rdata = {21'd0, settle_reg};
-            ADDR_STATUS: rdata = {18'd0, trimp, band, cal_fail, cal_done, lost, locked};
+            ADDR_STATUS: rdata = {17'd0, config_error, trimp, band, cal_fail, cal_done, lost, locked};
             ADDR_FORCE:  rdata = {14'd0, force_reg};
             ADDR_KV:     rdata = {5'd0, count_high, 5'd0, count_low};
             default:     rdata = '0;

@@ -3,7 +3,9 @@
 // reference edge. Every rising edge we take the number of divider cycles
 // since the last one (delta, which also feeds the frequency counter), and in
 // a locked loop that number is exactly one, so any other value is a change of
-// the reference-minus-divider count difference and counts as a slip.
+// the reference-minus-divider count difference and counts as a slip. The
+// integrator's rail flag, already synchronised, counts like a slip in every
+// cycle it is high, because a VCO a few MHz short at a rail slips too rarely.
 
 `timescale 1ns / 1ps
 
@@ -16,6 +18,7 @@ module lifsynth_lock_detect #(
     input  logic             rst_n,
     input  logic [WIDTH-1:0] div_gray,
     input  logic             closed,
+    input  logic             rail,
     input  logic             clear,
     input  logic [10:0]      settle,
     output logic [WIDTH-1:0] delta,
@@ -30,7 +33,7 @@ module lifsynth_lock_detect #(
     logic [WIDTH-1:0]        div_count, div_previous;
     logic [ELAPSED_BITS-1:0] elapsed, elapsed_needed;
     logic [RUN_BITS-1:0]     run, run_needed;
-    logic                    closed_before;
+    logic                    closed_before, fault, wait_over;
 
     function automatic logic [WIDTH-1:0] to_binary(input logic [WIDTH-1:0] gray);
         logic [WIDTH-1:0] value;
@@ -43,6 +46,7 @@ module lifsynth_lock_detect #(
 
     assign delta = div_count - div_previous;
     assign slip  = closed_before && (delta != WIDTH'(1));
+    assign fault = slip || (closed_before && rail);
 
     // Lock needs the settle wait plus LOCK_CYCLES, and no slip in the last
     // QUIET_CYCLES of the wait or since. A shorter wait needs all of it.
@@ -50,6 +54,7 @@ module lifsynth_lock_detect #(
     assign run_needed = (settle < 11'(QUIET_CYCLES))
                       ? RUN_BITS'(settle) + RUN_BITS'(LOCK_CYCLES)
                       : RUN_BITS'(QUIET_CYCLES + LOCK_CYCLES);
+    assign wait_over = elapsed >= ELAPSED_BITS'(settle);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -69,15 +74,17 @@ module lifsynth_lock_detect #(
                 run     <= '0;
             end else begin
                 if (elapsed < elapsed_needed) elapsed <= elapsed + 1'b1;
-                if (slip) run <= '0;
+                if (fault) run <= '0;
                 else if (run < run_needed) run <= run + 1'b1;
             end
 
-            if (!closed || !closed_before || slip) locked <= 1'b0;
+            if (!closed || !closed_before || fault) locked <= 1'b0;
             else if (elapsed >= elapsed_needed && run >= run_needed) locked <= 1'b1;
 
+            // A loop still slipping or at a rail once the wait is over has
+            // lost lock as well, although it never had it.
             if (clear) lost <= 1'b0;
-            else if (locked && slip) lost <= 1'b1;
+            else if (fault && (locked || wait_over)) lost <= 1'b1;
         end
     end
 

@@ -8,6 +8,7 @@ module ctrl_reset_tb;
 
     logic        ref_clk = 1'b0;
     logic        div_clk = 1'b0;
+    logic        vint_rail = 1'b0;
     logic        rst_n;
     logic [2:0]  addr = 3'd4;
     logic        write = 1'b0;
@@ -20,7 +21,7 @@ module ctrl_reset_tb;
     logic [4:0]  p;
 
     lifsynth_ctrl dut (
-        .ref_clk(ref_clk), .rst_n(rst_n), .div_clk(div_clk), .addr(addr), .write(write),
+        .ref_clk(ref_clk), .rst_n(rst_n), .div_clk(div_clk), .vint_rail(vint_rail), .addr(addr), .write(write),
         .wdata(wdata), .rdata(rdata), .en(en), .close(close), .hold(hold), .vpre_sel(vpre_sel),
         .band(band), .trimp(trimp), .trimi(trimi), .p(p), .locked(locked), .lost(lost),
         .cal_done(cal_done), .cal_fail(cal_fail)
@@ -28,6 +29,12 @@ module ctrl_reset_tb;
 
     // clocks run from time zero
     initial forever #(REFERENCE_NS / 2.0) ref_clk = ~ref_clk;
+
+    // the rail flag changes at times unrelated to either clock
+    initial forever begin
+        #1713.7 vint_rail = 1'b1;
+        #291.3 vint_rail = 1'b0;
+    end
 
     // Divider: p cycles of a VCO whose frequency follows band and preset tap,
     // or of the channel once the loop is closed. It runs in reset as well.
@@ -129,6 +136,14 @@ module ctrl_reset_tb;
         in_reset = 1'b0;
         rst_n = 1'b1;
         repeat (100) @(posedge ref_clk);
+
+        // refused starts: INT 28 in fractional mode and mode 3
+        write_register(3'd1, 32'd28);
+        write_register(3'd0, 32'd6);
+        repeat (50) @(posedge ref_clk);
+        write_register(3'd1, 32'd17);
+        write_register(3'd0, 32'd7);
+        repeat (50) @(posedge ref_clk);
 
         // integer start, a hop and power-down
         write_register(3'd0, 32'd5);

@@ -13,6 +13,7 @@ module ctrl_tb;
     localparam real VINT_LOW = 0.25;
     localparam real VINT_HIGH = 0.95;
     localparam real KV_TARGET_MHZ_PER_V = 24.375 / (0.6 * 0.625);
+    localparam real RAIL_MARGIN = 0.05;
 
     int passed = 0;
     int failed = 0;
@@ -44,9 +45,10 @@ module ctrl_tb;
     logic [3:0]  band;
     logic [5:0]  trimp, trimi;
     logic [4:0]  p;
+    logic        vint_rail = 1'b0;
 
     lifsynth_ctrl dut (
-        .ref_clk(ref_clk), .rst_n(rst_n), .div_clk(div_clk), .addr(addr), .write(write),
+        .ref_clk(ref_clk), .rst_n(rst_n), .div_clk(div_clk), .vint_rail(vint_rail), .addr(addr), .write(write),
         .wdata(wdata), .rdata(rdata), .en(en), .close(close), .hold(hold), .vpre_sel(vpre_sel),
         .band(band), .trimp(trimp), .trimi(trimi), .p(p), .locked(locked), .lost(lost),
         .cal_done(cal_done), .cal_fail(cal_fail)
@@ -115,9 +117,15 @@ module ctrl_tb;
     // preset's frequency. Closed and within reach, the first edge is put
     // 250 ps after a reference edge and the VCO then runs at exactly N times
     // the reference, so only the modulator moves the edges. Closed out of
-    // reach, vint sits at its limit and the loop slips.
+    // reach, vint sits at its limit and the loop slips. The rail flag follows
+    // vint as the analog comparator would, unless the bench forces it.
     bit  extra_edge = 1'b0;
+    bit  rail_forced = 1'b0;
     real current_mhz = 0.0;
+    real vint_volts = 0.6;
+
+    always @(vint_volts, rail_forced)
+        vint_rail = rail_forced || vint_volts < VINT_LOW + RAIL_MARGIN || vint_volts > VINT_HIGH - RAIL_MARGIN;
 
     task automatic pulse(input real width_ns);
         div_clk = 1'b1;
@@ -144,6 +152,7 @@ module ctrl_tb;
             if (close && !hold && needed_volts(int'(band)) >= VINT_LOW
                     && needed_volts(int'(band)) <= VINT_HIGH) begin
                 period_mhz = channel_mhz();
+                vint_volts = needed_volts(int'(band));
                 if (!aligned) next_ns = next_reference_edge($realtime) + 0.25;
                 else next_ns = last_ns + real'(ratio) * 1000.0 / period_mhz;
                 aligned = 1'b1;
@@ -152,6 +161,7 @@ module ctrl_tb;
                 if (hold) volts = tap_volts(vpre_sel);
                 else if (close) volts = (needed_volts(int'(band)) < VINT_LOW) ? VINT_LOW : VINT_HIGH;
                 else volts = 0.6;
+                vint_volts = volts;
                 period_mhz = vco_mhz(int'(band), volts);
                 next_ns = last_ns + real'(ratio) * 1000.0 / period_mhz;
             end
@@ -162,7 +172,8 @@ module ctrl_tb;
             if (en === 1'b1) begin
                 div_clk = 1'b1;
                 #0.1;
-                ratio = int'(p);
+                // a ratio the divider cannot take is counted below
+                ratio = (p < 5'd8) ? 8 : int'(p);
                 #1.0;
                 div_clk = 1'b0;
                 if (extra_edge) begin
@@ -179,6 +190,18 @@ module ctrl_tb;
     always @(posedge div_clk) begin
         #0.05;
         if (dut.counting && p !== 5'd8) p_wrong_in_window++;
+    end
+
+    // p and every ratio handed to the divider domain stay within 8 to 31
+    int p_out_of_range = 0;
+    int ratio_out_of_range = 0;
+    always @(posedge div_clk) begin
+        #0.05;
+        if (p < 5'd8) p_out_of_range++;
+    end
+    always @(dut.ratio_toggle) begin
+        if (dut.ratio_int < 5'd8 || (dut.ratio_fractional && (dut.ratio_int < 5'd11 || dut.ratio_int > 5'd27)))
+            ratio_out_of_range++;
     end
 
     int  count_checks = 0;
@@ -204,9 +227,10 @@ module ctrl_tb;
         if (vpre_sel == 2'd2) high_tap_cycles++;
     end
 
-    int close_rises = 0, lock_rises = 0;
+    int close_rises = 0, lock_rises = 0, en_rises = 0;
     always @(posedge close) close_rises++;
     always @(posedge locked) lock_rises++;
+    always @(posedge en) en_rises++;
 
     int slips = 0;
     always @(posedge ref_clk) if (dut.lock_detect.slip) slips++;
@@ -428,6 +452,27 @@ module ctrl_tb;
                    $sformatf("p wrong in %0d of 2000 cycles, band %0d", wrong, band));
         end
 
+        // the rail flag, raised between clock edges, drops locked and sets lost
+        @(posedge ref_clk);
+        #3.3;
+        rail_forced = 1'b1;
+        begin
+            realtime raised;
+            raised = $realtime;
+            while ((locked || !lost) && $realtime - raised < 10.0 * REFERENCE_NS) #0.1;
+            report("rail while locked", !locked && lost && close
+                   && $realtime - raised <= 3.0 * REFERENCE_NS,
+                   $sformatf("locked low and lost %.2f reference cycles after the flag, close %b",
+                             ($realtime - raised) / REFERENCE_NS, close));
+        end
+        lock_rises = 0;
+        repeat (2000) @(posedge ref_clk);
+        report("rail holds locked low", lock_rises == 0 && !locked, $sformatf("locked %0d times", lock_rises));
+        rail_forced = 1'b0;
+        wait_for_lock(3000, cycles);
+        report("relock after the rail", cycles >= 564 && cycles <= 568 && lost,
+               $sformatf("locked %0d cycles after the flag fell, lost %b", cycles, lost));
+
         // power-down
         write_register(3'd0, 32'd0);
         repeat (2) @(posedge ref_clk);
@@ -468,9 +513,24 @@ module ctrl_tb;
         wait_for_calibration(6000, cycles);
         repeat (6240) @(posedge ref_clk);
         report("forced band out of reach", cal_done && close_rises == 1 && lock_rises == 0
-               && !lost && slips - slips_before > 10,
+               && lost && slips - slips_before > 10,
                $sformatf("band %0d, %.1f MHz short, %0d slips in 60 us, locked %0d times",
                          band, channel_mhz() - vco_mhz(6, VINT_HIGH), slips - slips_before, lock_rises));
+        write_register(3'd0, 32'd0);
+
+        // Band 6 forced and the channel 1.5 MHz above its top: a slip only every
+        // 1200 cycles or so, so the slip count alone would declare lock between them.
+        program_channel(vco_mhz(6, VINT_HIGH) + 1.5, 1'b1);
+        close_rises = 0;
+        lock_rises = 0;
+        slips_before = slips;
+        start(1'b1);
+        wait_for_calibration(6000, cycles);
+        repeat (1150 + 6000) @(posedge ref_clk);
+        report("1.5 MHz short at the rail", cal_done && close_rises == 1 && lock_rises == 0
+               && lost && vint_rail && slips - slips_before >= 4,
+               $sformatf("%.2f MHz short, %0d slip cycles in 69 us, locked %0d times, lost %b",
+                         channel_mhz() - vco_mhz(6, VINT_HIGH), slips - slips_before, lock_rises, lost));
         write_register(3'd0, 32'd0);
         write_register(3'd5, 32'd0);
 
@@ -485,6 +545,59 @@ module ctrl_tb;
                && real'(reference_cycle - start_cycle) * REFERENCE_NS / 1000.0 > 32.0,
                $sformatf("calibrated %.2f us after the second start",
                          real'(reference_cycle - start_cycle) * REFERENCE_NS / 1000.0));
+        wait_for_lock(3000, cycles);
+        read_register(3'd4, value);
+        report("cfg_err clear in lock", locked && value[14] == 1'b0, $sformatf("%h", value));
+
+        // Starts the divider cannot follow: INT 28 in fractional mode while
+        // locked, INT 10 in fractional mode, INT 7 in integer mode and mode 3.
+        // Each powers the loop down with cfg_err set and never runs a sequence.
+        for (int k = 0; k < 4; k++) begin
+            string  label;
+            logic [31:0] ctrl_word;
+            case (k)
+                0: begin label = "INT 28, fractional, from lock"; ctrl_word = 32'd6; end
+                1: begin label = "INT 10, fractional"; ctrl_word = 32'd6; end
+                2: begin label = "INT 7, integer"; ctrl_word = 32'd5; end
+                default: begin label = "mode 3"; ctrl_word = 32'd7; end
+            endcase
+            if (k != 0) begin
+                write_register(3'd0, 32'd0);
+                repeat (10) @(posedge ref_clk);
+            end
+            write_register(3'd1, (k == 0) ? 32'd28 : (k == 1) ? 32'd10 : (k == 2) ? 32'd7 : 32'd17);
+            close_rises = 0;
+            lock_rises = 0;
+            en_rises = 0;
+            write_register(3'd0, ctrl_word);
+            repeat (4) @(posedge ref_clk);
+            #0.5;
+            read_register(3'd4, value);
+            report({"refused: ", label}, value[14] && !en && !close && !locked && !cal_done,
+                   $sformatf("STATUS %h, en %b close %b", value, en, close));
+            repeat (3000) @(posedge ref_clk);
+            read_register(3'd4, value);
+            report({"stays open: ", label}, value[14] && en_rises == 0 && close_rises == 0 && lock_rises == 0
+                   && !en && !cal_done && !cal_fail,
+                   $sformatf("cfg_err %b, en rose %0d, close %0d, locked %0d times in 3000 cycles",
+                             value[14], en_rises, close_rises, lock_rises));
+        end
+        report("p always within 8 to 31", p_out_of_range == 0 && ratio_out_of_range == 0,
+               $sformatf("%0d divider cycles with p under 8, %0d ratios out of range sent to the divider",
+                         p_out_of_range, ratio_out_of_range));
+
+        // power-down clears cfg_err, and a good start after it locks
+        write_register(3'd0, 32'd0);
+        read_register(3'd4, value);
+        report("power-down clears cfg_err", value[14] == 1'b0, $sformatf("%h", value));
+        write_register(3'd0, 32'd3);
+        program_channel(1842.0, 1'b1);
+        start(1'b1);
+        read_register(3'd4, value);
+        report("start clears cfg_err", value[14] == 1'b0, $sformatf("%h", value));
+        wait_for_calibration(6000, cycles);
+        wait_for_lock(3000, cycles);
+        report("good start after a refused one", cal_done && locked, "");
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

@@ -24,6 +24,8 @@ module lock_detect_tb;
     logic        rst_n;
     logic        closed = 1'b0;
     logic        clear = 1'b0;
+    logic        rail = 1'b0;
+    logic        rail_synced;
     logic [10:0] settle = 11'(SETTLE);
     logic [3:0]  gray, sampled, delta;
     logic        slip, locked, lost;
@@ -34,8 +36,12 @@ module lock_detect_tb;
         .clk(ref_clk), .rst_n(rst_n), .d(gray), .q(sampled)
     );
 
+    lifsynth_sync #(.WIDTH(1), .STAGES(2)) rail_sync (
+        .clk(ref_clk), .rst_n(rst_n), .d(rail), .q(rail_synced)
+    );
+
     lifsynth_lock_detect #(.WIDTH(4)) dut (
-        .clk(ref_clk), .rst_n(rst_n), .div_gray(sampled), .closed(closed), .clear(clear),
+        .clk(ref_clk), .rst_n(rst_n), .div_gray(sampled), .closed(closed), .rail(rail_synced), .clear(clear),
         .settle(settle), .delta(delta), .slip(slip), .locked(locked), .lost(lost)
     );
 
@@ -160,6 +166,26 @@ module lock_detect_tb;
                          locked));
     endtask
 
+    task automatic clear_lost();
+        clear = 1'b1;
+        @(posedge ref_clk);
+        #0.5;
+        clear = 1'b0;
+    endtask
+
+    // The rail flag rises between clock edges, as an asynchronous input does.
+    // locked and lost must follow it within three reference cycles.
+    task automatic rail_latency(input string label);
+        realtime raised;
+        @(posedge ref_clk);
+        #3.3;
+        raised = $realtime;
+        rail = 1'b1;
+        while ((locked || !lost) && $realtime - raised < 10.0 * REFERENCE_NS) #0.1;
+        report({"rail ", label}, !locked && lost && ($realtime - raised) <= 3.0 * REFERENCE_NS,
+               $sformatf("locked low and lost after %.2f reference cycles", ($realtime - raised) / REFERENCE_NS));
+    endtask
+
     int cycles, slips, locked_cycles;
 
     initial begin
@@ -250,6 +276,11 @@ module lock_detect_tb;
         dither_ns = 0.0;
         repeat (4) @(posedge ref_clk);
 
+        // A loop that keeps slipping after the wait has lost lock, although
+        // it never had it.
+        report("slipping after the wait sets lost", lost, $sformatf("lost %b", lost));
+        clear_lost();
+
         // slip in the last 500 cycles of the wait: lock waits for 564 clean cycles
         close_loop();
         repeat (SETTLE - 100) @(posedge ref_clk);
@@ -300,6 +331,70 @@ module lock_detect_tb;
         // open loop never locks
         count_slips(3000, slips, locked_cycles);
         report("open loop", locked_cycles == 0, $sformatf("locked %0d of 3000 cycles", locked_cycles));
+        clear_lost();
+
+        // rail flag while locked, integer and fractional
+        close_loop();
+        cycles_to_lock(3000, cycles);
+        rail_latency("while locked");
+        count_slips(2000, slips, locked_cycles);
+        report("rail holds locked low", locked_cycles == 0 && slips == 0,
+               $sformatf("locked %0d of 2000 cycles at the rail, %0d slips", locked_cycles, slips));
+        rail = 1'b0;
+        cycles_to_lock(3000, cycles);
+        report("relock after the rail", cycles >= 564 && cycles <= 568 && lost,
+               $sformatf("locked %0d cycles after the rail fell (564 needed), lost %b", cycles, lost));
+        open_loop();
+        clear_lost();
+
+        dither_ns = 1.1;
+        close_loop();
+        cycles_to_lock(3000, cycles);
+        rail_latency("while locked, fractional");
+        rail = 1'b0;
+        open_loop();
+        clear_lost();
+        dither_ns = 0.0;
+
+        // rail from closure on: no lock, and lost once the wait is over
+        rail = 1'b1;
+        close_loop();
+        repeat (SETTLE - 10) @(posedge ref_clk);
+        #0.5;
+        report("rail in the wait leaves lost low", !lost && !locked, $sformatf("lost %b locked %b", lost, locked));
+        count_slips(6000, slips, locked_cycles);
+        report("rail from closure", locked_cycles == 0 && lost && slips == 0,
+               $sformatf("locked %0d of 6000 cycles, lost %b, %0d slips", locked_cycles, lost, slips));
+        open_loop();
+        rail = 1'b0;
+        clear_lost();
+
+        // a rail pulse late in the wait restarts the slip-free count
+        close_loop();
+        repeat (SETTLE - 100) @(posedge ref_clk);
+        #3.3;
+        rail = 1'b1;
+        repeat (20) @(posedge ref_clk);
+        #3.3;
+        rail = 1'b0;
+        cycles_to_lock(3000, cycles);
+        report("rail late in the wait", cycles >= 564 && cycles <= 568 && !lost,
+               $sformatf("locked %0d cycles after the rail fell (564 needed), lost %b", cycles, lost));
+        open_loop();
+
+        // the flag means nothing while the loop is open
+        rail = 1'b1;
+        repeat (100) @(posedge ref_clk);
+        #0.5;
+        report("rail with the loop open", !lost && !locked,
+               $sformatf("lost %b locked %b", lost, locked));
+        rail = 1'b0;
+        repeat (4) @(posedge ref_clk);
+        close_loop();
+        cycles_to_lock(3000, cycles);
+        report("lock after an open-loop rail", cycles >= SETTLE + 64 && cycles <= SETTLE + 67,
+               $sformatf("locked %0d cycles after closure", cycles));
+        open_loop();
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
