@@ -1,5 +1,6 @@
 #include "cli.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <exception>
@@ -206,6 +207,32 @@ int run_figures(const std::vector<std::string>& arguments, std::ostream& out)
     out << "bw_low_mhz = " << (complete ? worst.bandwidth_low.value / 1e6 : 0.0) << "\n";
     out << "bw_high_mhz = " << worst.bandwidth_high.value / 1e6 << "\n";
     out << std::setprecision(2) << "pm_deg = " << (complete ? worst.phase_margin_low.value : 0.0) << "\n";
+
+    // settled vint against the rail flag's thresholds, over every calibrated channel
+    double vint_low = parameters.vint_max;
+    double vint_high = parameters.vint_min;
+    double vint_low_channel = 0.0;
+    double vint_high_channel = 0.0;
+    for (const ChannelResult& result : both) {
+        if (!result.calibration.done || std::isnan(result.point.vint))
+            continue;
+        if (result.point.vint < vint_low) {
+            vint_low = result.point.vint;
+            vint_low_channel = result.frequency;
+        }
+        if (result.point.vint > vint_high) {
+            vint_high = result.point.vint;
+            vint_high_channel = result.frequency;
+        }
+    }
+    const double rail_clearance = std::min(vint_low - (parameters.vint_min + rail_margin),
+                                           parameters.vint_max - rail_margin - vint_high);
+    out << std::setprecision(4);
+    out << "vint_settled_low_v = " << vint_low << "\n";
+    out << "vint_settled_low_channel_mhz = " << mhz(vint_low_channel) << "\n";
+    out << "vint_settled_high_v = " << vint_high << "\n";
+    out << "vint_settled_high_channel_mhz = " << mhz(vint_high_channel) << "\n";
+    out << "rail_clearance_mv = " << (complete ? rail_clearance * 1e3 : 0.0) << "\n";
 
     // cal_fail and lock of the cold starts, one a channel (DR-8)
     const ChannelFailures failures = channel_failures(cold);

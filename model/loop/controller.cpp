@@ -23,6 +23,7 @@ Controller::Controller()
     top_ = std::make_unique<Vlifsynth_ctrl>(&shared_context(), "ctrl");
     top_->ref_clk = 0;
     top_->div_clk = 0;
+    top_->vint_rail = 0;
     top_->rst_n = 1;
     top_->addr = 0;
     top_->write = 0;
@@ -65,6 +66,12 @@ void Controller::divider(bool level)
     top_->div_clk = level ? 1 : 0;
     top_->eval();
     update();
+}
+
+void Controller::rail(bool flagged)
+{
+    top_->vint_rail = flagged ? 1 : 0;
+    top_->eval();
 }
 
 std::uint32_t Controller::read(int address)

@@ -38,6 +38,7 @@ constexpr int kv = 6;
 constexpr std::uint32_t mode_integer = 1;
 constexpr std::uint32_t mode_fractional = 2;
 constexpr std::uint32_t start = 4;
+constexpr std::uint32_t status_cfg_err = 1u << 14;
 
 constexpr std::uint32_t force_band(int band) { return static_cast<std::uint32_t>(band) | (1u << 4); }
 constexpr std::uint32_t force_trim(int code) { return (static_cast<std::uint32_t>(code) << 5) | (1u << 11); }
@@ -53,6 +54,8 @@ public:
     void reset(bool asserted);
     void reference(bool level);
     void divider(bool level);
+    // The integrator's rail flag, asynchronous to both clocks
+    void rail(bool flagged);
 
     // Written on the next rising reference edge, one a cycle
     void write(int address, std::uint32_t value) { writes_.emplace_back(address, value); }

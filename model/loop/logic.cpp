@@ -281,6 +281,107 @@ Verdict forced_out_of_reach(const LoopParameters& p)
     return verdict;
 }
 
+// Highest frequency of a band, with vint at its rail and vprop as high as the
+// proportional pump can drive it, seen in a run whose channel lies far above
+double band_top(const LoopParameters& p, int band)
+{
+    Loop loop(p);
+    loop.write(reg::force, reg::force_band(band));
+    loop.run_cycles(4);
+    program(loop, channel_of(p.curve(band).at(p.vint_max) + 30e6, p.fref), true);
+    const double start = started(loop);
+    loop.run_until(start + 30e-6);
+    double vprop = loop.vprop();
+    loop.run_until(start + 60e-6, [&] {
+        vprop = std::max(vprop, loop.vprop());
+        return false;
+    });
+    return p.vco_frequency(band, p.vint_max, vprop);
+}
+
+Verdict short_at_rails(const LoopParameters& p)
+{
+    // The band whose v_mid frequency lies 35 MHz under 1842 MHz reaches about
+    // 1842 MHz with vint and vprop at their rails. Below that top, vprop alone
+    // holds the channel with a large phase offset. 1.25 MHz above it the VCO
+    // falls about 1.4 MHz short, since vprop leaves its rail in every slip, and
+    // the slips come over 1000 cycles apart.
+    const int forced = nearest_band(p, 1842.0e6 - 35e6);
+    const Channel channel = channel_of(band_top(p, forced) + 1.25e6, p.fref);
+    const double target = channel.ratio() * p.fref;
+
+    Loop loop(p);
+    loop.write(reg::force, reg::force_band(forced));
+    loop.run_cycles(4);
+    program(loop, channel, true);
+    const double start = started(loop);
+    Watch watch;
+    run_watched(loop, start + 100e-6, watch, [&] { return loop.outputs().close; });
+    const double closed = loop.time();
+    const std::uint32_t settle = loop.read(reg::settle);
+    run_watched(loop, closed + (settle + 64) * loop.reference_period(), watch);
+
+    // after the settle wait: mean frequency, rail and vprop
+    const double phase = loop.phase();
+    const double since = loop.time();
+    long cycles = 0;
+    long off_rail = 0;
+    double vprop_sum = 0.0;
+    run_watched(loop, start + 100e-6, watch, [&] {
+        ++cycles;
+        off_rail += !loop.vint_at_rail();
+        vprop_sum += loop.vprop();
+        return false;
+    });
+    const double short_by = target - (loop.phase() - phase) / (loop.time() - since);
+    const double slip_interval = channel.ratio() * p.fref / short_by;
+    const ControlOutputs& out = loop.outputs();
+
+    Verdict verdict;
+    verdict.pass = watch.close_rises == 1 && watch.lock_rises == 0 && !out.locked && out.lost && cycles >= 3000
+                   && off_rail == 0 && short_by >= 1e6 && short_by <= 2e6;
+    verdict.detail = "band " + std::to_string(forced) + ", " + format(target / 1e6, 3) + " MHz, VCO "
+                     + format(short_by / 1e6) + " MHz short (a slip every " + format(slip_interval, 0)
+                     + " cycles) over " + std::to_string(cycles) + " cycles after the settle wait, vint off its rail in "
+                     + std::to_string(off_rail) + ", mean vprop " + format(vprop_sum / std::max(cycles, 1L), 3)
+                     + " V; locked " + std::to_string(watch.lock_rises) + " times, lost " + std::to_string(out.lost);
+    return verdict;
+}
+
+// A start the divider cannot follow, written to a loop locked at 1842.0 MHz
+Verdict refused_start(const LoopParameters& p, int integer, std::uint32_t ctrl)
+{
+    Loop loop(p);
+    const double lock = lock_from_cold(loop, channel_of(1842.0e6, p.fref), true);
+    loop.write(reg::integer, static_cast<std::uint32_t>(integer));
+    loop.write(reg::ctrl, ctrl);
+    const double start = started(loop);
+    loop.run_cycles(4);
+    Watch watch(loop.outputs());
+    int p_low = loop.outputs().p;
+    int p_high = p_low;
+    int loaded_low = loop.controller().loaded_integer();
+    int loaded_high = loaded_low;
+    run_watched(loop, start + twenty_us, watch, [&] {
+        p_low = std::min(p_low, loop.outputs().p);
+        p_high = std::max(p_high, loop.outputs().p);
+        loaded_low = std::min(loaded_low, loop.controller().loaded_integer());
+        loaded_high = std::max(loaded_high, loop.controller().loaded_integer());
+        return false;
+    });
+    const bool error = (loop.read(reg::status) & reg::status_cfg_err) != 0;
+    const ControlOutputs& out = loop.outputs();
+    Verdict verdict;
+    verdict.pass = lock > 0.0 && error && watch.close_rises == 0 && watch.lock_rises == 0 && !out.close
+                   && !out.locked && !out.en && p_low >= 8 && p_high <= 31 && loaded_low >= 8 && loaded_high <= 31;
+    verdict.detail = "locked " + format(lock * 1e6) + " us, then cfg_err " + std::to_string(error) + ", en "
+                     + std::to_string(out.en) + ", loop closed " + std::to_string(watch.close_rises)
+                     + " times and locked " + std::to_string(watch.lock_rises) + " times in 20 us, p "
+                     + std::to_string(p_low) + " to " + std::to_string(p_high) + ", divider's INT "
+                     + std::to_string(loaded_low) + " to " + std::to_string(loaded_high);
+    return verdict;
+}
+
 }  // namespace
 
 int run_logic(const std::vector<std::string>& arguments, std::ostream& out)
@@ -301,6 +402,10 @@ int run_logic(const std::vector<std::string>& arguments, std::ostream& out)
         {"0.95 of a step below a band", [&] { return near_band_step(p, middle, -1); }},
         {"hop up the band and back", [&] { return hop_and_back(p); }},
         {"forced band out of reach", [&] { return forced_out_of_reach(p); }},
+        {"1 to 2 MHz short at both rails", [&] { return short_at_rails(p); }},
+        {"INT 10 in fractional mode", [&] { return refused_start(p, 10, reg::mode_fractional | reg::start); }},
+        {"INT 28 in fractional mode", [&] { return refused_start(p, 28, reg::mode_fractional | reg::start); }},
+        {"mode 3", [&] { return refused_start(p, 17, 3 | reg::start); }},
     };
 
     int failures = 0;

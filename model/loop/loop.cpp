@@ -61,6 +61,12 @@ double Loop::tank(const Vector& x) const
 
 double Loop::frequency() const { return running_ ? tank(x_) : 0.0; }
 
+bool Loop::vint_at_rail() const
+{
+    const double v = vint();
+    return v < parameters_.vint_min + rail_margin || v > parameters_.vint_max - rail_margin;
+}
+
 double Loop::tap() const
 {
     switch (controller_.outputs().vpre_sel) {
@@ -313,6 +319,7 @@ bool Loop::run_until(double limit, const std::function<bool()>& done)
             }
         } else if (next == next_rise_) {
             const ControlOutputs before = controller_.outputs();
+            controller_.rail(vint_at_rail());
             controller_.reference(true);
             ++reference_edges_;
             next_rise_ += period_;

@@ -32,6 +32,9 @@ struct LoopOptions {
 // Largest Kv offset, in counts, that fits the window at one count per 50 cycles
 constexpr int kv_offset_limit = 8;
 
+// The rail flag is high while vint lies within this of either end of its range
+constexpr double rail_margin = 0.05;
+
 // Taken at every rising reference edge
 struct CycleSample {
     double time = 0.0;
@@ -69,6 +72,7 @@ public:
     const Vector& state() const { return x_; }
     double vint() const { return filter_.vint(x_); }
     double vprop() const { return parameters_.vcm + x_[s_vprop]; }
+    bool vint_at_rail() const;
 
     // An extra divider output edge after the next one
     void inject_divider_edge(double after);

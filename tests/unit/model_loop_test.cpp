@@ -1,4 +1,5 @@
 #include <cmath>
+#include <utility>
 #include <vector>
 
 #include "check.hpp"
@@ -70,6 +71,21 @@ test::Register held_divider("model loop: divider period with the loop held", [](
     const double expected = 8.0 / p.tuning[8].at(p.v_mid);
     check.near(period / expected, 1.0, 1e-9, "period of ratio 8 at band 8 and v_mid");
     check.near(edges[n - 1].ratio, 8.0, 0.0, "calibration ratio");
+});
+
+test::Register rail_flag("model loop: rail flag within 50 mV of either end of vint", [](test::Checker& check) {
+    const LoopParameters p = nominal();
+    // unequal distances from both ends, inside and outside the margin
+    for (const auto& [preset, flagged] : std::vector<std::pair<double, bool>>{
+             {0.27, true}, {0.32, false}, {0.6, false}, {0.88, false}, {0.93, true}}) {
+        LoopOptions options;
+        options.preset = preset;
+        Loop loop(p, options);
+        loop.write(reg::force, reg::force_band(8) | (1u << 12) | (1u << 14) | (1u << 17));
+        loop.run_until(4e-6);
+        check.near(loop.vint(), preset, 1e-6, "vint held at " + std::to_string(preset));
+        check(loop.vint_at_rail() == flagged, "flag at " + std::to_string(preset) + " V");
+    }
 });
 
 test::Register closed_lock("model loop: cold start locks on its channel", [](test::Checker& check) {
