@@ -22,6 +22,7 @@ The submodules each have their own file in rtl/, and rtl/lifsynth_ctrl.f lists t
 | ref_clk | in | | 104 MHz reference, 50 ± 15% duty |
 | rst_n | in | async | reset, active low, released through a two-flop synchroniser in each domain |
 | div_clk | in | | divider output, one rising edge per divider cycle |
+| vint_rail | in | async | high while vint lies within 50 mV of either end of its range, through a two-flop synchroniser |
 | addr[2:0], write, wdata[31:0] | in | ref | register port, written on the rising edge when write is high |
 | rdata[31:0] | out | ref | register at addr, combinational |
 | en | out | ref | analog enable |
@@ -33,22 +34,24 @@ The submodules each have their own file in rtl/, and rtl/lifsynth_ctrl.f lists t
 | p[4:0] | out | div | divider ratio, from a register clocked by div_clk |
 | locked, lost, cal_done, cal_fail | out | ref | status |
 
-The port list is the one that the C++ model will wrap. No port was added.
+The C++ model wraps this port list. vint_rail comes from a window comparator on vint, which is not built yet. The model computes the flag from its own vint.
 
 ## Registers
 
 | Address | Name | Bits | Reset | Access | Meaning |
 |---|---|---|---|---|---|
-| 0 | CTRL | [1:0] mode, [2] start | 0 | read/write, start reads 0 | mode 0 power-down, 1 integer, 2 fractional (3 is taken as 0). Writing start = 1 with mode 1 or 2 starts the sequence. |
-| 1 | INT | [4:0] | 17 | read/write | integer part of N, 8 to 31 in integer mode and 11 to 27 in fractional mode, so that p stays within the divider's range |
+| 0 | CTRL | [1:0] mode, [2] start | 0 | read/write, start reads 0 | mode 0 power-down, 1 integer, 2 fractional. Writing start = 1 with mode 1 or 2 starts the sequence. Writing mode 3 powers down and sets cfg_err. |
+| 1 | INT | [4:0] | 17 | read/write | integer part of N, 8 to 31 in integer mode and 11 to 27 in fractional mode, so that p stays within the divider's range. A start with INT outside this range powers down and sets cfg_err. |
 | 2 | FRAC | [23:0] | 0 | read/write | fractional part of N in units of 2^-24, ignored in integer mode |
 | 3 | SETTLE | [10:0] | 1150 | read/write | wait after loop closure before lock may be declared, in reference cycles |
-| 4 | STATUS | [0] locked, [1] lost, [2] cal_done, [3] cal_fail, [7:4] band, [13:8] trim | | read only | flags and the band and trim codes on the outputs |
+| 4 | STATUS | [0] locked, [1] lost, [2] cal_done, [3] cal_fail, [7:4] band, [13:8] trim, [14] cfg_err | | read only | flags and the band and trim codes on the outputs |
 | 5 | FORCE | see below | 0 | read/write | test overrides |
 | 6 | KV | [10:0] count at v_lo, [26:16] count at v_hi | 0 | read only | the last Kv counts |
 | 7 | | | | | reads 0 |
 
 SETTLE has 11 bits, because 1150 does not fit in 10. INT and FRAC are taken when start is written, so they can be changed at any time without disturbing a running loop.
+
+The modulator adds −3 to +4 to INT in fractional mode and nothing in integer mode, and the divider takes 8 to 31. A start whose INT would leave that range (for example INT 10 in fractional mode, where p could reach 7, or INT 28, where it could reach 32 and wrap to 0 in five bits) is refused. The same applies to any write of mode 3, with or without start. The logic then acts as for a power-down write and sets cfg_err. The ratio registers keep the last accepted channel, so the divider is never handed the bad one. cfg_err is cleared by the next accepted start or by a mode 0 write.
 
 | FORCE bits | Meaning |
 |---|---|
@@ -60,7 +63,7 @@ With the band forced, the sequencer skips the band search and does not judge rea
 
 ## Sequence
 
-A start from power-down, from a failure or from a calibration that has not measured Kv yet is a cold start. A start once Kv has been measured (while the loop runs, during a hop, or in the trim phase of a cold start) is a hop. Power-down (a CTRL write with mode 0 or 3) takes effect on the next cycle and drops every analog control.
+A start from power-down, from a failure or from a calibration that has not measured Kv yet is a cold start. A start once Kv has been measured (while the loop runs, during a hop, or in the trim phase of a cold start) is a hop. Power-down (a CTRL write with mode 0, or a refused start) takes effect on the next cycle and drops every analog control.
 
 | Phase | Cycles | Time | en | hold | vpre_sel | close | p | band |
 |---|---|---|---|---|---|---|---|---|
@@ -118,9 +121,13 @@ level_cal is the unrounded level of the last Kv measurement and log2(N_cal) is k
 
 While the loop is closed, the step of the sampled divider count is exactly one per reference cycle. Any other step means that the difference between the reference and divider counts has changed, and that is a slip. Sampling on the falling edge keeps the sample 4.8 ns away from the edges that the loop aligns, so the modulator's ±1.1 ns on the divider edge never changes the sample (DR-6). With a duty cycle of 35% the margin is still 2.3 ns.
 
-lifsynth_lock_detect counts the cycles since closure and the slip-free cycles since the last slip. locked asserts once the settle wait and 64 further cycles have passed and no slip has occurred in the last 500 cycles of the wait or since (DR-7, R2-3). With the default SETTLE of 1150 that needs 564 slip-free cycles, and with SETTLE below 500 the whole wait must be slip-free. A slip while locked drops locked and sets lost, which stays set until the next start or power-down. locked may assert again after another 564 clean cycles. locked and lost follow a slip by at most three reference cycles (two falling edges to pass the synchroniser and the rising edge that acts on it).
+lifsynth_lock_detect counts the cycles since closure and the clean cycles since the last slip or rail. locked asserts once the settle wait and 64 further cycles have passed and no slip has occurred in the last 500 cycles of the wait or since (DR-7, R2-3). With the default SETTLE of 1150 that needs 564 clean cycles, and with SETTLE below 500 the whole wait must be clean. A slip while locked drops locked and sets lost. A slip after the settle wait also sets lost when locked never rose, so a loop that fails to lock shows it rather than leaving locked low with nothing else to read. lost stays set until the next start or power-down, and it is held clear while the sequencer has the loop open, because close stays high for a cycle after a start. locked may assert again after another 564 clean cycles. locked and lost follow a slip by at most three reference cycles (two falling edges to pass the synchroniser and the rising edge that acts on it).
 
-A loop that runs off frequency slips once every 104 MHz·N/Δf reference cycles. Up to about 3.3 MHz of VCO error at N = 17.7 the slips come more than 564 cycles apart, so such a loop can show locked between two slips and then lost. A cycle counter cannot tell that error from lock in 5 µs, and the loop's own settling within the wait is what rules it out in normal operation.
+A loop that runs off frequency slips once every 104 MHz·N/Δf reference cycles. Up to about 3.3 MHz of VCO error at N = 17.7 the slips come more than 564 cycles apart, so the slip count alone would show locked between two slips (DR-31). Such an error can only persist with vint at a rail, since the integrator would otherwise remove it. The rail flag covers that case. vint_rail is high while vint lies below 0.30 V or above vdd − 0.30 V, that is within 50 mV of the 0.25 V to vdd − 0.25 V range that the op-amp can drive. It is asynchronous, so it passes a two-flop synchroniser on the rising reference edge. While the synchronised flag is high and the loop is closed, every cycle counts as a slip. locked is held low, the clean count restarts, and lost is set under the same rule as for a slip. After the flag falls, locked needs another 564 clean cycles. The flag is ignored while the loop is open, where the presets at v_lo and v_hi may sit near the thresholds.
+
+The thresholds sit 50 mV inside the range, so that a comparator offset of a few tens of millivolts still sees a pinned vint, and far enough from where vint settles. `lifsynth_model figures` prints the settled vint of every channel with the band that the logic chose, after cold starts and after hops, and the smallest distance to a threshold (rail_clearance_mv). On the vco bench's tuning tables (schematic, `signoff sim` at each corner, with the nominal parameter file's other values) every channel settles with vint between 0.501 and 0.700 V at tt, 0.453 and 0.663 V at slow and 0.538 and 0.729 V at fast, which leaves 200, 153 and 231 mV to the nearest threshold. At the crossings the vint of 1842 MHz ranges from 0.513 to 0.757 V (doc/crossings.md). No channel failed to lock in those sweeps.
+
+Note that a VCO short at the rail of vint does not always slip. vprop can still hold a channel up to about 13 MHz above what vint alone reaches (nominal set), because the proportional path then acts as a type-1 loop with a static phase offset of up to about 1.1 ns. The rail flag keeps locked low in that state as well.
 
 ## Divider domain and clock crossings
 
@@ -132,12 +139,12 @@ The flow needs these exceptions, which are not written yet:
 |---|---|
 | ratio registers to the divider domain's copy | max delay of one divider period at ratio 8 (3.5 ns) |
 | Gray register to the first falling-edge sampler | max delay well under one divider period, so that only one bit is in flight |
-| toggle and reset into their synchronisers | asynchronous |
+| toggle, reset and vint_rail into their synchronisers | asynchronous |
 | falling-edge sampler to the rising-edge slip logic | half a reference cycle (3.4 ns at 35% duty), a real path |
 
 The divider domain must be timed at 282 MHz, the ratio-8 calibration rate. The MASH's three cascaded 24-bit adders are then its longest path, although the accumulators are held cleared during calibration. If that path misses, the flow can time the modulator at the fractional rate in a mode of its own.
 
-Yosys (generic cells, `make ctrl-synth`) gives 5412 cells for the whole block, flattened, with 639 flip-flops. The divider domain on its own is 641 cells (122 flip-flops), and the reference domain is the rest, about 4770 cells, of which the log unit and the trim take about 2200.
+Yosys (generic cells, `make ctrl-synth`) gives 5403 cells for the whole block, flattened, with 642 flip-flops. The divider domain on its own is 641 cells (122 flip-flops), and the reference domain is the rest, about 4760 cells, of which the log unit and the trim take about 2200.
 
 ## Tests
 
@@ -146,12 +153,12 @@ Yosys (generic cells, `make ctrl-synth`) gives 5412 cells for the whole block, f
 | Testbench | Checks | Result |
 |---|---|---|
 | gray_sync_tb | Gray steps of one bit, synchroniser latency on either edge, reset values, a Gray count sampled across clocks within one count of f·T | 13 passed |
-| lock_detect_tb | lock at SETTLE + 64 in integer mode, fractional lock with ±1.1 ns of dither at 35, 50 and 65% duty held for 20 µs, an extra or a missing divider edge giving lost within three cycles, a slip every 74 cycles (and a steady offset with that period) never locking in 20000 cycles, a slip late in the wait, a short wait, relock after a loss | 22 passed |
+| lock_detect_tb | lock at SETTLE + 64 in integer mode, fractional lock with ±1.1 ns of dither at 35, 50 and 65% duty held for 20 µs, an extra or a missing divider edge giving lost within three cycles, a slip every 74 cycles (and a steady offset with that period) never locking in 20000 cycles and setting lost, a slip late in the wait, a short wait, relock after a loss; the rail flag while locked (locked low and lost within three cycles, integer and fractional), held for 2000 cycles, from closure on (no lost within the wait, lost after it), a pulse late in the wait, with the loop open, and relock 564 cycles after it falls | 32 passed |
 | band_search_tb | targets 0.95 of a step from a band's count both ways, ties, both ends of the range, the trials and their stored counts, all 376 channels on a table with uneven steps | 15 passed |
 | trim_tb | log2 against $ln, trim codes on four spans, unequal spans in both orders, counts that do not rise, clamping, hop direction, a 200-channel scan up and one hop back, five full-band hops | 19 passed |
-| ctrl_tb | registers and FORCE, cold start at 1842.0 MHz (band, trim, Kv·Icp within 7%, p = 8 in every window, counts against f·T, lock time), 20 µs of fractional lock, hops up and back, an extra divider cycle, integer mode, power-down, a channel no band reaches, a band forced 25 MHz below the channel, a start during calibration | 33 passed |
+| ctrl_tb | registers and FORCE, cold start at 1842.0 MHz (band, trim, Kv·Icp within 7%, p = 8 in every window, counts against f·T, lock time), 20 µs of fractional lock, hops up and back, an extra divider cycle, integer mode, the rail flag while locked, power-down, a channel no band reaches, a band forced 25 MHz below the channel (lost set), band 6 forced 1.5 MHz short of the channel at its rail (never locked in 6000 cycles after the wait, lost set), a start during calibration, refused starts (INT 28 fractional from lock, INT 10 fractional, INT 7 integer, mode 3: cfg_err, power-down, no sequence in 3000 cycles, p never under 8 and no ratio out of range sent to the divider), cfg_err cleared by power-down and by a start | 50 passed |
 | ctrl_reset_tb | unknown output bits in and after reset (signoff bench reset) | unknowns = 0 |
 
-The reset test (tests/rtl/reset_test.sh) holds rst_n low for 2 µs with every input driven and both clocks running, releases it, programs a fractional cold start, asserts reset again in mid-sequence, then runs an integer start, a hop and power-down. It samples every output bit just after each edge of both clocks and prints the number of bits that were ever x or z. `signoff sim signoff/lifsynth.toml reset` gave unknowns = 0. A copy of the logic with the reset of the trial band removed gave 8 (the band outputs and their STATUS bits), which shows that the test sees a missing reset.
+The reset test (tests/rtl/reset_test.sh) holds rst_n low for 2 µs with every input driven and both clocks running, releases it, programs a fractional cold start, asserts reset again in mid-sequence, then writes two refused starts (INT 28 in fractional mode and mode 3) and runs an integer start, a hop and power-down. vint_rail pulses high for 0.29 µs every 2 µs, unrelated to either clock. It samples every output bit just after each edge of both clocks and prints the number of bits that were ever x or z. `signoff sim signoff/lifsynth.toml reset` gave unknowns = 0, and so does `bash tests/rtl/reset_test.sh build/rtl` with the rail flag and cfg_err in. A copy of the logic with the reset of the trial band removed gave 8 (the band outputs and their STATUS bits), which shows that the test sees a missing reset.
 
-The logic bench, which closes the logic's loops around the C++ model (rows logic_bench and logic_cases), is described in doc/model.md. Its cases do not yet include a sweep of every channel at every corner (DR-8) or Kv counts forced two counts off (DR-10). The logic has not been through the OpenROAD flow yet.
+The logic bench, which closes the logic's loops around the C++ model (rows logic_bench and logic_cases), is described in doc/model.md. Four of its 14 cases cover the rail flag and refused starts. In "1 to 2 MHz short at both rails" the band whose v_mid frequency lies 35 MHz under 1842 MHz is forced (band 5 in the nominal set). A first run with the channel 30 MHz above its top finds the highest vprop that the pump reaches, and the channel is placed 1.25 MHz above the frequency at that vprop with vint at its rail. The VCO then runs 1.39 MHz short on average, with a slip about every 1320 cycles, and over the 7678 cycles after the settle wait locked never asserts, vint stays at its rail and lost is set. In a copy of the model whose logic always sees the flag low, the same case failed with locked asserted 6 times, which shows that the flag and not the slip count is what holds it low. The three refused starts (INT 10 and INT 28 in fractional mode, mode 3) are written to a loop locked at 1842.0 MHz, and each must set cfg_err, power down, keep the loop open and locked low for 20 µs, and keep p and the divider domain's INT within 8 to 31. Its cases do not yet include a sweep of every channel at every corner (DR-8) or Kv counts forced two counts off (DR-10). The logic has not been through the OpenROAD flow yet.

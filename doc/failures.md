@@ -371,3 +371,11 @@ In the first crossings run a note that ngspice wrote to stderr landed in the mid
 ### A short record matched the modulator twice
 
 The model's comparison with the 1.0 µs whole transistor run at tt stopped, because the run's 99 divider codes appeared at cycles 10 and 114 of the modulator's first 4096. FRAC at 1842.0 MHz lies within half an LSB of 37/52 of 2^24, so the sequence repeats every 104 cycles for a long time, and a search over 4096 cycles only separates records longer than about 2 µs. The search length is now an option of `lifsynth_model compare` (--search-cycles, 4096 by default), and a run that closes soon after the modulator's reset, as the whole transistor run does about 13 cycles after it, is searched over 64 cycles.
+
+### Rail case held by vprop alone
+
+The first version of the logic bench's case for DR-31 placed the channel 1.5 MHz above the mean frequency of the forced band, measured in a run with the channel 30 MHz away. The loop then held the channel with no slip (0.01 MHz short), with vint at its rail and vprop at 1.03 V. With vint pinned, the proportional path alone is a type-1 loop, and it holds the channel with a static phase offset. In the far run the fast slips had kept vprop off its top for part of every cycle, so its mean frequency was too low a reference. The case now places the channel 1.25 MHz above the frequency at the highest vprop that the pump reaches in that run, and the VCO falls 1.39 MHz short.
+
+### lost set again in the cycle after a start
+
+With the rail flag in, ctrl_tb found lost already set before its extra-edge check. The testbench moves its VCO to the new channel as soon as INT is written, so before a hop the loop sat at a rail for a few cycles. The start cleared lost, but close is registered and stays high for one cycle after the start, and the detector set lost again in that cycle. Any slip in that cycle would have done the same. lost is now held clear whenever the sequencer is not in its closed state.
