@@ -2,6 +2,7 @@
 # Loop bench at one corner: band search, oscillator fit, settling run, ten cycles
 set -euo pipefail
 root=$PWD
+bench_start=$SECONDS
 . benches/lib/spice_env.sh
 . benches/lib/lock_judge.sh
 . benches/lib/compare_params.sh
@@ -11,12 +12,11 @@ work=${SIGNOFF_DIR:-${LIFSYNTH_WORK:-$root/build/loop/$corner}}
 mkdir -p "$work"
 
 # Decks with a tank step at tstep, the step of the ten cycles, and every fit is made
-# there (DR-16). The band search reads each band after band_settle or band_trial
-# (DR-17). The fit starts from a settled state and reads its first plateau after
-# fit_settle.
+# there (DR-16). The band search and the fit start every trial settled (DR-17), and
+# the fit reads its first plateau after fit_settle. The divider delay runs at
+# divdelay_step, which agrees with tstep within 2 ps at every corner (doc/loop.md).
 tstep=5e-12
-band_settle=250e-9
-band_trial=120e-9
+divdelay_step=10e-12
 fit_settle=50e-9
 plateau=80e-9
 dvint=0.05
@@ -113,69 +113,84 @@ cpu_minutes() {
     || { echo "no CPU time for $1" >&2; exit 1; }
 }
 
-# fit_oscillator: steps 1 to 3, which write $fit and $work/vcofit_figures.txt
-fit_oscillator() {
-  # 1. band search: four trials at v_mid by successive approximation in one run, then
-  # the nearer of the two counted bands that bracket the target
-  deck bands benches/bands.sp "tstep=10e-12 tsettle=$band_settle ttrial=$band_trial ftarget=$ftarget"
-  awk '$1 ~ /^band_[0-9]+$/ && $2 == "=" { sub(/band_/, "", $1); print $1, $3 }' "$work/bands.log" > "$work/bands.txt"
-  [ "$(wc -l < "$work/bands.txt")" -eq 4 ] || { echo "band search gave $(wc -l < "$work/bands.txt") trials, not 4" >&2; exit 1; }
-  read -r band fband < <(awk -v t=$ftarget '
-    $2 <= t && ($1 > low || low == "") { low = $1; flow = $2 }
-    $2 > t && ($1 < high || high == "") { high = $1; fhigh = $2 }
-    END {
-      if (low == "" && high == "") exit 1
-      if (low == "") { print high, fhigh; exit }
-      if (high == "") { print low, flow; exit }
-      if (t - flow <= fhigh - t) print low, flow; else print high, fhigh
-    }' "$work/bands.txt") || { echo "band search measured nothing" >&2; exit 1; }
-  echo "band = $band"
-
-  # 2. oscillator fit about the channel's vint, from the band's frequency at v_mid and
-  # the plan's Ki of 65 MHz/V
-  vprop0=$(awk -v v=$vdd 'BEGIN { print v / 2 }')
-  vint0=$(awk -v v=$vdd -v f=$fband -v t=$ftarget 'BEGIN {
-    x = v / 2 + (t - f) / 65e6
-    if (x < 0.3) x = 0.3
-    if (x > v - 0.3) x = v - 0.3
-    printf "%.4f", x }')
-  deck vcofit benches/vcofit.sp \
-    "tstep=$tstep band=$band vint0=$vint0 vprop0=$vprop0 dvint=$dvint dvprop=$dvprop tsettle=$fit_settle tplateau=$plateau" \
-    "$root/benches/polyphase_load.spice"
-  tank_peak=$(value tank_peak_v "$work/vcofit.log")
-  tank_cm=$(value tank_cm_v "$work/vcofit.log")
-
-  # 3. divider delay at the tank's swing, taken at least 0.2 ns, a bound below any
-  # path through the CML cell, the retimer and the output stage
-  deck divdelay benches/divdelay.sp "tstep=$tstep ftank=$ftarget tank_peak=$tank_peak tank_cm=$tank_cm" \
-    "$work/mmd.spice"
-  delay_a=$(value div_delay_0 "$work/divdelay.log")
-  delay_b=$(value div_delay_1 "$work/divdelay.log")
-  div_delay=$(awk -v a=$delay_a -v b=$delay_b -v t=$tvco 'BEGIN {
-    if (a - b > 5e-12 || b - a > 5e-12) exit 1
-    d = (a + b) / 2
-    while (d < 0.2e-9) d += t
-    printf "%.4e", d }') || { echo "divider delay differs between edges: $delay_a, $delay_b s" >&2; exit 1; }
-
-  "$measure" vcofit --record "$work/vcofit_record.txt" --tank 'v(vd)' --vint 'v(vint)' --vprop 'v(vprop)' \
-    --iint 'i(vvint)' --iprop 'i(vvprop)' --from "$(awk -v t=$fit_settle 'BEGIN { print t - 30e-9 }')" \
-    --vint0 "$vint0" --vprop0 "$vprop0" --band "$band" --tstep "$tstep" --div-delay "$div_delay" \
-    --target "$ftarget" --out "$fit" | tee "$work/vcofit_figures.txt"
-  echo "div_delay_ns = $(awk -v d=$div_delay 'BEGIN { print d * 1e9 }')"
-  echo "tank_peak_v = $tank_peak"
+# deck_wait JOB NAME: waits for a deck started in the background
+deck_wait() {
+  wait "$1" || { echo "the $2 run failed, see $work" >&2; exit 1; }
 }
 
-# the model's decks of the other blocks, alongside the fit, for the comparison
+# 0. the model's decks of the other blocks, for the comparison and the prediction,
+# two at a time beside the band search and the start of the fit
 model_work=$work/model
 mkdir -p "$model_work"
 ( LIFSYNTH_CORNER=$corner LIFSYNTH_MODEL_WORK=$model_work bash benches/model.sh blocks > "$model_work/blocks.log" 2>&1 ) &
 model_blocks=$!
 
+# 1. band search: four settled trials at v_mid by successive approximation, then
+# the nearer of the two counted bands that bracket the target
+deck bands benches/bands.sp "tstep=10e-12 ftarget=$ftarget"
+awk '$1 ~ /^band_[0-9]+$/ && $2 == "=" { sub(/band_/, "", $1); print $1, $3 }' "$work/bands.log" > "$work/bands.txt"
+[ "$(wc -l < "$work/bands.txt")" -eq 4 ] || { echo "band search gave $(wc -l < "$work/bands.txt") trials, not 4" >&2; exit 1; }
+read -r band fband < <(awk -v t=$ftarget '
+  $2 <= t && ($1 > low || low == "") { low = $1; flow = $2 }
+  $2 > t && ($1 < high || high == "") { high = $1; fhigh = $2 }
+  END {
+    if (low == "" && high == "") exit 1
+    if (low == "") { print high, fhigh; exit }
+    if (high == "") { print low, flow; exit }
+    if (t - flow <= fhigh - t) print low, flow; else print high, fhigh
+  }' "$work/bands.txt") || { echo "band search measured nothing" >&2; exit 1; }
+echo "band = $band"
+
+# 2. oscillator fit about the channel's vint, from the band's frequency at v_mid and
+# the plan's Ki of 65 MHz/V. Its first short runs leave the settled start in
+# vcofit_start.txt, from which the ten cycles and the divider delay start while
+# the fit goes on. A reused fit has its start already.
+vprop0=$(awk -v v=$vdd 'BEGIN { print v / 2 }')
+vint0=$(awk -v v=$vdd -v f=$fband -v t=$ftarget 'BEGIN {
+  x = v / 2 + (t - f) / 65e6
+  if (x < 0.3) x = 0.3
+  if (x > v - 0.3) x = v - 0.3
+  printf "%.4f", x }')
+start_file=$work/vcofit_start.txt
+[ "$reuse" = 1 ] || rm -f "$start_file"
+deck vcofit benches/vcofit.sp \
+  "tstep=$tstep band=$band vint0=$vint0 vprop0=$vprop0 dvint=$dvint dvprop=$dvprop tsettle=$fit_settle tplateau=$plateau" \
+  "$root/benches/polyphase_load.spice" &
+fit_job=$!
+if [ "$reuse" = 1 ]; then
+  deck_wait $fit_job "oscillator fit"
+else
+  while [ ! -s "$start_file" ] && kill -0 $fit_job 2> /dev/null; do sleep 2; done
+fi
+[ -s "$start_file" ] || { wait $fit_job || true; echo "the oscillator fit left no settled start, see $work/vcofit.log" >&2; exit 1; }
+
+# 3. once the model's decks are done: the ten cycles beside the fit, and the
+# divider delay at the tank's settled swing, taken at least 0.2 ns, a bound below
+# any path through the CML cell, the retimer and the output stage
+wait $model_blocks || { tail -20 "$model_work/blocks.log" >&2; echo "the model's block decks failed, see $model_work" >&2; exit 1; }
+( bash benches/cycles.sh run "$start_file" "$work" > "$work/cycles_run.log" 2>&1 ) &
+cycles_job=$!
+tank_peak=$(value tank_peak_v "$start_file")
+tank_cm=$(value tank_cm_v "$start_file")
+deck divdelay benches/divdelay.sp "tstep=$divdelay_step ftank=$ftarget tank_peak=$tank_peak tank_cm=$tank_cm" \
+  "$work/mmd.spice"
+delay_a=$(value div_delay_0 "$work/divdelay.log")
+delay_b=$(value div_delay_1 "$work/divdelay.log")
+div_delay=$(awk -v a=$delay_a -v b=$delay_b -v t=$tvco 'BEGIN {
+  if (a - b > 5e-12 || b - a > 5e-12) exit 1
+  d = (a + b) / 2
+  while (d < 0.2e-9) d += t
+  printf "%.4e", d }') || { echo "divider delay differs between edges: $delay_a, $delay_b s" >&2; exit 1; }
+
+[ "$reuse" = 1 ] || deck_wait $fit_job "oscillator fit"
 fit=$work/fit.txt
-fit_oscillator
-band=$(value band "$fit")
+"$measure" vcofit --record "$work/vcofit_record.txt" --tank 'v(vd)' --vint 'v(vint)' --vprop 'v(vprop)' \
+  --iint 'i(vvint)' --iprop 'i(vvprop)' --from "$(awk -v t=$fit_settle 'BEGIN { print t - 30e-9 }')" \
+  --vint0 "$vint0" --vprop0 "$vprop0" --band "$band" --tstep "$tstep" --div-delay "$div_delay" \
+  --target "$ftarget" --out "$fit" | tee "$work/vcofit_figures.txt"
+echo "div_delay_ns = $(awk -v d=$div_delay 'BEGIN { print d * 1e9 }')"
+echo "tank_peak_v = $tank_peak"
 vpre=$(value vint_preset_v "$work/vcofit_figures.txt")
-div_delay=$(value div_delay_s "$fit")
 awk -F' = ' 'NF == 2 { printf ".param %s=%s\n", $1, $2 }' "$fit" > "$work/fit.param"
 
 # 4. settling run, first open for 60 ns to find the div and reference edges. Everything
@@ -252,18 +267,21 @@ echo "settle_points_per_ref_cycle = $(awk -v c=$tclose -v l=$settle_us -v t=$tre
 
 "${settle_measure[@]}" --trace "$work/lock_trace.txt" --settled "$work/settled.txt"
 
-# 5. ten reference cycles of the whole loop on transistors, started in lock
-bash benches/cycles.sh "$fit" "$work/settled.txt" "$work"
+# 5. the ten cycles against the model's prediction from their own start, once the
+# run beside the settling run is done
+compare_params "$fit" "$model_work/blocks.params" "$vdd" > "$work/compare.params"
+wait $cycles_job || { tail -20 "$work/cycles_run.log" >&2; echo "the ten cycles failed, see $work/cycles" >&2; exit 1; }
+cat "$work/cycles_run.log"
+bash benches/cycles.sh measure "$fit" "$work/compare.params" "$work"
 
 # 6. the model against the settling run, with the other blocks' decks and this bench's
 # oscillator fit: the band's tuning about the fit's vint, its Kp, lags, varactor loads
 # and divider delay. The model's first div edge comes as late as the run's, 250 ps
 # plus the mean quantization phase after the reference.
-wait $model_blocks || { tail -20 "$model_work/blocks.log" >&2; echo "the model's block decks failed, see $model_work" >&2; exit 1; }
-compare_params "$fit" "$model_work/blocks.params" "$vdd" > "$work/compare.params"
 "$model" compare --params "$work/compare.params" --trace "$work/lock_trace.txt" \
   --record "$work/settle_record.txt" --div 'v(div_pfd)' --p 'v(p0),v(p1),v(p2),v(p3),v(p4)' \
   --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --vdd "$vdd" --int $int_ratio --frac $frac \
   --band "$band" --trim 32 --vint "$vpre" --early-ps "$(awk -v q=$quantization 'BEGIN { printf "%.1f", 250 - q * 1e12 }')" \
   --span-us 2 --model-trace "$work/compare_trace.txt" | tee "$work/compare.txt"
 grep -q '^model_error_pct = ' "$work/compare.txt" || { echo "the comparison gave no model_error_pct" >&2; exit 1; }
+echo "loop_wall_min = $(awk -v s=$((SECONDS - bench_start)) 'BEGIN { printf "%.1f", s / 60 }')"

@@ -72,11 +72,12 @@ check_us=${LIFSYNTH_CHECK_US:-1}
 checks=$(awk -v r=$run_us -v c=$check_us 'BEGIN { n = int(r / c); if (n * c < r) n++; print n }')
 
 # the settling run's start: vint where the fit gives the channel at vprop0, the
-# reference 250 ps early
+# reference 250 ps early, the oscillator started where the fit's short runs
+# settled it (at the fit's vint0, a few millivolts away)
 ftarget=$(awk -v n=$int_ratio -v f=$frac -v r=$fref 'BEGIN { printf "%.1f", r * (n + f / 16777216) }')
 vpre=$(fit_vint "$ftarget" "$(field vprop0_v "$fit")")
 echo "vint_preset_v = $vpre"
-whole_loop_settle "$vpre"
+whole_loop_start "$(dirname "$fit")/vcofit_start.txt"
 
 # Lock is judged on the record so far at every check; judge.sh takes the closing
 # time and leaves the verdict in an ngspice script that the control section sources.
@@ -85,8 +86,8 @@ lock_measure=("$measure" lock --record "$work/loop_record.txt" --ref 'v(ref_pfd)
   --int $int_ratio --frac $frac --fref $fref)
 lock_judge_script "$work/judge.sh" "$work/lock.txt" "${lock_measure[@]}" --trace "$work/lock_trace.txt" --start
 
-span=$(awk -v r=$run_us -v l=${LIFSYNTH_LEAD_NS:-90} 'BEGIN { printf "%.6e", (l + 40) * 1e-9 + r * 1e-6 }')
-{ whole_loop_top "$vpre" "$work/settle3.ic"
+span=$(awk -v r=$run_us -v l=${LIFSYNTH_LEAD_NS:-20} 'BEGIN { printf "%.6e", (l + 40) * 1e-9 + r * 1e-6 }')
+{ whole_loop_top "$vpre"
   whole_loop_close "$span"
   cat <<DECK
 echo "closing_s = \$&closing"
@@ -142,7 +143,7 @@ DECK
 closing=$(value closing_s "$work/loop.log")
 value power_mw "$work/loop.log" | sed 's/^/power_mw = /'
 value closed_us "$work/loop.log" | sed 's/^/closed_us = /'
-echo "loop_cpu_min = $(awk -v s=$(cpu_seconds settle0 settle1 settle2 loop) 'BEGIN { printf "%.1f", s / 60 }')"
+echo "loop_cpu_min = $(awk -v s=$(cpu_seconds loop) 'BEGIN { printf "%.1f", s / 60 }')"
 "${lock_measure[@]}" --start "$closing" --trace "$work/lock_trace.txt"
 
 recorded_compare

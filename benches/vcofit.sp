@@ -58,42 +58,47 @@ bcm cm 0 v = (v(outp) + v(outn)) / 2
 .param kick=0.09 ic_cm={0.62*vdd_run} ic_tail=0.32
 .param ic_gp1={vdd_run/2} ic_gn1={vdd_run/2} ic_gp2={vdd_run} ic_gn2={vdd_run}
 .param ic_gp5={0.75*vdd_run} ic_gn5={0.75*vdd_run} ic_tap50={vdd_run/2} ic_tap75={0.75*vdd_run}
-.param ic_b0p=0 ic_b0n=0 ic_b1p=0 ic_b1n=0 ic_b2p=0 ic_b2n=0 ic_b3p=0 ic_b3n=0
+.param ic_b0p=0 ic_b0n=0 ic_b1p=0 ic_b1n=0 ic_b2p=0 ic_b2n=0 ic_b3p=0 ic_b3n=0 ic_tg=0.4
 .ic v(outp)={ic_cm+kick/2} v(outn)={ic_cm-kick/2} v(xvco.tail)={ic_tail}
 .ic v(xvco.gp1)={ic_gp1} v(xvco.gn1)={ic_gn1} v(xvco.gp2)={ic_gp2} v(xvco.gn2)={ic_gn2}
 .ic v(xvco.gp5)={ic_gp5} v(xvco.gn5)={ic_gn5} v(xvco.tap50)={ic_tap50} v(xvco.tap75)={ic_tap75}
 .ic v(xvco.xb0.sp)={ic_b0p} v(xvco.xb0.sn)={ic_b0n} v(xvco.xb1.sp)={ic_b1p} v(xvco.xb1.sn)={ic_b1n}
 .ic v(xvco.xb2.sp)={ic_b2p} v(xvco.xb2.sn)={ic_b2n} v(xvco.xb3.sp)={ic_b3p} v(xvco.xb3.sn)={ic_b3n}
+.ic v(xvco.tg)={ic_tg}
 
 .option method=trap rshunt=1e12
 .save v(vd) v(cm) v(vint) v(vprop) i(vvint) i(vvprop) v(xvco.tail)
 + v(xvco.gp1) v(xvco.gn1) v(xvco.gp2) v(xvco.gn2) v(xvco.gp5) v(xvco.gn5) v(xvco.tap50) v(xvco.tap75)
 + v(xvco.xb0.sp) v(xvco.xb0.sn) v(xvco.xb1.sp) v(xvco.xb1.sn) v(xvco.xb2.sp) v(xvco.xb2.sn)
-+ v(xvco.xb3.sp) v(xvco.xb3.sn)
++ v(xvco.xb3.sp) v(xvco.xb3.sn) v(xvco.tg)
 
 .csparam run_length={tend}
 .csparam window_end={t1}
 .csparam step_limit={tstep}
+.csparam start_vint={vint0}
+.csparam start_band={band}
+.csparam start_vprop={vprop0}
 
 .control
 set num_threads=1
-set nodes = ( xvco.gp1 xvco.gn1 xvco.gp2 xvco.gn2 xvco.gp5 xvco.gn5 xvco.tap50 xvco.tap75 xvco.xb0.sp xvco.xb0.sn xvco.xb1.sp xvco.xb1.sn xvco.xb2.sp xvco.xb2.sn xvco.xb3.sp xvco.xb3.sn )
-set names = ( gp1 gn1 gp2 gn2 gp5 gn5 tap50 tap75 b0p b0n b1p b1n b2p b2n b3p b3n )
+set nodes = ( xvco.gp1 xvco.gn1 xvco.gp2 xvco.gn2 xvco.gp5 xvco.gn5 xvco.tap50 xvco.tap75 xvco.xb0.sp xvco.xb0.sn xvco.xb1.sp xvco.xb1.sn xvco.xb2.sp xvco.xb2.sn xvco.xb3.sp xvco.xb3.sn xvco.tg )
+set names = ( gp1 gn1 gp2 gn2 gp5 gn5 tap50 tap75 b0p b0n b1p b1n b2p b2n b3p b3n tg )
 
 * targets: the operating point, where no resistor carries a net current
 op
-let target = vector(16)*0
+let target = vector(17)*0
 let i = 0
-while i < 16
+while i < 17
   let j = i + 1
   let target[i] = v($nodes[$&j])
   let i = i + 1
 end
 setplot const
 let target = op1.target
-let offset = vector(16)*0
-let correction = vector(16)*0
+let offset = vector(17)*0
+let correction = vector(17)*0
 let worst = 1
+let tank_state = vector(5)*0
 
 * settled start: runs of 9 ns at the fit's step, each moving every slow node's start
 * by the offset of its average from the target, until all are within 0.5 mV. Vectors
@@ -103,7 +108,7 @@ let runs = 0
 let settled = 0
 while settled = 0
   let i = 0
-  while i < 16
+  while i < 17
     let j = i + 1
     let start = target[i] + correction[i]
     alterparam ic_$names[$&j] = $&start
@@ -120,7 +125,7 @@ while settled = 0
     quit 1
   end
   let i = 0
-  while i < 16
+  while i < 17
     let j = i + 1
     let average = -100
     meas tran average avg v($nodes[$&j]) from=$&ta to=$&tb
@@ -149,6 +154,11 @@ while settled = 0
   * the coil current of the orbit, through the coil's loss and the route
   let kick_value = peak * 2.91 / (2 * pi * frequency * 2e-9)
   alterparam kick = $&kick_value
+  let tank_state[0] = tank_cm
+  let tank_state[1] = tail
+  let tank_state[2] = peak
+  let tank_state[3] = kick_value
+  let tank_state[4] = frequency
   destroy all
   let runs = runs + 1
   if worst < 0.5e-3
@@ -162,6 +172,36 @@ while settled = 0
   end
 end
 echo "settling_runs = $&runs"
+
+* The settled start, for the ten cycles and the divider delay, which start from it
+* while the fit runs on. It is written under a temporary name and then moved, so
+* that a reader never sees part of it.
+echo "band = $&start_band" > vcofit_start.next
+echo "tstep_s = $&step_limit" >> vcofit_start.next
+echo "vint0_v = $&start_vint" >> vcofit_start.next
+echo "vprop0_v = $&start_vprop" >> vcofit_start.next
+let i = 0
+while i < 17
+  let j = i + 1
+  let start = target[i] + correction[i]
+  echo "$nodes[$&j] = $&start" >> vcofit_start.next
+  let i = i + 1
+end
+let tank_p = tank_state[0] + tank_state[3] / 2
+let tank_n = tank_state[0] - tank_state[3] / 2
+let tail_start = tank_state[1]
+let peak_start = tank_state[2]
+let kick_start = tank_state[3]
+let cm_start = tank_state[0]
+let frequency_start = tank_state[4]
+echo "outp = $&tank_p" >> vcofit_start.next
+echo "outn = $&tank_n" >> vcofit_start.next
+echo "xvco.tail = $&tail_start" >> vcofit_start.next
+echo "kick_v = $&kick_start" >> vcofit_start.next
+echo "tank_peak_v = $&peak_start" >> vcofit_start.next
+echo "tank_cm_v = $&cm_start" >> vcofit_start.next
+echo "frequency_hz = $&frequency_start" >> vcofit_start.next
+shell mv vcofit_start.next vcofit_start.txt
 
 reset
 tran $&step_limit $&run_length 0 $&step_limit

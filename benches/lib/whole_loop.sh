@@ -1,6 +1,6 @@
 # Whole analog top on transistors, started open and closed 250 ps early; sourced by the benches
-# usage: whole_loop_setup FIT WORK, whole_loop_settle VPRE, then a deck of
-# whole_loop_top VPRE IC_FILE, whole_loop_close SPAN and the caller's own control lines
+# usage: whole_loop_setup FIT WORK, whole_loop_start START, then a deck of
+# whole_loop_top VPRE, whole_loop_close SPAN [trim] and the caller's own control lines
 
 # channel 1842.0 MHz, fractional
 int_ratio=17
@@ -96,14 +96,9 @@ whole_loop_setup() {
     cp "$kit" "$work/kit.spice"
   fi
 
-  # Slow nodes of the open loop: varactor gates, their bias taps and both control
-  # voltages. The tank's start-up moves their means by up to 150 mV, and the taps
-  # take hundreds of nanoseconds to recover.
-  slow_nodes="xtop.xvco.gp1 xtop.xvco.gn1 xtop.xvco.gp2 xtop.xvco.gn2 xtop.xvco.gp5 xtop.xvco.gn5
-    xtop.xvco.tap50 xtop.xvco.tap75 xtop.vint xtop.vprop"
   save_list="v(ref_pfd) v(refsrc) v(div) v(lp) v(ln) v(p0) v(p1) v(p2) v(p3) v(p4) v(d0) v(d1) v(d2) v(d3) v(d4)
-+ v(xtop.xctl.vcm) v(close) v(hold) i(vdda) i($meter_prefix.vmeter_prop) i($meter_prefix.vmeter_int)"
-  for file in $slow_nodes; do save_list="$save_list v($file)"; done
++ v(xtop.xctl.vcm) v(close) v(hold) i(vdda) i($meter_prefix.vmeter_prop) i($meter_prefix.vmeter_int)
++ v(xtop.vint) v(xtop.vprop) v(xtop.xvco.tail) v(xtop.xvco.tg)"
 }
 
 # whole_loop_run DECKNAME: assembles and runs one deck from the body on stdin,
@@ -129,10 +124,11 @@ whole_loop_run() {
   fi
 }
 
-# whole_loop_top VPRE IC_FILE: the whole top, loop open (hold high, detector
-# off), every latch started from an explicit state
+# whole_loop_top VPRE: the whole top, loop open (hold high, detector off), the
+# oscillator started settled (whole_loop_start) and every latch started from an
+# explicit state
 whole_loop_top() {
-  local vpre=$1 start_ic=$2 flop
+  local vpre=$1 flop
   cat <<DECK
 .param vdd_run=$vdd band=$band tref=$tref
 vdda vdda 0 {vdd_run}
@@ -192,19 +188,15 @@ xp4 p4 div d4 vddd vddd 0 sg13g2_dfrbpq_1
 .option method=trap rshunt=1e12
 .nodeset v(d0)={vdd_run} v(d1)=0 v(d2)=0 v(d3)=0 v(d4)={vdd_run}
 
-* Start-up kick for the tank, about 30 mA in the coil, near its final peak. A
-* 0.2 V kick failed on time step in the pumps at the fast corner.
-.ic v(lp)={vdd_run/2+0.05} v(ln)={vdd_run/2-0.05}
-
-* latches: divider at the start of a ratio-17 cycle under the kick, the p
-* register holding 17, the detector's flip-flops cleared
+* latches: divider at the start of a ratio-17 cycle under the tank's starting
+* difference, the p register holding 17, the detector's flip-flops cleared
 DECK
-  mmd_start xtop.xmmd $int_ratio 0.1 || return 1
+  mmd_start xtop.xmmd $int_ratio "$start_kick" || return 1
   mmd_register_start $int_ratio xp0 xp1 xp2 xp3 xp4 || return 1
   for flop in xfup xfdn; do
     echo ".ic v(xtop.xctl.xpfd.$flop.net4)=0 v(xtop.xctl.xpfd.$flop.net5)=0 v(xtop.xctl.xpfd.$flop.net6)={vdd}"
   done
-  [ -s "$start_ic" ] && cat "$start_ic"
+  cat "$work/start.ic"
   echo ".save $save_list"
 }
 
@@ -220,7 +212,7 @@ xdcpi icpi icpi 0 0 sg13_lv_nmos w=0.5u l=1u m=109
 xdlf ilf ilf 0 0 sg13_lv_nmos w=6u l=1u
 xdvco ivco ivco 0 0 sg13_lv_nmos w=8u l=0.5u
 xddiv idiv idiv 0 0 sg13_lv_nmos w=2.2u l=0.13u
-xdlo ilo ilo 0 0 sg13_lv_nmos w=2u l=0.5u m=5
+xdlo ilo ilo 0 0 sg13_lv_nmos w=4u l=0.5u
 .control
 set num_threads=1
 op
@@ -233,91 +225,39 @@ DECK
   value vcm_v "$work/vcm.log"
 }
 
-# whole_loop_settle VPRE: start values of the slow nodes that put each one's
-# mean, once the tank has grown, at its DC value, where the running tank's
-# capacitive loads keep it. Three open runs of 20 ns at a 20 ps step, which
-# moves these means by under a millivolt, each move every start value by one
-# secant step; the last step is left in settle3.ic.
-whole_loop_settle() {
-  local vpre=$1 step=${LIFSYNTH_SETTLE_STEP:-20e-12} run node
-  : > "$work/settle0.ic"
-  for run in 0 1 2; do
-    { whole_loop_top "$vpre" "$work/settle$run.ic"
-      cat <<DECK
-.tran 5p 20n 0 $step
-.control
-set num_threads=1
-set xtrtol=$xtrtol
-run
-* means over whole tank periods from 12 ns, after the first swing has died out
-let ta = -1
-let tb = -1
-meas tran ta when v(lp)=v(ln) rise=1 td=12n
-meas tran tb when v(lp)=v(ln) rise=14 td=12n
-if ta < 0 or tb < 0
-  echo "error: no tank edges"
-  quit 1
-end
-DECK
-      for node in $slow_nodes; do
-        cat <<DECK
-let start = v($node)[0]
-echo "start $node = \$&start"
-let mean = -1
-meas tran mean avg v($node) from=\$&ta to=\$&tb
-if mean < 0
-  echo "error: no mean of $node"
-  quit 1
-end
-echo "mean $node = \$&mean"
-DECK
-      done
-      printf '.endc\n.end\n'
-    } | whole_loop_run "settle$run" || return 1
-    [ $run = 0 ] && awk '$1 == "start" && $3 == "=" { print $2, $4 }' "$work/settle0.log" > "$work/settle_dc.txt"
-
-    # Secant on the start offset x = start - DC against the error of the mean,
-    # from the last two runs. The taps carry 10 pF and follow the gates, so they
-    # start at their DC value.
-    awk -v dc="$work/settle_dc.txt" -v run=$run '
-      FILENAME == dc { target[$1] = $2; next }
-      { n = split(FILENAME, part, "/"); base = part[n]; sub(/^settle/, "", base); r = base + 0 }
-      $1 == "mean" && $3 == "=" { error[r, $2] = $4 - target[$2] }
-      $1 == "start" && $3 == "=" { x[r, $2] = $4 - target[$2] }
-      END {
-        for (node in target) {
-          if (node ~ /tap/) { printf ".ic v(%s)=%.5f\n", node, target[node]; continue }
-          x1 = x[run, node]; e1 = error[run, node]
-          slope = 1
-          if (run > 0) {
-            x0 = x[run - 1, node]; e0 = error[run - 1, node]
-            if (x1 - x0 > 1e-4 || x0 - x1 > 1e-4) slope = (e1 - e0) / (x1 - x0)
-            if (slope < 0.2) slope = 0.2
-            if (slope > 1.5) slope = 1.5
-          }
-          printf ".ic v(%s)=%.5f\n", node, target[node] + x1 - e1 / slope
-        }
-      }' "$work/settle_dc.txt" $(for r in $(seq 0 $run); do echo "$work/settle$r.log"; done) \
-      > "$work/settle$((run + 1)).ic" || return 1
+# whole_loop_start START: .ic lines in start.ic that start the oscillator where
+# the oscillator fit's short runs left it settled (vcofit_start.txt): the tank
+# nodes with the coil near its orbit current, the tail, the tail gate, the
+# varactor gates, their taps and the bank plates, each mapped from the fit's
+# VCO instance onto the top's. Leaves start_kick, the tank difference at t = 0.
+whole_loop_start() {
+  local start=$1 node
+  local nodes="outp outn xvco.tail xvco.tg xvco.gp1 xvco.gn1 xvco.gp2 xvco.gn2 xvco.gp5 xvco.gn5
+    xvco.tap50 xvco.tap75 xvco.xb0.sp xvco.xb0.sn xvco.xb1.sp xvco.xb1.sn xvco.xb2.sp xvco.xb2.sn
+    xvco.xb3.sp xvco.xb3.sn"
+  [ -s "$start" ] || { echo "missing or empty oscillator start $start" >&2; return 1; }
+  : > "$work/start.ic"
+  for node in $nodes; do
+    echo ".ic v(xtop.$node)=$(field "$node" "$start")" >> "$work/start.ic" || return 1
   done
-  awk -v dc="$work/settle_dc.txt" 'FILENAME == dc { t[$1] = $2; next }
-    $1 == "mean" && $3 == "=" { e = $4 - t[$2]; if (e < 0) e = -e; if (e > m) m = e }
-    END { printf "settle_error_mv = %.2f\n", m * 1e3 }' "$work/settle_dc.txt" "$work/settle2.log"
+  start_kick=$(field kick_v "$start") || return 1
+  awk -v k="$start_kick" 'BEGIN { exit !(k > 0) }' \
+    || { echo "the oscillator start has no positive tank difference ($start_kick V)" >&2; return 1; }
 }
 
-# whole_loop_close SPAN [SHIFT_HZ]: control lines that run the open loop to a
-# div edge after the lead-in, place the reference 250 ps ahead of the next div
-# edge and close the loop 1 ns before it. That edge comes from the ratio in the
+# whole_loop_close SPAN [trim]: control lines that run the open loop to a div
+# edge after the lead-in, place the reference 250 ps ahead of the next div edge
+# and close the loop 1 ns before it. That edge comes from the ratio in the
 # register and the tank period just measured. Leaves the vectors first (the
 # reference edge at the detector), closing and period (the reference's).
 #
-# The tank's swing settles through its tail over some 60 ns after the kick
-# (slow corner), so the lead-in lasts 90 ns (LIFSYNTH_LEAD_NS).
+# The oscillator starts settled, so the lead-in (LIFSYNTH_LEAD_NS, 20 ns) only
+# has to reach the third div edge after the modulator's reset, which the
+# quantization phase needs, with 20 tank periods before it for the period.
 #
-# With SHIFT_HZ the reference period is trimmed so that the channel is the
-# open tank's frequency plus SHIFT_HZ, which vprop's move to its settled value
-# will add. The loop then starts in lock on the tank as it is, and its offset
-# measures the loop rather than an error of the fit.
+# With trim the reference period is set to the open tank's period times the
+# ratio, with no allowance for any later move of vint or vprop, so the loop
+# starts on frequency and the offset moves only by the loop's own correction.
 #
 # A locked loop holds each div edge off its mean place by the modulator's
 # accumulated quantization, T_vco (S - mean S) with S = sum(y - FRAC/2^24), up
@@ -326,7 +266,8 @@ DECK
 # comes from the p codes in the record since the modulator's reset, checked
 # against the sequence recorded from the RTL.
 whole_loop_close() {
-  local span=$1 shift=${2:-} bit lead=${LIFSYNTH_LEAD_NS:-90}
+  local span=$1 trim=${2:-} bit lead=${LIFSYNTH_LEAD_NS:-20}
+  case $trim in ""|trim) ;; *) echo "whole_loop_close: the second argument is trim or nothing" >&2; return 1 ;; esac
   cat > "$work/quantization.sh" <<SCRIPT
 awk -v ratio="\$1" -v n=$int_ratio -v frac=$frac -v fref=$fref -v vmid=$vmid '
   FILENAME ~ /mash_y/ { if (\$1 !~ /^#/ && NF) y[count++] = \$1; next }
@@ -413,8 +354,8 @@ let tvco = (tb - ta)/20
 let lag = tlag - 1n - 50p
 let period = $tref
 DECK
-  [ -n "$shift" ] && cat <<DECK
-let period = ($int_ratio + $frac/16777216)/(1/tvco + $shift)
+  [ -n "$trim" ] && cat <<DECK
+let period = ($int_ratio + $frac/16777216)*tvco
 DECK
   cat <<DECK
 wrdata lead_record.txt v(div) v(p0) v(p1) v(p2) v(p3) v(p4)

@@ -25,6 +25,9 @@ const char* usage =
     "       lifsynth_model compare --params FILE --trace FILE --record FILE --div NAME --p NAMES\n"
     "           --threshold V --int N --frac N --band B --trim T --vint V [--early-ps 250] [--span-us 2]\n"
     "           [--search-cycles 4096]\n"
+    "       lifsynth_model predict --params FILE --record FILE --div NAME --p NAMES --threshold V\n"
+    "           --int N --frac N --band B --trim T --start SECONDS --early-ps PS [--cycles 10] [--tail 3]\n"
+    "           [--search-cycles 64] [--model-trace FILE]\n"
     "       lifsynth_model logic --params FILE\n"
     "       lifsynth_model margins --params FILE --band B --trim T --mhz F\n";
 
@@ -119,6 +122,8 @@ int run_model(const std::vector<std::string>& arguments, std::ostream& out, std:
             status = run_figures(rest, figures);
         else if (command == "compare")
             status = run_compare(rest, figures);
+        else if (command == "predict")
+            status = run_predict(rest, figures);
         else if (command == "logic")
             status = run_logic(rest, figures);
         else if (command == "margins")
@@ -375,6 +380,72 @@ int run_compare(const std::vector<std::string>& arguments, std::ostream& out)
         for (std::size_t k = 0; k < result.cycles; ++k)
             trace << (run.time[k] - run.time.front()) * 1e6 << " " << run.corrected[k] * 1e12 << " "
                   << result.model.corrected[k] * 1e12 << "\n";
+        if (!trace)
+            throw ModelError("cannot write " + options.text("model-trace"));
+    }
+    return 0;
+}
+
+int run_predict(const std::vector<std::string>& arguments, std::ostream& out)
+{
+    const Options options(arguments, {"params", "record", "div", "p", "threshold", "vdd", "int", "frac", "band",
+                                      "trim", "start", "early-ps", "cycles", "tail", "search-cycles", "model-trace"});
+    const LoopParameters parameters = LoopParameters::read(options.text("params"));
+    StartSettings start;
+    start.channel.integer = static_cast<int>(options.integer("int"));
+    const long fraction = options.integer("frac");
+    if (fraction < 0 || fraction >= (1L << 24))
+        throw ModelError("--frac must lie in 0 to 2^24 - 1");
+    start.channel.fraction = static_cast<std::uint32_t>(fraction);
+    start.band = static_cast<int>(options.integer("band"));
+    start.trim = static_cast<int>(options.integer("trim"));
+    if (start.band < 0 || start.band >= band_count || start.trim < 0 || start.trim >= trim_codes)
+        throw ModelError("band must lie in 0 to 15 and trim in 0 to 63");
+    parameters.require_band(start.band, "predict --band");
+    start.early = options.number("early-ps") * 1e-12;
+    const long cycles = options.integer("cycles", 10);
+    const long tail = options.integer("tail", 3);
+    const long search = options.integer("search-cycles", 64);
+    if (tail < 1 || cycles <= tail || search < 1)
+        throw ModelError("--cycles must exceed --tail, which must be at least 1, and --search-cycles at least 1");
+
+    // the run's divider codes, from the period that starts at each paired edge
+    const double threshold = options.number("threshold");
+    const double vdd = options.number("vdd", 2.0 * threshold);
+    std::vector<std::string> bits;
+    {
+        std::istringstream list(options.text("p"));
+        std::string bit;
+        while (std::getline(list, bit, ','))
+            bits.push_back(bit);
+    }
+    if (bits.size() != 5)
+        throw ModelError("--p must name five columns, LSB first");
+    const Record record = Record::read(options.text("record"));
+    const std::vector<double> div = rising_edges(record.time(), record.column(options.text("div")), threshold,
+                                                 0.05 * vdd);
+    if (div.empty())
+        throw ModelError("no divider edge in " + options.text("record"));
+    const CodeSource codes = period_codes(record, bits, div, threshold, vdd);
+    const std::size_t anchor = nearest_edge(div, options.number("start"));
+    if (anchor + static_cast<std::size_t>(cycles) + 1 > div.size())
+        throw ModelError("the record holds fewer than " + std::to_string(cycles) + " divider periods from the start");
+    std::vector<int> run_codes;
+    for (long k = 0; k < cycles; ++k)
+        run_codes.push_back(codes(anchor + static_cast<std::size_t>(k)));
+
+    const Prediction result = predict_change(parameters, start, run_codes, static_cast<int>(tail),
+                                             static_cast<std::size_t>(search));
+    out << std::fixed << std::setprecision(2);
+    out << "predicted_change_ps = " << result.change * 1e12 << "\n";
+    out << "model_first_offset_ps = " << result.model.corrected.front() * 1e12 << "\n";
+    out << std::setprecision(5) << "model_vint_v = " << result.vint << "\n";
+    out << "first_modulator_cycle = " << result.first_code << "\n";
+    if (options.has("model-trace")) {
+        std::ofstream trace(options.text("model-trace"));
+        trace << "cycle corrected_ps code\n" << std::setprecision(2);
+        for (std::size_t k = 0; k < result.model.corrected.size(); ++k)
+            trace << k << " " << result.model.corrected[k] * 1e12 << " " << result.model.codes[k] << "\n";
         if (!trace)
             throw ModelError("cannot write " + options.text("model-trace"));
     }

@@ -12,6 +12,7 @@ int run_model(const std::vector<std::string>& arguments, std::ostream& out, std:
 
 int run_figures(const std::vector<std::string>& arguments, std::ostream& out);
 int run_compare(const std::vector<std::string>& arguments, std::ostream& out);
+int run_predict(const std::vector<std::string>& arguments, std::ostream& out);
 int run_logic(const std::vector<std::string>& arguments, std::ostream& out);
 int run_margins(const std::vector<std::string>& arguments, std::ostream& out);
 

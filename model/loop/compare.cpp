@@ -5,6 +5,7 @@
 #include <fstream>
 #include <sstream>
 
+#include "cycles.hpp"
 #include "loop.hpp"
 
 namespace lifsynth::model {
@@ -250,6 +251,32 @@ PhaseTrace read_trace(const std::string& path)
     if (trace.time.size() < 2)
         throw ModelError("trace " + path + " has fewer than two cycles");
     return trace;
+}
+
+Prediction predict_change(const LoopParameters& parameters, StartSettings start, const std::vector<int>& codes,
+                          int tail, std::size_t search)
+{
+    if (search == 0)
+        throw ModelError("the search for the run's codes must cover at least one modulator cycle");
+    const double channel = start.channel.ratio() * parameters.fref;
+    start.vint = parameters.curve(start.band).solve(channel);
+    if (std::isnan(start.vint))
+        throw ModelError("band " + std::to_string(start.band) + " of the model does not reach the channel");
+
+    Prediction result;
+    result.vint = start.vint;
+    const std::vector<int> sequence = modulator_codes(parameters, start, search + codes.size());
+    result.first_code = align_codes(sequence, codes);
+    result.model = model_start(parameters, start, result.first_code, codes.size());
+    for (std::size_t k = 0; k < codes.size(); ++k)
+        if (result.model.codes[k] != codes[k])
+            throw ModelError("the model's divider code differs from the run's at cycle " + std::to_string(k));
+    try {
+        result.change = lifsynth::offset_change(result.model.corrected, static_cast<int>(codes.size()), tail);
+    } catch (const std::exception& error) {
+        throw ModelError(error.what());
+    }
+    return result;
 }
 
 }  // namespace lifsynth::model

@@ -65,4 +65,19 @@ Comparison compare_runs(const LoopParameters& parameters, const StartSettings& s
 // `lifsynth_measure lock --trace` files: time_us error_ps corrected_ps
 PhaseTrace read_trace(const std::string& path);
 
+// The model's change of the corrected offset over a short run from a start on
+// frequency: vint where the model's own oscillator gives the channel with vprop
+// held, closed on the run's divider codes
+struct Prediction {
+    double vint = 0.0;
+    double change = 0.0;
+    std::size_t first_code = 0;
+    PhaseTrace model;
+};
+
+// codes are those of the run's first cycles, which fix the modulator cycle it
+// closes on; the change runs from the first cycle to the mean of the last tail
+Prediction predict_change(const LoopParameters& parameters, StartSettings start, const std::vector<int>& codes,
+                          int tail, std::size_t search);
+
 }  // namespace lifsynth::model

@@ -144,30 +144,6 @@ std::vector<double> lagged(const std::vector<double>& time, const std::vector<do
     return result;
 }
 
-std::vector<double> read_trace(const std::string& path)
-{
-    std::ifstream file(path);
-    if (!file)
-        throw MeasureError("cannot open trace " + path);
-    std::string line;
-    if (!std::getline(file, line) || words(line) != std::vector<std::string>{"time_us", "error_ps", "corrected_ps"})
-        throw MeasureError(path + ": first line is not 'time_us error_ps corrected_ps'");
-    std::vector<double> corrected;
-    std::size_t number = 1;
-    while (std::getline(file, line)) {
-        ++number;
-        const std::vector<std::string> fields = words(line);
-        if (fields.empty())
-            continue;
-        double values[3];
-        if (fields.size() != 3 || !parse_number(fields[0], values[0]) || !parse_number(fields[1], values[1])
-            || !parse_number(fields[2], values[2]))
-            throw MeasureError(path + " line " + std::to_string(number) + ": '" + line + "' is not three numbers");
-        corrected.push_back(values[2] * 1e-12);
-    }
-    return corrected;
-}
-
 double offset_change(const std::vector<double>& corrected, int cycles, int tail)
 {
     if (tail < 1 || cycles <= tail || corrected.size() < static_cast<std::size_t>(cycles))
@@ -244,6 +220,7 @@ CycleResult judge_cycles(const std::vector<double>& ref_edges, const std::vector
         row.prop_charge = integral(waves.time, waves.iprop, ref - ref_period / 2, ref + ref_period / 2);
         row.int_charge = integral(waves.time, waves.iint, ref - ref_period / 2, ref + ref_period / 2);
         if (std::fabs(row.offset) > settings.sign_threshold) {
+            ++result.judged;
             const double sign = row.offset > 0.0 ? 1.0 : -1.0;
             row.sign_error = !(sign * row.prop_charge > 0.0) || !(sign * row.int_charge < 0.0);
         }
@@ -276,7 +253,11 @@ CycleResult judge_cycles(const std::vector<double>& ref_edges, const std::vector
     std::vector<double> corrected;
     for (const CycleRow& row : result.rows)
         corrected.push_back(row.corrected);
-    result.start_offset = corrected.front();
+    // The start is the reference's place against the mean div phase, which is the
+    // first offset less its own quantization phase
+    result.start_offset = corrected.front() - settings.quantization;
+    result.misplaced_start = !(std::fabs(result.start_offset - settings.early) <= settings.early_tolerance);
+    result.few_judged = result.judged < settings.judged_minimum;
     result.change = offset_change(corrected, settings.cycles, settings.tail);
     result.end_offset = result.start_offset + result.change;
     result.predicted_change = predicted_change;
@@ -288,9 +269,9 @@ CycleResult judge_cycles(const std::vector<double>& ref_edges, const std::vector
 int run_cycles(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
 {
     const Arguments options(arguments,
-                            {"record", "fit", "prediction-trace", "predicted-change-ps", "ref", "div", "vco-p",
-                             "vco-n", "p", "vint", "vprop", "iprop", "iint", "latency", "threshold", "vdd", "int",
-                             "frac", "fref", "start", "settled-from", "cycles", "table"});
+                            {"record", "fit", "predicted-change-ps", "quantization-ps", "early-ps", "ref", "div",
+                             "vco-p", "vco-n", "p", "vint", "vprop", "iprop", "iint", "latency", "threshold", "vdd",
+                             "int", "frac", "fref", "start", "settled-from", "cycles", "table"});
     CycleSettings settings;
     const double threshold = options.number("threshold");
     const double vdd = options.number("vdd", 2.0 * threshold);
@@ -302,18 +283,15 @@ int run_cycles(const std::vector<std::string>& arguments, std::ostream& out, std
     settings.start = options.number("start");
     settings.settled_from = options.number("settled-from", 0.0);
     settings.cycles = static_cast<int>(options.integer("cycles", 10));
+    settings.quantization = options.number("quantization-ps") * 1e-12;
+    settings.early = options.number("early-ps", 250.0) * 1e-12;
     if (settings.fraction < 0 || settings.fraction >= (1 << 24))
         throw MeasureError("--frac must lie in 0 to 2^24 - 1");
     if (settings.fref <= 0.0)
         throw MeasureError("--fref must be positive");
-    if (options.has("prediction-trace") == options.has("predicted-change-ps"))
-        throw MeasureError("give exactly one of --prediction-trace and --predicted-change-ps");
 
     const OscillatorFit fit = OscillatorFit::read(options.text("fit"));
-    const double predicted = options.has("predicted-change-ps")
-                                 ? options.number("predicted-change-ps") * 1e-12
-                                 : offset_change(read_trace(options.text("prediction-trace")), settings.cycles,
-                                               settings.tail);
+    const double predicted = options.number("predicted-change-ps") * 1e-12;
     const Record record = Record::read(options.text("record"));
 
     CycleWaves waves;
@@ -368,12 +346,18 @@ int run_cycles(const std::vector<std::string>& arguments, std::ostream& out, std
     if (result.short_change)
         err << "the corrected offset changed by " << result.change * 1e12 << " ps, less than half of the predicted "
             << result.predicted_change * 1e12 << " ps\n";
+    if (result.misplaced_start)
+        err << "the reference started " << result.start_offset * 1e12 << " ps ahead of the mean div phase, not within "
+            << settings.early_tolerance * 1e12 << " ps of " << settings.early * 1e12 << " ps\n";
+    if (result.few_judged)
+        err << "the sign check judged " << result.judged << " cycles, fewer than " << settings.judged_minimum << "\n";
 
     std::ostringstream figures;
     figures << "cycle_count_errors = " << result.count_errors << "\n";
     figures << "correction_sign_errors = " << result.correction_errors() << "\n";
     figures << "tracking_errors = " << result.tracking_errors << "\n";
     figures << "cycles = " << result.rows.size() << "\n";
+    figures << "judged_cycles = " << result.judged << "\n";
     figures << std::fixed << std::setprecision(2);
     figures << "start_offset_ps = " << result.start_offset * 1e12 << "\n";
     figures << "end_offset_ps = " << result.end_offset * 1e12 << "\n";
@@ -381,7 +365,7 @@ int run_cycles(const std::vector<std::string>& arguments, std::ostream& out, std
     figures << "predicted_change_ps = " << result.predicted_change * 1e12 << "\n";
     figures << std::setprecision(3) << "worst_tracking_mhz = " << result.worst_tracking * 1e-6 << "\n";
     out << figures.str();
-    return 0;
+    return result.valid() ? 0 : 1;
 }
 
 }  // namespace lifsynth

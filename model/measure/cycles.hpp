@@ -41,9 +41,6 @@ struct OscillatorFit {
 std::vector<double> lagged(const std::vector<double>& time, const std::vector<double>& value,
                            double hf_ratio, double tau, std::size_t first = 0);
 
-// Corrected errors, one a cycle, from a `lifsynth_measure lock --trace` file
-std::vector<double> read_trace(const std::string& path);
-
 // Change of the corrected offset from the first cycle to the mean of the last `tail` of
 // `cycles` cycles
 double offset_change(const std::vector<double>& corrected, int cycles, int tail);
@@ -59,6 +56,12 @@ struct CycleSettings {
     int tail = 3;
     double sign_threshold = 100e-12;
     double tracking_limit = 1e6;
+    // quantization phase of the first cycle's div edge against the mean div phase,
+    // and where the reference must start against that mean
+    double quantization = 0.0;
+    double early = 250e-12;
+    double early_tolerance = 20e-12;
+    std::size_t judged_minimum = 5;
 
     double ratio() const { return integer + static_cast<double>(fraction) / 16777216.0; }
 };
@@ -94,7 +97,10 @@ struct CycleResult {
     std::size_t count_errors = 0;
     std::size_t sign_errors = 0;
     std::size_t tracking_errors = 0;
+    std::size_t judged = 0;
     bool short_change = false;
+    bool misplaced_start = false;
+    bool few_judged = false;
     double start_offset = 0.0;
     double end_offset = 0.0;
     double change = 0.0;
@@ -102,6 +108,8 @@ struct CycleResult {
     double worst_tracking = 0.0;
 
     std::size_t correction_errors() const { return sign_errors + (short_change ? 1 : 0); }
+    // a start away from its place or too few judged cycles leave nothing to judge
+    bool valid() const { return !misplaced_start && !few_judged; }
 };
 
 CycleResult judge_cycles(const std::vector<double>& ref_edges, const std::vector<double>& div_edges,

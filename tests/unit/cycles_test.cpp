@@ -197,23 +197,24 @@ std::string number(double value)
 }
 
 std::vector<std::string> arguments(const std::string& record, const std::string& fit, double start,
-                                   double predicted_ps = -64.0)
+                                   double predicted_ps = -64.0, double quantization_ps = 0.0, double early_ps = 250.0)
 {
     return {"cycles", "--record", record, "--fit", fit, "--predicted-change-ps", number(predicted_ps),
-            "--ref", "v(ref)", "--div", "v(div)", "--vco-p", "v(lp)", "--vco-n", "v(ln)", "--p", bits,
+            "--quantization-ps", number(quantization_ps), "--early-ps", number(early_ps), "--ref", "v(ref)", "--div", "v(div)", "--vco-p", "v(lp)", "--vco-n", "v(ln)", "--p", bits,
             "--vint", "v(vint)", "--vprop", "v(vprop)", "--iprop", "i(vmprop)", "--iint", "i(vmint)",
             "--latency", "0", "--threshold", "0.6", "--int", "17", "--frac", "11937634", "--fref", "104e6",
             "--start", number(start)};
 }
 
 // Run a scene through the command
-test::RunOutput measure(Scene& scene, const std::string& name, double predicted_ps = -64.0)
+test::RunOutput measure(Scene& scene, const std::string& name, double predicted_ps = -64.0,
+                        double quantization_ps = 0.0, double early_ps = 250.0)
 {
     const std::string record = test::scratch() + "/" + name + ".txt";
     const std::string fit = test::scratch() + "/" + name + "_fit.txt";
     make(scene, record);
     write_fit(fit, scene.fit);
-    return test::run(arguments(record, fit, scene.start, predicted_ps));
+    return test::run(arguments(record, fit, scene.start, predicted_ps, quantization_ps, early_ps));
 }
 
 long long large_offsets(const Scene& scene)
@@ -232,6 +233,7 @@ test::Register known("cycles: a loop in lock passes with its known offsets", [](
     check.near(result.figure("correction_sign_errors"), 0, 0, "correction_sign_errors");
     check.near(result.figure("tracking_errors"), 0, 0, "tracking_errors");
     check.near(result.figure("cycles"), 10, 0, "cycles");
+    check.near(result.figure("judged_cycles"), static_cast<double>(large_offsets(scene)), 0, "judged_cycles");
     check.near(result.figure("start_offset_ps"), 250.0, 0.5, "start_offset_ps");
     check.near(result.figure("end_offset_ps"), 186.0, 0.5, "end_offset_ps");
     check.near(result.figure("offset_change_ps"), -64.0, 0.5, "offset_change_ps");
@@ -285,26 +287,68 @@ test::Register swapped("cycles: a pump of the wrong sign is caught, either pump"
     }
 });
 
-test::Register small_offsets("cycles: offsets under 100 ps are not judged", [](test::Checker& check) {
-    // The first pass gives the dither's own offsets, the second cancels them to +-90 ps
+// Cancels the dither so that the raw offsets alternate about +-90 ps, with the
+// first `large` cycles at +-150 ps. The first offset's quantization is given so
+// that the start sits 250 ps ahead of the mean div phase.
+Scene quiet_scene(int large)
+{
     Scene scene;
-    scene.prop_sign = -1.0;
-    scene.int_sign = -1.0;
     scene.corrected.assign(11, 0.0);
     make(scene, test::scratch() + "/cycles_probe.txt");
     for (int k = 0; k <= scene.cycles; ++k) {
         const std::size_t index = static_cast<std::size_t>(k);
-        scene.corrected[index] = (k % 2 ? 90e-12 : -90e-12) - scene.offsets[index];
+        const double size = k < large ? 150e-12 : 90e-12;
+        scene.corrected[index] = (k % 2 ? -size : size) - scene.offsets[index];
     }
-    const test::RunOutput result = measure(scene, "cycles_small");
-    check.equal(result.status, 0, "exit status, " + result.err);
-    check.equal(large_offsets(scene), 0, "raw offsets within 100 ps");
+    return scene;
+}
+
+test::Register small_offsets("cycles: offsets under 100 ps are not judged, and five must be", [](test::Checker& check) {
+    Scene none = quiet_scene(0);
+    none.prop_sign = -1.0;
+    none.int_sign = -1.0;
+    const double quantization_ps = none.corrected[0] * 1e12 - 250.0;
+    const test::RunOutput result = measure(none, "cycles_small", -64.0, quantization_ps);
+    check.equal(large_offsets(none), 0, "raw offsets within 100 ps");
+    check.near(result.figure("judged_cycles"), 0, 0, "judged_cycles");
     check(result.err.find("proportional charge") == std::string::npos, "no sign errors: " + result.err);
+    check.equal(result.status, 1, "exit status with none judged");
+    check(result.err.find("judged 0 cycles") != std::string::npos, "message: " + result.err);
+
+    for (const int large : {4, 5}) {
+        Scene scene = quiet_scene(large);
+        const test::RunOutput few = measure(scene, "cycles_few", -64.0, scene.corrected[0] * 1e12 - 250.0);
+        const std::string label = std::to_string(large) + " large offsets: ";
+        check.equal(large_offsets(scene), large, label + "raw offsets over 100 ps");
+        check.near(few.figure("judged_cycles"), large, 0, label + "judged_cycles");
+        check.equal(few.status, large < 5 ? 1 : 0, label + "exit status, " + few.err);
+    }
+});
+
+test::Register start_place("cycles: the start must sit within 20 ps of 250 ps", [](test::Checker& check) {
+    // the first corrected offset is 250 ps, so the given quantization moves the start
+    for (const double quantization_ps : {-25.0, -15.0, 15.0, 25.0}) {
+        Scene scene = linear_fall(250, -8);
+        const test::RunOutput result = measure(scene, "cycles_start", -64.0, quantization_ps);
+        const std::string label = std::to_string(quantization_ps) + " ps of quantization: ";
+        check.near(result.figure("start_offset_ps"), 250.0 - quantization_ps, 0.5, label + "start_offset_ps");
+        check.near(result.figure("offset_change_ps"), -64.0, 0.5, label + "offset_change_ps");
+        const bool misplaced = std::fabs(quantization_ps) > 20.0;
+        check.equal(result.status, misplaced ? 1 : 0, label + "exit status, " + result.err);
+        check((result.err.find("ahead of the mean div phase") != std::string::npos) == misplaced,
+              label + "message: " + result.err);
+    }
+
+    // a start 250 ps late is misplaced for an early start
+    Scene late = linear_fall(-250, 8);
+    const test::RunOutput result = measure(late, "cycles_late_misplaced", 64.0);
+    check.equal(result.status, 1, "late start, exit status");
+    check.near(result.figure("start_offset_ps"), -250.0, 0.5, "late start, start_offset_ps");
 });
 
 test::Register late_start("cycles: a late reference with the right signs passes", [](test::Checker& check) {
     Scene scene = linear_fall(-250, 8);
-    const test::RunOutput result = measure(scene, "cycles_late", 64.0);
+    const test::RunOutput result = measure(scene, "cycles_late", 64.0, 0.0, -250.0);
     check.equal(result.status, 0, "exit status, " + result.err);
     check.near(result.figure("correction_sign_errors"), 0, 0, "correction_sign_errors");
     check.near(result.figure("start_offset_ps"), -250.0, 0.5, "start_offset_ps");
@@ -319,9 +363,10 @@ test::Register change("cycles: a change under half the prediction adds one", [](
         Scene flat = linear_fall(250 * sign, 0);
         const std::string label = sign > 0 ? "early: " : "late: ";
         const double predicted = -64.0 * sign;
-        const test::RunOutput a = measure(shallow, "cycles_shallow", predicted);
-        const test::RunOutput b = measure(enough, "cycles_enough", predicted);
-        const test::RunOutput c = measure(flat, "cycles_flat", predicted);
+        const double early = 250 * sign;
+        const test::RunOutput a = measure(shallow, "cycles_shallow", predicted, 0.0, early);
+        const test::RunOutput b = measure(enough, "cycles_enough", predicted, 0.0, early);
+        const test::RunOutput c = measure(flat, "cycles_flat", predicted, 0.0, early);
         check.near(a.figure("offset_change_ps"), -24.0 * sign, 0.5, label + "shallow change");
         check.near(a.figure("correction_sign_errors"), 1, 0, label + "shallow");
         check.near(b.figure("offset_change_ps"), -36.0 * sign, 0.5, label + "change");
@@ -465,69 +510,35 @@ test::Register bad_inputs("cycles: a missing or garbled record, fit or trace fai
 
     std::vector<std::string> flat = arguments(record, fit, scene.start, 0.0);
     fails(flat, "predicted change", "no predicted change");
-});
 
-test::Register trace("cycles: prediction from the settling run's trace", [](test::Checker& check) {
-    Scene scene = linear_fall(250, -8);
-    const std::string record = test::scratch() + "/cycles_trace.txt";
-    const std::string fit = test::scratch() + "/cycles_trace_fit.txt";
-    make(scene, record);
-    write_fit(fit, scene.fit);
-
-    // the settling run fell from 250 to 130 ps over its last three of ten cycles, so half is 60 ps
-    const std::string path = test::scratch() + "/cycles_settle_trace.txt";
-    {
-        std::ofstream file(path);
-        file << "time_us error_ps corrected_ps\n";
-        for (int k = 0; k < 14; ++k)
-            file << 0.1 + k / 104.0 << " " << 700 - 40 * k << " " << (k < 7 ? 250 - 10 * k : 130) << "\n";
-    }
-    std::vector<std::string> options = arguments(record, fit, scene.start);
-    for (std::size_t i = 0; i + 1 < options.size(); ++i)
-        if (options[i] == "--predicted-change-ps") {
-            options[i] = "--prediction-trace";
-            options[i + 1] = path;
-        }
-    const test::RunOutput result = test::run(options);
-    check.equal(result.status, 0, "exit status, " + result.err);
-    check.near(result.figure("predicted_change_ps"), -120.0, 0.01, "predicted_change_ps");
-    check.near(result.figure("correction_sign_errors"), 0, 0, "64 ps against half of 120");
-
-    const std::string short_trace = test::scratch() + "/cycles_short_trace.txt";
-    {
-        std::ofstream file(short_trace);
-        file << "time_us error_ps corrected_ps\n0.1 250 250\n0.11 240 240\n";
-    }
-    for (std::size_t i = 0; i + 1 < options.size(); ++i)
-        if (options[i] == "--prediction-trace")
-            options[i + 1] = short_trace;
-    const test::RunOutput shorter = test::run(options);
-    check.equal(shorter.status, 2, "short trace exit status");
-    check(shorter.err.find("needs 10 cycles") != std::string::npos, "message: " + shorter.err);
-
-    const std::string bad_trace = test::scratch() + "/cycles_bad_trace.txt";
-    {
-        std::ofstream file(bad_trace);
-        file << "time_us error_ps\n0.1 250\n";
-    }
-    for (std::size_t i = 0; i + 1 < options.size(); ++i)
-        if (options[i] == "--prediction-trace")
-            options[i + 1] = bad_trace;
-    const test::RunOutput bad = test::run(options);
-    check.equal(bad.status, 2, "garbled trace exit status");
-    check(bad.err.find("first line") != std::string::npos, "message: " + bad.err);
+    std::vector<std::string> no_quantization = arguments(record, fit, scene.start);
+    for (std::size_t i = 0; i + 1 < no_quantization.size(); ++i)
+        if (no_quantization[i] == "--quantization-ps")
+            no_quantization[i + 1] = "late";
+    fails(no_quantization, "quantization-ps", "garbled quantization");
 });
 
 }  // namespace
 
 namespace {
 
-test::Register examples("cycles: example fit and settling trace", [](test::Checker& check) {
+test::Register examples("cycles: example fit", [](test::Checker& check) {
     const OscillatorFit fit = OscillatorFit::read(test::cases() + "/cycles_fit.txt");
     check.near(fit.frequency(0.6319, 0.6), 1842e6, 0.05e6, "fit at the example's settled state");
     check.near(fit.frequency(0.6319, 0.7) - fit.frequency(0.6319, 0.6), 3.4e6, 0.2e6, "100 mV of vprop");
-    const std::vector<double> trace = lifsynth::read_trace(test::cases() + "/cycles_settle_trace.txt");
-    check.near(lifsynth::offset_change(trace, 10, 3) * 1e12, -64.0, 0.1, "predicted change, ps");
+});
+
+test::Register change_of_offsets("cycles: change from the first cycle to the last three", [](test::Checker& check) {
+    const std::vector<double> offsets = {250e-12, 240e-12, 230e-12, 220e-12, 210e-12, 200e-12, 190e-12,
+                                         130e-12, 140e-12, 120e-12, 0.0};
+    check.near(lifsynth::offset_change(offsets, 10, 3) * 1e12, -120.0, 0.01, "change, ps");
+    bool threw = false;
+    try {
+        lifsynth::offset_change(std::vector<double>(offsets.begin(), offsets.begin() + 5), 10, 3);
+    } catch (const std::exception&) {
+        threw = true;
+    }
+    check(threw, "too few cycles fail");
 });
 
 }  // namespace
