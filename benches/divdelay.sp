@@ -44,7 +44,10 @@ xdut inp inn p0 p1 p2 p3 p4 en idiv div vdda 0 mmd
 xcdiv div 0 cap_cmim w=2.7u l=2.7u
 
 bvin vin 0 v = v(inp) - v(inn)
-.option method=trap rshunt=1e12
+* The divider's latches have no single operating point, and at slow the transient
+* start that follows the failed one stopped on time step for one tank common mode
+* in a few hundred microvolts. A smaller gmin lets it through.
+.option method=trap rshunt=1e12 gmin=1e-15
 .save v(vin) v(div) v(p0) v(p1) v(p2) v(p3) v(p4)
 
 .csparam period={1/ftank}

@@ -113,6 +113,19 @@ cpu_minutes() {
     || { echo "no CPU time for $1" >&2; exit 1; }
 }
 
+# Decks started in the background are stopped with the bench when it fails, so
+# that none of them outlives it. stop_tree ends a job and every process under it.
+stop_tree() {
+  local child
+  for child in $(pgrep -P "$1"); do stop_tree "$child"; done
+  kill "$1" 2> /dev/null || true
+}
+stop_jobs() {
+  local job
+  for job in $(jobs -pr); do stop_tree "$job"; done
+}
+trap stop_jobs EXIT
+
 # deck_wait JOB NAME: waits for a deck started in the background
 deck_wait() {
   wait "$1" || { echo "the $2 run failed, see $work" >&2; exit 1; }

@@ -371,3 +371,19 @@ In the first crossings run a note that ngspice wrote to stderr landed in the mid
 ### A short record matched the modulator twice
 
 The model's comparison with the 1.0 µs whole transistor run at tt stopped, because the run's 99 divider codes appeared at cycles 10 and 114 of the modulator's first 4096. FRAC at 1842.0 MHz lies within half an LSB of 37/52 of 2^24, so the sequence repeats every 104 cycles for a long time, and a search over 4096 cycles only separates records longer than about 2 µs. The search length is now an option of `lifsynth_model compare` (--search-cycles, 4096 by default), and a run that closes soon after the modulator's reset, as the whole transistor run does about 13 cycles after it, is searched over 64 cycles.
+
+### Band trials lost their vectors with each run's plot
+
+The first band search with settled trials never settled and, in a second version, counted every trial band as below the target. Three control-language slips caused it. The node vector named target clashed with the deck's `.csparam target`, so every index into it failed. The convergence figure and the trial's frequency were made in the transient's own plot, which `destroy all` removed before they were tested or printed, so the test read nothing. A one-element vector is a scalar in ngspice and cannot be indexed. The node vector is now dc_value, the test runs before the plot is destroyed, and the frequency is kept in a two-element vector of the constants plot. All three left `Error:` lines on ngspice's stderr, which the loop bench's failure check of every deck treats as a failed run.
+
+### Swing settled from the fit's start
+
+The open item of "Swing remembers the kick" is closed for the ten cycles. They now start from the oscillator fit's settled start, in which the tank's common mode, the tail, the tail gate and the coil's orbit current come from short runs of the VCO with its real loads, so the swing is settled from t = 0. With a 20 ns lead-in the tank stayed within 0.6 MHz of the fit in every cycle at tt, where the 90 ns lead-in had been needed before.
+
+### Prediction taken as symmetric
+
+The first unit test of the model's prediction expected a start 250 ps late to give the same change as a start 250 ps early, with the sign turned. The model gave -4 ps and +93 ps over ten cycles closed at modulator cycle 3 (nominal parameters). The raw offsets of the first cycles carry the modulator's accumulated quantization, whose mean over ten cycles is far from zero, so the loop's change is that of the dither alone plus the response to the step. The test now checks that the early and the late changes lie equally far from the dither's own change, and the bench takes the prediction from the model run on the same codes.
+
+### Divider delay's transient start at slow
+
+With the tank's swing and common mode taken from the fit's last short run in place of its transient, the divider delay deck stopped at slow with "Transient op failed, timestep too small" after gmin and source stepping had failed, for a common mode of 0.67637 V. At 0.67656 V the same deck ran, and so did the failing one with gmin at 1e-15, with identical delays. The divider's latches have no single operating point, so the deck now sets gmin to 1e-15. Explicit start states of the divider in that deck would be the proper fix, and they are not built.

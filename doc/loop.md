@@ -1,20 +1,23 @@
 # Closed loop
 
-The whole analog top on transistors costs about 100 minutes of CPU for each simulated microsecond at the 5 ps step that the tank needs (34 minutes at the first loop's 20 ps), so a run from a start near lock to 2 µs after lock would take hours a corner. The loop bench (`benches/loop.sh`, signoff bench `loop`) therefore makes two runs at each corner, as the specification allows. The settling run keeps the detector, both pumps, the loop filter and the bias cell on transistors (the level `lifsynth_control` of `ip/lifsynth_analog.spice`) and replaces the VCO and the divider with behavioural models fitted at the same corner. It gives lock_us. The ten-cycle run (`benches/cycles.sh`) runs the whole top on transistors for ten reference cycles, started in lock from the settling run's final state. Both run at 1842.0 MHz in fractional mode (INT 17, FRAC 11937634), which crosses ratio 16, with the modulator acting through d_cosim and the 104 MHz reference through a 2 µm rppd and two sg13g2_buf_4.
+The whole analog top on transistors costs 25 to 30 minutes of CPU for each simulated microsecond at the 5 ps step that the tank needs on a lightly loaded machine, and up to four times that on a loaded one, so a run from a start near lock to 2 µs after lock would take hours a corner. The loop bench (`benches/loop.sh`, signoff bench `loop`) therefore makes two runs at each corner, as the specification allows. The settling run keeps the detector, both pumps, the loop filter and the bias cell on transistors (the level `lifsynth_control` of `ip/lifsynth_analog.spice`) and replaces the VCO and the divider with behavioural models fitted at the same corner. It gives lock_us. The ten-cycle run (`benches/cycles.sh`) runs the whole top on transistors for ten reference cycles, started in lock from the settled oscillator state that the fit's first short runs find. Both run at 1842.0 MHz in fractional mode (INT 17, FRAC 11937634), which crosses ratio 16, with the modulator acting through d_cosim and the 104 MHz reference through a 2 µm rppd and two sg13g2_buf_4.
 
-`make loop` runs everything at tt into `build/loop/tt`. Under signoff the same script runs at every corner in `$SIGNOFF_DIR`. The script runs these steps in order, and any step that fails stops it with a non-zero status:
+`make loop` runs everything at tt into `build/loop/tt`. Under signoff the same script runs at every corner in `$SIGNOFF_DIR`. Some steps run side by side, and any step that fails stops the script with a non-zero status:
 
-| Step | Deck | Result |
-|---|---|---|
-| band search | benches/bands.sp | band |
-| oscillator fit | benches/vcofit.sp | fit.txt, tank swing |
-| divider delay | benches/divdelay.sp | div_delay_s in fit.txt |
-| settling run, open | benches/settle.sp | div and reference edge times |
-| divider sequence | benches/behav/sequence.sp | ratio of every period, for the reference's place |
-| settling run | benches/settle.sp | lock_us, settled.txt, lock_trace.txt |
-| ten cycles | benches/cycles.sh | cycle_count_errors, correction_sign_errors, tracking_errors, power_mw |
-| model's block decks, alongside the first three steps | benches/model.sh blocks | blocks.params |
-| comparison with the model | lifsynth_model compare | model_error_pct |
+| Step | Deck | Starts after | Result |
+|---|---|---|---|
+| model's block decks, two at a time | benches/model.sh blocks | the bench's start | blocks.params |
+| band search | benches/bands.sp | the bench's start | band |
+| oscillator fit | benches/vcofit.sp | band search | vcofit_start.txt from its first short runs, then fit.txt |
+| ten cycles, run | benches/cycles.sh run | vcofit_start.txt and the block decks | cycles/cycles_record.txt |
+| divider delay | benches/divdelay.sp | vcofit_start.txt and the block decks | div_delay_s in fit.txt |
+| settling run, open | benches/settle.sp | fit and divider delay | div and reference edge times |
+| divider sequence | benches/behav/sequence.sp | open settling run | ratio of every period, for the reference's place |
+| settling run | benches/settle.sp | divider sequence | lock_us, settled.txt, lock_trace.txt |
+| ten cycles, measurement | benches/cycles.sh measure | settling run and ten cycles | cycle_count_errors, correction_sign_errors, tracking_errors, power_mw |
+| comparison with the model | lifsynth_model compare | settling run | model_error_pct |
+
+At most three ngspice processes run at once: two block decks with the band search or the fit's start, then the fit, the ten cycles and the divider delay, then two (the ten cycles beside the fit or the settling run). The ten cycles wait for the block decks, which take about two minutes, so that the bench never runs four. The critical path is the band search, the fit, the divider delay and the settling run, and the ten cycles end inside it.
 
 ## Oscillator and divider fits
 
@@ -22,13 +25,15 @@ The behavioural VCO and divider are fitted in the loop bench itself, at its corn
 
 ### Band search
 
-`benches/bands.sp` runs the VCO with its bias cell and an estimate of its loads (40 fF of MIM on each tank node) at vint = vprop = v_mid, at a 10 ps step, which is only used to choose the band. The four trials of the successive approximation follow one another in one transient. The first band is read after 250 ns, and the control section changes the band bits with `alter` and `resume`s for 120 ns before each later trial. Each frequency is counted over 30 periods in the last 20 ns before the band changes. The band nearer to the target of the two counted bands that bracket it is kept, as the logic will do.
+`benches/bands.sp` runs the VCO with its bias cell and an estimate of its loads (40 fF of MIM on each tank node) at vint = vprop = v_mid, at a 10 ps step, which is only used to choose the band. Each of the four trials of the successive approximation starts settled, as the vco bench's points do. The operating point of the trial's band gives the target of every slow node (the six varactor gates, both taps, the eight bank plates and the tail gate), and runs of 5 ns move each start value by the offset of its cycle average from its target until the gates and taps are within 0.7 mV and the plates within 5 mV. A trial takes three to six runs, and it starts from the corrections that the trial before it left. The frequency is counted over 7 periods of the trial's last run. The band nearer to the target of the two counted bands that bracket it is kept, as the logic will do.
 
 ### Fit transient
 
 `benches/vcofit.sp` runs the VCO open loop with its real loads at the fit's step: the divider's CML input cell (dividing by 2, into an estimated 5 fF), the LO buffer into the receiver's polyphase network, the bias cell and the coil. vint and vprop come from ideal sources, because the loop filter's R4-C4 would blur the lead-lag, and the currents of those sources give the varactor charge.
 
-From an operating point the VCO takes microseconds to settle, because the gate-bias taps (10 pF each behind the ladder) take up the charge that the varactor gates shed when the oscillation starts, with a time constant of about 0.6 µs (vco_step bench). The fit therefore starts from a settled state. The control section first runs the VCO for 9 ns at a time and moves the start value (`.ic`) of every slow node (the six varactor gates, both taps, the eight bank plates) by the offset of its cycle average from its operating-point value, where no resistor carries a net current, until every offset is under 0.5 mV. It also starts the tank at its settled common mode and the tail node at its average, with a difference across the tank that starts the coil near its orbit current. This takes four to seven runs.
+From an operating point the VCO takes microseconds to settle, because the gate-bias taps (10 pF each behind the ladder) take up the charge that the varactor gates shed when the oscillation starts, with a time constant of about 0.6 µs (vco_step bench). The fit therefore starts from a settled state. The control section first runs the VCO for 9 ns at a time and moves the start value (`.ic`) of every slow node (the six varactor gates, both taps, the eight bank plates and the tail gate) by the offset of its cycle average from its operating-point value, where no resistor carries a net current, until every offset is under 0.5 mV. It also starts the tank at its settled common mode and the tail node at its average, with a difference across the tank that starts the coil near its orbit current. This takes four to seven runs.
+
+The deck then writes that start to `vcofit_start.txt` (band, step, vint0, vprop0, the start value of every slow node, of both tank nodes and of the tail, the tank difference at t = 0, and the tank's peak difference, common mode and frequency in the last short run) before the fit transient begins. The ten cycles and the divider delay start from it while the fit goes on.
 
 The fit transient then holds (vint0, vprop0) for 50 ns and steps the controls one at a time, with 100 ps ramps, holding each plateau for 80 ns:
 
@@ -62,7 +67,17 @@ A fit fails with an error, not a figure, when there are fewer than 200 cycles or
 
 ### Divider delay
 
-`benches/divdelay.sp` runs `ip/mmd.spice` at a static ratio 17 for 70 ns, driven from a sine with the tank's frequency, the peak difference and the common mode that the fit transient measured, through about 200 Ω a side as in the mmd bench. p comes from a register of five kit flip-flops clocked by div, with D from kit tie cells, as in the loop, and the register starts holding 17. The divider starts in power-down, as in the mmd bench, and en rises through a kit buffer at 1 ns. div also carries 11 fF for the PFD's clock pin and the wire (estimated). The delay is read from the rising zero crossing of v(inp) - v(inn) to div at vdd/2 for two div edges, which must agree within 5 ps. It is known only modulo a VCO period, because a whole period moves the end of a count to the next tank cycle and changes nothing else, so the bench takes the value of at least 0.2 ns, a bound below any path through the CML cell, the retimer and the output stage.
+`benches/divdelay.sp` runs `ip/mmd.spice` at a static ratio 17 for 70 ns, driven from a sine with the tank's frequency, the peak difference and the common mode of the fit's last short run (vcofit_start.txt), through about 200 Ω a side as in the mmd bench. p comes from a register of five kit flip-flops clocked by div, with D from kit tie cells, as in the loop, and the register starts holding 17. The divider starts in power-down, as in the mmd bench, and en rises through a kit buffer at 1 ns. div also carries 11 fF for the PFD's clock pin and the wire (estimated). The delay is read from the rising zero crossing of v(inp) - v(inn) to div at vdd/2 for two div edges, which must agree within 5 ps. It is known only modulo a VCO period, because a whole period moves the end of a count to the next tank cycle and changes nothing else, so the bench takes the value of at least 0.2 ns, a bound below any path through the CML cell, the retimer and the output stage.
+
+The deck runs at a 10 ps step, not at the tank's 5 ps, because its source is an ideal sine and only the divider's edges set its step. The two steps were compared once on the same deck text at each corner, with the tank's swing and common mode from a short settled start of the fit deck at that corner (schematic, outside the bench, folders /tmp at the time). They agree within 1.2 ps, against the 2 ps allowed, and each step's two edges agree within 0.2 ps:
+
+| Corner | 5 ps (ns) | 10 ps (ns) | CPU at 5 ps, 10 ps |
+|---|---|---|---|
+| tt | 0.43803 | 0.43895 | 42 s, 32 s |
+| slow | 0.57743 | 0.57809 | 59 s, 35 s |
+| fast | 0.34038 | 0.34154 | 43 s, 26 s |
+
+At slow the deck's delay is under 0.2 ns and the bench adds a VCO period (0.543 ns).
 
 ### Fit file
 
@@ -141,6 +156,8 @@ All figures come from the schematic, from one run of `benches/loop.sh` at each c
 | settled vint, vprop (V) | 0.6321, 0.5960 | 0.6218, 0.5752 | 0.6611, 0.6270 |
 | largest div edge offset against the toggles, div_wander_ps | 16.3 | 19.2 | 10.8 |
 
+The band search of this table read each band after 250 ns and 120 ns of an unsettled start. The settled trials of the present bench read 8: 1829.9, 12: 1874.6, 10: 1851.7 and 9: 1840.6 MHz at tt, and 8: 1790.5, 12: 1838.3, 14: 1863.2 and 13: 1850.4 MHz at slow, about 1 MHz higher, and choose the same bands. With them the fit centres on vint0 0.6223 V at tt (f0 1841.46 MHz) and 0.6269 V at slow (f0 1842.23 MHz), and the settling run gave lock_us 0.434 at tt and 1.280 at slow.
+
 Every corner locks well inside the 5 µs of the lock rows. The fit's kp now agrees with the vco bench's settled Kp within 5% (31.2, 31.8 and 30.3 MHz/V, doc/vco.md), since the fit steps vprop by ±0.1 V. The fit starts from settled values of the slow nodes, so its first plateau is flat and the lead-lags are short (the gate RC of the varactors).
 
 The corrected phase error below is the mean of the 32 cycles ending at each time after the first cycle (ps). It starts from the anchor of the first paired edge, so its final value is not the static phase error (doc/measure.md). The raw error of the first cycle was 719 ps at tt, which is 250 ps ahead of the mean div phase as intended.
@@ -165,25 +182,27 @@ The reference and div edges at the PFD carry about 10 ps of timing noise from th
 
 DR-24 asked for the settling run's CPU on a 0.5 µs trial before the bench was built. The trial deck (the same detector, pumps, filter and bias, the behavioural parts with placeholder fit values, xtrtol 15, the loop closed at 20 ns without phase alignment) ran 0.52 µs in 62 s at tt and 61 s at slow, about 2.0 CPU minutes per simulated µs, with 73 accepted time points a reference cycle, on a lightly loaded machine. The same deck at tt with xtrtol 7 and with 15 needed 25 300 and 23 300 Newton iterations for 0.55 µs, so 15 saves only 8%, and the bench keeps 7.
 
-The full runs were made on a machine shared by other ngspice jobs (eight to ten on 8 cores), which slows each iteration. Their user CPU was:
+The runs below were made with the bench as it stands, on a machine that carried two to four other ngspice jobs of other work on its 8 cores (tt, and slow with the band search and fit of a first slow run that stopped in the divider delay, doc/failures.md). Their user CPU was:
 
-| Step | tt | slow | fast |
+| Step | ngspice processes at once | tt | slow |
 |---|---|---|---|
-| band search (0.61 µs at 10 ps) | 3.1 min | 3.5 min | 3.9 min |
-| fit, settled start and 0.61 µs at 5 ps | 14.0 min | 13.2 min | 14.9 min |
-| divider delay (70 ns at 5 ps) | 3.8 min | 3.8 min | 3.8 min |
-| settling run, open (60 ns) | 0.3 min | 0.3 min | 0.3 min |
-| settling run, to 2 µs after lock | 8.2 min (2.5 µs) | 12.7 min (3.5 µs) | 11.0 min (3.0 µs) |
-| settling run per simulated µs | 3.3 min | 3.6 min | 3.7 min |
-| accepted time points a reference cycle | 79 | 75 | 84 |
-| ten cycles (see below) | 27.9 min | 26.1 min | 27.6 min |
-| loop bench in all | 57 min | 60 min | 62 min |
+| model's block decks (pfd, lfac, pumpdc, bias, pumpnoise, passives) | 2, beside the band search and the fit's start | about 2 min wall | about 2 min wall |
+| band search (4 settled trials at 10 ps) | 3 | 0.60 min | 0.57 min |
+| fit, settled start and 0.61 µs at 5 ps | 3, then 2 | 4.38 min | 4.03 min |
+| ten cycles (136 ns at 5 ps) | 3 with the fit and the divider delay, then 2 | 3.3 min | 4.1 min |
+| divider delay (70 ns at 10 ps) | 3 | 0.53 min | 0.67 min |
+| settling run, open (60 ns) | 2 | 0.09 min | 0.13 min |
+| settling run, to 2 µs after lock | 2, then 1 | 1.93 min (2.5 µs) | 3.05 min (3.5 µs) |
+| settling run per simulated µs | | 0.77 min | 0.87 min |
+| accepted time points a reference cycle | | 78.8 | 74.8 |
+| loop bench, wall (loop_wall_min) | | 7.2 min | about 8.8 min (4.2 min for the rerun, plus the band search and fit) |
+| loop bench, user CPU of every process | | 15.1 min | about 12.7 min |
 
-The model's block decks for the comparison (pfd, lfac, pumpdc, bias, pumpnoise and the passives) run two at a time alongside the band search and the fit and take about 12 CPU minutes more, most of it in the pfd deck. The settling run costs 3.3 to 3.7 CPU minutes per simulated µs against the plan's 15 minutes a run, because of the transistors of lifsynth_control (about 270 MOS devices) at about five Newton iterations a time point. Stopping it 2 µs after lock saves 5 to 10 minutes a corner against the fixed 5 µs it ran before. The ten cycles take the most.
+The critical path is the band search, the fit, the open settling run and the settling run, 7.0 CPU minutes at tt, and the ten cycles end inside it. The same settling-run deck took 8.2 CPU minutes at tt in the runs of the results above, when eight to ten ngspice jobs shared the machine, four times its 1.93 minutes here. On a machine loaded as it was then, the bench's wall time at tt would be near 30 minutes, and most of it is the fit.
 
 ## Ten cycles on transistors
 
-The settling run keeps the oscillator and the divider behavioural, so the loop bench follows it with ten reference cycles of the whole loop on transistors, started in lock. `benches/loop.sh` calls `benches/cycles.sh` with the oscillator fit, the settled state and its work folder, and the script works in the subfolder `cycles/`. The deck holds the analog top (`ip/lifsynth_analog.spice`) with the coil and the polyphase load, the modulator through d_cosim, the p register of kit flip-flops clocked by div, the reference through a 2 µm rppd and two sg13g2_buf_4, and close and hold each through an rppd and an sg13g2_buf_2. The band comes from the fit, both pump trims sit at code 32, and the channel is 1842.0 MHz (INT 17, FRAC 11937634). The time step is limited to the fit's own step (tstep_s, 5 ps), so that the tank and the fit carry the same integration error. `benches/lib/whole_loop.sh` holds the deck and its start, which `make loop-transistor` shares.
+The settling run keeps the oscillator and the divider behavioural, so the loop bench follows it with ten reference cycles of the whole loop on transistors, started in lock. `benches/loop.sh` calls `benches/cycles.sh run` with the fit's settled start and its work folder as soon as both exist, and `benches/cycles.sh measure` with the finished fit and the model's parameters once the settling run is done. The script works in the subfolder `cycles/`. The deck holds the analog top (`ip/lifsynth_analog.spice`) with the coil and the polyphase load, the modulator through d_cosim, the p register of kit flip-flops clocked by div, the reference through a 2 µm rppd and two sg13g2_buf_4, and close and hold each through an rppd and an sg13g2_buf_2. The band comes from the band search, both pump trims sit at code 32, and the channel is 1842.0 MHz (INT 17, FRAC 11937634). The time step is limited to the fit's own step (tstep_s, 5 ps), so that the tank and the fit carry the same integration error. `benches/lib/whole_loop.sh` holds the deck and its start, which `make loop-transistor` shares.
 
 The script puts a 0 V meter between each pump output and the filter in a copy of the top. It finds the pump instance by its cell name and the two nets by the cell's port list, so the copy follows later edits of `ip/lifsynth_analog.spice`. Each meter reads the current from its pump into the filter.
 
@@ -194,13 +213,22 @@ The script puts a 0 V meter between each pump output and the filter in a copy of
 
 ### Starting in lock
 
-The loop starts open, with hold high and the detector disabled. Every latch starts from an explicit state: the divider at the start of a ratio-17 cycle and the p register holding 17 (`benches/lib/mmd_start.sh`), and both detector flip-flops cleared. The tank starts from a 0.1 V kick across the coil, about 30 mA in the coil and near its final peak current. A 0.2 V kick failed on time step in the pumps at the fast corner. Hold ties vprop to vcm until the loop closes, so vint is preset where the fit gives the channel less what vprop's move to the settled vprop_v will add.
+The loop starts open, with hold high and the detector disabled, and every node that settles slowly starts settled. The start comes from the oscillator fit's short runs (vcofit_start.txt, see Fit transient), which leave the VCO settled at the fit's vint0 and vprop0 with its real loads, mapped from the fit's instance `xvco` onto the top's `xtop.xvco`:
 
-A free start is far from settled, which the tank would show as a drift of several megahertz over the ten cycles (DR-17). The varactor gates hang on 20 kΩ from ladder taps that carry 10 pF each, and the tank's start-up moves the gate means by up to 150 mV and vint by about 25 mV. So the script first runs the open top three times for 20 ns at a 20 ps step and moves the start values (`.ic`) of the six gates, vint and vprop until each one's mean over whole tank periods from 12 ns equals its DC value, which the running tank keeps because each of them is loaded by capacitors only. Each run takes one secant step a node, and the taps start at their DC value and follow. The largest error left after the third run is printed as settle_error_mv. The swing is a different matter. It settles through the tail over some 60 ns at the slow corner (from 0.71 to 0.63 V, moving the tank by 6 MHz, VCO with its loads, slow, schematic), and neither a smaller kick nor start values for the tail and its mirror gate shortened that. A kick of 0.18 V in place of 0.2 V left the swing from 12 ns unchanged, and start values for the tail and the mirror gate held the swing at 0.737 V, 5 MHz off, for all of 140 ns (tt). The open loop therefore runs 90 ns (LIFSYNTH_LEAD_NS) before it closes.
+| Node | Start value |
+|---|---|
+| tank nodes xtop.outp, xtop.outn | the settled common mode plus and minus half the tank difference that drives the coil's orbit current (about 0.09 V) |
+| tail xtop.xvco.tail, tail gate xtop.xvco.tg | their settled averages |
+| six varactor gates, taps tap50 and tap75, eight bank plates | the fit's start values, whose cycle averages sit at their operating-point values |
+| vint | the preset, vint0 of the fit, through the loop filter's preset switches |
+| vprop | vcm, to which hold ties it |
+| divider, p register, detector | the start of a ratio-17 cycle under the tank's starting difference and the p register holding 17 (`benches/lib/mmd_start.sh`), both detector flip-flops cleared |
 
-It stops 0.6 ns after the first div edge after 90 ns. From the ratio in the p register (latency 0) and the tank period over the last 20 cycles, the control section predicts the next div edge. A locked loop holds each div edge off its mean place by the modulator's accumulated quantization, T_vco (S - mean S) with S = Σ(y - FRAC/2^24), up to about a nanosecond, so the reference is placed 250 ps ahead of that mean place rather than of the edge itself. Otherwise the loop would see a step anywhere between about -0.9 and +1.3 ns. S comes from the p codes in the record since the modulator's reset, checked against the sequence recorded from the RTL (tests/cases/mash_y_1842.txt), and is printed as quantization_ps.
+vprop starts at vcm where the fit settled at vdd/2 (7 mV away at tt), and the tank's other loads differ from the fit's estimate (the full divider and the wire loads of the top), which the start does not cover.
 
-The reference period is trimmed at the same point, so that the channel is the open tank's frequency plus what vprop's move to vprop_v adds (by the fit's Kp). The loop then starts in lock on the tank as it is, and the offset shows the loop's own correction rather than an error of the fit, which tracking_errors reports on its own. The trim is printed as channel_mhz (1842.0 MHz untrimmed). The control section moves the reference pulse with `alter`, raises close and drops hold 1 ns before the edge, and resumes for ten reference periods and 2 ns. The record holds ref and div at the detector, lp and ln, the p register, vint, vprop and both meters.
+The open loop runs for a lead-in of 20 ns (LIFSYNTH_LEAD_NS) and stops 0.6 ns after the first div edge after it, which is the third div edge after the modulator's reset at 5 ns. The quantization phase below needs that edge, and the tank period is measured over the 20 tank cycles that end 0.6 ns before it. From the ratio in the p register (latency 0) and that period, the control section predicts the next div edge. A locked loop holds each div edge off its mean place by the modulator's accumulated quantization, T_vco (S - mean S) with S = Σ(y - FRAC/2^24), up to about a nanosecond, so the reference is placed 250 ps ahead of that mean place rather than of the edge itself. Otherwise the loop would see a step anywhere between about -0.9 and +1.3 ns. S comes from the p codes in the record since the modulator's reset, checked against the sequence recorded from the RTL (tests/cases/mash_y_1842.txt), and is printed as quantization_ps.
+
+The reference period is trimmed at the same point to the ratio times the open tank's period, at vint0 and vcm, with no allowance for any later move of vint or vprop (printed as channel_mhz, 1842.0 MHz untrimmed). So the loop starts on frequency, and nothing in the start hands it a frequency offset that would move the phase the way the loop corrects it (DR-29). An earlier start trimmed the reference for vprop's later move to its settled value, and that trim alone moved the offset by about 2 ps a cycle in the direction of the correction. The control section moves the reference pulse with `alter`, raises close and drops hold 1 ns before the edge, and resumes for ten reference periods and 2 ns. The record holds ref and div at the detector, lp and ln, the p register, vint, vprop and both meters.
 
 ### Measurement
 
@@ -210,51 +238,62 @@ The reference period is trimmed at the same point, so that the channel is the op
 |---|---|
 | cycle_count_errors | div periods, one a cycle, whose count of tank cycles differs from the p code sampled in that period (latency 0) |
 | correction_sign_errors | cycles with an offset over 100 ps in magnitude in which either pump's net charge over the reference period around the edge has the wrong sign, plus one if the corrected offset has not moved at least half as far as the prediction, the same way |
+| judged_cycles | cycles with an offset over 100 ps, which the sign check judges |
 | tracking_errors | cycles in which the tank's frequency differs by more than 1 MHz from the fit |
-| start_offset_ps, end_offset_ps, offset_change_ps | corrected offset of the first cycle, its mean over the last three, and the change between them |
-| predicted_change_ps | the same change in the settling run's trace (`--prediction-trace`) or given (`--predicted-change-ps`) |
+| start_offset_ps | how far the reference leads the mean div phase at the first edge: the first offset less its quantization phase (`--quantization-ps`, the deck's quantization_ps) |
+| end_offset_ps, offset_change_ps | the start plus the change, and the change of the corrected offset from the first cycle to the mean of the last three |
+| predicted_change_ps | the model's change over the same ten cycles from the same start (`--predicted-change-ps`) |
 | worst_tracking_mhz | tank less fit in the worst cycle, with its sign |
 
-The corrected offset removes the modulator's accumulated quantization phase from the first cycle on, as in the lock measurement (doc/measure.md), so the first cycle keeps its own quantization phase as a constant and only the change is compared. The review's linear loop predicts a fall from 250 to about 186 ps at tt (-64 ps). Until the C++ loop model exists, the prediction is the settling run's own first ten cycles from its 250 ps start, which compares the transistor loop with the behavioural oscillator and divider rather than with a linear model.
+The command exits with status 1 after its figures when the start lies more than 20 ps from 250 ps or when fewer than five cycles were judged, because the ten cycles then test nothing.
 
-The tank's frequency in a cycle is the count of whole tank periods between the first and the last tank edge inside it, over their span. The fit is averaged over the same span, with vint and vprop each passed through the fit's gate-bias lag (x·r + (1 - r)·lowpass(x, tau), r the high-frequency ratio). The lag starts settled at 12 ns (`--settled-from`), where the open loop has settled. A `--table` file lists every cycle with its offset, corrected offset, both charges, mean vint and vprop, tank and fit frequency, ratio and count.
+The corrected offset removes the modulator's accumulated quantization phase from the first cycle on, as in the lock measurement (doc/measure.md), so the first cycle keeps its own quantization phase as a constant and only the change is compared. The review's linear loop predicts a fall from 250 to about 186 ps at tt (-64 ps).
+
+The prediction comes from `lifsynth_model predict`, the C++ model (doc/model.md) with the parameters that the comparison step builds (`compare_params`, the block decks and this bench's fit). It starts as the ten cycles do: the same band, trim 32, vprop held at vcm, the modulator codes of the ten cycles from the closing edge (found in the model's first 64 modulator cycles) and the first div edge 250 ps plus the closing edge's quantization phase after the reference. The model's vint starts where its own oscillator gives the channel with vprop at vcm, because the transistor tank starts on its trimmed reference. The change is formed as in the measurement, from the first cycle to the mean of the last three. The settling run's own first ten cycles are not used, because a fault that both runs share (half the pump current, say) would then move the prediction with the run (DR-29).
+
+The tank's frequency in a cycle is the count of whole tank periods between the first and the last tank edge inside it, over their span. The fit is averaged over the same span, with vint and vprop each passed through the fit's gate-bias lag (x·r + (1 - r)·lowpass(x, tau), r the high-frequency ratio), which starts settled at t = 0 (`--settled-from 0`), since the oscillator does. A `--table` file lists every cycle with its offset, corrected offset, both charges, mean vint and vprop, tank and fit frequency, ratio and count.
 
 power_mw is the analog supply's power averaged over the ten cycles, printed by the deck.
 
 ### Results
 
-All figures come from the schematic (nothing is drawn yet), from the same runs of `benches/loop.sh` as the settling run's results above. The fit, the settled state and the prediction come from the settling run at the same corner.
+All figures come from the schematic (nothing is drawn yet), from runs of `benches/loop.sh` at tt and slow outside signoff (folders `build/loop/CORNER`), with the start above. The fit and the prediction come from the same run. The fast corner was not run with this start.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| cycle_count_errors | 0 | 0 | 0 |
-| correction_sign_errors | 0 | 0 | 0 |
-| offset_change_ps, predicted by the settling run | -55.3, -62.0 | -40.3, -49.8 | -59.6, -78.7 |
-| tracking_errors, worst_tracking_mhz | 0, -0.39 | 0, -0.30 | 0, -0.59 |
-| power_mw | 12.66 | 9.95 | 15.83 |
-| open tank at the preset (MHz), channel after the trim (MHz) | 1841.93, 1841.591 | 1841.18, 1841.086 | 1841.72, 1841.467 |
-| quantization at the closing edge (ps), first offset (ps) | -219, 31.0 | -219, 31.5 | -219, 31.3 |
-| largest start-value error of the slow nodes, settle_error_mv | 6.1 | 5.4 | 6.2 |
+| Figure | tt | slow |
+|---|---|---|
+| cycle_count_errors | 0 | 0 |
+| correction_sign_errors, judged_cycles | 0, 8 | 0, 8 |
+| start_offset_ps | 250.3 | 250.4 |
+| offset_change_ps, predicted_change_ps (model) | -58.0, -69.5 | -36.9, -57.7 |
+| tracking_errors, worst_tracking_mhz | 0, 0.54 | 0, 0.34 |
+| power_mw | 12.60 | 9.90 |
+| open tank at vint0 and vcm, channel after the trim (MHz) | 1842.57 | 1843.35 |
+| vint preset (fit's vint0), vcm (V) | 0.6223, 0.6068 | 0.6269, 0.5781 |
+| model's vint on the channel (V) | 0.6274 | 0.6209 |
+| quantization at the closing edge (ps), first raw offset (ps) | 313.1, 563.4 | 313.1, 563.5 |
 
-Every div period counted its ratio, every pump charge had the sign of its offset, and the corrected offset fell by at least 76% of the change that the settling run made over its own first ten cycles from the same 250 ps start. The runs before the smaller Kp section gave the pump currents: over the ten cycles the proportional pump delivered about 322 µA (tt), 274 µA (slow) and 377 µA (fast) times the offset, and the integral pump about 43, 34 and 50 µA, against the 317, 264 and 382 µA and 41, 34 and 49 µA that pumptf gives for Icp at those corners.
+Every div period counted its ratio, every pump charge had the sign of its offset, and the corrected offset fell by 83% (tt) and 64% (slow) of the model's change from the same start, where half is needed. The closing edge is the start of modulator cycle 3, whose quantization phase puts the first raw offset near 560 ps, so the first cycles carry large offsets and eight of the ten are judged. The tank stayed within 0.6 MHz of the fit in every cycle.
 
-The tank stayed within 0.6 MHz of the fit in every cycle. Before the fit started from settled slow nodes, it was read 35 to 300 ns after a free start, and the tank of these runs ran 1.1 to 1.9 MHz off it at every corner (doc/failures.md, Fits read before the VCO had settled).
+### VCO's vprop pin on a dead net
 
-power_mw is the analog supply over the ten cycles. The loop bench has no other figure of the whole loop's power.
+One run at tt was made with the patch tests/faults/vco_vprop_dead.patch on a copy of the project, outside CI: the VCO's vprop pin on a net of its own, fed from vprop through about 1 MΩ of rhigh and held by about 15 pF of MIM, so that the tank keeps vprop's start value over the ten cycles. It started from the same settled start and used the same fit and model parameters as the tt run above (`bash benches/cycles.sh run` and `measure` on the copy).
+
+| Figure | vprop pin on a dead net | as built (tt run above) |
+|---|---|---|
+| cycle_count_errors | 0 | 0 |
+| correction_sign_errors, judged_cycles | 1, 8 | 0, 8 |
+| start_offset_ps | 250.3 | 250.3 |
+| offset_change_ps, predicted_change_ps | +7.3, -69.5 | -58.0, -69.5 |
+| tracking_errors, worst_tracking_mhz | 9, -2.55 | 0, 0.54 |
+| open tank (MHz) | 1842.33 | 1842.57 |
+
+The run fails both rows, as it must. With its tank deaf to vprop the loop corrects only through vint, which moves the frequency too little in ten cycles, so the corrected offset rose by 7 ps where the model predicts a fall of 69 ps, and the tank stayed at 1842.13 to 1842.22 MHz while the fit, which follows vprop's rise of up to 82 mV, asked for up to 2.55 MHz more. The start hands the loop no correction of its own: the offset moved against the prediction.
 
 ### Run time
 
 The whole top with the p register and the reference, close and hold buffers holds 723 MOS devices (547 in the analog top, 160 in the p register, 16 in the kit buffers), 68 kit resistors and 56 MIM capacitors. The step is limited to 5 ps and ngspice's trtol is set back to 15, as in the loop bench.
 
-The trials of DR-24 ran the same deck for 48 reference cycles after closure, 0.5 µs in all, at tt and slow, with the first version of the start (20 ns open lead-in). They took 48 CPU minutes at tt and 52 at slow, about 95 and 104 CPU minutes per simulated µs. The ten-cycle runs above took:
-
-| Corner | Open runs (20 ps step) | Closed run, 203 ns simulated with the 90 ns lead-in | In all | Per simulated µs of the closed run |
-|---|---|---|---|---|
-| tt | 3.8 min | 24.0 min | 27.9 min | 119 min |
-| slow | 3.6 min | 22.5 min | 26.1 min | 111 min |
-| fast | 4.3 min | 23.4 min | 27.6 min | 115 min |
-
-That is over the 15 CPU minutes a corner that the plan allows. The 90 ns open lead-in costs about 9 minutes of it, and it can only be shortened once the swing can be started settled. About 88% of the time goes into loading the matrix, which is device evaluation in the PSP model, at about 3.1 Newton iterations a time point. With the settling run and the fits, the loop bench takes 57 to 62 CPU minutes a corner.
+The ten cycles now run 136 ns in all: the open run to the first div edge after the 20 ns lead-in (the third after the modulator's reset, at about 28 ns), 9 ns to the closing edge, the ten reference periods and 2 ns. They took 3.3 CPU minutes at tt (24.2 per simulated µs) and 4.1 at slow (30.3), against 26 to 28 CPU minutes before (three open settle runs of 20 ns and a closed run of 203 ns with a 90 ns lead-in, on a machine shared with eight to twelve other ngspice jobs, which inflated every CPU figure of that time). About 88% of the time goes into loading the matrix, which is device evaluation in the PSP model, at about 3.1 Newton iterations a time point.
 
 ## Comparison with the model
 
@@ -270,9 +309,9 @@ The figures come from the settling runs of the results above (schematic) and the
 
 ## Whole transistor loop
 
-`make loop-transistor` runs the whole loop on transistors at one corner (CORNER, tt by default) outside CI, from the settling run's start: the fit's band, vint where the fit gives the channel at vprop0, vprop at vcm, the reference at 104 MHz and 250 ps ahead of the mean place of a div edge, and the same explicit latch states, settled slow nodes and 90 ns open lead-in as the ten cycles. It takes the fit that `make loop` leaves in build/loop/CORNER/fit.txt (LOOP_FIT). The deck judges lock every microsecond of simulated time (LIFSYNTH_CHECK_US) with `lifsynth_measure lock` on the record so far, and stops once the loop has locked and held for 2 µs, or after 8 µs (LIFSYNTH_RUN_US). It prints lock_us with the lock measurement's other figures, power_mw over the last 2 µs and its CPU time, and leaves the per-cycle trace in build/loop-transistor/CORNER/lock_trace.txt. When the record holds at least 32 reference cycles after closure, the script then compares the model with it (DR-25). The parameter file is built from the fit and the block decks that the loop bench left beside it, and the model starts from the run's vint preset with its first div edge 250 ps plus the closing edge's quantization phase after the reference, as the deck placed it. The figures are printed with the prefix recorded_, and `bash benches/loop_transistor.sh --compare FIT WORK` repeats this step on a finished run.
+`make loop-transistor` runs the whole loop on transistors at one corner (CORNER, tt by default) outside CI, from the settling run's start: the fit's band, vint where the fit gives the channel at vprop0, vprop at vcm, the reference at 104 MHz and 250 ps ahead of the mean place of a div edge, and the same explicit latch states, settled oscillator start and 20 ns open lead-in as the ten cycles. It takes the fit that `make loop` leaves in build/loop/CORNER/fit.txt (LOOP_FIT) and the settled start beside it (vcofit_start.txt), which the fit made at its vint0, a few millivolts from this preset. The deck judges lock every microsecond of simulated time (LIFSYNTH_CHECK_US) with `lifsynth_measure lock` on the record so far, and stops once the loop has locked and held for 2 µs, or after 8 µs (LIFSYNTH_RUN_US). It prints lock_us with the lock measurement's other figures, power_mw over the last 2 µs and its CPU time, and leaves the per-cycle trace in build/loop-transistor/CORNER/lock_trace.txt. When the record holds at least 32 reference cycles after closure, the script then compares the model with it (DR-25). The parameter file is built from the fit and the block decks that the loop bench left beside it, and the model starts from the run's vint preset with its first div edge 250 ps plus the closing edge's quantization phase after the reference, as the deck placed it. The figures are printed with the prefix recorded_, and `bash benches/loop_transistor.sh --compare FIT WORK` repeats this step on a finished run.
 
-No run has yet reached lock and its 2 µs hold, which at 115 to 125 CPU minutes per simulated µs would take about five hours. One run was made at tt with LIFSYNTH_RUN_US=1 and LIFSYNTH_CHECK_US=1, from the loop bench's tt fit of the results above (band 9, vint preset 0.6306 V, Kp section of 36 µm), on a machine shared with eight to twelve other ngspice jobs. It ran 1.0 µs after closure, 103 reference cycles, in 125 CPU minutes with its 90 ns lead-in (open runs 3.8 minutes more). The lock measurement at its end gave no verdict, because the record is shorter than a lock and its hold. It found no slip and no ratio error, and the 32-cycle mean of the corrected error stayed within 20 ps of its final value from 0.49 µs after the first edge, where the settling run at tt locked at 0.43 µs. The analog supply took 12.65 mW over the last microsecond.
+No run has yet reached lock and its 2 µs hold, which at 115 to 125 CPU minutes per simulated µs would take about five hours. The run below was made before the ten cycles' start changed, with three open runs that settled the varactor gates and a 90 ns lead-in. It ran at tt with LIFSYNTH_RUN_US=1 and LIFSYNTH_CHECK_US=1, from the loop bench's tt fit of the results above (band 9, vint preset 0.6306 V, Kp section of 36 µm), on a machine shared with eight to twelve other ngspice jobs. It ran 1.0 µs after closure, 103 reference cycles, in 125 CPU minutes with its 90 ns lead-in (open runs 3.8 minutes more). The lock measurement at its end gave no verdict, because the record is shorter than a lock and its hold. It found no slip and no ratio error, and the 32-cycle mean of the corrected error stayed within 20 ps of its final value from 0.49 µs after the first edge, where the settling run at tt locked at 0.43 µs. The analog supply took 12.65 mW over the last microsecond.
 
 The corrected error (doc/measure.md, anchored at the first edge, the mean of 32 cycles from 0.5 µs and single cycles before) went as follows (ps), and doc/whole_loop_transient.png plots it:
 
@@ -280,7 +319,7 @@ The corrected error (doc/measure.md, anchored at the first edge, the mean of 32 
 |---|---|---|---|---|---|---|---|---|---|---|
 | corrected error, whole transistor loop | 0 | -14 | -144 | -191 | -222 | -173 | -227 | -247 | -248 | -245 |
 
-This run starts as the ten cycles do, with its first offset 31 ps and the reference 250 ps ahead of the mean div phase, so its step of about 275 ps settles in the same direction and size as the settling run's and with no visible undershoot. The model was compared with this run as DR-25 asks, with `lifsynth_model compare`, the loop bench's tt parameter file (vprop referred to the bias cell's vcm) and the run's own start: band 9, trim 32, vint 0.63058 V, first paired div edge 30.7 ps after the reference. The search for the run's codes covers the modulator's first 64 cycles, because this channel's codes repeat every 104 cycles and the full search of 4096 finds a 1 µs record twice (at cycles 10 and 114). The run aligns on cycle 10. Over the record's 103 cycles the rms difference is 13.4 ps against the run's 99.8 ps about its final value, so the model's error is 13.5% (model against the whole transistor loop, schematic, 1.0 µs rather than the 2 µs of the model_agreement row):
+This run started as the ten cycles did then, with its first offset 31 ps and the reference 250 ps ahead of the mean div phase, so its step of about 275 ps settles in the same direction and size as the settling run's and with no visible undershoot. The model was compared with this run as DR-25 asks, with `lifsynth_model compare`, the loop bench's tt parameter file (vprop referred to the bias cell's vcm) and the run's own start: band 9, trim 32, vint 0.63058 V, first paired div edge 30.7 ps after the reference. The search for the run's codes covers the modulator's first 64 cycles, because this channel's codes repeat every 104 cycles and the full search of 4096 finds a 1 µs record twice (at cycles 10 and 114). The run aligns on cycle 10. Over the record's 103 cycles the rms difference is 13.4 ps against the run's 99.8 ps about its final value, so the model's error is 13.5% (model against the whole transistor loop, schematic, 1.0 µs rather than the 2 µs of the model_agreement row):
 
 | Time after the first edge (µs) | 0.08 | 0.15 | 0.23 | 0.31 | 0.38 | 0.46 | 0.62 | 0.77 | 0.92 |
 |---|---|---|---|---|---|---|---|---|---|

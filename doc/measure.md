@@ -149,3 +149,5 @@ t = tau * ln(250 ps * G / 20 ps),   G = (1/32) * sum for n = 0..31 of exp(n * T_
 which is 1.67 us after the start, and the measurement must find lock at the first reference edge after that, within one cycle. Steps of -250 ps and 125 ps are checked the same way. The same record without the correction, a correction with a different FRAC, a y record shifted by one cycle and a VCO with a constant frequency error of 20 ppm must all give no lock.
 
 The settle tests write the same scene as a record and a toggle log, with div delays of 0.45 ns and of 0.54 ns (3 ps short of a VCO period, where the raw toggles sit on the period boundaries), and must find the same lock time, no ratio error and the known means of a falling vint and a constant vprop. One toggle removed 1.1 µs before the end must give a ratio error and no lock. A missing toggle log, a missing column and each kind of garbled log fail with their messages.
+
+The cycles tests build a loop held in lock from the recorded sequence, with tank edges from the fit through its lag, and check the count, the pump signs, the change against the prediction and the tracking with known answers. The start must lie within 20 ps of 250 ps ahead of the mean div phase, so a given quantization phase of ±15 ps passes and one of ±25 ps fails, and a scene with four raw offsets over 100 ps fails where one with five passes.
