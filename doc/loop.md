@@ -198,7 +198,7 @@ The runs below were made with the bench as it stands, on a machine that carried 
 | loop bench, wall (loop_wall_min) | | 7.2 min | about 8.8 min (4.2 min for the rerun, plus the band search and fit) |
 | loop bench, user CPU of every process | | 15.1 min | about 12.7 min |
 
-The critical path is the band search, the fit, the open settling run and the settling run, 7.0 CPU minutes at tt, and the ten cycles end inside it. The same settling-run deck took 8.2 CPU minutes at tt in the runs of the results above, when eight to ten ngspice jobs shared the machine, four times its 1.93 minutes here. On a machine loaded as it was then, the bench's wall time at tt would be near 30 minutes, and most of it is the fit.
+A second tt run of the committed bench, on a machine a little more loaded, gave the same figures in 7.7 minutes of wall time and 16.3 of CPU (band search 0.61, fit 4.63, ten cycles 4.1, divider delay 0.45, settling run 0.12 and 2.14 minutes). The critical path is the band search, the fit, the open settling run and the settling run, 7.0 CPU minutes at tt, and the ten cycles end inside it. The same settling-run deck took 8.2 CPU minutes at tt in the runs of the results above, when eight to ten ngspice jobs shared the machine, four times its 1.93 minutes here. On a machine loaded as it was then, the bench's wall time at tt would be near 30 minutes, and most of it is the fit.
 
 ## Ten cycles on transistors
 
