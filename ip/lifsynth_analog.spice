@@ -8,8 +8,16 @@
 
 xbias en vcm v_lo v_mid v_hi icpp icpi ilf ivco idiv ilo vdd vss bias
 
+* reference buffer
+* The kit flip-flop's clock-to-Q grows by about 0.5 ps per ps of clock edge, so
+* ref is driven by a copy of the divider's output stage and carries the same load
+* as div: a dummy of the logic's clock root (a kit buffer fed by div outside the
+* top) and the same wire.
+xrefbuf ref en ref_pfd vdd vss mmd_output
+xrefload ref_load ref_pfd vdd vss sg13g2_buf_4
+
 * detector, enabled once the loop is closed
-xpfd ref div close up up_b dn dn_b vdd vss pfd
+xpfd ref_pfd div close up up_b dn dn_b vdd vss pfd
 
 xcp up up_b dn dn_b icpp icpi trimp0 trimp1 trimp2 trimp3 trimp4 trimp5
 + trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 en iprop iint vdd vss chargepump
@@ -17,6 +25,8 @@ xcp up up_b dn dn_b icpp icpi trimp0 trimp1 trimp2 trimp3 trimp4 trimp5
 xlf iint iprop vcm vpre hold en ilf vint vprop vdd vss loopfilter
 
 * estimated wire loads
+cw_ref ref_pfd vss 8f
+cw_div div vss 8f
 cw_up up vss 5f
 cw_dn dn vss 5f
 cw_upb up_b vss 5f
@@ -39,7 +49,6 @@ xmmd outp outn p0 p1 p2 p3 p4 en idiv div vdd vss mmd
 xlo outp outn en ilo lo_p lo_n vdd vss lobuf
 
 * estimated wire loads
-cw_div div vss 8f
 cw_outp outp vss 10f
 cw_outn outn vss 10f
 cw_vint vint vss 10f

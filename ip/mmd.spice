@@ -73,11 +73,18 @@ xrn7 rb3 ry vss vss sg13_lv_nmos w=1u l=0.13u
 * gives no edge when en rises.
 xroff rq enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* output, held low while en is low (last stage sized for about 30 fF)
-xop1 divb rq vdd vdd sg13_lv_pmos w=1u l=0.13u
-xop2 divb en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xon1 divb rq ob1 vss sg13_lv_nmos w=1u l=0.13u
+* output
+xout rq en div vdd vss mmd_output
+.ends
+
+* divider output stage, held low while en is low (last stage sized for about 30 fF)
+* The analog top's reference buffer is the same cell with the same load, so that
+* ref and div reach the detector with equal edges (DR-27).
+.subckt mmd_output in en out vdd vss
+xop1 outb in vdd vdd sg13_lv_pmos w=1u l=0.13u
+xop2 outb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xon1 outb in ob1 vss sg13_lv_nmos w=1u l=0.13u
 xon2 ob1 en vss vss sg13_lv_nmos w=1u l=0.13u
-xop3 div divb vdd vdd sg13_lv_pmos w=4u l=0.13u
-xon3 div divb vss vss sg13_lv_nmos w=2u l=0.13u
+xop3 out outb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xon3 out outb vss vss sg13_lv_nmos w=2u l=0.13u
 .ends
