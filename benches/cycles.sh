@@ -60,7 +60,7 @@ if ianalog >= 0
 end
 let power = -ianalog*$vdd*1e3
 echo "power_mw = \$&power"
-wrdata cycles_record.txt v(ref_pfd) v(div) v(lp) v(ln) v(p0) v(p1) v(p2) v(p3) v(p4) v(xtop.vint) v(xtop.vprop) i($meter_prefix.vmeter_prop) i($meter_prefix.vmeter_int)
+wrdata cycles_record.txt v(xtop.xctl.ref_pfd) v(div) v(lp) v(ln) v(p0) v(p1) v(p2) v(p3) v(p4) v(xtop.vint) v(xtop.vprop) i($meter_prefix.vmeter_prop) i($meter_prefix.vmeter_int)
 rusage all
 .endc
 .end
@@ -78,7 +78,7 @@ seconds=$(cpu_seconds settle0 settle1 settle2 cycles)
 echo "cycles_cpu_min = $(awk -v s=$seconds 'BEGIN { printf "%.1f", s / 60 }')"
 echo "cycles_cpu_min_per_us = $(awk -v s=$(cpu_seconds cycles) -v t=$(value end_s "$work/cycles.log") 'BEGIN { printf "%.1f", s / 60 / (t * 1e6) }')"
 "$measure" cycles --record "$work/cycles_record.txt" --fit "$fit" --prediction-trace "$trace" \
-  --ref 'v(ref_pfd)' --div 'v(div)' --vco-p 'v(lp)' --vco-n 'v(ln)' \
+  --ref 'v(xtop.xctl.ref_pfd)' --div 'v(div)' --vco-p 'v(lp)' --vco-n 'v(ln)' \
   --p 'v(p0),v(p1),v(p2),v(p3),v(p4)' --vint 'v(xtop.vint)' --vprop 'v(xtop.vprop)' \
   --iprop "i($meter_prefix.vmeter_prop)" --iint "i($meter_prefix.vmeter_int)" \
   --latency 0 --threshold "$vmid" --int $int_ratio --frac $frac --fref "$reference" \

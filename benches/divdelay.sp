@@ -1,10 +1,10 @@
 lifsynth loop divider delay
 * benches/loop.sh adds the models, the cells, the mmd and vdd_run, tstep, ftank, tank_peak
 * and tank_cm. The divider runs at ratio 17 from a sine with the tank's frequency, swing
-* and common mode, through about 200 ohm a side as in the mmd bench, and div carries
-* the p register of five kit flip-flops clocked by div, as in the loop, the PFD's clock pin
-* and the wire (estimated). The delay is read
-* from the rising zero crossing of inp - inn to div at vdd/2, modulo one tank period,
+* and common mode, through about 200 ohm a side as in the mmd bench, and div carries the
+* logic's clock root (a kit buffer that clocks the p register of five kit flip-flops),
+* the PFD's clock pin and the wire (estimated), as in the loop. The delay is read from
+* the rising zero crossing of inp - inn to div at vdd/2, modulo one tank period,
 * because a whole period only moves the count to the next tank cycle.
 
 vdda vdda 0 {vdd_run}
@@ -22,16 +22,17 @@ vtn tankn 0 sin({tank_cm} {tank_peak/2} {ftank} 0 0 180)
 xrtp tankp inp 0 rppd w=1u l=0.77u
 xrtn tankn inn 0 rppd w=1u l=0.77u
 
-* ratio 17 (p0 and p4 high) from the p register of kit flip-flops clocked by div, as
-* in the loop, with D from kit tie cells. The register starts holding 17, so no latch
+* ratio 17 (p0 and p4 high) from the p register of kit flip-flops clocked through the
+* clock root, as in the loop, with D from kit tie cells. The register starts holding 17, so no latch
 * depends on a free operating point; the divider's own state is set by power-down.
 xthi dhigh vdda 0 sg13g2_tiehi
 xtlo dlow vdda 0 sg13g2_tielo
-xp0 p0 div dhigh dhigh vdda 0 sg13g2_dfrbpq_1
-xp1 p1 div dlow dhigh vdda 0 sg13g2_dfrbpq_1
-xp2 p2 div dlow dhigh vdda 0 sg13g2_dfrbpq_1
-xp3 p3 div dlow dhigh vdda 0 sg13g2_dfrbpq_1
-xp4 p4 div dhigh dhigh vdda 0 sg13g2_dfrbpq_1
+xclock div_clock div vdda 0 sg13g2_buf_4
+xp0 p0 div_clock dhigh dhigh vdda 0 sg13g2_dfrbpq_1
+xp1 p1 div_clock dlow dhigh vdda 0 sg13g2_dfrbpq_1
+xp2 p2 div_clock dlow dhigh vdda 0 sg13g2_dfrbpq_1
+xp3 p3 div_clock dlow dhigh vdda 0 sg13g2_dfrbpq_1
+xp4 p4 div_clock dhigh dhigh vdda 0 sg13g2_dfrbpq_1
 .ic v(xp0.net4)={vdd} v(xp0.net5)={vdd} v(xp0.net6)=0
 .ic v(xp1.net4)=0 v(xp1.net5)=0 v(xp1.net6)={vdd}
 .ic v(xp2.net4)=0 v(xp2.net5)=0 v(xp2.net6)={vdd}

@@ -185,7 +185,7 @@ tref=$(awk -v r=$fref 'BEGIN { printf "%.9e", 1 / r }')
 probe_delay=0.2e-9
 deck settle_open benches/settle.sp \
   "vpre=$vpre tref_delay=0 tclose=1 tstop=60e-9 tmax=$settle_step divider_delay=$probe_delay probe_from=40e-9 check_from=1 check_step=1 checks=0" \
-  "$work/analog.spice" "$root/benches/behav/vco.spice" "$work/fit.param"
+  "$work/mmd.spice" "$work/analog.spice" "$root/benches/behav/vco.spice" "$work/fit.param"
 div_edge=$(value div_edge_s "$work/settle_open.log")
 ref_edge=$(value ref_edge_s "$work/settle_open.log")
 buffer_delay=$(value buffer_delay_s "$work/settle_open.log")
@@ -230,7 +230,7 @@ read -r tref_delay tclose tstop < <(awk -v d=$div_edge -v e=$ref_edge -v t=$tref
   printf "%.6e %.6e %.6e\n", first, closing, closing + l }')
 # the lock measurement, on the record so far at each check and on the whole at the end
 settle_measure=("$measure" settle --record "$work/settle_record.txt" --vco-toggles "$work/settle_osc.txt"
-  --ref 'v(ref_pfd)' --div 'v(div_pfd)' --p 'v(p0),v(p1),v(p2),v(p3),v(p4)'
+  --ref 'v(xctl.ref_pfd)' --div 'v(div_pfd)' --p 'v(p0),v(p1),v(p2),v(p3),v(p4)'
   --vint 'v(vint)' --vprop 'v(vprop)' --threshold "$(awk -v v=$vdd 'BEGIN { print v / 2 }')" --vdd "$vdd"
   --int $int_ratio --frac $frac --fref $fref --start "$tclose")
 lock_judge_script "$work/judge.sh" "$work/judge.txt" "${settle_measure[@]}" \
@@ -240,7 +240,7 @@ check_from=$(awk -v c=$tclose -v f=$settle_check_from 'BEGIN { printf "%.6e", c 
 rm -f "$work/judge.ng"
 deck settle benches/settle.sp \
   "vpre=$vpre tref_delay=$tref_delay tclose=$tclose tstop=$tstop tmax=$settle_step divider_delay=$divider_delay probe_from=$tclose check_from=$check_from check_step=$settle_check_step checks=$checks" \
-  "$work/analog.spice" "$root/benches/behav/vco.spice" "$work/fit.param"
+  "$work/mmd.spice" "$work/analog.spice" "$root/benches/behav/vco.spice" "$work/fit.param"
 settle_end=$(awk 'NR > 1 { t = $1 } END { printf "%.6e", t }' "$work/settle_record.txt")
 settle_us=$(awk -v e=$settle_end -v c=$tclose 'BEGIN { printf "%.3f", (e - c) * 1e6 }')
 echo "settle_closed_us = $settle_us"

@@ -80,7 +80,7 @@ whole_loop_settle "$vpre"
 
 # Lock is judged on the record so far at every check; judge.sh takes the closing
 # time and leaves the verdict in an ngspice script that the control section sources.
-lock_measure=("$measure" lock --record "$work/loop_record.txt" --ref 'v(ref_pfd)' --div 'v(div)'
+lock_measure=("$measure" lock --record "$work/loop_record.txt" --ref 'v(xtop.xctl.ref_pfd)' --div 'v(div)'
   --vco-p 'v(lp)' --vco-n 'v(ln)' --p 'v(p0),v(p1),v(p2),v(p3),v(p4)' --latency 0 --threshold "$vmid"
   --int $int_ratio --frac $frac --fref $fref)
 lock_judge_script "$work/judge.sh" "$work/lock.txt" "${lock_measure[@]}" --trace "$work/lock_trace.txt" --start
@@ -97,7 +97,7 @@ stop when time > \$&check
 resume
 repeat $checks
   if locked = 0
-    wrdata loop_record.txt v(ref_pfd) v(div) v(lp) v(ln) v(p0) v(p1) v(p2) v(p3) v(p4) v(xtop.vint) v(xtop.vprop)
+    wrdata loop_record.txt v(xtop.xctl.ref_pfd) v(div) v(lp) v(ln) v(p0) v(p1) v(p2) v(p3) v(p4) v(xtop.vint) v(xtop.vprop)
     shell bash judge.sh \$&closing
     let locked = -1
     source judge.ng

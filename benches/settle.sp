@@ -1,8 +1,9 @@
 lifsynth loop settling run
-* benches/loop.sh adds the models, the cells, the analog top's levels, the oscillator fit
-* as parameters, and vdd_run, vpre, tref_delay, tclose, tstop, tmax, divider_delay,
-* probe_from, and check_from, check_step and checks for the lock checks. lifsynth_control (bias, PFD, both pumps, loop filter) is on transistors;
-* the VCO and the divider are behavioural (benches/behav).
+* benches/loop.sh adds the models, the cells, the divider's output stage, the analog
+* top's levels, the oscillator fit as parameters, and vdd_run, vpre, tref_delay, tclose,
+* tstop, tmax, divider_delay, probe_from, and check_from, check_step and checks for the
+* lock checks. lifsynth_control (bias, reference buffer, PFD, both pumps, loop filter)
+* is on transistors; the VCO and the divider are behavioural (benches/behav).
 
 .param tref={1/104e6}
 
@@ -26,13 +27,14 @@ vholdsrc holdsrc 0 pwl(0 {vdd_run} {tclose} {vdd_run} {tclose+100p} 0)
 xrhold holdsrc holdr 0 rppd w=1u l=2u
 xbhold hold holdr vddd 0 sg13g2_buf_1
 
-* reference, 104 MHz through a source resistance and kit buffers
+* reference, 104 MHz through a source resistance and kit buffers into the top's
+* reference buffer, whose output xctl.ref_pfd is the detector's pin
 vrefsrc refsrc 0 pulse(0 {vdd_run} {tref_delay} 100p 100p {tref/2-100p} {tref})
 xrref refsrc refr 0 rppd w=1u l=2u
 xbref1 ref_b1 refr vddd 0 sg13g2_buf_4
-xbref2 ref_pfd ref_b1 vddd 0 sg13g2_buf_4
+xbref2 ref_in ref_b1 vddd 0 sg13g2_buf_4
 
-xctl ref_pfd div_pfd en close hold vpre tlo tlo tlo tlo tlo thi tlo tlo tlo tlo tlo thi
+xctl ref_in div_pfd en close hold vpre tlo tlo tlo tlo tlo thi tlo tlo tlo tlo tlo thi
 + vint vprop ivco idiv ilo vdda 0 lifsynth_control
 
 * bias inputs of the VCO, the divider and the LO buffer
@@ -56,11 +58,13 @@ adivider [osc reset_n] [div_d p4_d p3_d p2_d p1_d p0_d] divider
 aanalog [div_d p0_d p1_d p2_d p3_d p4_d] [divb p0 p1 p2 p3 p4] divider_bridge
 .model divider_bridge dac_bridge out_low=0 out_high={vdd_run} t_rise=50p t_fall=50p
 
-* div to the PFD through a kit buffer; the p register's five clock pins and the
-* wire, estimated
+* div to the detector through the divider's output stage, whose input comes from a
+* kit buffer with an edge like the retimer's rq; div also drives the logic's clock
+* root, a kit buffer, and carries the top's wire estimate inside xctl
 xrdiv divb divr 0 rppd w=1u l=2u
-xbdiv div_pfd divr vddd 0 sg13g2_buf_2
-xcdiv div_pfd 0 cap_cmim w=3.9u l=3.9u
+xbdiv divq divr vddd 0 sg13g2_buf_1
+xdivout divq en div_pfd vdda 0 mmd_output
+xclock div_clock div_pfd vddd 0 sg13g2_buf_4
 
 * detector flip-flops from their reset state (DR-19)
 .ic v(xctl.xpfd.qup)=0 v(xctl.xpfd.qdn)=0
@@ -99,7 +103,7 @@ while checked < checks
   let checked = checked + 1
   let now = time[length(time) - 1]
   if locked = 0 and now < run_length - 1p
-    wrdata settle_record.txt v(ref_pfd) v(div_pfd) v(p0) v(p1) v(p2) v(p3) v(p4) v(vint) v(vprop)
+    wrdata settle_record.txt v(xctl.ref_pfd) v(div_pfd) v(p0) v(p1) v(p2) v(p3) v(p4) v(vint) v(vprop)
     eprint osc > settle_osc.txt
     shell bash judge.sh
     let locked = -1
@@ -127,7 +131,7 @@ let bridge_edge = -1
 let ref_edge = -1
 meas tran div_edge when v(div_pfd)=$&level rise=1 from=$&probe
 meas tran bridge_edge when v(divb)=$&level rise=1 from=$&probe
-meas tran ref_edge when v(ref_pfd)=$&level rise=1 from=$&probe
+meas tran ref_edge when v(xctl.ref_pfd)=$&level rise=1 from=$&probe
 if div_edge < 0 or bridge_edge < 0 or ref_edge < 0
   echo "settling run: no div or reference edge after $&probe s"
   quit 1
@@ -151,7 +155,7 @@ echo "div_edge_s = $&div_edge"
 echo "ref_edge_s = $&ref_edge"
 echo "buffer_delay_s = $&buffer_delay"
 
-wrdata settle_record.txt v(ref_pfd) v(div_pfd) v(p0) v(p1) v(p2) v(p3) v(p4) v(vint) v(vprop)
+wrdata settle_record.txt v(xctl.ref_pfd) v(div_pfd) v(p0) v(p1) v(p2) v(p3) v(p4) v(vint) v(vprop)
 eprint osc > settle_osc.txt
 .endc
 .end

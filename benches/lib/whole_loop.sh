@@ -101,7 +101,7 @@ whole_loop_setup() {
   # take hundreds of nanoseconds to recover.
   slow_nodes="xtop.xvco.gp1 xtop.xvco.gn1 xtop.xvco.gp2 xtop.xvco.gn2 xtop.xvco.gp5 xtop.xvco.gn5
     xtop.xvco.tap50 xtop.xvco.tap75 xtop.vint xtop.vprop"
-  save_list="v(ref_pfd) v(refsrc) v(div) v(lp) v(ln) v(p0) v(p1) v(p2) v(p3) v(p4) v(d0) v(d1) v(d2) v(d3) v(d4)
+  save_list="v(ref_pfd) v(xtop.xctl.ref_pfd) v(refsrc) v(div) v(lp) v(ln) v(p0) v(p1) v(p2) v(p3) v(p4) v(d0) v(d1) v(d2) v(d3) v(d4)
 + v(xtop.xctl.vcm) v(close) v(hold) i(vdda) i($meter_prefix.vmeter_prop) i($meter_prefix.vmeter_int)"
   for file in $slow_nodes; do save_list="$save_list v($file)"; done
 }
@@ -182,12 +182,14 @@ amash_in [div rstn] [ddiv drstn] mash_in
 amash [ddiv drstn] [dq4 dq3 dq2 dq1 dq0] mash
 amash_out [dq0 dq1 dq2 dq3 dq4] [d0 d1 d2 d3 d4] mash_out
 
-* p register of kit flip-flops clocked by div
-xp0 p0 div d0 vddd vddd 0 sg13g2_dfrbpq_1
-xp1 p1 div d1 vddd vddd 0 sg13g2_dfrbpq_1
-xp2 p2 div d2 vddd vddd 0 sg13g2_dfrbpq_1
-xp3 p3 div d3 vddd vddd 0 sg13g2_dfrbpq_1
-xp4 p4 div d4 vddd vddd 0 sg13g2_dfrbpq_1
+* p register of kit flip-flops, clocked through a kit buffer that stands for the
+* logic's clock root on div
+xclock div_clock div vddd 0 sg13g2_buf_4
+xp0 p0 div_clock d0 vddd vddd 0 sg13g2_dfrbpq_1
+xp1 p1 div_clock d1 vddd vddd 0 sg13g2_dfrbpq_1
+xp2 p2 div_clock d2 vddd vddd 0 sg13g2_dfrbpq_1
+xp3 p3 div_clock d3 vddd vddd 0 sg13g2_dfrbpq_1
+xp4 p4 div_clock d4 vddd vddd 0 sg13g2_dfrbpq_1
 
 .option method=trap rshunt=1e12
 .nodeset v(d0)={vdd_run} v(d1)=0 v(d2)=0 v(d3)=0 v(d4)={vdd_run}
@@ -404,7 +406,7 @@ let tlag = -1
 let from = tdiv - 11.5n
 meas tran ta when v(lp)=v(ln) rise=1 td=\$&from
 meas tran tb when v(lp)=v(ln) rise=21 td=\$&from
-meas tran tlag when v(ref_pfd)=$vmid rise=1
+meas tran tlag when v(xtop.xctl.ref_pfd)=$vmid rise=1
 if ta < 0 or tb < 0 or tlag < 0
   echo "error: open run not measured"
   quit 1
