@@ -106,6 +106,11 @@ netlist_text "$cells" | awk '
 # block decks of the other benches, and this bench's own
 deck pumpdc benches/pumpdc.sp
 deck pfd benches/pfd.sp
+# the detector's input skew with ref and div driven as in the loop, on the top's own
+# detector level and the divider's output stage
+deck pfdskew benches/pfd_skew.sp
+grep -v '^\.include' ip/lifsynth_analog.spice > "$work/analog.spice"
+sed -i "s|^\.include $work/pfdskew.kit.spice|&\n.include $work/mmd.spice\n.include $work/analog.spice|" "$work/pfdskew.sp"
 deck lfac benches/lfac.sp
 deck bias benches/bias.sp
 deck pumpnoise benches/model/pumpnoise.sp
@@ -113,7 +118,7 @@ if [ "$parts" = all ]; then
   deck vco benches/vco.sp
   deck vco_cap benches/vco_cap.sp
   deck varlag benches/model/varlag.sp
-  run vco lfac pumpdc pfd vco_cap bias varlag pumpnoise passives
+  run vco lfac pumpdc pfd pfdskew vco_cap bias varlag pumpnoise passives
 
   # divider delay at the tank's swing and common mode, from the divider's own deck
   swing=$(value swing_v "$work/vco.log")
@@ -121,7 +126,7 @@ if [ "$parts" = all ]; then
   sed -i "s|^\.include $work/divdelay.kit.spice|&\n.include $work/mmd.spice|" "$work/divdelay.sp"
   run divdelay
 else
-  run pfd lfac pumpdc bias pumpnoise passives
+  run pfd pfdskew lfac pumpdc bias pumpnoise passives
 fi
 spice_seconds=$((SECONDS - start_seconds))
 
@@ -161,6 +166,7 @@ blocks=$work/blocks.params
 
   # detector reset: the aligned pulse, while both pumps conduct
   echo "pfd_reset_s = $(awk -v u="$(value up_width_ps "$work/pfd.log")" -v d="$(value dn_width_ps "$work/pfd.log")" 'BEGIN { print (u + d) / 2 * 1e-12 }')"
+  echo "pfd_skew_s = $(awk -v s="$(value pfd_skew_ps "$work/pfdskew.log")" 'BEGIN { print s * 1e-12 }')"
   # The sequencer waits 3 us for bias and VCO start, and no figure depends on the
   # start within it, so the bias cell's start-up time stands in for the VCO's.
   echo "vco_start_s = $(awk -v s="$(value startup_us "$work/bias.log")" 'BEGIN { print s * 1e-6 }')"

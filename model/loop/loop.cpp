@@ -83,6 +83,20 @@ void Loop::pump_currents(double& i_prop, double& i_int) const
     i_int = (down_ ? integral.up * (1.0 + options_.mismatch_int) : 0.0) - (up_ ? integral.down : 0.0);
 }
 
+void Loop::detector_up(double t)
+{
+    up_ = true;
+    if (down_)
+        reset_at_ = t + parameters_.pfd_reset;
+}
+
+void Loop::detector_down(double t)
+{
+    down_ = true;
+    if (up_)
+        reset_at_ = t + parameters_.pfd_reset;
+}
+
 void Loop::crossing(double t, const Vector& x)
 {
     time_ = t;
@@ -211,6 +225,8 @@ void Loop::apply_outputs(const ControlOutputs& before)
     if (!now.close) {
         up_ = false;
         down_ = false;
+        up_at_ = never;
+        down_at_ = never;
         reset_at_ = never;
     }
 }
@@ -258,7 +274,7 @@ bool Loop::run_until(double limit, const std::function<bool()>& done)
     for (;;) {
         const double extra = extra_edges_.empty() ? never : extra_edges_.front();
         const double next = std::min({next_rise_, next_fall_, divider_rise_at_, divider_fall_at_, reset_at_,
-                                      vco_start_at_, extra});
+                                      up_at_, down_at_, vco_start_at_, extra});
         if (next > limit) {
             advance(limit);
             if (time_ >= limit)
@@ -273,6 +289,12 @@ bool Loop::run_until(double limit, const std::function<bool()>& done)
             up_ = false;
             down_ = false;
             reset_at_ = never;
+        } else if (next == up_at_) {
+            up_at_ = never;
+            detector_up(next);
+        } else if (next == down_at_) {
+            down_at_ = never;
+            detector_down(next);
         } else if (next == divider_fall_at_) {
             controller_.divider(false);
             divider_fall_at_ = never;
@@ -307,9 +329,10 @@ bool Loop::run_until(double limit, const std::function<bool()>& done)
                     divider_edges.push_back({next, ratio, c.loaded_fractional()});
             }
             if (!hidden && controller_.outputs().close) {
-                down_ = true;
-                if (up_)
-                    reset_at_ = next + parameters_.pfd_reset;
+                if (parameters_.pfd_skew > 0.0)
+                    down_at_ = next + parameters_.pfd_skew;
+                else
+                    detector_down(next);
             }
         } else if (next == next_rise_) {
             const ControlOutputs before = controller_.outputs();
@@ -317,9 +340,10 @@ bool Loop::run_until(double limit, const std::function<bool()>& done)
             ++reference_edges_;
             next_rise_ += period_;
             if (before.close) {
-                up_ = true;
-                if (down_)
-                    reset_at_ = next + parameters_.pfd_reset;
+                if (parameters_.pfd_skew < 0.0)
+                    up_at_ = next - parameters_.pfd_skew;
+                else
+                    detector_up(next);
             }
             apply_outputs(before);
             if (options_.kv_offset != 0)

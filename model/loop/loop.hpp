@@ -96,6 +96,8 @@ private:
     void offset_kv_count();
     double tap() const;
     void pump_currents(double& i_prop, double& i_int) const;
+    void detector_up(double t);
+    void detector_down(double t);
 
     LoopParameters parameters_;
     LoopOptions options_;
@@ -119,9 +121,11 @@ private:
     double extra_after_ = -1.0;
     double injected_edge_ = -1.0;
 
-    // detector
+    // detector, whose up or dn output is held back by the skew
     bool up_ = false;
     bool down_ = false;
+    double up_at_ = never;
+    double down_at_ = never;
     double reset_at_ = never;
     double pump_on_time_ = 0.0;
 

@@ -175,6 +175,9 @@ LoopParameters LoopParameters::from(const ParameterFile& file)
     p.kp_tau = positive(file, "kp_tau_s");
 
     p.pfd_reset = positive(file, "pfd_reset_s");
+    p.pfd_skew = file.number("pfd_skew_s");
+    if (!(std::fabs(p.pfd_skew) < p.pfd_reset))
+        throw ModelError(file.source() + ": pfd_skew_s must be smaller than the detector's reset");
     p.div_delay = not_negative(file, "div_delay_s");
     p.vco_start = not_negative(file, "vco_start_s");
     p.mismatch_prop_3sigma = not_negative(file, "mismatch_prop_3sigma");

@@ -72,6 +72,9 @@ struct LoopParameters {
 
     // detector, pumps, divider, VCO start
     double pfd_reset = 0.4e-9;
+    // dn's delay after div less up's after ref at the detector's pins, positive
+    // when dn fires late
+    double pfd_skew = 0.0;
     double div_delay = 0.5e-9;
     double vco_start = 1e-6;
     double mismatch_prop_3sigma = 0.0;

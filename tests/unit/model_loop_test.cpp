@@ -107,3 +107,46 @@ test::Register spectrum("model loop: tone and spectrum of a sampled phase", [](t
     check.near(integrate({1e3, 1e6}, {1.0 / 1e6, 1.0 / 1e12}, 1e3, 1e6), 1.0 / 1e3 - 1.0 / 1e6, 1e-9,
                "1/f^2 integrates to 1/a - 1/b");
 });
+
+namespace {
+
+// mean of div less ref at the detector's pins over 256 reference edges of an
+// integer-mode cold start, the last edge left out because its div edge may come
+// after the run
+double static_offset(const LoopParameters& parameters)
+{
+    LoopOptions options;
+    options.record_cycles = true;
+    options.record_divider = true;
+    Loop loop(parameters, options);
+    program(loop, channel_of(1872.0e6, parameters.fref), false);
+    loop.run_until(70e-6);
+    const std::vector<CycleSample>& cycles = loop.cycles;
+    const std::vector<DividerSample>& edges = loop.divider_edges;
+    double sum = 0.0;
+    int count = 0;
+    for (std::size_t k = cycles.size() - 257; k + 1 < cycles.size(); ++k) {
+        double nearest = 1.0;
+        for (const DividerSample& edge : edges)
+            if (std::fabs(edge.time - cycles[k].time) < std::fabs(nearest))
+                nearest = edge.time - cycles[k].time;
+        sum += nearest;
+        ++count;
+    }
+    return sum / count;
+}
+
+}  // namespace
+
+test::Register detector_skew("model loop: detector skew moves the locked offset", [](test::Checker& check) {
+    LoopParameters p = nominal();
+    const double aligned = static_offset(p);
+    check(std::fabs(aligned) < 20e-12, "an ideal detector locks within 20 ps");
+    // The pumps balance at the detector's outputs, so a dn that fires 30 ps late
+    // makes div lead ref by 30 ps at the pins, and an up that fires late the reverse.
+    for (double skew : {30e-12, -30e-12}) {
+        p.pfd_skew = skew;
+        check.near((static_offset(p) - aligned) * 1e12, -skew * 1e12, 0.5,
+                   "offset change for a skew of " + std::to_string(skew * 1e12) + " ps");
+    }
+});

@@ -153,6 +153,9 @@ test::Register garbled("model parameters: garbled files fail", [](test::Checker&
         {"table kp band kp_hz_per_v", "table kp band kp_hz", "no column kp_hz_per_v"},
         {"\nend\n\ntable kp", "\n\ntable kp", "table"},
         {"8 0.60 1840000000.000000", "8 0.60 1830000000.000000", "does not rise"},
+        {"pfd_skew_s = 0", "", "pfd_skew_s is missing"},
+        {"pfd_skew_s = 0", "pfd_skew_s = 12ps", "not a number"},
+        {"pfd_skew_s = 0", "pfd_skew_s = -0.5e-9", "smaller than the detector's reset"},
     };
     for (const auto& entry : cases) {
         const std::string text = replaced(entry.from, entry.to);
