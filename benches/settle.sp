@@ -130,10 +130,18 @@ let div_edge = -1
 let bridge_edge = -1
 let ref_edge = -1
 meas tran div_edge when v(div_pfd)=$&level rise=1 from=$&probe
-meas tran bridge_edge when v(divb)=$&level rise=1 from=$&probe
 meas tran ref_edge when v(xctl.ref_pfd)=$&level rise=1 from=$&probe
-if div_edge < 0 or bridge_edge < 0 or ref_edge < 0
+if div_edge < 0 or ref_edge < 0
   echo "settling run: no div or reference edge after $&probe s"
+  quit 1
+end
+* The bridge edge is the one that made this div edge, which may come before
+* probe_from, so it is looked for from 1 ns before div, far more than the path
+* takes and far less than a div period.
+let bridge_from = div_edge - 1n
+meas tran bridge_edge when v(divb)=$&level rise=1 from=$&bridge_from
+if bridge_edge < 0 or bridge_edge > div_edge
+  echo "settling run: no bridge edge before the div edge at $&div_edge s"
   quit 1
 end
 let buffer_delay = div_edge - bridge_edge
