@@ -371,3 +371,13 @@ In the first crossings run a note that ngspice wrote to stderr landed in the mid
 ### A short record matched the modulator twice
 
 The model's comparison with the 1.0 µs whole transistor run at tt stopped, because the run's 99 divider codes appeared at cycles 10 and 114 of the modulator's first 4096. FRAC at 1842.0 MHz lies within half an LSB of 37/52 of 2^24, so the sequence repeats every 104 cycles for a long time, and a search over 4096 cycles only separates records longer than about 2 µs. The search length is now an option of `lifsynth_model compare` (--search-cycles, 4096 by default), and a run that closes soon after the modulator's reset, as the whole transistor run does about 13 cycles after it, is searched over 64 cycles.
+
+### Unequal edges into the detector
+
+The settling run at tt locked with its corrected error 27 ps below the model's over the last 64 cycles of the compared 2 µs, and model_agreement missed at 32.4%. The reference reached the PFD through two sg13g2_buf_4 (18 ps edges) and div through an sg13g2_buf_2 into 23 fF of MIM (62 ps). The kit flip-flop's clock-to-Q grows with its clock edge, so dn fired 23.6 ps after up, read in lock as qdn's rise after qup's less div's after ref at the pins (mean over the last 104 cycles). The integral pump balances at the flip-flop outputs, so the loop held div 36.8 ps ahead of ref at the pins while qdn rose 13.2 ps ahead of qup.
+
+A copy of the settling run with div driven through the reference's own cells (the same 2 µm rppd and two sg13g2_buf_4, no MIM), from the same fit and otherwise as benches/loop.sh made it, cut the skew in lock to 3.2 ps. The pin offset went to -15.4 ps (qdn 12.3 ps ahead of qup), the final corrected error rose from 433.8 to 456.8 ps, 23 ps as the review expected, the model ended 5.5 ps above the run, and model_error_pct fell to 14.95% (rms difference 8.8 ps against 21.5 ps). The fix drives ref through a copy of the divider's output stage with the same load as div (doc/pfd_pump.md), drives div in every transistor run from that stage, and gives the model the skew from benches/pfd_skew.sp (under 1 ps at every corner). The settling runs with the fix gave 17.1, 27.4 and 14.3% at tt, slow and fast, with the model 4.5 ps above, 8.1 ps below and 4.2 ps above the run at the end. Slow still misses the row, with the model 8 to 17 ps below the run through its transient, and nothing else was tried there.
+
+### Bridge edge taken from the next period
+
+The first settling run at slow with the divider's output stage on div gave model_error_pct 24.9%, with the model 10 to 17 ps below the run through the transient. Its open run had printed buffer_delay_s = -9.54 ns. The div edge it found just after probe_from (40.08 ns) came from a bridge edge just before it, and the bridge edge was also looked for from probe_from, so it was the next period's, and the behavioural divider's delay came out at 10.08 ns instead of 0.31 ns. The longer path through the output stage (0.23 ns at slow against about 0.1 ns through the old buffer) made this possible. The bridge edge is now looked for from 1 ns before the div edge, and the deck fails unless it comes before that edge. The run with the right delay gave 27.4% (doc/loop.md), so the first figure was not of the loop as built.

@@ -62,7 +62,7 @@ A fit fails with an error, not a figure, when there are fewer than 200 cycles or
 
 ### Divider delay
 
-`benches/divdelay.sp` runs `ip/mmd.spice` at a static ratio 17 for 70 ns, driven from a sine with the tank's frequency, the peak difference and the common mode that the fit transient measured, through about 200 Ω a side as in the mmd bench. p comes from a register of five kit flip-flops clocked by div, with D from kit tie cells, as in the loop, and the register starts holding 17. The divider starts in power-down, as in the mmd bench, and en rises through a kit buffer at 1 ns. div also carries 11 fF for the PFD's clock pin and the wire (estimated). The delay is read from the rising zero crossing of v(inp) - v(inn) to div at vdd/2 for two div edges, which must agree within 5 ps. It is known only modulo a VCO period, because a whole period moves the end of a count to the next tank cycle and changes nothing else, so the bench takes the value of at least 0.2 ns, a bound below any path through the CML cell, the retimer and the output stage.
+`benches/divdelay.sp` runs `ip/mmd.spice` at a static ratio 17 for 70 ns, driven from a sine with the tank's frequency, the peak difference and the common mode that the fit transient measured, through about 200 Ω a side as in the mmd bench. p comes from a register of five kit flip-flops clocked through an sg13g2_buf_4 on div, which stands for the logic's clock root, with D from kit tie cells, as in the loop, and the register starts holding 17. The divider starts in power-down, as in the mmd bench, and en rises through a kit buffer at 1 ns. div also carries 11 fF for the PFD's clock pin and the wire (estimated). The delay is read from the rising zero crossing of v(inp) - v(inn) to div at vdd/2 for two div edges, which must agree within 5 ps. It is known only modulo a VCO period, because a whole period moves the end of a count to the next tank cycle and changes nothing else, so the bench takes the value of at least 0.2 ns, a bound below any path through the CML cell, the retimer and the output stage.
 
 ### Fit file
 
@@ -87,9 +87,9 @@ The behavioural VCO (`benches/behav/vco.spice`) senses vint and vprop through B 
 
 An XSPICE d_osc turns fctl into the digital node osc, which toggles once a VCO cycle. d_osc places each toggle from the frequency that it reads three quarters of the way into the cycle before, so the toggle falls at the interpolated crossing of the phase as an event. It needs no analog time point of its own, and it has no delay parameter that acts (the ngspice 45 model ignores rise_delay and fall_delay).
 
-The divider (`benches/behav/lifsynth_divider_cosim.sv`) is a Verilator model in d_cosim that holds a counter and `rtl/lifsynth_mash.sv`, because ngspice takes one d_cosim library a process (see doc/failures.md). The counter is clocked by both edges of osc. A period ends on the toggle that completes its count, div rises there and stays high for two VCO cycles, and the count of the next period is the modulator's output loaded on that toggle, while the modulator itself is clocked by div. That is the transistor divider's latency of 0 with its p register (doc/mmd.md). The model's outputs (div and the ratio p of the current period) leave d_cosim after the digital delay and reach the analog side through dac bridges with 50 ps ramps. div goes through 0.6 kΩ of rppd and an sg13g2_buf_2 to the PFD, with 23 fF for the p register's five clock pins and the wire (estimated). The p bits are only recorded.
+The divider (`benches/behav/lifsynth_divider_cosim.sv`) is a Verilator model in d_cosim that holds a counter and `rtl/lifsynth_mash.sv`, because ngspice takes one d_cosim library a process (see doc/failures.md). The counter is clocked by both edges of osc. A period ends on the toggle that completes its count, div rises there and stays high for two VCO cycles, and the count of the next period is the modulator's output loaded on that toggle, while the modulator itself is clocked by div. That is the transistor divider's latency of 0 with its p register (doc/mmd.md). The model's outputs (div and the ratio p of the current period) leave d_cosim after the digital delay and reach the analog side through dac bridges with 50 ps ramps. div goes through 0.6 kΩ of rppd and an sg13g2_buf_1, whose edge stands for the retimer's, into the divider's own output stage (mmd_output), which drives the PFD with the load it has in the product: the PFD's pin and the wire estimate inside lifsynth_control and an sg13g2_buf_4 for the logic's clock root. The p bits are only recorded.
 
-The digital delay is the fitted divider delay less half the bridge ramp and less the rppd and buffer, which the open settling run measures (about 0.1 ns). ngspice's dac bridge starts some of its ramps up to 2 ps late when the event comes from d_cosim's delay, so a few div edges carry up to 2 ps of extra delay. The settling run prints the largest such offset as div_wander_ps.
+The digital delay is the fitted divider delay less half the bridge ramp and less the rppd, the buffer and the output stage, which the open settling run measures (0.17 ns at tt). ngspice's dac bridge starts some of its ramps up to 2 ps late when the event comes from d_cosim's delay, so a few div edges carry up to 2 ps of extra delay. The settling run prints the largest such offset as div_wander_ps.
 
 The bias outputs that fed the VCO, the divider and the LO buffer (ivco, idiv, ilo) end in diode-connected NMOS of the same sizes as the blocks' own input diodes.
 
@@ -103,7 +103,7 @@ The bias outputs that fed the VCO, the divider and the LO buffer (ivco, idiv, il
 
 ## Settling run
 
-`benches/settle.sp` is the settling run. It holds lifsynth_control on transistors (bias, PFD, both pumps, loop filter), the behavioural VCO and divider, the reference through rppd and two sg13g2_buf_4, and close and hold from PWL sources through rppd and an sg13g2_buf_1 each (DR-20). Both pumps run at trim code 32, since the trim logic does not exist yet, and en is high from the start. The PFD's flip-flops start from their reset state through `.ic` of their internal nodes, and the behavioural divider from its reset, so no latch depends on a free operating point (DR-19).
+`benches/settle.sp` is the settling run. It holds lifsynth_control on transistors (bias, reference buffer, PFD, both pumps, loop filter), the behavioural VCO and divider, the reference through rppd and two sg13g2_buf_4 into the reference buffer, and close and hold from PWL sources through rppd and an sg13g2_buf_1 each (DR-20). Both pumps run at trim code 32, since the trim logic does not exist yet, and en is high from the start. The PFD's flip-flops start from their reset state through `.ic` of their internal nodes, and the behavioural divider from its reset, so no latch depends on a free operating point (DR-19).
 
 The start is the one the sequencer will leave after calibration. The band is the one of the band search, and vint is preset through the loop filter's preset switches to the value at which the fit gives the target with vprop at vprop0. The operating point is solved with hold high, so vint starts at the preset. A first run of 60 ns with the loop open gives the time and the index of a div edge near 50 ns and the time of the reference edge before it. Everything before closure is the same in both runs except the divider's delay, so the closed run knows where that div edge will be.
 
@@ -183,7 +183,7 @@ The model's block decks for the comparison (pfd, lfac, pumpdc, bias, pumpnoise a
 
 ## Ten cycles on transistors
 
-The settling run keeps the oscillator and the divider behavioural, so the loop bench follows it with ten reference cycles of the whole loop on transistors, started in lock. `benches/loop.sh` calls `benches/cycles.sh` with the oscillator fit, the settled state and its work folder, and the script works in the subfolder `cycles/`. The deck holds the analog top (`ip/lifsynth_analog.spice`) with the coil and the polyphase load, the modulator through d_cosim, the p register of kit flip-flops clocked by div, the reference through a 2 µm rppd and two sg13g2_buf_4, and close and hold each through an rppd and an sg13g2_buf_2. The band comes from the fit, both pump trims sit at code 32, and the channel is 1842.0 MHz (INT 17, FRAC 11937634). The time step is limited to the fit's own step (tstep_s, 5 ps), so that the tank and the fit carry the same integration error. `benches/lib/whole_loop.sh` holds the deck and its start, which `make loop-transistor` shares.
+The settling run keeps the oscillator and the divider behavioural, so the loop bench follows it with ten reference cycles of the whole loop on transistors, started in lock. `benches/loop.sh` calls `benches/cycles.sh` with the oscillator fit, the settled state and its work folder, and the script works in the subfolder `cycles/`. The deck holds the analog top (`ip/lifsynth_analog.spice`) with the coil and the polyphase load, the modulator through d_cosim, the p register of kit flip-flops clocked through an sg13g2_buf_4 on div (the logic's clock root), the reference through a 2 µm rppd and two sg13g2_buf_4, and close and hold each through an rppd and an sg13g2_buf_2. The band comes from the fit, both pump trims sit at code 32, and the channel is 1842.0 MHz (INT 17, FRAC 11937634). The time step is limited to the fit's own step (tstep_s, 5 ps), so that the tank and the fit carry the same integration error. `benches/lib/whole_loop.sh` holds the deck and its start, which `make loop-transistor` shares.
 
 The script puts a 0 V meter between each pump output and the filter in a copy of the top. It finds the pump instance by its cell name and the two nets by the cell's port list, so the copy follows later edits of `ip/lifsynth_analog.spice`. Each meter reads the current from its pump into the filter.
 
@@ -258,15 +258,23 @@ That is over the 15 CPU minutes a corner that the plan allows. The 90 ns open le
 
 ## Comparison with the model
 
-The last step runs the C++ model from the settling run's start and compares the two corrected errors over the first 2 µs (`lifsynth_model compare`, doc/model.md). The model takes the other blocks from their own decks at the corner, which `benches/model.sh blocks` runs alongside the fit, and the oscillator and divider from this bench's fit, so that both sides share them. model_error_pct is the rms difference over the rms of the run's own corrected error about its final value.
+The last step runs the C++ model from the settling run's start and compares the two corrected errors over the first 2 µs (`lifsynth_model compare`, doc/model.md). The model takes the other blocks from their own decks at the corner, which `benches/model.sh blocks` runs alongside the fit, and the oscillator and divider from this bench's fit, so that both sides share them. Its detector takes the input skew that benches/pfd_skew.sp measures at the corner (doc/pfd_pump.md). model_error_pct is the rms difference over the rms of the run's own corrected error about its final value.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| model_error_pct | 32.4 | 43.7 | 24.9 |
-| rms difference (ps) | 21.5 | 31.8 | 15.2 |
-| rms of the run's corrected error (ps) | 66.4 | 72.9 | 61.3 |
+| model_error_pct | 17.1 | 27.4 | 14.3 |
+| rms difference (ps) | 10.0 | 15.7 | 8.0 |
+| rms of the run's corrected error (ps) | 58.3 | 57.2 | 56.3 |
+| model less run, last 64 compared cycles (ps) | 4.5 | -8.1 | 4.2 |
+| div less ref at the pins in lock, last 1 µs (ps) | -12.7 | 2.7 | -11.9 |
+| detector skew given to the model (ps) | -0.19 | 0.31 | -0.67 |
+| lock_us | 0.424 | 1.241 | 0.424 |
+| divider delay (ns) | 0.428 | 0.564 | 0.332 |
+| model_error_pct before equal detector edges | 32.4 | 43.7 | 24.9 |
 
-The figures come from the settling runs of the results above (schematic) and the model. In the slow and fast runs the comparison step failed on a first pass, because benches/model.sh was edited while those runs used it, and the same step was run again on their records. Every corner misses the 20% row. The model follows the run's fall within about 10 ps for the first 0.4 µs, and then settles 30 to 40 ps above it and keeps rising slowly, while the run stays flat (doc/model_comparison.png, tt). In lock the run holds vprop about 12 mV under vcm, which is its ref-to-div offset of about -35 ps times the proportional pump's current, so the run carries a static offset that the model lacks. The pumps' static charge with aligned inputs does not explain it (doc/failures.md, Pump static charge did not explain the rest).
+The figures come from the schematic and the model, from runs of this bench's steps 1 to 4 and 6 outside signoff with the ten cycles left out (a copy of benches/loop.sh without step 5, and with the model's block decks run after the settling run rather than beside the fit). At tt the band search and the fit are those of the run before equal edges, reused because neither deck changed, and the divider delay was run again. The last row is the comparison of the results above, made before the reference buffer, when div reached the PFD through an sg13g2_buf_2 into 23 fF. The tables of the settling run and the ten cycles above also come from those earlier runs. With equal edges the divider delay at tt fell from 0.438 to 0.428 ns, because div no longer drives the p register's five clock pins directly, and lock_us at tt went from 0.434 to 0.424 µs. The slow run started from another anchor edge (mean quantization phase -313 ps against -469 ps), because the open run found a div edge 0.08 ns after probe_from, one period earlier than in the runs before equal edges.
+
+Before equal edges the run ended below the model, by 27 ps at tt over the last 64 compared cycles. The reference reached the detector with 18 ps edges and div with 62 ps edges, dn fired 23.6 ps after up at tt, and the integral pump, which balances at the flip-flop outputs, held div that far further ahead of ref at the pins (doc/failures.md, Unequal edges into the detector). With equal edges the two end within 9 ps of each other at every corner, and tt meets the 20% row. At slow the model undershoots further than the run and stays 8 to 17 ps below it from 0.3 to 1.5 µs, a difference in the transient rather than an offset, and the row is missed there (doc/failures.md, Bridge edge taken from the next period, for a first slow run with a wrong divider delay). Fast meets the row at 14.3%.
 
 ## Whole transistor loop
 

@@ -27,7 +27,7 @@ The oscillator runs at
 
 where F is the tuning table of the band, a cubic Hermite curve through the table's frequencies and local slopes Ki, and r is the high-frequency ratio of the gate-bias lead-lag (Kp(s) and Ki(s) of DR-17). The op-amp output is held to vint_min to vint_max, and the pump nodes to 0.15 V from either rail, where the pumps lose compliance.
 
-The detector is the tri-state PFD: a reference edge raises up, a divider edge raises dn, and once both are high they reset after the reset delay. While up is high the proportional pump sources its up current into iprop and the integral pump, which is wired inverted, sinks its down current from iint; dn does the opposite. Both pumps take their currents at the trim code on the logic's outputs, and up and dn differ by the table's mismatch plus any added in a run.
+The detector is the tri-state PFD: a reference edge raises up, a divider edge raises dn, and once both are high they reset after the reset delay. The detector's input skew (pfd_skew_s, dn's delay after div less up's delay after ref) holds back dn when it is positive and up when it is negative, so a locked loop whose pumps balance at the outputs carries div that far ahead of ref at the pins, as the transistor detector does. While up is high the proportional pump sources its up current into iprop and the integral pump, which is wired inverted, sinks its down current from iint; dn does the opposite. Both pumps take their currents at the trim code on the logic's outputs, and up and dn differ by the table's mismatch plus any added in a run.
 
 ## Events
 
@@ -81,7 +81,7 @@ The run's modulator must start less than 4096 cycles (--search-cycles) before it
 
 The loop bench writes the comparison's parameter file from the model's decks of the other blocks (`benches/model.sh blocks`, run alongside the fit) and its own oscillator fit: the band's tuning about the fit's vint, its Kp, lead-lags, varactor loads and divider delay. The model refers vprop to vcm, which the bias deck gives (606.4 mV at tt), while the fit refers its frequencies to vprop0 = vdd/2, so the band's frequencies carry Kp times the difference. The settling run places its reference 250 ps ahead of the mean div phase, so its first paired edge comes 250 ps plus the mean quantization phase after the reference (719 ps at this channel), and the bench gives that as `--early-ps`.
 
-On the settling runs of doc/loop.md the comparison gives 32.4, 43.7 and 24.9% at tt, slow and fast, over the 20% row. The model follows the run's fall for the first 0.4 µs and then settles 30 to 40 ps above it (doc/model_comparison.png), because the run carries a static ref-to-div offset of about -35 ps that the model lacks (doc/failures.md).
+With equal edges into the detector and the detector's skew as a parameter, the comparison gives 17.1, 27.4 and 14.3% at tt, slow and fast (doc/loop.md, Comparison with the model), so slow still misses the 20% row. Before the reference buffer it gave 32.4, 43.7 and 24.9%, and the model settled about 30 ps above the run (doc/model_comparison.png, tt, made then), because dn fired 23.6 ps after up and the run held div that far further ahead of ref at the pins (doc/failures.md, Unequal edges into the detector).
 
 The model was also compared once with the recorded whole transistor run at tt (DR-25, doc/loop.md, Whole transistor loop), with the same parameter file and that run's own start. Over the record's 103 cycles (1.0 µs, half the row's span) it gives 13.5%. There the model settles 12 to 24 ps below the run between 0.1 and 0.6 µs and meets it at 0.9 µs, with no offset of the kind the settling run shows. Much of the settling run's miss therefore sits in its behavioural oscillator and divider rather than in the model.
 
@@ -98,6 +98,7 @@ benches/model.sh (signoff bench model, every block in cell) takes every paramete
 | varactor loads in C4i' and C4p' | benches/vco_cap.sp |
 | pump up currents at codes 0, 8, ..., 56, 63 | benches/pumpdc.sp; down currents in the ratio it shows at code 32 |
 | detector reset | benches/pfd.sp, the aligned up and dn pulses |
+| detector input skew | benches/pfd_skew.sp, lifsynth_control with ref and div driven as in the loop (doc/pfd_pump.md) |
 | op-amp gain, unity-gain frequency and input noise, vcm buffer resistance | benches/lfac.sp |
 | vcm noise, bias start-up | benches/bias.sp |
 | Rp, Cp, R4p, C4p, Rv, C_vcmp, C_vcm, Ci, R4i, C4i, Rref, Cref | benches/model/passives.sp, each device of the loop filter's netlist with its own w and l at the corner |

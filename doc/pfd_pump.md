@@ -71,6 +71,23 @@ The pulse widths are 0.29 to 0.58 ns, inside the 0.3 to 0.8 ns budget of DR-11 e
 
 The reset is just under 0.3 ns at fast, and the outputs still reach the rail there.
 
+### Reference buffer and input skew
+
+The flip-flop's clock-to-Q grows by about 0.5 ps for every picosecond of clock edge, so the detector compares only the times of its two edges if both arrive with the same shape. The analog top therefore drives ref through its own copy of the divider's output stage (the subcircuit mmd_output in ip/mmd.spice, a NAND with en and a 4 µm/2 µm inverter, held low while en is low), and it loads ref_pfd as div is loaded: the PFD's clock pin, 8 fF of estimated wire, and an sg13g2_buf_4 that copies the input of the logic's clock root, which div drives outside the top. Every bench that feeds div from outside the top puts that buffer on div, and the p register of the whole-loop deck is clocked from its output.
+
+benches/pfd_skew.sp measures the skew on lifsynth_control as built, with its pumps and filter (hold high, so the filter stays at its preset). ref comes from a pulse source through a 2 µm rppd and two sg13g2_buf_4, as the loop benches drive it. div comes from a pulse source through rppd and an sg13g2_buf_1 into mmd_output, whose input edge stands for the retimer's rq, and div carries the clock root's buffer. A first run finds how far apart the two paths bring the edges to the pins, and a second moves div's source by that much, so that both pins switch within 2 ps of each other (the deck fails otherwise). pfd_skew_ps is dn's delay after div less up's delay after ref, positive when dn fires late. In lock the pumps balance at the outputs, so div then leads ref at the pins by the skew. The model bench passes the figure to the model's detector (pfd_skew_s, doc/model.md).
+
+The figures come from the schematic, from `signoff sim benches/lifsynth_benches.toml pfdskew --corner tt` and from the same deck on the kit's corner libraries outside signoff at slow and fast. The model's block decks of the loop bench's runs gave the same figures.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| pfd_skew_ps | -0.19 | 0.31 | -0.67 |
+| up delay after ref at the pins (ps) | 302.4 | 420.2 | 217.9 |
+| ref and div edges at the pins, 20 to 80 % (ps) | 36.1, 36.5 | 48.5, 49.0 | 27.1, 27.4 |
+| edge into the output stage (ps) | 21.4 | 28.6 | 16.2 |
+
+The skew stays under 1 ps at every corner, well inside the 10 ps budget. The kit buffer's edge into the output stage is faster than the retimer's own rq (32 ps at tt in a copy of the divider delay deck), but the output stage sets the edge at the pins, and the pins' edges in that deck (37 ps) match the ones here. Before the reference buffer, the reference reached the detector through two sg13g2_buf_4 (18 ps edges) and div in the settling run through an sg13g2_buf_2 into 23 fF (62 ps), and dn fired 23.6 ps after up in lock at tt (doc/failures.md, Unequal edges into the detector).
+
 ## Charge pumps
 
 The cell chargepump holds both pumps with fixed sizes, because a drawn and extracted cell takes no parameters. The proportional pump (chargepump_prop) feeds iprop with 8 × 40 µA. The integral pump (chargepump_int) feeds iint with 8 × 5 µA and has up and dn swapped, so that a leading reference pulls charge out of iint and raises vint. Each pump has its own trim mirrors (chargepump_trim) and its own unit current Iu.
