@@ -405,3 +405,17 @@ A copy of the settling run with div driven through the reference's own cells (th
 ### Bridge edge taken from the next period
 
 The first settling run at slow with the divider's output stage on div gave model_error_pct 24.9%, with the model 10 to 17 ps below the run through the transient. Its open run had printed buffer_delay_s = -9.54 ns. The div edge it found just after probe_from (40.08 ns) came from a bridge edge just before it, and the bridge edge was also looked for from probe_from, so it was the next period's, and the behavioural divider's delay came out at 10.08 ns instead of 0.31 ns. The longer path through the output stage (0.23 ns at slow against about 0.1 ns through the old buffer) made this possible. The bridge edge is now looked for from 1 ns before the div edge, and the deck fails unless it comes before that edge. The run with the right delay gave 27.4% (doc/loop.md), so the first figure was not of the loop as built.
+
+## Rail flag
+
+### High comparator tripped far below its tap
+
+The first rail flag had one stage per comparator, a five-transistor pair followed by an inverter. At tt the high comparator set the flag at 0.811 V for a tap at 0.887 V. At balance its output sits at the PMOS load's diode level, about vdd − 0.45 V, well above the inverter's threshold, and a pair with 0.5 µm devices in this kit has too little gain to cover that gap. Each comparator now has a second stage whose device is twice the load device and whose current source is one tail, so the first stage balances where the second stage is at mid-swing. The high comparator then set the flag at 0.892 V.
+
+### Slow first stage widened the hysteresis
+
+With 2 × 4 µm mirror loads and a second-stage device of twice that, the first stage's output carried about 160 fF of gate at 0.25 µA, and the flag came 4 to 11 mV after the taps. At 11 mV/µs the measured hysteresis was 39 and 34 mV for a tap spacing of 24 mV. The loads were cut to 1 × 2 µm and the ramp slowed to 5 mV/µs, which leaves a lag of about 2 mV.
+
+### Comparison written as a redirect
+
+The bench's edge count first read `let flag = v(vint_rail) > half`. In ngspice's control language `>` is output redirection, so the line wrote the vector to a file named half and the count came out as 10.37. The comparison is now written with `gt`. The first version also looked for a fifth edge with a .meas that was meant to find nothing, and signoff took the failed measurement as a failure of the run, so the edges are now counted from the vector.
