@@ -41,7 +41,7 @@ corner_folder() {
   spice_env "$work"
   corner_header "$corner" > "$work/header.spice"
   {
-    cat ip/{bias,pfd,chargepump,loopfilter,vco,coil,div23_cml,div23,mmd,lobuf}.spice
+    cat ip/{bias,pfd,chargepump,loopfilter,vco,coil,div23_cml,div23,mmd,lobuf,railflag}.spice
     grep -v '^\.include' ip/lifsynth_analog.spice
   } > "$work/cells.spice"
 }

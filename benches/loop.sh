@@ -46,7 +46,7 @@ ftarget=$(awk -v n=$int_ratio -v f=$frac -v r=$fref 'BEGIN { printf "%.6f", r * 
 tvco=$(awk -v f=$ftarget 'BEGIN { printf "%.6e", 1 / f }')
 
 # models and cells
-bench_models "$work" "$corner" bias pfd chargepump loopfilter vco coil div23_cml div23 lobuf
+bench_models "$work" "$corner" bias pfd chargepump loopfilter vco coil div23_cml div23 lobuf railflag
 cp ip/mmd.spice "$work/mmd.spice"
 grep -v '^\.include' ip/lifsynth_analog.spice > "$work/analog.spice"
 

@@ -36,7 +36,7 @@ else
   corner_header "$corner" > "$header"
   vdd=$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$header")
   temp=$(awk '/^\.temp / { print $2 }' "$header")
-  cat ip/{bias,pfd,chargepump,loopfilter,vco,coil,div23_cml,div23,lobuf}.spice > "$cells"
+  cat ip/{bias,pfd,chargepump,loopfilter,vco,coil,div23_cml,div23,lobuf,railflag}.spice > "$cells"
 fi
 cp ip/mmd.spice "$work/mmd.spice"
 

@@ -17,8 +17,9 @@ xrpre vpresrc vpre 0 rppd w=1u l=4u
 * enables, closure and hold low, inputs parked low
 xtop low low low low low low low low low low
 + low low low low low low low low low low low low
-+ low low low vpre lp ln lo_p lo_n div vdda 0 lifsynth_analog
++ low low low vpre lp ln lo_p lo_n div vint_rail vdda 0 lifsynth_analog
 xcoil lp ln coil
+xrailload rail_sync vint_rail vddd 0 sg13g2_buf_1
 xload lo_p lo_n pin_p pin_n 0 polyphase_load
 cdiv div 0 10f
 

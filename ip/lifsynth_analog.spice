@@ -37,7 +37,7 @@ cw_iint iint vss 10f
 
 .subckt lifsynth_analog ref p0 p1 p2 p3 p4 band0 band1 band2 band3
 + trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimi0 trimi1 trimi2 trimi3 trimi4 trimi5
-+ en close hold vpre lp ln lo_p lo_n div vdd vss
++ en close hold vpre lp ln lo_p lo_n div vint_rail vdd vss
 
 xctl ref div en close hold vpre trimp0 trimp1 trimp2 trimp3 trimp4 trimp5
 + trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 vint vprop ivco idiv ilo vdd vss lifsynth_control
@@ -48,9 +48,12 @@ xmmd outp outn p0 p1 p2 p3 p4 en idiv div vdd vss mmd
 
 xlo outp outn en ilo lo_p lo_n vdd vss lobuf
 
+xrail vint en vint_rail vdd vss railflag
+
 * estimated wire loads
 cw_outp outp vss 10f
 cw_outn outn vss 10f
 cw_vint vint vss 10f
 cw_vprop vprop vss 10f
+cw_rail vint_rail vss 5f
 .ends

@@ -17,7 +17,7 @@ stop=$(awk -v n="$ratio" 'BEGIN { t = (3 * n + 3) * 0.6; if (t < 30) t = 30; pri
 
 spice_env "$work"
 corner_header "$corner" > "$work/models.spice"
-for cell in bias pfd chargepump loopfilter vco coil div23_cml div23 lobuf mmd; do cat "ip/$cell.spice"; done > "$work/cells.spice"
+for cell in bias pfd chargepump loopfilter vco coil div23_cml div23 lobuf railflag mmd; do cat "ip/$cell.spice"; done > "$work/cells.spice"
 grep -v '^\.include' ip/lifsynth_analog.spice > "$work/analog.spice"
 
 {
@@ -54,8 +54,9 @@ vthi thi 0 {vdd}
 
 xtop ref_pfd p0 p1 p2 p3 p4 band0 band1 band2 band3
 + tlo tlo tlo tlo tlo thi tlo tlo tlo tlo tlo thi
-+ en close hold vpre lp ln lo_p lo_n div vdda 0 lifsynth_analog
++ en close hold vpre lp ln lo_p lo_n div vint_rail vdda 0 lifsynth_analog
 xcoil lp ln coil
+xrailload rail_sync vint_rail vddd 0 sg13g2_buf_1
 xload lo_p lo_n pin_p pin_n 0 polyphase_load
 
 * p register of kit flip-flops clocked by div, D held at the ratio

@@ -38,7 +38,7 @@ whole_loop_setup() {
   tstep=$(field tstep_s "$fit")
 
   # models and cells
-  bench_models "$work" "$corner" bias pfd chargepump loopfilter vco coil div23_cml div23 lobuf
+  bench_models "$work" "$corner" bias pfd chargepump loopfilter vco coil div23_cml div23 lobuf railflag
   cp ip/mmd.spice "$work/mmd.spice"
   vmid=$(awk -v v=$vdd 'BEGIN { print v / 2 }')
 
@@ -156,8 +156,9 @@ xrpre vpresrc vpre 0 rppd w=1u l=4u
 
 xtop ref_pfd p0 p1 p2 p3 p4 band0 band1 band2 band3
 + tlo tlo tlo tlo tlo thi tlo tlo tlo tlo tlo thi
-+ en close hold vpre lp ln lo_p lo_n div vdda 0 lifsynth_analog
++ en close hold vpre lp ln lo_p lo_n div vint_rail vdda 0 lifsynth_analog
 xcoil lp ln coil
+xrailload rail_sync vint_rail vddd 0 sg13g2_buf_2
 
 * LO into the receiver's polyphase network
 xload lo_p lo_n pin_p pin_n 0 polyphase_load
