@@ -230,8 +230,8 @@ int run_figures(const std::vector<std::string>& arguments, std::ostream& out)
             vint_high_channel = result.frequency;
         }
     }
-    const double rail_clearance = std::min(vint_low - (parameters.vint_min + rail_margin),
-                                           parameters.vint_max - rail_margin - vint_high);
+    const double rail_clearance = std::min(vint_low - rail_low_share * parameters.vdd,
+                                           rail_high_share * parameters.vdd - vint_high);
     out << std::setprecision(4);
     out << "vint_settled_low_v = " << vint_low << "\n";
     out << "vint_settled_low_channel_mhz = " << mhz(vint_low_channel) << "\n";

@@ -64,7 +64,7 @@ double Loop::frequency() const { return running_ ? tank(x_) : 0.0; }
 bool Loop::vint_at_rail() const
 {
     const double v = vint();
-    return v < parameters_.vint_min + rail_margin || v > parameters_.vint_max - rail_margin;
+    return v < rail_low_share * parameters_.vdd || v > rail_high_share * parameters_.vdd;
 }
 
 double Loop::tap() const

@@ -32,8 +32,10 @@ struct LoopOptions {
 // Largest Kv offset, in counts, that fits the window at one count per 50 cycles
 constexpr int kv_offset_limit = 8;
 
-// The rail flag is high while vint lies within this of either end of its range
-constexpr double rail_margin = 0.05;
+// The rail flag's set points as shares of vdd, those of the railflag cell's
+// ladder taps; its 27 mV of hysteresis is left out
+constexpr double rail_low_share = 0.26;
+constexpr double rail_high_share = 0.74;
 
 // Taken at every rising reference edge
 struct CycleSample {

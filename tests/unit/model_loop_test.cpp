@@ -73,11 +73,11 @@ test::Register held_divider("model loop: divider period with the loop held", [](
     check.near(edges[n - 1].ratio, 8.0, 0.0, "calibration ratio");
 });
 
-test::Register rail_flag("model loop: rail flag within 50 mV of either end of vint", [](test::Checker& check) {
+test::Register rail_flag("model loop: rail flag below 0.26 vdd and above 0.74 vdd", [](test::Checker& check) {
     const LoopParameters p = nominal();
     // unequal distances from both ends, inside and outside the margin
     for (const auto& [preset, flagged] : std::vector<std::pair<double, bool>>{
-             {0.27, true}, {0.32, false}, {0.6, false}, {0.88, false}, {0.93, true}}) {
+             {0.30, true}, {0.33, false}, {0.6, false}, {0.87, false}, {0.90, true}}) {
         LoopOptions options;
         options.preset = preset;
         Loop loop(p, options);

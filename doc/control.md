@@ -22,7 +22,7 @@ The submodules each have their own file in rtl/, and rtl/lifsynth_ctrl.f lists t
 | ref_clk | in | | 104 MHz reference, 50 ± 15% duty |
 | rst_n | in | async | reset, active low, released through a two-flop synchroniser in each domain |
 | div_clk | in | | divider output, one rising edge per divider cycle |
-| vint_rail | in | async | high while vint lies within 50 mV of either end of its range, through a two-flop synchroniser |
+| vint_rail | in | async | high while vint lies below 0.26·vdd or above 0.74·vdd (railflag cell), through a two-flop synchroniser |
 | addr[2:0], write, wdata[31:0] | in | ref | register port, written on the rising edge when write is high |
 | rdata[31:0] | out | ref | register at addr, combinational |
 | en | out | ref | analog enable |
@@ -34,7 +34,7 @@ The submodules each have their own file in rtl/, and rtl/lifsynth_ctrl.f lists t
 | p[4:0] | out | div | divider ratio, from a register clocked by div_clk |
 | locked, lost, cal_done, cal_fail | out | ref | status |
 
-The C++ model wraps this port list. vint_rail comes from a window comparator on vint, which is not built yet. The model computes the flag from its own vint.
+The C++ model wraps this port list. vint_rail comes from the window comparator on vint in the analog top (ip/railflag.spice, doc/railflag.md). The model computes the flag from its own vint at the comparator's set points and leaves out its hysteresis.
 
 ## Registers
 
@@ -123,9 +123,9 @@ While the loop is closed, the step of the sampled divider count is exactly one p
 
 lifsynth_lock_detect counts the cycles since closure and the clean cycles since the last slip or rail. locked asserts once the settle wait and 64 further cycles have passed and no slip has occurred in the last 500 cycles of the wait or since (DR-7, R2-3). With the default SETTLE of 1150 that needs 564 clean cycles, and with SETTLE below 500 the whole wait must be clean. A slip while locked drops locked and sets lost. A slip after the settle wait also sets lost when locked never rose, so a loop that fails to lock shows it rather than leaving locked low with nothing else to read. lost stays set until the next start or power-down, and it is held clear while the sequencer has the loop open, because close stays high for a cycle after a start. locked may assert again after another 564 clean cycles. locked and lost follow a slip by at most three reference cycles (two falling edges to pass the synchroniser and the rising edge that acts on it).
 
-A loop that runs off frequency slips once every 104 MHz·N/Δf reference cycles. Up to about 3.3 MHz of VCO error at N = 17.7 the slips come more than 564 cycles apart, so the slip count alone would show locked between two slips (DR-31). Such an error can only persist with vint at a rail, since the integrator would otherwise remove it. The rail flag covers that case. vint_rail is high while vint lies below 0.30 V or above vdd − 0.30 V, that is within 50 mV of the 0.25 V to vdd − 0.25 V range that the op-amp can drive. It is asynchronous, so it passes a two-flop synchroniser on the rising reference edge. While the synchronised flag is high and the loop is closed, every cycle counts as a slip. locked is held low, the clean count restarts, and lost is set under the same rule as for a slip. After the flag falls, locked needs another 564 clean cycles. The flag is ignored while the loop is open, where the presets at v_lo and v_hi may sit near the thresholds.
+A loop that runs off frequency slips once every 104 MHz·N/Δf reference cycles. Up to about 3.3 MHz of VCO error at N = 17.7 the slips come more than 564 cycles apart, so the slip count alone would show locked between two slips (DR-31). Such an error can only persist with vint at a rail, since the integrator would otherwise remove it. The rail flag covers that case. vint_rail is high while vint lies below 0.26·vdd or above 0.74·vdd (0.31 V and 0.89 V at 1.2 V), 50 to 80 mV inside the 0.25 V to vdd − 0.25 V range that the op-amp can drive, and it clears about 27 mV further in (doc/railflag.md). It is asynchronous, so it passes a two-flop synchroniser on the rising reference edge. While the synchronised flag is high and the loop is closed, every cycle counts as a slip. locked is held low, the clean count restarts, and lost is set under the same rule as for a slip. After the flag falls, locked needs another 564 clean cycles. The flag is ignored while the loop is open, where the presets at v_lo and v_hi may sit near the thresholds.
 
-The thresholds sit 50 mV inside the range, so that a comparator offset of a few tens of millivolts still sees a pinned vint, and far enough from where vint settles. `lifsynth_model figures` prints the settled vint of every channel with the band that the logic chose, after cold starts and after hops, and the smallest distance to a threshold (rail_clearance_mv). On the vco bench's tuning tables (schematic, `signoff sim` at each corner, with the nominal parameter file's other values) every channel settles with vint between 0.501 and 0.700 V at tt, 0.453 and 0.663 V at slow and 0.538 and 0.729 V at fast, which leaves 200, 153 and 231 mV to the nearest threshold. At the crossings the vint of 1842 MHz ranges from 0.513 to 0.757 V (doc/crossings.md). No channel failed to lock in those sweeps.
+The thresholds sit inside the range, so that a comparator offset of a few tens of millivolts still sees a pinned vint, and far enough from where vint settles. The figures below were taken with set points of 0.30 V and vdd − 0.30 V, before the comparator was drawn up with ladder taps at 0.26·vdd and 0.74·vdd, which lie 6 to 27 mV further in over the corners. `lifsynth_model figures` prints the settled vint of every channel with the band that the logic chose, after cold starts and after hops, and the smallest distance to a threshold (rail_clearance_mv). On the vco bench's tuning tables (schematic, `signoff sim` at each corner, with the nominal parameter file's other values) every channel settles with vint between 0.501 and 0.700 V at tt, 0.453 and 0.663 V at slow and 0.538 and 0.729 V at fast, which leaves 200, 153 and 231 mV to the nearest threshold. At the crossings the vint of 1842 MHz ranges from 0.513 to 0.757 V (doc/crossings.md). No channel failed to lock in those sweeps.
 
 Note that a VCO short at the rail of vint does not always slip. vprop can still hold a channel up to about 13 MHz above what vint alone reaches (nominal set), because the proportional path then acts as a type-1 loop with a static phase offset of up to about 1.1 ns. The rail flag keeps locked low in that state as well.
 

@@ -61,7 +61,7 @@ tests/cases/model_nominal.params is the nominal set that the logic bench and the
 | jitter_ps | Estimate at the channel of the highest bandwidth, 10 kHz to 40 MHz. The modulator's part comes from the phase spectrum of a 16384-cycle locked run with the proportional pump's systematic mismatch plus 3σ (and the integral pump's), and the device noise (VCO, pumps, filter resistors, op-amp, vcm, detector and divider edges) is integrated through the loop's transfer from each source. jitter_no_mismatch_ps repeats it with both pumps matched. |
 | frac_spur_dbc | Largest tone at m·FRAC·fref folded into 40 MHz (m = 1 to 4), from 8192-cycle locked runs with the 3σ mismatch at the four channels whose low-order spurs fall nearest the carrier |
 | channel_cal_fail, channel_lock_fail | Counts over the cold-start sweep (DR-8). At every channel the sweep waits for the logic's own locked, for at most 4160 reference cycles (40 µs) after closure, which holds the SETTLE wait and the 64 slip-free cycles with room to spare. channel_cal_fail counts the channels whose calibration ended in cal_fail, and channel_lock_fail every channel where locked never rose, those with cal_fail included. channel_lock_latest_cycles is the slowest lock after closure, 1217 cycles in a clean start. |
-| vint_settled_low_v, vint_settled_high_v, rail_clearance_mv | The lowest and highest vint at which the chosen band reaches its channel, over both sweeps, each with its channel, and the smallest distance from them to the rail flag's thresholds (vint_min + 50 mV and vint_max − 50 mV). A sweep with a failed channel prints a clearance of 0. |
+| vint_settled_low_v, vint_settled_high_v, rail_clearance_mv | The lowest and highest vint at which the chosen band reaches its channel, over both sweeps, each with its channel, and the smallest distance from them to the rail flag's set points (0.26·vdd and 0.74·vdd, those of the railflag cell). A sweep with a failed channel prints a clearance of 0. |
 | pm_trim_minus2_deg, pm_trim_plus2_deg | The margins of both sweeps again, with the trim of both pumps two codes under (minus2) and over (plus2) the code that the logic chose at each channel (DR-3). Each prints the least PM with its channel and the bandwidth range (bw_trim_minus2_low_mhz and so on). A code beyond 0 to 63 counts as a failure and sets the least PM and the lowest bandwidth to 0. |
 | kv_minus2_pm_deg, kv_plus2_pm_deg | A cold start at 1805.2 MHz with the Kv count at v_hi two counts low and two counts high (DR-10), and one with no offset (kv_nominal). The model hides divider edges from the logic's counter, or adds one 2 ns after a real edge, at cycles 200 and 250 of the v_hi window, so the RTL is untouched and the span that the trim reads moves by exactly the offset. Each prints the span, cal_fail, the band and trim chosen and the bandwidth and PM at them (kv_minus2_bw_mhz and so on). |
 
@@ -170,4 +170,4 @@ The pumps switch instantly and carry no switch charge, charge sharing or equaliz
 
 ## Tests
 
-`make model-test` runs tests/unit/model_*_test.cpp: parameter files (the nominal set, garbled and missing files, a file with one band or two, and bands left incomplete), margins (a loop whose fc and PM follow by hand, the architecture's values at 1.005 MHz and 59.5°, the state equation against the closed form, the integral pump's sign, extremes in both orders, a Ki bump at one channel that the sweep reports there), the loop (channel ratios, settling within 1 kHz on a known decay, the divider period with the loop held, the rail flag at presets inside and outside 50 mV of both ends of vint, a cold start that locks at 44.2 µs, tone and spectrum of a sampled phase), the comparison (an identical run scores 0, a shifted sequence is realigned, Kp × 1.5 scores above 20%, trace files that are missing or garbled fail, a one-band file scores 0 against the full one, and figures, logic and a missing --band refuse a one-band file) and the design review's sweeps (locked 1214 to 1220 cycles after closure at three channels, cal_fail at 1976 MHz and a failed lock with pumps a thousand times too weak both counted, the counts in both orders, the trim two codes either side giving 1.08 in fc for 1.09 in Icp and failing beyond codes 0 and 63, the Kv offset moving exactly the v_hi count and the trim by the logic's own formula, and an offset beyond ±8 or an unreachable channel failing).
+`make model-test` runs tests/unit/model_*_test.cpp: parameter files (the nominal set, garbled and missing files, a file with one band or two, and bands left incomplete), margins (a loop whose fc and PM follow by hand, the architecture's values at 1.005 MHz and 59.5°, the state equation against the closed form, the integral pump's sign, extremes in both orders, a Ki bump at one channel that the sweep reports there), the loop (channel ratios, settling within 1 kHz on a known decay, the divider period with the loop held, the rail flag at presets on both sides of its set points at both ends of vint, a cold start that locks at 44.2 µs, tone and spectrum of a sampled phase), the comparison (an identical run scores 0, a shifted sequence is realigned, Kp × 1.5 scores above 20%, trace files that are missing or garbled fail, a one-band file scores 0 against the full one, and figures, logic and a missing --band refuse a one-band file) and the design review's sweeps (locked 1214 to 1220 cycles after closure at three channels, cal_fail at 1976 MHz and a failed lock with pumps a thousand times too weak both counted, the counts in both orders, the trim two codes either side giving 1.08 in fc for 1.09 in Icp and failing beyond codes 0 and 63, the Kv offset moving exactly the v_hi count and the trim by the logic's own formula, and an offset beyond ±8 or an unreachable channel failing).
