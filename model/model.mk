@@ -70,11 +70,13 @@ $(BUILD)/bin/lifsynth_model_test: $(MODEL_TEST_OBJECTS) $(MODEL_OBJECTS) $(MEASU
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $(filter %.o,$^) $(MODEL_LIBRARIES)
 
-$(BUILD)/obj/model/loop/%.o: model/loop/%.cpp | $(MODEL_VERILATED)/stamp
+# The Verilated headers come in through -isystem, so -MMD leaves them out of the
+# dependency files, and every object is rebuilt after the logic is Verilated again.
+$(BUILD)/obj/model/loop/%.o: model/loop/%.cpp $(MODEL_VERILATED)/stamp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -MMD -MP -c -o $@ $<
 
-$(BUILD)/obj/tests/unit/model_%.o: tests/unit/model_%.cpp | $(MODEL_VERILATED)/stamp
+$(BUILD)/obj/tests/unit/model_%.o: tests/unit/model_%.cpp $(MODEL_VERILATED)/stamp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -Itests/unit -MMD -MP -c -o $@ $<
 
