@@ -106,6 +106,10 @@ netlist_text "$cells" | awk '
 # block decks of the other benches, and this bench's own
 deck pumpdc benches/pumpdc.sp
 deck pfd benches/pfd.sp
+# The reset is read at an 8 ps step, a quarter of the deck's CPU at 2 ps, and comes
+# out 0.3 to 0.6 ps longer (doc/model.md). The deck keeps 2 ps for its own bench.
+sed -i 's/^\.tran 2p 42n$/.tran 8p 42n/' "$work/pfd.sp"
+grep -q '^\.tran 8p 42n$' "$work/pfd.sp" || { echo "no .tran 2p 42n in benches/pfd.sp to run at 8 ps" >&2; exit 1; }
 deck lfac benches/lfac.sp
 deck bias benches/bias.sp
 deck pumpnoise benches/model/pumpnoise.sp

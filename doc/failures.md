@@ -371,3 +371,7 @@ In the first crossings run a note that ngspice wrote to stderr landed in the mid
 ### A short record matched the modulator twice
 
 The model's comparison with the 1.0 µs whole transistor run at tt stopped, because the run's 99 divider codes appeared at cycles 10 and 114 of the modulator's first 4096. FRAC at 1842.0 MHz lies within half an LSB of 37/52 of 2^24, so the sequence repeats every 104 cycles for a long time, and a search over 4096 cycles only separates records longer than about 2 µs. The search length is now an option of `lifsynth_model compare` (--search-cycles, 4096 by default), and a run that closes soon after the modulator's reset, as the whole transistor run does about 13 cycles after it, is searched over 64 cycles.
+
+### pfd deck stopped at 5 ps and at 1 ps
+
+Run at a coarser step for the model bench, the pfd deck stopped with "timestep too small" at 5 ps at every corner, at 19.615 ns (the second edge of ref and div), and at 1 ps at tt, at 14.81 ns (the first falling edge). Its measurements then failed. At 2, 8 and 10 ps it ran through at every corner, and at 4 ps at tt and fast. The fixed step evidently lands a rounding error short of a breakpoint of the pulse sources there. The model bench runs the deck at 8 ps, and like every block deck its run fails on that message, so a step that trips it cannot pass unseen.

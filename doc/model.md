@@ -97,7 +97,7 @@ benches/model.sh (signoff bench model, every block in cell) takes every paramete
 | Kp of the other bands | scaled from that band as f³ |
 | varactor loads in C4i' and C4p' | benches/vco_cap.sp |
 | pump up currents at codes 0, 8, ..., 56, 63 | benches/pumpdc.sp; down currents in the ratio it shows at code 32 |
-| detector reset | benches/pfd.sp, the aligned up and dn pulses |
+| detector reset | benches/pfd.sp at an 8 ps step, the aligned up and dn pulses |
 | op-amp gain, unity-gain frequency and input noise, vcm buffer resistance | benches/lfac.sp |
 | vcm noise, bias start-up | benches/bias.sp |
 | Rp, Cp, R4p, C4p, Rv, C_vcmp, C_vcm, Ci, R4i, C4i, Rref, Cref | benches/model/passives.sp, each device of the loop filter's netlist with its own w and l at the corner |
@@ -106,6 +106,46 @@ benches/model.sh (signoff bench model, every block in cell) takes every paramete
 | divider delay | benches/divdelay.sp, at the tank's swing |
 
 Three groups are not simulated yet and come from the architecture's budgets, written as such in the parameter file: the 3σ random pump mismatch (1.5% and 5%), the VCO's phase noise (−122 dBc/Hz at 1 MHz with a 100 kHz flicker corner) and the detector and divider edge jitter (0.2 ps rms).
+
+### Run time
+
+The bench runs its decks two at a time, with the longest, vco, started first. The divider delay deck takes the tank's swing from the vco deck, so it runs alone after the others. The bench therefore never has more than two ngspice processes at once, and neither has its blocks part, which the loop bench runs beside its own decks. The table gives each deck's CPU from its own ngspice process in `LIFSYNTH_CORNER=tt bash benches/model.sh` outside signoff (schematic, a machine shared with other runs), before and after the detector deck went to 8 ps.
+
+| Deck | CPU at tt (s), 2 ps detector | CPU at tt (s), 8 ps detector |
+|---|---|---|
+| vco | 330 | 333 |
+| lfac | 105 | 114 |
+| pfd | 105 | 37 |
+| divdelay | 29 | 32 |
+| pumpdc | 21 | 19 |
+| bias | 7 | 7 |
+| pumpnoise | 4.5 | 4.6 |
+| vco_cap | 3.8 | 3.6 |
+| varlag | 1.8 | 1.7 |
+| passives | 0.4 | 0.4 |
+| whole bench (cpu_minutes, wall_minutes) | 11.99 min, 7.87 min | 11.10 min, 7.95 min |
+
+The rest of the CPU, about 100 s, is the model's figures. The wall time is the vco deck and then the divider delay deck (6.2 minutes of it in ngspice), because the other decks fit beside vco. After the change the bench took 13.72 CPU minutes at slow (10.98 minutes of wall time, 535 s of CPU in the vco deck) and 9.85 at fast (7.20 minutes). Most of lfac's CPU goes into its search for 1842 MHz (seven tank transients, about 74 s at tt) and its two preset transients (21 s), while the model reads only the op-amp and vcm buffer figures of its AC and noise runs (about 14 s). lfac is the loop filter's own bench, so the bench still runs it whole.
+
+The model takes only the reset from the detector deck, the mean of the aligned up and dn pulse widths. We ran a copy of the deck at several steps (at most two at a time, outside signoff) and read the second, third and fourth pulse of each run.
+
+| Figure | tt, 2 ps | tt, 8 ps | slow, 2 ps | slow, 8 ps | fast, 2 ps | fast, 8 ps |
+|---|---|---|---|---|---|---|
+| up_width_ps | 412.27 | 412.70 | 580.30 | 580.56 | 298.66 | 299.24 |
+| dn_width_ps | 403.46 | 403.89 | 566.40 | 566.72 | 293.23 | 293.86 |
+| CPU (s) | 99 | 26 | 115 | 31 | 106 | 29 |
+
+The second and fourth pulses of one run differ by at most 0.02 ps at any step, so the 0.3 to 0.6 ps between the steps is the step's own error rather than noise. It grows as the square of the step (up_width_ps at tt is 412.36 at 4 ps and 412.92 at 10 ps), so the 2 ps figures are about 0.03 ps long themselves. At 5 ps the deck stops at every corner (doc/failures.md). With the 8 ps reset the whole bench at tt gives the same figures except four last digits:
+
+| Figure | 2 ps detector | 8 ps detector |
+|---|---|---|
+| pfd_reset_s (model.params) | 4.07869e-10 | 4.08298e-10 |
+| jitter_pumps_ps | 0.7333 | 0.7335 |
+| jitter_no_mismatch_ps | 1.2235 | 1.2237 |
+| jitter_ps | 1.3433 | 1.3434 |
+| spur_1837.4_dbc | −73.52 | −73.51 |
+
+In the model's loop the reset is how long both pumps conduct in each reference cycle, so it moves the pump noise (through pump_duty) and the spurs a little. The pfd deck itself keeps its 2 ps step, because its own bench and the crossings run judge the reset against the 0.3 ns end of its budget at fast, where a longer reading would flatter it.
 
 ## Logic bench
 
@@ -158,7 +198,7 @@ The design review's checks come from the same runs.
 
 Every channel calibrates and locks at every corner. Two codes of trim (±4.4% in Icp) keep the phase margin at 56.7° or more at every corner, above the 55° that DR-3 aims at with ±12% of loop-gain error. Two Kv counts (8 to 10% of the span) move the trim by four codes, and at fast two counts low take the bandwidth at 1805.2 MHz to 1.200 MHz, the edge of the bandwidth rows. Note that the sweep's own trims already wander by up to two codes between neighbouring channels, which is the Kv count's quantization that DR-10 describes.
 
-Each corner's bench took 29 to 31 CPU minutes (cpu_minutes) on a machine shared with other runs, most of it in the vco deck, which the vco bench runs as well, and about 100 s in the model itself.
+When these figures were made, each corner's bench took 29 to 31 CPU minutes (cpu_minutes) on a machine shared with other runs, most of it in the vco deck, which the vco bench runs as well. Its present run time is given under Model bench (Run time).
 
 ## What the model leaves out
 
