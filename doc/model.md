@@ -109,7 +109,7 @@ Three groups are not simulated yet and come from the architecture's budgets, wri
 
 ### Run time
 
-The bench runs its decks two at a time, with the longest, vco, started first. The divider delay deck takes the tank's swing from the vco deck, so it runs alone after the others. The bench therefore never has more than two ngspice processes at once, and neither has its blocks part, which the loop bench runs beside its own decks. The table gives each deck's CPU from its own ngspice process in `LIFSYNTH_CORNER=tt bash benches/model.sh` outside signoff (schematic, a machine shared with other runs), before and after the detector deck went to 8 ps.
+The bench runs its decks two at a time, with the longest, vco, started first. The divider delay deck takes the tank's swing from the vco deck, so it runs alone after the others. The bench therefore never has more than two ngspice processes at once, and neither has its blocks part, which the loop bench runs beside its own decks. The table gives each deck's CPU from its own ngspice process in `LIFSYNTH_CORNER=tt bash benches/model.sh` outside signoff (schematic, a machine shared with other runs), at 50c66d7 with the detector deck at 2 ps and at e060206 with it at 8 ps.
 
 | Deck | CPU at tt (s), 2 ps detector | CPU at tt (s), 8 ps detector |
 |---|---|---|
@@ -135,7 +135,7 @@ The model takes only the reset from the detector deck, the mean of the aligned u
 | dn_width_ps | 403.46 | 403.89 | 566.40 | 566.72 | 293.23 | 293.86 |
 | CPU (s) | 99 | 26 | 115 | 31 | 106 | 29 |
 
-The second and fourth pulses of one run differ by at most 0.02 ps at any step, so the 0.3 to 0.6 ps between the steps is the step's own error rather than noise. It grows as the square of the step (up_width_ps at tt is 412.36 at 4 ps and 412.92 at 10 ps), so the 2 ps figures are about 0.03 ps long themselves. At 5 ps the deck stops at every corner (doc/failures.md). With the 8 ps reset the whole bench at tt gives the same figures except four last digits:
+The second and fourth pulses of one run differ by at most 0.02 ps at any step, so the 0.3 to 0.6 ps between the steps is the step's own error rather than noise. It grows as the square of the step (up_width_ps at tt is 412.36 at 4 ps and 412.92 at 10 ps), so the 2 ps figures are about 0.03 ps long themselves. At 5 ps the deck stops at every corner (doc/failures.md). With the 8 ps reset the whole bench at tt gives the same figures but for the last digit of four of them:
 
 | Figure | 2 ps detector | 8 ps detector |
 |---|---|---|
