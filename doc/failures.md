@@ -419,3 +419,7 @@ With 2 × 4 µm mirror loads and a second-stage device of twice that, the first 
 ### Comparison written as a redirect
 
 The bench's edge count first read `let flag = v(vint_rail) > half`. In ngspice's control language `>` is output redirection, so the line wrote the vector to a file named half and the count came out as 10.37. The comparison is now written with `gt`. The first version also looked for a fifth edge with a .meas that was meant to find nothing, and signoff took the failed measurement as a failure of the run, so the edges are now counted from the vector.
+
+### pfd deck stopped at 5 ps and at 1 ps
+
+Run at a coarser step for the model bench, the pfd deck stopped with "timestep too small" at 5 ps at every corner, at 19.615 ns (the second edge of ref and div), and at 1 ps at tt, at 14.81 ns (the first falling edge). Its measurements then failed. At 2, 8 and 10 ps it ran through at every corner, and at 4 ps at tt and fast. The fixed step evidently lands a rounding error short of a breakpoint of the pulse sources there. The model bench runs the deck at 8 ps, and like every block deck its run fails on that message, so a step that trips it cannot pass unseen.
