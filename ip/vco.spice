@@ -27,6 +27,10 @@ xtgoff tg en_b vss vss sg13_lv_nmos w=1u l=0.13u
 * diode's voltage before the bypass opens, since the filter closes a gap slowly.
 xrd en ed vss rhigh w=0.5u l=368u
 xcd ed vss cap_cmim w=81.6u l=81.6u
+* Minimum size empties the timer within about 0.1 us of en falling, so every
+* enable gets the whole bypass. Through the 1 Mohm alone a power-down shorter
+* than about 8 us left the next enable without one.
+xedoff ed en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xnp1 nx en_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xnp2 fast ed nx vdd sg13_lv_pmos w=1u l=0.13u
 xnn1 fast en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
