@@ -64,10 +64,11 @@ let current_ua = -i(vdda) * 1e6
 echo "current_ua = $&current_ua"
 
 * restart, from the settled operating point with en high
-* The tail current is read from the tail device itself, because the VCO's
+* The tail current is read from the schematic's tail device, because the VCO's
 * supply also carries the bias ladder and the timer's NOR, which draws through
-* its slow input while the bypass ends. The case fails the run when it misses,
-* since a goal sees only the rows' figures, not a bench's.
+* its slow input while the bypass ends. A drawn VCO needs the probe renamed.
+* Gear, since trap rings on this stiff run without the tank. The case fails the
+* run when it misses, because a goal sees only the rows' figures.
 save @n.xrvco.xtail.nsg13_lv_nmos[ids]
 option method=gear
 tran 10n 18u 0 50n
