@@ -119,6 +119,7 @@ let k = 0
 let vi = 0
 let vp = 0
 let bandlast = -1
+let tblast = 0
 let vitarget = 0
 let failed = 0
 
@@ -229,13 +230,33 @@ while p < 133
       alterparam ic_$names[$&j] = $&val
       let i = i + 1
     end
-    reset
-    tran 1p 5n 0 $&h
-    let ta = -1
+    * Stop just past the seventh rise. The last run's seventh rise plus 1% and
+    * 20 ps bounds it for a step of band or vint, so only the first runs of
+    * points 0, 128 and 132 and a run that comes up short go to 5 ns.
+    let tstop = 1.01*tblast + 20e-12
+    if runs = 0 and (p = 0 or p = 128 or p = 132)
+      let tstop = 5e-9
+    end
+    let short = 1
+    while short
+      reset
+      tran 1p $&tstop 0 $&h
+      let ta = -1
+      let tc = -1
+      let tl = -1
+      meas tran ta when v(outp)=v(outn) rise=1 td=0.5n
+      meas tran tc when v(outp)=v(outn) rise=2 td=0.5n
+      meas tran tl when v(outp)=v(outn) rise=last td=0.5n
+      let short = 0
+      if tl - ta < 5.5*(tc - ta) and tstop < 5e-9
+        let tstop = 5e-9
+        let short = 1
+        destroy all
+      end
+    end
     let tb = -1
-    meas tran ta when v(outp)=v(outn) rise=1 td=0.5n
     meas tran tb when v(outp)=v(outn) rise=7 td=0.5n
-    if ta < 0 or tb < 0
+    if ta < 0 or tc < 0 or tb < 0
       echo "error: point $&p (band $&b, vint $&vi) has no six periods"
       quit 1
     end
@@ -266,6 +287,7 @@ while p < 133
       quit 1
     end
     let f = 6/(tb - ta)
+    let tblast = tb
     let worst = 0
     let i = 0
     while i < 19

@@ -371,3 +371,19 @@ In the first crossings run a note that ngspice wrote to stderr landed in the mid
 ### A short record matched the modulator twice
 
 The model's comparison with the 1.0 µs whole transistor run at tt stopped, because the run's 99 divider codes appeared at cycles 10 and 114 of the modulator's first 4096. FRAC at 1842.0 MHz lies within half an LSB of 37/52 of 2^24, so the sequence repeats every 104 cycles for a long time, and a search over 4096 cycles only separates records longer than about 2 µs. The search length is now an option of `lifsynth_model compare` (--search-cycles, 4096 by default), and a run that closes soon after the modulator's reset, as the whole transistor run does about 13 cycles after it, is searched over 64 cycles.
+
+### VCO tail dead after a short power-down
+
+The restart case of the powerdown bench (en low for 3 µs, then high) found the tail current 99.8% to 99.99% below its settled value 10 to 14 µs after en rose again, at every corner. The bypass timer's node discharged only back through its 1 MΩ, so it was still above the NOR's threshold at the next enable, no bypass fired, and the tail gate climbed through 1 MΩ and 100 pF. A minimum NMOS on en_b now empties the timer while en is low, and the case gives 0.58% at tt and 0.17% at slow.
+
+### Restart read from the supply current
+
+The first version of the restart case took the tail current from the VCO's supply. That reading also carries the gate-bias ladder and the timer's NOR, which drew up to about 10 µA while its slow input crossed the threshold at the end of the bypass, and under trap it rang by ±0.2% from one step to the next. The case now reads the tail device's drain current and runs gear, which suits a run without the tank.
+
+### Restart misses at fast by the tail's gate leakage
+
+With the timer reset the restart case still gives 1.27% at fast against 1%. While the bypass is closed the tail gate sits on the diode, and the settled gate sits 1.00 mV below it, which is the tail's gate leakage through the 1 MΩ. The offset decays over the filter's 100 µs after every enable, cold start included. It is open.
+
+### Shorter vco runs saved no measurable CPU
+
+Stopping every run of the vco deck just past the seventh rise that it reads, instead of at 5 ns, cut the deck's transient time points by 15% and its Newton iterations by 11% at tt with identical figures, but whole runs took 5.8 to 5.9 CPU minutes against 5.5 before, within the spread of this shared machine. About 40% of each run is the operating point before the transient, where gmin stepping takes some 600 iterations from a cold start. That part is untouched.

@@ -16,7 +16,7 @@ The tank swing widens the C-V step of each section to about 0.5 V of control vol
 
 The band bank has four binary-weighted branches. Each branch is a MIM capacitor from each tank node to an NMOS switch (8 µm square and 9.6 µm wide for the LSB, scaled by the weight). A high band bit opens the switch and removes the branch, so band 15 is the highest. The two plates of a branch are pulled through 40 kΩ to the band bit itself, so they sit at 0 V when the switch is on and at vdd when it is off, which keeps the open switch and its junctions reverse biased.
 
-The tail gate sits behind a 1 MΩ rhigh resistor with 100 pF of MIM (1.6 kHz), because the frequency moves by about 0.7 MHz per mV of tail gate (tt), and the bias cell's current noise at 1 MHz would otherwise dominate the phase noise (-100 dBc/Hz at tt without the filter). For about 9 µs after en rises, an NMOS switch bypasses the resistor, so that the tail gate follows the diode while the bias cell starts (about 3 µs). The switch is driven by a NOR of en_b and en delayed through 1 MΩ and 10 pF. A start-up run with the tank held still (tt, schematic, 6 CPU seconds, coil replaced by 10 Ω) showed the tail gate within 0.1 mV of the diode from 3 µs on, and a step of 40 µV when the bypass opened at about 9 µs, which moves the frequency by about 0.03 MHz. After that the tail gate drifts to the offset that the tail's gate leakage sets across the 1 MΩ (below), over about 100 µs, which moves the frequency by up to about 0.7 MHz slowly enough for the loop to follow.
+The tail gate sits behind a 1 MΩ rhigh resistor with 100 pF of MIM (1.6 kHz), because the frequency moves by about 0.7 MHz per mV of tail gate (tt), and the bias cell's current noise at 1 MHz would otherwise dominate the phase noise (-100 dBc/Hz at tt without the filter). For about 9 µs after en rises, an NMOS switch bypasses the resistor, so that the tail gate follows the diode while the bias cell starts (about 3 µs). The switch is driven by a NOR of en_b and en delayed through 1 MΩ and 10 pF. While en is low, a minimum NMOS on en_b empties the 10 pF within about 0.1 µs, so every enable gets the whole bypass however short the power-down before it was. Without it the timer discharged only back through its 1 MΩ, and after a power-down shorter than about 8 µs the next enable had no bypass and the tail gate climbed through 1 MΩ and 100 pF (see Restart after power-down). The NMOS is off while en is high and has both ends at vss while en is low. A start-up run with the tank held still (tt, schematic, 6 CPU seconds, coil replaced by 10 Ω) showed the tail gate within 0.1 mV of the diode from 3 µs on, and a step of 40 µV when the bypass opened at about 9 µs, which moves the frequency by about 0.03 MHz. After that the tail gate drifts to the offset that the tail's gate leakage sets across the 1 MΩ (below), over about 100 µs, which moves the frequency by up to about 0.7 MHz slowly enough for the loop to follow.
 
 With en low the mirror input and the tail gate are shorted, the tail is off and the ladder opens, so the block draws leakage only and the tank nodes rest near vdd.
 
@@ -66,7 +66,9 @@ The vco bench itself runs at 10 ps to keep its run time down, so its frequencies
 
 ## Testbenches
 
-benches/vco.sp (signoff bench vco) runs all 16 bands at 8 vint points from 0.25 V to vdd-0.25 V with vprop at vdd/2, then Ki at v_mid ± 50 mV and Kp at vdd/2 ± 0.1 V in the band nearest 1842 MHz, then swing and power in band 8 at v_mid. Every point starts settled (above) and is read over six periods. vint and vprop are fed through the loop filter's last sections (15 kΩ with 2.2 pF, 40 kΩ with 0.3 pF), the band bits and en come from kit inverters, ibias comes from the bias cell, and each tank node carries a 30 fF MIM capacitor in place of the divider and LO buffer inputs. The off-state current is the supply current at the operating point with en low. A failed measurement or a point that does not settle in 8 runs stops the run with an error and no figures. The bench prints the full table as tune_b<band>_v<k> in MHz with the vint points as tune_v<k>. It takes 10.5 CPU minutes at tt (12.7 at slow and 11.7 at fast on the circuit before the tail filter).
+benches/vco.sp (signoff bench vco) runs all 16 bands at 8 vint points from 0.25 V to vdd-0.25 V with vprop at vdd/2, then Ki at v_mid ± 50 mV and Kp at vdd/2 ± 0.1 V in the band nearest 1842 MHz, then swing and power in band 8 at v_mid. Every point starts settled (above) and is read over six periods. vint and vprop are fed through the loop filter's last sections (15 kΩ with 2.2 pF, 40 kΩ with 0.3 pF), the band bits and en come from kit inverters, ibias comes from the bias cell, and each tank node carries a 30 fF MIM capacitor in place of the divider and LO buffer inputs. The off-state current is the supply current at the operating point with en low. A failed measurement or a point that does not settle in 8 runs stops the run with an error and no figures. The bench prints the full table as tune_b<band>_v<k> in MHz with the vint points as tune_v<k>. Each run stops just past the seventh rise after 0.5 ns, the last one it reads. The previous run's seventh rise plus 1% and 20 ps bounds it for every step of band or vint, so only the first runs of points 0, 128 and 132 go to 5 ns, and so would a run whose last rise falls short of six periods.
+
+The bench takes about 5.5 to 6 CPU minutes at tt (ngspice on the deck that `signoff sim` writes, schematic, shared machine). Stopping at the seventh rise instead of at 5 ns cut the transient time points of the whole deck by 15% (105147 to 89345) and its Newton iterations by 11%, and left every printed figure unchanged to the last digit. The CPU time did not fall measurably. Two whole runs with the stop at 5 ns took 5.5 CPU minutes and three with the shorter stop 5.8 to 5.9, on a machine whose load changed between them, and runs of the first 12 points of both decks in turn spread by about ±7% with no difference between their means. About 40% of every run goes into the operating point that ngspice solves before the transient with the slow nodes held (some 600 iterations of gmin stepping), and the shorter stop does not touch it.
 
 benches/vco_cap.sp (design bench vco_cap in benches/lifsynth_benches.toml) reads the varactor load seen from vint and vprop by an AC analysis at 1 MHz around the DC operating point, with the tank not oscillating.
 
@@ -99,6 +101,21 @@ Read from a settled state, Kp was higher than the first bench gave (27.9 MHz/V a
 ## Swing at slow
 
 At 1.14 V, ss and 85 °C the tail current falls with the bias cell's vdd/R reference (about 14%) and the bank switches lose more, so the swing is lowest there. Settled, the first circuit gave 0.545 V in band 8 at v_mid and 0.43 V in band 0 at vint 0.25 V. Two changes recovered 11% at band 8: the 1 µm mirror (the 0.5 µm one lost 7% of the swing at slow) and bank switches of twice the width (4% more at band 8, and 4 MHz less at the top of the range). The tail capacitor added about 2% and the lower gate resistors took about 1% back. Band 8 at v_mid now reaches 0.615 V at slow. The low bands still fall short, with 0.528 V at band 0 and vint 0.25 V. Their tank resistance scales with the square of the frequency, so even with ideal switches band 0 would reach only about 0.54 V. Meeting 0.6 V there needs about 15% more tail current at slow without more at tt, where the power is already 3.99 mW against 4 mW. A bias that rises with temperature cannot do it alone, because the fast corner is cold and its own low bands would then fall short. An amplitude control loop (peak detector, reference, and a tail that it trims) is the fix, and it is not built.
+
+## Restart after power-down
+
+The powerdown bench (benches/powerdown.sp) also holds a restart case. The VCO and its own bias cell run on supplies of their own, in band 8 with vint and vprop at vdd/2 behind R4i-C4i and R4p-C4p, and the coil is replaced by 10 Ω of rppd, which holds the tank still. The operating point with en high is then the settled state, and the transient needs no small step. en comes through an rppd and a kit buffer, falls at 1 µs and rises again at 4 µs. The tail current is read from the tail device itself, because the VCO's supply also carries the gate-bias ladder and the timer's NOR, which draws up to about 10 µA while its slow input crosses the threshold at the end of the bypass. The settled current is the mean over 0.2 to 0.9 µs. restart_tail_error_pct is the largest deviation from it between 10 and 14 µs after en rises, and restart_ready_us is the time from the rise until the tail current first comes within 1% of it. The deck stops with an error when restart_tail_error_pct is above 1, because a goal can only bound the figures of rows and not those of a bench.
+
+The figures below come from `signoff sim` runs of the bench (schematic), with the timer reset and on a copy of the VCO without it. The case takes about 10 CPU seconds a corner on top of the bench's operating point.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| restart_tail_ma, settled | 3.010 | 2.271 | 3.712 |
+| restart_tail_error_pct | 0.58 | 0.17 | 1.27 (not met) |
+| restart_ready_us | 1.91 | 2.57 | 1.34 |
+| restart_tail_error_pct without the reset | 99.93 | 99.80 | 99.99 |
+
+Without the reset no bypass fires, and 14 µs after the rise the tail is still almost off. With it the tail current is back within 1% once the bias cell has started. What is left is the tail's gate leakage across the 1 MΩ (Gate bias and settling). While the bypass is closed the tail gate sits on the diode, whereas the settled gate sits 0.56 mV (tt) and 1.00 mV (fast) below it. With the tail's gm/Id of 12.6 /V at tt and 14.8 /V at fast, that is about 0.6% and 1.3% more current than settled, and it decays over the filter's 100 µs, as after every enable. The case therefore misses at fast by the leakage offset and not by the timer. Meeting it there needs the offset taken out of the mirror, which is not built. Until then the deck stops at fast, so the powerdown bench gives no figure at that corner, current_ua included, and the fast column above is read from the run's log.
 
 ## Phase noise
 
