@@ -13,12 +13,15 @@ xdiode ibias ibias vss vss sg13_lv_nmos w=16u l=1u
 xoff ibias en_b vss vss sg13_lv_nmos w=1u l=0.13u
 xtail tail tg vss vss sg13_lv_nmos w=16u l=1u m=66
 
-* tail gate filter, 1 Mohm and 100 pF (1.6 kHz)
+* tail gate filter, 0.5 Mohm and 100 pF (3.2 kHz)
 * The frequency falls by about 0.7 MHz per mV on the tail gate, and the bias
-* cell's current noise at 1 MHz put the phase noise near -100 dBc/Hz unfiltered.
-* The tail's gate leakage leaves the gate 0.3 to 1 mV below the diode, a static
-* offset that the loop takes out.
-xrf ibias tg vss rhigh w=0.5u l=368u
+* cell's current noise at 1 MHz put the phase noise near -100 dBc/Hz unfiltered,
+* so the pole leaves it near -150 dBc/Hz. The tail's gate leakage leaves the gate
+* 0.15 to 0.5 mV below the diode, a static offset that the loop takes out. With
+* 1 Mohm that offset was 1 mV at fast, and the tail current sat 1.3% off its
+* settled value 10 us after each enable, since the bypass holds the gate on the
+* diode and the filter then closes the gap over 100 us.
+xrf ibias tg vss rhigh w=0.5u l=184u
 xcf tg vss cap_cmim w=258u l=258u
 xtgoff tg en_b vss vss sg13_lv_nmos w=1u l=0.13u
 

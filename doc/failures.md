@@ -439,3 +439,7 @@ With the timer reset the restart case still gives 1.27% at fast against 1%. Whil
 ### Shorter vco runs saved no measurable CPU
 
 Stopping every run of the vco deck just past the seventh rise that it reads, instead of at 5 ns, cut the deck's transient time points by 15% and its Newton iterations by 11% at tt with identical figures, but whole runs took 5.8 to 5.9 CPU minutes against 5.5 before, within the spread of this shared machine. About 40% of each run is the operating point before the transient, where gmin stepping takes some 600 iterations from a cold start. That part is untouched.
+
+### Restart case missed at fast by the tail's gate leakage
+
+With the timer reset in, the restart case of the powerdown bench still gave 1.27% at fast (0.58% at tt, 0.17% at slow) against 1%, 10 to 14 µs after en rose. The timer was not the cause. The tail devices leak about 1 nA into their gates at fast, which left the settled tail gate 1.0 mV below the diode across the 1 MΩ filter resistor, while the bypass holds the gate on the diode, so the tail ran 1.3% high and the gap closed only over the filter's 100 µs. The resistor was halved to 0.5 MΩ (pole at 3.2 kHz, the bias cell's noise still about 50 dB down at 1 MHz), which halves the offset: 0.27%, 0.08% and 0.59% at tt, slow and fast (`signoff sim signoff/lifsynth.toml powerdown`, schematic).

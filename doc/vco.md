@@ -16,7 +16,7 @@ The tank swing widens the C-V step of each section to about 0.5 V of control vol
 
 The band bank has four binary-weighted branches. Each branch is a MIM capacitor from each tank node to an NMOS switch (8 µm square and 9.6 µm wide for the LSB, scaled by the weight). A high band bit opens the switch and removes the branch, so band 15 is the highest. The two plates of a branch are pulled through 40 kΩ to the band bit itself, so they sit at 0 V when the switch is on and at vdd when it is off, which keeps the open switch and its junctions reverse biased.
 
-The tail gate sits behind a 1 MΩ rhigh resistor with 100 pF of MIM (1.6 kHz), because the frequency moves by about 0.7 MHz per mV of tail gate (tt), and the bias cell's current noise at 1 MHz would otherwise dominate the phase noise (-100 dBc/Hz at tt without the filter). For about 9 µs after en rises, an NMOS switch bypasses the resistor, so that the tail gate follows the diode while the bias cell starts (about 3 µs). The switch is driven by a NOR of en_b and en delayed through 1 MΩ and 10 pF. While en is low, a minimum NMOS on en_b empties the 10 pF within about 0.1 µs, so every enable gets the whole bypass however short the power-down before it was. Without it the timer discharged only back through its 1 MΩ, and after a power-down shorter than about 8 µs the next enable had no bypass and the tail gate climbed through 1 MΩ and 100 pF (see Restart after power-down). The NMOS is off while en is high and has both ends at vss while en is low. A start-up run with the tank held still (tt, schematic, 6 CPU seconds, coil replaced by 10 Ω) showed the tail gate within 0.1 mV of the diode from 3 µs on, and a step of 40 µV when the bypass opened at about 9 µs, which moves the frequency by about 0.03 MHz. After that the tail gate drifts to the offset that the tail's gate leakage sets across the 1 MΩ (below), over about 100 µs, which moves the frequency by up to about 0.7 MHz slowly enough for the loop to follow.
+The tail gate sits behind a 0.5 MΩ rhigh resistor with 100 pF of MIM (3.2 kHz), because the frequency moves by about 0.7 MHz per mV of tail gate (tt), and the bias cell's current noise at 1 MHz would otherwise dominate the phase noise (-100 dBc/Hz at tt without the filter, about -150 dBc/Hz behind it). The resistor was 1 MΩ until the restart case below showed the leakage offset across it at fast. For about 9 µs after en rises, an NMOS switch bypasses the resistor, so that the tail gate follows the diode while the bias cell starts (about 3 µs). The switch is driven by a NOR of en_b and en delayed through 1 MΩ and 10 pF. While en is low, a minimum NMOS on en_b empties the 10 pF within about 0.1 µs, so every enable gets the whole bypass however short the power-down before it was. Without it the timer discharged only back through its 1 MΩ, and after a power-down shorter than about 8 µs the next enable had no bypass and the tail gate climbed through 1 MΩ and 100 pF (see Restart after power-down). The NMOS is off while en is high and has both ends at vss while en is low. A start-up run with the tank held still (tt, schematic, 6 CPU seconds, coil replaced by 10 Ω) showed the tail gate within 0.1 mV of the diode from 3 µs on, and a step of 40 µV when the bypass opened at about 9 µs, which moves the frequency by about 0.03 MHz. After that the tail gate drifts to the offset that the tail's gate leakage sets across the 0.5 MΩ (below), over about 50 µs, which moves the frequency by up to about 0.35 MHz slowly enough for the loop to follow. The start-up run was made with the 1 MΩ filter.
 
 With en low the mirror input and the tail gate are shorted, the tail is off and the ladder opens, so the block draws leakage only and the tank nodes rest near vdd.
 
@@ -37,11 +37,11 @@ With en low the mirror input and the tail gate are shorted, the tail is off and 
 
 The gate-bias taps come from a 120 kΩ rppd ladder (10 µA), and each tap carries 20 pF of MIM to vss (115.5 µm square). Without these capacitors the taps are a 30 kΩ source shared by both gates of a section, and their noise moves both gates together.
 
-The bias network is slow, and every bench and every deck with the tank has to respect that. When the oscillation starts, or when its amplitude or the varactor bias changes, the gates shed charge through the varactors' non-linear capacitance. The gates return to their bias through 5 or 10 kΩ with about 2.3 pF (12 to 23 ns), and the taps then return the charge to the ladder through about 30 kΩ with their 20 pF and the gates (about 0.9 µs). vint and vprop behind R4i-C4i and R4p-C4p, the bank plates, the tail node and the amplitude settle within about 50 ns. In a 3 µs run from an operating point and a kick (tt, band 8, vint = vprop = vdd/2, 10 ps step), the frequency read 1831.47 MHz at 20 ns, fell to 1831.19 MHz at 200 ns and climbed back through 1831.38 MHz at 1 µs and 1831.49 MHz at 2 µs to 1831.52 MHz at 2.9 µs, with tap50 still 0.5 mV above its target. A 250 ns settle is therefore not enough. The tail gate behind its 1 MΩ filter settles in about 100 µs (below).
+The bias network is slow, and every bench and every deck with the tank has to respect that. When the oscillation starts, or when its amplitude or the varactor bias changes, the gates shed charge through the varactors' non-linear capacitance. The gates return to their bias through 5 or 10 kΩ with about 2.3 pF (12 to 23 ns), and the taps then return the charge to the ladder through about 30 kΩ with their 20 pF and the gates (about 0.9 µs). vint and vprop behind R4i-C4i and R4p-C4p, the bank plates, the tail node and the amplitude settle within about 50 ns. In a 3 µs run from an operating point and a kick (tt, band 8, vint = vprop = vdd/2, 10 ps step), the frequency read 1831.47 MHz at 20 ns, fell to 1831.19 MHz at 200 ns and climbed back through 1831.38 MHz at 1 µs and 1831.49 MHz at 2 µs to 1831.52 MHz at 2.9 µs, with tap50 still 0.5 mV above its target. A 250 ns settle is therefore not enough. The tail gate behind its 0.5 MΩ filter settles in about 50 µs (below).
 
 The same network makes Ki and Kp depend on frequency. A vint step first moves the gates through the varactors (about 30% of the step), the gates hand that charge to their tap within about 20 ns, and the tap releases it over about 0.9 µs. So the Ki section on tap50 loses about a tenth of its gain between roughly 0.2 MHz and the gate RC corner (7 MHz), and the sections lag above their gate corners (7 and 14 MHz). The loop model must take Ki(s) and Kp(s) from the settled oscillator, not from the static tuning table.
 
-The tail gate is the exception to the rule below. The tail devices leak 0.3 to 1 nA into their gates (PSP gate tunnelling at the operating point), which the 1 MΩ filter turns into an offset of 0.28 mV (slow), 0.56 mV (tt) and 1.0 mV (fast) below the diode, and the leakage under oscillation differs from the operating point's. No transient can settle it (about 100 µs), so the benches take its operating-point value. The true steady state can differ by up to about 1 mV, which moves the whole table by up to about 0.7 MHz at tt and leaves Ki and Kp alone. For example, the 3 µs run above started its tail gate 0.93 mV higher (its own operating point, with the kick held on the tank) and read 0.6 MHz below the settled start of the vco bench (1832.14 MHz), while its taps and gates agreed within 0.5 mV.
+The tail gate is the exception to the rule below. The tail devices leak 0.3 to 1 nA into their gates (PSP gate tunnelling at the operating point), which the 0.5 MΩ filter turns into an offset of about 0.14 mV (slow), 0.28 mV (tt) and 0.5 mV (fast) below the diode (half the 0.28, 0.56 and 1.0 mV measured with 1 MΩ), and the leakage under oscillation differs from the operating point's. No transient can settle it (about 50 µs), so the benches take its operating-point value. The true steady state can differ by up to about 0.5 mV, which moves the whole table by up to about 0.35 MHz at tt and leaves Ki and Kp alone. For example, the 3 µs run above started its tail gate 0.93 mV higher (its own operating point, with the kick held on the tank) and read 0.6 MHz below the settled start of the vco bench (1832.14 MHz), while its taps and gates agreed within 0.5 mV.
 
 ### Settled start
 
@@ -110,12 +110,13 @@ The figures below come from `signoff sim` runs of the bench (schematic), with th
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| restart_tail_ma, settled | 3.010 | 2.271 | 3.712 |
-| restart_tail_error_pct | 0.58 | 0.17 | 1.27 (not met) |
-| restart_ready_us | 1.91 | 2.57 | 1.34 |
-| restart_tail_error_pct without the reset | 99.93 | 99.80 | 99.99 |
+| restart_tail_ma, settled | 3.019 | 2.273 | 3.737 |
+| restart_tail_error_pct | 0.27 | 0.08 | 0.59 |
+| restart_ready_us | 1.96 | 2.60 | 1.39 |
+| restart_tail_error_pct with 1 MΩ in the tail gate filter | 0.58 | 0.17 | 1.27 (not met) |
+| restart_tail_error_pct without the reset, 1 MΩ | 99.93 | 99.80 | 99.99 |
 
-Without the reset no bypass fires, and 14 µs after the rise the tail is still almost off. With it the tail current is back within 1% once the bias cell has started. What is left is the tail's gate leakage across the 1 MΩ (Gate bias and settling). While the bypass is closed the tail gate sits on the diode, whereas the settled gate sits 0.56 mV (tt) and 1.00 mV (fast) below it. With the tail's gm/Id of 12.6 /V at tt and 14.8 /V at fast, that is about 0.6% and 1.3% more current than settled, and it decays over the filter's 100 µs, as after every enable. The case therefore misses at fast by the leakage offset and not by the timer. Meeting it there needs the offset taken out of the mirror, which is not built. Until then the deck stops at fast, so the powerdown bench gives no figure at that corner, current_ua included, and the fast column above is read from the run's log.
+Without the reset no bypass fires, and 14 µs after the rise the tail is still almost off. With it the tail current is back within 1% once the bias cell has started. What is left is the tail's gate leakage across the filter resistor (Gate bias and settling). While the bypass is closed the tail gate sits on the diode, whereas the settled gate sits below it by the leakage times the resistor, and the difference decays over the filter's time constant after every enable. With 1 MΩ the settled gate sat 0.56 mV (tt) and 1.00 mV (fast) below the diode, which with the tail's gm/Id of 12.6 /V at tt and 14.8 /V at fast is about 0.6% and 1.3% more current than settled, so the case missed at fast. The resistor was halved to 0.5 MΩ, which halves the offset and keeps the bias cell's noise about 50 dB down at 1 MHz. The first two rows come from `signoff sim signoff/lifsynth.toml powerdown` at each corner with the 0.5 MΩ filter (schematic), the others from the same bench with 1 MΩ. The vco_noise bench has not been run again with the 0.5 MΩ filter.
 
 ## Phase noise
 
