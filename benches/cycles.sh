@@ -29,12 +29,16 @@ if [ "$mode" = run ]; then
   whole_loop_setup "$start_file" "$(realpath "$2/cycles")"
 
   # The loop starts where the fit's short runs settled the oscillator, at the
-  # fit's vint0 and with hold tying vprop to vcm. The reference is trimmed to the
+  # fit's vint0 and with hold tying vprop to vcm, and vint starts below the preset
+  # by the step that the tank's start puts on it. The reference is trimmed to the
   # open tank there.
   vpre=$(field vint0_v "$start_file")
   echo "vcm_v = $(whole_loop_vcm)"
   echo "vint_preset_v = $vpre"
   whole_loop_start "$start_file"
+  whole_loop_vint_start "$vpre"
+  echo "vint_kick_v = $vint_kick"
+  echo "vint_start_v = $vint_start"
 
   span=$(awk -v t=$tref -v n=$cycles -v l=${LIFSYNTH_LEAD_NS:-20} 'BEGIN { printf "%.6e", (l + 20) * 1e-9 + (n + 1) * t }')
   { whole_loop_top "$vpre"

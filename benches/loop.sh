@@ -164,10 +164,30 @@ vint0=$(awk -v v=$vdd -v f=$fband -v t=$ftarget 'BEGIN {
   if (x < 0.3) x = 0.3
   if (x > v - 0.3) x = v - 0.3
   printf "%.4f", x }')
+
+# The top's loads on the control pins: the loop filter's C4 caps and the wire.
+# The varactors' ripple on them moves the tank (doc/loop.md), so the fit carries them.
+pin_loads=$(awk '
+  FNR == 1 { file++ }
+  file == 1 && tolower($1) == ".subckt" { cell = $2 }
+  file == 1 && cell == "loopfilter" && $3 == "vss" && $4 == "cap_cmim" && ($2 == "vint" || $2 == "vprop") {
+    w = $5; l = $6; sub(/^w=/, "", w); sub(/^l=/, "", l)
+    name = $2 == "vint" ? "c4i" : "c4p"; found[name]++
+    text = text " " name "_w=" w " " name "_l=" l
+  }
+  file == 2 && tolower($1) == ".subckt" { cell = $2 }
+  file == 2 && cell == "lifsynth_analog" && $1 ~ /^[cC]/ && $3 == "vss" && ($2 == "vint" || $2 == "vprop") {
+    found["cw_" $2]++; text = text " cw_" $2 "=" $4
+  }
+  END {
+    if (found["c4i"] != 1 || found["c4p"] != 1 || found["cw_vint"] != 1 || found["cw_vprop"] != 1) exit 1
+    print substr(text, 2)
+  }' ip/loopfilter.spice ip/lifsynth_analog.spice) \
+  || { echo "no single C4 cap and wire load on each of vint and vprop in the loop filter and the top" >&2; exit 1; }
 start_file=$work/vcofit_start.txt
 [ "$reuse" = 1 ] || rm -f "$start_file"
 deck vcofit benches/vcofit.sp \
-  "tstep=$tstep band=$band vint0=$vint0 vprop0=$vprop0 dvint=$dvint dvprop=$dvprop tsettle=$fit_settle tplateau=$plateau" \
+  "tstep=$tstep band=$band vint0=$vint0 vprop0=$vprop0 dvint=$dvint dvprop=$dvprop tsettle=$fit_settle tplateau=$plateau $pin_loads" \
   "$root/benches/polyphase_load.spice" &
 fit_job=$!
 if [ "$reuse" = 1 ]; then
@@ -198,7 +218,7 @@ div_delay=$(awk -v a=$delay_a -v b=$delay_b -v t=$tvco 'BEGIN {
 [ "$reuse" = 1 ] || deck_wait $fit_job "oscillator fit"
 fit=$work/fit.txt
 "$measure" vcofit --record "$work/vcofit_record.txt" --tank 'v(vd)' --vint 'v(vint)' --vprop 'v(vprop)' \
-  --iint 'i(vvint)' --iprop 'i(vvprop)' --from "$(awk -v t=$fit_settle 'BEGIN { print t - 30e-9 }')" \
+  --iint 'i(vmint)' --iprop 'i(vmprop)' --from "$(awk -v t=$fit_settle 'BEGIN { print t - 30e-9 }')" \
   --vint0 "$vint0" --vprop0 "$vprop0" --band "$band" --tstep "$tstep" --div-delay "$div_delay" \
   --target "$ftarget" --out "$fit" | tee "$work/vcofit_figures.txt"
 echo "div_delay_ns = $(awk -v d=$div_delay 'BEGIN { print d * 1e9 }')"

@@ -1,6 +1,7 @@
 lifsynth loop oscillator fit
 * benches/loop.sh adds the models, the cells and vdd_run, tstep, band, vint0, vprop0,
-* dvint, dvprop, tsettle and tplateau.
+* dvint, dvprop, tsettle, tplateau and the top's loads on the control pins (c4i_w, c4i_l,
+* c4p_w, c4p_l, cw_vint, cw_vprop).
 * The VCO runs open loop with its real loads (the divider's CML input cell, the LO buffer
 * into the receiver's polyphase network, the bias cell, the coil) at the step of the
 * ten-cycle run. It starts from a settled state, holds (vint0, vprop0) for tsettle, then
@@ -8,8 +9,8 @@ lifsynth loop oscillator fit
 *   (0, 0) (+dvint, 0) (-dvint, 0) (-dvint, +dvprop) (-dvint, -dvprop) (0, -dvprop) (0, +dvprop/2)
 * lifsynth_measure vcofit fits the polynomial and the two lead-lags to the per-cycle
 * frequency and the varactor loads to the charge that each control source delivers.
-* The controls are ideal sources, because the loop filter's R4-C4 would blur the
-* lead-lag, and their currents give the varactor charge.
+* The controls are ideal sources behind a short resistor, because the loop filter's
+* R4-C4 would blur the lead-lag, and meters at the pins give the varactor charge.
 
 .param tramp=100p
 .param t1={tsettle} t2={t1+tplateau} t3={t2+tplateau} t4={t3+tplateau} t5={t4+tplateau}
@@ -30,7 +31,23 @@ vb1 band1 0 {vdd_run*(floor(band/2)-2*floor(band/4))}
 vb2 band2 0 {vdd_run*(floor(band/4)-2*floor(band/8))}
 vb3 band3 0 {vdd_run*(floor(band/8)-2*floor(band/16))}
 
-xvco vint vprop band0 band1 band2 band3 en ivco outp outn lp ln vdda 0 vco
+* control pins loaded as in the top
+* The varactors draw a current at twice the tank frequency from their channel side,
+* which the loop filter's C4 caps and the wire turn into a ripple on vint and vprop
+* (25 and 70 mV peak to peak at fast). The ripple moves the tank by about 1 MHz, so
+* each source feeds its pin through 2 squares of rppd, far above the C4 cap's
+* reactance at 3.7 GHz, with a time constant under 2 ns. The fit reads the source
+* voltages, which are the pins' cycle means once settled.
+xrvint vint vint_pin 0 rppd w=1u l=2u
+xc4i vint_pin 0 cap_cmim w={c4i_w} l={c4i_l}
+cw_vint vint_pin 0 {cw_vint}
+vmint vint_vco vint_pin 0
+xrvprop vprop vprop_pin 0 rppd w=1u l=2u
+xc4p vprop_pin 0 cap_cmim w={c4p_w} l={c4p_l}
+cw_vprop vprop_pin 0 {cw_vprop}
+vmprop vprop_vco vprop_pin 0
+
+xvco vint_vco vprop_vco band0 band1 band2 band3 en ivco outp outn lp ln vdda 0 vco
 xcoil lp ln coil
 
 * divider input cell, dividing by 2, into the next cell's clock (estimated)
@@ -67,7 +84,7 @@ bcm cm 0 v = (v(outp) + v(outn)) / 2
 .ic v(xvco.tg)={ic_tg}
 
 .option method=trap rshunt=1e12
-.save v(vd) v(cm) v(vint) v(vprop) i(vvint) i(vvprop) v(xvco.tail)
+.save v(vd) v(cm) v(vint) v(vprop) i(vmint) i(vmprop) v(xvco.tail)
 + v(xvco.gp1) v(xvco.gn1) v(xvco.gp2) v(xvco.gn2) v(xvco.gp5) v(xvco.gn5) v(xvco.tap50) v(xvco.tap75)
 + v(xvco.xb0.sp) v(xvco.xb0.sn) v(xvco.xb1.sp) v(xvco.xb1.sn) v(xvco.xb2.sp) v(xvco.xb2.sn)
 + v(xvco.xb3.sp) v(xvco.xb3.sn) v(xvco.tg)
@@ -222,6 +239,6 @@ echo "tank_cm_v = $&tank_cm"
 
 set wr_singlescale
 set wr_vecnames
-wrdata vcofit_record.txt v(vd) v(vint) v(vprop) i(vvint) i(vvprop)
+wrdata vcofit_record.txt v(vd) v(vint) v(vprop) i(vmint) i(vmprop)
 .endc
 .end

@@ -247,6 +247,49 @@ whole_loop_start() {
     || { echo "the oscillator start has no positive tank difference ($start_kick V)" >&2; return 1; }
 }
 
+# whole_loop_vint_start VPRE: an .ic line in start.ic that starts vint below the
+# preset by the step that the oscillation's start puts on it, found in one short
+# open run of the whole top. Leaves vint_start and vint_kick.
+#
+# When the tank starts on its orbit, the varactors' mean channel charge changes
+# and the charge lands on the C4 cap of vint, about 7 mV at fast. It then leaks
+# back to the preset through R4 with about 40 ns, which would move the tank
+# through the lead-in and the cycles. The step is the mean of vint over nine tank
+# periods from 1 ns less the preset, and vint starts that much lower.
+whole_loop_vint_start() {
+  local vpre=$1
+  { whole_loop_top "$vpre"
+    cat <<DECK
+.control
+set num_threads=1
+set xtrtol=$xtrtol
+tran 5p 7n 0 $tstep
+let ta = -1
+let tb = -1
+let average = -1
+meas tran ta when v(lp)=v(ln) rise=1 td=1n
+meas tran tb when v(lp)=v(ln) rise=10 td=1n
+if ta < 0 or tb <= ta
+  echo "error: no nine tank periods in the start run"
+  quit 1
+end
+meas tran average avg v(xtop.vint) from=\$&ta to=\$&tb
+if average < 0
+  echo "error: no mean of vint in the start run"
+  quit 1
+end
+let kick = average - $vpre
+echo "vint_kick_v = \$&kick"
+.endc
+.end
+DECK
+  } | whole_loop_run vint_start || return 1
+  vint_kick=$(value vint_kick_v "$work/vint_start.log") || return 1
+  vint_start=$(awk -v v="$vpre" -v k="$vint_kick" 'BEGIN { if (k > 0.05 || k < -0.05) exit 1; printf "%.6f", v - k }') \
+    || { echo "vint moved by $vint_kick V in the start run" >&2; return 1; }
+  echo ".ic v(xtop.vint)=$vint_start" >> "$work/start.ic"
+}
+
 # whole_loop_close SPAN [trim]: control lines that run the open loop to a div
 # edge after the lead-in, place the reference 250 ps ahead of the next div edge
 # and close the loop 1 ns before it. That edge comes from the ratio in the
