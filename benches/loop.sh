@@ -218,7 +218,8 @@ div_delay=$(awk -v a=$delay_a -v b=$delay_b -v t=$tvco 'BEGIN {
 [ "$reuse" = 1 ] || deck_wait $fit_job "oscillator fit"
 fit=$work/fit.txt
 "$measure" vcofit --record "$work/vcofit_record.txt" --tank 'v(vd)' --vint 'v(vint)' --vprop 'v(vprop)' \
-  --iint 'i(vmint)' --iprop 'i(vmprop)' --from "$(awk -v t=$fit_settle 'BEGIN { print t - 30e-9 }')" \
+  --iint 'i(vmint)' --iprop 'i(vmprop)' \
+  --vint-pin 'v(vint_pin)' --vprop-pin 'v(vprop_pin)' --from "$(awk -v t=$fit_settle 'BEGIN { print t - 30e-9 }')" \
   --vint0 "$vint0" --vprop0 "$vprop0" --band "$band" --tstep "$tstep" --div-delay "$div_delay" \
   --target "$ftarget" --out "$fit" | tee "$work/vcofit_figures.txt"
 echo "div_delay_ns = $(awk -v d=$div_delay 'BEGIN { print d * 1e9 }')"

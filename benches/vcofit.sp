@@ -10,7 +10,7 @@ lifsynth loop oscillator fit
 * lifsynth_measure vcofit fits the polynomial and the two lead-lags to the per-cycle
 * frequency and the varactor loads to the charge that each control source delivers.
 * The controls are ideal sources behind a short resistor, because the loop filter's
-* R4-C4 would blur the lead-lag, and meters at the pins give the varactor charge.
+* R4-C4 would blur the steps, and meters at the pins give the varactor charge.
 
 .param tramp=100p
 .param t1={tsettle} t2={t1+tplateau} t3={t2+tplateau} t4={t3+tplateau} t5={t4+tplateau}
@@ -36,8 +36,8 @@ vb3 band3 0 {vdd_run*(floor(band/8)-2*floor(band/16))}
 * which the loop filter's C4 caps and the wire turn into a ripple on vint and vprop
 * (25 and 70 mV peak to peak at fast). The ripple moves the tank by about 1 MHz, so
 * each source feeds its pin through 2 squares of rppd, far above the C4 cap's
-* reactance at 3.7 GHz, with a time constant under 2 ns. The fit reads the source
-* voltages, which are the pins' cycle means once settled.
+* reactance at 3.7 GHz, with a time constant under 2 ns. The fit regresses on the
+* pins and finds the steps on the sources.
 xrvint vint vint_pin 0 rppd w=1u l=2u
 xc4i vint_pin 0 cap_cmim w={c4i_w} l={c4i_l}
 cw_vint vint_pin 0 {cw_vint}
@@ -84,7 +84,7 @@ bcm cm 0 v = (v(outp) + v(outn)) / 2
 .ic v(xvco.tg)={ic_tg}
 
 .option method=trap rshunt=1e12
-.save v(vd) v(cm) v(vint) v(vprop) i(vmint) i(vmprop) v(xvco.tail)
+.save v(vd) v(cm) v(vint) v(vprop) v(vint_pin) v(vprop_pin) i(vmint) i(vmprop) v(xvco.tail)
 + v(xvco.gp1) v(xvco.gn1) v(xvco.gp2) v(xvco.gn2) v(xvco.gp5) v(xvco.gn5) v(xvco.tap50) v(xvco.tap75)
 + v(xvco.xb0.sp) v(xvco.xb0.sn) v(xvco.xb1.sp) v(xvco.xb1.sn) v(xvco.xb2.sp) v(xvco.xb2.sn)
 + v(xvco.xb3.sp) v(xvco.xb3.sn) v(xvco.tg)
@@ -239,6 +239,6 @@ echo "tank_cm_v = $&tank_cm"
 
 set wr_singlescale
 set wr_vecnames
-wrdata vcofit_record.txt v(vd) v(vint) v(vprop) i(vmint) i(vmprop)
+wrdata vcofit_record.txt v(vd) v(vint) v(vprop) i(vmint) i(vmprop) v(vint_pin) v(vprop_pin)
 .endc
 .end

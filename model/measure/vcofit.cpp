@@ -188,20 +188,21 @@ std::vector<double> offsets(const std::vector<double>& value, double origin)
 // A control path: its offset averaged over each cycle, and the same after a lowpass of tau
 class LagPath {
 public:
-    LagPath(const std::vector<double>& time, const std::vector<double>& offset, std::size_t first,
+    LagPath(const std::vector<double>& time, const std::vector<double>& offset, std::size_t first, double start,
             const CycleMeans& means)
-        : time_(time), offset_(offset), first_(first), means_(means), plain_(means(offset))
+        : time_(time), offset_(offset), first_(first), start_(start), means_(means), plain_(means(offset))
     {
     }
 
     const std::vector<double>& plain() const { return plain_; }
 
-    std::vector<double> lagged(double tau) const { return means_(lowpass(time_, offset_, tau, first_)); }
+    std::vector<double> lagged(double tau) const { return means_(lowpass(time_, offset_, tau, first_, start_)); }
 
 private:
     const std::vector<double>& time_;
     const std::vector<double>& offset_;
     std::size_t first_;
+    double start_;
     const CycleMeans& means_;
     std::vector<double> plain_;
 };
@@ -352,7 +353,14 @@ double largest_magnitude(const std::vector<double>& value, std::size_t first)
 std::vector<double> lowpass(const std::vector<double>& time, const std::vector<double>& input, double tau,
                             std::size_t first)
 {
+    return lowpass(time, input, tau, first, input[first]);
+}
+
+std::vector<double> lowpass(const std::vector<double>& time, const std::vector<double>& input, double tau,
+                            std::size_t first, double start)
+{
     std::vector<double> output(input);
+    output[first] = start;
     for (std::size_t i = first + 1; i < input.size(); ++i) {
         const double step = time[i] - time[i - 1];
         const double decay = std::exp(-step / tau);
@@ -366,7 +374,10 @@ VcoFit fit_vco(const VcoRecord& record, double from, double vint0, double vprop0
 {
     const std::vector<double>& time = record.time;
     const std::size_t rows = time.size();
-    for (const std::vector<double>* column : {&record.tank, &record.vint, &record.vprop, &record.iint, &record.iprop})
+    const std::vector<double>& pin_i = record.vint_pin.empty() ? record.vint : record.vint_pin;
+    const std::vector<double>& pin_p = record.vprop_pin.empty() ? record.vprop : record.vprop_pin;
+    for (const std::vector<double>* column :
+         {&record.tank, &record.vint, &record.vprop, &record.iint, &record.iprop, &pin_i, &pin_p})
         if (column->size() != rows)
             throw MeasureError("fit record columns differ in length");
     if (rows < 2 || from < time.front() || from >= time.back())
@@ -384,13 +395,14 @@ VcoFit fit_vco(const VcoRecord& record, double from, double vint0, double vprop0
     if (crossings.size() < least_cycles + 1)
         throw MeasureError("only " + std::to_string(crossings.empty() ? 0 : crossings.size() - 1)
                            + " oscillator cycles after --from, at least " + std::to_string(least_cycles) + " needed");
-    // A cycle in which a control steps has a mean frequency that no polynomial of the
-    // mean controls gives, so it is left out.
-    const std::vector<double> di = offsets(record.vint, vint0);
-    const std::vector<double> dp = offsets(record.vprop, vprop0);
+    // A cycle in which a source steps has a mean frequency that no polynomial of the
+    // mean controls gives, so it is left out. The pins' ripple at twice the tank
+    // frequency would leave out every cycle, so the steps are found on the sources.
+    const std::vector<double> di = offsets(pin_i, vint0);
+    const std::vector<double> dp = offsets(pin_p, vprop0);
     CycleMeans means(time, crossings);
-    means.leave_out_steps(di, step_limit);
-    means.leave_out_steps(dp, step_limit);
+    means.leave_out_steps(offsets(record.vint, vint0), step_limit);
+    means.leave_out_steps(offsets(record.vprop, vprop0), step_limit);
     std::vector<double> periods;
     for (std::size_t k = 0; k + 1 < crossings.size(); ++k)
         periods.push_back(crossings[k + 1] - crossings[k]);
@@ -409,8 +421,10 @@ VcoFit fit_vco(const VcoRecord& record, double from, double vint0, double vprop0
     const double scale_p = largest_magnitude(dp, first);
     if (scale_i < 1e-4 || scale_p < 1e-4)
         throw MeasureError("vint or vprop is not stepped after --from");
-    const LagPath path_i(time, di, first, means);
-    const LagPath path_p(time, dp, first, means);
+    // The lags start settled at the first cycle's mean, because a pin's ripple would
+    // start them off by its value in that row.
+    const LagPath path_i(time, di, first, mean_over(time, di, crossings[0], crossings[1]), means);
+    const LagPath path_p(time, dp, first, mean_over(time, dp, crossings[0], crossings[1]), means);
 
     // drift, in time from --from
     std::vector<double> middles;
@@ -513,8 +527,8 @@ double preset_offset(const VcoFit& fit, double target)
 
 int run_vcofit(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& /*err*/)
 {
-    const Arguments options(arguments, {"record", "tank", "vint", "vprop", "iint", "iprop", "from", "vint0",
-                                        "vprop0", "band", "tstep", "div-delay", "target", "out"});
+    const Arguments options(arguments, {"record", "tank", "vint", "vprop", "iint", "iprop", "vint-pin", "vprop-pin",
+                                        "from", "vint0", "vprop0", "band", "tstep", "div-delay", "target", "out"});
     const double from = options.number("from");
     const double vint0 = options.number("vint0");
     const double vprop0 = options.number("vprop0");
@@ -535,6 +549,12 @@ int run_vcofit(const std::vector<std::string>& arguments, std::ostream& out, std
     columns.vprop = record.column(options.text("vprop"));
     columns.iint = record.column(options.text("iint"));
     columns.iprop = record.column(options.text("iprop"));
+    if (options.has("vint-pin") != options.has("vprop-pin"))
+        throw MeasureError("--vint-pin and --vprop-pin go together");
+    if (options.has("vint-pin")) {
+        columns.vint_pin = record.column(options.text("vint-pin"));
+        columns.vprop_pin = record.column(options.text("vprop-pin"));
+    }
     const VcoFit fit = fit_vco(columns, from, vint0, vprop0);
 
     std::ostringstream figures;

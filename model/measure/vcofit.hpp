@@ -8,7 +8,10 @@
 
 namespace lifsynth {
 
-// Columns of the fit transient: tank difference, control voltages and the currents of their sources
+// Columns of the fit transient: tank difference, control voltages and the currents of their sources.
+// Where a source feeds its pin through a resistor, the pin columns carry the voltages that the
+// varactors see, and the source columns only mark the steps and plateaus; empty pin columns
+// mean the sources drive the pins.
 struct VcoRecord {
     std::vector<double> time;
     std::vector<double> tank;
@@ -16,6 +19,8 @@ struct VcoRecord {
     std::vector<double> vprop;
     std::vector<double> iint;
     std::vector<double> iprop;
+    std::vector<double> vint_pin;
+    std::vector<double> vprop_pin;
 };
 
 // f = f0 + ki di + kp dp + kii di^2 + kpp dp^2 + kip di dp, where di and dp are the
@@ -49,9 +54,12 @@ struct VcoFit {
 constexpr double lowest_ratio = 0.2;
 constexpr double highest_ratio = 1.0;
 
-// First-order lowpass of a piecewise-linear input, exact between rows, settled at row first
+// First-order lowpass of a piecewise-linear input, exact between rows, settled at row first,
+// at the input's value there or at start
 std::vector<double> lowpass(const std::vector<double>& time, const std::vector<double>& input, double tau,
                             std::size_t first);
+std::vector<double> lowpass(const std::vector<double>& time, const std::vector<double>& input, double tau,
+                            std::size_t first, double start);
 
 VcoFit fit_vco(const VcoRecord& record, double from, double vint0, double vprop0);
 

@@ -63,8 +63,15 @@ Schedule steps(const std::vector<std::pair<double, double>>& levels, double ramp
     return schedule;
 }
 
+// Pins fed from their sources through a resistor: the pin's settling time constant and the
+// peak of its ripple at twice the tank frequency, none by default
+struct Pins {
+    double tau = 0.0;
+    double ripple = 0.0;
+};
+
 // Columns of a fit transient from a known oscillator, with the lags integrated on a fine grid
-lifsynth::VcoRecord make_record(const Truth& truth, bool rising)
+lifsynth::VcoRecord make_record(const Truth& truth, bool rising, const Pins& pins = Pins())
 {
     const double ramp = 100e-12;
     const double di = 0.03;
@@ -78,6 +85,8 @@ lifsynth::VcoRecord make_record(const Truth& truth, bool rising)
     double lag_i = 0.0;
     double lag_p = 0.0;
     double charge_lag = 0.0;
+    double pin_i = 0.0;
+    double pin_p = 0.0;
     double phase = 0.0;
     double last_frequency = 0.0;
     for (int n = 0; n <= 40000; ++n) {
@@ -87,13 +96,22 @@ lifsynth::VcoRecord make_record(const Truth& truth, bool rising)
             const double h = row / fine;
             for (int m = 0; m < fine; ++m) {
                 const double tm = t - row + (m + 0.5) * h;
-                const double x_i = at(vint, tm);
-                const double x_p = at(vprop, tm);
+                const double source_i = at(vint, tm);
+                const double source_p = at(vprop, tm);
+                if (pins.tau > 0.0) {
+                    pin_i += (source_i - pin_i) * (1.0 - std::exp(-h / pins.tau));
+                    pin_p += (source_p - pin_p) * (1.0 - std::exp(-h / pins.tau));
+                } else {
+                    pin_i = source_i;
+                    pin_p = source_p;
+                }
+                const double x_i = pin_i;
+                const double x_p = pin_p;
                 const double before_i = lag_i;
                 const double before_p = lag_p;
                 lag_i += (x_i - lag_i) * (1.0 - std::exp(-h / truth.ki_tau));
                 lag_p += (x_p - lag_p) * (1.0 - std::exp(-h / truth.kp_tau));
-                charge_lag += (x_i - charge_lag) * (1.0 - std::exp(-h / truth.charge_tau));
+                charge_lag += (source_i - charge_lag) * (1.0 - std::exp(-h / truth.charge_tau));
                 const double a = truth.ki_ratio * x_i + (1.0 - truth.ki_ratio) * 0.5 * (before_i + lag_i);
                 const double b = truth.kp_ratio * x_p + (1.0 - truth.kp_ratio) * 0.5 * (before_p + lag_p);
                 double f = truth.f0 + truth.ki * a + truth.kp * b + truth.kii * a * a + truth.kpp * b * b
@@ -111,6 +129,11 @@ lifsynth::VcoRecord make_record(const Truth& truth, bool rising)
         record.tank.push_back(0.7 * std::sin(2.0 * pi * phase));
         record.vint.push_back(truth.vint0 + x_i);
         record.vprop.push_back(truth.vprop0 + x_p);
+        if (pins.tau > 0.0) {
+            const double ripple = pins.ripple * std::cos(4.0 * pi * phase);
+            record.vint_pin.push_back(truth.vint0 + pin_i + ripple);
+            record.vprop_pin.push_back(truth.vprop0 + pin_p + 2.0 * ripple);
+        }
         // charge a source delivers: on vint a fast part and a lagging rest with a leakage,
         // on vprop a capacitance that falls with vprop
         const double q_i = truth.cint_fast * x_i + (truth.cint - truth.cint_fast) * charge_lag + truth.leakage * t;
@@ -199,6 +222,56 @@ test::Register known_fit("vcofit: known oscillator", [](test::Checker& check) {
     check.near(fit.drift, truth.drift, 0.05 * truth.drift, "drift");
 });
 
+test::Register pin_fit("vcofit: pins behind a resistor, with their ripple", [](test::Checker& check) {
+    const Truth truth;
+    const Pins pins{1.5e-9, 0.012};
+    lifsynth::VcoRecord record = make_record(truth, true, pins);
+    const lifsynth::VcoFit fit = lifsynth::fit_vco(record, 20e-9, truth.vint0, truth.vprop0);
+    check.near(fit.f0, truth.f0, 10e3, "f0");
+    check.near(fit.ki, truth.ki, 0.005 * truth.ki, "ki");
+    check.near(fit.kp, truth.kp, 0.005 * truth.kp, "kp");
+    check.near(fit.ki_ratio, truth.ki_ratio, 0.02, "ki ratio");
+    check.near(fit.kp_ratio, truth.kp_ratio, 0.02, "kp ratio");
+    check.near(fit.ki_tau, truth.ki_tau, 0.05 * truth.ki_tau, "ki tau");
+    check.near(fit.kp_tau, truth.kp_tau, 0.05 * truth.kp_tau, "kp tau");
+    check.near(fit.cint, truth.cint, 0.02 * truth.cint, "cint");
+    check.equal(static_cast<long long>(fit.plateaus), 7, "plateaus");
+
+    // read on the sources alone, the pins' settling goes into the lead-lags, here down to
+    // the bottom of the ratio's range
+    record.vint_pin.clear();
+    record.vprop_pin.clear();
+    try {
+        lifsynth::fit_vco(record, 20e-9, truth.vint0, truth.vprop0);
+        check(false, "the sources alone were fitted");
+    } catch (const lifsynth::MeasureError& error) {
+        check(std::string(error.what()).find("bottom of its range") != std::string::npos, error.what());
+    }
+
+    // the ripple on the sources themselves leaves every cycle out
+    lifsynth::VcoRecord rippled = make_record(truth, true, pins);
+    rippled.vint = rippled.vint_pin;
+    rippled.vprop = rippled.vprop_pin;
+    rippled.vint_pin.clear();
+    rippled.vprop_pin.clear();
+    try {
+        lifsynth::fit_vco(rippled, 20e-9, truth.vint0, truth.vprop0);
+        check(false, "a rippled control was fitted as a step in every cycle");
+    } catch (const lifsynth::MeasureError& error) {
+        check(std::string(error.what()).find("without a step") != std::string::npos, error.what());
+    }
+
+    // a short pin column fails
+    lifsynth::VcoRecord short_pin = make_record(truth, true, pins);
+    short_pin.vprop_pin.pop_back();
+    try {
+        lifsynth::fit_vco(short_pin, 20e-9, truth.vint0, truth.vprop0);
+        check(false, "a short pin column was fitted");
+    } catch (const lifsynth::MeasureError& error) {
+        check(std::string(error.what()).find("differ in length") != std::string::npos, error.what());
+    }
+});
+
 test::Register falling_fit("vcofit: an oscillator that falls with its controls fails", [](test::Checker& check) {
     const Truth truth;
     try {
@@ -257,7 +330,7 @@ test::Register command_fit("vcofit command: fit file in its fixed form", [](test
                "frequency at vint_preset_v");
 });
 
-test::Register command_flat("vcofit command: unstepped vprop or missing column fails", [](test::Checker& check) {
+test::Register command_flat("vcofit command: unstepped vprop, missing column or one pin column fails", [](test::Checker& check) {
     Truth truth;
     lifsynth::VcoRecord columns = make_record(truth, true);
     for (double& v : columns.vprop)
@@ -276,6 +349,13 @@ test::Register command_flat("vcofit command: unstepped vprop or missing column f
     const test::RunOutput missing = test::run(wrong);
     check.equal(missing.status, 2, "missing column, exit status");
     check(missing.err.find("no column 'i(vprop)'") != std::string::npos, "message: " + missing.err);
+
+    std::vector<std::string> one_pin = arguments(test::scratch() + "/vcofit.txt", test::scratch() + "/y.txt", truth);
+    one_pin.push_back("--vint-pin");
+    one_pin.push_back("v(vint)");
+    const test::RunOutput lone = test::run(one_pin);
+    check.equal(lone.status, 2, "one pin column, exit status");
+    check(lone.err.find("go together") != std::string::npos, "message: " + lone.err);
 });
 
 }  // namespace
