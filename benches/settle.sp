@@ -126,13 +126,27 @@ end
 rusage all
 
 * edges after probe_from, for the alignment of the next run
+* The div edge is counted from the start, which also gives its index for the
+* divider's sequence, because meas with from= once put an edge at 40.07 ns at
+* 39.79 ns, before from= and before its own bridge edge.
 let div_edge = -1
 let bridge_edge = -1
 let ref_edge = -1
-meas tran div_edge when v(div_pfd)=$&level rise=1 from=$&probe
+let div_index = 0
+let crossing = 0
+while crossing < probe
+  let div_index = div_index + 1
+  let crossing = -1
+  meas tran crossing when v(div_pfd)=$&level rise=$&div_index
+  if crossing < 0
+    echo "settling run: no div edge after $&probe s"
+    quit 1
+  end
+end
+let div_edge = crossing
 meas tran ref_edge when v(xctl.ref_pfd)=$&level rise=1 from=$&probe
-if div_edge < 0 or ref_edge < 0
-  echo "settling run: no div or reference edge after $&probe s"
+if ref_edge < 0
+  echo "settling run: no reference edge after $&probe s"
   quit 1
 end
 * The bridge edge is the one that made this div edge, which may come before
@@ -146,18 +160,6 @@ if bridge_edge < 0 or bridge_edge > div_edge
 end
 let buffer_delay = div_edge - bridge_edge
 
-* index of that div edge from the start, for the divider's sequence
-let div_index = 0
-let crossing = 0
-while crossing < div_edge - 1p
-  let div_index = div_index + 1
-  let crossing = -1
-  meas tran crossing when v(div_pfd)=$&level rise=$&div_index
-  if crossing < 0
-    echo "settling run: div edges are not counted"
-    quit 1
-  end
-end
 echo "div_index = $&div_index"
 echo "div_edge_s = $&div_edge"
 echo "ref_edge_s = $&ref_edge"
