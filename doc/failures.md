@@ -405,3 +405,17 @@ A copy of the settling run with div driven through the reference's own cells (th
 ### Bridge edge taken from the next period
 
 The first settling run at slow with the divider's output stage on div gave model_error_pct 24.9%, with the model 10 to 17 ps below the run through the transient. Its open run had printed buffer_delay_s = -9.54 ns. The div edge it found just after probe_from (40.08 ns) came from a bridge edge just before it, and the bridge edge was also looked for from probe_from, so it was the next period's, and the behavioural divider's delay came out at 10.08 ns instead of 0.31 ns. The longer path through the output stage (0.23 ns at slow against about 0.1 ns through the old buffer) made this possible. The bridge edge is now looked for from 1 ns before the div edge, and the deck fails unless it comes before that edge. The run with the right delay gave 27.4% (doc/loop.md), so the first figure was not of the loop as built.
+
+### Tank above its fit by the control pins' ripple
+
+The first run of the loop bench at fast with the ten cycles started from the fit's settled start met every row, but its tank ran 0.95 to 1.0 MHz above the fit in every cycle (worst_tracking_mhz 0.996 against the 1 MHz of the row), and 0.54 and 0.34 MHz above it at tt and slow. The gates, taps and tail gate started at the top's own values, so the cause lay elsewhere. In the top the varactors draw a current at twice the tank frequency from their channel side into vint and vprop, whose only load at 3.7 GHz is the loop filter's C4 cap, and the pins rippled by 23 and 70 mV peak to peak. The fit deck drove both pins from ideal sources, which shorted the ripple. Two 40 ns runs of the fit's VCO from its settled start at fast, one with ideal pins and one with C4i, C4p and the wire on the pins behind two squares of rppd, ran at 1841.00 and 1842.03 MHz with the same pin means (within 0.5 mV) and the top's ripple. The fit deck now carries those loads, taken from the loop filter and the top (doc/loop.md).
+
+The same lead-in showed a second, smaller fault. vint's mean started 7 mV above the preset, because the varactors' channel charge changes when the tank starts on its orbit and lands on C4i, and it leaked back with about 40 ns, which moved the open tank from 1842.86 to 1842.37 MHz over the first 35 ns. The ten cycles now start vint below the preset by the step found in a 7 ns open run of the whole top (0.3 CPU minutes), and the open tank at fast then stayed within 0.02 MHz over the lead-in. With both fixes and the fit of the next note, worst_tracking_mhz came out at -0.023, 0.011 and -0.041 MHz at tt, slow and fast.
+
+### Pin settling taken for the varactors' lag
+
+With the control pins behind their rppd, the first fit still regressed on the source voltages. The pin's own settling after each step (about 1.5 ns on vint) then went into the lead-lags, which came out at 0.24 and 2.5 ns for vint at fast and 0.20 at slow, where ideal pins had given about 0.9 and 13 ns, and the slow fit stopped with its ratio at the bottom of the range. The fit now regresses on the pins' cycle means and finds the steps and plateaus on the sources, whose voltages carry no ripple. Its lags start at the first cycle's mean, since a pin's value in one row is off by up to half its ripple, which had moved f0 by 0.1 MHz in a unit test. At slow the fit then gave 0.86 and 12.9 ns for vint and 0.91 and 5.0 ns for vprop, with 16 kHz rms.
+
+### Div edge measured before probe_from
+
+The next slow run stopped in the open settling run with "no bridge edge before the div edge at 3.97947E-08 s". The deck had measured the first div edge after probe_from (40 ns) with `meas ... rise=1 from=`, which returned 39.79 ns, while the edge crossed the level at about 40.07 ns, 0.22 ns after its bridge edge at 39.85 ns, as a rerun that wrote both waveforms showed. The deck now counts div edges from the start up to the first one after probe_from, which also gives the edge's index.

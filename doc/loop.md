@@ -29,9 +29,11 @@ The behavioural VCO and divider are fitted in the loop bench itself, at its corn
 
 ### Fit transient
 
-`benches/vcofit.sp` runs the VCO open loop with its real loads at the fit's step: the divider's CML input cell (dividing by 2, into an estimated 5 fF), the LO buffer into the receiver's polyphase network, the bias cell and the coil. vint and vprop come from ideal sources, because the loop filter's R4-C4 would blur the lead-lag, and the currents of those sources give the varactor charge.
+`benches/vcofit.sp` runs the VCO open loop with its real loads at the fit's step: the divider's CML input cell (dividing by 2, into an estimated 5 fF), the LO buffer into the receiver's polyphase network, the bias cell and the coil. vint and vprop come from ideal sources behind a short resistor, because the loop filter's R4-C4 would blur the steps.
 
-From an operating point the VCO takes microseconds to settle, because the gate-bias taps (10 pF each behind the ladder) take up the charge that the varactor gates shed when the oscillation starts, with a time constant of about 0.6 µs (vco_step bench). The fit therefore starts from a settled state. The control section first runs the VCO for 9 ns at a time and moves the start value (`.ic`) of every slow node (the six varactor gates, both taps, the eight bank plates and the tail gate) by the offset of its cycle average from its operating-point value, where no resistor carries a net current, until every offset is under 0.5 mV. It also starts the tank at its settled common mode and the tail node at its average, with a difference across the tank that starts the coil near its orbit current. This takes four to seven runs.
+Each control pin carries the loads that the top puts on it, the loop filter's C4 cap (C4i on vint, C4p on vprop) and the top's 10 fF of wire, and its source feeds it through two squares of rppd. The bench takes the cap sizes and the wire from `ip/loopfilter.spice` and `ip/lifsynth_analog.spice` and fails when it does not find exactly one of each. The varactors draw a current at twice the tank frequency from their channel side, and in the top it flows into C4, so vint carries a ripple of about 25 mV and vprop one of about 70 mV peak to peak (fast). The ripple raises the tank by about 1 MHz at fast, and an ideal source on the pin would short it and fit another oscillator. The rppd is far above the cap's 27 Ω at 3.7 GHz, so the pin sees the top's impedance, and it settles the pin within a few nanoseconds of each step. A 0 V meter at each pin gives the varactor current for the charge.
+
+From an operating point the VCO takes microseconds to settle, because the gate-bias taps (10 pF each behind the ladder) take up the charge that the varactor gates shed when the oscillation starts, with a time constant of about 0.6 µs (vco_step bench). The fit therefore starts from a settled state. The control section first runs the VCO for 9 ns at a time and moves the start value (`.ic`) of every slow node (the six varactor gates, both taps, the eight bank plates and the tail gate) by the offset of its cycle average from its operating-point value, where no resistor carries a net current, until every offset is under 0.5 mV. It also starts the tank at its settled common mode and the tail node at its average, with a difference across the tank that starts the coil near its orbit current. This took 9 to 13 runs in the runs of the results below.
 
 The deck then writes that start to `vcofit_start.txt` (band, step, vint0, vprop0, the start value of every slow node, of both tank nodes and of the tail, the tank difference at t = 0, and the tank's peak difference, common mode and frequency in the last short run) before the fit transient begins. The ten cycles and the divider delay start from it while the fit goes on.
 
@@ -62,6 +64,8 @@ dp = kp_hf_ratio (vprop - vprop0) + (1 - kp_hf_ratio) lowpass(vprop - vprop0, kp
 where the lowpass is first order and is applied to the recorded control waveforms. For given lead-lags the coefficients come from linear least squares over the cycle means. The two ratios (0.2 to 1) and time constants (2 ns to 100 ns) are searched on a grid, one path at a time, and then on a finer grid about the best. The lag is the gate-bias RC of the varactors (20 kΩ with 1 to 2 pF), and in a run of a few hundred nanoseconds anything much slower trades off against the static gain and the drift, so the search stops at 100 ns. The drift term takes up what is left of the start-up, and the fit file leaves it out.
 
 The varactor capacitance is dQ/dV at vint0 and vprop0. The charge that each source has delivered is averaged over the last 10 ns of each plateau and fitted with a quadratic in that control plus a drift in time. Because the charge still relaxes with the gate RC, an 80 ns plateau reads it a few percent low.
+
+The fit regresses on the pins' voltages (`--vint-pin`, `--vprop-pin`), averaged over each tank cycle as the ten cycles' measurement averages the top's vint and vprop. A cycle is left out when a source moves by more than 1 mV in it, because the ripple alone moves a pin by 25 to 70 mV in every cycle. The plateaus are found on the sources too. Both lags start at the first cycle's mean, because a pin's value in a single row is off by up to half its ripple. On the source voltages the pin's settling after each step (the rppd with C4 and the varactor, about 1.5 ns on vint) would go into the lead-lags.
 
 A fit fails with an error, not a figure, when there are fewer than 200 cycles or five plateaus, when a control was not stepped, when ki or kp is not positive, when a lead-lag ratio sits at the bottom of its range, or when a capacitance is not positive.
 
@@ -220,11 +224,13 @@ The loop starts open, with hold high and the detector disabled, and every node t
 | tank nodes xtop.outp, xtop.outn | the settled common mode plus and minus half the tank difference that drives the coil's orbit current (about 0.09 V) |
 | tail xtop.xvco.tail, tail gate xtop.xvco.tg | their settled averages |
 | six varactor gates, taps tap50 and tap75, eight bank plates | the fit's start values, whose cycle averages sit at their operating-point values |
-| vint | the preset, vint0 of the fit, through the loop filter's preset switches |
+| vint | below the preset (vint0 of the fit, through the loop filter's preset switches) by the step that the tank's start puts on it |
 | vprop | vcm, to which hold ties it |
 | divider, p register, detector | the start of a ratio-17 cycle under the tank's starting difference and the p register holding 17 (`benches/lib/mmd_start.sh`), both detector flip-flops cleared |
 
-vprop starts at vcm where the fit settled at vdd/2 (7 mV away at tt), and the tank's other loads differ from the fit's estimate (the full divider and the wire loads of the top), which the start does not cover.
+When the tank starts on its orbit, the varactors' mean channel charge changes, and in the top that charge lands on C4i. vint then jumps by about 7 mV (fast) and leaks back to the preset through R4i with about 40 ns (R4i with C4i and the varactors), which moved the open tank by 0.5 MHz over the lead-in and on through the cycles. `cycles.sh` therefore runs the whole top open for 7 ns first (`whole_loop_vint_start`), takes the mean of vint over nine tank periods from 1 ns less the preset (printed as vint_kick_v) and starts vint that much lower (vint_start_v). vint's mean then stays within 0.6 mV of the preset through the lead-in, and from 8 ns on the open tank moves by under 0.02 MHz (fast and slow). vprop's jump decays within a few nanoseconds through the hold switches, so it needs no such start.
+
+vprop starts at vcm where the fit settled at vdd/2 (7 mV away at tt), and the divider is the whole mmd where the fit has its input cell alone, which the start does not cover.
 
 The open loop runs for a lead-in of 20 ns (LIFSYNTH_LEAD_NS) and stops 0.6 ns after the first div edge after it, which is the third div edge after the modulator's reset at 5 ns. The quantization phase below needs that edge, and the tank period is measured over the 20 tank cycles that end 0.6 ns before it. From the ratio in the p register (latency 0) and that period, the control section predicts the next div edge. A locked loop holds each div edge off its mean place by the modulator's accumulated quantization, T_vco (S - mean S) with S = Σ(y - FRAC/2^24), up to about a nanosecond, so the reference is placed 250 ps ahead of that mean place rather than of the edge itself. Otherwise the loop would see a step anywhere between about -0.9 and +1.3 ns. S comes from the p codes in the record since the modulator's reset, checked against the sequence recorded from the RTL (tests/cases/mash_y_1842.txt), and is printed as quantization_ps.
 
@@ -257,28 +263,32 @@ power_mw is the analog supply's power averaged over the ten cycles, printed by t
 
 ### Results
 
-All figures come from the schematic (nothing is drawn yet), from runs of `benches/loop.sh` at tt and slow outside signoff (folders `build/loop/CORNER`), with the start above. The fit and the prediction come from the same run. The fast corner was not run with this start.
+All figures come from the schematic (nothing is drawn yet), from one run of `benches/loop.sh` at each corner outside signoff (folders `build/loop/CORNER`, LIFSYNTH_REUSE=1 over the band search and the divider delay of an earlier run of the same bench), with the fit's pins loaded as in the top and vint's start step above. The fit and the prediction come from the same run.
 
-| Figure | tt | slow |
-|---|---|---|
-| cycle_count_errors | 0 | 0 |
-| correction_sign_errors, judged_cycles | 0, 8 | 0, 8 |
-| start_offset_ps | 250.3 | 250.4 |
-| offset_change_ps, predicted_change_ps (model) | -58.0, -69.5 | -36.9, -57.7 |
-| tracking_errors, worst_tracking_mhz | 0, 0.54 | 0, 0.34 |
-| power_mw | 12.60 | 9.90 |
-| open tank at vint0 and vcm, channel after the trim (MHz) | 1842.57 | 1843.35 |
-| vint preset (fit's vint0), vcm (V) | 0.6223, 0.6068 | 0.6269, 0.5781 |
-| model's vint on the channel (V) | 0.6274 | 0.6209 |
-| quantization at the closing edge (ps), first raw offset (ps) | 313.1, 563.4 | 313.1, 563.5 |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| cycle_count_errors | 0 | 0 | 0 |
+| correction_sign_errors, judged_cycles | 0, 8 | 0, 8 | 0, 8 |
+| start_offset_ps | 249.9 | 249.8 | 250.0 |
+| offset_change_ps, predicted_change_ps (model) | -63.2, -68.5 | -45.2, -56.8 | -75.9, -80.6 |
+| tracking_errors, worst_tracking_mhz | 0, -0.023 | 0, 0.011 | 0, -0.041 |
+| power_mw | 12.61 | 9.91 | 15.74 |
+| fit's f0 at vint0 and vdd/2 (MHz) | 1842.020 | 1842.577 | 1842.004 |
+| open tank at vint0 and vcm, channel after the trim (MHz) | 1842.19 | 1842.77 | 1842.13 |
+| vint preset (fit's vint0), vcm (V) | 0.6223, 0.6068 | 0.6269, 0.5781 | 0.6442, 0.6354 |
+| vint's start step, vint_kick_v (mV) | 7.6 | 9.3 | 6.9 |
+| model's vint on the channel (V) | 0.6189 | 0.6164 | 0.6416 |
+| quantization at the closing edge (ps), first raw offset (ps) | 313.1, 563.0 | 313.1, 563.3 | 313.1, 563.1 |
 
-Every div period counted its ratio, every pump charge had the sign of its offset, and the corrected offset fell by 83% (tt) and 64% (slow) of the model's change from the same start, where half is needed. The closing edge is the start of modulator cycle 3, whose quantization phase puts the first raw offset near 560 ps, so the first cycles carry large offsets and eight of the ten are judged. The tank stayed within 0.6 MHz of the fit in every cycle.
+Every div period counted its ratio, every pump charge had the sign of its offset, and the corrected offset fell by 92% (tt), 80% (slow) and 94% (fast) of the model's change from the same start, where half is needed. The closing edge is the start of modulator cycle 3, whose quantization phase puts the first raw offset near 560 ps, so the first cycles carry large offsets and eight of the ten are judged. The tank stayed within 0.05 MHz of the fit in every cycle at every corner.
+
+Before the fit carried the pins' loads, the same bench gave worst_tracking_mhz 0.54 (tt), 0.34 (slow) and 0.996 (fast), with the tank above the fit in every cycle, and offset_change_ps -58.0, -36.9 and -68.5 against predictions of -69.5, -57.7 and -81.6 ps (fast read from its table).
 
 ### VCO's vprop pin on a dead net
 
-One run at tt was made with the patch tests/faults/vco_vprop_dead.patch on a copy of the project, outside CI: the VCO's vprop pin on a net of its own, fed from vprop through about 1 MΩ of rhigh and held by about 15 pF of MIM, so that the tank keeps vprop's start value over the ten cycles. It started from the same settled start and used the same fit and model parameters as the tt run above (`bash benches/cycles.sh run` and `measure` on the copy).
+One run at tt was made with the patch tests/faults/vco_vprop_dead.patch on a copy of the project, outside CI: the VCO's vprop pin on a net of its own, fed from vprop through about 1 MΩ of rhigh and held by about 15 pF of MIM, so that the tank keeps vprop's start value over the ten cycles. It was made before the fit carried the control pins' loads and before vint's start step, from the settled start, fit and model parameters of the tt run of that bench (`bash benches/cycles.sh run` and `measure` on the copy), and it has not been repeated since.
 
-| Figure | vprop pin on a dead net | as built (tt run above) |
+| Figure | vprop pin on a dead net | as built (tt, same bench) |
 |---|---|---|
 | cycle_count_errors | 0 | 0 |
 | correction_sign_errors, judged_cycles | 1, 8 | 0, 8 |
@@ -293,7 +303,7 @@ The run fails both rows, as it must. With its tank deaf to vprop the loop correc
 
 The whole top with the p register and the reference, close and hold buffers holds 723 MOS devices (547 in the analog top, 160 in the p register, 16 in the kit buffers), 68 kit resistors and 56 MIM capacitors. The step is limited to 5 ps and ngspice's trtol is set back to 15, as in the loop bench.
 
-The ten cycles now run 136 ns in all: the open run to the first div edge after the 20 ns lead-in (the third after the modulator's reset, at about 28 ns), 9 ns to the closing edge, the ten reference periods and 2 ns. They took 3.3 CPU minutes at tt (24.2 per simulated µs) and 4.1 at slow (30.3), against 26 to 28 CPU minutes before (three open settle runs of 20 ns and a closed run of 203 ns with a 90 ns lead-in, on a machine shared with eight to twelve other ngspice jobs, which inflated every CPU figure of that time). About 88% of the time goes into loading the matrix, which is device evaluation in the PSP model, at about 3.1 Newton iterations a time point.
+The ten cycles now run 136 ns in all: the open run to the first div edge after the 20 ns lead-in (the third after the modulator's reset, at about 28 ns), 9 ns to the closing edge, the ten reference periods and 2 ns. They took 3.3 CPU minutes at tt (24.2 per simulated µs) and 4.1 at slow (30.3) in the runs before vint's start step, against 26 to 28 CPU minutes before (three open settle runs of 20 ns and a closed run of 203 ns with a 90 ns lead-in, on a machine shared with eight to twelve other ngspice jobs, which inflated every CPU figure of that time). In the runs of the results above they took 3.6 CPU minutes at tt (27.0 per simulated µs), 3.3 at slow (24.3) and 3.7 at fast (27.3), and the 7 ns run that finds vint's start step 0.27, 0.26 and 0.36 minutes more, on a machine shared with other work. About 88% of the time goes into loading the matrix, which is device evaluation in the PSP model, at about 3.1 Newton iterations a time point.
 
 ## Comparison with the model
 
