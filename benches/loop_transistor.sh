@@ -73,11 +73,14 @@ checks=$(awk -v r=$run_us -v c=$check_us 'BEGIN { n = int(r / c); if (n * c < r)
 
 # the settling run's start: vint where the fit gives the channel at vprop0, the
 # reference 250 ps early, the oscillator started where the fit's short runs
-# settled it (at the fit's vint0, a few millivolts away)
+# settled it (at the fit's vint0, a few millivolts away), and vint started below
+# the preset by the step that the tank's start puts on it, as in the ten cycles
 ftarget=$(awk -v n=$int_ratio -v f=$frac -v r=$fref 'BEGIN { printf "%.1f", r * (n + f / 16777216) }')
 vpre=$(fit_vint "$ftarget" "$(field vprop0_v "$fit")")
 echo "vint_preset_v = $vpre"
 whole_loop_start "$(dirname "$fit")/vcofit_start.txt"
+whole_loop_vint_start "$vpre"
+echo "vint_kick_v = $vint_kick"
 
 # Lock is judged on the record so far at every check; judge.sh takes the closing
 # time and leaves the verdict in an ngspice script that the control section sources.
