@@ -8,7 +8,10 @@ table keeps every fault they could show, the fix taken into the architecture, an
 test or run that covers it today. A second reading of the architecture, again without
 simulation, added the cases R2-1 to R2-3. A review of the first closed loop, made with
 copies of its decks, added DR-12 to DR-20, and a second review of those repairs added
-DR-21 to DR-25.
+DR-21 to DR-25. A third review of the landed loop, logic and model, with three small
+decks of its own (30 kit-mismatch samples of both pumps at slow, the first divider
+cell at slow with best-case passives, the detector with each input driven through its
+loop path), added DR-26 to DR-36.
 
 Severity is *serious* where the fault breaks a row of the specification or hides
 a broken one.
@@ -331,3 +334,143 @@ a broken one.
        lock verdict yet) the same model gives 13.5%, with codes searched over
        the modulator's first 64 cycles (doc/loop.md, Whole transistor loop).
 
+   * - DR-26
+     - The equalizer makes the replica's up and down currents equal, so each main
+       pump matches only as well as its devices match replicas one eighth their
+       size: 30 kit-mismatch samples at slow gave a 3σ of 4.6% for the
+       proportional pump (budget 1.5%) and 10.4% for the integral pump (budget
+       5%). The model types in the budgets.
+     - misses rows
+     - Replicas as full copies of the devices they mirror, NMOS sinks about
+       2 µm long, larger follower pairs, σ of about 0.5% for the proportional
+       pump; the model takes each pump's 3σ from the samples.
+     - Not built. It comes with the drawn pumps and their pumpmm bench
+       (signoff/pending: dr26_pump_matching, pump_mismatch_3sigma,
+       mismatch_run).
+   * - DR-27
+     - The reference reached the detector through two buf_4 (18 ps edges at
+       tt) and div through a buf_2 into 23 fF (62 ps), so dn fired 14 to 37 ps
+       after up and the settling run ended 30 to 40 ps from the model's ideal
+       detector.
+     - misses model_agreement, adds static phase error
+     - The divider's output stage is its own subcircuit (mmd_output), and a copy
+       of it drives ref into the detector inside lifsynth_control, with the same
+       load as div: the PFD pin, 8 fF of wire and a kit buf_4 input that stands
+       for the logic's clock root. The settling run drives div_pfd through the
+       divider's output stage with that load, the whole-loop deck clocks the p
+       register through a kit buffer, and the model's detector takes the input
+       skew that the pfd_skew bench measures at its corner.
+     - One settling run at tt with div through the reference's own cells:
+       model_error_pct 32.4 to 15.0%, the model's end offset from +27.2 to
+       +5.5 ps (doc/failures.md, Unequal edges into the detector). pfd_skew
+       −0.19, 0.31 and −0.67 ps at tt, slow and fast. model_agreement in the loop
+       bench at every corner: MA_FIGURES (the 20% row is still missed at
+       slow, pending).
+   * - DR-28
+     - The detector-and-pump fixture drives both inputs through the same cells
+       at constant offsets, so a static phase error bench on it would see
+       neither the input skew of DR-27 nor the modulator.
+     - hides a miss
+     - pfdcp drives ref from the loop's reference buffer and div from the
+       divider's output stage with its load, with the recorded modulator
+       sequence.
+     - Not built. It comes with the drawn pumps (signoff/pending:
+       static_phase_error, dr28_pfdcp_drive).
+   * - DR-29
+     - The ten cycles started with the reference trimmed for vprop's later
+       move, which ramped the offset by about −2 ps a cycle with the loop
+       open, and took their prediction from the settling run's own cycles. The
+       sign check printed no count of judged cycles and the 250 ps start was
+       not checked.
+     - weakens three rows
+     - The ten cycles start from the oscillator fit's settled start mapped onto
+       the whole top (tank nodes with the coil's current, tail, tail gate,
+       varactor gates, taps, bank plates), vint at the fit's vint0 less the step
+       that the tank's start puts on it and vprop at vcm, with a 20 ns lead-in.
+       The fit carries the top's loads on its control pins. The reference is
+       trimmed to the open tank at those controls with no allowance for a later
+       move. The measurement checks the start within ±20 ps of 250 ps, prints
+       judged_cycles and fails below five, and takes the predicted change from
+       ``lifsynth_model predict`` run from the same start.
+     - Rows lock_cycles_correction and lock_cycles_tracking at every corner,
+       with the unit tests of ``lifsynth_measure cycles`` (a start 15 ps off
+       passes and 25 ps off fails, four judged cycles fail and five pass) and
+       of ``lifsynth_model predict``. A run at tt with the VCO's vprop pin on a
+       dead net (tests/faults/vco_vprop_dead.patch on a copy, outside CI):
+       correction_sign_errors 1 (the
+       offset moved 1.5 ps against a predicted fall of 68.4 ps) and
+       tracking_errors 9 (worst −2.87 MHz), against 0 and 0 as built
+       (doc/loop.md).
+   * - DR-30
+     - The jitter row runs on typed-in inputs: the VCO's noise, the edge jitter
+       and the pump mismatch are written into the model bench's parameters,
+       and the pump noise is read at 1 MHz only.
+     - the row is not what the specification asks
+     - The model bench runs the VCO's sensitivity and noise decks, the edge
+       jitter from .noise of the detector's and divider's output stages, the
+       pump noise over 10 kHz to 40 MHz and the mismatch from DR-26's samples.
+     - Not built. It comes with the drawn pumps and their samples
+       (signoff/pending: dr30_jitter_inputs).
+   * - DR-31
+     - Only a slip reset the lock detector's count, so a VCO at a rail less
+       than about 3.3 MHz short of the channel slipped less often than every
+       564 cycles and locked rose between slips.
+     - false lock
+     - A synchronised rail flag (vint within 50 mV of either end of its range)
+       holds locked low and sets lost. A start with an INT that the divider
+       cannot follow, or mode 3, powers down and sets cfg_err.
+     - Logic bench cases "1 to 2 MHz short at both rails" (1.39 MHz short,
+       locked never asserts in 7678 cycles, lost set; with the flag held low in
+       a copy the case fails), INT 10, INT 28 and mode 3 refused; RTL
+       testbenches lock_detect_tb and ctrl_tb; the reset test with vint_rail
+       toggling. The window comparator on vint is not built, and the model
+       stands for it (signoff/pending: rail_comparator).
+   * - DR-32
+     - The VCO's tail-filter bypass timer discharged only through its own
+       resistor when en fell, so after a power-down under about 8 µs no bypass
+       fired and the tail gate climbed through 1 MΩ and 100 pF.
+     - breaks a mode change
+     - A minimum NMOS on en_b empties the bypass timer while en is low. The tail
+       gate filter's resistor is halved to 0.5 MΩ, because the tail's gate
+       leakage across 1 MΩ left the tail 1.3% high 10 µs after an enable at
+       fast.
+     - Restart case of the powerdown bench at every corner (en low for 3 µs;
+       the deck fails above 1%): 0.27, 0.08 and 0.59% at tt, slow and fast
+       (``signoff sim``, schematic), and 99.8 to 99.99% on a copy without the
+       reset (doc/vco.md, Restart after power-down).
+   * - DR-33
+     - Band coverage misses at the crossings of passive and device corners
+       (fmin 1806.3 MHz at slow with best-case passives, fmax 1864.4 MHz at
+       fast with worst-case), and xki2's bias comes from raw vdd through 5 kΩ.
+     - misses coverage off CI's corners
+     - A band step about 1.35 times larger with overlap kept at 40% or more,
+       and xki2's bias through a kit resistor and MIM.
+     - Not built (signoff/pending: dr33_band_step, crossings_vco_band_edges).
+   * - DR-34
+     - In power-down the VCO tail is the only off device between vdd and vss,
+       27.5 µA at fast, 85 °C and 1.14 V against 10 µA.
+     - misses a row off CI's corners
+     - A PMOS header in series with the PMOS pair's sources, driven from en_b.
+     - Not built (signoff/pending: dr34_powerdown_header, crossings_powerdown).
+   * - DR-35
+     - Each LO buffer side switches at its own input's mean, so the single-ended
+       duty is 44.7% at slow and 40.8% at slow and cold.
+     - degrades the receiver's IQ balance
+     - A duty-correction loop on each side.
+     - Not built (signoff/pending: dr35_lobuf_duty_loop, lobuf_duty_crossing,
+       crossings_lobuf_duty).
+   * - DR-36
+     - CI took 95 to 108 of its 120 minutes on eight cores, the three loop
+       benches started behind shorter ones, each loop bench ran the model's
+       block decks beside itself, and the ten cycles spent 10 of their 26
+       minutes in a 90 ns lead-in.
+     - blocks every later landing
+     - The locked rows stand longest bench first. The loop bench takes settled
+       band trials, starts the ten cycles from the fit's settled start with a
+       20 ns lead-in and runs them beside the fit and the settling run in a
+       folder of their own, runs the divider delay at 10 ps (within 1.2 ps of
+       5 ps at every corner) and runs at most three ngspice processes at once.
+       The model bench runs the detector deck at 8 ps (its reset 0.3 to 0.6 ps
+       longer than at 2 ps), the vco deck stops each run after the last period
+       it reads, and make test builds in parallel.
+     - doc/run_time.md, from a whole .ci/run on a fresh clone: CI_FIGURES.

@@ -59,7 +59,7 @@ Run the tests (the RTL testbenches and reset test, the d_cosim smoke tests, and 
 
     make -j$(nproc) test
 
-The design benches of the blocks, whose figures no row reads (bias, pfd, pdgain, pumpdc, pumptf, lfac, vcmkick, vco_cap, vco_step, vco_noise), are kept out of CI and run one at a time with `signoff sim benches/lifsynth_benches.toml BENCH --corner tt` (or slow, fast). `make loop-transistor` runs the whole loop on transistors at tt from the settling run's start, outside CI (hours of CPU, doc/loop.md), and ends with the model's comparison with its record (`bash benches/loop_transistor.sh --compare FIT WORK` repeats that step on a finished run), and `make crossings` runs each block's shortest bench at the four crossings of the ranges that CI's corners leave out, also outside CI (about an hour on two cores, doc/crossings.md). CI (`.ci/run`) installs the Debian packages it uses, runs `make test`, then `signoff run signoff/lifsynth.toml` at every corner, and prints `signoff/pending`. The last whole `.ci/run` on a fresh clone measured here, of commit b7fff04 with an empty HOME, ended with SIGNOFF OPEN (every failure on the pending list, every fault failing its row) and exit status 0 in 6476 s on eight cores, against the 30 minutes aimed at and CI's limit of 120 minutes. The spec runs took 4972 s and the faults 1224 s. The loop bench took 58 to 61 minutes a corner and started 16 to 22 minutes into the spec runs, once the vco, mmd and model benches had freed their workers. doc/run_time.md gives each bench's time at each corner in that run.
+The design benches of the blocks, whose figures no row reads (bias, pfd, pdgain, pumpdc, pumptf, lfac, vcmkick, vco_cap, vco_step, vco_noise), are kept out of CI and run one at a time with `signoff sim benches/lifsynth_benches.toml BENCH --corner tt` (or slow, fast). `make loop-transistor` runs the whole loop on transistors at tt from the settling run's start, outside CI (hours of CPU, doc/loop.md), and ends with the model's comparison with its record (`bash benches/loop_transistor.sh --compare FIT WORK` repeats that step on a finished run), and `make crossings` runs each block's shortest bench at the four crossings of the ranges that CI's corners leave out, also outside CI (about an hour on two cores, doc/crossings.md). CI (`.ci/run`) installs the Debian packages it uses, runs `make -j$(nproc) test`, then `signoff run signoff/lifsynth.toml` at every corner, and prints `signoff/pending`. The last whole `.ci/run` on a fresh clone measured here, of commit b7fff04 with an empty HOME, ended with SIGNOFF OPEN (every failure on the pending list, every fault failing its row) and exit status 0 in 6476 s on eight cores, against the 30 minutes aimed at and CI's limit of 120 minutes. The spec runs took 4972 s and the faults 1224 s. The loop bench took 58 to 61 minutes a corner and started 16 to 22 minutes into the spec runs, once the vco, mmd and model benches had freed their workers. doc/run_time.md gives each bench's time at each corner in that run.
 
 ## Layout of the repository
 

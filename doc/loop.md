@@ -286,18 +286,17 @@ Before the fit carried the pins' loads, the same bench gave worst_tracking_mhz 0
 
 ### VCO's vprop pin on a dead net
 
-One run at tt was made with the patch tests/faults/vco_vprop_dead.patch on a copy of the project, outside CI: the VCO's vprop pin on a net of its own, fed from vprop through about 1 MΩ of rhigh and held by about 15 pF of MIM, so that the tank keeps vprop's start value over the ten cycles. It was made before the fit carried the control pins' loads and before vint's start step, from the settled start, fit and model parameters of the tt run of that bench (`bash benches/cycles.sh run` and `measure` on the copy), and it has not been repeated since.
+The patch tests/faults/vco_vprop_dead.patch puts the VCO's vprop pin on a net of its own, fed from vprop through about 1 MΩ of rhigh and held by about 15 pF of MIM, so that the tank keeps vprop's start value over the ten cycles. It is applied by hand to a copy of the project and run outside CI. The run below is the whole loop bench at tt (`LIFSYNTH_CORNER=tt bash benches/loop.sh`) on a clone of the bench as described here, with the patch applied, and the first column of the earlier run is that of the bench before the fit carried the control pins' loads and before vint's start step (`bash benches/cycles.sh run` and `measure` on a copy).
 
-| Figure | vprop pin on a dead net | as built (tt, same bench) |
+| Figure | vprop pin on a dead net | vprop pin on a dead net, earlier start |
 |---|---|---|
 | cycle_count_errors | 0 | 0 |
-| correction_sign_errors, judged_cycles | 1, 8 | 0, 8 |
-| start_offset_ps | 250.3 | 250.3 |
-| offset_change_ps, predicted_change_ps | +7.3, -69.5 | -58.0, -69.5 |
-| tracking_errors, worst_tracking_mhz | 9, -2.55 | 0, 0.54 |
-| open tank (MHz) | 1842.33 | 1842.57 |
+| correction_sign_errors, judged_cycles | 1, 8 | 1, 8 |
+| start_offset_ps | 249.9 | 250.3 |
+| offset_change_ps, predicted_change_ps | -1.5, -68.4 | +7.3, -69.5 |
+| tracking_errors, worst_tracking_mhz | 9, -2.87 | 9, -2.55 |
 
-The run fails both rows, as it must. With its tank deaf to vprop the loop corrects only through vint, which moves the frequency too little in ten cycles, so the corrected offset rose by 7 ps where the model predicts a fall of 69 ps, and the tank stayed at 1842.13 to 1842.22 MHz while the fit, which follows vprop's rise of up to 82 mV, asked for up to 2.55 MHz more. The start hands the loop no correction of its own: the offset moved against the prediction.
+Both runs fail both rows, as they must. With its tank deaf to vprop the loop corrects only through vint, which moves the frequency too little in ten cycles, so the corrected offset moved by 1.5 ps where the model predicts a fall of 68 ps, and the tank stayed near 1842.1 MHz while the fit, which follows vprop's rise, asked for up to 2.87 MHz more. The start hands the loop no correction of its own. The same bench without the patch at tt gives offset_change_ps -63.2 against -68.5 and worst_tracking_mhz -0.02 (results above).
 
 ### Run time
 
