@@ -341,6 +341,33 @@ int run_figures(const std::vector<std::string>& arguments, std::ostream& out)
     return 0;
 }
 
+// Divider edges of a recorded run, and the code of the period that each starts.
+// The codes refer to the record and the edges, so it is never copied.
+struct DividerRecord {
+    explicit DividerRecord(const Options& options);
+    DividerRecord(const DividerRecord&) = delete;
+    DividerRecord& operator=(const DividerRecord&) = delete;
+
+    Record record;
+    std::vector<double> div;
+    CodeSource codes;
+};
+
+DividerRecord::DividerRecord(const Options& options) : record(Record::read(options.text("record")))
+{
+    const double threshold = options.number("threshold");
+    const double vdd = options.number("vdd", 2.0 * threshold);
+    std::vector<std::string> bits;
+    std::istringstream list(options.text("p"));
+    std::string bit;
+    while (std::getline(list, bit, ','))
+        bits.push_back(bit);
+    if (bits.size() != 5)
+        throw ModelError("--p must name five columns, LSB first");
+    div = rising_edges(record.time(), record.column(options.text("div")), threshold, 0.05 * vdd);
+    codes = period_codes(record, bits, div, threshold, vdd);
+}
+
 int run_compare(const std::vector<std::string>& arguments, std::ostream& out)
 {
     const Options options(arguments, {"params", "trace", "record", "div", "p", "threshold", "vdd", "int", "frac",
@@ -370,21 +397,9 @@ int run_compare(const std::vector<std::string>& arguments, std::ostream& out)
 
     // the run's divider codes, from the period that starts at each paired edge
     PhaseTrace run = read_trace(options.text("trace"));
-    const double threshold = options.number("threshold");
-    const double vdd = options.number("vdd", 2.0 * threshold);
-    std::vector<std::string> bits;
-    {
-        std::istringstream list(options.text("p"));
-        std::string bit;
-        while (std::getline(list, bit, ','))
-            bits.push_back(bit);
-    }
-    if (bits.size() != 5)
-        throw ModelError("--p must name five columns, LSB first");
-    const Record record = Record::read(options.text("record"));
-    const std::vector<double> div = rising_edges(record.time(), record.column(options.text("div")), threshold,
-                                                 0.05 * vdd);
-    const CodeSource codes = period_codes(record, bits, div, threshold, vdd);
+    const DividerRecord recorded(options);
+    const std::vector<double>& div = recorded.div;
+    const CodeSource& codes = recorded.codes;
     const std::size_t anchor = nearest_edge(div, run.time.front());
     for (std::size_t k = 0; k < run.time.size(); ++k) {
         if (anchor + k + 1 >= div.size())
@@ -437,23 +452,11 @@ int run_predict(const std::vector<std::string>& arguments, std::ostream& out)
         throw ModelError("--cycles must exceed --tail, which must be at least 1, and --search-cycles at least 1");
 
     // the run's divider codes, from the period that starts at each paired edge
-    const double threshold = options.number("threshold");
-    const double vdd = options.number("vdd", 2.0 * threshold);
-    std::vector<std::string> bits;
-    {
-        std::istringstream list(options.text("p"));
-        std::string bit;
-        while (std::getline(list, bit, ','))
-            bits.push_back(bit);
-    }
-    if (bits.size() != 5)
-        throw ModelError("--p must name five columns, LSB first");
-    const Record record = Record::read(options.text("record"));
-    const std::vector<double> div = rising_edges(record.time(), record.column(options.text("div")), threshold,
-                                                 0.05 * vdd);
+    const DividerRecord recorded(options);
+    const std::vector<double>& div = recorded.div;
     if (div.empty())
         throw ModelError("no divider edge in " + options.text("record"));
-    const CodeSource codes = period_codes(record, bits, div, threshold, vdd);
+    const CodeSource& codes = recorded.codes;
     const std::size_t anchor = nearest_edge(div, options.number("start"));
     if (anchor + static_cast<std::size_t>(cycles) + 1 > div.size())
         throw ModelError("the record holds fewer than " + std::to_string(cycles) + " divider periods from the start");
