@@ -85,8 +85,13 @@ for file in cycles.log cycles_record.txt meter_prefix.txt; do
   [ -s "$work/$file" ] || { echo "missing $work/$file: the cycles have not run" >&2; exit 1; }
 done
 band=$(field band "$fit")
-vdd=$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$work/models.spice")
-[ -n "$vdd" ] || vdd=${SIGNOFF_VDD:?no vdd for the cycles}
+# signoff gives the corner's supply, and a run outside it has its own corner file
+if [ -n "${SIGNOFF_VDD:-}" ]; then
+  vdd=$SIGNOFF_VDD
+else
+  vdd=$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$work/models.spice")
+fi
+[ -n "$vdd" ] || { echo "no vdd for the cycles" >&2; exit 1; }
 vmid=$(awk -v v=$vdd 'BEGIN { print v / 2 }')
 meter_prefix=$(cat "$work/meter_prefix.txt")
 
