@@ -47,11 +47,11 @@ a broken one.
      - The comparison is built (``lifsynth_model compare``) with the unit tests of
        this case: an identical run scores 0, a shifted sequence is realigned, and
        Kp × 1.5 scores above 20% (model_compare_test). The loop bench runs it at
-       every corner on its settling run (model_error_pct 32.4, 43.7 and 24.9% at tt, slow and
-       fast, pending),
+       every corner on its settling run (model_error_pct 17.8, 26.4 and 14.7% at tt, slow and
+       fast in the whole CI run of 8a10f3e, slow pending),
        and the pump fault that doubles the mirror moves the model's jitter at slow
-       from 1.33 to 1.83 ps and its bandwidth to 1.52 to 1.64 MHz (model bench
-       on a patched copy).
+       from 1.28 to 1.75 ps and its bandwidth to 1.58 to 1.62 MHz (the fault run
+       of the whole CI run of 8a10f3e).
    * - DR-3
      - R4p loads the Rp-Cp node, which moved the proportional poles and left
        46° of phase margin at tt.
@@ -314,11 +314,13 @@ a broken one.
      - No 10 ps cap in the settling run (0.5 ns), div edges as d_osc events, the
        ten cycles from a saved settled state, and both runs measured on a 0.5 µs
        trial first.
-     - doc/loop.md, Run time: the settling run takes 3.3 to 3.7 CPU minutes per
-       simulated µs and stops 2 µs after lock (8.2 to 12.7 minutes a corner), and
-       the ten cycles about 120 CPU minutes per simulated µs (26 to 28 minutes a corner), on a
-       shared machine. The trials gave 2.0 (settling) and 95 to 104 (whole loop)
-       CPU minutes per µs at tt and slow.
+     - doc/loop.md, Run time: on a quiet machine the settling run takes about
+       0.8 CPU minutes per simulated µs and stops 2 µs after lock (1.9 to 3.1
+       minutes a corner), and the ten cycles, now from the fit's settled start
+       (DR-29), about 25 to 30 CPU minutes per simulated µs (3.3 to 4.1 minutes
+       a corner). Under the full load of CI both take three to four times their
+       quiet CPU (doc/run_time.md). The trials gave 2.0 (settling) and 95 to 104
+       (whole loop) CPU minutes per µs at tt and slow on a loaded machine.
    * - DR-25
      - A settling run with a static f(vint, vprop) has no varactor capacitance and
        no gate-bias lag, so it overstates the phase margin, and the comparison
@@ -329,7 +331,9 @@ a broken one.
        transistor run at tt.
      - The loop bench's fit (cint, cprop and the lead-lags at each corner) and its
        comparison with the model, which takes the same fit (model_error_pct
-       32.4, 43.7 and 24.9% at tt, slow and fast, over the 20% row, pending).
+       17.8, 26.4 and 14.7% at tt, slow and fast in the whole CI run of
+       8a10f3e, slow over the 20% row and pending; 32.4, 43.7 and 24.9% before
+       the equal detector edges of DR-27).
        Against the recorded whole transistor run at tt (1.0 µs, 103 cycles, no
        lock verdict yet) the same model gives 13.5%, with codes searched over
        the modulator's first 64 cycles (doc/loop.md, Whole transistor loop).
@@ -364,8 +368,9 @@ a broken one.
        model_error_pct 32.4 to 15.0%, the model's end offset from +27.2 to
        +5.5 ps (doc/failures.md, Unequal edges into the detector). pfd_skew
        −0.19, 0.31 and −0.67 ps at tt, slow and fast. model_agreement in the loop
-       bench at every corner: MA_FIGURES (the 20% row is still missed at
-       slow, pending).
+       bench at every corner in the whole CI run of 8a10f3e: 17.8, 26.4
+       and 14.7% at tt, slow and fast (the 20% row is still missed at slow,
+       pending).
    * - DR-28
      - The detector-and-pump fixture drives both inputs through the same cells
        at constant offsets, so a static phase error bench on it would see
@@ -473,4 +478,8 @@ a broken one.
        The model bench runs the detector deck at 8 ps (its reset 0.3 to 0.6 ps
        longer than at 2 ps), the vco deck stops each run after the last period
        it reads, and make test builds in parallel.
-     - doc/run_time.md, from a whole .ci/run on a fresh clone: CI_FIGURES.
+     - doc/run_time.md, from a whole .ci/run on a fresh clone of 8a10f3e:
+       3729 s (spec 2664 s, faults 1022 s), against 6476 s before, still about
+       2 minutes over the 60 minutes, and the loop bench 37 to 38 minutes a
+       corner under CI's load against 7 to 8 on a quiet machine (pending:
+       ci_run_time, loop_run_time).

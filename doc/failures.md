@@ -457,3 +457,7 @@ With the control pins behind their rppd, the first fit still regressed on the so
 ### Div edge measured before probe_from
 
 The next slow run stopped in the open settling run with "no bridge edge before the div edge at 3.97947E-08 s". The deck had measured the first div edge after probe_from (40 ns) with `meas ... rise=1 from=`, which returned 39.79 ns, while the edge crossed the level at about 40.07 ns, 0.22 ns after its bridge edge at 39.85 ns, as a rerun that wrote both waveforms showed. The deck now counts div edges from the start up to the first one after probe_from, which also gives the edge's index.
+
+### Ten cycles' measurement ran only outside signoff
+
+The first whole CI run after the loop bench was reworked (a fresh clone of f03ac29) gave no loop figure at any corner. The ten cycles had run, but their measurement step read vdd from the corner file that bench_models writes only outside signoff, and under signoff the folder holds none, so awk stopped the bench. Every run of the reworked bench before that had been made outside signoff. The step now takes SIGNOFF_VDD when signoff sets it, as bench_models does. The measurement and the model comparison were repeated by hand on that run's tt folder with signoff's variables set, and gave the same figures as the bench's own steps (worst_tracking_mhz -0.024, model_error_pct 17.78).

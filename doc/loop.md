@@ -136,7 +136,7 @@ Without a tank the step follows the edges. The run has no 10 ps cap (DR-24), onl
 
 ### Results
 
-All figures come from the schematic, from one run of `benches/loop.sh` at each corner outside signoff (folders `build/loop/CORNER`), with the circuits as committed (Kp section of 36 µm, fit over ±0.1 V of vprop). The band search and the fit come from the same run as lock_us.
+The table below comes from earlier runs of `benches/loop.sh` at each corner outside signoff (schematic), before the reference buffer, the settled band trials and the fit's control-pin loads. The whole CI run of 8a10f3e gave lock_us 0.415, 1.309 and 0.424 µs at tt, slow and fast with the bench as it stands now (README, doc/run_time.md), and its fits and trials are in that run's folders.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -178,7 +178,7 @@ The corrected phase error below is the mean of the 32 cycles ending at each time
 | 3 | | 435 | 448 |
 | final (last 64 cycles) | 434 | 438 | 448 |
 
-The corrected error falls by about 300 ps in the first 0.6 µs, undershoots its final value by 13 ps at tt and 44 ps at slow, and comes back over a few microseconds with the integral path. The slow corner's deeper undershoot sets its later lock. The per-cycle traces are `build/loop/CORNER/lock_trace.txt` (time, raw and corrected error), and doc/lock_transient.png plots the one of tt.
+The corrected error falls by about 300 ps in the first 0.6 µs, undershoots its final value by 13 ps at tt and 44 ps at slow, and comes back over a few microseconds with the integral path. The slow corner's deeper undershoot sets its later lock. The per-cycle traces are `build/loop/CORNER/lock_trace.txt` (time, raw and corrected error), and doc/lock_transient.png plots the one of tt from the whole CI run of 8a10f3e (doc/model_comparison.png plots that run against the model, doc/tuning_curves.png the vco bench of the same run).
 
 The reference and div edges at the PFD carry about 10 ps of timing noise from the step: the div edges wander by up to 20 ps against the oscillator's toggles (div_wander_ps). The noise averages out in the 32-cycle mean, but it is there in every cycle of the run.
 
