@@ -1,6 +1,6 @@
 # Sign-off run time
 
-The figures below come from one whole `.ci/run` on a fresh clone of commit 8a10f3e (empty HOME, `nproc` 8, eight signoff workers, nothing else running on the machine). It ended with SIGNOFF OPEN and exit status 0 in 3729 s, about 2 minutes over the 60 minutes that CI must stay under. `make -j8 test` and the lock check took under a minute, the spec runs 2664 s and the faults 1022 s. bash's `time` of the whole run gave 355.6 minutes of user CPU and 2.5 of system CPU.
+The figures below come from one whole `.ci/run` on a fresh clone of commit 8a10f3e (empty HOME, `nproc` 8, eight signoff workers, nothing else running on the machine). It took 3729 s and ended with SIGNOFF OPEN and exit status 0, about 2 minutes over the 60 minutes that CI must stay under. `make -j8 test` and the lock check took under a minute, the spec runs 2664 s and the faults 1022 s. bash's `time` of the whole run gave 355.6 minutes of user CPU and 2.5 of system CPU.
 
 A bench's wall time runs from its command or deck file to the last file it wrote, and its start is counted from the first bench's. Its CPU is the user and system time of every process that worked in its run folder, read from /proc every 3 s during the run by a sampler outside the project, so a process shorter than 3 s can be missed (logic and reset show under 0.1 minute for that reason). The spec runs took 293.7 CPU minutes in all and the faults 49.5.
 
@@ -27,4 +27,4 @@ The loop bench runs up to three ngspice processes (two of the model's block deck
 
 The loop bench's wall time was 36.6 to 38.3 minutes a corner, over the 30 minutes asked, although the same bench takes 7 to 8 minutes on a quiet machine. Two tails set the rest of the run. The ninth long run of the spec (mmd at fast) waits for a worker, so it started only when the model benches ended at 27 minutes and ran alone until 44 minutes. In the faults, the VCO bank fault's third corner started at 53 minutes, behind the other fault runs, and ended the run. Both are listed in signoff/pending (ci_run_time).
 
-The previous whole run, of b7fff04 before the loop bench was reworked, took 6476 s.
+The previous whole run, of b7fff04 before the loop bench was reworked, lasted 6476 s.
