@@ -1,6 +1,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <functional>
 #include <map>
 #include <sstream>
 #include <string>
@@ -186,6 +187,18 @@ std::map<std::string, double> read_fit(const std::string& path, std::vector<std:
     return values;
 }
 
+// the fit must refuse with a message that holds the fragment
+void expect_refusal(test::Checker& check, const std::function<void()>& fit, const std::string& what,
+                    const std::string& fragment)
+{
+    try {
+        fit();
+        check(false, what);
+    } catch (const lifsynth::MeasureError& error) {
+        check(std::string(error.what()).find(fragment) != std::string::npos, error.what());
+    }
+}
+
 test::Register lowpass_step("vcofit: lowpass of a ramped step", [](test::Checker& check) {
     std::vector<double> time;
     std::vector<double> input;
@@ -241,12 +254,7 @@ test::Register pin_fit("vcofit: pins behind a resistor, with their ripple", [](t
     // the bottom of the ratio's range
     record.vint_pin.clear();
     record.vprop_pin.clear();
-    try {
-        lifsynth::fit_vco(record, 20e-9, truth.vint0, truth.vprop0);
-        check(false, "the sources alone were fitted");
-    } catch (const lifsynth::MeasureError& error) {
-        check(std::string(error.what()).find("bottom of its range") != std::string::npos, error.what());
-    }
+    expect_refusal(check, [&] { lifsynth::fit_vco(record, 20e-9, truth.vint0, truth.vprop0); }, "the sources alone were fitted", "bottom of its range");
 
     // the ripple on the sources themselves leaves every cycle out
     lifsynth::VcoRecord rippled = make_record(truth, true, pins);
@@ -254,32 +262,17 @@ test::Register pin_fit("vcofit: pins behind a resistor, with their ripple", [](t
     rippled.vprop = rippled.vprop_pin;
     rippled.vint_pin.clear();
     rippled.vprop_pin.clear();
-    try {
-        lifsynth::fit_vco(rippled, 20e-9, truth.vint0, truth.vprop0);
-        check(false, "a rippled control was fitted as a step in every cycle");
-    } catch (const lifsynth::MeasureError& error) {
-        check(std::string(error.what()).find("without a step") != std::string::npos, error.what());
-    }
+    expect_refusal(check, [&] { lifsynth::fit_vco(rippled, 20e-9, truth.vint0, truth.vprop0); }, "a rippled control was fitted as a step in every cycle", "without a step");
 
     // a short pin column fails
     lifsynth::VcoRecord short_pin = make_record(truth, true, pins);
     short_pin.vprop_pin.pop_back();
-    try {
-        lifsynth::fit_vco(short_pin, 20e-9, truth.vint0, truth.vprop0);
-        check(false, "a short pin column was fitted");
-    } catch (const lifsynth::MeasureError& error) {
-        check(std::string(error.what()).find("differ in length") != std::string::npos, error.what());
-    }
+    expect_refusal(check, [&] { lifsynth::fit_vco(short_pin, 20e-9, truth.vint0, truth.vprop0); }, "a short pin column was fitted", "differ in length");
 });
 
 test::Register falling_fit("vcofit: an oscillator that falls with its controls fails", [](test::Checker& check) {
     const Truth truth;
-    try {
-        lifsynth::fit_vco(make_record(truth, false), 20e-9, truth.vint0, truth.vprop0);
-        check(false, "a falling oscillator was fitted");
-    } catch (const lifsynth::MeasureError& error) {
-        check(std::string(error.what()).find("must rise") != std::string::npos, error.what());
-    }
+    expect_refusal(check, [&] { lifsynth::fit_vco(make_record(truth, false), 20e-9, truth.vint0, truth.vprop0); }, "a falling oscillator was fitted", "must rise");
 });
 
 test::Register preset("vcofit: preset solves the settled fit", [](test::Checker& check) {
