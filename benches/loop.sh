@@ -131,11 +131,17 @@ deck_wait() {
   wait "$1" || { echo "the $2 run failed, see $work" >&2; exit 1; }
 }
 
+# The critical path is the band search, the fit, the open and closed settling runs
+# and the comparison. The model's block decks and the ten cycles end inside it on a
+# quiet machine, so they run at a lower priority (nice 5), and on a loaded one the
+# critical path keeps more of its core (doc/run_time.md).
+side_nice=5
+
 # 0. the model's decks of the other blocks, for the comparison and the prediction,
 # two at a time beside the band search and the start of the fit
 model_work=$work/model
 mkdir -p "$model_work"
-( LIFSYNTH_CORNER=$corner LIFSYNTH_MODEL_WORK=$model_work bash benches/model.sh blocks > "$model_work/blocks.log" 2>&1 ) &
+( LIFSYNTH_CORNER=$corner LIFSYNTH_MODEL_WORK=$model_work nice -n $side_nice bash benches/model.sh blocks > "$model_work/blocks.log" 2>&1 ) &
 model_blocks=$!
 
 # 1. band search: four settled trials at v_mid by successive approximation, then
@@ -201,7 +207,7 @@ fi
 # divider delay at the tank's settled swing, taken at least 0.2 ns, a bound below
 # any path through the CML cell, the retimer and the output stage
 wait $model_blocks || { tail -20 "$model_work/blocks.log" >&2; echo "the model's block decks failed, see $model_work" >&2; exit 1; }
-( bash benches/cycles.sh run "$start_file" "$work" > "$work/cycles_run.log" 2>&1 ) &
+( nice -n $side_nice bash benches/cycles.sh run "$start_file" "$work" > "$work/cycles_run.log" 2>&1 ) &
 cycles_job=$!
 tank_peak=$(value tank_peak_v "$start_file")
 tank_cm=$(value tank_cm_v "$start_file")

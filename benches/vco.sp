@@ -62,16 +62,35 @@ xload_n outn 0 cap_cmim w=4.5u l=4.5u
 .ic v(xdut.xb2.sp)={ic_b2p} v(xdut.xb2.sn)={ic_b2n} v(xdut.xb3.sp)={ic_b3p} v(xdut.xb3.sn)={ic_b3n}
 .ic v(vint)={ic_vint} v(vprop)={ic_vprop} v(xdut.tg)={ic_tg}
 
+* Newton from zero volts does not find the bias cell's on state, so ngspice falls back
+* on about 600 iterations of gmin stepping in every operating point, a third of a
+* point's run. Every operating point after the first therefore starts from the
+* first one's reference gate and vcm amplifier output, and en at its level; the
+* solution it converges to is the same (doc/vco.md, run time).
+.param ns_en={vdd} ns_pgate=0 ns_bo1=0
+.nodeset v(en)={ns_en} v(xbias.pgate)={ns_pgate} v(xbias.bo1)={ns_bo1}
+
 .option method=trap
 .save v(vdd) v(outp) v(outn) i(vsup) v(xdut.tail) v(vint) v(vprop) v(xdut.gp1) v(xdut.gn1) v(xdut.gp2)
 + v(xdut.gn2) v(xdut.gp5) v(xdut.gn5) v(xdut.tap50) v(xdut.tap75) v(xdut.xb0.sp) v(xdut.xb0.sn)
 + v(xdut.xb1.sp) v(xdut.xb1.sn) v(xdut.xb2.sp) v(xdut.xb2.sn) v(xdut.xb3.sp) v(xdut.xb3.sn) v(xdut.tg)
++ v(xbias.pgate) v(xbias.bo1)
 
 .control
 set num_threads=1
 set nodes = ( xdut.gp1 xdut.gn1 xdut.gp2 xdut.gn2 xdut.gp5 xdut.gn5 xdut.tap50 xdut.tap75 xdut.xb0.sp xdut.xb0.sn xdut.xb1.sp xdut.xb1.sn xdut.xb2.sp xdut.xb2.sn xdut.xb3.sp xdut.xb3.sn vint vprop xdut.tg )
 set names = ( gp1 gn1 gp2 gn2 gp5 gn5 tap50 tap75 b0p b0n b1p b1n b2p b2n b3p b3n vint vprop tg )
 op
+let ns_p = -1
+let ns_b = -1
+let ns_p = v(xbias.pgate)
+let ns_b = v(xbias.bo1)
+if ns_p <= 0 or ns_b <= 0
+  echo "error: no bias cell operating point to start from"
+  quit 1
+end
+alterparam ns_pgate = $&ns_p
+alterparam ns_bo1 = $&ns_b
 let vddv = v(vdd)
 setplot const
 let vddv = op1.vddv
@@ -346,6 +365,7 @@ let kp = (fk[3] - fk[2])/0.2
 * The slow nodes start at their en-low operating point, not at the last
 * point's settled values, which would hold the tail on through its filter.
 alterparam enb = $&vddv
+alterparam ns_en = 0
 reset
 op
 let ioff = -i(vsup)*1e6
