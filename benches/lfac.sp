@@ -99,6 +99,14 @@ xload_n2 outn2 vss cap_cmim w=4.5u l=4.5u
 .option method=trap
 .option noinit
 
+* The loop model's copies give the channel's band and vint (channel_band 0 to 15)
+* from their own runs and leave out the presets, whose figures the model does not
+* read. With channel_band -1, as here, the deck finds them itself.
+.param channel_band=-1 channel_vint=0.6 presets=1
+.csparam given_band={channel_band}
+.csparam given_vint={channel_vint}
+.csparam run_presets={presets}
+
 .control
 set num_threads=1
 set units=degrees
@@ -127,6 +135,15 @@ let vset = vmid
 let kslope = 0
 let stage = 0
 let failed = 0
+if given_band >= 0
+  if given_band > 15 or given_vint < 0.25 or given_vint > vddv - 0.25
+    echo "error: channel band $&given_band or vint $&given_vint out of range"
+    quit 1
+  end
+  let bandbest = given_band
+  let vset = given_vint
+  let stage = 7
+end
 while stage < 7
   if stage = 1
     let band = 8 + floor((ftarget - fpoint[0])/10 + 0.5)
@@ -226,12 +243,28 @@ if failed > 0
 end
 let vco_band = bandbest
 let vco_vint_v = vset
-let vco_ki_mhz_per_v = kslope
-let vco_freq_mhz = fpoint[6]
-print vco_band vco_vint_v vco_ki_mhz_per_v vco_freq_mhz
-if abs(vco_freq_mhz - ftarget) > 3
-  echo "error: vint search did not reach 1842 MHz"
-  quit 1
+if given_band >= 0
+  print vco_band vco_vint_v
+  let bit0 = bandbest - 2*floor(bandbest/2)
+  let bit1 = floor(bandbest/2) - 2*floor(bandbest/4)
+  let bit2 = floor(bandbest/4) - 2*floor(bandbest/8)
+  let bit3 = floor(bandbest/8)
+  let vbit = (1 - bit0)*vddv
+  alter vb0 dc = $&vbit
+  let vbit = (1 - bit1)*vddv
+  alter vb1 dc = $&vbit
+  let vbit = (1 - bit2)*vddv
+  alter vb2 dc = $&vbit
+  let vbit = (1 - bit3)*vddv
+  alter vb3 dc = $&vbit
+else
+  let vco_ki_mhz_per_v = kslope
+  let vco_freq_mhz = fpoint[6]
+  print vco_band vco_vint_v vco_ki_mhz_per_v vco_freq_mhz
+  if abs(vco_freq_mhz - ftarget) > 3
+    echo "error: vint search did not reach 1842 MHz"
+    quit 1
+  end
 end
 
 * operating point of the AC runs at that vint
@@ -538,7 +571,10 @@ alter vvcoen dc = $&const.vddv
 alter vvcoen2 dc = $&const.vddv
 setplot const
 let pass = 0
-repeat 2
+if run_presets = 0
+  let pass = 2
+end
+while pass < 2
   setplot const
   let vend = 0.25
   set endname = low

@@ -131,19 +131,6 @@ deck_wait() {
   wait "$1" || { echo "the $2 run failed, see $work" >&2; exit 1; }
 }
 
-# The critical path is the band search, the fit, the open and closed settling runs
-# and the comparison. The model's block decks and the ten cycles end inside it on a
-# quiet machine, so they run at a lower priority (nice 5), and on a loaded one the
-# critical path keeps more of its core (doc/run_time.md).
-side_nice=5
-
-# 0. the model's decks of the other blocks, for the comparison and the prediction,
-# two at a time beside the band search and the start of the fit
-model_work=$work/model
-mkdir -p "$model_work"
-( LIFSYNTH_CORNER=$corner LIFSYNTH_MODEL_WORK=$model_work nice -n $side_nice bash benches/model.sh blocks > "$model_work/blocks.log" 2>&1 ) &
-model_blocks=$!
-
 # 1. band search: four settled trials at v_mid by successive approximation, then
 # the nearer of the two counted bands that bracket the target
 deck bands benches/bands.sp "tstep=10e-12 ftarget=$ftarget"
@@ -190,6 +177,16 @@ pin_loads=$(awk '
     print substr(text, 2)
   }' ip/loopfilter.spice ip/lifsynth_analog.spice) \
   || { echo "no single C4 cap and wire load on each of vint and vprop in the loop filter and the top" >&2; exit 1; }
+
+# the model's decks of the other blocks, for the comparison and the prediction, one
+# at a time beside the fit, the ten cycles and the settling run; the loop filter's
+# deck reads its op-amp at this band and the fit's starting vint
+model_work=$work/model
+mkdir -p "$model_work"
+( LIFSYNTH_CORNER=$corner LIFSYNTH_MODEL_WORK=$model_work LIFSYNTH_CHANNEL="$band $vint0" \
+  bash benches/model.sh blocks > "$model_work/blocks.log" 2>&1 ) &
+model_blocks=$!
+
 start_file=$work/vcofit_start.txt
 [ "$reuse" = 1 ] || rm -f "$start_file"
 deck vcofit benches/vcofit.sp \
@@ -203,11 +200,10 @@ else
 fi
 [ -s "$start_file" ] || { wait $fit_job || true; echo "the oscillator fit left no settled start, see $work/vcofit.log" >&2; exit 1; }
 
-# 3. once the model's decks are done: the ten cycles beside the fit, and the
-# divider delay at the tank's settled swing, taken at least 0.2 ns, a bound below
-# any path through the CML cell, the retimer and the output stage
-wait $model_blocks || { tail -20 "$model_work/blocks.log" >&2; echo "the model's block decks failed, see $model_work" >&2; exit 1; }
-( nice -n $side_nice bash benches/cycles.sh run "$start_file" "$work" > "$work/cycles_run.log" 2>&1 ) &
+# 3. the ten cycles beside the fit, and the divider delay at the tank's settled
+# swing, taken at least 0.2 ns, a bound below any path through the CML cell, the
+# retimer and the output stage
+( bash benches/cycles.sh run "$start_file" "$work" > "$work/cycles_run.log" 2>&1 ) &
 cycles_job=$!
 tank_peak=$(value tank_peak_v "$start_file")
 tank_cm=$(value tank_cm_v "$start_file")
@@ -308,7 +304,8 @@ echo "settle_points_per_ref_cycle = $(awk -v c=$tclose -v l=$settle_us -v t=$tre
 "${settle_measure[@]}" --trace "$work/lock_trace.txt" --settled "$work/settled.txt"
 
 # 5. the ten cycles against the model's prediction from their own start, once the
-# run beside the settling run is done
+# runs beside the settling run are done
+wait $model_blocks || { tail -20 "$model_work/blocks.log" >&2; echo "the model's block decks failed, see $model_work" >&2; exit 1; }
 compare_params "$fit" "$model_work/blocks.params" "$vdd" > "$work/compare.params"
 wait $cycles_job || { tail -20 "$work/cycles_run.log" >&2; echo "the ten cycles failed, see $work/cycles" >&2; exit 1; }
 cat "$work/cycles_run.log"

@@ -2,7 +2,7 @@
 # Loop model at one corner: block decks, the parameter file they give, model figures
 # With the argument blocks it runs only the decks of the blocks other than the VCO and
 # the divider, and leaves their part of the parameter file in blocks.params; the loop
-# bench adds its own oscillator fit to it.
+# bench gives its band and vint in LIFSYNTH_CHANNEL and adds its own oscillator fit.
 set -euo pipefail
 root=$PWD
 . benches/lib/spice_env.sh
@@ -49,10 +49,12 @@ deck() {
   block_deck "$source" "$header" "$cells" "$work/$name.kit.spice" "$work/$name.body" "$parameters" > "$work/$name.sp"
 }
 
-# run NAME...: runs the decks, two at a time, and fails on any ngspice error. Notes
-# on stderr go to NAME.err, where they cannot split a figure line of the log.
+# run AT_ONCE NAME...: runs the decks, at most AT_ONCE at a time, and fails on any
+# ngspice error. Notes on stderr go to NAME.err, where they cannot split a figure
+# line of the log.
 run() {
-  local name status=0
+  local at_once=$1 name status=0
+  shift
   for name in "$@"; do
     # outside signoff a folder's finished decks may be kept while the rest is mended
     if [ "${LIFSYNTH_REUSE:-0}" = 1 ] && [ -z "${SIGNOFF_DIR:-}" ] && [ "$(cat "$work/$name.status" 2>/dev/null)" = 0 ]; then
@@ -60,7 +62,7 @@ run() {
       continue
     fi
     rm -f "$work/$name.status"
-    while [ "$(jobs -rp | wc -l)" -ge 2 ]; do wait -n || true; done
+    while [ "$(jobs -rp | wc -l)" -ge "$at_once" ]; do wait -n || true; done
     ( cd "$work" && { ngspice -b "$name.sp" > "$name.log" 2> "$name.err" && echo 0 || echo 1; } > "$name.status" ) &
   done
   wait
@@ -115,22 +117,76 @@ grep -q '^\.tran 8p 42n$' "$work/pfd.sp" || { echo "no .tran 2p 42n in benches/p
 deck pfdskew benches/pfd_skew.sp
 grep -v '^\.include' ip/lifsynth_analog.spice > "$work/analog.spice"
 sed -i "s|^\.include $work/pfdskew.kit.spice|&\n.include $work/mmd.spice\n.include $work/analog.spice|" "$work/pfdskew.sp"
-deck lfac benches/lfac.sp
 deck bias benches/bias.sp
 deck pumpnoise benches/model/pumpnoise.sp
+# The model reads only the op-amp's and the vcm buffer's figures from the loop
+# filter's deck, at the channel's band and vint. Its copy is given them rather than
+# searching for them with seven tank transients, and leaves out the two preset runs.
+lfac_deck() {
+  deck lfac benches/lfac.sp
+  sed -i "s/^\.param channel_band=-1 channel_vint=0.6 presets=1\$/.param channel_band=$1 channel_vint=$2 presets=0/" "$work/lfac.sp"
+  grep -q "^\.param channel_band=$1 channel_vint=$2 presets=0\$" "$work/lfac.sp" \
+    || { echo "no .param channel_band=-1 channel_vint=0.6 presets=1 in benches/lfac.sp to set" >&2; exit 1; }
+}
+# vco_part NAME FIRST LAST KI_BAND: a copy of the vco deck that runs points FIRST to
+# LAST of it, with the gain band given for the last five points
+vco_part() {
+  deck "$1" benches/vco.sp
+  sed -i "s/^\.param first_point=0 last_point=132 ki_band_given=-1\$/.param first_point=$2 last_point=$3 ki_band_given=$4/" "$work/$1.sp"
+  grep -q "^\.param first_point=$2 last_point=$3 ki_band_given=$4\$" "$work/$1.sp" \
+    || { echo "no .param first_point=0 last_point=132 ki_band_given=-1 in benches/vco.sp to set" >&2; exit 1; }
+}
 if [ "$parts" = all ]; then
-  deck vco benches/vco.sp
+  # The vco deck, the longest, runs in three parts: bands 0 to 7 and 8 to 15 side by
+  # side, with the other decks one at a time beside them, then the gain and swing
+  # points in the band nearest 1842 MHz at v_mid, which the table gives.
+  vco_part vco_low 0 63 -1
+  vco_part vco_high 64 127 -1
   deck vco_cap benches/vco_cap.sp
   deck varlag benches/model/varlag.sp
-  run vco lfac pumpdc pfd pfdskew vco_cap bias varlag pumpnoise passives
+  run 3 vco_low vco_high pfdskew pfd pumpdc vco_cap bias varlag pumpnoise passives
+  ki_band=$(cat "$work/vco_low.log" "$work/vco_high.log" | awk -v vdd=$vdd '
+    $1 ~ /^tune_v[0-9]+$/ && $2 == "=" { v[substr($1, 7) + 0] = $3 }
+    $1 ~ /^tune_b[0-9]+_v[0-9]+$/ && $2 == "=" { split(substr($1, 7), part, "_v"); f[part[1] + 0, part[2] + 0] = $3; n++ }
+    END {
+      if (n != 128 || v[3] == "" || v[4] == "") exit 1
+      kmid = (vdd / 2 - v[3]) / (v[4] - v[3])
+      for (b = 0; b < 16; b++) {
+        fmid = f[b, 3] + (kmid) * (f[b, 4] - f[b, 3])
+        d = fmid - 1842; if (d < 0) d = -d
+        if (b == 0 || d < best) { best = d; band = b }
+      }
+      print band }') || { echo "the two parts of the vco table do not give 128 points" >&2; exit 1; }
+  vco_part vco_gain 128 132 "$ki_band"
+  run 1 vco_gain
+  # the three parts make the log that the rest of the bench reads
+  cat "$work/vco_low.log" "$work/vco_high.log" "$work/vco_gain.log" > "$work/vco.log"
 
   # divider delay at the tank's swing and common mode, from the divider's own deck
   swing=$(value swing_v "$work/vco.log")
   deck divdelay benches/divdelay.sp "vdd_run=$vdd tstep=10e-12 ftank=1842e6 tank_peak=$swing tank_cm=$(awk -v v=$vdd 'BEGIN { print v / 2 }')"
   sed -i "s|^\.include $work/divdelay.kit.spice|&\n.include $work/mmd.spice|" "$work/divdelay.sp"
-  run divdelay
+  # the channel: the band that the vco deck reads Ki in (nearest 1842 MHz at v_mid),
+  # and the vint of 1842 MHz in it, between the two table points around it
+  channel=$(awk -v kb="$(value ki_band "$work/vco.log")" -v vdd=$vdd '
+    BEGIN { prefix = "tune_b" kb "_v" }
+    $1 ~ /^tune_v[0-9]+$/ && $2 == "=" { v[substr($1, 7) + 0] = $3; if (substr($1, 7) + 0 > n) n = substr($1, 7) + 0 }
+    $1 ~ /^tune_b[0-9]+_v[0-9]+$/ && index($1, prefix) == 1 && $2 == "=" { f[substr($1, length(prefix) + 1) + 0] = $3; found++ }
+    END {
+      if (found != n + 1 || n < 1) exit 1
+      x = f[0] > 1842 ? v[0] : v[n]
+      for (k = 0; k < n; k++) if (f[k] <= 1842 && f[k + 1] > 1842) x = v[k] + (1842 - f[k]) * (v[k + 1] - v[k]) / (f[k + 1] - f[k])
+      if (x < 0.25) x = 0.25
+      if (x > vdd - 0.25) x = vdd - 0.25
+      printf "%d %.4f\n", kb, x }' "$work/vco.log") || { echo "no tuning table of the Ki band in $work/vco.log" >&2; exit 1; }
+  lfac_deck $channel
+  run 2 divdelay lfac
 else
-  run pfd pfdskew lfac pumpdc bias pumpnoise passives
+  # the loop bench gives its own band and the fit's starting vint, and runs these
+  # decks one at a time beside its own
+  read -r channel_band channel_vint <<< "${LIFSYNTH_CHANNEL:?the blocks part needs LIFSYNTH_CHANNEL, the band and vint}"
+  lfac_deck "$channel_band" "$channel_vint"
+  run 1 pfdskew pfd lfac pumpdc bias pumpnoise passives
 fi
 spice_seconds=$((SECONDS - start_seconds))
 

@@ -59,7 +59,10 @@ xdlo ilo ilo 0 0 sg13_lv_nmos w=4u l=0.5u
 
 .save v(vdda) v(xctl.ref_pfd) v(div) v(xctl.up) v(xctl.dn) v(rq)
 .option method=trap rshunt=1e12
-.tran 1p 32n 0 2p
+* The second edges, read below, reach the pins near 19.9 ns, and the run ends at 22 ns.
+* At a 4 ps step the skew came out within 0.02 ps, and each delay within 0.1 ps, of a
+* 2 ps step at tt, slow and fast, in half the CPU (doc/pfd_pump.md).
+.tran 1p 22n 0 4p
 
 .control
 set num_threads=1

@@ -68,6 +68,13 @@ xload_n outn 0 cap_cmim w=4.5u l=4.5u
 * first one's reference gate and vcm amplifier output, and en at its level; the
 * solution it converges to is the same (doc/vco.md, run time).
 .param ns_en={vdd} ns_pgate=0 ns_bo1=0
+
+* points run: the whole deck, as here, runs points 0 to 132; the loop model's copies
+* set a part (below)
+.param first_point=0 last_point=132 ki_band_given=-1
+.csparam p_first={first_point}
+.csparam p_last={last_point}
+.csparam bki_given={ki_band_given}
 .nodeset v(en)={ns_en} v(xbias.pgate)={ns_pgate} v(xbias.bo1)={ns_bo1}
 
 .option method=trap
@@ -144,8 +151,27 @@ let failed = 0
 
 * 128 table points (band by band, vint up and down in turn), 4 gain points in
 * the band nearest 1842 MHz at v_mid, then swing and power in band 8 at v_mid
-let p = 0
-while p < 133
+* The loop model's copies run parts side by side: whole bands of the table, or the
+* last five points with the gain band given (doc/model.md).
+let whole = 0
+if p_first = 0 and p_last = 132
+  let whole = 1
+end
+if whole = 0
+  let part_ok = 0
+  if p_first = 128 and p_last = 132 and bki_given >= 0 and bki_given < 16
+    let part_ok = 1
+  end
+  if p_last < 128 and p_first >= 0 and p_first < p_last and p_first - 8*floor(p_first/8) = 0 and p_last - 8*floor(p_last/8) = 7
+    let part_ok = 1
+  end
+  if part_ok = 0
+    echo "error: points $&p_first to $&p_last are no part of the table or the gain points"
+    quit 1
+  end
+end
+let p = p_first
+while p <= p_last
   let vp = vmid
   if p < 128
     let b = floor(p/nstep)
@@ -156,7 +182,10 @@ while p < 133
     let vi = vlow + k*dv
   end
 
-  if p = 128
+  if p = 128 and bki_given >= 0
+    let bki = bki_given
+  end
+  if p = 128 and bki_given < 0
     * band nearest 1842 MHz at v_mid, between steps 3 and 4
     let kmid = (vmid - vlow)/dv
     let dist = 1e3
@@ -251,9 +280,9 @@ while p < 133
     end
     * Stop just past the seventh rise. The last run's seventh rise plus 1% and
     * 20 ps bounds it for a step of band or vint, so only the first runs of
-    * points 0, 128 and 132 and a run that comes up short go to 5 ns.
+    * points 0 (a part's first), 128 and 132 and a run that comes up short go to 5 ns.
     let tstop = 1.01*tblast + 20e-12
-    if runs = 0 and (p = 0 or p = 128 or p = 132)
+    if runs = 0 and (p = p_first or p = 128 or p = 132)
       let tstop = 5e-9
     end
     let short = 1
@@ -359,6 +388,40 @@ while p < 133
 end
 let ki = (fk[1] - fk[0])/0.1
 let kp = (fk[3] - fk[2])/0.2
+
+* a part prints its own table points, or the gain band, gains, swing and power
+if whole = 0
+  let k = 0
+  repeat 8
+    let vi = vlow + k*dv
+    echo "tune_v$&k = $&vi"
+    let k = k + 1
+  end
+  if p_last < 128
+    let b = p_first/nstep
+    while b < (p_last + 1)/nstep
+      let k = 0
+      repeat 8
+        let fpt = fr[b*nstep + k]
+        set bs = "$&b"
+        set ks = "$&k"
+        echo "tune_b{$bs}_v{$ks} = $&fpt"
+        let k = k + 1
+      end
+      let b = b + 1
+    end
+  else
+    echo "ki_band = $&bki"
+    echo "ki_mhz_per_v = $&ki"
+    echo "kp_mhz_per_v = $&kp"
+    echo "swing_v = $&vpkmid"
+    echo "power_mw = $&power"
+  end
+  let runs_mean = runs_total/(p_last - p_first + 1)
+  echo "settle_runs_mean = $&runs_mean"
+  echo "settle_runs_most = $&runs_most"
+  quit 0
+end
 
 * power-down: leakage at the operating point with en low, and no oscillation
 * after the kick

@@ -461,3 +461,11 @@ The next slow run stopped in the open settling run with "no bridge edge before t
 ### Ten cycles' measurement ran only outside signoff
 
 The first whole CI run after the loop bench was reworked (a fresh clone of f03ac29) gave no loop figure at any corner. The ten cycles had run, but their measurement step read vdd from the corner file that bench_models writes only outside signoff, and under signoff the folder holds none, so awk stopped the bench. Every run of the reworked bench before that had been made outside signoff. The step now takes SIGNOFF_VDD when signoff sets it, as bench_models does. The measurement and the model comparison were repeated by hand on that run's tt folder with signoff's variables set, and gave the same figures as the bench's own steps (worst_tracking_mhz -0.024, model_error_pct 17.78).
+
+### Side decks at a lower priority starved under CI's load
+
+To give the loop bench's critical path more of a core under CI's load, a first change ran the model's block decks and the ten cycles at nice 5. The bench still waited for the block decks before it started the ten cycles and the divider delay, so the side decks stood on the critical path after all. In a whole CI run of d93f28d on a fresh clone (stopped at 41 minutes, when the loop benches had not finished), the fit ended about 20 minutes in, and then the benches waited for block decks that had taken 4 CPU minutes in 14 minutes of wall time (the loop filter's deck at nice 5 beside 11 to 17 processes at nice 0), and the ten cycles started only after them. The priority was taken out. The ten cycles now start beside the fit as soon as its settled start exists, the block decks run one at a time from the band search on, and the bench waits for both only before the steps that read them (doc/loop.md).
+
+### Divider delay run cut short of its fourth edge at slow
+
+To save CPU, the divider delay deck was cut from 70 ns to 48 ns, because its fourth div edge, the last it reads, came at 40.6 ns in the loop bench at tt. A model bench run at slow outside signoff then stopped in that deck: the third div edge came at 43.5 ns and the fourth after the end, because the divider starts about 12 ns later at slow. The deck runs 70 ns again.

@@ -17,7 +17,7 @@ The whole analog top on transistors costs 25 to 30 minutes of CPU for each simul
 | ten cycles, measurement | benches/cycles.sh measure | settling run and ten cycles | cycle_count_errors, correction_sign_errors, tracking_errors, power_mw |
 | comparison with the model | lifsynth_model compare | settling run | model_error_pct |
 
-At most three ngspice processes run at once: two block decks with the band search or the fit's start, then the fit, the ten cycles and the divider delay, then two (the ten cycles beside the fit or the settling run). The ten cycles wait for the block decks, which take about two minutes, so that the bench never runs four. The critical path is the band search, the fit, the divider delay and the settling run, and the ten cycles end inside it.
+At most four ngspice processes run at once. The band search runs alone; it gives the band, from which the model's block decks start, one at a time, with the loop filter's deck reading its op-amp at this band and the fit's starting vint. The fit starts beside them, and as soon as its first short runs leave the settled start, the ten cycles start beside it and the divider delay runs; then the open and closed settling runs follow the fit. The ten cycles and the block decks end inside the critical path, which is the band search, the fit, the divider delay and the settling runs, and the bench waits for both only before the measurement of the ten cycles and the comparison. An earlier form waited for the block decks before starting the ten cycles and the divider delay, and ran the side decks at a lower priority, which under CI's load put them on the critical path (doc/failures.md).
 
 ## Oscillator and divider fits
 

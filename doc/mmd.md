@@ -99,6 +99,8 @@ The deck writes mmd_record.txt, and `benches/mmd_post.sh` checks it with `lifsyn
 
 The run is 980 ns with time steps of at most 20 ps and `xtrtol` set back to 15, because the bridges would otherwise cut ngspice's trtol to 1 and triple the time points. The previous sequence held each static ratio for three periods and walked all 81 changes after them, 1.36 µs in all. The present one checks the same ratios and changes and cuts the CPU time from about 26 to about 15 minutes a corner.
 
+The run's time points are set by the 20 ps limit itself: a 60 ns copy of the deck at tt took 3030 time points (development runs, schematic), and at a 40 ps limit 1531, so the truncation error allows more. But at 40 ps the first ten div edges came 430 ps earlier than at 20 ps, almost one input period, so the divider counted differently from its start on, while at 10 ps they came within 4 ps of 20 ps. The limit therefore stays at 20 ps. About nine tenths of the run's CPU goes into loading the matrix (3.7 Newton iterations a time point, 1509 equations), and the five kit flip-flops of the p register hold about a third of its transistors. ngspice's bypass option changed nothing (the same iterations and time).
+
 ## Results
 
 All figures come from the schematic. The mmd bench figures are from runs of benches/mmd.sp and benches/mmd_post.sh outside signoff with the present cells. A `signoff sim` run of the mmd bench at tt gave the same figures and met the divider_ratios row.

@@ -86,6 +86,8 @@ The figures come from the schematic, from `signoff sim benches/lifsynth_benches.
 | ref and div edges at the pins, 20 to 80 % (ps) | 36.1, 36.5 | 48.5, 49.0 | 27.1, 27.4 |
 | edge into the output stage (ps) | 21.4 | 28.6 | 16.2 |
 
+The deck first ran to 32 ns at a 2 ps step, about 5.5 CPU minutes, and it runs at every corner in both the model bench and the loop bench. The edges it reads reach the pins near 19.9 ns, so it now stops at 22 ns, and it runs at a 4 ps step. Copies of the model bench's decks from a CI run at each corner (development runs, schematic, six or two decks side by side) gave identical figures at 22 ns as at 32 ns with a 2 ps step, in about 235 s of CPU against 330 s, and at 4 ps the skew within 0.02 ps (-0.21, 0.31 and -0.67 ps at tt, slow and fast) and each delay within 0.12 ps, in 100 to 117 s.
+
 The skew stays under 1 ps at every corner, well inside the 10 ps budget. The kit buffer's edge into the output stage is faster than the retimer's own rq (32 ps at tt in a copy of the divider delay deck), but the output stage sets the edge at the pins, and the pins' edges in that deck (37 ps) match the ones here. Before the reference buffer, the reference reached the detector through two sg13g2_buf_4 (18 ps edges) and div in the settling run through an sg13g2_buf_2 into 23 fF (62 ps), and dn fired 23.6 ps after up in lock at tt (doc/failures.md, Unequal edges into the detector).
 
 ## Charge pumps
