@@ -48,10 +48,10 @@ a broken one.
        this case: an identical run scores 0, a shifted sequence is realigned, and
        Kp × 1.5 scores above 20% (model_compare_test). The loop bench runs it at
        every corner on its settling run (model_error_pct 17.8, 26.4 and 14.7% at tt, slow and
-       fast in the whole CI run of 8a10f3e, slow pending),
+       fast in the whole CI runs of 8a10f3e and fac1a90, slow pending),
        and the pump fault that doubles the mirror moves the model's jitter at slow
-       from 1.28 to 1.75 ps and its bandwidth to 1.58 to 1.62 MHz (the fault run
-       of the whole CI run of 8a10f3e).
+       from 1.31 to 1.82 ps (the fault run of the whole CI run of fac1a90; 1.28
+       to 1.75 ps and the bandwidth to 1.58 to 1.62 MHz in that of 8a10f3e).
    * - DR-3
      - R4p loads the Rp-Cp node, which moved the proportional poles and left
        46° of phase margin at tt.
@@ -474,12 +474,17 @@ a broken one.
        band trials, starts the ten cycles from the fit's settled start with a
        20 ns lead-in and runs them beside the fit and the settling run in a
        folder of their own, runs the divider delay at 10 ps (within 1.2 ps of
-       5 ps at every corner) and runs at most three ngspice processes at once.
-       The model bench runs the detector deck at 8 ps (its reset 0.3 to 0.6 ps
-       longer than at 2 ps), the vco deck stops each run after the last period
-       it reads, and make test builds in parallel.
-     - doc/run_time.md, from a whole .ci/run on a fresh clone of 8a10f3e:
-       3729 s (spec 2664 s, faults 1022 s), against 6476 s before, still about
-       2 minutes over the 60 minutes, and the loop bench 37 to 38 minutes a
-       corner under CI's load against 7 to 8 on a quiet machine (pending:
-       ci_run_time, loop_run_time).
+       5 ps at every corner), starts the ten cycles as soon as the fit's
+       settled start exists and the block decks, one at a time, after the band
+       search, and runs at most four ngspice processes at once. The model bench
+       runs the detector deck at 8 ps (its reset 0.3 to 0.6 ps longer than at
+       2 ps), the vco deck in three parts, and the loop filter deck given the
+       channel without its search and presets; the vco deck stops each run
+       after the last period it reads and keeps its first operating point as
+       the nodeset of the others (366 s of CPU against 560 s at tt); the
+       detector skew deck runs to 22 ns at 4 ps (within 0.02 ps of 2 ps); and
+       make test builds in parallel.
+     - doc/run_time.md, from a whole .ci/run on a fresh clone of fac1a90:
+       2839 s (spec 2115 s, faults 669 s), against 3729 s for 8a10f3e and
+       6476 s before. The loop bench took 33 to 35 minutes a corner in it,
+       over the 30 asked (pending: loop_run_time).

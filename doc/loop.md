@@ -202,6 +202,8 @@ The runs below were made with the bench as it stands, on a machine that carried 
 | loop bench, wall (loop_wall_min) | | 7.2 min | about 8.8 min (4.2 min for the rerun, plus the band search and fit) |
 | loop bench, user CPU of every process | | 15.1 min | about 12.7 min |
 
+A run at tt of the bench as committed in fac1a90 (`make loop`, schematic, with two other ngspice processes beside it in its first three minutes and nothing else after) took 20.5 minutes of wall time and 43.7 of user CPU: band search 0.69, fit 11.16, divider delay 1.97, open settling run 0.27, settling run 8.21 (2.5 µs, 3.28 per simulated µs, 85 accepted points a reference cycle, 4.6 Newton iterations a point, 14% of the points rejected), the ten cycles 15.2 (146 ns) and their 7 ns start run 1.36 minutes. Every deck there took two to four times the CPU of the runs above, which were made on a faster machine; the vco deck, for comparison, took 560 s at tt on that day against 333 s in the runs of doc/model.md. The critical path was then the fit and the settling run, about 20 CPU minutes, with the ten cycles (16.6 minutes from the fit's settled start) ending inside it. Its figures were those of the whole CI run of 8a10f3e at tt but for the last digit of model_error_pct (17.77 against 17.78).
+
 A second tt run of the committed bench, on a machine a little more loaded, gave the same figures in 7.7 minutes of wall time and 16.3 of CPU (band search 0.61, fit 4.63, ten cycles 4.1, divider delay 0.45, settling run 0.12 and 2.14 minutes). The critical path is the band search, the fit, the open settling run and the settling run, 7.0 CPU minutes at tt, and the ten cycles end inside it. The same settling-run deck took 8.2 CPU minutes at tt in the runs of the results above, when eight to ten ngspice jobs shared the machine, four times its 1.93 minutes here. On a machine loaded as it was then, the bench's wall time at tt would be near 30 minutes, and most of it is the fit.
 
 ## Ten cycles on transistors
