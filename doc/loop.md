@@ -6,15 +6,15 @@ The whole analog top on transistors costs 25 to 30 minutes of CPU for each simul
 
 | Step | Deck | Starts after | Result |
 |---|---|---|---|
-| model's block decks, two at a time | benches/model.sh blocks | the bench's start | blocks.params |
 | band search | benches/bands.sp | the bench's start | band |
+| model's block decks, one at a time | benches/model.sh blocks | band search | blocks.params |
 | oscillator fit | benches/vcofit.sp | band search | vcofit_start.txt from its first short runs, then fit.txt |
-| ten cycles, run | benches/cycles.sh run | vcofit_start.txt and the block decks | cycles/cycles_record.txt |
-| divider delay | benches/divdelay.sp | vcofit_start.txt and the block decks | div_delay_s in fit.txt |
+| ten cycles, run | benches/cycles.sh run | vcofit_start.txt | cycles/cycles_record.txt |
+| divider delay | benches/divdelay.sp | vcofit_start.txt | div_delay_s in fit.txt |
 | settling run, open | benches/settle.sp | fit and divider delay | div and reference edge times |
 | divider sequence | benches/behav/sequence.sp | open settling run | ratio of every period, for the reference's place |
 | settling run | benches/settle.sp | divider sequence | lock_us, settled.txt, lock_trace.txt |
-| ten cycles, measurement | benches/cycles.sh measure | settling run and ten cycles | cycle_count_errors, correction_sign_errors, tracking_errors, power_mw |
+| ten cycles, measurement | benches/cycles.sh measure | settling run, ten cycles and the block decks | cycle_count_errors, correction_sign_errors, tracking_errors, power_mw |
 | comparison with the model | lifsynth_model compare | settling run | model_error_pct |
 
 At most four ngspice processes run at once. The band search runs alone; it gives the band, from which the model's block decks start, one at a time, with the loop filter's deck reading its op-amp at this band and the fit's starting vint. The fit starts beside them, and as soon as its first short runs leave the settled start, the ten cycles start beside it and the divider delay runs; then the open and closed settling runs follow the fit. The ten cycles and the block decks end inside the critical path, which is the band search, the fit, the divider delay and the settling runs, and the bench waits for both only before the measurement of the ten cycles and the comparison. An earlier form waited for the block decks before starting the ten cycles and the divider delay, and ran the side decks at a lower priority, which under CI's load put them on the critical path (doc/failures.md).
@@ -186,7 +186,7 @@ The reference and div edges at the PFD carry about 10 ps of timing noise from th
 
 DR-24 asked for the settling run's CPU on a 0.5 µs trial before the bench was built. The trial deck (the same detector, pumps, filter and bias, the behavioural parts with placeholder fit values, xtrtol 15, the loop closed at 20 ns without phase alignment) ran 0.52 µs in 62 s at tt and 61 s at slow, about 2.0 CPU minutes per simulated µs, with 73 accepted time points a reference cycle, on a lightly loaded machine. The same deck at tt with xtrtol 7 and with 15 needed 25 300 and 23 300 Newton iterations for 0.55 µs, so 15 saves only 8%, and the bench keeps 7.
 
-The runs below were made with the bench as it stands, on a machine that carried two to four other ngspice jobs of other work on its 8 cores (tt, and slow with the band search and fit of a first slow run that stopped in the divider delay, doc/failures.md). Their user CPU was:
+The runs below were made with the bench as it stood before fac1a90 (the block decks two at a time beside the band search, the ten cycles and the divider delay after the block decks), on a machine that carried two to four other ngspice jobs of other work on its 8 cores (tt, and slow with the band search and fit of a first slow run that stopped in the divider delay, doc/failures.md). Their user CPU was:
 
 | Step | ngspice processes at once | tt | slow |
 |---|---|---|---|
