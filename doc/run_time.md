@@ -2,7 +2,7 @@
 
 The figures below come from one whole `.ci/run` on a fresh clone of commit fac1a90 (empty HOME, `env -i` with PATH and PDK_ROOT, `nproc` 8, eight signoff workers, nothing else running on the machine). It took 2839 s (47.3 minutes) and ended with SIGNOFF OPEN and exit status 0. `make -j8 test` and the lock check took about a minute, the spec runs 2115 s and the faults 669 s. bash's `time` of the whole run gave 297.2 minutes of user CPU and 2.2 of system CPU.
 
-A bench's wall time runs from the first to the last sample that found one of its processes working in its run folder, and its start is counted from the start of `.ci/run`. Its CPU is the user and system time of those processes, read from /proc every 3 s during the run by a sampler outside the project, so a process shorter than 3 s can be missed. The model's own program (`lifsynth_model figures`) works in the project's root, so the sampler did not count it; for the model bench the table gives the bench's own cpu_minutes and wall_minutes, which count it, with the sampler's figures beside them. The logic and reset benches run no ngspice and took well under a minute each.
+A bench's wall time runs from the first to the last sample that found one of its processes working in its run folder, and its start is counted from the start of `.ci/run`. Its CPU is the user and system time of those processes, read from /proc every 3 s during the run by a sampler outside the project, so a process shorter than 3 s can be missed. The model's own program (`lifsynth_model figures`) works in the project's root, so the sampler did not count it; for the model bench the table gives the bench's own cpu_minutes and wall_minutes, which count it, with the sampler's figures beside them. The logic and reset benches run no ngspice, and the sampler did not catch them in this run (0.2 minutes each in the run of 8a10f3e).
 
 | Bench | ngspice processes at once | tt, wall / CPU (min) | slow, wall / CPU (min) | fast, wall / CPU (min) | Started after (min) |
 |---|---|---|---|---|---|
