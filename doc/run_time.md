@@ -29,7 +29,7 @@ signoff ran two corners of the VCO bank fault at once and the third when one of 
 
 The loop bench runs up to four ngspice processes at once (the band search alone, then the fit with the model's block decks one at a time, then the ten cycles and the divider delay beside them, then the settling runs beside the ten cycles), the model bench up to three (the two halves of the vco table with one other deck, then the gain points, then the divider delay and the loop filter's deck), and every other bench one, while signoff counts one core a run. For the first 15 minutes the eight workers carried about 17 to 20 ngspice processes (a load average of 16 to 17), and over the whole spec part the benches' processes kept about 7.4 cores busy (259 CPU minutes in 35.3 minutes).
 
-On this machine the load inflated a deck's CPU very little: the loop bench's fit, settling run and ten cycles at tt took 12.64, 8.09 and 15.8 CPU minutes in this run against 11.16, 8.21 and 15.2 in a `make loop` run of the same bench with nothing else running (doc/loop.md). The length of the run is therefore set by its work divided among the eight cores. The same decks took two to three times less CPU on the machine of the earlier runs in doc/loop.md and doc/model.md, so run times from different days do not compare; the vco deck, for one, took 560 s at tt on this machine against 333 s there.
+On this machine the load inflated a deck's CPU very little: the loop bench's fit, settling run and ten cycles at tt took 12.64, 8.09 and 15.8 CPU minutes in this run against 11.16, 8.21 and 15.2 in a `make loop` run of the same bench with nothing else running (doc/loop.md). The length of the run is therefore set by its work divided among the eight cores. The same decks took 1.7 to 4.6 times less CPU in the earlier runs of doc/loop.md and doc/model.md (the vco deck 333 s at tt there against 560 s here, the settling run 1.9 to 2.1 minutes against 8.2, the ten cycles 3.3 to 4.1 against 15.2), so run times from different days do not compare.
 
 The loop bench's wall time, 33 to 35 minutes a corner, is over the 30 minutes asked (signoff/pending, loop_run_time). Its critical path is the band search, the fit and the settling runs, 22 to 24 CPU minutes (the divider delay runs beside the fit), with the ten cycles (about 17 CPU minutes from the fit's settled start) ending inside it. While 17 to 20 processes shared the eight cores its decks got about two thirds of a core each. A lower priority for the side decks was tried and made it worse (doc/failures.md).
 
@@ -37,12 +37,12 @@ The loop bench's wall time, 33 to 35 minutes a corner, is over the 30 minutes as
 
 Against the run of 8a10f3e (3729 s, spec 2664 s, faults 1022 s), the changes were:
 
-- the vco deck keeps its first operating point as the `.nodeset` of every later one, so the 200 or so operating points before its transients no longer fall back on gmin stepping: 366 s of CPU against 560 s at tt with the same figures (doc/vco.md). The vco bench, the model bench and the VCO bank fault all run this deck.
+- the vco deck keeps its first operating point as the `.nodeset` of every later one, so the more than 200 operating points before its transients no longer fall back on gmin stepping: 366 s of CPU against 560 s at tt, with every figure within 0.01 MHz or the fourth digit (doc/vco.md). The vco bench, the model bench and the VCO bank fault all run this deck.
 - the detector skew deck stops at 22 ns instead of 32 ns and steps at 4 ps instead of 2 ps, within 0.02 ps of the 2 ps skew at every corner, in about a third of the CPU (doc/pfd_pump.md). The model bench and the loop bench's block decks run it.
 - the model's copies of the loop filter deck are given the channel's band and vint and leave out the search and the presets, whose figures the model does not read (doc/model.md); the deck on its own still runs both.
 - the model bench runs the vco deck in three parts, two of them side by side (doc/model.md).
 - the loop bench starts its block decks after the band search, one at a time, and the ten cycles as soon as the fit's settled start exists, and waits for both only before the steps that read them (doc/loop.md).
 
-Nothing that a row or a check reads was dropped. Each circuit fault runs on the shortest bench that its slip fails. The VCO bank's MSB at twice its weight breaks the band table, which only the vco bench reads for a row (band_overlap), so the fault reruns that bench, now 5.3 to 6.2 minutes a corner against 8.2 to 10.7 before. The pump's second mirror at twice its units moves jitter at slow, a row of the model, and reruns the model bench at slow alone. Two figures moved with the vco table's parts: the model bench's jitter at slow came out 1.306 ps against 1.276 in the run of 8a10f3e, and at fast, where no row reads it, 1.618 ps against about 1.50, because the worst channel moved (1806.6 MHz with trim code 37 against 1818.4 MHz with code 33) and its modulator part grew (doc/model.md).
+Nothing that a row or a check reads was dropped. Each circuit fault runs on the shortest bench that its slip fails. The VCO bank's MSB at twice its weight breaks the band table, which only the vco bench reads for a row (band_overlap), so the fault reruns that bench, now 5.3 to 6.2 minutes a corner against 8.2 to 10.7 before. The pump's second mirror at twice its units moves jitter at slow, a row of the model, and reruns the model bench at slow alone. Two figures moved with the vco table's parts: the model bench's jitter at slow came out 1.306 ps against 1.276 in the run of 8a10f3e, and at fast, where no row reads it, 1.618 ps against 1.50 in the runs of 8a10f3e and d93f28d, because the worst channel moved (1806.6 MHz with trim code 37 against 1818.4 MHz with code 33 in the run of d93f28d) and its modulator part grew from 1.36 to 1.50 ps (doc/model.md).
 
 The two whole runs before 8a10f3e took 6476 s (b7fff04) and, for a clone whose loop bench stopped in its measurement step, about 2680 s to the end of the spec runs (f03ac29). A whole run of d93f28d, with the side decks of the loop bench at a lower priority, was stopped at 41 minutes, before the loop benches had finished.
