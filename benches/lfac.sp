@@ -45,10 +45,12 @@ cpumpp iprop vss 50f
 * The VCO is the varactor load. Its band bits and enable come through kit
 * inverters, and each tank node carries about 30 fF for the divider and LO
 * buffer inputs.
-vb0 band0_b 0 {vdd}
-vb1 band1_b 0 {vdd}
-vb2 band2_b 0 {vdd}
-vb3 band3_b 0 {vdd}
+* band bits of the given channel, band 0 until the search below sets them
+.param bandset={max(channel_band, 0)}
+vb0 band0_b 0 {vdd*(1 - (bandset - 2*floor(bandset/2)))}
+vb1 band1_b 0 {vdd*(1 - (floor(bandset/2) - 2*floor(bandset/4)))}
+vb2 band2_b 0 {vdd*(1 - (floor(bandset/4) - 2*floor(bandset/8)))}
+vb3 band3_b 0 {vdd*(1 - floor(bandset/8))}
 xib0 band0 band0_b vdd vss sg13g2_inv_1
 xib1 band1 band1_b vdd vss sg13g2_inv_1
 xib2 band2 band2_b vdd vss sg13g2_inv_1
@@ -245,18 +247,6 @@ let vco_band = bandbest
 let vco_vint_v = vset
 if given_band >= 0
   print vco_band vco_vint_v
-  let bit0 = bandbest - 2*floor(bandbest/2)
-  let bit1 = floor(bandbest/2) - 2*floor(bandbest/4)
-  let bit2 = floor(bandbest/4) - 2*floor(bandbest/8)
-  let bit3 = floor(bandbest/8)
-  let vbit = (1 - bit0)*vddv
-  alter vb0 dc = $&vbit
-  let vbit = (1 - bit1)*vddv
-  alter vb1 dc = $&vbit
-  let vbit = (1 - bit2)*vddv
-  alter vb2 dc = $&vbit
-  let vbit = (1 - bit3)*vddv
-  alter vb3 dc = $&vbit
 else
   let vco_ki_mhz_per_v = kslope
   let vco_freq_mhz = fpoint[6]

@@ -145,20 +145,29 @@ if [ "$parts" = all ]; then
   deck vco_cap benches/vco_cap.sp
   deck varlag benches/model/varlag.sp
   run 3 vco_low vco_high pfdskew pfd pumpdc vco_cap bias varlag pumpnoise passives
-  ki_band=$(cat "$work/vco_low.log" "$work/vco_high.log" | awk -v vdd=$vdd '
+
+  # the channel from the two halves of the table: the band nearest 1842 MHz at v_mid,
+  # between vint steps 3 and 4 as the whole deck chooses its gain band, and the vint
+  # of 1842 MHz in it, between the two table points around it
+  channel=$(cat "$work/vco_low.log" "$work/vco_high.log" | awk -v vdd=$vdd '
     $1 ~ /^tune_v[0-9]+$/ && $2 == "=" { v[substr($1, 7) + 0] = $3 }
     $1 ~ /^tune_b[0-9]+_v[0-9]+$/ && $2 == "=" { split(substr($1, 7), part, "_v"); f[part[1] + 0, part[2] + 0] = $3; n++ }
     END {
       if (n != 128 || v[3] == "" || v[4] == "") exit 1
-      kmid = (vdd / 2 - v[3]) / (v[4] - v[3])
+      mid = (vdd / 2 - v[3]) / (v[4] - v[3])
       for (b = 0; b < 16; b++) {
-        fmid = f[b, 3] + (kmid) * (f[b, 4] - f[b, 3])
-        d = fmid - 1842; if (d < 0) d = -d
+        d = f[b, 3] + mid * (f[b, 4] - f[b, 3]) - 1842; if (d < 0) d = -d
         if (b == 0 || d < best) { best = d; band = b }
       }
-      print band }') || { echo "the two parts of the vco table do not give 128 points" >&2; exit 1; }
-  vco_part vco_gain 128 132 "$ki_band"
-  run 1 vco_gain
+      x = f[band, 0] > 1842 ? v[0] : v[7]
+      for (k = 0; k < 7; k++) if (f[band, k] <= 1842 && f[band, k + 1] > 1842) x = v[k] + (1842 - f[band, k]) * (v[k + 1] - v[k]) / (f[band, k + 1] - f[band, k])
+      if (x < 0.25) x = 0.25
+      if (x > vdd - 0.25) x = vdd - 0.25
+      printf "%d %.4f\n", band, x }') || { echo "the two halves of the vco table do not give 128 points" >&2; exit 1; }
+  read -r channel_band channel_vint <<< "$channel"
+  vco_part vco_gain 128 132 "$channel_band"
+  lfac_deck "$channel_band" "$channel_vint"
+  run 2 vco_gain lfac
   # the three parts make the log that the rest of the bench reads
   cat "$work/vco_low.log" "$work/vco_high.log" "$work/vco_gain.log" > "$work/vco.log"
 
@@ -166,21 +175,7 @@ if [ "$parts" = all ]; then
   swing=$(value swing_v "$work/vco.log")
   deck divdelay benches/divdelay.sp "vdd_run=$vdd tstep=10e-12 ftank=1842e6 tank_peak=$swing tank_cm=$(awk -v v=$vdd 'BEGIN { print v / 2 }')"
   sed -i "s|^\.include $work/divdelay.kit.spice|&\n.include $work/mmd.spice|" "$work/divdelay.sp"
-  # the channel: the band that the vco deck reads Ki in (nearest 1842 MHz at v_mid),
-  # and the vint of 1842 MHz in it, between the two table points around it
-  channel=$(awk -v kb="$(value ki_band "$work/vco.log")" -v vdd=$vdd '
-    BEGIN { prefix = "tune_b" kb "_v" }
-    $1 ~ /^tune_v[0-9]+$/ && $2 == "=" { v[substr($1, 7) + 0] = $3; if (substr($1, 7) + 0 > n) n = substr($1, 7) + 0 }
-    $1 ~ /^tune_b[0-9]+_v[0-9]+$/ && index($1, prefix) == 1 && $2 == "=" { f[substr($1, length(prefix) + 1) + 0] = $3; found++ }
-    END {
-      if (found != n + 1 || n < 1) exit 1
-      x = f[0] > 1842 ? v[0] : v[n]
-      for (k = 0; k < n; k++) if (f[k] <= 1842 && f[k + 1] > 1842) x = v[k] + (1842 - f[k]) * (v[k + 1] - v[k]) / (f[k + 1] - f[k])
-      if (x < 0.25) x = 0.25
-      if (x > vdd - 0.25) x = vdd - 0.25
-      printf "%d %.4f\n", kb, x }' "$work/vco.log") || { echo "no tuning table of the Ki band in $work/vco.log" >&2; exit 1; }
-  lfac_deck $channel
-  run 2 divdelay lfac
+  run 1 divdelay
 else
   # the loop bench gives its own band and the fit's starting vint, and runs these
   # decks one at a time beside its own

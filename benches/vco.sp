@@ -68,6 +68,7 @@ xload_n outn 0 cap_cmim w=4.5u l=4.5u
 * first one's reference gate and vcm amplifier output, and en at its level; the
 * solution it converges to is the same (doc/vco.md, run time).
 .param ns_en={vdd} ns_pgate=0 ns_bo1=0
+.nodeset v(en)={ns_en} v(xbias.pgate)={ns_pgate} v(xbias.bo1)={ns_bo1}
 
 * points run: the whole deck, as here, runs points 0 to 132; the loop model's copies
 * set a part (below)
@@ -75,7 +76,6 @@ xload_n outn 0 cap_cmim w=4.5u l=4.5u
 .csparam p_first={first_point}
 .csparam p_last={last_point}
 .csparam bki_given={ki_band_given}
-.nodeset v(en)={ns_en} v(xbias.pgate)={ns_pgate} v(xbias.bo1)={ns_bo1}
 
 .option method=trap
 .save v(vdd) v(outp) v(outn) i(vsup) v(xdut.tail) v(vint) v(vprop) v(xdut.gp1) v(xdut.gn1) v(xdut.gp2)
@@ -389,37 +389,38 @@ end
 let ki = (fk[1] - fk[0])/0.1
 let kp = (fk[3] - fk[2])/0.2
 
-* a part prints its own table points, or the gain band, gains, swing and power
-if whole = 0
+* tuning table of the points run, gains, swing and power
+let k = 0
+repeat 8
+  let vi = vlow + k*dv
+  echo "tune_v$&k = $&vi"
+  let k = k + 1
+end
+let b = p_first/nstep
+while b < (p_last + 1)/nstep and b < 16
   let k = 0
   repeat 8
-    let vi = vlow + k*dv
-    echo "tune_v$&k = $&vi"
+    let fpt = fr[b*nstep + k]
+    set bs = "$&b"
+    set ks = "$&k"
+    echo "tune_b{$bs}_v{$ks} = $&fpt"
     let k = k + 1
   end
-  if p_last < 128
-    let b = p_first/nstep
-    while b < (p_last + 1)/nstep
-      let k = 0
-      repeat 8
-        let fpt = fr[b*nstep + k]
-        set bs = "$&b"
-        set ks = "$&k"
-        echo "tune_b{$bs}_v{$ks} = $&fpt"
-        let k = k + 1
-      end
-      let b = b + 1
-    end
-  else
-    echo "ki_band = $&bki"
-    echo "ki_mhz_per_v = $&ki"
-    echo "kp_mhz_per_v = $&kp"
-    echo "swing_v = $&vpkmid"
-    echo "power_mw = $&power"
-  end
-  let runs_mean = runs_total/(p_last - p_first + 1)
-  echo "settle_runs_mean = $&runs_mean"
-  echo "settle_runs_most = $&runs_most"
+  let b = b + 1
+end
+if p_last = 132
+  echo "ki_band = $&bki"
+  echo "ki_mhz_per_v = $&ki"
+  echo "kp_mhz_per_v = $&kp"
+  echo "swing_v = $&vpkmid"
+  echo "power_mw = $&power"
+end
+let runs_mean = runs_total/(p_last - p_first + 1)
+echo "settle_runs_mean = $&runs_mean"
+echo "settle_runs_most = $&runs_most"
+
+* a part ends here, the whole deck goes on to the power-down point and the band edges
+if whole = 0
   quit 0
 end
 
@@ -464,26 +465,6 @@ if voff < -5
 end
 set voff_text = "$&voff"
 destroy all
-
-* tuning table
-let k = 0
-repeat 8
-  let vi = vlow + k*dv
-  echo "tune_v$&k = $&vi"
-  let k = k + 1
-end
-let b = 0
-repeat 16
-  let k = 0
-  repeat 8
-    let fpt = fr[b*nstep + k]
-    set bs = "$&b"
-    set ks = "$&k"
-    echo "tune_b{$bs}_v{$ks} = $&fpt"
-    let k = k + 1
-  end
-  let b = b + 1
-end
 
 * band edges and overlap
 let flo = vector(16)*0
@@ -575,21 +556,13 @@ repeat 128
   end
   let i = i + 1
 end
-let runs_mean = runs_total/133
 echo "fmin_mhz = $&fmin"
 echo "fmax_mhz = $&fmax"
 echo "overlap_pct = $&overlap"
 echo "reach_margin_mhz = $&reach"
-echo "ki_band = $&bki"
-echo "ki_mhz_per_v = $&ki"
 echo "ki_spread = $&kispread"
-echo "kp_mhz_per_v = $&kp"
-echo "swing_v = $&vpkmid"
 echo "swing_min_v = $&swmin"
-echo "power_mw = $&power"
 echo "off_current_ua = $ioff_text"
 echo "off_swing_v = $voff_text"
-echo "settle_runs_mean = $&runs_mean"
-echo "settle_runs_most = $&runs_most"
 .endc
 .end

@@ -111,7 +111,7 @@ Three groups are not simulated yet and come from the architecture's budgets, wri
 
 ### Run time
 
-The vco deck is the longest, and the bench runs it in three parts, as copies of the deck that run only some of its points: bands 0 to 7 and bands 8 to 15 side by side, with the other decks one at a time beside them, and then the four gain points and the swing point, in the band nearest 1842 MHz at v_mid that the two halves of the table give (the same choice the whole deck makes). Each part starts its first point cold, as the whole deck does its point 0. The divider delay deck takes the tank's swing from the last part, and the loop filter's deck the channel's band and vint, so these two run after it, side by side. The bench therefore never has more than three ngspice processes at once. Its blocks part, which the loop bench runs beside its own decks, runs them one at a time. The loop filter's deck (lfac) searches for the band and vint of 1842 MHz with seven tank transients and ends with two preset runs, while the model reads only its op-amp and vcm buffer figures. The model's copies are therefore given the channel and leave out the presets: the model bench gives the band that the vco deck reads Ki in and the vint of 1842 MHz in it, interpolated between the two table points around it, and the loop bench gives its own band and the fit's starting vint. On its own (`signoff sim benches/lifsynth_benches.toml lfac`) the deck still searches and runs the presets. The table gives each deck's CPU from its own ngspice process in `LIFSYNTH_CORNER=tt bash benches/model.sh` outside signoff (schematic, a machine shared with other runs), at 50c66d7 with the detector deck at 2 ps and at e060206 with it at 8 ps.
+The vco deck is the longest, and the bench runs it in three parts, as copies of the deck that run only some of its points: bands 0 to 7 and bands 8 to 15 side by side, with the other decks one at a time beside them, and then the four gain points and the swing point, in the band nearest 1842 MHz at v_mid that the two halves of the table give (the same choice the whole deck makes). Each part starts its first point cold, as the whole deck does its point 0. The loop filter's deck takes the channel's band and vint from the two halves and runs beside the gain points, and the divider delay deck takes the tank's swing from the gain points and runs last. The bench therefore never has more than three ngspice processes at once. Its blocks part, which the loop bench runs beside its own decks, runs them one at a time. The loop filter's deck (lfac) searches for the band and vint of 1842 MHz with seven tank transients and ends with two preset runs, while the model reads only its op-amp and vcm buffer figures. The model's copies are therefore given the channel and leave out the presets: the model bench gives the band that the vco deck reads Ki in and the vint of 1842 MHz in it, interpolated between the two table points around it, and the loop bench gives its own band and the fit's starting vint. On its own (`signoff sim benches/lifsynth_benches.toml lfac`) the deck still searches and runs the presets. The table gives each deck's CPU from its own ngspice process in `LIFSYNTH_CORNER=tt bash benches/model.sh` outside signoff (schematic, a machine shared with other runs), at 50c66d7 with the detector deck at 2 ps and at e060206 with it at 8 ps.
 
 | Deck | CPU at tt (s), 2 ps detector | CPU at tt (s), 8 ps detector |
 |---|---|---|

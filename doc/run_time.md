@@ -27,7 +27,7 @@ signoff ran two corners of the VCO bank fault at once and the third when one of 
 
 ## Cores and load
 
-The loop bench runs up to four ngspice processes at once (the band search alone, then the fit with the model's block decks one at a time, then the ten cycles and the divider delay beside them, then the settling runs beside the ten cycles), the model bench up to three (the two halves of the vco table with one other deck, then the gain points, then the divider delay and the loop filter's deck), and every other bench one, while signoff counts one core a run. For the first 15 minutes the eight workers carried about 17 to 20 ngspice processes (a load average of 16 to 17), and over the whole spec part the benches' processes kept about 7.4 cores busy (259 CPU minutes in 35.3 minutes).
+The loop bench runs up to four ngspice processes at once (the band search alone, then the fit with the model's block decks one at a time, then the ten cycles and the divider delay beside them, then the settling runs beside the ten cycles), the model bench up to three (the two halves of the vco table with one other deck, then the gain points beside the loop filter's deck, then the divider delay; in the run of fac1a90 the divider delay ran beside the loop filter's deck after the gain points), and every other bench one, while signoff counts one core a run. For the first 15 minutes the eight workers carried about 17 to 20 ngspice processes (a load average of 16 to 17), and over the whole spec part the benches' processes kept about 7.4 cores busy (259 CPU minutes in 35.3 minutes).
 
 On this machine the load inflated a deck's CPU very little: the loop bench's fit, settling run and ten cycles at tt took 12.64, 8.09 and 15.8 CPU minutes in this run against 11.16, 8.21 and 15.2 in a `make loop` run of the same bench with nothing else running (doc/loop.md). The length of the run is therefore set by its work divided among the eight cores. The same decks took 1.7 to 4.6 times less CPU in the earlier runs of doc/loop.md and doc/model.md (the vco deck 333 s at tt there against 560 s here, the settling run 1.9 to 2.1 minutes against 8.2, the ten cycles 3.3 to 4.1 against 15.2), so run times from different days do not compare.
 
@@ -43,6 +43,6 @@ Against the run of 8a10f3e (3729 s, spec 2664 s, faults 1022 s), the changes wer
 - the model bench runs the vco deck in three parts, two of them side by side (doc/model.md).
 - the loop bench starts its block decks after the band search, one at a time, and the ten cycles as soon as the fit's settled start exists, and waits for both only before the steps that read them (doc/loop.md).
 
-Nothing that a row or a check reads was dropped. Each circuit fault runs on the shortest bench that its slip fails. The VCO bank's MSB at twice its weight breaks the band table, which only the vco bench reads for a row (band_overlap), so the fault reruns that bench, now 5.3 to 6.2 minutes a corner against 8.2 to 10.7 before. The pump's second mirror at twice its units moves jitter at slow, a row of the model, and reruns the model bench at slow alone. Two figures moved with the vco table's parts: the model bench's jitter at slow came out 1.306 ps against 1.276 in the run of 8a10f3e, and at fast, where no row reads it, 1.618 ps against 1.50 in the runs of 8a10f3e and d93f28d, because the worst channel moved (1806.6 MHz with trim code 37 against 1818.4 MHz with code 33 in the run of d93f28d) and its modulator part grew from 1.36 to 1.50 ps (doc/model.md).
+Nothing that a row or a check reads was dropped. Each circuit fault runs on the shortest bench that its slip fails. The VCO bank's MSB at twice its weight breaks the band table, which only the vco bench reads for a row (band_overlap), so the fault reruns that bench, now 5.3 to 6.2 minutes a corner against 8.2 to 10.7 before. The pump's second mirror at twice its units moves jitter at slow, a row of the model, and reruns the model bench at slow alone. The model's jitter moved a little with the vco table's parts, at slow from 1.276 to 1.306 ps (doc/model.md).
 
 The two whole runs before 8a10f3e took 6476 s (b7fff04) and, for a clone whose loop bench stopped in its measurement step, about 2680 s to the end of the spec runs (f03ac29). A whole run of d93f28d, with the side decks of the loop bench at a lower priority, was stopped at 41 minutes, before the loop benches had finished.
