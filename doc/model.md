@@ -129,7 +129,7 @@ The vco deck is the longest, and the bench runs it in three parts, as copies of 
 
 The rest of the CPU, about 100 s, is the model's figures. The wall time is the vco deck and then the divider delay deck (6.2 minutes of it in ngspice), because the other decks fit beside vco. After the change the bench took 13.72 CPU minutes at slow (10.98 minutes of wall time, 535 s of CPU in the vco deck) and 9.85 at fast (7.20 minutes). Most of lfac's CPU went into its search for 1842 MHz (seven tank transients, about 74 s at tt) and its two preset transients (21 s), while the model reads only the op-amp and vcm buffer figures of its AC and noise runs (about 14 s), which is why the model's copies now skip both.
 
-The three changes above (the vco deck in parts, lfac given the channel, the detector skew deck at 22 ns and 4 ps, doc/pfd_pump.md) were checked at slow outside signoff (development runs, schematic, in two goes: the first stopped in a divider delay deck shortened to 48 ns, doc/failures.md, and the second reused its finished decks). The halves of the table took 3.1 and 3.6 minutes of wall time side by side, the gain points 0.8, the divider delay 1.7 and the model 1.3, about 7.4 minutes in all, on a machine on which the whole vco deck took 560 s of CPU at tt against the 333 s of the table above. lfac's copy, at band 12 and 0.598 V, gave the same op-amp and buffer figures to the last digit as its search at 0.595 V in the model bench of a whole CI run of d93f28d that was stopped at 41 minutes (and the loop bench's copy at tt gave the figures of that run's search at tt). The table from the parts lay within 0.07 MHz of a whole run of the deck at slow (`signoff sim`), Ki within 0.05% and Kp, the swing and the power within 0.04%. The model's figures were the same but for hop_us (29.14 against 29.2) and jitter_ps, 1.306 against 1.276 in the whole CI run of 8a10f3e: the worst channel moved from 1809.4 to 1809.2 MHz and its modulator part from 0.886 to 0.925 ps, which shows how much the jitter's worst channel hangs on the table's last few tens of kHz. In the whole CI run of fac1a90 the same happened at fast, where no row reads the jitter: 1.618 ps at 1806.6 MHz with trim code 37, against 1.502 ps at 1818.4 MHz with code 33 in the stopped run of d93f28d, whose model bench ran the whole vco deck; the modulator's part grew from 1.36 to 1.50 ps, so a table that moves the Kv trim by a few codes at one channel moves that channel's bandwidth and its share of the modulator's noise.
+The three changes above (the vco deck in parts, lfac given the channel, the detector skew deck at 22 ns and 4 ps, doc/pfd_pump.md) were checked at slow outside signoff (development runs, schematic, in two goes: the first stopped in a divider delay deck shortened to 48 ns, doc/failures.md, and the second reused its finished decks). The halves of the table took 3.1 and 3.6 minutes of wall time side by side, the gain points 0.8, the divider delay 1.7 and the model 1.3, about 7.4 minutes in all, on a machine on which the whole vco deck took 560 s of CPU at tt against the 333 s of the table above. lfac's copy, at band 12 and 0.598 V, gave the same op-amp and buffer figures to the last digit as its search at 0.595 V in the model bench of a whole CI run of d93f28d that was stopped at 41 minutes (and the loop bench's copy at tt gave the figures of that run's search at tt). The table from the parts lay within 0.07 MHz of a whole run of the deck at slow (`signoff sim`), Ki within 0.05% and Kp, the swing and the power within 0.04%. The model's figures were the same but for hop_us (29.14 against 29.2) and jitter_ps, 1.306 against 1.276 in the whole CI run of 8a10f3e: the worst channel moved from 1809.4 to 1809.2 MHz and its modulator part from 0.886 to 0.925 ps, which shows how much the jitter's worst channel hangs on the table's last few tens of kHz. In the whole CI run of fac1a90 the same happened at fast, where no row reads the jitter (model, with parameters from the schematic decks): 1.618 ps at 1806.6 MHz with trim code 37, against 1.502 ps at 1818.4 MHz with code 33 in the stopped run of d93f28d, whose model bench ran the whole vco deck; the modulator's part grew from 1.36 to 1.50 ps, so a table that moves the Kv trim by a few codes at one channel moves that channel's bandwidth and its share of the modulator's noise.
 
 The model takes only the reset from the detector deck, the mean of the aligned up and dn pulse widths. We ran a copy of the deck at several steps (at most two at a time, outside signoff) and read the second, third and fourth pulse of each run.
 

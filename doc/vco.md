@@ -68,7 +68,7 @@ The vco bench itself runs at 10 ps to keep its run time down, so its frequencies
 
 benches/vco.sp (signoff bench vco) runs all 16 bands at 8 vint points from 0.25 V to vdd-0.25 V with vprop at vdd/2, then Ki at v_mid ± 50 mV and Kp at vdd/2 ± 0.1 V in the band nearest 1842 MHz, then swing and power in band 8 at v_mid. Every point starts settled (above) and is read over six periods. vint and vprop are fed through the loop filter's last sections (15 kΩ with 2.2 pF, 40 kΩ with 0.3 pF), the band bits and en come from kit inverters, ibias comes from the bias cell, and each tank node carries a 30 fF MIM capacitor in place of the divider and LO buffer inputs. The off-state current is the supply current at the operating point with en low. A failed measurement or a point that does not settle in 8 runs stops the run with an error and no figures. The bench prints the full table as tune_b<band>_v<k> in MHz with the vint points as tune_v<k>. Each run stops just past the seventh rise after 0.5 ns, the last one it reads. The previous run's seventh rise plus 1% and 20 ps bounds it for every step of band or vint, so only the first runs of points 0, 128 and 132 go to 5 ns, and so would a run whose last rise falls short of six periods.
 
-The bench takes about 5.5 to 6 CPU minutes at tt (ngspice on the deck that `signoff sim` writes, schematic, shared machine). Stopping at the seventh rise instead of at 5 ns cut the transient time points of the whole deck by 15% (105147 to 89345) and its Newton iterations by 11%, and left every printed figure unchanged to the last digit. The CPU time did not fall measurably. Two whole runs with the stop at 5 ns took 5.5 CPU minutes and three with the shorter stop 5.8 to 5.9, on a machine whose load changed between them, and runs of the first 12 points of both decks in turn spread by about ±7% with no difference between their means. About 40% of every run goes into the operating point that ngspice solves before the transient with the slow nodes held (some 600 iterations of gmin stepping), and the shorter stop does not touch it. Newton from zero volts does not find the bias cell's on state (its reference gate and its vcm amplifier output start at zero), so ngspice fell back on dynamic gmin stepping in every one of these operating points. The deck now keeps the first operating point's reference gate (xbias.pgate) and vcm amplifier output (xbias.bo1) as a `.nodeset` for every later one, with en at its level; the solution is the same, the operating point takes about 20 iterations instead of about 590, and only the first one, and at tt the off-state one, still step gmin. In a test on a copy of the deck that `signoff sim` wrote at tt with the same `.nodeset`, run side by side with the deck before the change (development runs, schematic, two ngspice processes on the machine), the deck took 366 s of CPU against 560 s, and every figure agreed but for 0.01 MHz in five table points and in fmax_mhz and the fourth digit of ki_spread and kp_mhz_per_v. At slow the committed deck took 435 s (`signoff sim`, schematic) and gave fmin_mhz 1686.55, fmax_mhz 1902.01 and overlap_pct 71.75, as in the whole CI run of 8a10f3e.
+The bench takes about 5.5 to 6 CPU minutes at tt (ngspice on the deck that `signoff sim` writes, schematic, shared machine). Stopping at the seventh rise instead of at 5 ns cut the transient time points of the whole deck by 15% (105147 to 89345) and its Newton iterations by 11%, and left every printed figure unchanged to the last digit. The CPU time did not fall measurably. Two whole runs with the stop at 5 ns took 5.5 CPU minutes and three with the shorter stop 5.8 to 5.9, on a machine whose load changed between them, and runs of the first 12 points of both decks in turn spread by about ±7% with no difference between their means. About 40% of every run goes into the operating point that ngspice solves before the transient with the slow nodes held (some 600 iterations of gmin stepping), and the shorter stop does not touch it. Newton from zero volts does not find the bias cell's on state (its reference gate and its vcm amplifier output start at zero), so ngspice fell back on dynamic gmin stepping in every one of these operating points. The deck now keeps the first operating point's reference gate (xbias.pgate) and vcm amplifier output (xbias.bo1) as a `.nodeset` for every later one, with en at its level; the solution is the same, the operating point takes about 20 iterations instead of about 590, and only the first one, and at tt the off-state one, still step gmin. In a test on a copy of the deck that `signoff sim` wrote at tt with the same `.nodeset` (schematic), run side by side with the deck before the change (development runs, schematic, two ngspice processes on the machine), the deck took 366 s of CPU against 560 s, and every figure agreed but for 0.01 MHz in five table points and in fmax_mhz and the fourth digit of ki_spread and kp_mhz_per_v. At slow the committed deck took 435 s (`signoff sim`, schematic) and gave fmin_mhz 1686.55, fmax_mhz 1902.01 and overlap_pct 71.75, as in the whole CI run of 8a10f3e.
 
 benches/vco_cap.sp (design bench vco_cap in benches/lifsynth_benches.toml) reads the varactor load seen from vint and vprop by an AC analysis at 1 MHz around the DC operating point, with the tank not oscillating.
 
