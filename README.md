@@ -17,7 +17,7 @@ The circuits are hand-written SPICE subcircuits in `ip/`, one block a file, and 
 
 ## Results
 
-Every circuit figure comes from the schematic: no block is drawn yet, so none comes from an extracted layout. Every figure in the table comes from the whole `.ci/run` on a fresh clone of commit fac1a90 (doc/run_time.md), in the bench named beside it. Model figures come from the C++ model with parameters read from the block decks at that corner.
+Every circuit figure comes from the schematic: no block is drawn yet, so none comes from an extracted layout. Every figure in the table comes from the whole `.ci/run` on a fresh clone of commit fac1a90 (doc/run_time.md), in the bench named beside it, and the whole run of 89f5943 gave every row the same value (spec/values.csv of both runs compared). Model figures come from the C++ model with parameters read from the block decks at that corner.
 
 | Row of the specification | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -59,7 +59,7 @@ Run the tests (the RTL testbenches and reset test, the d_cosim smoke tests, and 
 
     make -j$(nproc) test
 
-The design benches of the blocks, whose figures no row reads (bias, pfd, pfdskew, pdgain, pumpdc, pumptf, lfac, vcmkick, vco_cap, vco_step, vco_noise, railflag), are kept out of CI and run one at a time with `signoff sim benches/lifsynth_benches.toml BENCH --corner tt` (or slow, fast). `make loop-transistor` runs the whole loop on transistors at tt from the settling run's start, outside CI (hours of CPU, doc/loop.md), and ends with the model's comparison with its record (`bash benches/loop_transistor.sh --compare FIT WORK` repeats that step on a finished run), and `make crossings` runs each block's shortest bench at the four crossings of the ranges that CI's corners leave out, also outside CI (about an hour on two cores, doc/crossings.md). CI (`.ci/run`) installs the Debian packages it uses, runs `make -j$(nproc) test`, then `signoff run signoff/lifsynth.toml` at every corner, and prints `signoff/pending`. The last whole `.ci/run` on a fresh clone measured here, of commit fac1a90 with an empty HOME, ended with SIGNOFF OPEN (every failure on the pending list, every fault failing its row) and exit status 0 in 2839 s on eight cores, under the 60 minutes that CI must stay under. The spec runs took 2115 s and the faults 669 s, and the loop bench 33 to 35 minutes a corner, over the 30 asked (signoff/pending, loop_run_time). doc/run_time.md gives each bench's time at each corner in that run.
+The design benches of the blocks, whose figures no row reads (bias, pfd, pfdskew, pdgain, pumpdc, pumptf, lfac, vcmkick, vco_cap, vco_step, vco_noise, railflag), are kept out of CI and run one at a time with `signoff sim benches/lifsynth_benches.toml BENCH --corner tt` (or slow, fast). `make loop-transistor` runs the whole loop on transistors at tt from the settling run's start, outside CI (hours of CPU, doc/loop.md), and ends with the model's comparison with its record (`bash benches/loop_transistor.sh --compare FIT WORK` repeats that step on a finished run), and `make crossings` runs each block's shortest bench at the four crossings of the ranges that CI's corners leave out, also outside CI (about an hour on two cores, doc/crossings.md). CI (`.ci/run`) installs the Debian packages it uses, runs `make -j$(nproc) test`, then `signoff run signoff/lifsynth.toml` at every corner, and prints `signoff/pending`. The last whole `.ci/run` on a fresh clone measured here, of commit 89f5943 with an empty HOME, ended with SIGNOFF OPEN (every failure on the pending list, every fault failing its row) and exit status 0 in 2683 s on eight cores, under the 60 minutes that CI must stay under. The spec runs took 1959 s and the faults 676 s, and the loop bench 31 to 33 minutes a corner, over the 30 asked (signoff/pending, loop_run_time). The run of fac1a90 before it took 2839 s. doc/run_time.md gives each bench's time at each corner in that run.
 
 ## Layout of the repository
 

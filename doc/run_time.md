@@ -25,6 +25,8 @@ The loop bench's wall time is its own loop_wall_min. Its decks took, at tt, slow
 
 signoff ran two corners of the VCO bank fault at once and the third when one of them ended, so that fault sets the length of the faults' part.
 
+A second whole run, of 89f5943 (the same benches with the loop filter deck's band bits, the vco deck's printing and the model bench's channel step written once each, and the loop filter deck beside the gain points), on a fresh clone in the same way, took 2683 s with exit status 0 and SIGNOFF OPEN: spec 1959 s, faults 676 s, 279.6 minutes of user CPU. Every row's value was the same as in the run of fac1a90. The loop bench took 31.0, 32.6 and 32.1 minutes at tt, slow and fast, and the VCO bank fault's corners 5.3, 6.7 and 5.5 minutes (the third started at 39.0), the pump fault's model bench 5.5 minutes of the sampler's wall time. The tables above stay those of the run of fac1a90.
+
 ## Cores and load
 
 The loop bench runs up to four ngspice processes at once (the band search alone, then the fit with the model's block decks one at a time, then the ten cycles and the divider delay beside them, then the settling runs beside the ten cycles), the model bench up to three (the two halves of the vco table with one other deck, then the gain points beside the loop filter's deck, then the divider delay; in the run of fac1a90 the divider delay ran beside the loop filter's deck after the gain points), and every other bench one, while signoff counts one core a run. For the first 15 minutes the eight workers carried about 17 to 20 ngspice processes (a load average of 16 to 17), and over the whole spec part the benches' processes kept about 7.4 cores busy (259 CPU minutes in 35.3 minutes).
