@@ -11,6 +11,7 @@ include rtl/rtl.mk
 include model/model.mk
 include benches/benches.mk
 include benches/crossings.mk
+include layout/layout.mk
 
 all: cosim measure
 test: all cosim-test
