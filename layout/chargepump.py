@@ -55,6 +55,17 @@ def square(cell, layer, x, y, size):
     box(cell, layer, x - half, y - half, x + half, y + half)
 
 
+def top_plate(cell, x, y, away):
+    """A MIM's top plate down to Metal3 at x, y: a TopMetal1 tab from the plate
+    (on the side away from y) over a TopVia1 onto a Metal5 island, then Via4 and
+    Via3 at x, y."""
+    via = y + away * 600
+    box(cell, "topmetal1", x - 820, via - away * 820, x + 820, via + away * 3500)
+    square(cell, "topvia1", x, via, 420)
+    box(cell, "metal5", x - 310, y - away * (PAD // 2), x + 310, via + away * 310)
+    via_stack(cell, x, y, 3, 5, -away)
+
+
 def via_stack(cell, x, y, low, high, away=0):
     """Vias and pads from metal `low` up to metal `high` (1 to 5) at x, y. A pad
     between two vias alone is too small, so it is stretched by 210 nm to the
@@ -125,66 +136,67 @@ class Strap:
         self.net, self.level, self.y, self.x1, self.x2, self.away = net, level, y, x1, x2, away
 
 
-def draw_slice(cell, mos, x, y, nets):
-    """Places one slice in its footprint from x, its active's bottom at y; returns
-    its straps g, s, d over the footprint."""
-    drain, gate, source = nets
-    tied = drain == gate == source
-    footprint = mos.width + 1000 if tied else mos.footprint
-    ax1, ax2 = x, x + footprint
-    x += (footprint - mos.width) // 2 // 5 * 5
-    cell.insert(pya.CellInstArray(mos.cell.cell_index(), pya.Trans(x - mos.x1, y)))
+class Slice:
+    """A placed slice: its footprint, nets, local straps and drain stripes."""
 
-    # gate: poly strap with one contact a finger, Metal1 strap over them
+
+def draw_slice(cell, mos, x, nets):
+    """Places one slice in its footprint from x with its active's bottom at 0:
+    the device, a poly strap with a contact a finger under a local Metal1 gate
+    strap, and the source stripes run down to a local Metal1 source strap. A
+    shorted dummy gets its gate and drains on the source strap as well."""
+    piece = Slice()
+    piece.mos, piece.nets = mos, nets
+    drain, gate, source = nets
+    piece.tied = drain == gate == source
+    piece.x1, piece.x2 = x, x + slice_width(mos, nets)
+    x += (piece.x2 - piece.x1 - mos.width) // 2 // 5 * 5
+    cell.insert(pya.CellInstArray(mos.cell.cell_index(), pya.Trans(x - mos.x1, 0)))
+
     gx1 = x - mos.x1 + mos.gates[0][0]
     gx2 = x - mos.x1 + mos.gates[-1][1]
     centres = [x - mos.x1 + (g0 + g1) // 2 for g0, g1 in mos.gates]
-    poly_x1 = min(gx1, centres[0] - 150)
-    poly_x2 = max(gx2, centres[-1] + 150)
-    box(cell, "gatpoly", poly_x1, y + mos.top + 100, poly_x2, y + mos.ygate + 220)
+    box(cell, "gatpoly", min(gx1, centres[0] - 150), mos.top + 100,
+        max(gx2, centres[-1] + 150), mos.ygate + 220)
     for cx in centres:
-        square(cell, "cont", cx, y + mos.ygate, 160)
-    box(cell, "metal1", centres[0] - 130, y + mos.ygate - STRAP // 2,
-        centres[-1] + 130, y + mos.ygate + STRAP // 2)
+        square(cell, "cont", cx, mos.ygate, 160)
+    piece.gate = (centres[0] - 180, centres[-1] + 180)
+    box(cell, "metal1", piece.gate[0], mos.ygate - STRAP // 2, piece.gate[1], mos.ygate + STRAP // 2)
 
-    # source: even stripes run down to a Metal1 strap
-    sources = [x - mos.x1 + (s0 + s1) // 2 for s0, s1 in mos.stripes[0::1 if tied else 2]]
+    sources = [x - mos.x1 + (s0 + s1) // 2 for s0, s1 in mos.stripes[0::1 if piece.tied else 2]]
     for sx in sources:
-        box(cell, "metal1", sx - 80, y + mos.ysource, sx + 80, y + mos.m1_bottom + 100)
-    box(cell, "metal1", sources[0] - 80, y + mos.ysource - STRAP // 2,
-        sources[-1] + 80, y + mos.ysource + STRAP // 2)
+        box(cell, "metal1", sx - 80, mos.ysource, sx + 80, mos.m1_bottom + 100)
+    piece.source = (sources[0] - 80, sources[-1] + 80)
+    box(cell, "metal1", piece.source[0], mos.ysource - STRAP // 2, piece.source[1], mos.ysource + STRAP // 2)
 
-    # a shorted dummy: every stripe on the source strap, the gate strap joined to it
-    if tied:
-        box(cell, "metal1", ax1, y + mos.ygate - STRAP // 2, centres[0], y + mos.ygate + STRAP // 2)
-        box(cell, "metal1", ax1, y + mos.ysource - STRAP // 2, ax1 + 200, y + mos.ygate + STRAP // 2)
-        return [Strap(source, 1, y + mos.ysource, ax1, ax2, -1)]
-
-    # drain: a Via1 on every odd stripe under a Metal2 strap
-    drains = [x - mos.x1 + (s0 + s1) // 2 for s0, s1 in mos.stripes[1::2]]
-    for dx in drains:
-        square(cell, "metal1", dx, y + mos.ydrain, PAD)
-        square(cell, "via1", dx, y + mos.ydrain, VIA)
-    box(cell, "metal2", drains[0] - PAD // 2, y + mos.ydrain - STRAP // 2,
-        drains[-1] + PAD // 2, y + mos.ydrain + STRAP // 2)
-
-    return [Strap(gate, 1, y + mos.ygate, ax1, ax2, +1),
-            Strap(source, 1, y + mos.ysource, ax1, ax2, -1),
-            Strap(drain, 2, y + mos.ydrain, ax1, ax2)]
+    if piece.tied:
+        box(cell, "metal1", piece.x1, mos.ygate - STRAP // 2, centres[0], mos.ygate + STRAP // 2)
+        box(cell, "metal1", piece.x1, mos.ysource - STRAP // 2, piece.x1 + 200, mos.ygate + STRAP // 2)
+        piece.source = (piece.x1, piece.source[1])
+        box(cell, "metal1", piece.x1, mos.ysource - STRAP // 2, piece.source[1], mos.ysource + STRAP // 2)
+    piece.drains = [x - mos.x1 + (s0 + s1) // 2 for s0, s1 in mos.stripes[1::2]]
+    return piece
 
 
-def merge_straps(straps):
-    """Joins neighbouring straps of one net at one level and height."""
-    merged = []
-    for strap in straps:
-        for other in merged:
-            if (other.net, other.level, other.y) == (strap.net, strap.level, strap.y) \
-                    and strap.x1 - other.x2 <= UNIT_GAP + 10:
-                other.x2 = max(other.x2, strap.x2)
+def levels(spans):
+    """Packs (key, x1, x2) spans into levels, keys of one level apart by UNIT_GAP."""
+    extent = {}
+    for net, x1, x2 in spans:
+        a, b = extent.get(net, (x1, x2))
+        extent[net] = (min(a, x1), max(b, x2))
+    ends, level = [], {}
+    for net, (x1, x2) in sorted(extent.items(), key=lambda item: item[1]):
+        for i, end in enumerate(ends):
+            if end + UNIT_GAP <= x1:
+                ends[i], level[net] = x2, i
                 break
         else:
-            merged.append(Strap(strap.net, strap.level, strap.y, strap.x1, strap.x2, strap.away))
-    return merged
+            level[net] = len(ends)
+            ends.append(x2)
+    return level, extent
+
+
+MAX_LEVELS = 3     # gate or source buses beside a row before it falls back to local straps
 
 
 def row_parts(kind, slices, devices):
@@ -197,19 +209,8 @@ def row_parts(kind, slices, devices):
         else:
             dkind, wf, l, _, *nets = devices[name]
             assert dkind == kind, name
-        parts.append((Mos(kind, wf, l, nf), nets))
+        parts.append((Mos(kind, wf, l, nf), tuple(nets)))
     return parts
-
-
-def row_extent(kind, parts):
-    """The row's y extent over its baseline, with its tie."""
-    bottom = min(mos.ysource for mos, _ in parts) - STRAP // 2
-    top = max(mos.ygate for mos, _ in parts) + 220
-    if kind == "n":
-        bottom -= 300 + 780 + 30
-    else:
-        top += 800 + 1000 + 240
-    return bottom, top
 
 
 def slice_width(mos, nets):
@@ -220,40 +221,127 @@ def row_width(parts):
     return sum(slice_width(mos, nets) + UNIT_GAP for mos, nets in parts) - UNIT_GAP
 
 
-def draw_row(cell, kind, parts, x0, y, width):
-    """One row of slices from x0 with their active bottoms at y, its tie and well
-    width long; returns its straps."""
-    straps = []
-    x = x0
+def draw_row(name, kind, parts, width):
+    """One row in a cell of its own: slices centred in width with their active
+    bottoms at 0, gate buses above, source buses below and drain lines across the
+    actives on Metal2, and its tie and well width long. Returns the cell, the
+    straps that need drops and the row's y extent."""
+    cell = layout.create_cell(name)
+    x = (width - row_width(parts)) // 2 // 10 * 10
+    pieces = []
     for mos, nets in parts:
-        straps += draw_slice(cell, mos, x, y, nets)
+        pieces.append(draw_slice(cell, mos, x, nets))
         x += slice_width(mos, nets) + UNIT_GAP
-    x_end = x0 + width
-    bottom = min(mos.ysource for mos, _ in parts) - STRAP // 2 + y
-    top = max(mos.ygate for mos, _ in parts) + 220 + y
+    live = [p for p in pieces if not p.tied]
+    straps = []
 
-    # gate and source straps of neighbouring slices of one net are joined on Metal1
-    joined = merge_straps(straps)
-    for strap in joined:
-        layer = "metal1" if strap.level == 1 else "metal2"
-        box(cell, layer, strap.x1, strap.y - STRAP // 2, strap.x2, strap.y + STRAP // 2)
+    # gates: a Metal1 stub from each local strap up to its net's Metal2 bus
+    gate_level, gate_extent = levels([(p.nets[1], p.x1, p.x2) for p in live])
+    base = max(p.mos.ygate for p in live)
+    if max(gate_level.values()) < MAX_LEVELS:
+        for p in live:
+            y = base + gate_level[p.nets[1]] * PITCH
+            sx = (p.gate[0] + p.gate[1]) // 2
+            box(cell, "metal1", sx - PAD // 2, p.mos.ygate - STRAP // 2, sx + PAD // 2, y + PAD // 2)
+            square(cell, "via1", sx, y, VIA)
+        for net, (x1, x2) in gate_extent.items():
+            y = base + gate_level[net] * PITCH
+            box(cell, "metal2", x1, y - STRAP // 2, x2, y + STRAP // 2)
+            straps.append(Strap(net, 2, y, x1, x2))
+        top = base + max(gate_level.values()) * PITCH + STRAP // 2
+    else:
+        straps += local_straps(cell, [(p.nets[1], p.x1, p.x2, p.mos.ygate) for p in live], 1, +1)
+        top = base + STRAP // 2
+    top = max(top, max(p.mos.ygate for p in pieces) + 220)
 
-    # substrate tie below an NMOS row, well tie above a PMOS row
-    length = (x_end - x0) // 10 * 10
+    # sources, the same way downwards; sources on the rail and shorted dummies
+    # run straight down to the tie instead
+    rail = "vss" if kind == "n" else "vdd"
+    onrail = [p for p in pieces if p.nets[2] == rail]
+    bused = [p for p in pieces if p.nets[2] != rail]
+    base = min(p.mos.ysource for p in pieces)
+    bottom = base - STRAP // 2
+    if bused:
+        source_level, source_extent = levels([(p.nets[2], p.x1, p.x2) for p in bused])
+        if max(source_level.values()) < MAX_LEVELS:
+            for p in bused:
+                y = base - source_level[p.nets[2]] * PITCH
+                sx = (p.source[0] + p.source[1]) // 2
+                box(cell, "metal1", sx - PAD // 2, y - PAD // 2, sx + PAD // 2, p.mos.ysource + STRAP // 2)
+                square(cell, "via1", sx, y, VIA)
+            for net, (x1, x2) in source_extent.items():
+                y = base - source_level[net] * PITCH
+                box(cell, "metal2", x1, y - STRAP // 2, x2, y + STRAP // 2)
+                straps.append(Strap(net, 2, y, x1, x2))
+            bottom = base - max(source_level.values()) * PITCH - STRAP // 2
+        else:
+            spans = [(p.nets[2], p.x1, p.x2, p.mos.ysource) for p in bused]
+            straps += local_straps(cell, spans, 1, -1)
+
+    # drains: Metal2 lines across the actives, one level a net, where they fit
+    drain_level, drain_extent = levels([(p.nets[0], p.x1, p.x2) for p in live])
+    count = max(drain_level.values()) + 1
+    height = min(min(p.mos.top, p.mos.m1_top) - max(0, p.mos.m1_bottom) for p in live)
+    if count * PITCH - (PITCH - STRAP) <= height or count == 1:
+        if count == 1:
+            heights = [min(p.mos.ydrain for p in live)]
+        else:
+            heights = [height // 2 + (2 * i - count + 1) * PITCH // 2 for i in range(count)]
+        for p in live:
+            y = heights[drain_level[p.nets[0]]]
+            for dx in p.drains:
+                square(cell, "metal1", dx, y, PAD)
+                square(cell, "via1", dx, y, VIA)
+        for net, (x1, x2) in drain_extent.items():
+            y = heights[drain_level[net]]
+            box(cell, "metal2", x1, y - STRAP // 2, x2, y + STRAP // 2)
+            straps.append(Strap(net, 2, y, x1, x2))
+    else:
+        for p in live:
+            for dx in p.drains:
+                square(cell, "metal1", dx, p.mos.ydrain, PAD)
+                square(cell, "via1", dx, p.mos.ydrain, VIA)
+            box(cell, "metal2", p.drains[0] - PAD // 2, p.mos.ydrain - STRAP // 2,
+                p.drains[-1] + PAD // 2, p.mos.ydrain + STRAP // 2)
+        straps += local_straps(cell, [(p.nets[0], p.x1, p.x2, p.mos.ydrain) for p in live], 2, 0)
+
+    # substrate or well tie below the row
+    length = width // 10 * 10
     if kind == "n":
         ty = bottom - 300 - 780
         tap = pcell("ptap1", w="0.78u", l=um(length / 1000))
-        cell.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(pya.Trans.R90, x0 + length, ty)))
-        joined.append(Strap("vss", 1, ty + 390, x0 + 200, x0 + length - 200, -1))
+        tie_top, tie_y = ty + 640, ty + 390
     else:
-        ty = top + 800
+        ty = bottom - 800 - 1000
         tap = pcell("ntap1", w="1u", l=um(length / 1000))
-        cell.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(pya.Trans.R90, x0 + length, ty)))
-        joined.append(Strap("vdd", 1, ty + 500, x0 + 200, x0 + length - 200, +1))
-        # one well and one implant over the row; the well reaches the next row's
-        box(cell, "nwell", x0 - 400, bottom - ROW_GAP, x_end + 400, ty + 1240)
-        box(cell, "psd", x0 - 180, y - 300, x_end + 180, y + max(m.top for m, _ in parts) + 300)
-    return joined
+        tie_top, tie_y = ty + 920, ty + 500
+    cell.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(pya.Trans.R90, length, ty)))
+    straps.append(Strap(rail, 1, tie_y, 200, length - 200, -1))
+    for p in onrail:
+        sx = (p.source[0] + p.source[1]) // 2
+        box(cell, "metal1", sx - PAD // 2, tie_top - 100, sx + PAD // 2, p.mos.ysource)
+    if kind == "n":
+        bottom = ty - 30
+    else:
+        # one well over the row and its tie, reaching the next row's; one implant
+        bottom = ty - 240
+        box(cell, "nwell", -400, bottom, width + 400, top + ROW_GAP)
+        box(cell, "psd", -180, -300, width + 180, max(p.mos.top for p in pieces) + 300)
+    return cell, straps, bottom, top
+
+
+def local_straps(cell, spans, level, away):
+    """Straps of one slice each, joined with a neighbour of the same net at the same height."""
+    merged = []
+    for net, x1, x2, y in spans:
+        last = merged[-1] if merged else None
+        if last and (last.net, last.y) == (net, y) and x1 - last.x2 <= UNIT_GAP + 10:
+            last.x2 = x2
+        else:
+            merged.append(Strap(net, level, y, x1, x2, away))
+    for strap in merged:
+        box(cell, f"metal{level}", strap.x1, strap.y - STRAP // 2, strap.x2, strap.y + STRAP // 2)
+    return merged
 
 
 class Columns:
@@ -278,7 +366,8 @@ class Columns:
             if self.free(column, net, y1, y2):
                 self.used.setdefault(column, []).append((y1, y2, net))
                 return column * PITCH
-        raise RuntimeError(f"no column for {net} in {x1}..{x2}")
+        busy = {c * PITCH: self.used.get(c) for c in range(first, last + 1)}
+        raise RuntimeError(f"no column for {net} in {x1}..{x2}, y {y1}..{y2}: {busy}")
 
 
 class Block:
@@ -299,6 +388,10 @@ class Block:
         x = self.columns.take(strap.net, strap.x1, strap.x2, y1 - PAD // 2, y2 + PAD // 2)
         if strap.level < 3:
             via_stack(self.cell, x, strap.y, strap.level, 3, strap.away)
+        elif strap.level == 5:
+            via_stack(self.cell, x, strap.y, 3, 5, strap.away)
+        elif strap.level == 6:
+            top_plate(self.cell, x, strap.y, strap.away)
         box(self.cell, "metal3", x - WIRE // 2, y1 - PAD // 2, x + WIRE // 2, y2 + PAD // 2)
         via_stack(self.cell, x, ty, 3, 4)
         self.reach.setdefault(strap.net, []).append(x)
@@ -328,10 +421,13 @@ def rows(block, kind, table, devices, x0, y0, going):
     straps = []
     table = [row_parts(kind, slices, devices) for slices in table]
     width = max(row_width(parts) for parts in table)
-    for parts in table:
-        bottom, top = row_extent(kind, parts)
+    for i, parts in enumerate(table):
+        cell, new, bottom, top = draw_row(f"{block.cell.name}_{kind}{i + 1}", kind, parts, width)
         base = y - bottom if going > 0 else y - top
-        straps += draw_row(block.cell, kind, parts, x0, base, width)
+        block.cell.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x0, base)))
+        for strap in new:
+            strap.x1, strap.x2, strap.y = strap.x1 + x0, strap.x2 + x0, strap.y + base
+        straps += new
         y = base + top + ROW_GAP if going > 0 else base + bottom - ROW_GAP
     return straps, x0 + width, y
 
@@ -346,6 +442,81 @@ def check_counts(devices, tables):
     for name, spec in devices.items():
         if spec[0] in "np":
             assert drawn.get(name) == spec[3], (name, drawn.get(name), spec[3])
+
+
+def spread(devices, count, dummy=None):
+    """Rows that share a gate: each device split evenly over count rows, and in
+    every row into two halves placed mirror-wise about the row's middle, so that
+    every device is centred. Rows come out alike, and slices of one device line
+    up over each other and share their drops."""
+    table = []
+    for row in range(count):
+        halves = []
+        for name, total in devices:
+            share = total // count + (1 if row < total % count else 0)
+            halves.append((name, share - share // 2, share // 2))
+        left = [(name, a) for name, a, _ in halves if a]
+        right = [(name, b) for name, _, b in reversed(halves) if b]
+        slices = left + right
+        if dummy:
+            slices = [(dummy, 1)] + slices + [(dummy, 1)]
+        table.append(slices)
+    return table
+
+
+def centroid(devices, unit, dummy=None):
+    """One row of slices of unit fingers in common-centroid order: the left half
+    interleaves the devices evenly, the right half mirrors it, and odd slices
+    stand in the middle."""
+    counts, middle = [], []
+    for name, total in devices:
+        full, rest = divmod(total, unit)
+        counts.append([name, full // 2, 0])
+        middle += [(name, unit)] * (full % 2) + [(name, rest)] * (rest > 0)
+    left = []
+    total = sum(c[1] for c in counts)
+    for step in range(total):
+        lag = lambda c: c[1] * (step + 1) / total - c[2] if c[2] < c[1] else -1
+        pick = max(counts, key=lag)
+        pick[2] += 1
+        left.append((pick[0], unit))
+    row = left + middle + left[::-1]
+    return [(dummy, 1)] + row + [(dummy, 1)] if dummy else row
+
+
+# passives
+
+def draw_cap(cell, w, x, y, nets, away):
+    """A cap_cmim with its MIM's lower left at x, y; its terminals drop towards
+    away (-1 down, +1 up). nets: top plate, bottom plate."""
+    cap = pcell("cmim", w=um(w), l=um(w))
+    cell.insert(pya.CellInstArray(cap.cell_index(), pya.Trans(x, y)))
+    size = nm(w)
+    edge = y if away < 0 else y + size
+    return [Strap(nets[0], 6, edge + away * 2300, x + 1000, x + size - 1000, -away),
+            Strap(nets[1], 5, edge + away * 300, x - 300, x + size + 300, away)]
+
+
+RES_PITCH = 2000
+
+
+def draw_resistor(cell, w, l, segments, x, y, nets):
+    """An rhigh of segments in series, standing side by side from x with their
+    bodies from y up; returns straps on Metal1 at both ends, both at the bottom."""
+    length = nm(l) // segments // 10 * 10
+    assert length * segments == nm(l) and segments % 2 == 0
+    res = pcell("rhigh", w=um(w), l=um(length / 1000), b=0, ps="0.18u")
+    for i in range(segments):
+        cell.insert(pya.CellInstArray(res.cell_index(), pya.Trans(x + i * RES_PITCH, y)))
+    for i in range(segments - 1):
+        end = y + length + 150 if i % 2 == 0 else y - 410
+        box(cell, "metal1", x + i * RES_PITCH + 20, end, x + (i + 1) * RES_PITCH + 480, end + 260)
+    straps = []
+    for net, sx, left in ((nets[0], x, True), (nets[1], x + (segments - 1) * RES_PITCH, False)):
+        x1, x2 = (sx - 2600, sx + 480) if left else (sx + 20, sx + 3100)
+        box(cell, "metal1", x1, y - 430, x2, y - 130)
+        straps.append(Strap(net, 1, y - 280, x1, x2, -1))
+    return straps
 
 
 # chargepump_trim: kind, finger width, length, fingers (ng times m), drain, gate, source
@@ -385,27 +556,7 @@ TRIM = {
 TRIM_PORTS = ["ibias", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5",
               "en", "en_b", "nt", "p1", "vdd", "vss"]
 
-def spread(devices, count, dummy=None):
-    """Rows that share a gate: each device split evenly over count rows, and in
-    every row into two halves placed mirror-wise about the row's middle, so that
-    every device is centred. Rows come out alike, and slices of one device line
-    up over each other and share their drops."""
-    table = []
-    for row in range(count):
-        halves = []
-        for name, total in devices:
-            share = total // count + (1 if row < total % count else 0)
-            halves.append((name, share - share // 2, share // 2))
-        left = [(name, a) for name, a, _ in halves if a]
-        right = [(name, b) for name, _, b in reversed(halves) if b]
-        slices = left + right
-        if dummy:
-            slices = [(dummy, 1)] + slices + [(dummy, 1)]
-        table.append(slices)
-    return table
-
-
-# trim floorplan: mirror legs share rows with their diode, spread over the rows
+# mirror legs share rows with their diode, spread over the rows
 TRIM_NMOS = [
     [("xnin", 1), ("xn0off", 1), ("xsa0", 1), ("xsa1", 1), ("xsa2", 1),
      ("xsa3a", 1), ("xsa3b", 1), ("xsb0", 1), ("xsb1", 1), ("xsb2", 1), ("xsb3", 1)],
@@ -414,46 +565,184 @@ TRIM_NMOS = [
 TRIM_PMOS = [[("xspd1", 1), ("xp1off", 1)]] + spread(
     [("xpd0", 37), ("xpb0", 44), ("xpd1", 7), ("xpb1", 1), ("xpb2", 2), ("xpb3", 4)], 2, "dummy:1:1")
 
+
+# chargepump_prop, as chargepump_trim; a finger width and count may differ from
+# the schematic's w and ng where the total width is kept (xbn1 is 4u as 2 x 2u)
+
+PROP = {
+    "xeninvn": ("n", 0.5, 0.13, 1, "en_b", "en", "vss"),
+    "xeninvp": ("p", 1.0, 0.13, 1, "en_b", "en", "vdd"),
+    "xnt":     ("n", 8.0, 1.0, 4, "nt", "nt", "vss"),
+    "xntoff":  ("n", 0.5, 0.13, 1, "nt", "en_b", "vss"),
+    "xpbc":    ("p", 1.0, 1.0, 11, "ncb", "p1", "vdd"),
+    "xncc":    ("n", 1.0, 0.13, 1, "ncb", "ncb", "ncs"),
+    "xncs":    ("n", 8.0, 1.0, 1, "ncs", "ncs", "vss"),
+    "xptbl":   ("n", 8.0, 1.0, 2, "ptb", "nt", "vss"),
+    "xptb":    ("p", 8.0, 1.0, 2, "ptb", "ptb", "vdd"),
+    "xptboff": ("p", 0.5, 0.13, 1, "ptb", "en", "vdd"),
+    "xndn":    ("n", 8.0, 1.0, 32, "ndnb", "nt", "vss"),
+    "xndc":    ("n", 4.0, 0.13, 8, "ndn", "ncb", "ndnb"),
+    "xpup":    ("p", 6.0, 0.5, 16, "nup", "pg", "vdd"),
+    "xprep":   ("p", 6.0, 0.5, 2, "prep", "pg", "vdd"),
+    "xsrp":    ("p", 2.5, 0.13, 1, "prep", "en_b", "rep"),
+    "xsrn":    ("n", 1.0, 0.13, 1, "rep", "en", "nrep"),
+    "xnrepc":  ("n", 4.0, 0.13, 1, "nrep", "ncb", "nrepb"),
+    "xnrep":   ("n", 8.0, 1.0, 4, "nrepb", "nt", "vss"),
+    "xcrep":   ("c", 73.0, "rep", "vss"),
+    "xrlp":    ("r", 0.5, 184.0, "out", "outlp"),
+    "xclp":    ("c", 18.3, "outlp", "vss"),
+    "xapd":    ("p", 6.0, 0.5, 2, "pg", "pg", "vdd"),
+    "xfixc":   ("n", 4.0, 0.13, 1, "pg", "ncb", "fixb"),
+    "xfix":    ("n", 8.0, 1.0, 4, "fixb", "nt", "vss"),
+    "xpgoff":  ("p", 1.0, 0.13, 1, "pg", "en", "vdd"),
+    "xent":    ("n", 8.0, 1.0, 2, "ent", "nt", "vss"),
+    "xen1":    ("n", 8.0, 0.5, 2, "pg", "outlp", "ent"),
+    "xen2":    ("n", 8.0, 0.5, 2, "pm", "rep", "ent"),
+    "xept":    ("p", 8.0, 1.0, 2, "ept", "ptb", "vdd"),
+    "xep1":    ("p", 8.0, 0.5, 2, "nd1", "outlp", "ept"),
+    "xep2":    ("p", 8.0, 0.5, 2, "nd2", "rep", "ept"),
+    "xpm":     ("p", 8.0, 1.0, 2, "pm", "pm", "vdd"),
+    "xpmo":    ("p", 8.0, 1.0, 2, "pg", "pm", "vdd"),
+    "xpmoff":  ("p", 0.5, 0.13, 1, "pm", "en", "vdd"),
+    "xnd1":    ("n", 8.0, 1.0, 1, "nd1", "nd1", "vss"),
+    "xnd1o":   ("n", 8.0, 1.0, 1, "pm", "nd1", "vss"),
+    "xnd1off": ("n", 0.5, 0.13, 1, "nd1", "en_b", "vss"),
+    "xnd2":    ("n", 8.0, 1.0, 1, "nd2", "nd2", "vss"),
+    "xnd2o":   ("n", 8.0, 1.0, 1, "pg", "nd2", "vss"),
+    "xnd2off": ("n", 0.5, 0.13, 1, "nd2", "en_b", "vss"),
+    "xbnt":    ("n", 8.0, 1.0, 6, "bnt", "nt", "vss"),
+    "xbn1":    ("n", 2.0, 0.26, 2, "pa", "out", "bnt"),
+    "xbn2":    ("n", 2.0, 0.26, 2, "dummy", "dummy", "bnt"),
+    "xpa":     ("p", 8.0, 0.5, 3, "pa", "pa", "vdd"),
+    "xpao":    ("p", 8.0, 0.5, 3, "dummy", "pa", "vdd"),
+    "xpaoff":  ("p", 0.5, 0.13, 1, "pa", "en", "vdd"),
+    "xbpt":    ("p", 8.0, 1.0, 6, "bpt", "ptb", "vdd"),
+    "xbp1":    ("p", 2.0, 0.26, 2, "na", "out", "bpt"),
+    "xbp2":    ("p", 2.0, 0.26, 2, "dummy", "dummy", "bpt"),
+    "xna":     ("n", 4.0, 0.5, 3, "na", "na", "vss"),
+    "xnao":    ("n", 4.0, 0.5, 3, "dummy", "na", "vss"),
+    "xnaoff":  ("n", 0.5, 0.13, 1, "na", "en_b", "vss"),
+    "xcdum":   ("c", 62.0, "dummy", "vss"),
+    "xsdo":    ("n", 1.0, 0.13, 8, "ndn", "dn", "out"),
+    "xsdd":    ("n", 1.0, 0.13, 8, "ndn", "dn_b", "dummy"),
+    "xsuo":    ("p", 2.5, 0.13, 8, "nup", "up_b", "out"),
+    "xsud":    ("p", 2.5, 0.13, 8, "nup", "up", "dummy"),
+}
+
+# rows from the channel outwards: steering switches with their replica switch
+# in the middle, cascodes, the mirrors of nt with the output sink and its
+# replica in common centroid, then the matched pairs and the small switches
+PROP_NMOS = [
+    [("xeninvn", 1), ("xntoff", 1), ("xnd1off", 1), ("xnd2off", 1), ("xnaoff", 1)]
+    + centroid([("xsdo", 8), ("xsdd", 8), ("xsrn", 1)], 2, "dummy:1:0.13")
+    + centroid([("xndc", 8), ("xnrepc", 1), ("xfixc", 1)], 2, "dummy:4:0.13") + [("xncc", 1)],
+    [("dummy:8:0.5", 1), ("xen1", 1), ("xen2", 2), ("xen1", 1), ("dummy:8:0.5", 1),
+     ("dummy:2:0.26", 1), ("xbn1", 1), ("xbn2", 2), ("xbn1", 1), ("dummy:2:0.26", 1),
+     ("dummy:8:1", 1), ("xncs", 1), ("xnd1", 1), ("xnd1o", 1), ("xnd2o", 1), ("xnd2", 1),
+     ("dummy:8:1", 1), ("dummy:4:0.5", 1), ("xna", 1), ("xnao", 2), ("xna", 1), ("xnao", 1),
+     ("xna", 1), ("dummy:4:0.5", 1)],
+    centroid([("xndn", 32), ("xnrep", 4), ("xnt", 4), ("xfix", 4), ("xptbl", 2), ("xent", 2),
+              ("xbnt", 6)], 2, "dummy:8:1"),
+]
+PROP_PMOS = [
+    [("xeninvp", 1), ("xptboff", 1), ("xpgoff", 1), ("xpmoff", 1), ("xpaoff", 1), ("xpbc", 11)]
+    + centroid([("xsuo", 8), ("xsud", 8), ("xsrp", 1)], 2, "dummy:2.5:0.13"),
+    centroid([("xpup", 16), ("xprep", 2), ("xapd", 2)], 2, "dummy:6:0.5")
+    + centroid([("xptb", 2), ("xept", 2), ("xbpt", 6)], 2, "dummy:8:1")
+    + [("xpm", 1), ("xpmo", 2), ("xpm", 1), ("dummy:8:1", 1)],
+    [("dummy:8:0.5", 1), ("xep1", 1), ("xep2", 2), ("xep1", 1), ("dummy:8:0.5", 1),
+     ("dummy:2:0.26", 1), ("xbp1", 1), ("xbp2", 2), ("xbp1", 1), ("dummy:2:0.26", 1),
+     ("dummy:8:0.5", 1), ("xpa", 1), ("xpao", 2), ("xpa", 1), ("xpao", 1), ("xpa", 1),
+     ("dummy:8:0.5", 1)],
+]
+
+PUMP_PORTS = ["up", "up_b", "dn", "dn_b", "ibias", "trim0", "trim1", "trim2", "trim3",
+              "trim4", "trim5", "en", "out", "vdd", "vss"]
+
 # track slots, from the channel's bottom edge up: nets of the NMOS rows alone
 # low, of the PMOS rows alone high, so that few drops cross the channel
-PORTS = ["ibias", "trim0", "trim1", "trim2", "trim4", "trim5", "en_b", "nt", "dn",
-         "dn_b", "up", "up_b", "en", "p1", "out", "trim3"]
 LOW = {
     "trim": ["n0s", "n0", "da0", "da1", "da2", "da3", "ca0", "ca1", "ca2", "ca3", "sa3"],
-    "pump": [],
+    "pump": ["ndn", "ndnb", "nrep", "nrepb", "fixb", "ncs", "ent", "bnt"],
+}
+MIDDLE = {
+    "trim": ["db0", "db1", "db2", "db3"],
+    "pump": ["ncb", "ptb", "pg", "pm", "nd1", "nd2", "pa", "na", "rep", "dummy", "outlp"],
 }
 HIGH = {
-    "trim": ["db0", "db1", "db2", "db3", "dp1"],
-    "pump": [],
+    "trim": ["dp1"],
+    "pump": ["ept", "bpt", "prep", "nup"],
 }
+PORTS = ["ibias", "trim0", "trim1", "trim2", "trim4", "trim5", "en_b", "nt", "dn",
+         "dn_b", "up", "up_b", "en", "p1", "out", "trim3"]
+SWAP = {"up": "dn", "up_b": "dn_b", "dn": "up", "dn_b": "up_b"}
 
 
-def slot_table(kind):
-    low = max(len(v) for v in LOW.values())
-    high = max(len(v) for v in HIGH.values())
+def slot_table(kind, swap=False):
     table = {"vss": 0}
-    table.update({net: 1 + i for i, net in enumerate(LOW[kind])})
-    table.update({net: 1 + low + i for i, net in enumerate(PORTS)})
-    table.update({net: 1 + low + len(PORTS) + i for i, net in enumerate(HIGH[kind])})
-    table["vdd"] = 1 + low + len(PORTS) + high
+    index = 1
+    for section in (LOW, None, MIDDLE, HIGH):
+        names = PORTS if section is None else section[kind]
+        for i, net in enumerate(names):
+            table[net] = index + i
+        index += len(PORTS) if section is None else max(len(v) for v in section.values())
+    table["vdd"] = index
+    if swap:
+        for net, other in SWAP.items():
+            table[net] = slot_table(kind)[other]
     return table
 
 
 def channel_top():
-    return CHANNEL_Y + (max(slot_table("trim").values()) + 1) * PITCH
+    return CHANNEL_Y + (slot_table("trim")["vdd"] + 1) * PITCH
+
+
+CHANNEL_GAP = 1500   # channel edge to the nearest row
 
 
 def build_trim():
     block = Block("chargepump_trim", slot_table("trim"))
     check_counts(TRIM, [TRIM_NMOS, TRIM_PMOS])
-    top = channel_top()
-    nstraps, nx, _ = rows(block, "n", TRIM_NMOS, TRIM, 0, CHANNEL_Y - 1500, -1)
-    pstraps, px, _ = rows(block, "p", TRIM_PMOS, TRIM, 0, top + 1500, +1)
+    nstraps, nx, _ = rows(block, "n", TRIM_NMOS, TRIM, 0, CHANNEL_Y - CHANNEL_GAP, -1)
+    pstraps, px, _ = rows(block, "p", TRIM_PMOS, TRIM, 0, channel_top() + CHANNEL_GAP, +1)
     for strap in sorted(nstraps + pstraps, key=lambda s: s.x2 - s.x1):
         block.drop(strap)
-    block.tracks(LOW["trim"] + HIGH["trim"])
+    block.tracks(LOW["trim"] + MIDDLE["trim"] + HIGH["trim"])
     block.ports = {net: block.reach.get(net, []) for net in TRIM_PORTS}
     block.width = max(nx, px)
+    return block
+
+
+BLOCK_GAP = 3000
+
+
+def build_pump(name, devices, nmos, pmos, caps, resistor, trim, swap):
+    """A pump: the trim cell at its left, rows of its own, capacitors and the
+    filter resistor where caps and resistor put them (x over the rows' left
+    edge, y over the channel's edge on their side)."""
+    block = Block(name, slot_table("pump", swap))
+    check_counts(devices, [nmos, pmos])
+    links = ["en_b", "nt", "p1"]
+    block.place(trim, 0, {net: net for net in TRIM_PORTS})
+    x0 = (trim.width + BLOCK_GAP) // PITCH * PITCH
+    nstraps, nx, nbottom = rows(block, "n", nmos, devices, x0, CHANNEL_Y - CHANNEL_GAP, -1)
+    pstraps, px, ptop = rows(block, "p", pmos, devices, x0, channel_top() + CHANNEL_GAP, +1)
+    straps = nstraps + pstraps
+    for cap, dx, dy in caps:
+        _, w, top, bottom = devices[cap]
+        side = -1 if dy > 0 else +1
+        y = channel_top() + dy if dy > 0 else CHANNEL_Y + dy - nm(w)
+        straps += draw_cap(block.cell, w, x0 + dx, y, (top, bottom), side)
+    if resistor:
+        res, dx, dy, segments = resistor
+        _, w, l, a, b = devices[res]
+        straps += draw_resistor(block.cell, w, l, segments, x0 + dx, CHANNEL_Y + dy, (a, b))
+    for strap in sorted(straps, key=lambda s: s.x2 - s.x1):
+        block.drop(strap)
+    inner = LOW["pump"] + MIDDLE["pump"] + HIGH["pump"] + links
+    block.tracks(inner)
+    block.ports = {net: block.reach.get(net, []) for net in PUMP_PORTS}
+    block.width = max(nx, px, *(x0 + dx + nm(devices[c][1]) for c, dx, _ in caps))
     return block
 
 
@@ -478,9 +767,21 @@ def main():
         check = standalone(trim, TRIM_PORTS, "chargepump_trim")
         trim.cell.name = "chargepump_trim_core"
         check.cell.name = "chargepump_trim"
+    elif which == "chargepump_prop":
+        prop = build_pump("chargepump_prop", PROP, PROP_NMOS, PROP_PMOS,
+                          PROP_CAPS, PROP_RESISTOR, trim, False)
+        check = standalone(prop, PUMP_PORTS, "chargepump_prop")
+        prop.cell.name = "chargepump_prop_core"
+        check.cell.name = "chargepump_prop"
     else:
         raise SystemExit(f"unknown cell {which}")
     layout.write(out)
+
+
+# capacitors (device, x, y) and resistor (device, x, y, segments): y > 0 above
+# the channel, y < 0 below it (to the top edge)
+PROP_CAPS = [("xcrep", 0, 36000), ("xcdum", 76000, 36000), ("xclp", 0, -36000)]
+PROP_RESISTOR = ("xrlp", 24000, -60000, 8)
 
 
 if __name__ == "__main__":
