@@ -120,8 +120,8 @@ class Mos:
         self.gate_top = max(b[3] for b in shapes_of(self.cell, "gatpoly"))
         # strap levels over a baseline at the active's bottom edge
         self.ydrain = self.top // 2
-        self.t1 = max(self.top, self.m1_top, self.ydrain + PAD // 2)
-        self.b1 = min(0, self.m1_bottom, self.ydrain - PAD // 2)
+        self.t1 = max(self.top, self.m1_top, self.ydrain + 180)
+        self.b1 = min(0, self.m1_bottom, self.ydrain - 180)
         self.ygate = self.t1 + 400
         self.ysource = self.b1 - 400
         self.width = self.x2 - self.x1
@@ -290,7 +290,7 @@ def draw_row(name, kind, parts, width):
         for p in live:
             y = heights[drain_level[p.nets[0]]]
             for dx in p.drains:
-                square(cell, "metal1", dx, y, PAD)
+                box(cell, "metal1", dx - PAD // 2, y - 180, dx + PAD // 2, y + 180)
                 square(cell, "via1", dx, y, VIA)
         for net, (x1, x2) in drain_extent.items():
             y = heights[drain_level[net]]
@@ -299,7 +299,7 @@ def draw_row(name, kind, parts, width):
     else:
         for p in live:
             for dx in p.drains:
-                square(cell, "metal1", dx, p.mos.ydrain, PAD)
+                box(cell, "metal1", dx - PAD // 2, p.mos.ydrain - 180, dx + PAD // 2, p.mos.ydrain + 180)
                 square(cell, "via1", dx, p.mos.ydrain, VIA)
             box(cell, "metal2", p.drains[0] - PAD // 2, p.mos.ydrain - STRAP // 2,
                 p.drains[-1] + PAD // 2, p.mos.ydrain + STRAP // 2)
@@ -656,6 +656,98 @@ PROP_PMOS = [
      ("dummy:8:0.5", 1)],
 ]
 
+# chargepump_int, the same circuit at one eighth; fingers of one group share a width
+
+INT = {
+    "xeninvn": ("n", 0.5, 0.13, 1, "en_b", "en", "vss"),
+    "xeninvp": ("p", 1.0, 0.13, 1, "en_b", "en", "vdd"),
+    "xnt":     ("n", 2.0, 1.0, 2, "nt", "nt", "vss"),
+    "xntoff":  ("n", 0.5, 0.13, 1, "nt", "en_b", "vss"),
+    "xpbc":    ("p", 1.0, 1.0, 11, "ncb", "p1", "vdd"),
+    "xncc":    ("n", 1.0, 0.26, 1, "ncb", "ncb", "ncs"),
+    "xncs":    ("n", 1.0, 1.0, 1, "ncs", "ncs", "vss"),
+    "xptbl":   ("n", 2.0, 1.0, 1, "ptb", "nt", "vss"),
+    "xptb":    ("p", 2.0, 1.0, 1, "ptb", "ptb", "vdd"),
+    "xptboff": ("p", 0.5, 0.13, 1, "ptb", "en", "vdd"),
+    "xndn":    ("n", 2.0, 1.0, 16, "ndnb", "nt", "vss"),
+    "xndc":    ("n", 4.0, 0.26, 8, "ndn", "ncb", "ndnb"),
+    "xpup":    ("p", 6.0, 1.0, 8, "nup", "pg", "vdd"),
+    "xprep":   ("p", 6.0, 1.0, 1, "prep", "pg", "vdd"),
+    "xsrp":    ("p", 0.31, 0.13, 1, "prep", "en_b", "rep"),
+    "xsrn":    ("n", 0.15, 0.13, 1, "rep", "en", "nrep"),
+    "xnrepc":  ("n", 4.0, 0.26, 1, "nrep", "ncb", "nrepb"),
+    "xnrep":   ("n", 2.0, 1.0, 2, "nrepb", "nt", "vss"),
+    "xcrep":   ("c", 26.0, "rep", "vss"),
+    "xrlp":    ("r", 0.5, 184.0, "out", "outlp"),
+    "xclp":    ("c", 18.3, "outlp", "vss"),
+    "xapd":    ("p", 6.0, 1.0, 1, "pg", "pg", "vdd"),
+    "xfixc":   ("n", 4.0, 0.26, 1, "pg", "ncb", "fixb"),
+    "xfix":    ("n", 2.0, 1.0, 2, "fixb", "nt", "vss"),
+    "xpgoff":  ("p", 1.0, 0.13, 1, "pg", "en", "vdd"),
+    "xent":    ("n", 2.0, 1.0, 1, "ent", "nt", "vss"),
+    "xen1":    ("n", 1.0, 0.5, 2, "pg", "outlp", "ent"),
+    "xen2":    ("n", 1.0, 0.5, 2, "pm", "rep", "ent"),
+    "xept":    ("p", 2.0, 1.0, 1, "ept", "ptb", "vdd"),
+    "xep1":    ("p", 1.0, 0.5, 2, "nd1", "outlp", "ept"),
+    "xep2":    ("p", 1.0, 0.5, 2, "nd2", "rep", "ept"),
+    "xpm":     ("p", 1.0, 1.0, 2, "pm", "pm", "vdd"),
+    "xpmo":    ("p", 1.0, 1.0, 2, "pg", "pm", "vdd"),
+    "xpmoff":  ("p", 0.5, 0.13, 1, "pm", "en", "vdd"),
+    "xnd1":    ("n", 1.0, 1.0, 1, "nd1", "nd1", "vss"),
+    "xnd1o":   ("n", 1.0, 1.0, 1, "pm", "nd1", "vss"),
+    "xnd1off": ("n", 0.5, 0.13, 1, "nd1", "en_b", "vss"),
+    "xnd2":    ("n", 1.0, 1.0, 1, "nd2", "nd2", "vss"),
+    "xnd2o":   ("n", 1.0, 1.0, 1, "pg", "nd2", "vss"),
+    "xnd2off": ("n", 0.5, 0.13, 1, "nd2", "en_b", "vss"),
+    "xbnt":    ("n", 2.0, 1.0, 3, "bnt", "nt", "vss"),
+    "xbn1":    ("n", 1.0, 0.26, 2, "pa", "out", "bnt"),
+    "xbn2":    ("n", 1.0, 0.26, 2, "dummy", "dummy", "bnt"),
+    "xpa":     ("p", 1.0, 0.5, 3, "pa", "pa", "vdd"),
+    "xpao":    ("p", 1.0, 0.5, 3, "dummy", "pa", "vdd"),
+    "xpaoff":  ("p", 0.5, 0.13, 1, "pa", "en", "vdd"),
+    "xbpt":    ("p", 2.0, 1.0, 3, "bpt", "ptb", "vdd"),
+    "xbp1":    ("p", 1.0, 0.26, 2, "na", "out", "bpt"),
+    "xbp2":    ("p", 1.0, 0.26, 2, "dummy", "dummy", "bpt"),
+    "xna":     ("n", 0.75, 0.5, 2, "na", "na", "vss"),
+    "xnao":    ("n", 0.75, 0.5, 2, "dummy", "na", "vss"),
+    "xnaoff":  ("n", 0.5, 0.13, 1, "na", "en_b", "vss"),
+    "xcdum":   ("c", 22.0, "dummy", "vss"),
+    "xsdo":    ("n", 0.5, 0.13, 2, "ndn", "dn", "out"),
+    "xsdd":    ("n", 0.5, 0.13, 2, "ndn", "dn_b", "dummy"),
+    "xsuo":    ("p", 1.25, 0.13, 2, "nup", "up_b", "out"),
+    "xsud":    ("p", 1.25, 0.13, 2, "nup", "up", "dummy"),
+    "xldn":    ("n", 0.6, 0.13, 7, "vss", "dn", "vss"),
+    "xldnb":   ("n", 0.6, 0.13, 7, "vss", "dn_b", "vss"),
+    "xlup":    ("p", 1.3, 0.13, 7, "vdd", "up", "vdd"),
+    "xlupb":   ("p", 2.5, 0.13, 7, "vdd", "up_b", "vdd"),
+}
+
+INT_NMOS = [
+    [("xeninvn", 1), ("xntoff", 1), ("xnd1off", 1), ("xnd2off", 1), ("xnaoff", 1),
+     ("dummy:0.5:0.13", 1), ("xsdo", 1), ("xsdd", 1), ("xsrn", 1), ("xsdd", 1), ("xsdo", 1),
+     ("dummy:0.5:0.13", 1), ("xldn", 7), ("xldnb", 7)],
+    centroid([("xndc", 8), ("xnrepc", 1), ("xfixc", 1)], 2, "dummy:4:0.26") + [("xncc", 1)]
+    + [("dummy:1:0.5", 1), ("xen1", 1), ("xen2", 2), ("xen1", 1), ("dummy:1:0.5", 1),
+       ("dummy:1:0.26", 1), ("xbn1", 1), ("xbn2", 2), ("xbn1", 1), ("dummy:1:0.26", 1),
+       ("dummy:1:1", 1), ("xncs", 1), ("xnd1", 1), ("xnd1o", 1), ("xnd2o", 1), ("xnd2", 1),
+       ("dummy:1:1", 1), ("dummy:0.75:0.5", 1), ("xna", 1), ("xnao", 2), ("xna", 1),
+       ("dummy:0.75:0.5", 1)],
+    centroid([("xndn", 16), ("xnrep", 2), ("xnt", 2), ("xfix", 2), ("xptbl", 1), ("xent", 1),
+              ("xbnt", 3)], 2, "dummy:2:1"),
+]
+INT_PMOS = [
+    [("xeninvp", 1), ("xptboff", 1), ("xpgoff", 1), ("xpmoff", 1), ("xpaoff", 1), ("xpbc", 11),
+     ("dummy:1.25:0.13", 1), ("xsuo", 1), ("xsud", 1), ("xsrp", 1), ("xsud", 1), ("xsuo", 1),
+     ("dummy:1.25:0.13", 1), ("xlup", 7), ("xlupb", 7)],
+    centroid([("xpup", 8), ("xprep", 1), ("xapd", 1)], 2, "dummy:6:1")
+    + centroid([("xptb", 1), ("xept", 1), ("xbpt", 3)], 1, "dummy:2:1")
+    + [("xpm", 1), ("xpmo", 2), ("xpm", 1), ("dummy:1:1", 1)],
+    [("dummy:1:0.5", 1), ("xep1", 1), ("xep2", 2), ("xep1", 1), ("dummy:1:0.5", 1),
+     ("dummy:1:0.26", 1), ("xbp1", 1), ("xbp2", 2), ("xbp1", 1), ("dummy:1:0.26", 1),
+     ("dummy:1:0.5", 1), ("xpa", 1), ("xpao", 2), ("xpa", 1), ("xpao", 1), ("xpa", 1),
+     ("dummy:1:0.5", 1)],
+]
+
 PUMP_PORTS = ["up", "up_b", "dn", "dn_b", "ibias", "trim0", "trim1", "trim2", "trim3",
               "trim4", "trim5", "en", "out", "vdd", "vss"]
 
@@ -751,30 +843,61 @@ def standalone(block, ports, name):
     top = Block(name + "_check", block.slots)
     top.place(block, 0, {p: p for p in ports})
     top.tracks(ports)
-    for net in ports:
-        xs = top.reach.get(net)
-        if xs:
-            top.cell.shapes(L["metal4.text"]).insert(
-                pya.Text(net, pya.Trans(min(xs), top.track_y(net))))
+    label(top, [net for net in ports if net in top.reach])
     return top
+
+
+TOP_PORTS = ["up", "up_b", "dn", "dn_b", "ibias_p", "ibias_i"] \
+    + [f"trimp{i}" for i in range(6)] + [f"trimi{i}" for i in range(6)] \
+    + ["en", "iprop", "iint", "vdd", "vss"]
+
+
+def pump_nets(tag, out, swap):
+    nets = {net: net for net in PUMP_PORTS}
+    nets.update({f"trim{i}": f"trim{tag}{i}" for i in range(6)})
+    nets.update({"ibias": f"ibias_{tag}", "out": out})
+    if swap:
+        nets.update(SWAP)
+    return nets
+
+
+def build_top(trim):
+    prop = build_pump("chargepump_prop", PROP, PROP_NMOS, PROP_PMOS, PROP_CAPS, PROP_RESISTOR, trim, False)
+    pump = build_pump("chargepump_int", INT, INT_NMOS, INT_PMOS, INT_CAPS, INT_RESISTOR, trim, True)
+    top = Block("chargepump", {})
+    for block, x, nets in ((prop, 0, pump_nets("p", "iprop", False)),
+                           (pump, (prop.width + BLOCK_GAP) // PITCH * PITCH, pump_nets("i", "iint", True))):
+        top.place(block, x, nets)
+        for local, net in nets.items():
+            top.slots[net] = block.slots[local]
+    top.tracks(TOP_PORTS)
+    label(top, TOP_PORTS)
+    return top
+
+
+def label(block, nets):
+    for net in nets:
+        xs = block.reach[net]
+        block.cell.shapes(L["metal4.text"]).insert(pya.Text(net, pya.Trans(min(xs), block.track_y(net))))
 
 
 def main():
     out = sys.argv[1]
     which = sys.argv[2] if len(sys.argv) > 2 else "chargepump"
     trim = build_trim()
-    if which == "chargepump_trim":
+    if which == "chargepump":
+        build_top(trim)
+    elif which == "chargepump_trim":
         check = standalone(trim, TRIM_PORTS, "chargepump_trim")
         trim.cell.name = "chargepump_trim_core"
         check.cell.name = "chargepump_trim"
-    elif which == "chargepump_prop":
-        prop = build_pump("chargepump_prop", PROP, PROP_NMOS, PROP_PMOS,
-                          PROP_CAPS, PROP_RESISTOR, trim, False)
-        check = standalone(prop, PUMP_PORTS, "chargepump_prop")
-        prop.cell.name = "chargepump_prop_core"
-        check.cell.name = "chargepump_prop"
     else:
-        raise SystemExit(f"unknown cell {which}")
+        tables = {"chargepump_prop": (PROP, PROP_NMOS, PROP_PMOS, PROP_CAPS, PROP_RESISTOR),
+                  "chargepump_int": (INT, INT_NMOS, INT_PMOS, INT_CAPS, INT_RESISTOR)}
+        pump = build_pump(which, *tables[which], trim, False)
+        check = standalone(pump, PUMP_PORTS, which)
+        pump.cell.name = which + "_core"
+        check.cell.name = which
     layout.write(out)
 
 
@@ -782,6 +905,8 @@ def main():
 # the channel, y < 0 below it (to the top edge)
 PROP_CAPS = [("xcrep", 0, 36000), ("xcdum", 76000, 36000), ("xclp", 0, -36000)]
 PROP_RESISTOR = ("xrlp", 24000, -60000, 8)
+INT_CAPS = [("xcrep", 0, 30000), ("xcdum", 30000, 30000), ("xclp", 56000, 30000)]
+INT_RESISTOR = ("xrlp", 4000, -50000, 8)
 
 
 if __name__ == "__main__":
