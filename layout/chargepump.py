@@ -42,7 +42,7 @@ STRAP = 300        # Metal1 and Metal2 straps
 PITCH = 520        # drop columns and channel tracks
 WIRE = 290         # drops and tracks
 UNIT_GAP = 600     # between the footprints of neighbouring slices
-FOOTPRINT = 2600   # least slice width, room for four drops
+FOOTPRINT = 1200   # least slice width
 ROW_GAP = 400      # between the outermost shapes of neighbouring rows
 
 
@@ -134,6 +134,26 @@ class Strap:
 
     def __init__(self, net, level, y, x1, x2, away=0):
         self.net, self.level, self.y, self.x1, self.x2, self.away = net, level, y, x1, x2, away
+        self.body = (x1, x2)
+
+    def shift(self, dx, dy):
+        self.x1, self.x2, self.y = self.x1 + dx, self.x2 + dx, self.y + dy
+        self.body = (self.body[0] + dx, self.body[1] + dx)
+
+
+def widen(cell, straps, width):
+    """Lets each strap's drop land beside its drawn body, up to the next shape
+    on its metal at its height, so that a short strap has columns to choose from."""
+    for level in (1, 2):
+        metal = pya.Region(cell.shapes(L[f"metal{level}"])).merged()
+        for strap in (s for s in straps if s.level == level):
+            band = metal & pya.Region(pya.Box(-10 ** 6, strap.y - 400, width + 10 ** 6, strap.y + 400))
+            body = pya.Region(pya.Box(strap.x1, strap.y - STRAP // 2, strap.x2, strap.y + STRAP // 2))
+            others = [p.bbox() for p in band.not_interacting(body).each()]
+            left = [b.right for b in others if b.right <= strap.x1]
+            right = [b.left for b in others if b.left >= strap.x2]
+            strap.x1 = min(strap.x1, max(left, default=0) + 300 if left else 0)
+            strap.x2 = max(strap.x2, min(right) - 300 if right else width)
 
 
 class Slice:
@@ -327,6 +347,7 @@ def draw_row(name, kind, parts, width):
         bottom = ty - 240
         box(cell, "nwell", -400, bottom, width + 400, top + ROW_GAP)
         box(cell, "psd", -180, -300, width + 180, max(p.mos.top for p in pieces) + 300)
+    widen(cell, straps, width)
     return cell, straps, bottom, top
 
 
@@ -387,6 +408,10 @@ class Block:
         y1, y2 = sorted((strap.y, ty))
         x = self.columns.take(strap.net, strap.x1, strap.x2, y1 - PAD // 2, y2 + PAD // 2)
         if strap.level < 3:
+            a, b = strap.body
+            if x - PAD // 2 < a or x + PAD // 2 > b:
+                box(self.cell, f"metal{strap.level}", min(a, x - PAD // 2), strap.y - STRAP // 2,
+                    max(b, x + PAD // 2), strap.y + STRAP // 2)
             via_stack(self.cell, x, strap.y, strap.level, 3, strap.away)
         elif strap.level == 5:
             via_stack(self.cell, x, strap.y, 3, 5, strap.away)
@@ -426,7 +451,7 @@ def rows(block, kind, table, devices, x0, y0, going):
         base = y - bottom if going > 0 else y - top
         block.cell.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x0, base)))
         for strap in new:
-            strap.x1, strap.x2, strap.y = strap.x1 + x0, strap.x2 + x0, strap.y + base
+            strap.shift(x0, base)
         straps += new
         y = base + top + ROW_GAP if going > 0 else base + bottom - ROW_GAP
     return straps, x0 + width, y
