@@ -406,7 +406,8 @@ class Block:
     def drop(self, strap):
         ty = self.track_y(strap.net)
         y1, y2 = sorted((strap.y, ty))
-        x = self.columns.take(strap.net, strap.x1, strap.x2, y1 - PAD // 2, y2 + PAD // 2)
+        y1, y2 = min(y1 - PAD // 2, y2 - 500), max(y2 + PAD // 2, y1 + 500)
+        x = self.columns.take(strap.net, strap.x1, strap.x2, y1, y2)
         if strap.level < 3:
             a, b = strap.body
             if x - PAD // 2 < a or x + PAD // 2 > b:
@@ -417,7 +418,7 @@ class Block:
             via_stack(self.cell, x, strap.y, 3, 5, strap.away)
         elif strap.level == 6:
             top_plate(self.cell, x, strap.y, strap.away)
-        box(self.cell, "metal3", x - WIRE // 2, y1 - PAD // 2, x + WIRE // 2, y2 + PAD // 2)
+        box(self.cell, "metal3", x - WIRE // 2, y1, x + WIRE // 2, y2)
         via_stack(self.cell, x, ty, 3, 4)
         self.reach.setdefault(strap.net, []).append(x)
 
@@ -433,6 +434,9 @@ class Block:
     def place(self, child, x, nets):
         """Places a child block at x; nets maps the child's port nets to ours."""
         self.cell.insert(pya.CellInstArray(child.cell.cell_index(), pya.Trans(x, 0)))
+        assert x % PITCH == 0
+        for column, spans in child.columns.used.items():
+            self.columns.used.setdefault(column + x // PITCH, []).extend(spans)
         for net, xs in child.ports.items():
             self.reach.setdefault(nets[net], []).extend(v + x for v in xs)
 
@@ -518,6 +522,7 @@ def draw_cap(cell, w, x, y, nets, away):
     cell.insert(pya.CellInstArray(cap.cell_index(), pya.Trans(x, y)))
     size = nm(w)
     edge = y if away < 0 else y + size
+    assert not CHANNEL_Y - 3000 < edge < channel_top() + 3000, "a capacitor's vias in the channel"
     return [Strap(nets[0], 6, edge + away * 2300, x + 1000, x + size - 1000, -away),
             Strap(nets[1], 5, edge + away * 300, x - 300, x + size + 300, away)]
 
@@ -814,14 +819,20 @@ def channel_top():
     return CHANNEL_Y + (slot_table("trim")["vdd"] + 1) * PITCH
 
 
-CHANNEL_GAP = 1500   # channel edge to the nearest row
+# The tracks lie over the rows, which need none of Metal4, so the channel takes
+# no area of its own; NMOS rows stack down and PMOS rows up from its middle.
+SPLIT = 1200
+
+
+def middle():
+    return (CHANNEL_Y + channel_top()) // 2 // 10 * 10
 
 
 def build_trim():
     block = Block("chargepump_trim", slot_table("trim"))
     check_counts(TRIM, [TRIM_NMOS, TRIM_PMOS])
-    nstraps, nx, _ = rows(block, "n", TRIM_NMOS, TRIM, 0, CHANNEL_Y - CHANNEL_GAP, -1)
-    pstraps, px, _ = rows(block, "p", TRIM_PMOS, TRIM, 0, channel_top() + CHANNEL_GAP, +1)
+    nstraps, nx, _ = rows(block, "n", TRIM_NMOS, TRIM, 0, middle() - SPLIT // 2, -1)
+    pstraps, px, _ = rows(block, "p", TRIM_PMOS, TRIM, 0, middle() + SPLIT // 2, +1)
     for strap in sorted(nstraps + pstraps, key=lambda s: s.x2 - s.x1):
         block.drop(strap)
     block.tracks(LOW["trim"] + MIDDLE["trim"] + HIGH["trim"])
@@ -835,31 +846,29 @@ BLOCK_GAP = 3000
 
 def build_pump(name, devices, nmos, pmos, caps, resistor, trim, swap):
     """A pump: the trim cell at its left, rows of its own, capacitors and the
-    filter resistor where caps and resistor put them (x over the rows' left
-    edge, y over the channel's edge on their side)."""
+    filter resistor where caps and resistor put them."""
     block = Block(name, slot_table("pump", swap))
     check_counts(devices, [nmos, pmos])
     links = ["en_b", "nt", "p1"]
     block.place(trim, 0, {net: net for net in TRIM_PORTS})
     x0 = (trim.width + BLOCK_GAP) // PITCH * PITCH
-    nstraps, nx, nbottom = rows(block, "n", nmos, devices, x0, CHANNEL_Y - CHANNEL_GAP, -1)
-    pstraps, px, ptop = rows(block, "p", pmos, devices, x0, channel_top() + CHANNEL_GAP, +1)
+    nstraps, nx, nbottom = rows(block, "n", nmos, devices, x0, middle() - SPLIT // 2, -1)
+    pstraps, px, ptop = rows(block, "p", pmos, devices, x0, middle() + SPLIT // 2, +1)
     straps = nstraps + pstraps
-    for cap, dx, dy in caps:
+    right = max(nx, px)
+    for cap, x, y, side in caps:
         _, w, top, bottom = devices[cap]
-        side = -1 if dy > 0 else +1
-        y = channel_top() + dy if dy > 0 else CHANNEL_Y + dy - nm(w)
-        straps += draw_cap(block.cell, w, x0 + dx, y, (top, bottom), side)
-    if resistor:
-        res, dx, dy, segments = resistor
-        _, w, l, a, b = devices[res]
-        straps += draw_resistor(block.cell, w, l, segments, x0 + dx, CHANNEL_Y + dy, (a, b))
+        straps += draw_cap(block.cell, w, x, y, (top, bottom), side)
+        right = max(right, x + nm(w))
+    res, x, y, segments = resistor
+    _, w, l, a, b = devices[res]
+    straps += draw_resistor(block.cell, w, l, segments, x, y, (a, b))
     for strap in sorted(straps, key=lambda s: s.x2 - s.x1):
         block.drop(strap)
     inner = LOW["pump"] + MIDDLE["pump"] + HIGH["pump"] + links
     block.tracks(inner)
     block.ports = {net: block.reach.get(net, []) for net in PUMP_PORTS}
-    block.width = max(nx, px, *(x0 + dx + nm(devices[c][1]) for c, dx, _ in caps))
+    block.width = right
     return block
 
 
@@ -926,12 +935,13 @@ def main():
     layout.write(out)
 
 
-# capacitors (device, x, y) and resistor (device, x, y, segments): y > 0 above
-# the channel, y < 0 below it (to the top edge)
-PROP_CAPS = [("xcrep", 0, 36000), ("xcdum", 76000, 36000), ("xclp", 0, -36000)]
-PROP_RESISTOR = ("xrlp", 24000, -60000, 8)
-INT_CAPS = [("xcrep", 0, 30000), ("xcdum", 30000, 30000), ("xclp", 56000, 30000)]
-INT_RESISTOR = ("xrlp", 4000, -50000, 8)
+# capacitors (device, x, y, side of their vias) and resistor (device, x, y,
+# segments), at the lower left of the MIM and of the resistor body; the
+# capacitors lie over the trim cells and the rows
+PROP_CAPS = [("xcrep", 4600, -27500, -1), ("xcdum", 86000, -19000, -1), ("xclp", 170000, -18500, -1)]
+PROP_RESISTOR = ("xrlp", 88000, -29500, 20)
+INT_CAPS = [("xcrep", 5000, -27000, -1), ("xcdum", 35000, -27000, -1), ("xclp", 60000, -27000, -1)]
+INT_RESISTOR = ("xrlp", 88000, -16700, 20)
 
 
 if __name__ == "__main__":
