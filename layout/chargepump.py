@@ -377,12 +377,11 @@ class Columns:
                 return False
         return True
 
-    def take(self, net, x1, x2, y1, y2):
+    def take(self, net, x1, x2, y1, y2, target):
         first = -(-(x1 + PAD // 2) // PITCH)
         last = (x2 - PAD // 2) // PITCH
-        middle = (x1 + x2) / 2 / PITCH
         shared = lambda c: not any(other == net for _, _, other in self.used.get(c, []))
-        candidates = sorted(range(first, last + 1), key=lambda c: (shared(c), abs(c - middle)))
+        candidates = sorted(range(first, last + 1), key=lambda c: (shared(c), abs(c * PITCH - target)))
         for column in candidates:
             if self.free(column, net, y1, y2):
                 self.used.setdefault(column, []).append((y1, y2, net))
@@ -403,11 +402,21 @@ class Block:
     def track_y(self, net):
         return CHANNEL_Y + self.slots[net] * PITCH + PITCH // 2
 
-    def drop(self, strap):
+    def drops(self, straps):
+        """Drops every strap, the narrowest choice first, each as near as it may
+        be to the middle of its net's straps so that tracks stay short."""
+        centres = {}
+        for strap in straps:
+            centres.setdefault(strap.net, []).append(sum(strap.body) // 2)
+        for strap in sorted(straps, key=lambda s: s.x2 - s.x1):
+            xs = sorted(centres[strap.net])
+            self.drop(strap, xs[len(xs) // 2])
+
+    def drop(self, strap, target):
         ty = self.track_y(strap.net)
         y1, y2 = sorted((strap.y, ty))
         y1, y2 = min(y1 - PAD // 2, y2 - 500), max(y2 + PAD // 2, y1 + 500)
-        x = self.columns.take(strap.net, strap.x1, strap.x2, y1, y2)
+        x = self.columns.take(strap.net, strap.x1, strap.x2, y1, y2, target)
         if strap.level < 3:
             a, b = strap.body
             if x - PAD // 2 < a or x + PAD // 2 > b:
@@ -833,8 +842,7 @@ def build_trim():
     check_counts(TRIM, [TRIM_NMOS, TRIM_PMOS])
     nstraps, nx, _ = rows(block, "n", TRIM_NMOS, TRIM, 0, middle() - SPLIT // 2, -1)
     pstraps, px, _ = rows(block, "p", TRIM_PMOS, TRIM, 0, middle() + SPLIT // 2, +1)
-    for strap in sorted(nstraps + pstraps, key=lambda s: s.x2 - s.x1):
-        block.drop(strap)
+    block.drops(nstraps + pstraps)
     block.tracks(LOW["trim"] + MIDDLE["trim"] + HIGH["trim"])
     block.ports = {net: block.reach.get(net, []) for net in TRIM_PORTS}
     block.width = max(nx, px)
@@ -863,8 +871,7 @@ def build_pump(name, devices, nmos, pmos, caps, resistor, trim, swap):
     res, x, y, segments = resistor
     _, w, l, a, b = devices[res]
     straps += draw_resistor(block.cell, w, l, segments, x, y, (a, b))
-    for strap in sorted(straps, key=lambda s: s.x2 - s.x1):
-        block.drop(strap)
+    block.drops(straps)
     inner = LOW["pump"] + MIDDLE["pump"] + HIGH["pump"] + links
     block.tracks(inner)
     block.ports = {net: block.reach.get(net, []) for net in PUMP_PORTS}
