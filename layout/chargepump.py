@@ -386,8 +386,7 @@ class Columns:
             if self.free(column, net, y1, y2):
                 self.used.setdefault(column, []).append((y1, y2, net))
                 return column * PITCH
-        busy = {c * PITCH: self.used.get(c) for c in range(first, last + 1)}
-        raise RuntimeError(f"no column for {net} in {x1}..{x2}, y {y1}..{y2}: {busy}")
+        return None
 
 
 class Block:
@@ -402,21 +401,39 @@ class Block:
     def track_y(self, net):
         return CHANNEL_Y + self.slots[net] * PITCH + PITCH // 2
 
-    def drops(self, straps):
+    def drops(self, straps, attempts=200):
         """Drops every strap, the narrowest choice first, each as near as it may
-        be to the middle of its net's straps so that tracks stay short."""
+        be to the middle of its net's straps so that tracks stay short. A strap
+        left without a column moves to the front and the whole set starts again."""
         centres = {}
         for strap in straps:
             centres.setdefault(strap.net, []).append(sum(strap.body) // 2)
-        for strap in sorted(straps, key=lambda s: s.x2 - s.x1):
-            xs = sorted(centres[strap.net])
-            self.drop(strap, xs[len(xs) // 2])
+        order = sorted(straps, key=lambda s: s.x2 - s.x1)
+        start = {c: list(spans) for c, spans in self.columns.used.items()}
+        for _ in range(attempts):
+            self.columns.used = {c: list(spans) for c, spans in start.items()}
+            placed = []
+            for strap in order:
+                xs = sorted(centres[strap.net])
+                x = self.columns.take(strap.net, strap.x1, strap.x2, *self.span(strap), xs[len(xs) // 2])
+                if x is None:
+                    order.remove(strap)
+                    order.insert(0, strap)
+                    break
+                placed.append((strap, x))
+            else:
+                for strap, x in placed:
+                    self.drop(strap, x)
+                return
+        raise RuntimeError(f"{self.cell.name}: no columns for every drop")
 
-    def drop(self, strap, target):
+    def span(self, strap):
+        y1, y2 = sorted((strap.y, self.track_y(strap.net)))
+        return min(y1 - PAD // 2, y2 - 500), max(y2 + PAD // 2, y1 + 500)
+
+    def drop(self, strap, x):
         ty = self.track_y(strap.net)
-        y1, y2 = sorted((strap.y, ty))
-        y1, y2 = min(y1 - PAD // 2, y2 - 500), max(y2 + PAD // 2, y1 + 500)
-        x = self.columns.take(strap.net, strap.x1, strap.x2, y1, y2, target)
+        y1, y2 = self.span(strap)
         if strap.level < 3:
             a, b = strap.body
             if x - PAD // 2 < a or x + PAD // 2 > b:
@@ -599,10 +616,12 @@ TRIM_PORTS = ["ibias", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5",
 TRIM_NMOS = [
     [("xnin", 1), ("xn0off", 1), ("xsa0", 1), ("xsa1", 1), ("xsa2", 1),
      ("xsa3a", 1), ("xsa3b", 1), ("xsb0", 1), ("xsb1", 1), ("xsb2", 1), ("xsb3", 1)],
-] + spread([("xn0c", 109), ("xca0", 53), ("xca1", 53), ("xca2", 22), ("xca3", 22)], 4) \
-  + spread([("xn0", 109), ("xna0", 53), ("xna1", 53), ("xna2", 22), ("xna3", 22)], 6, "dummy:0.5:1")
-TRIM_PMOS = [[("xspd1", 1), ("xp1off", 1)]] + spread(
-    [("xpd0", 37), ("xpb0", 44), ("xpd1", 7), ("xpb1", 1), ("xpb2", 2), ("xpb3", 4)], 2, "dummy:1:1")
+] + spread([("xn0c", 109), ("xca0", 53), ("xca1", 53), ("xca2", 22), ("xca3", 22)], 5) \
+  + spread([("xn0", 109), ("xna0", 53), ("xna1", 53), ("xna2", 22), ("xna3", 22)], 8, "dummy:0.5:1")
+TRIM_PMOS = [[("xspd1", 1), ("xp1off", 1)]] + spread([("xpd0", 37), ("xpb0", 44)], 3, "dummy:1:1")
+TRIM_PMOS[2][3:3] = [("xpd1", 7), ("xpb1", 1), ("xpb2", 2), ("xpb3", 4)]
+# the trim's rows split above the channel's middle, level with the pumps' rows
+TRIM_SPLIT = 26000
 
 
 # chargepump_prop, as chargepump_trim; a finger width and count may differ from
@@ -840,8 +859,8 @@ def middle():
 def build_trim():
     block = Block("chargepump_trim", slot_table("trim"))
     check_counts(TRIM, [TRIM_NMOS, TRIM_PMOS])
-    nstraps, nx, _ = rows(block, "n", TRIM_NMOS, TRIM, 0, middle() - SPLIT // 2, -1)
-    pstraps, px, _ = rows(block, "p", TRIM_PMOS, TRIM, 0, middle() + SPLIT // 2, +1)
+    nstraps, nx, _ = rows(block, "n", TRIM_NMOS, TRIM, 0, TRIM_SPLIT - SPLIT // 2, -1)
+    pstraps, px, _ = rows(block, "p", TRIM_PMOS, TRIM, 0, TRIM_SPLIT + SPLIT // 2, +1)
     block.drops(nstraps + pstraps)
     block.tracks(LOW["trim"] + MIDDLE["trim"] + HIGH["trim"])
     block.ports = {net: block.reach.get(net, []) for net in TRIM_PORTS}
@@ -945,9 +964,9 @@ def main():
 # capacitors (device, x, y, side of their vias) and resistor (device, x, y,
 # segments), at the lower left of the MIM and of the resistor body; the
 # capacitors lie over the trim cells and the rows
-PROP_CAPS = [("xcrep", 4600, -27500, -1), ("xcdum", 86000, -19000, -1), ("xclp", 170000, -18500, -1)]
-PROP_RESISTOR = ("xrlp", 88000, -29500, 20)
-INT_CAPS = [("xcrep", 5000, -27000, -1), ("xcdum", 35000, -27000, -1), ("xclp", 60000, -27000, -1)]
+PROP_CAPS = [("xcrep", 1000, -27500, -1), ("xcdum", 77000, -19000, -1), ("xclp", 142000, -18500, -1)]
+PROP_RESISTOR = ("xrlp", 75000, -29500, 20)
+INT_CAPS = [("xcrep", 2000, -21000, -1), ("xcdum", 31000, -21000, -1), ("xclp", 56000, -21000, -1)]
 INT_RESISTOR = ("xrlp", 88000, -16700, 20)
 
 
