@@ -150,10 +150,11 @@ def widen(cell, straps, width):
             band = metal & pya.Region(pya.Box(-10 ** 6, strap.y - 400, width + 10 ** 6, strap.y + 400))
             body = pya.Region(pya.Box(strap.x1, strap.y - STRAP // 2, strap.x2, strap.y + STRAP // 2))
             others = [p.bbox() for p in band.not_interacting(body).each()]
+            # a neighbour may reach out as well, so each takes half of the gap
             left = [b.right for b in others if b.right <= strap.x1]
             right = [b.left for b in others if b.left >= strap.x2]
-            strap.x1 = min(strap.x1, max(left, default=0) + 300 if left else 0)
-            strap.x2 = max(strap.x2, min(right) - 300 if right else width)
+            strap.x1 = min(strap.x1, (max(left) + strap.x1) // 2 + 150 if left else 0)
+            strap.x2 = max(strap.x2, (min(right) + strap.x2) // 2 - 150 if right else width)
 
 
 class Slice:
@@ -553,7 +554,7 @@ def draw_cap(cell, w, x, y, nets, away):
             Strap(nets[1], 5, edge + away * 300, x - 300, x + size + 300, away)]
 
 
-RES_PITCH = 2000
+RES_PITCH = 1400
 
 
 def draw_resistor(cell, w, l, segments, x, y, nets):
@@ -569,7 +570,7 @@ def draw_resistor(cell, w, l, segments, x, y, nets):
         box(cell, "metal1", x + i * RES_PITCH + 20, end, x + (i + 1) * RES_PITCH + 480, end + 260)
     straps = []
     for net, sx, left in ((nets[0], x, True), (nets[1], x + (segments - 1) * RES_PITCH, False)):
-        x1, x2 = (sx - 2600, sx + 480) if left else (sx + 20, sx + 3100)
+        x1, x2 = (sx - 1500, sx + 480) if left else (sx + 20, sx + 2000)
         box(cell, "metal1", x1, y - 430, x2, y - 130)
         straps.append(Strap(net, 1, y - 280, x1, x2, -1))
     return straps
@@ -690,6 +691,8 @@ PROP = {
 # rows from the channel outwards: steering switches with their replica switch
 # in the middle, cascodes, the mirrors of nt with the output sink and its
 # replica in common centroid, then the matched pairs and the small switches
+PROP_NT = centroid([("xndn", 16), ("xnrep", 2), ("xnt", 2), ("xfix", 2), ("xptbl", 1), ("xent", 1),
+                    ("xbnt", 3)], 2, "dummy:8:1")
 PROP_NMOS = [
     [("xeninvn", 1), ("xntoff", 1), ("xnd1off", 1), ("xnd2off", 1), ("xnaoff", 1)]
     + centroid([("xsdo", 8), ("xsdd", 8), ("xsrn", 1)], 2, "dummy:1:0.13")
@@ -699,8 +702,7 @@ PROP_NMOS = [
      ("dummy:8:1", 1), ("xncs", 1), ("xnd1", 1), ("xnd1o", 1), ("xnd2o", 1), ("xnd2", 1),
      ("dummy:8:1", 1), ("dummy:4:0.5", 1), ("xna", 1), ("xnao", 2), ("xna", 1), ("xnao", 1),
      ("xna", 1), ("dummy:4:0.5", 1)],
-    centroid([("xndn", 32), ("xnrep", 4), ("xnt", 4), ("xfix", 4), ("xptbl", 2), ("xent", 2),
-              ("xbnt", 6)], 2, "dummy:8:1"),
+    PROP_NT, PROP_NT,
 ]
 PROP_PMOS = [
     [("xeninvp", 1), ("xptboff", 1), ("xpgoff", 1), ("xpmoff", 1), ("xpaoff", 1), ("xpbc", 11)]
@@ -780,25 +782,27 @@ INT = {
     "xlupb":   ("p", 2.5, 0.13, 7, "vdd", "up_b", "vdd"),
 }
 
+INT_NT = [centroid([("xndn", 8), ("xnrep", 1), ("xnt", 1), ("xfix", 1), ("xptbl", 1), ("xbnt", 2)],
+                   2, "dummy:2:1"),
+          centroid([("xndn", 8), ("xnrep", 1), ("xnt", 1), ("xfix", 1), ("xent", 1), ("xbnt", 1)],
+                   2, "dummy:2:1")]
 INT_NMOS = [
     [("xeninvn", 1), ("xntoff", 1), ("xnd1off", 1), ("xnd2off", 1), ("xnaoff", 1),
      ("dummy:0.5:0.13", 1), ("xsdo", 1), ("xsdd", 1), ("xsrn", 1), ("xsdd", 1), ("xsdo", 1),
      ("dummy:0.5:0.13", 1), ("xldn", 7), ("xldnb", 7)],
     centroid([("xndc", 8), ("xnrepc", 1), ("xfixc", 1)], 2, "dummy:4:0.26") + [("xncc", 1)]
     + [("dummy:1:0.5", 1), ("xen1", 1), ("xen2", 2), ("xen1", 1), ("dummy:1:0.5", 1),
-       ("dummy:1:0.26", 1), ("xbn1", 1), ("xbn2", 2), ("xbn1", 1), ("dummy:1:0.26", 1),
-       ("dummy:1:1", 1), ("xncs", 1), ("xnd1", 1), ("xnd1o", 1), ("xnd2o", 1), ("xnd2", 1),
-       ("dummy:1:1", 1), ("dummy:0.75:0.5", 1), ("xna", 1), ("xnao", 2), ("xna", 1),
-       ("dummy:0.75:0.5", 1)],
-    centroid([("xndn", 16), ("xnrep", 2), ("xnt", 2), ("xfix", 2), ("xptbl", 1), ("xent", 1),
-              ("xbnt", 3)], 2, "dummy:2:1"),
-]
+       ("dummy:1:0.26", 1), ("xbn1", 1), ("xbn2", 2), ("xbn1", 1), ("dummy:1:0.26", 1)],
+    [("dummy:1:1", 1), ("xncs", 1), ("xnd1", 1), ("xnd1o", 1), ("xnd2o", 1), ("xnd2", 1),
+     ("dummy:1:1", 1), ("dummy:0.75:0.5", 1), ("xna", 1), ("xnao", 2), ("xna", 1),
+     ("dummy:0.75:0.5", 1)],
+] + INT_NT
 INT_PMOS = [
     [("xeninvp", 1), ("xptboff", 1), ("xpgoff", 1), ("xpmoff", 1), ("xpaoff", 1), ("xpbc", 11),
      ("dummy:1.25:0.13", 1), ("xsuo", 1), ("xsud", 1), ("xsrp", 1), ("xsud", 1), ("xsuo", 1),
      ("dummy:1.25:0.13", 1), ("xlup", 7), ("xlupb", 7)],
-    centroid([("xpup", 8), ("xprep", 1), ("xapd", 1)], 2, "dummy:6:1")
-    + centroid([("xptb", 1), ("xept", 1), ("xbpt", 3)], 1, "dummy:2:1")
+    centroid([("xpup", 8), ("xprep", 1), ("xapd", 1)], 2, "dummy:6:1"),
+    centroid([("xptb", 1), ("xept", 1), ("xbpt", 3)], 1, "dummy:2:1")
     + [("xpm", 1), ("xpmo", 2), ("xpm", 1), ("dummy:1:1", 1)],
     [("dummy:1:0.5", 1), ("xep1", 1), ("xep2", 2), ("xep1", 1), ("dummy:1:0.5", 1),
      ("dummy:1:0.26", 1), ("xbp1", 1), ("xbp2", 2), ("xbp1", 1), ("dummy:1:0.26", 1),
@@ -965,9 +969,9 @@ def main():
 # segments), at the lower left of the MIM and of the resistor body; the
 # capacitors lie over the trim cells and the rows
 PROP_CAPS = [("xcrep", 1000, -27500, -1), ("xcdum", 77000, -19000, -1), ("xclp", 142000, -18500, -1)]
-PROP_RESISTOR = ("xrlp", 75000, -29500, 20)
+PROP_RESISTOR = ("xrlp", 132000, -28000, 16)
 INT_CAPS = [("xcrep", 2000, -21000, -1), ("xcdum", 31000, -21000, -1), ("xclp", 56000, -21000, -1)]
-INT_RESISTOR = ("xrlp", 88000, -16700, 20)
+INT_RESISTOR = ("xrlp", 74000, -25000, 20)
 
 
 if __name__ == "__main__":
