@@ -557,22 +557,25 @@ def draw_cap(cell, w, x, y, nets, away):
 RES_PITCH = 1400
 
 
-def draw_resistor(cell, w, l, segments, x, y, nets):
-    """An rhigh of segments in series, standing side by side from x with their
-    bodies from y up; returns straps on Metal1 at both ends, both at the bottom."""
+def draw_resistor(cell, model, w, l, segments, x, y, nets):
+    """A kit resistor of segments in series, standing side by side from x with
+    their bodies from y up; returns straps on Metal1 at both ends, both at the
+    bottom. Series pieces are merged by LVS."""
     length = nm(l) // segments // 10 * 10
     assert length * segments == nm(l) and segments % 2 == 0
-    res = pcell("rhigh", w=um(w), l=um(length / 1000), b=0, ps="0.18u")
+    res = pcell(model, w=um(w), l=um(length / 1000), b=0, ps="0.18u")
+    (px1, low1, px2, low2), (_, high1, _, high2) = shapes_of(res, "metal1")[:2]
+    pitch = max(RES_PITCH, nm(w) + 900)
     for i in range(segments):
-        cell.insert(pya.CellInstArray(res.cell_index(), pya.Trans(x + i * RES_PITCH, y)))
+        cell.insert(pya.CellInstArray(res.cell_index(), pya.Trans(x + i * pitch, y)))
     for i in range(segments - 1):
-        end = y + length + 150 if i % 2 == 0 else y - 410
-        box(cell, "metal1", x + i * RES_PITCH + 20, end, x + (i + 1) * RES_PITCH + 480, end + 260)
+        y1, y2 = (high1, high2) if i % 2 == 0 else (low1, low2)
+        box(cell, "metal1", x + i * pitch + px1, y + y1, x + (i + 1) * pitch + px2, y + y2)
     straps = []
-    for net, sx, left in ((nets[0], x, True), (nets[1], x + (segments - 1) * RES_PITCH, False)):
-        x1, x2 = (sx - 1500, sx + 480) if left else (sx + 20, sx + 2000)
-        box(cell, "metal1", x1, y - 430, x2, y - 130)
-        straps.append(Strap(net, 1, y - 280, x1, x2, -1))
+    for net, sx, left in ((nets[0], x, True), (nets[1], x + (segments - 1) * pitch, False)):
+        x1, x2 = (sx - 1500, sx + px2) if left else (sx + px1, sx + px2 + 1500)
+        box(cell, "metal1", x1, y + low1 - 20, x2, y + low2 + 20)
+        straps.append(Strap(net, 1, y + (low1 + low2) // 2, x1, x2, -1))
     return straps
 
 
@@ -648,7 +651,7 @@ PROP = {
     "xnrepc":  ("n", 4.0, 0.13, 1, "nrep", "ncb", "nrepb"),
     "xnrep":   ("n", 8.0, 1.0, 4, "nrepb", "nt", "vss"),
     "xcrep":   ("c", 73.0, "rep", "vss"),
-    "xrlp":    ("r", 0.5, 184.0, "out", "outlp"),
+    "xrlp":    ("r", "rhigh", 0.5, 184.0, "out", "outlp"),
     "xclp":    ("c", 18.3, "outlp", "vss"),
     "xapd":    ("p", 6.0, 0.5, 2, "pg", "pg", "vdd"),
     "xfixc":   ("n", 4.0, 0.13, 1, "pg", "ncb", "fixb"),
@@ -738,7 +741,7 @@ INT = {
     "xnrepc":  ("n", 4.0, 0.26, 1, "nrep", "ncb", "nrepb"),
     "xnrep":   ("n", 2.0, 1.0, 2, "nrepb", "nt", "vss"),
     "xcrep":   ("c", 26.0, "rep", "vss"),
-    "xrlp":    ("r", 0.5, 184.0, "out", "outlp"),
+    "xrlp":    ("r", "rhigh", 0.5, 184.0, "out", "outlp"),
     "xclp":    ("c", 18.3, "outlp", "vss"),
     "xapd":    ("p", 6.0, 1.0, 1, "pg", "pg", "vdd"),
     "xfixc":   ("n", 4.0, 0.26, 1, "pg", "ncb", "fixb"),
@@ -875,9 +878,9 @@ def build_trim():
 BLOCK_GAP = 3000
 
 
-def build_pump(name, devices, nmos, pmos, caps, resistor, trim, swap):
-    """A pump: the trim cell at its left, rows of its own, capacitors and the
-    filter resistor where caps and resistor put them."""
+def build_pump(name, devices, nmos, pmos, caps, resistors, trim, swap):
+    """A pump: the trim cell at its left, rows of its own, capacitors and
+    resistors where caps and resistors put them."""
     block = Block(name, slot_table("pump", swap))
     check_counts(devices, [nmos, pmos])
     links = ["en_b", "nt", "p1"]
@@ -891,9 +894,9 @@ def build_pump(name, devices, nmos, pmos, caps, resistor, trim, swap):
         _, w, top, bottom = devices[cap]
         straps += draw_cap(block.cell, w, x, y, (top, bottom), side)
         right = max(right, x + nm(w))
-    res, x, y, segments = resistor
-    _, w, l, a, b = devices[res]
-    straps += draw_resistor(block.cell, w, l, segments, x, y, (a, b))
+    for res, x, y, segments in resistors:
+        _, model, w, l, a, b = devices[res]
+        straps += draw_resistor(block.cell, model, w, l, segments, x, y, (a, b))
     block.drops(straps)
     inner = LOW["pump"] + MIDDLE["pump"] + HIGH["pump"] + links
     block.tracks(inner)
@@ -926,8 +929,8 @@ def pump_nets(tag, out, swap):
 
 
 def build_top(trim):
-    prop = build_pump("chargepump_prop", PROP, PROP_NMOS, PROP_PMOS, PROP_CAPS, PROP_RESISTOR, trim, False)
-    pump = build_pump("chargepump_int", INT, INT_NMOS, INT_PMOS, INT_CAPS, INT_RESISTOR, trim, True)
+    prop = build_pump("chargepump_prop", PROP, PROP_NMOS, PROP_PMOS, PROP_CAPS, PROP_RESISTORS, trim, False)
+    pump = build_pump("chargepump_int", INT, INT_NMOS, INT_PMOS, INT_CAPS, INT_RESISTORS, trim, True)
     top = Block("chargepump", {})
     for block, x, nets in ((prop, 0, pump_nets("p", "iprop", False)),
                            (pump, (prop.width + BLOCK_GAP) // PITCH * PITCH, pump_nets("i", "iint", True))):
@@ -956,8 +959,8 @@ def main():
         trim.cell.name = "chargepump_trim_core"
         check.cell.name = "chargepump_trim"
     else:
-        tables = {"chargepump_prop": (PROP, PROP_NMOS, PROP_PMOS, PROP_CAPS, PROP_RESISTOR),
-                  "chargepump_int": (INT, INT_NMOS, INT_PMOS, INT_CAPS, INT_RESISTOR)}
+        tables = {"chargepump_prop": (PROP, PROP_NMOS, PROP_PMOS, PROP_CAPS, PROP_RESISTORS),
+                  "chargepump_int": (INT, INT_NMOS, INT_PMOS, INT_CAPS, INT_RESISTORS)}
         pump = build_pump(which, *tables[which], trim, False)
         check = standalone(pump, PUMP_PORTS, which)
         pump.cell.name = which + "_core"
@@ -969,9 +972,9 @@ def main():
 # segments), at the lower left of the MIM and of the resistor body; the
 # capacitors lie over the trim cells and the rows
 PROP_CAPS = [("xcrep", 1000, -27500, -1), ("xcdum", 77000, -19000, -1), ("xclp", 142000, -18500, -1)]
-PROP_RESISTOR = ("xrlp", 132000, -28000, 16)
+PROP_RESISTORS = [("xrlp", 132000, -28000, 16)]
 INT_CAPS = [("xcrep", 2000, -21000, -1), ("xcdum", 31000, -21000, -1), ("xclp", 56000, -21000, -1)]
-INT_RESISTOR = ("xrlp", 74000, -25000, 20)
+INT_RESISTORS = [("xrlp", 74000, -25000, 20)]
 
 
 if __name__ == "__main__":
