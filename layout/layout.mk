@@ -13,3 +13,8 @@ $(BUILD)/gds/chargepump.gds: layout/chargepump.py
 
 doc/chargepump_layout.png: $(BUILD)/gds/chargepump.gds layout/plot_layout.py
 	KLAYOUT_PATH=$(PDK_KLAYOUT) $(KLAYOUT_PYTHON) layout/plot_layout.py $< $@ 900
+
+.PHONY: layout-test
+test: layout-test
+layout-test:
+	python3 layout/netcap_test.py
