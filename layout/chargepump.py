@@ -824,7 +824,7 @@ LOW = {
 }
 MIDDLE = {
     "trim": ["db0", "db1", "db2", "db3"],
-    "pump": ["ncb", "ptb", "pg", "pm", "nd1", "nd2", "pa", "na", "rep", "dummy", "outlp"],
+    "pump": ["pm", "ncb", "pg", "ptb", "nd1", "nd2", "pa", "na", "rep", "dummy", "outlp"],
 }
 HIGH = {
     "trim": ["dp1"],
