@@ -420,13 +420,15 @@ class Block:
                 if x is None:
                     order.remove(strap)
                     order.insert(0, strap)
+                    failed = strap
                     break
                 placed.append((strap, x))
             else:
                 for strap, x in placed:
                     self.drop(strap, x)
                 return
-        raise RuntimeError(f"{self.cell.name}: no columns for every drop")
+        raise RuntimeError(f"{self.cell.name}: no column for {failed.net} at "
+                           f"{failed.x1 / 1000}..{failed.x2 / 1000}, {failed.y / 1000} um")
 
     def span(self, strap):
         y1, y2 = sorted((strap.y, self.track_y(strap.net)))
@@ -542,16 +544,28 @@ def centroid(devices, unit, dummy=None):
 
 # passives
 
-def draw_cap(cell, w, x, y, nets, away):
-    """A cap_cmim with its MIM's lower left at x, y; its terminals drop towards
-    away (-1 down, +1 up). nets: top plate, bottom plate."""
-    cap = pcell("cmim", w=um(w), l=um(w))
-    cell.insert(pya.CellInstArray(cap.cell_index(), pya.Trans(x, y)))
-    size = nm(w)
-    edge = y if away < 0 else y + size
-    assert not CHANNEL_Y - 3000 < edge < channel_top() + 3000, "a capacitor's vias in the channel"
-    return [Strap(nets[0], 6, edge + away * 2300, x + 1000, x + size - 1000, -away),
-            Strap(nets[1], 5, edge + away * 300, x - 300, x + size + 300, away)]
+MIM_MOST = 5625e6  # nm2, the kit's largest MIM device (MIM.g)
+MIM_GAP = 2500
+
+
+def draw_cap(cell, w, l, x, y, nets, away):
+    """A cap_cmim of w by l with its MIM's lower left at x, y, cut into as many
+    equal pieces side by side as MIM.g asks (LVS adds their areas); the
+    terminals drop towards away (-1 down, +1 up). nets: top plate, bottom plate.
+    Returns the straps and the drawn width."""
+    pieces = int(-(-nm(w) * nm(l) // MIM_MOST))
+    width = nm(w) // pieces // 10 * 10
+    assert width * pieces == nm(w), "capacitor not cut evenly"
+    cap = pcell("cmim", w=um(width / 1000), l=um(l))
+    straps = []
+    for i in range(pieces):
+        px = x + i * (width + MIM_GAP)
+        cell.insert(pya.CellInstArray(cap.cell_index(), pya.Trans(px, y)))
+        edge = y if away < 0 else y + nm(l)
+        assert not CHANNEL_Y - 3000 < edge < channel_top() + 3000, "a capacitor's vias in the channel"
+        straps += [Strap(nets[0], 6, edge + away * 2300, px + 1000, px + width - 1000, -away),
+                   Strap(nets[1], 5, edge + away * 300, px - 300, px + width + 300, away)]
+    return straps, pieces * width + (pieces - 1) * MIM_GAP
 
 
 RES_PITCH = 1400
@@ -620,47 +634,47 @@ TRIM_PORTS = ["ibias", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5",
 TRIM_NMOS = [
     [("xnin", 1), ("xn0off", 1), ("xsa0", 1), ("xsa1", 1), ("xsa2", 1),
      ("xsa3a", 1), ("xsa3b", 1), ("xsb0", 1), ("xsb1", 1), ("xsb2", 1), ("xsb3", 1)],
-] + spread([("xn0c", 109), ("xca0", 53), ("xca1", 53), ("xca2", 22), ("xca3", 22)], 5) \
-  + spread([("xn0", 109), ("xna0", 53), ("xna1", 53), ("xna2", 22), ("xna3", 22)], 8, "dummy:0.5:1")
-TRIM_PMOS = [[("xspd1", 1), ("xp1off", 1)]] + spread([("xpd0", 37), ("xpb0", 44)], 3, "dummy:1:1")
-TRIM_PMOS[2][3:3] = [("xpd1", 7), ("xpb1", 1), ("xpb2", 2), ("xpb3", 4)]
+] + spread([("xn0c", 109), ("xca0", 53), ("xca1", 53), ("xca2", 22), ("xca3", 22)], 6) \
+  + spread([("xn0", 109), ("xna0", 53), ("xna1", 53), ("xna2", 22), ("xna3", 22)], 10, "dummy:0.5:1")
+TRIM_PMOS = [[("xspd1", 1), ("xp1off", 1), ("dummy:1:1", 1), ("xpd1", 7), ("xpb1", 1), ("xpb2", 2),
+              ("xpb3", 4), ("dummy:1:1", 1)]] + spread([("xpd0", 37), ("xpb0", 44)], 4, "dummy:1:1")
 # the trim's rows split above the channel's middle, level with the pumps' rows
-TRIM_SPLIT = 26000
+TRIM_SPLIT = 36850
 
 
 # chargepump_prop, as chargepump_trim; a finger width and count may differ from
-# the schematic's w and ng where the total width is kept (xbn1 is 4u as 2 x 2u)
+# the schematic's w and ng where the total width is kept (xen1 is 4u as 2 x 2u)
 
 PROP = {
     "xeninvn": ("n", 0.5, 0.13, 1, "en_b", "en", "vss"),
     "xeninvp": ("p", 1.0, 0.13, 1, "en_b", "en", "vdd"),
-    "xnt":     ("n", 8.0, 1.0, 4, "nt", "nt", "vss"),
+    "xnt":     ("n", 8.0, 2.0, 4, "nt", "nt", "vss"),
     "xntoff":  ("n", 0.5, 0.13, 1, "nt", "en_b", "vss"),
     "xpbc":    ("p", 1.0, 1.0, 11, "ncb", "p1", "vdd"),
     "xncc":    ("n", 1.0, 0.13, 1, "ncb", "ncb", "ncs"),
-    "xncs":    ("n", 8.0, 1.0, 1, "ncs", "ncs", "vss"),
-    "xptbl":   ("n", 8.0, 1.0, 2, "ptb", "nt", "vss"),
-    "xptb":    ("p", 8.0, 1.0, 2, "ptb", "ptb", "vdd"),
+    "xncs":    ("n", 8.0, 2.0, 1, "ncs", "ncs", "vss"),
+    "xptbl":   ("n", 8.0, 2.0, 2, "ptb", "nt", "vss"),
+    "xptb":    ("p", 4.0, 1.0, 4, "ptb", "ptb", "vdd"),
     "xptboff": ("p", 0.5, 0.13, 1, "ptb", "en", "vdd"),
-    "xndn":    ("n", 8.0, 1.0, 32, "ndnb", "nt", "vss"),
+    "xndn":    ("n", 8.0, 2.0, 32, "ndnb", "nt", "vss"),
     "xndc":    ("n", 4.0, 0.13, 8, "ndn", "ncb", "ndnb"),
-    "xpup":    ("p", 6.0, 0.5, 16, "nup", "pg", "vdd"),
-    "xprep":   ("p", 6.0, 0.5, 2, "prep", "pg", "vdd"),
-    "xsrp":    ("p", 2.5, 0.13, 1, "prep", "en_b", "rep"),
-    "xsrn":    ("n", 1.0, 0.13, 1, "rep", "en", "nrep"),
-    "xnrepc":  ("n", 4.0, 0.13, 1, "nrep", "ncb", "nrepb"),
-    "xnrep":   ("n", 8.0, 1.0, 4, "nrepb", "nt", "vss"),
-    "xcrep":   ("c", 73.0, "rep", "vss"),
+    "xpup":    ("p", 8.0, 1.0, 24, "nup", "pg", "vdd"),
+    "xprep":   ("p", 8.0, 1.0, 24, "prep", "pg", "vdd"),
+    "xsrp":    ("p", 2.5, 0.13, 8, "prep", "en_b", "rep"),
+    "xsrn":    ("n", 1.0, 0.13, 8, "rep", "en", "nrep"),
+    "xnrepc":  ("n", 4.0, 0.13, 8, "nrep", "ncb", "nrepb"),
+    "xnrep":   ("n", 8.0, 2.0, 32, "nrepb", "nt", "vss"),
+    "xcrep":   ("c", 100.0, 100.0, "rep", "vss"),
     "xrlp":    ("r", "rhigh", 0.5, 184.0, "out", "outlp"),
-    "xclp":    ("c", 18.3, "outlp", "vss"),
-    "xapd":    ("p", 6.0, 0.5, 2, "pg", "pg", "vdd"),
+    "xclp":    ("c", 18.3, 18.3, "outlp", "vss"),
+    "xapd":    ("p", 8.0, 1.0, 3, "pg", "pg", "vdd"),
     "xfixc":   ("n", 4.0, 0.13, 1, "pg", "ncb", "fixb"),
-    "xfix":    ("n", 8.0, 1.0, 4, "fixb", "nt", "vss"),
+    "xfix":    ("n", 8.0, 2.0, 4, "fixb", "nt", "vss"),
     "xpgoff":  ("p", 1.0, 0.13, 1, "pg", "en", "vdd"),
-    "xent":    ("n", 8.0, 1.0, 2, "ent", "nt", "vss"),
-    "xen1":    ("n", 8.0, 0.5, 2, "pg", "outlp", "ent"),
-    "xen2":    ("n", 8.0, 0.5, 2, "pm", "rep", "ent"),
-    "xept":    ("p", 8.0, 1.0, 2, "ept", "ptb", "vdd"),
+    "xent":    ("n", 8.0, 2.0, 1, "ent", "nt", "vss"),
+    "xen1":    ("n", 2.0, 1.0, 2, "pg", "outlp", "ent"),
+    "xen2":    ("n", 2.0, 1.0, 2, "pm", "rep", "ent"),
+    "xept":    ("p", 4.0, 1.0, 1, "ept", "ptb", "vdd"),
     "xep1":    ("p", 8.0, 0.5, 2, "nd1", "outlp", "ept"),
     "xep2":    ("p", 8.0, 0.5, 2, "nd2", "rep", "ept"),
     "xpm":     ("p", 8.0, 1.0, 2, "pm", "pm", "vdd"),
@@ -672,85 +686,90 @@ PROP = {
     "xnd2":    ("n", 8.0, 1.0, 1, "nd2", "nd2", "vss"),
     "xnd2o":   ("n", 8.0, 1.0, 1, "pg", "nd2", "vss"),
     "xnd2off": ("n", 0.5, 0.13, 1, "nd2", "en_b", "vss"),
-    "xbnt":    ("n", 8.0, 1.0, 6, "bnt", "nt", "vss"),
+    "xbnt":    ("n", 8.0, 2.0, 6, "bnt", "nt", "vss"),
     "xbn1":    ("n", 2.0, 0.26, 2, "pa", "out", "bnt"),
     "xbn2":    ("n", 2.0, 0.26, 2, "dummy", "dummy", "bnt"),
     "xpa":     ("p", 8.0, 0.5, 3, "pa", "pa", "vdd"),
     "xpao":    ("p", 8.0, 0.5, 3, "dummy", "pa", "vdd"),
     "xpaoff":  ("p", 0.5, 0.13, 1, "pa", "en", "vdd"),
-    "xbpt":    ("p", 8.0, 1.0, 6, "bpt", "ptb", "vdd"),
+    "xbpt":    ("p", 4.0, 1.0, 12, "bpt", "ptb", "vdd"),
     "xbp1":    ("p", 2.0, 0.26, 2, "na", "out", "bpt"),
     "xbp2":    ("p", 2.0, 0.26, 2, "dummy", "dummy", "bpt"),
     "xna":     ("n", 4.0, 0.5, 3, "na", "na", "vss"),
     "xnao":    ("n", 4.0, 0.5, 3, "dummy", "na", "vss"),
     "xnaoff":  ("n", 0.5, 0.13, 1, "na", "en_b", "vss"),
-    "xcdum":   ("c", 62.0, "dummy", "vss"),
+    "xcdum":   ("c", 62.0, 62.0, "dummy", "vss"),
     "xsdo":    ("n", 1.0, 0.13, 8, "ndn", "dn", "out"),
     "xsdd":    ("n", 1.0, 0.13, 8, "ndn", "dn_b", "dummy"),
     "xsuo":    ("p", 2.5, 0.13, 8, "nup", "up_b", "out"),
     "xsud":    ("p", 2.5, 0.13, 8, "nup", "up", "dummy"),
 }
 
-# rows from the channel outwards: steering switches with their replica switch
-# in the middle, cascodes, the mirrors of nt with the output sink and its
-# replica in common centroid, then the matched pairs and the small switches
-PROP_NT = centroid([("xndn", 16), ("xnrep", 2), ("xnt", 2), ("xfix", 2), ("xptbl", 1), ("xent", 1),
-                    ("xbnt", 3)], 2, "dummy:8:1")
+# rows from the middle outwards: the steering switches with their replica
+# switches, the cascodes, the pairs and small mirrors, then the mirrors of nt
+# with the output sink and its replica in common centroid; the PMOS side has
+# the up source and its replica in common centroid over two rows
 PROP_NMOS = [
     [("xeninvn", 1), ("xntoff", 1), ("xnd1off", 1), ("xnd2off", 1), ("xnaoff", 1)]
-    + centroid([("xsdo", 8), ("xsdd", 8), ("xsrn", 1)], 2, "dummy:1:0.13")
-    + centroid([("xndc", 8), ("xnrepc", 1), ("xfixc", 1)], 2, "dummy:4:0.13") + [("xncc", 1)],
-    [("dummy:8:0.5", 1), ("xen1", 1), ("xen2", 2), ("xen1", 1), ("dummy:8:0.5", 1),
+    + centroid([("xsdo", 8), ("xsdd", 8), ("xsrn", 8)], 2, "dummy:1:0.13")
+    + centroid([("xndc", 8), ("xnrepc", 8), ("xfixc", 1)], 2, "dummy:4:0.13") + [("xncc", 1)],
+    [("dummy:2:1", 1), ("xen1", 1), ("xen2", 2), ("xen1", 1), ("dummy:2:1", 1),
      ("dummy:2:0.26", 1), ("xbn1", 1), ("xbn2", 2), ("xbn1", 1), ("dummy:2:0.26", 1),
-     ("dummy:8:1", 1), ("xncs", 1), ("xnd1", 1), ("xnd1o", 1), ("xnd2o", 1), ("xnd2", 1),
-     ("dummy:8:1", 1), ("dummy:4:0.5", 1), ("xna", 1), ("xnao", 2), ("xna", 1), ("xnao", 1),
-     ("xna", 1), ("dummy:4:0.5", 1)],
-    PROP_NT, PROP_NT,
+     ("dummy:8:1", 1), ("xnd1", 1), ("xnd1o", 1), ("xnd2o", 1), ("xnd2", 1), ("dummy:8:1", 1),
+     ("dummy:4:0.5", 1), ("xna", 1), ("xnao", 2), ("xna", 1), ("xnao", 1), ("xna", 1),
+     ("dummy:4:0.5", 1)],
+    centroid([("xndn", 11), ("xnrep", 11), ("xnt", 2), ("xfix", 2), ("xbnt", 2), ("xptbl", 1)], 2, "dummy:8:2"),
+    centroid([("xndn", 10), ("xnrep", 10), ("xnt", 1), ("xfix", 1), ("xbnt", 2), ("xent", 1), ("xncs", 1)],
+             2, "dummy:8:2"),
+    centroid([("xndn", 11), ("xnrep", 11), ("xnt", 1), ("xfix", 1), ("xbnt", 2), ("xptbl", 1)], 2, "dummy:8:2"),
 ]
 PROP_PMOS = [
     [("xeninvp", 1), ("xptboff", 1), ("xpgoff", 1), ("xpmoff", 1), ("xpaoff", 1), ("xpbc", 11)]
-    + centroid([("xsuo", 8), ("xsud", 8), ("xsrp", 1)], 2, "dummy:2.5:0.13"),
-    centroid([("xpup", 16), ("xprep", 2), ("xapd", 2)], 2, "dummy:6:0.5")
-    + centroid([("xptb", 2), ("xept", 2), ("xbpt", 6)], 2, "dummy:8:1")
-    + [("xpm", 1), ("xpmo", 2), ("xpm", 1), ("dummy:8:1", 1)],
-    [("dummy:8:0.5", 1), ("xep1", 1), ("xep2", 2), ("xep1", 1), ("dummy:8:0.5", 1),
-     ("dummy:2:0.26", 1), ("xbp1", 1), ("xbp2", 2), ("xbp1", 1), ("dummy:2:0.26", 1),
-     ("dummy:8:0.5", 1), ("xpa", 1), ("xpao", 2), ("xpa", 1), ("xpao", 1), ("xpa", 1),
-     ("dummy:8:0.5", 1)],
+    + centroid([("xsuo", 8), ("xsud", 8), ("xsrp", 8)], 2, "dummy:2.5:0.13")
+    + [("dummy:8:0.5", 1), ("xep1", 1), ("xep2", 2), ("xep1", 1), ("dummy:8:0.5", 1)],
+    centroid([("xpup", 12), ("xprep", 12), ("xapd", 2)], 2, "dummy:8:1"),
+    centroid([("xpup", 12), ("xprep", 12), ("xapd", 1)], 2, "dummy:8:1"),
+    centroid([("xptb", 4), ("xept", 1), ("xbpt", 12)], 2, "dummy:4:1")
+    + [("dummy:8:1", 1), ("xpm", 1), ("xpmo", 2), ("xpm", 1), ("dummy:8:1", 1)]
+    + [("dummy:2:0.26", 1), ("xbp1", 1), ("xbp2", 2), ("xbp1", 1), ("dummy:2:0.26", 1)]
+    + [("dummy:8:0.5", 1), ("xpa", 1), ("xpao", 2), ("xpa", 1), ("xpao", 1), ("xpa", 1),
+       ("dummy:8:0.5", 1)],
 ]
 
-# chargepump_int, the same circuit at one eighth; fingers of one group share a width
+
+# chargepump_int, the same circuit at one eighth but for the sinks and the
+# followers; fingers of one group share a width
 
 INT = {
     "xeninvn": ("n", 0.5, 0.13, 1, "en_b", "en", "vss"),
     "xeninvp": ("p", 1.0, 0.13, 1, "en_b", "en", "vdd"),
-    "xnt":     ("n", 2.0, 1.0, 2, "nt", "nt", "vss"),
+    "xnt":     ("n", 8.0, 2.0, 1, "nt", "nt", "vss"),
     "xntoff":  ("n", 0.5, 0.13, 1, "nt", "en_b", "vss"),
     "xpbc":    ("p", 1.0, 1.0, 11, "ncb", "p1", "vdd"),
     "xncc":    ("n", 1.0, 0.26, 1, "ncb", "ncb", "ncs"),
-    "xncs":    ("n", 1.0, 1.0, 1, "ncs", "ncs", "vss"),
-    "xptbl":   ("n", 2.0, 1.0, 1, "ptb", "nt", "vss"),
-    "xptb":    ("p", 2.0, 1.0, 1, "ptb", "ptb", "vdd"),
+    "xncs":    ("n", 2.0, 2.0, 1, "ncs", "ncs", "vss"),
+    "xptbl":   ("n", 4.0, 2.0, 1, "ptb", "nt", "vss"),
+    "xptb":    ("p", 1.0, 1.0, 2, "ptb", "ptb", "vdd"),
     "xptboff": ("p", 0.5, 0.13, 1, "ptb", "en", "vdd"),
-    "xndn":    ("n", 2.0, 1.0, 16, "ndnb", "nt", "vss"),
+    "xndn":    ("n", 8.0, 2.0, 8, "ndnb", "nt", "vss"),
     "xndc":    ("n", 4.0, 0.26, 8, "ndn", "ncb", "ndnb"),
     "xpup":    ("p", 6.0, 1.0, 8, "nup", "pg", "vdd"),
-    "xprep":   ("p", 6.0, 1.0, 1, "prep", "pg", "vdd"),
-    "xsrp":    ("p", 0.31, 0.13, 1, "prep", "en_b", "rep"),
-    "xsrn":    ("n", 0.15, 0.13, 1, "rep", "en", "nrep"),
-    "xnrepc":  ("n", 4.0, 0.26, 1, "nrep", "ncb", "nrepb"),
-    "xnrep":   ("n", 2.0, 1.0, 2, "nrepb", "nt", "vss"),
-    "xcrep":   ("c", 26.0, "rep", "vss"),
+    "xprep":   ("p", 6.0, 1.0, 8, "prep", "pg", "vdd"),
+    "xsrp":    ("p", 1.25, 0.13, 2, "prep", "en_b", "rep"),
+    "xsrn":    ("n", 0.5, 0.13, 2, "rep", "en", "nrep"),
+    "xnrepc":  ("n", 4.0, 0.26, 8, "nrep", "ncb", "nrepb"),
+    "xnrep":   ("n", 8.0, 2.0, 8, "nrepb", "nt", "vss"),
+    "xcrep":   ("c", 52.0, 52.0, "rep", "vss"),
     "xrlp":    ("r", "rhigh", 0.5, 184.0, "out", "outlp"),
-    "xclp":    ("c", 18.3, "outlp", "vss"),
+    "xclp":    ("c", 18.3, 18.3, "outlp", "vss"),
     "xapd":    ("p", 6.0, 1.0, 1, "pg", "pg", "vdd"),
     "xfixc":   ("n", 4.0, 0.26, 1, "pg", "ncb", "fixb"),
-    "xfix":    ("n", 2.0, 1.0, 2, "fixb", "nt", "vss"),
+    "xfix":    ("n", 8.0, 2.0, 1, "fixb", "nt", "vss"),
     "xpgoff":  ("p", 1.0, 0.13, 1, "pg", "en", "vdd"),
-    "xent":    ("n", 2.0, 1.0, 1, "ent", "nt", "vss"),
+    "xent":    ("n", 2.0, 2.0, 1, "ent", "nt", "vss"),
     "xen1":    ("n", 1.0, 0.5, 2, "pg", "outlp", "ent"),
     "xen2":    ("n", 1.0, 0.5, 2, "pm", "rep", "ent"),
-    "xept":    ("p", 2.0, 1.0, 1, "ept", "ptb", "vdd"),
+    "xept":    ("p", 1.0, 1.0, 1, "ept", "ptb", "vdd"),
     "xep1":    ("p", 1.0, 0.5, 2, "nd1", "outlp", "ept"),
     "xep2":    ("p", 1.0, 0.5, 2, "nd2", "rep", "ept"),
     "xpm":     ("p", 1.0, 1.0, 2, "pm", "pm", "vdd"),
@@ -762,19 +781,19 @@ INT = {
     "xnd2":    ("n", 1.0, 1.0, 1, "nd2", "nd2", "vss"),
     "xnd2o":   ("n", 1.0, 1.0, 1, "pg", "nd2", "vss"),
     "xnd2off": ("n", 0.5, 0.13, 1, "nd2", "en_b", "vss"),
-    "xbnt":    ("n", 2.0, 1.0, 3, "bnt", "nt", "vss"),
-    "xbn1":    ("n", 1.0, 0.26, 2, "pa", "out", "bnt"),
-    "xbn2":    ("n", 1.0, 0.26, 2, "dummy", "dummy", "bnt"),
-    "xpa":     ("p", 1.0, 0.5, 3, "pa", "pa", "vdd"),
-    "xpao":    ("p", 1.0, 0.5, 3, "dummy", "pa", "vdd"),
+    "xbnt":    ("n", 6.0, 2.0, 2, "bnt", "nt", "vss"),
+    "xbn1":    ("n", 4.0, 1.0, 2, "pa", "out", "bnt"),
+    "xbn2":    ("n", 4.0, 1.0, 2, "dummy", "dummy", "bnt"),
+    "xpa":     ("p", 3.0, 1.0, 2, "pa", "pa", "vdd"),
+    "xpao":    ("p", 3.0, 1.0, 2, "dummy", "pa", "vdd"),
     "xpaoff":  ("p", 0.5, 0.13, 1, "pa", "en", "vdd"),
-    "xbpt":    ("p", 2.0, 1.0, 3, "bpt", "ptb", "vdd"),
-    "xbp1":    ("p", 1.0, 0.26, 2, "na", "out", "bpt"),
-    "xbp2":    ("p", 1.0, 0.26, 2, "dummy", "dummy", "bpt"),
-    "xna":     ("n", 0.75, 0.5, 2, "na", "na", "vss"),
-    "xnao":    ("n", 0.75, 0.5, 2, "dummy", "na", "vss"),
+    "xbpt":    ("p", 1.0, 1.0, 6, "bpt", "ptb", "vdd"),
+    "xbp1":    ("p", 4.0, 1.0, 2, "na", "out", "bpt"),
+    "xbp2":    ("p", 4.0, 1.0, 2, "dummy", "dummy", "bpt"),
+    "xna":     ("n", 1.5, 1.0, 2, "na", "na", "vss"),
+    "xnao":    ("n", 1.5, 1.0, 2, "dummy", "na", "vss"),
     "xnaoff":  ("n", 0.5, 0.13, 1, "na", "en_b", "vss"),
-    "xcdum":   ("c", 22.0, "dummy", "vss"),
+    "xcdum":   ("c", 22.0, 22.0, "dummy", "vss"),
     "xsdo":    ("n", 0.5, 0.13, 2, "ndn", "dn", "out"),
     "xsdd":    ("n", 0.5, 0.13, 2, "ndn", "dn_b", "dummy"),
     "xsuo":    ("p", 1.25, 0.13, 2, "nup", "up_b", "out"),
@@ -785,32 +804,29 @@ INT = {
     "xlupb":   ("p", 2.5, 0.13, 7, "vdd", "up_b", "vdd"),
 }
 
-INT_NT = [centroid([("xndn", 8), ("xnrep", 1), ("xnt", 1), ("xfix", 1), ("xptbl", 1), ("xbnt", 2)],
-                   2, "dummy:2:1"),
-          centroid([("xndn", 8), ("xnrep", 1), ("xnt", 1), ("xfix", 1), ("xent", 1), ("xbnt", 1)],
-                   2, "dummy:2:1")]
 INT_NMOS = [
-    [("xeninvn", 1), ("xntoff", 1), ("xnd1off", 1), ("xnd2off", 1), ("xnaoff", 1),
-     ("dummy:0.5:0.13", 1), ("xsdo", 1), ("xsdd", 1), ("xsrn", 1), ("xsdd", 1), ("xsdo", 1),
-     ("dummy:0.5:0.13", 1), ("xldn", 7), ("xldnb", 7)],
-    centroid([("xndc", 8), ("xnrepc", 1), ("xfixc", 1)], 2, "dummy:4:0.26") + [("xncc", 1)]
-    + [("dummy:1:0.5", 1), ("xen1", 1), ("xen2", 2), ("xen1", 1), ("dummy:1:0.5", 1),
-       ("dummy:1:0.26", 1), ("xbn1", 1), ("xbn2", 2), ("xbn1", 1), ("dummy:1:0.26", 1)],
-    [("dummy:1:1", 1), ("xncs", 1), ("xnd1", 1), ("xnd1o", 1), ("xnd2o", 1), ("xnd2", 1),
-     ("dummy:1:1", 1), ("dummy:0.75:0.5", 1), ("xna", 1), ("xnao", 2), ("xna", 1),
-     ("dummy:0.75:0.5", 1)],
-] + INT_NT
+    [("xeninvn", 1), ("xntoff", 1), ("xnd1off", 1), ("xnd2off", 1), ("xnaoff", 1)]
+    + centroid([("xsdo", 2), ("xsdd", 2), ("xsrn", 2)], 1, "dummy:0.5:0.13")
+    + [("xldn", 7), ("xldnb", 7)],
+    centroid([("xndc", 8), ("xnrepc", 8), ("xfixc", 1)], 2, "dummy:4:0.26") + [("xncc", 1)]
+    + [("dummy:1:0.5", 1), ("xen1", 1), ("xen2", 2), ("xen1", 1), ("dummy:1:0.5", 1)],
+    [("dummy:4:1", 1), ("xbn1", 1), ("xbn2", 2), ("xbn1", 1), ("dummy:4:1", 1),
+     ("dummy:1:1", 1), ("xnd1", 1), ("xnd1o", 1), ("xnd2o", 1), ("xnd2", 1), ("dummy:1:1", 1),
+     ("dummy:1.5:1", 1), ("xna", 1), ("xnao", 2), ("xna", 1), ("dummy:1.5:1", 1)],
+    centroid([("xndn", 4), ("xnrep", 4), ("xnt", 1)], 2, "dummy:8:2"),
+    centroid([("xndn", 4), ("xnrep", 4), ("xfix", 1)], 2, "dummy:8:2"),
+    [("dummy:2:2", 1), ("xent", 1), ("xncs", 1), ("dummy:2:2", 1), ("dummy:4:2", 1), ("xptbl", 1),
+     ("dummy:4:2", 1), ("dummy:6:2", 1), ("xbnt", 2), ("dummy:6:2", 1)],
+]
 INT_PMOS = [
-    [("xeninvp", 1), ("xptboff", 1), ("xpgoff", 1), ("xpmoff", 1), ("xpaoff", 1), ("xpbc", 11),
-     ("dummy:1.25:0.13", 1), ("xsuo", 1), ("xsud", 1), ("xsrp", 1), ("xsud", 1), ("xsuo", 1),
-     ("dummy:1.25:0.13", 1), ("xlup", 7), ("xlupb", 7)],
-    centroid([("xpup", 8), ("xprep", 1), ("xapd", 1)], 2, "dummy:6:1"),
-    centroid([("xptb", 1), ("xept", 1), ("xbpt", 3)], 1, "dummy:2:1")
+    [("xeninvp", 1), ("xptboff", 1), ("xpgoff", 1), ("xpmoff", 1), ("xpaoff", 1), ("xpbc", 11)],
+    centroid([("xsuo", 2), ("xsud", 2), ("xsrp", 2)], 1, "dummy:1.25:0.13") + [("xlup", 7), ("xlupb", 7)],
+    centroid([("xpup", 8), ("xprep", 8), ("xapd", 1)], 2, "dummy:6:1"),
+    centroid([("xptb", 2), ("xept", 1), ("xbpt", 6)], 2, "dummy:1:1")
     + [("xpm", 1), ("xpmo", 2), ("xpm", 1), ("dummy:1:1", 1)],
     [("dummy:1:0.5", 1), ("xep1", 1), ("xep2", 2), ("xep1", 1), ("dummy:1:0.5", 1),
-     ("dummy:1:0.26", 1), ("xbp1", 1), ("xbp2", 2), ("xbp1", 1), ("dummy:1:0.26", 1),
-     ("dummy:1:0.5", 1), ("xpa", 1), ("xpao", 2), ("xpa", 1), ("xpao", 1), ("xpa", 1),
-     ("dummy:1:0.5", 1)],
+     ("dummy:4:1", 1), ("xbp1", 1), ("xbp2", 2), ("xbp1", 1), ("dummy:4:1", 1),
+     ("dummy:3:1", 1), ("xpa", 1), ("xpao", 2), ("xpa", 1), ("dummy:3:1", 1)],
 ]
 
 PUMP_PORTS = ["up", "up_b", "dn", "dn_b", "ibias", "trim0", "trim1", "trim2", "trim3",
@@ -891,9 +907,10 @@ def build_pump(name, devices, nmos, pmos, caps, resistors, trim, swap):
     straps = nstraps + pstraps
     right = max(nx, px)
     for cap, x, y, side in caps:
-        _, w, top, bottom = devices[cap]
-        straps += draw_cap(block.cell, w, x, y, (top, bottom), side)
-        right = max(right, x + nm(w))
+        _, w, l, top, bottom = devices[cap]
+        new, drawn = draw_cap(block.cell, w, l, x, y, (top, bottom), side)
+        straps += new
+        right = max(right, x + drawn)
     for res, x, y, segments in resistors:
         _, model, w, l, a, b = devices[res]
         straps += draw_resistor(block.cell, model, w, l, segments, x, y, (a, b))
@@ -971,10 +988,10 @@ def main():
 # capacitors (device, x, y, side of their vias) and resistor (device, x, y,
 # segments), at the lower left of the MIM and of the resistor body; the
 # capacitors lie over the trim cells and the rows
-PROP_CAPS = [("xcrep", 1000, -27500, -1), ("xcdum", 77000, -19000, -1), ("xclp", 142000, -18500, -1)]
-PROP_RESISTORS = [("xrlp", 132000, -28000, 16)]
-INT_CAPS = [("xcrep", 2000, -21000, -1), ("xcdum", 31000, -21000, -1), ("xclp", 56000, -21000, -1)]
-INT_RESISTORS = [("xrlp", 74000, -25000, 20)]
+PROP_CAPS = [("xcrep", 1000, -40000, -1), ("xcdum", 106000, -40000, -1), ("xclp", 106000, 26500, -1)]
+PROP_RESISTORS = [("xrlp", 153500, -38000, 8)]
+INT_CAPS = [("xcrep", 1500, -40000, -1), ("xcdum", 58000, -40000, -1), ("xclp", 82000, -40000, -1)]
+INT_RESISTORS = [("xrlp", 61000, 48000, 16)]
 
 
 if __name__ == "__main__":
