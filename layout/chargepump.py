@@ -307,7 +307,9 @@ def draw_row(name, kind, parts, width):
         if count == 1:
             heights = [min(p.mos.ydrain for p in live)]
         else:
-            heights = [height // 2 + (2 * i - count + 1) * PITCH // 2 for i in range(count)]
+            # spread evenly over the active, which keeps coupling between drain nets low
+            step = max(PITCH, (height - PAD) // count // 10 * 10)
+            heights = [height // 2 + (2 * i - count + 1) * step // 2 for i in range(count)]
         for p in live:
             y = heights[drain_level[p.nets[0]]]
             for dx in p.drains:
