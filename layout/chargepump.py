@@ -39,6 +39,7 @@ def nm(value):
 VIA = 190          # Via1 to Via4
 PAD = 290          # metal around one via
 STRAP = 300        # Metal1 and Metal2 straps
+LINE = 200         # drain lines across the actives, narrow for less capacitance
 PITCH = 520        # drop columns and channel tracks
 WIRE = 290         # drops and tracks
 UNIT_GAP = 600     # between the footprints of neighbouring slices
@@ -317,7 +318,7 @@ def draw_row(name, kind, parts, width):
                 square(cell, "via1", dx, y, VIA)
         for net, (x1, x2) in drain_extent.items():
             y = heights[drain_level[net]]
-            box(cell, "metal2", x1, y - STRAP // 2, x2, y + STRAP // 2)
+            box(cell, "metal2", x1, y - LINE // 2, x2, y + LINE // 2)
             straps.append(Strap(net, 2, y, x1, x2))
     else:
         for p in live:
@@ -835,10 +836,11 @@ PUMP_PORTS = ["up", "up_b", "dn", "dn_b", "ibias", "trim0", "trim1", "trim2", "t
               "trim4", "trim5", "en", "out", "vdd", "vss"]
 
 # track slots, from the channel's bottom edge up: nets of the NMOS rows alone
-# low, of the PMOS rows alone high, so that few drops cross the channel
+# low, of the PMOS rows alone high, so that few drops cross the channel; an
+# empty slot ("") on either side of ndn and nup keeps their tracks apart
 LOW = {
     "trim": ["n0s", "n0", "da0", "da1", "da2", "da3", "ca0", "ca1", "ca2", "ca3", "sa3"],
-    "pump": ["ndn", "ndnb", "nrep", "nrepb", "fixb", "ncs", "ent", "bnt"],
+    "pump": ["", "ndn", "", "ndnb", "nrep", "nrepb", "fixb", "ncs", "ent", "bnt"],
 }
 MIDDLE = {
     "trim": ["db0", "db1", "db2", "db3"],
@@ -846,7 +848,7 @@ MIDDLE = {
 }
 HIGH = {
     "trim": ["dp1"],
-    "pump": ["ept", "bpt", "prep", "nup"],
+    "pump": ["ept", "bpt", "prep", "", "nup", ""],
 }
 PORTS = ["ibias", "trim0", "trim1", "trim2", "trim4", "trim5", "en_b", "nt", "dn",
          "dn_b", "up", "up_b", "en", "p1", "out", "trim3"]
@@ -859,7 +861,8 @@ def slot_table(kind, swap=False):
     for section in (LOW, None, MIDDLE, HIGH):
         names = PORTS if section is None else section[kind]
         for i, net in enumerate(names):
-            table[net] = index + i
+            if net:
+                table[net] = index + i
         index += len(PORTS) if section is None else max(len(v) for v in section.values())
     table["vdd"] = index
     if swap:
@@ -990,7 +993,7 @@ def main():
 # capacitors (device, x, y, side of their vias) and resistor (device, x, y,
 # segments), at the lower left of the MIM and of the resistor body; the
 # capacitors lie over the trim cells and the rows
-PROP_CAPS = [("xcrep", 1000, -40000, -1), ("xcdum", 106000, -40000, -1), ("xclp", 106000, 26500, -1)]
+PROP_CAPS = [("xcrep", 1000, -40000, -1), ("xcdum", 106000, -40000, -1), ("xclp", 106000, 28500, -1)]
 PROP_RESISTORS = [("xrlp", 153500, -38000, 8)]
 INT_CAPS = [("xcrep", 1500, -40000, -1), ("xcdum", 58000, -40000, -1), ("xclp", 82000, -40000, -1)]
 INT_RESISTORS = [("xrlp", 61000, 48000, 16)]
