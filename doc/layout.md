@@ -1,0 +1,69 @@
+# Charge pump layout
+
+The chargepump cell holds both pumps, each with its fixed sizes (DR-22), and is drawn by layout/chargepump.py from the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rhigh, cmim, ptap1, ntap1). The script is one block's floorplan: a table of device sizes and a table of rows for each subcircuit, and a fixed wiring scheme. `make gds` writes build/gds/chargepump.gds in about 2 s. It is drawn to the frozen pump (hand-off of 2e96839): full-size replicas, 2 µm sinks, the 192 µm up source and the integral pump's 8/1 µm followers.
+
+![chargepump layout](chargepump_layout.png)
+
+The picture is build/gds/chargepump.gds of commit 2688f36, drawn by layout/plot_layout.py (`make layout-png`) with cuts and implants hidden. Metal4 tracks are green, Metal3 drops red, capacitors hatched.
+
+## Floorplan
+
+From left to right the cell holds the proportional pump's trim cell, the proportional pump, the integral pump's trim cell and the integral pump, in 273 by 104 µm. chargepump_trim is drawn once and placed twice. In every block the NMOS rows stack downwards and the PMOS rows upwards from one horizontal line, and each row has its own substrate or well tie along its lower edge.
+
+Every net has one horizontal Metal4 track, and the tracks of all four blocks lie at the same heights, so a net that two blocks share (vdd, vss, en, up, up_b, dn, dn_b) runs straight across. The integral pump's up and dn (and their complements) take the other pump's tracks, because the integrator is wired inverted. Nets inside a block reuse the heights of nets inside the other blocks. The tracks lie over the rows, which use only Metal1 and Metal2, so they take no area of their own. Tracks of NMOS nets lie low, those of PMOS nets high and those of both in the middle, so that few drops cross each other, and ndn and nup have an empty track on either side.
+
+Within a row every device is cut into slices (PCells of one or two fingers). A slice has a poly strap with a contact on each finger under a short Metal1 gate strap, and its source stripes run down to a short Metal1 source strap. Gates of one net are joined by a Metal2 bus above the row and sources by a Metal2 bus below it, one bus height for each net whose slices overlap another's. Drains are joined by 0.2 µm Metal2 lines across the actives, spread over the active's height, one line a net where they fit, and by short straps otherwise (the trim cell's 0.5 µm fingers). Sources on the rail and shorted dummies run straight down to the row's tie. Each bus, line or strap drops on Metal3 to its net's track, at a column chosen near the middle of that net's straps.
+
+The capacitors lie over the rows and the trim cells, where Metal5 and TopMetal1 are free: the proportional pump's replica capacitor over its trim cell, its dummy and filter capacitors over its rows, and the integral pump's three over its trim cell and rows. Each reaches its net's track through Via4 and Via3 at its lower edge, and its top plate through a TopMetal1 tab and a Metal5 island. The kit allows at most 5625 µm² in one MIM (MIM.g), so the proportional pump's 100 by 100 µm replica capacitor is drawn as two 50 by 100 µm halves side by side; LVS adds their areas, and their perimeter is 600 µm against 400. The 184 µm rhigh filter resistors stand in series segments (8 and 16) beside the rows, and LVS merges them.
+
+## Matching
+
+| Devices | Arrangement |
+|---|---|
+| output sink xndn, its replica xnrep, the diode xnt and the other mirrors of nt (xfix, xptbl, xent, xbnt) | common centroid of two-finger slices over three rows (integral pump: two rows, its small mirrors in a row of their own), shorted dummies at both ends of each row |
+| output source xpup, its replica xprep and the diode xapd | common centroid of two-finger slices over two rows (integral pump: one), dummies at both ends |
+| cascodes xndc, xnrepc, xfixc | common centroid, dummies at both ends |
+| PMOS tail mirror xptb, xept, xbpt; correction mirror xpm, xpmo | common centroid; ABBA |
+| steering switches xsdo, xsdd with the replica switch xsrn; xsuo, xsud with xsrp | one common-centroid row each, the replica switch interleaved like the pair, all in one orientation, dummies at both ends |
+| equalizer pairs xen1, xen2 and xep1, xep2 | ABBA of single fingers, dummies at both ends |
+| dummy followers' input pairs xbn1, xbn2 and xbp1, xbp2 | ABBA, each device as two fingers of half width, dummies at both ends |
+| follower loads xpa, xpao and xna, xnao | interleaved, dummies at both ends |
+| trim mirrors (xn0 with xna0 to xna3, xn0c with xca0 to xca3, xpd0 with xpb0) | each device halved in every row, the halves placed mirror-wise about the row's middle |
+
+Slices of one device always face the same way. Shorted dummies have gate, source and drain on the rail and are dropped by LVS. Where a schematic device has one finger, its slices split its width (xen1's 4 µm as two 2 µm fingers), which LVS merges.
+
+## Figures
+
+The figures come from commit 2688f36, checked with `signoff run --only drc,lvs,pex` and `signoff extract` on a configuration like signoff/chargepump.toml whose schematic is ip/chargepump.spice without the estimated wire loads (the cw_ capacitors, which LVS refuses as ideal elements). DRC is the kit's KLayout decks with the extra rules, LVS is Magic and netgen, and the capacitance is Magic's extraction ("c").
+
+| Figure | Value |
+|---|---|
+| DRC | no violation |
+| LVS | match |
+| chargepump.area_um2 | 28460 |
+| chargepump.wiring_fF | 3369 |
+| DRC run (wall) | 22 to 32 s |
+| LVS run (wall), extraction | 11 to 16 s, 9 s |
+
+The wiring capacitance on the nets that set the pump's gain and balance, summed by layout/netcap.py from build/extracted/chargepump.spice (every capacitor on the net, coupling ones in full), against the schematic's estimates:
+
+| Net | Proportional pump (fF) | Integral pump (fF) | Estimate (fF) |
+|---|---|---|---|
+| pg | 142.8 | 56.5 | 10 |
+| nup | 43.1 | 13.2 | 10 |
+| ndn | 26.8 | 15.0 | 10 |
+| rep | 93.3 | 50.0 | 5 |
+| dummy | 99.1 | 50.6 | 10 |
+| out (iprop, iint) | 61.5 | 28.2 | |
+
+pg carries the gates of 408 µm of PMOS in the proportional pump and rep and dummy their picofarad capacitors, so their wiring is small beside their own load. nup and ndn are the ones that cost gain. About a third of nup's is coupling to vdd from its drain lines over the up source's source stripes, and two fifths of iprop's is coupling to dummy, which follows it.
+
+## Building and checking
+
+    make gds                                              # build/gds/chargepump.gds
+    signoff run signoff/chargepump.toml --only drc,lvs    # the kit's DRC decks, Magic and netgen
+    signoff extract signoff/chargepump.toml chargepump    # build/extracted/chargepump.spice
+    python3 layout/netcap.py build/extracted/chargepump.spice xprop_nup xprop_ndn
+    make layout-png                                       # doc/chargepump_layout.png
+
+`layout/chargepump.py OUT.gds chargepump_trim` (or chargepump_prop, chargepump_int) writes one subcircuit alone with its ports labelled, for a check against the same schematic with a configuration whose cells list names that subcircuit. `make test` runs layout/netcap_test.py.
