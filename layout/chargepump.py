@@ -1,13 +1,6 @@
 #!/usr/bin/env python3
-# Draws the chargepump cell (both pumps) with the kit's PCells into a GDS file.
-#
-# Scheme: devices stand in rows, PMOS above a horizontal routing channel and
-# NMOS below it. Every device slice has a gate strap (Metal1) above its active,
-# a source strap (Metal1) below and a drain strap (Metal2) across it. Each strap
-# drops on Metal3 to its net's own Metal4 track in the channel. Capacitors and
-# the filter resistor sit beyond the rows and drop to the channel the same way.
-#
-# usage: chargepump.py OUT.gds [CELL]   (CELL alone with its ports labelled)
+# The chargepump cell from the kit's PCells (doc/layout.md).
+# usage: chargepump.py OUT.gds [CELL]   (a subcircuit alone, its ports labelled)
 
 import os
 import sys
@@ -26,7 +19,7 @@ LAYER = {
     "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
     "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
     "topvia1": (125, 0), "topmetal1": (126, 0), "nwell": (31, 0), "psd": (14, 0),
-    "metal4.text": (50, 25), "metal4.pin": (50, 2),
+    "metal4.text": (50, 25),
 }
 L = {name: layout.layer(*spec) for name, spec in LAYER.items()}
 
@@ -104,21 +97,19 @@ class Mos:
     """One PCell transistor of nf fingers, read back for its stripes and gates."""
 
     def __init__(self, kind, wf, l, nf):
-        self.kind, self.wf, self.l, self.nf = kind, wf, l, nf
         model = "nmos" if kind == "n" else "pmos"
         self.cell = pcell(model, w=um(wf * nf), l=um(l), ng=nf)
         active = shapes_of(self.cell, "activ")
         self.x1 = min(b[0] for b in active)
         self.x2 = max(b[2] for b in active)
         self.top = max(b[3] for b in active)
-        metal = [b for b in shapes_of(self.cell, "metal1")]
+        metal = shapes_of(self.cell, "metal1")
         self.stripes = sorted({(b[0], b[2]) for b in metal})
         assert len(self.stripes) == nf + 1, (kind, wf, l, nf, self.stripes)
         self.m1_top = max(b[3] for b in metal)
         self.m1_bottom = min(b[1] for b in metal)
         self.gates = sorted({(b[0], b[2]) for b in shapes_of(self.cell, "gatpoly")})
         assert len(self.gates) == nf
-        self.gate_top = max(b[3] for b in shapes_of(self.cell, "gatpoly"))
         # strap levels over a baseline at the active's bottom edge
         self.ydrain = self.top // 2
         self.t1 = max(self.top, self.m1_top, self.ydrain + 180)
@@ -832,6 +823,15 @@ INT_PMOS = [
      ("dummy:3:1", 1), ("xpa", 1), ("xpao", 2), ("xpa", 1), ("dummy:3:1", 1)],
 ]
 
+# capacitors (device, x, y, side of their vias) and resistor (device, x, y,
+# segments), at the lower left of the MIM and of the resistor body; the
+# capacitors lie over the trim cells and the rows
+PROP_CAPS = [("xcrep", 1000, -40000, -1), ("xcdum", 106000, -40000, -1), ("xclp", 106000, 28500, -1)]
+PROP_RESISTORS = [("xrlp", 153500, -38000, 8)]
+INT_CAPS = [("xcrep", 1500, -40000, -1), ("xcdum", 58000, -40000, -1), ("xclp", 82000, -40000, -1)]
+INT_RESISTORS = [("xrlp", 61000, 48000, 16)]
+
+
 PUMP_PORTS = ["up", "up_b", "dn", "dn_b", "ibias", "trim0", "trim1", "trim2", "trim3",
               "trim4", "trim5", "en", "out", "vdd", "vss"]
 
@@ -988,15 +988,6 @@ def main():
         pump.cell.name = which + "_core"
         check.cell.name = which
     layout.write(out)
-
-
-# capacitors (device, x, y, side of their vias) and resistor (device, x, y,
-# segments), at the lower left of the MIM and of the resistor body; the
-# capacitors lie over the trim cells and the rows
-PROP_CAPS = [("xcrep", 1000, -40000, -1), ("xcdum", 106000, -40000, -1), ("xclp", 106000, 28500, -1)]
-PROP_RESISTORS = [("xrlp", 153500, -38000, 8)]
-INT_CAPS = [("xcrep", 1500, -40000, -1), ("xcdum", 58000, -40000, -1), ("xclp", 82000, -40000, -1)]
-INT_RESISTORS = [("xrlp", 61000, 48000, 16)]
 
 
 if __name__ == "__main__":
