@@ -536,6 +536,15 @@ def centroid(devices, unit, dummy=None):
     return [(dummy, 1)] + row + [(dummy, 1)] if dummy else row
 
 
+def flanked(outer, inner, unit, dummy):
+    """Common centroid with the devices of inner interleaved in the middle and
+    outer halved at both ends, which keeps the middle's drain lines short."""
+    name, total = outer
+    half = [(name, unit)] * (total // unit // 2)
+    assert 2 * len(half) * unit == total, outer
+    return [(dummy, 1)] + half + centroid(inner, unit) + half + [(dummy, 1)]
+
+
 # passives
 
 MIM_MOST = 5625e6  # nm2, the kit's largest MIM device (MIM.g)
@@ -705,8 +714,8 @@ PROP = {
 # the up source and its replica in common centroid over two rows
 PROP_NMOS = [
     [("xeninvn", 1), ("xntoff", 1), ("xnd1off", 1), ("xnd2off", 1), ("xnaoff", 1)]
-    + centroid([("xsdo", 8), ("xsdd", 8), ("xsrn", 8)], 2, "dummy:1:0.13")
-    + centroid([("xndc", 8), ("xnrepc", 8), ("xfixc", 1)], 2, "dummy:4:0.13") + [("xncc", 1)],
+    + flanked(("xsrn", 8), [("xsdo", 8), ("xsdd", 8)], 2, "dummy:1:0.13")
+    + flanked(("xnrepc", 8), [("xndc", 8), ("xfixc", 1)], 2, "dummy:4:0.13") + [("xncc", 1)],
     [("dummy:2:1", 1), ("xen1", 1), ("xen2", 2), ("xen1", 1), ("dummy:2:1", 1),
      ("dummy:2:0.26", 1), ("xbn1", 1), ("xbn2", 2), ("xbn1", 1), ("dummy:2:0.26", 1),
      ("dummy:8:1", 1), ("xnd1", 1), ("xnd1o", 1), ("xnd2o", 1), ("xnd2", 1), ("dummy:8:1", 1),
@@ -719,10 +728,10 @@ PROP_NMOS = [
 ]
 PROP_PMOS = [
     [("xeninvp", 1), ("xptboff", 1), ("xpgoff", 1), ("xpmoff", 1), ("xpaoff", 1), ("xpbc", 11)]
-    + centroid([("xsuo", 8), ("xsud", 8), ("xsrp", 8)], 2, "dummy:2.5:0.13")
+    + flanked(("xsrp", 8), [("xsuo", 8), ("xsud", 8)], 2, "dummy:2.5:0.13")
     + [("dummy:8:0.5", 1), ("xep1", 1), ("xep2", 2), ("xep1", 1), ("dummy:8:0.5", 1)],
-    centroid([("xpup", 12), ("xprep", 12), ("xapd", 2)], 2, "dummy:8:1"),
-    centroid([("xpup", 12), ("xprep", 12), ("xapd", 1)], 2, "dummy:8:1"),
+    flanked(("xprep", 12), [("xpup", 12), ("xapd", 2)], 2, "dummy:8:1"),
+    flanked(("xprep", 12), [("xpup", 12), ("xapd", 1)], 2, "dummy:8:1"),
     centroid([("xptb", 4), ("xept", 1), ("xbpt", 12)], 2, "dummy:4:1")
     + [("dummy:8:1", 1), ("xpm", 1), ("xpmo", 2), ("xpm", 1), ("dummy:8:1", 1)]
     + [("dummy:2:0.26", 1), ("xbp1", 1), ("xbp2", 2), ("xbp1", 1), ("dummy:2:0.26", 1)]
@@ -800,9 +809,9 @@ INT = {
 
 INT_NMOS = [
     [("xeninvn", 1), ("xntoff", 1), ("xnd1off", 1), ("xnd2off", 1), ("xnaoff", 1)]
-    + centroid([("xsdo", 2), ("xsdd", 2), ("xsrn", 2)], 1, "dummy:0.5:0.13")
+    + flanked(("xsrn", 2), [("xsdo", 2), ("xsdd", 2)], 1, "dummy:0.5:0.13")
     + [("xldn", 7), ("xldnb", 7)],
-    centroid([("xndc", 8), ("xnrepc", 8), ("xfixc", 1)], 2, "dummy:4:0.26") + [("xncc", 1)]
+    flanked(("xnrepc", 8), [("xndc", 8), ("xfixc", 1)], 2, "dummy:4:0.26") + [("xncc", 1)]
     + [("dummy:1:0.5", 1), ("xen1", 1), ("xen2", 2), ("xen1", 1), ("dummy:1:0.5", 1)],
     [("dummy:4:1", 1), ("xbn1", 1), ("xbn2", 2), ("xbn1", 1), ("dummy:4:1", 1),
      ("dummy:1:1", 1), ("xnd1", 1), ("xnd1o", 1), ("xnd2o", 1), ("xnd2", 1), ("dummy:1:1", 1),
@@ -814,8 +823,8 @@ INT_NMOS = [
 ]
 INT_PMOS = [
     [("xeninvp", 1), ("xptboff", 1), ("xpgoff", 1), ("xpmoff", 1), ("xpaoff", 1), ("xpbc", 11)],
-    centroid([("xsuo", 2), ("xsud", 2), ("xsrp", 2)], 1, "dummy:1.25:0.13") + [("xlup", 7), ("xlupb", 7)],
-    centroid([("xpup", 8), ("xprep", 8), ("xapd", 1)], 2, "dummy:6:1"),
+    flanked(("xsrp", 2), [("xsuo", 2), ("xsud", 2)], 1, "dummy:1.25:0.13") + [("xlup", 7), ("xlupb", 7)],
+    flanked(("xprep", 8), [("xpup", 8), ("xapd", 1)], 2, "dummy:6:1"),
     centroid([("xptb", 2), ("xept", 1), ("xbpt", 6)], 2, "dummy:1:1")
     + [("xpm", 1), ("xpmo", 2), ("xpm", 1), ("dummy:1:1", 1)],
     [("dummy:1:0.5", 1), ("xep1", 1), ("xep2", 2), ("xep1", 1), ("dummy:1:0.5", 1),
