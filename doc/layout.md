@@ -4,7 +4,7 @@ The chargepump cell holds both pumps, each with its fixed sizes (DR-22), and is 
 
 ![chargepump layout](chargepump_layout.png)
 
-The picture is build/gds/chargepump.gds of commit 2688f36, drawn by layout/plot_layout.py (`make layout-png`) with cuts and implants hidden. Metal4 tracks are green, Metal3 drops red, capacitors hatched.
+The picture is build/gds/chargepump.gds of commit 2a672fd, drawn by layout/plot_layout.py (`make layout-png`) with cuts and implants hidden. Metal4 tracks are green, Metal3 drops red, capacitors hatched.
 
 ## Floorplan
 
@@ -21,42 +21,42 @@ The capacitors lie over the rows and the trim cells, where Metal5 and TopMetal1 
 | Devices | Arrangement |
 |---|---|
 | output sink xndn, its replica xnrep, the diode xnt and the other mirrors of nt (xfix, xptbl, xent, xbnt) | common centroid of two-finger slices over three rows (integral pump: two rows, its small mirrors in a row of their own), shorted dummies at both ends of each row |
-| output source xpup, its replica xprep and the diode xapd | common centroid of two-finger slices over two rows (integral pump: one), dummies at both ends |
-| cascodes xndc, xnrepc, xfixc | common centroid, dummies at both ends |
+| output source xpup, its replica xprep and the diode xapd | common centroid over two rows (integral pump: one): xpup and xapd interleaved in the middle of each row, xprep halved at both ends, dummies beyond |
+| cascodes xndc, xnrepc, xfixc | the same, xnrepc halved at both ends |
 | PMOS tail mirror xptb, xept, xbpt; correction mirror xpm, xpmo | common centroid; ABBA |
-| steering switches xsdo, xsdd with the replica switch xsrn; xsuo, xsud with xsrp | one common-centroid row each, the replica switch interleaved like the pair, all in one orientation, dummies at both ends |
+| steering switches xsdo, xsdd with the replica switch xsrn; xsuo, xsud with xsrp | one row each, the pair interleaved in the middle and the replica switch halved at both ends, all slices alike and in one orientation, dummies beyond |
 | equalizer pairs xen1, xen2 and xep1, xep2 | ABBA of single fingers, dummies at both ends |
 | dummy followers' input pairs xbn1, xbn2 and xbp1, xbp2 | ABBA, each device as two fingers of half width, dummies at both ends |
 | follower loads xpa, xpao and xna, xnao | interleaved, dummies at both ends |
 | trim mirrors (xn0 with xna0 to xna3, xn0c with xca0 to xca3, xpd0 with xpb0) | each device halved in every row, the halves placed mirror-wise about the row's middle |
 
-Slices of one device always face the same way. Shorted dummies have gate, source and drain on the rail and are dropped by LVS. Where a schematic device has one finger, its slices split its width (xen1's 4 µm as two 2 µm fingers), which LVS merges.
+Slices of one device always face the same way. Where a device drives nup or ndn, it stands in the middle of its row with its replica's halves at the ends rather than interleaved through the row, so that those drain lines span half the row; both centroids still coincide. Shorted dummies have gate, source and drain on the rail and are dropped by LVS. Where a schematic device has one finger, its slices split its width (xen1's 4 µm as two 2 µm fingers), which LVS merges.
 
 ## Figures
 
-The figures come from commit 2688f36, checked with `signoff run --only drc,lvs,pex` and `signoff extract` on a configuration like signoff/chargepump.toml whose schematic is ip/chargepump.spice without the estimated wire loads (the cw_ capacitors, which LVS refuses as ideal elements). DRC is the kit's KLayout decks with the extra rules, LVS is Magic and netgen, and the capacitance is Magic's extraction ("c").
+The figures come from commit 2a672fd, checked with `signoff run --only drc,lvs,pex` and `signoff extract` on a configuration like signoff/chargepump.toml whose schematic is ip/chargepump.spice without the estimated wire loads (the cw_ capacitors, which LVS refuses as ideal elements). DRC is the kit's KLayout decks with the extra rules, LVS is Magic and netgen, and the capacitance is Magic's extraction ("c").
 
 | Figure | Value |
 |---|---|
 | DRC | no violation |
 | LVS | match |
 | chargepump.area_um2 | 28460 |
-| chargepump.wiring_fF | 3369 |
+| chargepump.wiring_fF | 3338 |
 | DRC run (wall) | 22 to 32 s |
-| LVS run (wall), extraction | 11 to 16 s, 9 s |
+| LVS run (wall), extraction | 11 to 16 s, 9 to 12 s |
 
 The wiring capacitance on the nets that set the pump's gain and balance, summed by layout/netcap.py from build/extracted/chargepump.spice (every capacitor on the net, coupling ones in full), against the schematic's estimates:
 
 | Net | Proportional pump (fF) | Integral pump (fF) | Estimate (fF) |
 |---|---|---|---|
-| pg | 142.8 | 56.5 | 10 |
-| nup | 43.1 | 13.2 | 10 |
-| ndn | 26.8 | 15.0 | 10 |
-| rep | 93.3 | 50.0 | 5 |
-| dummy | 99.1 | 50.6 | 10 |
-| out (iprop, iint) | 61.5 | 28.2 | |
+| pg | 147.3 | 57.1 | 10 |
+| nup | 35.4 | 11.3 | 10 |
+| ndn | 16.7 | 10.5 | 10 |
+| rep | 90.7 | 52.7 | 5 |
+| dummy | 86.7 | 47.7 | 10 |
+| out (iprop, iint) | 60.2 | 28.6 | |
 
-pg carries the gates of 408 µm of PMOS in the proportional pump and rep and dummy their picofarad capacitors, so their wiring is small beside their own load. nup and ndn are the ones that cost gain. About a third of nup's is coupling to vdd from its drain lines over the up source's source stripes, and two fifths of iprop's is coupling to dummy, which follows it.
+pg carries the gates of 408 µm of PMOS in the proportional pump and rep and dummy their picofarad capacitors, so their wiring is small beside their own load. nup and ndn are the ones that cost gain. Over a third of nup's is coupling to pg and a quarter to vdd, from its drain lines across the up source's gates and source stripes, and over a third of iprop's is coupling to dummy, which follows it. Before the replica halves moved to the row ends, the same cell gave 43.1 fF on nup and 26.8 fF on ndn.
 
 ## Building and checking
 
