@@ -16,14 +16,15 @@ include layout/layout.mk
 all: cosim measure
 test: all cosim-test
 
-signoff: all
+signoff: all extract
+	signoff run signoff/chargepump.toml
 	signoff run signoff/lifsynth.toml
 
 # whole transistor loop from the settling run's start, outside CI; it takes the
 # oscillator fit that make loop leaves at the same corner
 LOOP_FIT ?= $(BUILD)/loop/$(CORNER)/fit.txt
 .PHONY: loop-transistor
-loop-transistor: all
+loop-transistor: all extract
 	LIFSYNTH_CORNER=$(CORNER) bash benches/loop_transistor.sh $(LOOP_FIT) $(BUILD)/loop-transistor/$(CORNER)
 
 clean:

@@ -30,5 +30,5 @@ behav-test: $(DIVIDER_SO)
 test: behav-test
 
 # settling run and ten cycles at one corner, outside signoff
-loop: all
+loop: all extract
 	LIFSYNTH_WORK=$(CURDIR)/$(BUILD)/loop/$(CORNER) LIFSYNTH_CORNER=$(CORNER) bash benches/loop.sh

@@ -17,7 +17,7 @@ stop=$(awk -v n="$ratio" 'BEGIN { t = (3 * n + 3) * 0.6; if (t < 30) t = 30; pri
 
 spice_env "$work"
 corner_header "$corner" > "$work/models.spice"
-for cell in bias pfd chargepump loopfilter vco coil div23_cml div23 lobuf railflag mmd; do cat "ip/$cell.spice"; done > "$work/cells.spice"
+for cell in bias pfd chargepump loopfilter vco coil div23_cml div23 lobuf railflag mmd; do cat "$(cell_file "$cell")" || exit 1; done > "$work/cells.spice"
 grep -v '^\.include' ip/lifsynth_analog.spice > "$work/analog.spice"
 
 {

@@ -39,6 +39,18 @@ corner_header() {
   echo ".param vdd=$vdd"
 }
 
+# cell_file CELL: the netlist of a block outside signoff, Magic's with merged
+# fingers for the drawn pump (make extract), as signoff simulates it
+cell_file() {
+  case $1 in
+    chargepump)
+      [ -s build/extracted/chargepump_merged.spice ] \
+        || { echo "no build/extracted/chargepump_merged.spice: run make extract" >&2; return 1; }
+      echo build/extracted/chargepump_merged.spice ;;
+    *) echo "ip/$1.spice" ;;
+  esac
+}
+
 # bench_models FOLDER CORNER CELL...: sets models, cells and vdd for a bench script,
 # from signoff's header and netlist when it runs the bench, else from the kit's
 # corner and the named cells of ip/
@@ -55,6 +67,6 @@ bench_models() {
     cells=$folder/cells.spice
     corner_header "$corner" > "$models"
     vdd=$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$models")
-    for cell in "$@"; do cat "ip/$cell.spice"; done > "$cells"
+    for cell in "$@"; do cat "$(cell_file "$cell")" || return 1; done > "$cells"
   fi
 }
