@@ -19,7 +19,10 @@
 #include "pump.hpp"
 #include "ratios.hpp"
 #include "record.hpp"
+#include "sequence.hpp"
 #include "settle.hpp"
+#include "spur.hpp"
+#include "static_phase.hpp"
 #include "vcofit.hpp"
 #include "vco_noise.hpp"
 
@@ -51,7 +54,15 @@ const char* usage =
     "           --div-delay SECONDS --out FILE [--target HZ]\n"
     "       lifsynth_measure pump --record FILE --ref NAME --div NAME --current NAME --threshold VOLTS\n"
     "           --fref HZ --icp AMPS --case constant|sequence|sine [--frequency HZ] [--start SECONDS]\n"
-    "           [--vdd VOLTS] [--inverted] [--prefix NAME] [--limit-pct P] [--limit-deg D] [--tone-limit-pct P]\n";
+    "           [--vdd VOLTS] [--inverted] [--prefix NAME] [--limit-pct P] [--limit-deg D] [--tone-limit-pct P]\n"
+    "       lifsynth_measure edge-trains --mash FILE --fref HZ --cycles N --lead L --start SECONDS\n"
+    "           --edge SECONDS --vdd VOLTS --raw FILE [--skip 100] [--tolerance-pct 2]\n"
+    "       lifsynth_measure static-phase --records PREFIX --runs K --threshold VOLTS --fref HZ --lead L\n"
+    "           --cycles N --next FILE [--vdd VOLTS] [--ref NAME] [--div NAME] [--up NAME] [--dn NAME]\n"
+    "           [--current NAME] [--lag NAME] [--step-ps 4] [--limit-ps 400] [--max-runs 5]\n"
+    "       lifsynth_measure spur --record FILE --ref NAME --vprop NAME --vint NAME --threshold VOLTS\n"
+    "           --fref HZ --lead L --cycles N --kp-mhz-per-v K --ki-mhz-per-v K --gain-band-mhz F\n"
+    "           --channel-mhz F [--vdd VOLTS]\n";
 
 std::vector<double> vco_edges(const Record& record, const std::string& positive, const std::string& negative)
 {
@@ -219,6 +230,12 @@ int run_measure(const std::vector<std::string>& arguments, std::ostream& out, st
             return run_vcofit(arguments, out, err);
         if (arguments.front() == "vco-noise")
             return run_vco_noise(arguments, out, err);
+        if (arguments.front() == "edge-trains")
+            return run_edge_trains(arguments, out, err);
+        if (arguments.front() == "static-phase")
+            return run_static_phase(arguments, out, err);
+        if (arguments.front() == "spur")
+            return run_spur(arguments, out, err);
         err << "lifsynth_measure: unknown command '" << arguments.front() << "'\n" << usage;
         return 2;
     } catch (const MeasureError& error) {
