@@ -7,7 +7,10 @@ lifsynth detector and pumps, static phase error under the modulator
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * one lead-in cycle, then 11 judged ones of the recorded sequence at 1842 MHz
-.param fref=104e6 lead=1 cycles=11 start=10n edge=100p
+* The reference's path is 55 to 110 ps slower than div's, so the first run delays div's
+* source by 90 ps to start near the pins' alignment.
+.param fref=104e6 lead=1 cycles=11 start=10n edge=100p first_lag=90p
+.csparam first_lag_run={first_lag}
 .csparam fref_run={fref}
 .csparam lead_run={lead}
 .csparam cycles_run={cycles}
@@ -101,7 +104,7 @@ let tstop = start_run + (lead_run + cycles_run)/fref_run
 let half = vdd_run/2
 let runs = 0
 let done = 0
-let lag = 0
+let lag = first_lag_run
 set tstop = "$&tstop"
 set half = "$&half"
 

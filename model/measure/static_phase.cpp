@@ -138,21 +138,25 @@ SearchStep search_step(const std::vector<DetectorRun>& runs, const SearchSetting
         }
 
     SearchStep step;
-    if (bracketed && runs[high].offset - runs[low].offset <= 4.0 * settings.step) {
+    if (bracketed) {
         const DetectorRun& a = runs[low];
         const DetectorRun& b = runs[high];
         const double fraction = a.charge / (a.charge - b.charge);
-        step.done = true;
-        step.offset = a.offset + fraction * (b.offset - a.offset);
-        step.up_width = a.up_width + fraction * (b.up_width - a.up_width);
-        step.dn_width = a.dn_width + fraction * (b.dn_width - a.dn_width);
-        step.below = low;
-        step.above = high;
-        return step;
+        const double zero = a.offset + fraction * (b.offset - a.offset);
+        if (b.offset - a.offset <= 4.0 * settings.step
+            || std::min(zero - a.offset, b.offset - zero) <= 2.0 * settings.step) {
+            step.done = true;
+            step.offset = zero;
+            step.up_width = a.up_width + fraction * (b.up_width - a.up_width);
+            step.dn_width = a.dn_width + fraction * (b.dn_width - a.dn_width);
+            step.below = low;
+            step.above = high;
+            return step;
+        }
     }
     if (runs.size() >= settings.max_runs)
-        throw MeasureError(bracketed ? "no two runs within " + picoseconds(4.0 * settings.step)
-                                           + " bracket the zero after " + std::to_string(runs.size()) + " runs"
+        throw MeasureError(bracketed ? "no bracket of the zero is close enough to it after "
+                                           + std::to_string(runs.size()) + " runs"
                                      : "no run bracket the zero after " + std::to_string(runs.size()) + " runs");
 
     // estimated zero: the secant through the two runs of least charge where its slope
@@ -182,10 +186,10 @@ SearchStep search_step(const std::vector<DetectorRun>& runs, const SearchSetting
     else
         throw MeasureError("the charge does not change with the offset");
 
-    // The second run goes to the estimate itself. Later ones go a step past it, away
-    // from the run of least charge, so that the two bracket the zero.
+    // The next run goes a step past the estimate, away from the run of least charge,
+    // so that the two bracket the zero.
     double target = estimate;
-    bool free = runs.size() == 1;
+    bool free = false;
     const double away = estimate >= best.offset ? 1.0 : -1.0;
     for (double side : {away, -away}) {
         if (free)

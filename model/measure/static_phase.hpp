@@ -58,12 +58,13 @@ struct SearchStep {
     std::size_t above = 0;
 };
 
-// Done once two runs of opposite charge lie within 4 steps of each other. The second run
-// goes to the estimated zero, and each later one a step past it, away from the run of
-// least charge. The estimate is the secant through the two runs of least charge, or the
-// first run's own slope; a first run with no spread of offsets is followed by one 5 steps
-// on. Throws when the runs are used up, the estimate leaves the limit or the charge does
-// not change with the offset.
+// Done once two runs of opposite charge bracket the zero and lie within 4 steps of each
+// other, or one of them within 2 steps of the zero interpolated between them. Otherwise
+// the next run goes a step past the estimated zero, away from the run of least charge.
+// The estimate is the secant through the two runs of least charge, or the first run's
+// own slope; a first run with no spread of offsets is followed by one 6 steps on. Throws
+// when the runs are used up, the estimate leaves the limit or the charge does not change
+// with the offset.
 SearchStep search_step(const std::vector<DetectorRun>& runs, const SearchSettings& settings);
 
 int run_static_phase(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);
