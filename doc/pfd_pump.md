@@ -195,3 +195,70 @@ The mismatch figures are systematic only. Nothing here has been simulated with l
 vcm sits 5 to 7 mV above vdd/2, from the bias buffer's systematic offset. Everything that uses vcm takes it as its reference, so this only shifts the operating point.
 
 Within a reference cycle the proportional pump's mismatch follows out's distance from its 0.3 µs average by about 1% for every 0.1 V (DC figures above), and under the modulator out moves by up to about 0.17 V a cycle. The pumptf sequence case includes this effect, but the loop model does not.
+
+## Static phase error and reference spur
+
+In lock the integrator holds vint where the integral pump's net charge over the reference cycles is zero, so the loop settles at the ref-to-div offset at the detector's pins where that charge crosses zero. With the modulator acting, div's edge moves by up to about ±1 ns from cycle to cycle, and the pumps' mismatch and the detector's skew then shift the zero further than a constant offset would (DR-28). Two benches read the detector and pumps under the recorded modulator sequence: pfdcp gives the static phase error, and pump gives the reference spur from the ripple that the same runs leave on vprop and vint.
+
+### Drive
+
+benches/pfdcp.sp holds the detector level of the analog top as lifsynth_control builds it: the bias cell, the reference buffer with its load, the detector, both pumps at code 32 (before trim), the loop filter and the estimated wire loads. A 0 V meter sits between each pump output and the filter. The integral pump takes its own bias from the bias cell, and its output sits at the integrator's virtual ground, which the op-amp holds at vcm through its input RC. The proportional pump drives Rp-Cp, R4p-C4p and the varactors as in the loop. vint and vprop carry the MIM equivalents of the varactor halves that pdgain uses (1.39 pF and 0.2 pF) and the top's wire loads. The filter is released from its preset at 4 ns and the detector is enabled at 3 ns.
+
+ref and div are driven as in benches/pfd_skew.sp. ref comes through a 2 µm rppd and two sg13g2_buf_4 into the top's reference buffer (mmd_output). div comes through rppd and an sg13g2_buf_1 into the divider's output stage (mmd_output) and carries the logic's clock root (sg13g2_buf_4) and its 8 fF. Both sources are PWL edge trains with 100 ps ramps, made by `lifsynth_measure edge-trains` from tests/cases/mash_y_1842.txt. Div edge k lies at k·Tref plus the quantization phase T_vco·Σ(y − FRAC/2^24) of the periods before it (INT 17, FRAC 11937634, 104 MHz). The judged window is the first 11 cycles from the record's 100th value on whose mean absolute phase and rms phase, each about the window's own mean, lie within 2% of the whole record's (312 and 377 ps). That window starts at value 181 and has 308 and 370 ps. Its phases are centred on their mean, and one lead-in cycle precedes it. The deck loads both trains into its sources with `alter`, and each run adds its lag to every div time.
+
+### Search and figures
+
+Each run writes its record, and `lifsynth_measure static-phase` judges every run so far. Edges are taken at vdd/2 on the pins (ref_pfd and div) and on up and dn. Each judged reference window, half a period either side of a ref edge, must hold exactly one div edge and one up and one dn pulse that ends within it. The run's offset is the mean of div less ref at the pins over the judged cycles, positive when div is late, and its charge is the integral of the integral pump's metered current over the judged windows. The modulator spreads the cycles' offsets over about ±1 ns, so the least-squares slope of each cycle's charge on its offset gives the run's own gain.
+
+The first run delays div's source by 90 ps, because ref's path reaches the pins 55 to 110 ps later than div's (56, 73 and about 105 ps at fast, tt and slow). Each later run goes 4 ps past the estimated zero, away from the run of least charge. The estimate is the secant through the two runs of least charge, or the first run's own slope. The search ends when two runs of opposite charge lie within 16 ps of each other or one of them lies within 8 ps of the zero interpolated between them, and the offset and the pulse widths are interpolated between those two runs. A missing or garbled record, a window without exactly one div edge or pulse, an estimate beyond ±400 ps and five runs without such a bracket all make `lifsynth_measure` exit with an error and write no step file, and the deck then stops with an error. The bench prints static_phase_error_ps (the magnitude of the offset), static_phase_offset_ps, up_width_ps, dn_width_ps, search_runs and charge_slope_ua, and each run's lag, offset and charge on a line of its own.
+
+The deck runs with `.option reltol=1e-4` and a 1 ns step limit. In development runs of 15 cycles at slow on the previous pump (schematic, no mismatch), the zero estimated from each run came out 0.2 ps from that of a run at a 5 ps step, at offsets of -98 and +17 ps, in 55 to 59 s against 295 s. The default reltol gave +4.9 ps at a 50 ps step limit and +0.3 ps at 20 ps (84 s). The pulse widths come out about 4 ps long at the looser steps.
+
+### Static phase error
+
+The figures come from `signoff sim signoff/lifsynth.toml pfdcp --corner slow --samples 10 -j 1` on the schematic with the resized pumps, commit 3c0c48a. The kit's mismatch libraries are drawn with a fixed seed for each sample.
+
+| Sample | Offset (ps) | up width (ps) | dn width (ps) |
+|---|---|---|---|
+| 1 | -29.41 | 696.7 | 707.8 |
+| 2 | +18.35 | 707.5 | 691.8 |
+| 3 | -46.18 | 688.5 | 715.7 |
+| 4 | +31.25 | 727.5 | 704.5 |
+| 5 | -20.52 | 694.7 | 694.7 |
+| 6 | +2.84 | 707.7 | 687.6 |
+| 7 | +27.60 | 711.7 | 688.2 |
+| 8 | -24.03 | 684.3 | 715.2 |
+| 9 | +7.74 | 718.6 | 700.3 |
+| 10 | -39.39 | 691.8 | 713.6 |
+
+static_phase_error_ps is 46.18 ps at worst (sample 3), under the 80 ps limit, with a spread of 28.2 ps rms in the signed offset. Every sample took two runs, and the charge slope was 34.3 to 36.8 µA a cycle. Without mismatch the lock runs of the pump bench put the zero at -3.55, +1.26 and -2.16 ps at tt, slow and fast. The run of ten samples took 1026 s of CPU, 103 s a sample, on a machine that four benches shared.
+
+The same ten samples with a search that took three runs a sample gave every offset within 0.35 ps of these. On the previous pump the first two samples moved by 1.6 and 2.7 ps between a window of 12 judged cycles and the present one of 11, which is the uncertainty that the short window leaves. They gave -41.1 and +62.0 ps there, against -29.4 and +18.3 ps on the resized pumps.
+
+### Reference spur
+
+benches/pump.sh is a command bench. It runs benches/pfdcp.sp at the corner, without mismatch, and takes the run nearest the zero as the loop in lock, 4 to 6 ps from it. `lifsynth_measure spur` reads the complex amplitude at 104 MHz of v(vprop) and v(vint) over the 11 judged cycles under a four-term Blackman-Harris window, at 256 points a period. Under the modulator vprop wanders by tens of millivolts at a few megahertz, and a rectangular window read up to four times the ripple in a development record, while the window keeps that wander many bins away. The ripple is mostly the modulator's own: each cycle's charge follows that cycle's div phase φ, so charge and timing are correlated and leave a line at 104 MHz of about Icp·2π·fref·σφ² a cycle. That is about 30 fC at tt, ten times the static charge of a few femtocoulombs that the proportional pump leaves with a constant offset.
+
+The gains are read as the vco bench reads them, in a copy of benches/vco.sp that runs its gain points in band 8 (Ki at v_mid ± 50 mV and Kp at vdd/2 ± 0.1 V, each from a settled start). Both are moved to 1842 MHz as (1842/f8)³, with f8 the frequency of band 8 at v_mid, because the tank's capacitance goes as 1/f² and the frequency's sensitivity to it as f³. The moved gains agree with the vco bench's own in the band nearest 1842 MHz within 1.8% for Ki and 4.2% for Kp (vco bench results in doc/vco.md). Each path's sideband is K·V/(2·fref) below the carrier, by narrow-band FM. The two are added in magnitude, the worst phase, because the phases of Kp(s) and Ki(s) at 104 MHz are not measured (the varactor gates lag above 7 and 14 MHz).
+
+The figures come from `signoff sim signoff/lifsynth.toml pump --corner tt|slow|fast` on the schematic with the resized pumps, commit 3c0c48a.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| lock offset (ps) | -3.55 | +1.26 | -2.16 |
+| offset of the run read (ps) | -7.42 | +4.92 | -8.20 |
+| vprop ripple at 104 MHz (µV) | 244.4 | 142.9 | 398.7 |
+| vint ripple at 104 MHz (µV) | 42.4 | 38.2 | 39.4 |
+| band 8 at v_mid (MHz) | 1831.5 | 1792.1 | 1862.8 |
+| Kp, Ki in band 8 (MHz/V) | 30.87, 62.99 | 30.50, 62.12 | 30.82, 64.73 |
+| Kp, Ki at 1842 MHz (MHz/V) | 31.41, 64.09 | 33.13, 67.46 | 29.80, 62.58 |
+| deviation, proportional and integral (kHz) | 7.67, 2.72 | 4.73, 2.58 | 11.88, 2.46 |
+| sideband, proportional and integral alone (dBc) | -88.66, -97.67 | -92.86, -98.14 | -84.87, -98.53 |
+| ref_spur_dbc | -86.03 | -89.08 | -83.23 |
+| CPU (s) | 179 | 152 | 180 |
+
+The spur is -83 dBc at worst (fast), 38 dB under the -45 dBc limit and near the design review's estimate of -90 dBc. It is an estimate from the ripple and the static gains, and the VCO's own varactor capacitance under oscillation is in it only through the MIM equivalents. An earlier search, whose run nearest the zero lay at other offsets, gave -86.27, -88.53 and -83.89 dBc on the same circuit, so the figure moves by about half a decibel with the run that is read.
+
+### What is not run
+
+Both benches run on the schematic. The extracted pump will come in through the layout key of signoff/lifsynth.toml with no change to the decks. The pump bench runs without mismatch, and pfdcp runs its ten samples at slow only, as the row asks.
