@@ -8,6 +8,8 @@ namespace lifsynth::model {
 namespace {
 
 constexpr double boltzmann = 1.380649e-23;
+// harmonics of the pump's window summed one by one
+constexpr int harmonics = 512;
 using complex = std::complex<double>;
 
 // phase of G without wrapping: the delay and 1/s are taken apart from the filter
@@ -103,7 +105,11 @@ complex ArchitectureLoop::at(double f) const
 
 Margins margins(const ArchitectureLoop& loop) { return margins_of(loop, loop.delay); }
 
-double RandomJitter::total() const { return std::sqrt(vco * vco + pumps * pumps + filter * filter + edges * edges); }
+double RandomJitter::total() const
+{
+    return std::sqrt(vco * vco + pump_prop * pump_prop + pump_int * pump_int + resistors * resistors
+                     + opamp_buffer * opamp_buffer + edges * edges);
+}
 
 double integrate(const std::vector<double>& frequency, const std::vector<double>& density, double low, double high)
 {
@@ -136,43 +142,85 @@ double integrate(const std::vector<double>& frequency, const std::vector<double>
     return sum;
 }
 
+double free_running_vco(const LoopParameters& p, double f)
+{
+    p.require_figures_group("the VCO's phase noise");
+    const double ratio = p.vco_noise_offset / f;
+    return 2.0 * std::pow(10.0, p.vco_white_dbc / 10.0) * ratio * ratio
+           + 2.0 * std::pow(10.0, p.vco_flicker_dbc / 10.0) * ratio * ratio * ratio + p.vco_fm.at(f) / (f * f);
+}
+
+double gated_density(const Spectrum& spectrum, double duty, double fref, double f)
+{
+    if (!(duty >= 0.0 && duty <= 1.0))
+        throw ModelError("a pump duty outside 0 to 1");
+    double density = duty * duty * spectrum.at(f);
+    double weights = 0.0;
+    for (int k = 1; k <= harmonics; ++k) {
+        const double harmonic = std::sin(M_PI * k * duty) / (M_PI * k);
+        const double weight = harmonic * harmonic;
+        density += weight * (spectrum.at(std::fabs(f - k * fref)) + spectrum.at(f + k * fref));
+        weights += 2.0 * weight;
+    }
+    // the harmonics left out carry the rest of the window's power, duty - duty^2,
+    // at the table's last density
+    return density + std::max(0.0, duty - duty * duty - weights) * spectrum.density.back();
+}
+
+PhaseNoise phase_noise(const LoopGain& gain, double pump_duty, double f)
+{
+    const LoopParameters& p = gain.filter().parameters();
+    p.require_figures_group("the phase noise");
+    const double carrier = gain.point().ratio * p.fref;
+    const double thermal = 4.0 * boltzmann * p.temperature;
+    const complex g = gain.at(f);
+    const double error = std::norm(1.0 / (1.0 + g));
+    const double tracking = std::norm(g / (1.0 + g));
+
+    // each source reaches the tank as a frequency, so its phase is that over f
+    auto through = [&](Input which, double density) { return std::norm(gain.tank(which, f) / f) * error * density; };
+
+    PhaseNoise noise;
+    noise.vco = free_running_vco(p, f) * error;
+    noise.pump_prop = through(in_prop, gated_density(p.pump_prop_noise, pump_duty, p.fref, f));
+    noise.pump_int = through(in_int, gated_density(p.pump_int_noise, pump_duty, p.fref, f));
+    noise.resistors = through(in_rp, thermal / p.rp) + through(in_r4p, thermal / p.r4p)
+                      + through(in_rv, thermal / p.rv) + through(in_r4i, thermal / p.r4i)
+                      + through(in_rref, thermal / p.r_ref);
+    noise.opamp_buffer = through(in_opamp, p.opamp_noise) + through(in_buffer, p.vcm_noise);
+    // each input's edges as white time jitter over the reference's Nyquist band
+    const double edge_density = 2.0 * (p.edge_ref_jitter * p.edge_ref_jitter + p.edge_div_jitter * p.edge_div_jitter) / p.fref;
+    noise.edges = std::pow(2.0 * M_PI * carrier, 2.0) * tracking * edge_density;
+    return noise;
+}
+
 RandomJitter random_jitter(const LoopGain& gain, double pump_duty, double low, double high)
 {
     const LoopParameters& p = gain.filter().parameters();
-    const OperatingPoint& point = gain.point();
-    const double carrier = point.ratio * p.fref;
-    const double thermal = 4.0 * boltzmann * p.temperature;
-
+    const double carrier = gain.point().ratio * p.fref;
     const int points = 400;
     std::vector<double> f(points);
-    std::vector<double> vco(points), pumps(points), filter(points), edges(points);
+    std::vector<double> vco(points), prop(points), integral(points), resistors(points), opamp(points), edges(points);
     for (int i = 0; i < points; ++i) {
         f[i] = low * std::pow(high / low, static_cast<double>(i) / (points - 1));
-        const complex g = gain.at(f[i]);
-        const double error = std::norm(1.0 / (1.0 + g));
-        const double tracking = std::norm(g / (1.0 + g));
-
-        // each source reaches the tank as a frequency, so its phase is that over f
-        auto through = [&](Input which, double density) {
-            return std::norm(gain.tank(which, f[i]) / f[i]) * error * density;
-        };
-
-        const double free_running = 2.0 * std::pow(10.0, p.vco_noise_dbc / 10.0)
-                                    * std::pow(p.vco_noise_offset / f[i], 2.0) * (1.0 + p.vco_flicker_corner / f[i]);
-        vco[i] = free_running * error;
-        pumps[i] = through(in_prop, p.pump_prop_noise * pump_duty) + through(in_int, p.pump_int_noise * pump_duty);
-        filter[i] = through(in_rp, thermal / p.rp) + through(in_r4p, thermal / p.r4p) + through(in_rv, thermal / p.rv)
-                    + through(in_r4i, thermal / p.r4i) + through(in_rref, thermal / p.r_ref)
-                    + through(in_opamp, p.opamp_noise) + through(in_buffer, p.vcm_noise);
-        edges[i] = std::pow(2.0 * M_PI * carrier, 2.0) * tracking * 2.0 * p.edge_jitter * p.edge_jitter / p.fref;
+        const PhaseNoise noise = phase_noise(gain, pump_duty, f[i]);
+        vco[i] = noise.vco;
+        prop[i] = noise.pump_prop;
+        integral[i] = noise.pump_int;
+        resistors[i] = noise.resistors;
+        opamp[i] = noise.opamp_buffer;
+        edges[i] = noise.edges;
     }
 
     const double to_seconds = 1.0 / (2.0 * M_PI * carrier);
+    auto rms = [&](const std::vector<double>& density) { return std::sqrt(integrate(f, density, low, high)) * to_seconds; };
     RandomJitter result;
-    result.vco = std::sqrt(integrate(f, vco, low, high)) * to_seconds;
-    result.pumps = std::sqrt(integrate(f, pumps, low, high)) * to_seconds;
-    result.filter = std::sqrt(integrate(f, filter, low, high)) * to_seconds;
-    result.edges = std::sqrt(integrate(f, edges, low, high)) * to_seconds;
+    result.vco = rms(vco);
+    result.pump_prop = rms(prop);
+    result.pump_int = rms(integral);
+    result.resistors = rms(resistors);
+    result.opamp_buffer = rms(opamp);
+    result.edges = rms(edges);
     return result;
 }
 

@@ -1,6 +1,7 @@
 // Open-loop gain, bandwidth, phase margin and the random jitter estimate
 #pragma once
 
+#include <cmath>
 #include <complex>
 #include <vector>
 
@@ -76,17 +77,47 @@ struct ArchitectureLoop {
 
 Margins margins(const ArchitectureLoop& loop);
 
-struct RandomJitter {
+// Free-running VCO phase noise, one-sided, rad^2/Hz: the white part falling as 1/f^2,
+// the flicker part as 1/f^3, both read at the noise offset, and the FM density of the
+// slow nodes over f^2
+double free_running_vco(const LoopParameters& parameters, double f);
+
+// A pump's noise density when it conducts for the given fraction of every reference
+// period. The rectangular window keeps duty^2 of the density at f and folds the
+// density at every multiple of fref onto f by the square of its harmonic, so a white
+// density comes out times the duty and flicker times the duty squared.
+double gated_density(const Spectrum& spectrum, double duty, double fref, double f);
+
+// One-sided output phase noise of each device source at an offset, rad^2/Hz
+struct PhaseNoise {
     double vco = 0.0;
-    double pumps = 0.0;
-    double filter = 0.0;
+    double pump_prop = 0.0;
+    double pump_int = 0.0;
+    double resistors = 0.0;
+    double opamp_buffer = 0.0;
     double edges = 0.0;
 
+    double total() const { return vco + pump_prop + pump_int + resistors + opamp_buffer + edges; }
+};
+
+PhaseNoise phase_noise(const LoopGain& gain, double pump_duty, double f);
+
+// rms jitter in seconds of each group over a band
+struct RandomJitter {
+    double vco = 0.0;
+    double pump_prop = 0.0;
+    double pump_int = 0.0;
+    double resistors = 0.0;
+    double opamp_buffer = 0.0;
+    double edges = 0.0;
+
+    double pumps() const { return std::hypot(pump_prop, pump_int); }
+    double filter() const { return std::hypot(resistors, opamp_buffer); }
     double total() const;
 };
 
-// rms jitter in seconds from each group of device noise over [low, high], with the
-// pumps conducting for the given fraction of the reference period
+// rms jitter from each group of device noise over [low, high], with the pumps
+// conducting for the given fraction of the reference period
 RandomJitter random_jitter(const LoopGain& gain, double pump_duty, double low, double high);
 
 // Integral of a one-sided phase spectrum in rad^2/Hz over [low, high] given on a grid

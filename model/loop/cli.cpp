@@ -22,7 +22,7 @@ namespace {
 
 const char* usage =
     "usage: lifsynth_model figures --params FILE [--channels N] [--jitter-cycles N] [--spur-cycles N]\n"
-    "           [--spur-channels N]\n"
+    "           [--spur-channels N] [--noise-table FILE]\n"
     "       lifsynth_model compare --params FILE --trace FILE --record FILE --div NAME --p NAMES\n"
     "           --threshold V --int N --frac N --band B --trim T --vint V [--early-ps 250] [--span-us 2]\n"
     "           [--search-cycles 4096]\n"
@@ -34,8 +34,6 @@ const char* usage =
 
 constexpr double unsettled_us = 1000.0;
 constexpr double tolerance_hz = 1e3;
-constexpr double jitter_low = 10e3;
-constexpr double jitter_high = 40e6;
 
 std::string mhz(double hz)
 {
@@ -169,11 +167,48 @@ int run_margins(const std::vector<std::string>& arguments, std::ostream& out)
     return 0;
 }
 
+// single-sideband phase noise in dBc/Hz of a one-sided phase density
+double dbc(double density) { return 10.0 * std::log10(std::max(0.5 * density, 1e-300)); }
+
+void print_sources(std::ostream& out, const std::string& prefix, const PhaseNoise& noise, double modulator)
+{
+    out << prefix << "vco_dbc = " << dbc(noise.vco) << "\n";
+    out << prefix << "pump_prop_dbc = " << dbc(noise.pump_prop) << "\n";
+    out << prefix << "pump_int_dbc = " << dbc(noise.pump_int) << "\n";
+    out << prefix << "resistors_dbc = " << dbc(noise.resistors) << "\n";
+    out << prefix << "opamp_buffer_dbc = " << dbc(noise.opamp_buffer) << "\n";
+    out << prefix << "modulator_dbc = " << dbc(modulator) << "\n";
+    out << prefix << "edges_dbc = " << dbc(noise.edges) << "\n";
+}
+
+// output phase noise by source, 20 points a decade over the jitter band, dBc/Hz
+void write_noise_table(const std::string& path, const LoopGain& gain, const JitterResult& run)
+{
+    std::ofstream table(path);
+    table << "offset_hz total vco pump_prop pump_int resistors opamp_buffer edges modulator\n"
+          << std::fixed << std::setprecision(2);
+    const int per_decade = 20;
+    const int points = static_cast<int>(std::ceil(per_decade * std::log10(jitter_high / jitter_low))) + 1;
+    for (int i = 0; i < points; ++i) {
+        const double f = std::min(jitter_high, jitter_low * std::pow(10.0, static_cast<double>(i) / per_decade));
+        const PhaseNoise noise = phase_noise(gain, run.pump_duty, f);
+        const double modulator = band_mean(run.modulator_frequency, run.modulator_density, f);
+        table << std::setprecision(0) << f << std::setprecision(2) << " " << dbc(noise.total() + modulator) << " "
+              << dbc(noise.vco) << " " << dbc(noise.pump_prop) << " " << dbc(noise.pump_int) << " "
+              << dbc(noise.resistors) << " " << dbc(noise.opamp_buffer) << " " << dbc(noise.edges) << " "
+              << dbc(modulator) << "\n";
+    }
+    if (!table)
+        throw ModelError("cannot write " + path);
+}
+
 int run_figures(const std::vector<std::string>& arguments, std::ostream& out)
 {
-    const Options options(arguments, {"params", "channels", "jitter-cycles", "spur-cycles", "spur-channels"});
+    const Options options(arguments,
+                          {"params", "channels", "jitter-cycles", "spur-cycles", "spur-channels", "noise-table"});
     const LoopParameters parameters = LoopParameters::read(options.text("params"));
     parameters.require_every_band("figures");
+    parameters.require_figures_group("figures");
     std::vector<double> channels = band_channels();
     const long channel_count = options.integer("channels", static_cast<long>(channels.size()));
     if (channel_count < 2 || channel_count > static_cast<long>(channels.size()))
@@ -314,16 +349,36 @@ int run_figures(const std::vector<std::string>& arguments, std::ostream& out)
     out << "jitter_channel_mhz = " << mhz(jitter_channel) << "\n";
     out << "jitter_trim = " << trim << "\n";
     out << "mismatch_prop_systematic_pct = " << 100.0 * prop << "\n";
+    out << "mismatch_samples = " << parameters.mismatch_prop_samples.size() << "\n";
     out << "mismatch_prop_3sigma_pct = " << 100.0 * parameters.mismatch_prop_3sigma << "\n";
+    out << "mismatch_int_systematic_pct = " << 100.0 * integral << "\n";
+    out << "mismatch_int_3sigma_pct = " << 100.0 * parameters.mismatch_int_3sigma << "\n";
     out << "jitter_vco_ps = " << with.random.vco * 1e12 << "\n";
-    out << "jitter_pumps_ps = " << with.random.pumps * 1e12 << "\n";
-    out << "jitter_filter_ps = " << with.random.filter * 1e12 << "\n";
+    out << "jitter_pumps_ps = " << with.random.pumps() * 1e12 << "\n";
+    out << "jitter_pump_prop_ps = " << with.random.pump_prop * 1e12 << "\n";
+    out << "jitter_pump_int_ps = " << with.random.pump_int * 1e12 << "\n";
+    out << "jitter_filter_ps = " << with.random.filter() * 1e12 << "\n";
+    out << "jitter_resistors_ps = " << with.random.resistors * 1e12 << "\n";
+    out << "jitter_opamp_buffer_ps = " << with.random.opamp_buffer * 1e12 << "\n";
     out << "jitter_edges_ps = " << with.random.edges * 1e12 << "\n";
     out << "jitter_modulator_ps = " << with.modulator * 1e12 << "\n";
     out << "jitter_modulator_no_mismatch_ps = " << without.modulator * 1e12 << "\n";
     out << "jitter_no_mismatch_ps = " << without.total * 1e12 << "\n";
     out << "pump_duty = " << with.pump_duty << "\n";
     out << "jitter_ps = " << with.total * 1e12 << "\n";
+
+    // output phase noise by source at the blocking tests' offsets, and over the band
+    const Filter filter(parameters);
+    const LoopGain gain(filter, with.point);
+    for (const auto& [name, offset] : {std::pair<std::string, double>{"600khz", 600e3}, {"3mhz", 3e6}}) {
+        const PhaseNoise noise = phase_noise(gain, with.pump_duty, offset);
+        const double modulator = band_mean(with.modulator_frequency, with.modulator_density, offset);
+        out << std::setprecision(1);
+        out << "phase_noise_" << name << "_dbc = " << dbc(noise.total() + modulator) << "\n";
+        print_sources(out, "phase_noise_" + name + "_", noise, modulator);
+    }
+    if (options.has("noise-table"))
+        write_noise_table(options.text("noise-table"), gain, with);
 
     // fractional spur
     Spur spur;

@@ -374,17 +374,39 @@ JitterResult jitter(const LoopParameters& parameters, double frequency, long cou
     const OperatingPoint point = operating_point(parameters, record.calibration.band, record.calibration.trim,
                                                  channel.ratio());
     result.pump_duty = record.pump_duty;
+    result.point = point;
     result.random = random_jitter(LoopGain(filter, point), record.pump_duty, low, high);
 
     // the lowest bin's density is taken down to low
     std::vector<double> f, density;
     phase_spectrum(record.phase, parameters.fref, 4096, f, density);
+    result.modulator_frequency = f;
+    result.modulator_density = density;
     f.insert(f.begin(), low);
     density.insert(density.begin(), density.front());
     const double carrier = channel.ratio() * parameters.fref;
     result.modulator = std::sqrt(integrate(f, density, low, high)) / (2.0 * M_PI * carrier);
     result.total = std::sqrt(std::pow(result.random.total(), 2.0) + result.modulator * result.modulator);
     return result;
+}
+
+double band_mean(const std::vector<double>& frequency, const std::vector<double>& density, double f)
+{
+    const std::size_t count = std::min(frequency.size(), density.size());
+    if (count == 0)
+        throw ModelError("a spectrum with no bins was read");
+    double sum = 0.0;
+    int inside = 0;
+    std::size_t nearest = 0;
+    for (std::size_t i = 0; i < count; ++i) {
+        if (std::fabs(frequency[i] - f) <= 0.1 * f) {
+            sum += density[i];
+            ++inside;
+        }
+        if (std::fabs(frequency[i] - f) < std::fabs(frequency[nearest] - f))
+            nearest = i;
+    }
+    return inside > 0 ? sum / inside : density[nearest];
 }
 
 std::vector<double> spur_channels(double fref, std::size_t count)

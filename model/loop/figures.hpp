@@ -99,6 +99,9 @@ PhaseRecord locked_phase(const LoopParameters& parameters, double channel, long 
 void phase_spectrum(const std::vector<double>& phase, double rate, std::size_t segment, std::vector<double>& frequency,
                     std::vector<double>& density);
 
+// Mean of a spectrum's bins within 10% of f, or the nearest bin where none lies there
+double band_mean(const std::vector<double>& frequency, const std::vector<double>& density, double f);
+
 // Peak amplitude of the tone at f in a sampled signal, Hann window
 double tone_amplitude(const std::vector<double>& signal, double rate, double f);
 
@@ -107,6 +110,10 @@ struct JitterResult {
     double modulator = 0.0;
     double total = 0.0;
     double pump_duty = 0.0;
+    OperatingPoint point;
+    // phase spectrum of the locked run, one-sided, rad^2/Hz
+    std::vector<double> modulator_frequency;
+    std::vector<double> modulator_density;
 };
 
 JitterResult jitter(const LoopParameters& parameters, double channel, long cycles, double mismatch_prop,

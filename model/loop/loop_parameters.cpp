@@ -4,6 +4,7 @@
 #include <cmath>
 #include <limits>
 #include <map>
+#include <sstream>
 
 namespace lifsynth::model {
 
@@ -76,7 +77,75 @@ int whole(const ParameterFile& file, double value, const std::string& what, int 
     return static_cast<int>(value);
 }
 
+// A table of rising frequencies and positive densities in the named column
+Spectrum spectrum(const ParameterFile& file, const std::string& name, const std::string& column)
+{
+    const Table& table = file.table(name);
+    const std::size_t f_column = table.column("freq_hz");
+    const std::size_t d_column = table.column(column);
+    Spectrum result;
+    for (const auto& row : table.rows) {
+        if (!(row[f_column] > 0.0) || (!result.frequency.empty() && row[f_column] <= result.frequency.back()))
+            throw ModelError(file.source() + ": " + name + " frequencies must be positive and rise");
+        if (!(row[d_column] > 0.0))
+            throw ModelError(file.source() + ": " + name + " " + column + " must be positive");
+        result.frequency.push_back(row[f_column]);
+        result.density.push_back(row[d_column]);
+    }
+    return result;
+}
+
+void require_span(const ParameterFile& file, const std::string& name, const Spectrum& spectrum, double low,
+                  double high)
+{
+    if (!spectrum.covers(low, high)) {
+        std::ostringstream text;
+        text << file.source() << ": " << name << " must span " << low << " to " << high << " Hz";
+        throw ModelError(text.str());
+    }
+}
+
+double phase_noise_dbc(const ParameterFile& file, const std::string& name)
+{
+    const double value = file.number(name);
+    if (value > -60.0)
+        throw ModelError(file.source() + ": " + name + " must be a phase noise in dBc/Hz");
+    return value;
+}
+
+// The figures' group, all of it or none
+const std::vector<std::string> figures_scalars = {"vco_white_dbc_hz", "vco_flicker_dbc_hz", "vco_noise_offset_hz",
+                                                  "edge_ref_jitter_s", "edge_div_jitter_s"};
+const std::vector<std::string> figures_tables = {"pump_mismatch", "vco_fm"};
+
 }  // namespace
+
+double three_sigma(const std::vector<double>& samples)
+{
+    if (samples.size() < 2)
+        throw ModelError("a standard deviation needs at least two samples");
+    double mean = 0.0;
+    for (double value : samples)
+        mean += value;
+    mean /= static_cast<double>(samples.size());
+    double sum = 0.0;
+    for (double value : samples)
+        sum += (value - mean) * (value - mean);
+    return 3.0 * std::sqrt(sum / static_cast<double>(samples.size() - 1));
+}
+
+double Spectrum::at(double f) const
+{
+    if (frequency.empty())
+        throw ModelError("a spectrum with no points was read");
+    if (f <= frequency.front())
+        return density.front();
+    if (f >= frequency.back())
+        return density.back();
+    const std::size_t i = segment(frequency, f);
+    const double t = std::log(f / frequency[i]) / std::log(frequency[i + 1] / frequency[i]);
+    return density[i] * std::pow(density[i + 1] / density[i], t);
+}
 
 double TuningCurve::at(double v) const
 {
@@ -180,19 +249,55 @@ LoopParameters LoopParameters::from(const ParameterFile& file)
         throw ModelError(file.source() + ": pfd_skew_s must be smaller than the detector's reset");
     p.div_delay = not_negative(file, "div_delay_s");
     p.vco_start = not_negative(file, "vco_start_s");
-    p.mismatch_prop_3sigma = not_negative(file, "mismatch_prop_3sigma");
-    p.mismatch_int_3sigma = not_negative(file, "mismatch_int_3sigma");
 
-    p.vco_noise_dbc = file.number("vco_noise_dbc_hz");
-    p.vco_noise_offset = positive(file, "vco_noise_offset_hz");
-    p.vco_flicker_corner = not_negative(file, "vco_flicker_corner_hz");
-    p.pump_prop_noise = not_negative(file, "pump_prop_noise_a2_hz");
-    p.pump_int_noise = not_negative(file, "pump_int_noise_a2_hz");
+    p.pump_prop_noise = spectrum(file, "pump_noise", "prop_a2_per_hz");
+    p.pump_int_noise = spectrum(file, "pump_noise", "int_a2_per_hz");
+    require_span(file, "pump_noise", p.pump_prop_noise, jitter_low, p.fref);
     p.opamp_noise = not_negative(file, "opamp_noise_v2_hz");
     p.vcm_noise = not_negative(file, "vcm_noise_v2_hz");
-    p.edge_jitter = not_negative(file, "edge_jitter_s");
-    if (p.vco_noise_dbc > -60.0)
-        throw ModelError(file.source() + ": vco_noise_dbc_hz must be a phase noise in dBc/Hz");
+
+    std::vector<std::string> given;
+    std::vector<std::string> absent;
+    for (const std::string& name : figures_scalars)
+        (file.has(name) ? given : absent).push_back(name);
+    for (const std::string& name : figures_tables)
+        (file.has_table(name) ? given : absent).push_back("table " + name);
+    if (!given.empty() && !absent.empty()) {
+        std::string list;
+        for (const std::string& name : absent)
+            list += (list.empty() ? "" : ", ") + name;
+        throw ModelError(file.source() + ": the figures' noise and mismatch are given in part, without " + list);
+    }
+    p.has_figures_group = absent.empty();
+    if (p.has_figures_group) {
+        const Table& samples = file.table("pump_mismatch");
+        const std::size_t seed_column = samples.column("seed");
+        const std::size_t prop_column = samples.column("prop_pct");
+        const std::size_t int_column = samples.column("int_pct");
+        std::map<int, bool> seeds;
+        for (const auto& row : samples.rows) {
+            const int seed = whole(file, row[seed_column], "pump_mismatch seed", 0, 1 << 30);
+            if (seeds.count(seed))
+                throw ModelError(file.source() + ": pump_mismatch seed " + std::to_string(seed) + " is given twice");
+            seeds[seed] = true;
+            if (std::fabs(row[prop_column]) > 50.0 || std::fabs(row[int_column]) > 50.0)
+                throw ModelError(file.source() + ": pump_mismatch seed " + std::to_string(seed)
+                                 + " is not a mismatch in percent");
+            p.mismatch_prop_samples.push_back(row[prop_column]);
+            p.mismatch_int_samples.push_back(row[int_column]);
+        }
+        if (samples.rows.size() < 2)
+            throw ModelError(file.source() + ": pump_mismatch needs at least two samples");
+        p.mismatch_prop_3sigma = three_sigma(p.mismatch_prop_samples) / 100.0;
+        p.mismatch_int_3sigma = three_sigma(p.mismatch_int_samples) / 100.0;
+        p.vco_white_dbc = phase_noise_dbc(file, "vco_white_dbc_hz");
+        p.vco_flicker_dbc = phase_noise_dbc(file, "vco_flicker_dbc_hz");
+        p.vco_noise_offset = positive(file, "vco_noise_offset_hz");
+        p.vco_fm = spectrum(file, "vco_fm", "fm_hz2_per_hz");
+        require_span(file, "vco_fm", p.vco_fm, jitter_low, jitter_high);
+        p.edge_ref_jitter = not_negative(file, "edge_ref_jitter_s");
+        p.edge_div_jitter = not_negative(file, "edge_div_jitter_s");
+    }
 
     // tuning: band vint_v freq_hz ki_hz_per_v, vint rising within each band. A file
     // may hold some bands only, each of them complete.
@@ -337,6 +442,13 @@ void LoopParameters::require_every_band(const std::string& use) const
     if (!missing.empty())
         throw ModelError(use + " needs all 16 bands, and " + source + " lacks band" + (missing.size() == 1 ? " " : "s ")
                          + band_list(missing));
+}
+
+void LoopParameters::require_figures_group(const std::string& use) const
+{
+    if (!has_figures_group)
+        throw ModelError(use + " needs the pump mismatch, the VCO's phase noise and the edge jitter, which " + source
+                         + " lacks");
 }
 
 double LoopParameters::vco_frequency(int band, double vint_effective, double vprop_effective) const

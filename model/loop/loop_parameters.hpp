@@ -29,6 +29,26 @@ struct PumpCurrents {
     double down = 0.0;
 };
 
+// A density tabulated at rising frequencies, read in log-log between its points and
+// held at its end values beyond them
+struct Spectrum {
+    std::vector<double> frequency;
+    std::vector<double> density;
+
+    double at(double f) const;
+    bool covers(double low, double high) const
+    {
+        return !frequency.empty() && frequency.front() <= low && frequency.back() >= high;
+    }
+};
+
+// Three times the standard deviation of samples about their mean, with n - 1
+double three_sigma(const std::vector<double>& samples);
+
+// The jitter row's band
+constexpr double jitter_low = 10e3;
+constexpr double jitter_high = 40e6;
+
 struct LoopParameters {
     // supply and taps
     double fref = 104e6;
@@ -77,18 +97,29 @@ struct LoopParameters {
     double pfd_skew = 0.0;
     double div_delay = 0.5e-9;
     double vco_start = 1e-6;
-    double mismatch_prop_3sigma = 0.0;
-    double mismatch_int_3sigma = 0.0;
 
-    // noise
-    double vco_noise_dbc = -122.0;
-    double vco_noise_offset = 1e6;
-    double vco_flicker_corner = 100e3;
-    double pump_prop_noise = 0.0;
-    double pump_int_noise = 0.0;
+    // noise; each pump's output noise current with both pumps conducting
+    Spectrum pump_prop_noise;
+    Spectrum pump_int_noise;
     double opamp_noise = 0.0;
     double vcm_noise = 0.0;
-    double edge_jitter = 0.0;
+
+    // The figures' group: each pump's up/dn mismatch in kit-mismatch samples, in
+    // percent, and three times their standard deviation as a fraction; the
+    // free-running VCO's phase noise (white and flicker parts at an offset, FM
+    // density of its slow nodes); the rms jitter of each detector input's edges. A
+    // file has all of it or none.
+    bool has_figures_group = false;
+    std::vector<double> mismatch_prop_samples;
+    std::vector<double> mismatch_int_samples;
+    double mismatch_prop_3sigma = 0.0;
+    double mismatch_int_3sigma = 0.0;
+    double vco_white_dbc = -200.0;
+    double vco_flicker_dbc = -200.0;
+    double vco_noise_offset = 1e6;
+    Spectrum vco_fm;
+    double edge_ref_jitter = 0.0;
+    double edge_div_jitter = 0.0;
 
     // A band that the file leaves out has an empty curve and a Kp of zero
     std::vector<TuningCurve> tuning;
@@ -107,6 +138,7 @@ struct LoopParameters {
     double kp_of(int band) const;
     void require_band(int band, const std::string& use) const;
     void require_every_band(const std::string& use) const;
+    void require_figures_group(const std::string& use) const;
 
     double vco_frequency(int band, double vint_effective, double vprop_effective) const;
     double ki(int band, double vint) const { return curve(band).slope_at(vint); }

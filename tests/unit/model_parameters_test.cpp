@@ -113,7 +113,7 @@ test::Register tuning_inverse("model parameters: tuning curve and its inverse", 
 
 test::Register pump_interpolation("model parameters: pump currents between given codes", [](test::Checker& check) {
     std::string text = nominal_text();
-    const auto begin = text.find("table pump");
+    const auto begin = text.find("table pump code");
     const auto end = text.find("end", begin);
     text.replace(begin, end - begin,
                  "table pump code prop_up_a prop_dn_a int_up_a int_dn_a\n"
