@@ -363,6 +363,62 @@ std::map<std::string, double> flicker_rate_by_device(const std::vector<IsfSample
     return rates;
 }
 
+FmSpectrum parse_fm_spectrum(std::istream& input, const std::string& source)
+{
+    FmSpectrum spectrum;
+    std::string line;
+    std::size_t number = 0;
+    bool header = false;
+    while (std::getline(input, line)) {
+        ++number;
+        std::istringstream words(line);
+        std::vector<std::string> fields;
+        for (std::string word; words >> word;)
+            fields.push_back(word);
+        if (fields.empty())
+            continue;
+        const std::string where = source + " line " + std::to_string(number);
+        if (!header) {
+            if (fields.size() != 2 || fields[0] != "frequency" || fields[1] != "onoise_spectrum")
+                throw MeasureError(where + ": expected the header 'frequency onoise_spectrum'");
+            header = true;
+            continue;
+        }
+        double f = 0.0;
+        double amplitude = 0.0;
+        if (fields.size() != 2 || !parse_value(fields[0], f) || !parse_value(fields[1], amplitude))
+            throw MeasureError(where + ": not two numbers '" + trim(line) + "'");
+        if (!(f > 0.0) || (!spectrum.frequency.empty() && f <= spectrum.frequency.back()))
+            throw MeasureError(where + ": frequencies must be positive and rise");
+        if (!(amplitude > 0.0))
+            throw MeasureError(where + ": a noise density must be positive");
+        spectrum.frequency.push_back(f);
+        spectrum.density.push_back(amplitude * amplitude);
+    }
+    if (spectrum.frequency.size() < 2)
+        throw MeasureError(source + ": fewer than two points");
+    return spectrum;
+}
+
+FmSpectrum read_fm_spectrum(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError("cannot open FM spectrum " + path);
+    return parse_fm_spectrum(file, path);
+}
+
+double FmSpectrum::at(double f) const
+{
+    if (frequency.size() < 2 || f < frequency.front() || f > frequency.back())
+        throw MeasureError("FM spectrum: " + std::to_string(f) + " Hz lies outside the sweep");
+    std::size_t i = 0;
+    while (i + 2 < frequency.size() && frequency[i + 1] < f)
+        ++i;
+    const double t = std::log(f / frequency[i]) / std::log(frequency[i + 1] / frequency[i]);
+    return density[i] * std::pow(density[i + 1] / density[i], t);
+}
+
 double ssb_dbc(double rate_psd, double fm_psd, double offset)
 {
     if (offset <= 0.0)

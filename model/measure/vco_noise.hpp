@@ -87,6 +87,19 @@ std::map<std::string, double> flicker_rate_by_device(const std::vector<IsfSample
                                                      const std::vector<BiasNoise>& points,
                                                      const std::vector<std::string>& devices);
 
+// FM density of the slow nodes over frequency, Hz^2/Hz, from the wrdata file of a
+// .noise sweep of the frequency-deviation node (columns frequency, onoise_spectrum)
+struct FmSpectrum {
+    std::vector<double> frequency;
+    std::vector<double> density;
+
+    // log-log between the sweep's points; fails outside them
+    double at(double f) const;
+};
+
+FmSpectrum parse_fm_spectrum(std::istream& input, const std::string& source);
+FmSpectrum read_fm_spectrum(const std::string& path);
+
 // Single-sideband phase noise in dBc/Hz from rate PSDs (rad^2/s^2/Hz) and an FM PSD (Hz^2/Hz)
 double ssb_dbc(double rate_psd, double fm_psd, double offset);
 

@@ -3,6 +3,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <iomanip>
+#include <fstream>
 #include <map>
 #include <sstream>
 #include <utility>
@@ -18,7 +19,12 @@ namespace {
 constexpr double pi = 3.14159265358979323846;
 constexpr double edge_hysteresis = 0.05;
 
-const char* usage = "usage: lifsynth_measure vco-noise --folder DIR --flicker-devices NAME,NAME,... [--window 6]\n";
+const char* usage =
+    "usage: lifsynth_measure vco-noise --folder DIR --flicker-devices NAME,NAME,... [--window 6] [--params FILE]\n";
+
+// The sweep and the single run of the FM node read the same circuit, so they must
+// agree at the offset.
+constexpr double fm_agreement = 0.02;
 
 std::vector<double> tank_crossings(const std::string& path)
 {
@@ -64,7 +70,7 @@ int run_vco_noise(const std::vector<std::string>& arguments, std::ostream& out, 
     std::map<std::string, std::string> options;
     for (std::size_t i = 1; i < arguments.size(); i += 2) {
         const std::string& word = arguments[i];
-        if (word != "--folder" && word != "--flicker-devices" && word != "--window")
+        if (word != "--folder" && word != "--flicker-devices" && word != "--window" && word != "--params")
             throw MeasureError("vco-noise: unknown option '" + word + "'\n" + usage);
         if (i + 1 >= arguments.size())
             throw MeasureError("vco-noise: option " + word + " needs a value");
@@ -125,6 +131,11 @@ int run_vco_noise(const std::vector<std::string>& arguments, std::ostream& out, 
         flicker_points.push_back(flicker);
     }
     const NoiseListing fm = read_noise_listing(folder + "/fm_noise.txt");
+    const FmSpectrum fm_sweep = read_fm_spectrum(folder + "/fm_spectrum.txt");
+    const double swept = fm_sweep.at(offset);
+    if (!(std::fabs(swept - fm.total) <= fm_agreement * fm.total))
+        throw MeasureError(folder + ": the FM sweep gives " + std::to_string(swept) + " Hz^2/Hz at the offset, the FM run "
+                           + std::to_string(fm.total));
 
     const double white_rate = white_rate_psd(isf, white_points);
     const std::map<std::string, double> flicker_rates = flicker_rate_by_device(isf, flicker_points, devices);
@@ -166,10 +177,25 @@ int run_vco_noise(const std::vector<std::string>& arguments, std::ostream& out, 
             break;
         figures << "fm share: " << name << " " << 100.0 * power / fm.total << " %\n";
     }
+    figures << "fm_sweep_points = " << fm_sweep.frequency.size() << "\n";
     figures << "phase samples (rad, rad/pC):";
     for (const IsfSample& sample : isf)
         figures << " " << std::setprecision(3) << sample.phase << " " << sample.response * 1e-12;
     figures << "\n";
+    // the loop model's parameters: both parts at the offset and the FM density
+    if (options.count("params")) {
+        std::ofstream params(options["params"]);
+        params << std::setprecision(8);
+        params << "vco_white_dbc_hz = " << ssb_dbc(white_rate, 0.0, offset) << "\n";
+        params << "vco_flicker_dbc_hz = " << (flicker_rate > 0.0 ? ssb_dbc(flicker_rate, 0.0, offset) : -300.0) << "\n";
+        params << "vco_noise_offset_hz = " << offset << "\n";
+        params << "\ntable vco_fm freq_hz fm_hz2_per_hz\n";
+        for (std::size_t i = 0; i < fm_sweep.frequency.size(); ++i)
+            params << fm_sweep.frequency[i] << " " << fm_sweep.density[i] << "\n";
+        params << "end\n";
+        if (!params)
+            throw MeasureError("cannot write " + options["params"]);
+    }
     out << figures.str();
     (void)err;
     return 0;

@@ -3,6 +3,7 @@
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -102,6 +103,20 @@ void write_text(const std::string& path, const std::string& text) { std::ofstrea
 
 const std::string core = "onoise_n.xdut.xn_p.nsg13_lv_nmos";
 
+// wrdata file of an FM sweep, 5 points a decade from 1 kHz to 100 MHz: flat at fm
+// from 1 MHz up and rising as 1/f below it by the given factor a decade
+std::string fm_sweep(double fm, double rise_per_decade)
+{
+    std::ostringstream text;
+    text << " frequency onoise_spectrum\n";
+    for (int k = 0; k <= 25; ++k) {
+        const double f = 1e3 * std::pow(10.0, k / 5.0);
+        const double decades_below = f < 1e6 ? std::log10(1e6 / f) : 0.0;
+        text << f << " " << fm * std::pow(rise_per_decade, 0.5 * decades_below) << "\n";
+    }
+    return text.str();
+}
+
 // Noise bench folder: every bias point has independent white noise of density white
 // on each node, and flicker of density flicker from xn_p into outp alone.
 std::string write_folder(const std::string& name, int kicks_count, int bias_count, double white, double flicker,
@@ -134,6 +149,7 @@ std::string write_folder(const std::string& name, int kicks_count, int bias_coun
         }
     }
     write_text(folder + "/fm_noise.txt", listing(fm, {{"onoise_n.xdut.xki1.xrp.nr1", fm}}));
+    write_text(folder + "/fm_spectrum.txt", fm_sweep(fm, 1.0));
     return folder;
 }
 
@@ -304,6 +320,46 @@ test::Register command_known("vco noise: command reads a known folder", [](test:
                "white term");
     check.near(result.figure("kicks"), 24.0, 0.0, "kicks");
     check.near(result.figure("isf_mean_rad_per_pc"), 0.3, 0.01, "mean response");
+
+    // the model's parameters, with the FM sweep squared and rising ten times a
+    // decade below 1 MHz
+    write_text(folder + "/fm_spectrum.txt", fm_sweep(fm, 10.0));
+    const std::string params = folder + "/vco.params";
+    std::vector<std::string> with_params = arguments(folder);
+    with_params.push_back("--params");
+    with_params.push_back(params);
+    const test::RunOutput written = test::run(with_params);
+    check.equal(written.status, 0, "status with --params");
+    std::ifstream input(params);
+    std::map<std::string, double> values;
+    std::vector<std::pair<double, double>> rows;
+    bool table = false;
+    for (std::string line; std::getline(input, line);) {
+        std::istringstream words(line);
+        std::string first, second;
+        double value = 0.0;
+        words >> first;
+        if (first == "table") {
+            table = true;
+        } else if (first == "end") {
+            table = false;
+        } else if (table) {
+            rows.emplace_back(std::stod(first), (words >> value, value));
+        } else if (!first.empty() && words >> second >> value && second == "=") {
+            values[first] = value;
+        }
+    }
+    check.near(values["vco_white_dbc_hz"], 10.0 * std::log10(0.5 * white_rate / (w * w)), 0.1, "white parameter");
+    check.near(values["vco_flicker_dbc_hz"], 10.0 * std::log10(0.5 * flicker_rate / (w * w)), 0.1,
+               "flicker parameter");
+    check.near(values["vco_noise_offset_hz"], 1e6, 1e-6, "offset parameter");
+    check.equal(static_cast<long long>(rows.size()), 26, "FM rows");
+    if (rows.size() == 26) {
+        check.near(rows[15].first, 1e6, 1e-3, "row 15 at 1 MHz");
+        check.near(rows[15].second / (fm * fm), 1.0, 1e-6, "FM density squared at 1 MHz");
+        check.near(rows[5].second / (fm * fm * 1e2), 1.0, 1e-6, "FM density at 10 kHz, two decades up");
+        check.near(rows[25].second / (fm * fm), 1.0, 1e-6, "FM density at 100 MHz");
+    }
 });
 
 test::Register command_broken("vco noise: missing or broken inputs fail", [](test::Checker& check) {
@@ -325,6 +381,33 @@ test::Register command_broken("vco noise: missing or broken inputs fail", [](tes
 
     result = test::run({"vco-noise", "--folder", other});
     check(result.status != 0, "no flicker devices fails");
+
+    // the FM sweep: missing, garbled, or not the FM run's density at the offset
+    const struct {
+        std::string text;
+        std::string says;
+    } sweeps[] = {
+        {"", "cannot open FM spectrum"},
+        {" frequency onoise_total\n1e3 10\n1e9 10\n", "expected the header"},
+        {" frequency onoise_spectrum\n1e3 10\n1e6 x\n1e9 10\n", "not two numbers"},
+        {" frequency onoise_spectrum\n1e3 10\n1e6 0\n1e9 10\n", "must be positive"},
+        {" frequency onoise_spectrum\n1e3 10\n1e3 10\n1e9 10\n", "must be positive and rise"},
+        {" frequency onoise_spectrum\n1e3 10\n", "fewer than two points"},
+        {" frequency onoise_spectrum\n1e7 10\n1e9 10\n", "outside the sweep"},
+        {fm_sweep(20.0, 1.0), "the FM sweep gives"},
+        {fm_sweep(10.0 * std::sqrt(2.0), 1.0), "the FM sweep gives"},
+    };
+    for (const auto& sweep : sweeps) {
+        const std::string folder = write_folder("sweep", 12, 8, 1e-12, 1e-12, 10.0);
+        if (sweep.text.empty())
+            std::remove((folder + "/fm_spectrum.txt").c_str());
+        else
+            write_text(folder + "/fm_spectrum.txt", sweep.text);
+        result = test::run(arguments(folder));
+        check(result.status != 0, "sweep '" + sweep.says + "' was accepted");
+        check(result.err.find(sweep.says) != std::string::npos,
+              "sweep failed with '" + result.err + "', not '" + sweep.says + "'");
+    }
 });
 
 }  // namespace
