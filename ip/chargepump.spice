@@ -64,7 +64,7 @@ xeninvp en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xtrim ibias trim0 trim1 trim2 trim3 trim4 trim5 en en_b nt p1 vdd vss chargepump_trim
 
 * trimmed unit current Iu, 40 uA at code 32; eight units in the output sources
-xnt nt nt vss vss sg13_lv_nmos w=32u l=1u ng=4
+xnt nt nt vss vss sg13_lv_nmos w=32u l=2u ng=4
 xntoff nt en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * NMOS cascode bias
@@ -72,32 +72,39 @@ xntoff nt en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 * output density, so every cascoded NMOS source sits at the drain voltage of nt.
 xpbc ncb p1 vdd vdd sg13_lv_pmos w=1u l=1u m=11
 xncc ncb ncb ncs vss sg13_lv_nmos w=1u l=0.13u
-xncs ncs ncs vss vss sg13_lv_nmos w=8u l=1u
+xncs ncs ncs vss vss sg13_lv_nmos w=8u l=2u
 
 * PMOS tail bias, half a unit
-xptbl ptb nt vss vss sg13_lv_nmos w=16u l=1u ng=2
+xptbl ptb nt vss vss sg13_lv_nmos w=16u l=2u ng=2
 xptb ptb ptb vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 xptboff ptb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * output sources
 * Every femtofarad on nup and ndn is charged with out during a pulse and then
-* dumped into the dummy, which costs gain. The up source is therefore only
-* 96 um wide (0.5 um long to keep its headroom at slow), and the down source
-* hides behind a 32 um cascode. Fingers stay under 10 um, where the kit model
-* holds its current.
-xndn ndnb nt vss vss sg13_lv_nmos w=256u l=1u ng=32
+* dumped into the dummy, which costs gain, so the down source hides behind a
+* 32 um cascode. Both sources are long because the kit's length mismatch is
+* 2 nm whatever the area, 0.4% of current at 0.5 um. The sink at 2 um also
+* leaves weak inversion, where its Vt mismatch costs most. The up source is
+* 192 um wide to stay out of triode at slow with out at vdd/2 + 0.25 V, where
+* 128 um left the equalizer 27 mV off and 0.9% of mismatch. Fingers stay under
+* 10 um, where the kit model holds its current.
+xndn ndnb nt vss vss sg13_lv_nmos w=256u l=2u ng=32
 xndc ndn ncb ndnb vss sg13_lv_nmos w=32u l=0.13u ng=8
-xpup nup pg vdd vdd sg13_lv_pmos w=96u l=0.5u ng=16
+xpup nup pg vdd vdd sg13_lv_pmos w=192u l=1u ng=24
 
-* replica at one eighth, switches always on
-xprep prep pg vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
-xsrp prep en_b rep vdd sg13_lv_pmos w=2.5u l=0.13u
-xsrn rep en nrep vss sg13_lv_nmos w=1u l=0.13u
-xnrepc nrep ncb nrepb vss sg13_lv_nmos w=4u l=0.13u
-xnrep nrepb nt vss vss sg13_lv_nmos w=32u l=1u ng=4
+* replica, a full copy of the output stage with its switches held on
+* The equalizer makes the replica's up and down currents equal, so the output
+* matches only as well as each source matches its replica copy. The copy costs
+* the full pump current again.
+xprep prep pg vdd vdd sg13_lv_pmos w=192u l=1u ng=24
+xsrp prep en_b rep vdd sg13_lv_pmos w=20u l=0.13u ng=8
+xsrn rep en nrep vss sg13_lv_nmos w=8u l=0.13u ng=8
+xnrepc nrep ncb nrepb vss sg13_lv_nmos w=32u l=0.13u ng=8
+xnrep nrepb nt vss vss sg13_lv_nmos w=256u l=2u ng=32
 * The replica node has two current sources on it, so its capacitor sets the
-* dominant pole of the equalizing loop.
-xcrep rep vss cap_cmim w=73u l=73u
+* dominant pole of the equalizing loop. The full replica has eight times the
+* old gain into rep, so the capacitor grew and the pairs' tails shrank.
+xcrep rep vss cap_cmim w=100u l=100u
 
 * equalizer input, slow average of out
 * 0.6 Mohm and 0.5 pF, 0.3 us. Within a reference cycle the up current is then
@@ -110,18 +117,20 @@ xclp outlp vss cap_cmim w=18.3u l=18.3u
 * pg carries Iu + (in1 - in2) + (ip2 - ip1). At balance the pairs cancel, so a
 * pair that leaves its common-mode range only loses gain and never moves the
 * up current.
-xapd pg pg vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
+xapd pg pg vdd vdd sg13_lv_pmos w=24u l=1u ng=3
 xfixc pg ncb fixb vss sg13_lv_nmos w=4u l=0.13u
-xfix fixb nt vss vss sg13_lv_nmos w=32u l=1u ng=4
+xfix fixb nt vss vss sg13_lv_nmos w=32u l=2u ng=4
 xpgoff pg en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* equalizer, NMOS pair for the upper part of out's range
-xent ent nt vss vss sg13_lv_nmos w=16u l=1u ng=2
-xen1 pg outlp ent vss sg13_lv_nmos w=16u l=0.5u ng=2
-xen2 pm rep ent vss sg13_lv_nmos w=16u l=0.5u ng=2
+* equalizer, NMOS pair for the upper part of out's range, a quarter unit
+* Narrow and long for a higher Vgs, which keeps xen1's drain at pg out of
+* triode with out near the top of its range.
+xent ent nt vss vss sg13_lv_nmos w=8u l=2u
+xen1 pg outlp ent vss sg13_lv_nmos w=4u l=1u
+xen2 pm rep ent vss sg13_lv_nmos w=4u l=1u
 
-* equalizer, PMOS pair for the lower part
-xept ept ptb vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+* equalizer, PMOS pair for the lower part, an eighth of a unit
+xept ept ptb vdd vdd sg13_lv_pmos w=4u l=1u
 xep1 nd1 outlp ept vdd sg13_lv_pmos w=16u l=0.5u ng=2
 xep2 nd2 rep ept vdd sg13_lv_pmos w=16u l=0.5u ng=2
 
@@ -141,7 +150,7 @@ xnd2off nd2 en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 * moves charge of nup and ndn into out at each switch-on. The input devices
 * are small, since their gates load out as well; twice the width cost 1% of
 * gain.
-xbnt bnt nt vss vss sg13_lv_nmos w=48u l=1u ng=6
+xbnt bnt nt vss vss sg13_lv_nmos w=48u l=2u ng=6
 xbn1 pa out bnt vss sg13_lv_nmos w=4u l=0.26u
 xbn2 dummy dummy bnt vss sg13_lv_nmos w=4u l=0.26u
 xpa pa pa vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3
@@ -175,10 +184,9 @@ cw_rep rep vss 5f
 .ends
 
 * integral pump, the same circuit at one eighth of the current
-* Every device that the unit current scales is one eighth as wide, so the
-* densities stay near the proportional pump's, and the switches are one eighth
-* of the proportional pump's. At full width the switch charge set the zero net
-* charge near +90 ps, and full-width sources behind small switches made the
+* Every device that the unit current scales is one eighth as wide, except the
+* sinks, and the switches are one eighth of the proportional pump's. At full
+* width the switch charge set the zero net charge near +90 ps, and full-width sources behind small switches made the
 * small-signal charge about 20% high.
 .subckt chargepump_int up up_b dn dn_b ibias trim0 trim1 trim2 trim3 trim4 trim5 en out vdd vss
 * enable
@@ -188,7 +196,7 @@ xeninvp en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xtrim ibias trim0 trim1 trim2 trim3 trim4 trim5 en en_b nt p1 vdd vss chargepump_trim
 
 * trimmed unit current Iu, 5 uA at code 32; eight units in the output sources
-xnt nt nt vss vss sg13_lv_nmos w=4u l=1u
+xnt nt nt vss vss sg13_lv_nmos w=8u l=2u
 xntoff nt en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * NMOS cascode bias
@@ -196,27 +204,30 @@ xntoff nt en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 * output density, so every cascoded NMOS source sits at the drain voltage of nt.
 xpbc ncb p1 vdd vdd sg13_lv_pmos w=1u l=1u m=11
 xncc ncb ncb ncs vss sg13_lv_nmos w=1u l=0.26u
-xncs ncs ncs vss vss sg13_lv_nmos w=1u l=1u
+xncs ncs ncs vss vss sg13_lv_nmos w=2u l=2u
 
 * PMOS tail bias, half a unit
-xptbl ptb nt vss vss sg13_lv_nmos w=2u l=1u
+xptbl ptb nt vss vss sg13_lv_nmos w=4u l=2u
 xptb ptb ptb vdd vdd sg13_lv_pmos w=2u l=1u
 xptboff ptb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * output sources, long for matching, down source cascoded
-xndn ndnb nt vss vss sg13_lv_nmos w=32u l=1u ng=8
+* The sinks are 2 um long and twice as wide as one eighth, to leave weak
+* inversion and halve their Vt mismatch.
+xndn ndnb nt vss vss sg13_lv_nmos w=64u l=2u ng=8
 xndc ndn ncb ndnb vss sg13_lv_nmos w=32u l=0.26u ng=8
 xpup nup pg vdd vdd sg13_lv_pmos w=48u l=1u ng=8
 
-* replica at one eighth, switches always on
-xprep prep pg vdd vdd sg13_lv_pmos w=6u l=1u
-xsrp prep en_b rep vdd sg13_lv_pmos w=0.31u l=0.13u
-xsrn rep en nrep vss sg13_lv_nmos w=0.15u l=0.13u
-xnrepc nrep ncb nrepb vss sg13_lv_nmos w=4u l=0.26u
-xnrep nrepb nt vss vss sg13_lv_nmos w=4u l=1u
+* replica, a full copy of the output stage with its switches held on
+xprep prep pg vdd vdd sg13_lv_pmos w=48u l=1u ng=8
+xsrp prep en_b rep vdd sg13_lv_pmos w=2.5u l=0.13u
+xsrn rep en nrep vss sg13_lv_nmos w=1u l=0.13u
+xnrepc nrep ncb nrepb vss sg13_lv_nmos w=32u l=0.26u ng=8
+xnrep nrepb nt vss vss sg13_lv_nmos w=64u l=2u ng=8
 * The replica node has two current sources on it, so its capacitor sets the
-* dominant pole of the equalizing loop.
-xcrep rep vss cap_cmim w=26u l=26u
+* dominant pole of the equalizing loop, four times the old area for the full
+* replica.
+xcrep rep vss cap_cmim w=52u l=52u
 
 * equalizer input, slow average of out
 * 0.6 Mohm and 0.5 pF, 0.3 us. Within a reference cycle the up current is then
@@ -231,16 +242,16 @@ xclp outlp vss cap_cmim w=18.3u l=18.3u
 * up current.
 xapd pg pg vdd vdd sg13_lv_pmos w=6u l=1u
 xfixc pg ncb fixb vss sg13_lv_nmos w=4u l=0.26u
-xfix fixb nt vss vss sg13_lv_nmos w=4u l=1u
+xfix fixb nt vss vss sg13_lv_nmos w=8u l=2u
 xpgoff pg en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* equalizer, NMOS pair for the upper part of out's range
-xent ent nt vss vss sg13_lv_nmos w=2u l=1u
+* equalizer, NMOS pair for the upper part of out's range, a quarter unit
+xent ent nt vss vss sg13_lv_nmos w=2u l=2u
 xen1 pg outlp ent vss sg13_lv_nmos w=2u l=0.5u
 xen2 pm rep ent vss sg13_lv_nmos w=2u l=0.5u
 
-* equalizer, PMOS pair for the lower part
-xept ept ptb vdd vdd sg13_lv_pmos w=2u l=1u
+* equalizer, PMOS pair for the lower part, a quarter unit
+xept ept ptb vdd vdd sg13_lv_pmos w=1u l=1u
 xep1 nd1 outlp ept vdd sg13_lv_pmos w=2u l=0.5u
 xep2 nd2 rep ept vdd sg13_lv_pmos w=2u l=0.5u
 
@@ -256,22 +267,23 @@ xnd2o pg nd2 vss vss sg13_lv_nmos w=1u l=1u
 xnd2off nd2 en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * dummy buffer, unity-gain follower of out with complementary input pairs
-xbnt bnt nt vss vss sg13_lv_nmos w=6u l=1u
-xbn1 pa out bnt vss sg13_lv_nmos w=2u l=0.26u
-xbn2 dummy dummy bnt vss sg13_lv_nmos w=2u l=0.26u
-xpa pa pa vdd vdd sg13_lv_pmos w=3u l=0.5u
-xpao dummy pa vdd vdd sg13_lv_pmos w=3u l=0.5u
+* 8/1 um inputs and 1 um loads for a few mV of offset. iint sits on the
+* op-amp's virtual ground, so their gate load costs nothing here.
+xbnt bnt nt vss vss sg13_lv_nmos w=12u l=2u ng=2
+xbn1 pa out bnt vss sg13_lv_nmos w=8u l=1u
+xbn2 dummy dummy bnt vss sg13_lv_nmos w=8u l=1u
+xpa pa pa vdd vdd sg13_lv_pmos w=6u l=1u
+xpao dummy pa vdd vdd sg13_lv_pmos w=6u l=1u
 xpaoff pa en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xbpt bpt ptb vdd vdd sg13_lv_pmos w=6u l=1u
-xbp1 na out bpt vdd sg13_lv_pmos w=2u l=0.26u
-xbp2 dummy dummy bpt vdd sg13_lv_pmos w=2u l=0.26u
-xna na na vss vss sg13_lv_nmos w=1.5u l=0.5u
-xnao dummy na vss vss sg13_lv_nmos w=1.5u l=0.5u
+xbp1 na out bpt vdd sg13_lv_pmos w=8u l=1u
+xbp2 dummy dummy bpt vdd sg13_lv_pmos w=8u l=1u
+xna na na vss vss sg13_lv_nmos w=3u l=1u
+xnao dummy na vss vss sg13_lv_nmos w=3u l=1u
 xnaoff na en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xcdum dummy vss cap_cmim w=22u l=22u
 
 * steering switches, one eighth of the proportional pump's
-* The NMOS replica switch is at the kit's least width, a little over one eighth.
 xsdo ndn dn out vss sg13_lv_nmos w=1u l=0.13u
 xsdd ndn dn_b dummy vss sg13_lv_nmos w=1u l=0.13u
 xsuo nup up_b out vdd sg13_lv_pmos w=2.5u l=0.13u
