@@ -16,11 +16,20 @@ work=${SIGNOFF_DIR:-${LIFSYNTH_WORK:-$root/build/model/bench/$corner}}
 mkdir -p "$work"
 start_seconds=$SECONDS
 
+# The VCO noise deck's copy steps its kicks at 10 ps and holds the tank at 8 bias
+# points, against the deck's own 2.5 ps and 16, which moved its estimate by 0.01 dB
+# (doc/model.md). The pump mismatch takes fixed seeds 1 to 10.
+noise_kicks=24
+noise_step=10p
+noise_points=8
+mismatch_samples=10
+mismatch_deck=benches/pumpmm.sp
+
 # The blocks part runs no make. The loop bench starts it alongside its own decks, and
 # under signoff several such makes in one build tree would race with each other.
 model=$root/build/bin/lifsynth_model
 if [ "$parts" = all ]; then
-  make -s model > "$work/build.log" 2>&1 || { tail -30 "$work/build.log" >&2; exit 1; }
+  make -s model measure > "$work/build.log" 2>&1 || { tail -30 "$work/build.log" >&2; exit 1; }
 fi
 
 # models and cells
@@ -49,11 +58,11 @@ deck() {
   block_deck "$source" "$header" "$cells" "$work/$name.kit.spice" "$work/$name.body" "$parameters" > "$work/$name.sp"
 }
 
-# run AT_ONCE NAME...: runs the decks, at most AT_ONCE at a time, and fails on any
-# ngspice error. Notes on stderr go to NAME.err, where they cannot split a figure
-# line of the log.
+# run AT_ONCE NAME...: runs the decks, at most AT_ONCE ngspice processes at a time
+# with any that run in the background, and fails on any ngspice error. Notes on
+# stderr go to NAME.err, where they cannot split a figure line of the log.
 run() {
-  local at_once=$1 name status=0
+  local at_once=$1 name status=0 pids=()
   shift
   for name in "$@"; do
     # outside signoff a folder's finished decks may be kept while the rest is mended
@@ -64,8 +73,9 @@ run() {
     rm -f "$work/$name.status"
     while [ "$(jobs -rp | wc -l)" -ge "$at_once" ]; do wait -n || true; done
     ( cd "$work" && { ngspice -b "$name.sp" > "$name.log" 2> "$name.err" && echo 0 || echo 1; } > "$name.status" ) &
+    pids+=($!)
   done
-  wait
+  [ ${#pids[@]} -eq 0 ] || wait "${pids[@]}" || true
   for name in "$@"; do
     if [ "$(cat "$work/$name.status" 2>/dev/null)" != 0 ]; then
       echo "ngspice failed in $name, see $work/$name.log and $name.err" >&2; status=1
@@ -136,6 +146,21 @@ vco_part() {
   grep -q "^\.param first_point=$2 last_point=$3 ki_band_given=$4\$" "$work/$1.sp" \
     || { echo "no .param first_point=0 last_point=132 ki_band_given=-1 in benches/vco.sp to set" >&2; exit 1; }
 }
+# sample_deck NAME SOURCE SEED: a block deck on the kit's mismatch libraries at this
+# corner with the sample's own seed, as signoff draws its samples
+sample_deck() {
+  local name=$1 source=$2 seed=$3
+  sed -E 's/^(\.lib [^ ]*corner(MOSlv|MOShv)\.lib mos_[a-z]+)[[:space:]]*$/\1_mismatch/
+    s/^(\.lib [^ ]*corner(RES|CAP|HBT)\.lib [a-z]+_[a-z]+)[[:space:]]*$/\1_mismatch/
+    /^\.option seed/d' "$header" > "$work/$name.header.spice"
+  echo ".option seed=$seed" >> "$work/$name.header.spice"
+  [ "$(grep -c '_mismatch$' "$work/$name.header.spice")" = 5 ] \
+    || { echo "no MOS, resistor, capacitor and HBT libraries to switch to mismatch in $header" >&2; exit 1; }
+  block_body "$source" "$work/$name.body"
+  kit_cells "$work/$name.body" "$cells" "$work/$name.kit.spice"
+  block_deck "$source" "$work/$name.header.spice" "$cells" "$work/$name.kit.spice" "$work/$name.body" > "$work/$name.sp"
+}
+
 if [ "$parts" = all ]; then
   # The vco deck, the longest, runs in three parts: bands 0 to 7 and 8 to 15 side by
   # side, with the other decks one at a time beside them, then the gain and swing
@@ -144,7 +169,23 @@ if [ "$parts" = all ]; then
   vco_part vco_high 64 127 -1
   deck vco_cap benches/vco_cap.sp
   deck varlag benches/model/varlag.sp
-  run 3 vco_low vco_high pfdskew pfd pumpdc vco_cap bias varlag pumpnoise passives
+
+  # the slopes of the detector's inputs, with the top's wire loads on them
+  wires=$(awk '
+    tolower($1) == ".subckt" { cell = $2 }
+    cell == "lifsynth_control" && ($1 == "cw_ref" || $1 == "cw_div") { print $1 "=" $4; n++ }
+    END { if (n != 2) exit 1 }' ip/lifsynth_analog.spice | tr '\n' ' ') \
+    || { echo "no wire loads cw_ref and cw_div in lifsynth_control of ip/lifsynth_analog.spice" >&2; exit 1; }
+  deck edgeslope benches/model/edgeslope.sp "$wires"
+  sed -i "s|^\.include $work/edgeslope.kit.spice|&\n.include $work/mmd.spice|" "$work/edgeslope.sp"
+
+  # each pump's up/dn mismatch in kit-mismatch samples with fixed seeds
+  samples=()
+  for seed in $(seq 1 $mismatch_samples); do
+    sample_deck "mismatch_$seed" "$mismatch_deck" "$seed"
+    samples+=("mismatch_$seed")
+  done
+  run 3 vco_low vco_high pfdskew pfd pumpdc vco_cap bias varlag pumpnoise passives edgeslope "${samples[@]}"
 
   # the channel from the two halves of the table: the band nearest 1842 MHz at v_mid,
   # between vint steps 3 and 4 as the whole deck chooses its gain band, and the vint
@@ -165,9 +206,23 @@ if [ "$parts" = all ]; then
       if (x > vdd - 0.25) x = vdd - 0.25
       printf "%d %.4f\n", band, x }') || { echo "the two halves of the vco table do not give 128 points" >&2; exit 1; }
   read -r channel_band channel_vint <<< "$channel"
+
+  # The VCO's phase noise at the channel's band and vint, from a copy of its noise
+  # deck at a longer step with fewer bias points. It is the longest deck left and
+  # runs in the background while the rest run beside it.
+  deck vco_noise benches/vco_noise.sp
+  noise_line="channel_band=$channel_band channel_vint=$channel_vint kick_count=$noise_kicks kick_step=$noise_step bias_count=$noise_points"
+  sed -i "s/^\.param channel_band=-1 channel_vint=0.6 kick_count=24 kick_step=2.5p bias_count=16\$/.param $noise_line/" "$work/vco_noise.sp"
+  grep -q "^\.param $noise_line\$" "$work/vco_noise.sp" \
+    || { echo "no .param channel_band=-1 channel_vint=0.6 kick_count=24 kick_step=2.5p bias_count=16 in benches/vco_noise.sp to set" >&2; exit 1; }
+  # a job reaped by the waits below keeps no status, so the job leaves a file
+  rm -f "$work/vco_noise.passed"
+  ( run 1 vco_noise && touch "$work/vco_noise.passed" ) &
+  noise_job=$!
+
   vco_part vco_gain 128 132 "$channel_band"
   lfac_deck "$channel_band" "$channel_vint"
-  run 2 vco_gain lfac
+  run 3 vco_gain lfac
   # the three parts make the log that the rest of the bench reads
   cat "$work/vco_low.log" "$work/vco_high.log" "$work/vco_gain.log" > "$work/vco.log"
 
@@ -175,7 +230,26 @@ if [ "$parts" = all ]; then
   swing=$(value swing_v "$work/vco.log")
   deck divdelay benches/divdelay.sp "vdd_run=$vdd tstep=10e-12 ftank=1842e6 tank_peak=$swing tank_cm=$(awk -v v=$vdd 'BEGIN { print v / 2 }')"
   sed -i "s|^\.include $work/divdelay.kit.spice|&\n.include $work/mmd.spice|" "$work/divdelay.sp"
-  run 1 divdelay
+
+  # edge jitter from .noise of the stages that drive the detector's inputs, over
+  # their slopes
+  slopes=$(awk '$1 ~ /^slope_[a-z]+_[a-z]+_v_per_ns$/ && $2 == "=" { n = $1; sub(/_v_per_ns$/, "", n); printf "%s=%s ", n, $3; k++ }
+    END { if (k != 8) exit 1 }' "$work/edgeslope.log") || { echo "no eight slopes in $work/edgeslope.log" >&2; exit 1; }
+  deck edgenoise benches/model/edgenoise.sp "$wires $slopes"
+  sed -i "s|^\.include $work/edgenoise.kit.spice|&\n.include $work/mmd.spice|" "$work/edgenoise.sp"
+  run 3 divdelay edgenoise
+  wait $noise_job || true
+  [ -f "$work/vco_noise.passed" ] || { echo "the VCO noise deck failed, see $work/vco_noise.log" >&2; exit 1; }
+
+  # the noise deck's own arithmetic, with the flicker devices of its bench
+  flicker_devices=$(awk '
+    $1 == "name" { bench = $3 }
+    bench == "\"vco_noise\"" && $1 == "post" { for (i = 1; i <= NF; i++) if ($i == "--flicker-devices") print $(i + 1) }' \
+    benches/lifsynth_benches.toml | tr -d '"')
+  [ -n "$flicker_devices" ] || { echo "no --flicker-devices in the vco_noise bench of benches/lifsynth_benches.toml" >&2; exit 1; }
+  "$root/build/bin/lifsynth_measure" vco-noise --folder "$work" --flicker-devices "$flicker_devices" \
+    --params "$work/vco_noise.params" > "$work/vco_noise_post.log" \
+    || { cat "$work/vco_noise_post.log" >&2; echo "the VCO noise arithmetic failed" >&2; exit 1; }
 else
   # the loop bench gives its own band and the fit's starting vint, and runs these
   # decks one at a time beside its own
@@ -226,21 +300,18 @@ blocks=$work/blocks.params
   # start within it, so the bias cell's start-up time stands in for the VCO's.
   echo "vco_start_s = $(awk -v s="$(value startup_us "$work/bias.log")" 'BEGIN { print s * 1e-6 }')"
 
-  # Random pump mismatch has no bench yet, so the 3 sigma values are the
-  # architecture's budgets.
-  echo "mismatch_prop_3sigma = 0.015"
-  echo "mismatch_int_3sigma = 0.05"
-
-  # The VCO's impulse sensitivity run is not built, so its noise is the budget of
-  # -122 dBc/Hz at 1 MHz; the detector and divider edge jitter is the budget too.
-  echo "vco_noise_dbc_hz = -122"
-  echo "vco_noise_offset_hz = 1e6"
-  echo "vco_flicker_corner_hz = 100e3"
-  echo "pump_prop_noise_a2_hz = $(value pump_prop_noise_a2_hz "$work/pumpnoise.log")"
-  echo "pump_int_noise_a2_hz = $(value pump_int_noise_a2_hz "$work/pumpnoise.log")"
+  # op-amp and vcm noise at 1 MHz, where the loop no longer suppresses them; each
+  # pump's output noise over frequency with both pumps conducting
   echo "opamp_noise_v2_hz = $(awk -v n="$(value amp_noise_nv "$work/lfac.log")" 'BEGIN { print (n * 1e-9) ^ 2 }')"
   echo "vcm_noise_v2_hz = $(awk -v n="$(value vcm_noise_nv_1mhz "$work/bias.log")" 'BEGIN { print (n * 1e-9) ^ 2 }')"
-  echo "edge_jitter_s = 0.2e-12"
+  awk '
+    $1 == "pump_noise_row" { print $2, $3, $4; n++ }
+    END { if (n < 2) { print "no pump_noise_row lines" > "/dev/stderr"; exit 1 } }' "$work/pumpnoise.log" > "$work/pump_noise.txt" \
+    || { echo "no pump noise table in $work/pumpnoise.log" >&2; exit 1; }
+  echo
+  echo "table pump_noise freq_hz prop_a2_per_hz int_a2_per_hz"
+  cat "$work/pump_noise.txt"
+  echo "end"
 
   # up currents by code; down in the ratio that the pump shows at code 32
   awk -v pu="$(value cpp_up_ua "$work/pumpdc.log")" -v pd="$(value cpp_dn_ua "$work/pumpdc.log")" \
@@ -259,9 +330,23 @@ if [ "$parts" = blocks ]; then
   exit 0
 fi
 
-# the oscillator's and divider's part
+# the oscillator's and divider's part, and the figures' group
 {
   cat "$blocks"
+  echo
+  echo "# pump mismatch in kit-mismatch samples ($mismatch_deck), signed, at out = vdd/2"
+  echo "table pump_mismatch seed prop_pct int_pct"
+  for seed in $(seq 1 $mismatch_samples); do
+    echo "$seed $(value mid_mismatch_pct "$work/mismatch_$seed.log") $(value int_mid_mismatch_pct "$work/mismatch_$seed.log")"
+  done
+  echo "end"
+  echo
+  echo "# VCO phase noise from benches/vco_noise.sp at band $channel_band and vint $channel_vint V"
+  cat "$work/vco_noise.params"
+  echo
+  echo "# edge jitter of the detector's inputs from .noise of their stages (benches/model/edgenoise.sp)"
+  echo "edge_ref_jitter_s = $(awk -v f="$(value edge_ref_jitter_fs "$work/edgenoise.log")" 'BEGIN { print f * 1e-15 }')"
+  echo "edge_div_jitter_s = $(awk -v f="$(value edge_div_jitter_fs "$work/edgenoise.log")" 'BEGIN { print f * 1e-15 }')"
   echo
   echo "# oscillator and divider"
   echo "cvar_prop_f = $(awk -v a="$(value cvprop_mid_ff "$work/vco_cap.log")" 'BEGIN { print a * 1e-15 }')"
@@ -306,8 +391,14 @@ fi
 } > "$params"
 
 # the model, which refuses a file with a missing, garbled or unknown value
-"$model" figures --params "$params" > "$work/figures.log" || { echo "the model failed on $params" >&2; exit 1; }
+"$model" figures --params "$params" --noise-table "$work/phase_noise.txt" > "$work/figures.log" \
+  || { echo "the model failed on $params" >&2; exit 1; }
 cat "$work/figures.log"
+
+# the sources' own figures
+grep -E '^phase_noise(_white|_flicker|_fm)?_dbc = ' "$work/vco_noise_post.log" | sed 's/^/vco_/'
+grep -E '^edge_[a-z]+_jitter_fs = ' "$work/edgenoise.log"
+grep -E '^pump_(prop|int)_flicker_10khz_over_1mhz = ' "$work/pumpnoise.log"
 
 # CPU of this corner: ngspice and the model, as children of this shell (times is
 # written to a file because in a pipe it would run in a subshell with no children)

@@ -1,8 +1,45 @@
 #!/usr/bin/env bash
-# PNG plots for doc/ from finished runs: tuning curves, the lock transients and the
-# model against the settling run and the whole transistor loop
+# PNG plots for doc/ from finished runs: tuning curves, the lock transients, the
+# model against the settling run and the whole transistor loop, and the model's
+# output phase noise by source
 # usage: benches/plots.sh VCO_RUN_LOG LOCK_TRACE OUTDIR CORNER [COMPARE_TRACE [WHOLE_TRACE [WHOLE_COMPARE_TRACE]]]
+#        benches/plots.sh phase-noise TABLE OUTDIR CORNER RUN
 set -euo pipefail
+
+# phase noise by source: the table of lifsynth_model figures --noise-table
+if [ "${1:-}" = phase-noise ]; then
+  [ $# -eq 5 ] || { echo "usage: benches/plots.sh phase-noise TABLE OUTDIR CORNER RUN" >&2; exit 2; }
+  table=$2 out=$3 corner=$4 run=$5
+  head -1 "$table" | grep -q '^offset_hz total vco pump_prop pump_int resistors opamp_buffer edges modulator$' \
+    || { echo "$table is not a phase noise table of lifsynth_model" >&2; exit 1; }
+  mkdir -p "$out"
+  gnuplot <<GP
+set terminal pngcairo size 640,420 font ",9" noenhanced
+set output "$out/phase_noise.png"
+set logscale x
+set format x "%.0s%c"
+set xrange [1e4:4e7]
+set yrange [-160:-90]
+set xlabel "offset (Hz)"
+set ylabel "L (dBc/Hz)"
+set grid
+set key bottom left font ",8"
+set title "Output phase noise by source, $corner (model estimate from the schematic decks, $run)"
+set label 1 "" at 6e5, -118 point pt 2 ps 1.5 lc rgb "#000000"
+set label 2 "" at 3e6, -135 point pt 2 ps 1.5 lc rgb "#000000"
+set label 3 "x: the blocking tests' asks" at graph 0.62, graph 0.93 font ",8"
+plot "$table" using 1:2 every ::1 with lines lw 2.5 lc rgb "#000000" title "total", \
+     "" using 1:9 every ::1 with lines lw 1.5 lc rgb "#c0392b" title "modulator", \
+     "" using 1:4 every ::1 with lines lw 1.5 lc rgb "#1f4e9e" title "proportional pump", \
+     "" using 1:5 every ::1 with lines lw 1.5 lc rgb "#5dade2" title "integral pump", \
+     "" using 1:3 every ::1 with lines lw 1.5 lc rgb "#27ae60" title "VCO", \
+     "" using 1:6 every ::1 with lines lw 1.5 lc rgb "#8e44ad" title "filter resistors", \
+     "" using 1:7 every ::1 with lines lw 1.5 lc rgb "#d68910" title "op-amp and vcm buffer", \
+     "" using 1:8 every ::1 with lines lw 1.5 lc rgb "#7f8c8d" title "detector and divider edges"
+GP
+  exit 0
+fi
+
 vco_log=$1 trace=$2 out=$3 corner=$4 compare=${5:-} whole=${6:-} whole_compare=${7:-}
 mkdir -p "$out"
 data=$(mktemp -d)

@@ -12,6 +12,16 @@ vco phase noise estimate: charge kicks and device noise at the cycle's bias poin
 .param ic_vint={vdd/2} ic_vprop={vdd/2} ic_tg=0.4
 .param ik=0 kdelay=2n kperiod=8n krise=2p kwidth=6p
 .param rhold=1e15 vhp={vdd/2} vhn={vdd/2}
+
+* The loop model's copy gives the channel's band and vint (channel_band 0 to 15) and
+* may take fewer kicks, a longer step and fewer bias points. With channel_band -1,
+* as here, the deck estimates the band nearest 1842 MHz at v_mid from band 8.
+.param channel_band=-1 channel_vint=0.6 kick_count=24 kick_step=2.5p bias_count=16
+.csparam given_band={channel_band}
+.csparam given_vint={channel_vint}
+.csparam given_kicks={kick_count}
+.csparam given_step={kick_step}
+.csparam given_points={bias_count}
 .param i50=0 i75=0 ig2=0 iib=0
 .param kg1=0 kg2=0 kg5=0 kib=0
 
@@ -114,18 +124,25 @@ let f0 = 0
 let period = 0
 let tz = 0
 let tz2 = 0
-let holdp = vector(16)*0
-let holdn = vector(16)*0
+let points = given_points
+let holdp = vector(points)*0
+let holdn = vector(points)*0
 let tolerance = 0.5e-3
 let platetolerance = 5e-3
 let maxruns = 10
 
 * Settings 0 to 5: band 8, the band nearest 1842 MHz at v_mid, then one DC probe
-* each on tap50, tap75, the gates of the upper Ki section and the mirror input.
+* each on tap50, tap75, the gates of the upper Ki section and the mirror input. A
+* given band and vint take the place of settings 0 and 1.
 let b = 8
 let s = 0
+if given_band >= 0
+  let b = given_band
+  let s = 1
+  alterparam vi = $&given_vint
+end
 while s < 6
-  if s = 1
+  if s = 1 and given_band < 0
     let b = 8 + floor((1842 - settled[0]/1e6)/10.5 + 0.5)
     if b < 0
       let b = 0
@@ -296,7 +313,7 @@ end
 * kicks: 4 fC each, 24 of them, 14 periods and 1/24 of a period apart, so that
 * they walk once round the cycle. The reference run has the same breakpoints.
 let t0 = 1/settled[1]
-let count = 24
+let count = given_kicks
 let kperiod = (14 + 1/count)*t0
 let kdelay = 5e-9
 let krise = 2e-12
@@ -318,7 +335,7 @@ while run < 2
   end
   alterparam ik = $&amp
   reset
-  tran 1p $&tstop 0 2.5p
+  tran 1p $&tstop 0 $&given_step
   let vd = v(outp) - v(outn)
   let ta = -1
   let tb = -1
@@ -330,7 +347,7 @@ while run < 2
   end
   if run = 0
     wrdata isf_reference.txt v(outp) v(outn)
-    * bias points: 16 phases after a late rising zero crossing
+    * bias points: evenly spaced phases after a late rising zero crossing
     let tz = -1
     let tz2 = -1
     meas tran tz when v(outp)=v(outn) rise=last
@@ -343,8 +360,8 @@ while run < 2
     let f0 = 10/(tb - ta)
     let period = 1/f0
     let j = 0
-    while j < 16
-      let tj = tz2 + j*period/16
+    while j < points
+      let tj = tz2 + j*period/points
       let sp = -100
       let sn = -100
       meas tran sp find v(outp) at=$&tj
@@ -369,7 +386,7 @@ end
 alterparam ik = 0
 alterparam rhold = 1e-3
 let j = 0
-while j < 16
+while j < points
   let vpj = holdp[j]
   let vnj = holdn[j]
   alterparam vhp = $&vpj
@@ -408,6 +425,12 @@ noise v(fm) vsup lin 1 1e6 1e6 1
 print all > fm_noise.txt
 destroy all
 
+* FM density over the loop model's band, 5 points a decade
+noise v(fm) vsup dec 5 1k 100meg
+setplot previous
+wrdata fm_spectrum.txt onoise_spectrum
+destroy all
+
 echo "offset = 1e6" > noise_setup.txt
 echo "kick_delay = $&kdelay" >> noise_setup.txt
 echo "kick_period = $&kperiod" >> noise_setup.txt
@@ -416,7 +439,7 @@ echo "kick_width = $&kwidth" >> noise_setup.txt
 echo "kick_charge = $&charge" >> noise_setup.txt
 echo "kick_count = $&count" >> noise_setup.txt
 echo "kick_alternate = 1" >> noise_setup.txt
-echo "bias_points = 16" >> noise_setup.txt
+echo "bias_points = $&points" >> noise_setup.txt
 
 let fmhz = f0/1e6
 let k1 = kg1/1e6

@@ -2,8 +2,8 @@ lifsynth model pump noise and output capacitance
 * benches/model.sh adds the models and the cells. Both pumps are held conducting
 * (up and dn high, trim code 32) with their outputs at vdd/2 through 0 V meters, as
 * in the detector's reset overlap, and a unit transresistance turns each meter's
-* current into the voltage that .noise reads. The output capacitance is read with
-* the switches off.
+* current into the voltage that .noise reads, as a table of frequency and both
+* densities in A^2/Hz. The output capacitance is read with the switches off.
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -33,29 +33,44 @@ hni ni 0 vmi 1
 
 .control
 set num_threads=1
-let miss = 1.2345e30
+setplot const
+let frequency_hz = 0
+let prop = 0
+let integral = 0
 
-* densities at 1 MHz, the 21st point of the grid
-noise v(np) vhp dec 10 10k 100meg 1
-setplot noise1
-let f = frequency[20]
-let d = onoise_spectrum[20]
-if abs(f - 1e6) > 1 or d <= 0
-  echo "error: the proportional pump noise did not measure at 1 MHz"
+* Densities from 1 kHz to 10 GHz, 5 points a decade: the loop model reads the
+* flicker in band and folds the density at multiples of fref into it.
+noise v(np) vhp dec 5 1k 10g
+setplot previous
+let frequency_hz = frequency
+let prop = onoise_spectrum^2
+destroy all
+noise v(ni) vhi dec 5 1k 10g
+setplot previous
+let integral = onoise_spectrum^2
+let same = vecmax(abs(frequency - frequency_hz))
+destroy all
+let points = length(frequency_hz)
+if points <> 36 or length(integral) <> 36 or same > 1e-3
+  echo "error: the pump noise sweeps have $&points points"
   quit 1
 end
-let a2 = d^2
-echo "pump_prop_noise_a2_hz = $&a2"
-noise v(ni) vhi dec 10 10k 100meg 1
-setplot noise3
-let f = frequency[20]
-let d = onoise_spectrum[20]
-if abs(f - 1e6) > 1 or d <= 0
-  echo "error: the integral pump noise did not measure at 1 MHz"
-  quit 1
+let k = 0
+while k < points
+  let f = frequency_hz[k]
+  let dp = prop[k]
+  let di = integral[k]
+  if dp <= 0 or di <= 0
+    echo "error: a pump noise density of zero at $&f Hz"
+    quit 1
+  end
+  echo "pump_noise_row $&f $&dp $&di"
+  let k = k + 1
 end
-let a2 = d^2
-echo "pump_int_noise_a2_hz = $&a2"
+let ratio_prop = prop[5]/prop[15]
+let ratio_int = integral[5]/integral[15]
+echo "pump_prop_flicker_10khz_over_1mhz = $&ratio_prop"
+echo "pump_int_flicker_10khz_over_1mhz = $&ratio_int"
 
 * output capacitance at 1 MHz with the switches off, as the filter sees the
 * pump between pulses
