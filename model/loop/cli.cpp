@@ -376,6 +376,8 @@ int run_figures(const std::vector<std::string>& arguments, std::ostream& out)
         out << std::setprecision(1);
         out << "phase_noise_" << name << "_dbc = " << dbc(noise.total() + modulator) << "\n";
         print_sources(out, "phase_noise_" + name + "_", noise, modulator);
+        out << "phase_noise_" << name << "_modulator_no_mismatch_dbc = "
+            << dbc(band_mean(without.modulator_frequency, without.modulator_density, offset)) << "\n";
     }
     if (options.has("noise-table"))
         write_noise_table(options.text("noise-table"), gain, with);
