@@ -24,7 +24,7 @@ set xlabel "offset (Hz)"
 set ylabel "L (dBc/Hz)"
 set grid
 set key bottom left font ",8"
-set title "Output phase noise by source, $corner (model estimate from the schematic decks, $run)"
+set title "Phase noise by source at $corner: model estimate from the schematic decks, $run" font ",9"
 set label 1 "" at 6e5, -118 point pt 2 ps 1.5 lc rgb "#000000"
 set label 2 "" at 3e6, -135 point pt 2 ps 1.5 lc rgb "#000000"
 set label 3 "x: the blocking tests' asks" at graph 0.62, graph 0.93 font ",8"

@@ -44,6 +44,11 @@ A parameter file holds `name = value` lines in SI units and tables. A table star
 | tuning | band, vint_v, freq_hz, ki_hz_per_v | F(band, vint) and its local slope, vint rising within each band |
 | kp | band, kp_hz_per_v | Kp of each band at vprop = vcm |
 | pump | code, prop_up_a, prop_dn_a, int_up_a, int_dn_a | pump currents at some trim codes including 0 and 63, interpolated geometrically between them |
+| pump_noise | freq_hz, prop_a2_per_hz, int_a2_per_hz | each pump's output noise current with both pumps conducting, frequency rising from 10 kHz or lower to fref or higher, read in log-log between the rows |
+| pump_mismatch | seed, prop_pct, int_pct | each pump's signed up/dn mismatch in kit-mismatch samples, in percent, at least two samples |
+| vco_fm | freq_hz, fm_hz2_per_hz | FM density of the VCO's slow nodes, from 10 kHz or lower to 40 MHz or higher |
+
+The pump_mismatch and vco_fm tables, the VCO's white and flicker phase noise at an offset (vco_white_dbc_hz and vco_flicker_dbc_hz at vco_noise_offset_hz) and the rms jitter of each detector input's edges (edge_ref_jitter_s, edge_div_jitter_s) form one group, which a file holds whole or not at all. `figures` refuses a file without it. The loop bench's comparison file has none of it, because the decks that give it run in the model bench alone.
 
 The tuning and kp tables may hold some of the 16 bands only. The loop bench writes such a file for the comparison, with the one band of its oscillator fit. Every band that appears must be complete in both tables, with at least two points and its frequency rising, and any use of a band that the file lacks stops the model with an error that names the band. `figures` and `logic` sweep the bands, so they refuse a file that lacks any band and list the missing ones. `compare` only checks that the band given by --band is there.
 
@@ -58,7 +63,8 @@ tests/cases/model_nominal.params is the nominal set that the logic bench and the
 | bw_low_mhz, bw_high_mhz, pm_deg | Unity-gain frequency and phase margin of G(s) from the state equation, with the delay of half a reference period plus the divider's, at each of the 376 channels. The band and trim are the ones that the logic chose in a cold start at that channel, and Ki is the local slope where the band reaches the channel. The sweep is repeated after a cold start at 1805.0 MHz and five full-band hops, with a hop to each channel in turn. The extremes over both sweeps are printed, each with its channel (cold_ and hops_ lines). A channel that fails to calibrate sets bw_low_mhz and pm_deg to 0. |
 | cold_start_us | The later of locked in the run with the modulator and the twin's settling to within 1 kHz, from the start write, worst of 1805.0, 1842.0 and 1880.0 MHz |
 | hop_us | Twin settling within 1 kHz after a full-band hop, from the hop's start write, worst of both directions. The run with the modulator must lock as well, or the figure is 1000. |
-| jitter_ps | Estimate at the channel of the highest bandwidth, 10 kHz to 40 MHz. The modulator's part comes from the phase spectrum of a 16384-cycle locked run with the proportional pump's systematic mismatch plus 3σ (and the integral pump's), and the device noise (VCO, pumps, filter resistors, op-amp, vcm, detector and divider edges) is integrated through the loop's transfer from each source. jitter_no_mismatch_ps repeats it with both pumps matched. |
+| jitter_ps | Estimate at the channel of the highest bandwidth, 10 kHz to 40 MHz (Jitter and phase noise, below). The modulator's part comes from the phase spectrum of a 16384-cycle locked run with each pump's systematic mismatch plus the 3σ of its samples, in the direction that adds to it, and the device noise is integrated through the loop's transfer from each source. jitter_no_mismatch_ps repeats it with both pumps matched. |
+| phase_noise_600khz_dbc, phase_noise_3mhz_dbc | Output phase noise of the same run at the blocking tests' offsets, with one line for each source (phase_noise_600khz_vco_dbc and so on) and the modulator's part with matched pumps. Printed, not judged. With --noise-table FILE the same split goes to a table at 20 points a decade from 10 kHz to 40 MHz. |
 | frac_spur_dbc | Largest tone at m·FRAC·fref folded into 40 MHz (m = 1 to 4), from 8192-cycle locked runs with the 3σ mismatch at the four channels whose low-order spurs fall nearest the carrier |
 | channel_cal_fail, channel_lock_fail | Counts over the cold-start sweep (DR-8). At every channel the sweep waits for the logic's own locked, for at most 4160 reference cycles (40 µs) after closure, which holds the SETTLE wait and the 64 slip-free cycles with room to spare. channel_cal_fail counts the channels whose calibration ended in cal_fail, and channel_lock_fail every channel where locked never rose, those with cal_fail included. channel_lock_latest_cycles is the slowest lock after closure, 1217 cycles in a clean start. |
 | vint_settled_low_v, vint_settled_high_v, rail_clearance_mv | The lowest and highest vint at which the chosen band reaches its channel, over both sweeps, each with its channel, and the smallest distance from them to the rail flag's set points (0.26·vdd and 0.74·vdd, those of the railflag cell). A sweep with a failed channel prints a clearance of 0. |
@@ -66,6 +72,69 @@ tests/cases/model_nominal.params is the nominal set that the logic bench and the
 | kv_minus2_pm_deg, kv_plus2_pm_deg | A cold start at 1805.2 MHz with the Kv count at v_hi two counts low and two counts high (DR-10), and one with no offset (kv_nominal). The model hides divider edges from the logic's counter, or adds one 2 ns after a real edge, at cycles 200 and 250 of the v_hi window, so the RTL is untouched and the span that the trim reads moves by exactly the offset. Each prints the span, cal_fail, the band and trim chosen and the bandwidth and PM at them (kv_minus2_bw_mhz and so on). |
 
 Settling within 1 kHz is read per reference cycle as the VCO's mean frequency over that cycle, and the twin must stay within it to the end of the run, at least 10 µs later.
+
+## Jitter and phase noise
+
+Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. Every source comes from a deck at the model bench's corner, and each reaches the output through the loop's own transfer from where it enters (the state equation's noise columns, the VCO's error transfer 1/(1 + G) or the reference's tracking transfer G/(1 + G)). The estimate is made at the channel of the highest bandwidth and integrated from 10 kHz to 40 MHz.
+
+| Source | Deck | How it enters |
+|---|---|---|
+| modulator | none, the model's own locked run | phase spectrum of a 16384-cycle run with each pump's mismatch, which folds the MASH's noise into the band |
+| VCO | benches/vco_noise.sp at the channel's band and vint | free-running noise: the white part falling as 1/f², the flicker of the core and tail as 1/f³, both read at 1 MHz, and the slow nodes' FM density from its own sweep over f² |
+| pumps | benches/model/pumpnoise.sp | each pump's output noise current with both pumps conducting, gated by the fraction d of the reference period in which the pumps conduct in the locked run (pump_duty, 0.08 to 0.09) |
+| filter resistors | none, kT of Rp, R4p, Rv, R4i and Rref | thermal currents |
+| op-amp and vcm buffer | benches/lfac.sp and benches/bias.sp | input noise at 1 MHz |
+| edges | benches/model/edgeslope.sp and benches/model/edgenoise.sp | each detector input's rms edge jitter, white over the reference's Nyquist band |
+
+A pump's noise reaches the filter only while the pump conducts. For a window of duty d each reference period the output keeps d² of the density at the offset and folds in the density at every multiple of fref, weighted by the square of the window's harmonic, which adds up to d − d² of it. A white density therefore comes out times d, as the model took it before, but the flicker, which at slow is 20 times the 1 MHz level at 10 kHz in the proportional pump and 12 times in the integral one, comes out times d², and the pumps' density falls above 30 MHz, so their folded part is lower than d times their 1 MHz density. The op-amp's and the buffer's densities are read at 1 MHz only. They reach the output like the VCO's own noise, through the error transfer, which falls as f² below the loop's corner, so their flicker does not count.
+
+The edge jitter of each input is the sum in rms over the four nodes that set its rising edge at the detector: mmd_output's two stages (the reference buffer is a copy of it) and the detector flip-flop's clkneg and clkpos. At each node the noise of the stage that drives it is read by .noise with the path's input held where the node sits at vdd/2, integrated from 10 kHz until the node's own pole has cut it off (100 GHz, with the last decade under 5% of the total), and divided by the node's slope at vdd/2 on the first rising detector edge of a transient with ref and div driven as in the loop. Holding a stage at its threshold gives it its full gain and its widest noise bandwidth for as long as the noise lasts, while a real edge passes through in about 30 ps, so this reads high, by roughly the node's time constant over its transition time. Flicker is a large part of it (the stages' density at 10 kHz is 4 to 7 µV/√Hz) and is taken as white with the rest, which puts most of it outside the loop. The latches behind clkpos, the detector's outputs and the pump switches' drivers are left out.
+
+### Jitter at slow
+
+The model bench under signoff at slow (commit 9a7f2f2, schematic, the frozen pump) gives jitter_ps 0.879 at 1809.4 MHz (trim 33), against 1.306 in the whole CI run of 89f5943 with typed-in sources. The sampled 3σ are 0.69% for the proportional pump and 3.27% for the integral pump (10 samples at out = vdd/2), against the budgets of 1.5% and 5% that the bench typed in before. A development run of the same bench with the pump as it was before it was resized (outside signoff, its other decks reused from a run of e03ba56) drew 3.55% and 8.92%, as DR-26 found, and gave 1.500 ps.
+
+| Source (rms jitter at slow, ps) | typed-in sources, CI run of 89f5943 | all simulated, pump before resizing | all simulated, frozen pump |
+|---|---|---|---|
+| modulator, with the mismatch | 0.925 (budgets) | 1.387 | 0.791 |
+| modulator, pumps matched | 0.734 | 0.734 | 0.729 |
+| proportional pump | 0.880 for both pumps | 0.382 | 0.188 |
+| integral pump | | 0.320 | 0.181 |
+| filter resistors | 0.213 with the op-amp and vcm | 0.186 | 0.185 |
+| op-amp and vcm buffer | | 0.105 | 0.105 |
+| VCO | 0.168 (−122 dBc/Hz typed) | 0.160 | 0.160 |
+| edges | 0.039 (0.2 ps typed) | 0.085 | 0.085 |
+| total | 1.306 | 1.500 | 0.879 |
+
+The VCO's deck gives −122.2 dBc/Hz at 1 MHz there (white −123.6, flicker −137.9, FM −128.3), and the edges 309 and 315 fs for the reference and divider inputs. With the same pump the gated density takes the pumps' part from 0.88 to 0.50 ps: the white density at 1 MHz times d, as the model took it before, overstates the folded part, because the pumps' density at the multiples of fref is lower than at 1 MHz, and the flicker, times d², adds less than that. The frozen pump's density is seven times lower at 1 MHz (3.2e-22 against 2.4e-21 A²/Hz for the proportional pump at slow), though it peaks at ten times that near 10 MHz, and brings its part to 0.26 ps. The modulator now carries almost all of the jitter.
+
+### Phase noise by source
+
+The model bench prints the output phase noise at the offsets of the receiver's blocking tests. The slow columns come from the run above, the tt columns from the same bench at tt (1805.0 MHz).
+
+| Source (dBc/Hz) | 600 kHz, tt | 600 kHz, slow | 3 MHz, tt | 3 MHz, slow |
+|---|---|---|---|---|
+| modulator, sampled mismatch | −113.7 | −117.1 | −113.2 | −115.1 |
+| modulator, pumps matched | −124.4 | −126.2 | −113.6 | −115.2 |
+| proportional pump | −121.4 | −118.7 | −130.9 | −129.9 |
+| integral pump | −126.3 | −125.5 | −149.2 | −149.4 |
+| filter resistors | −121.3 | −118.9 | −130.7 | −130.1 |
+| op-amp and vcm buffer | −126.7 | −123.8 | −136.2 | −135.2 |
+| VCO | −122.6 | −121.0 | −130.7 | −130.1 |
+| edges | −128.9 | −125.6 | −138.6 | −137.4 |
+| total | −111.7 | −112.0 | −112.9 | −114.6 |
+| blocking tests ask | −118 | −118 | −135 | −135 |
+| reference paper (measured) | −125.8 | | −143.7 | |
+
+![Output phase noise by source at slow](phase_noise.png)
+
+doc/phase_noise.png is generated by `bash benches/plots.sh phase-noise TABLE doc slow RUN` from the table that the model bench writes (phase_noise.txt in its folder, `lifsynth_model figures --noise-table`), here that of the run above. Below about 50 kHz the modulator's line holds the run's lowest bins of 25 kHz.
+
+Both offsets miss the receiver's asks, by about 6 dB at 600 kHz and by 20 to 22 dB at 3 MHz. The reference paper's figures come from a loop of 35 kHz (A 2-V CMOS Cellular Transceiver Front-End, Section III and Table I), where both offsets lie far outside the loop and the VCO alone sets the level. The specification's 1 MHz loop puts 600 kHz inside the loop and 3 MHz only three times outside it, so the noise of everything before the VCO reaches both.
+
+At 600 kHz the modulator folded by the mismatch comes first, but not by much: at slow the proportional pump, the filter resistors and the VCO lie within 4 dB of it, about 1 to 3 dB either side of the ask, and with the pumps matched the rest still add up to −113.3 dBc/Hz. At tt the fold is larger (the loop is wider and the integral pump's 3σ is 3.5%) and the other sources 2 to 3 dB lower. To reach −118 each of them must come down by about 5 dB. The pumps' and resistors' noise falls with the filter's impedance: four times the pump currents with four times every capacitor and a quarter of every resistance keeps the poles and fc and gains about 6 dB, for about 2 mW more and four times the filter's area (Ci alone to about 120 pF). The folded modulator noise needs both pumps matched about twice as well, since they fold about equally (either pump matched alone gives −119.5 dBc/Hz and both −126.2, from the model on the slow run's parameter file with one pump's samples set to zero, development runs). The VCO needs about 3 dB, which also helps at 3 MHz.
+
+At 3 MHz the modulator's quantization noise sets the level, 10 dB over every other source and the same with matched pumps. The MASH 1-1-1's phase noise rises 40 dB a decade, and the loop's fourth-order roll-off has only started three times above fc. Reaching −135 dBc/Hz takes about 20 dB off it, which needs the quantization error cancelled at the detector (a time or charge correction driven by the modulator's accumulated error) or a narrower loop than the specification's. The VCO (−130.1, about −131.7 free-running), the resistors (−130.1) and the proportional pump (−129.9) also sit 5 dB over the ask there, so the VCO would need about −127 dBc/Hz at 1 MHz and the filter the impedance scaling above.
 
 ## Comparison with the settling run
 
@@ -104,14 +173,17 @@ benches/model.sh (signoff bench model, every block in cell) takes every paramete
 | vcm noise, bias start-up | benches/bias.sp |
 | Rp, Cp, R4p, C4p, Rv, C_vcmp, C_vcm, Ci, R4i, C4i, Rref, Cref | benches/model/passives.sp, each device of the loop filter's netlist with its own w and l at the corner |
 | lead-lag ratio and time constant of both halves | benches/model/varlag.sp, small-signal from control to varactor gate |
-| pump output capacitance and current noise at 1 MHz | benches/model/pumpnoise.sp, both pumps conducting |
+| pump output capacitance, and each pump's output noise current from 1 kHz to 10 GHz | benches/model/pumpnoise.sp, both pumps conducting |
 | divider delay | benches/divdelay.sp, at the tank's swing |
+| each pump's up/dn mismatch at out = vdd/2 in 10 samples | benches/pumpmm.sp on the kit's mismatch libraries at the corner, seeds 1 to 10 |
+| VCO phase noise: white and flicker parts at 1 MHz, FM density from 1 kHz to 100 MHz | benches/vco_noise.sp at the channel's band and vint, with its own arithmetic (lifsynth_measure vco-noise) |
+| edge jitter of the reference and divider inputs of the detector | benches/model/edgeslope.sp and benches/model/edgenoise.sp |
 
-Three groups are not simulated yet and come from the architecture's budgets, written as such in the parameter file: the 3σ random pump mismatch (1.5% and 5%), the VCO's phase noise (−122 dBc/Hz at 1 MHz with a 100 kHz flicker corner) and the detector and divider edge jitter (0.2 ps rms).
+No source of the jitter estimate is typed in. The pump mismatch comes from samples that the bench draws itself: signoff applies the mismatch libraries only to rows with samples, so the bench writes each sample's deck with the corner's MOS, resistor, capacitor and HBT libraries switched to their mismatch sections and `.option seed` set to the sample's number, as signoff does for its own samples. The model takes 3σ about the samples' mean, in the direction that adds to the pump's systematic mismatch from benches/pumpdc.sp, and uses the mismatch at out = vdd/2, where the pump sits in lock (vcm ± 0.11 V), rather than pumpmm's worst case over vdd/2 ± 0.25 V.
 
 ### Run time
 
-The vco deck is the longest, and the bench runs it in three parts, as copies of the deck that run only some of its points: bands 0 to 7 and bands 8 to 15 side by side, with the other decks one at a time beside them, and then the four gain points and the swing point, in the band nearest 1842 MHz at v_mid that the two halves of the table give (the same choice the whole deck makes). Each part starts its first point cold, as the whole deck does its point 0. The loop filter's deck takes the channel's band and vint from the two halves and runs beside the gain points, and the divider delay deck takes the tank's swing from the gain points and runs last. The bench therefore never has more than three ngspice processes at once. Its blocks part, which the loop bench runs beside its own decks, runs them one at a time. The loop filter's deck (lfac) searches for the band and vint of 1842 MHz with seven tank transients and ends with two preset runs, while the model reads only its op-amp and vcm buffer figures. The model's copies are therefore given the channel and leave out the presets: the model bench gives the band that the vco deck reads Ki in and the vint of 1842 MHz in it, interpolated between the two table points around it, and the loop bench gives its own band and the fit's starting vint. On its own (`signoff sim benches/lifsynth_benches.toml lfac`) the deck still searches and runs the presets. The table gives each deck's CPU from its own ngspice process in `LIFSYNTH_CORNER=tt bash benches/model.sh` outside signoff (schematic, a machine shared with other runs), at 50c66d7 with the detector deck at 2 ps and at e060206 with it at 8 ps.
+The vco deck is the longest, and the bench runs it in three parts, as copies of the deck that run only some of its points: bands 0 to 7 and bands 8 to 15 side by side, with the other decks one at a time beside them, and then the four gain points and the swing point, in the band nearest 1842 MHz at v_mid that the two halves of the table give (the same choice the whole deck makes). Each part starts its first point cold, as the whole deck does its point 0. The loop filter's deck takes the channel's band and vint from the two halves and runs beside the gain points, and the divider delay deck takes the tank's swing from the gain points and runs after them. The edge slopes and the ten pump-mismatch samples run with the other decks beside the two halves. The VCO noise deck's copy starts in the background as soon as the channel is known, the gain points and the loop filter's deck run beside it, and then the divider delay beside the edge noise deck. The bench therefore never has more than three ngspice processes at once. Its blocks part, which the loop bench runs beside its own decks, runs them one at a time. The loop filter's deck (lfac) searches for the band and vint of 1842 MHz with seven tank transients and ends with two preset runs, while the model reads only its op-amp and vcm buffer figures. The model's copies are therefore given the channel and leave out the presets: the model bench gives the band that the vco deck reads Ki in and the vint of 1842 MHz in it, interpolated between the two table points around it, and the loop bench gives its own band and the fit's starting vint. On its own (`signoff sim benches/lifsynth_benches.toml lfac`) the deck still searches and runs the presets. The table gives each deck's CPU from its own ngspice process in `LIFSYNTH_CORNER=tt bash benches/model.sh` outside signoff (schematic, a machine shared with other runs), at 50c66d7 with the detector deck at 2 ps and at e060206 with it at 8 ps.
 
 | Deck | CPU at tt (s), 2 ps detector | CPU at tt (s), 8 ps detector |
 |---|---|---|
@@ -130,6 +202,33 @@ The vco deck is the longest, and the bench runs it in three parts, as copies of 
 The rest of the CPU, about 100 s, is the model's figures. The wall time is the vco deck and then the divider delay deck (6.2 minutes of it in ngspice), because the other decks fit beside vco. After the change the bench took 13.72 CPU minutes at slow (10.98 minutes of wall time, 535 s of CPU in the vco deck) and 9.85 at fast (7.20 minutes). Most of lfac's CPU went into its search for 1842 MHz (seven tank transients, about 74 s at tt) and its two preset transients (21 s), while the model reads only the op-amp and vcm buffer figures of its AC and noise runs (about 14 s), which is why the model's copies now skip both.
 
 The three changes above (the vco deck in parts, lfac given the channel, the detector skew deck at 22 ns and 4 ps, doc/pfd_pump.md) were checked at slow outside signoff (development runs, schematic, in two goes: the first stopped in a divider delay deck shortened to 48 ns, doc/failures.md, and the second reused its finished decks). The halves of the table took 3.1 and 3.6 minutes of wall time side by side, the gain points 0.8, the divider delay 1.7 and the model 1.3, about 7.4 minutes in all, on a machine on which the whole vco deck took 560 s of CPU at tt against the 333 s of the table above. lfac's copy, at band 12 and 0.598 V, gave the same op-amp and buffer figures to the last digit as its search at 0.595 V in the model bench of a whole CI run of d93f28d that was stopped at 41 minutes (and the loop bench's copy at tt gave the figures of that run's search at tt). The table from the parts lay within 0.07 MHz of a whole run of the deck at slow (`signoff sim`), Ki within 0.05% and Kp, the swing and the power within 0.04%. The model's figures were the same but for hop_us (29.14 against 29.2) and jitter_ps, 1.306 against 1.276 in the whole CI run of 8a10f3e: the worst channel moved from 1809.4 to 1809.2 MHz and its modulator part from 0.886 to 0.925 ps, which shows how much the jitter's worst channel hangs on the table's last few tens of kHz. In the whole CI run of fac1a90 the same happened at fast, where no row reads the jitter (model, with parameters from the schematic decks): 1.618 ps at 1806.6 MHz with trim code 37, against 1.502 ps at 1818.4 MHz with code 33 in the stopped run of d93f28d, whose model bench ran the whole vco deck; the modulator's part grew from 1.36 to 1.50 ps, so a table that moves the Kv trim by a few codes at one channel moves that channel's bandwidth and its share of the modulator's noise.
+
+The VCO noise deck is the longest of the decks added for the jitter's sources. Its copy is given the channel's band and vint, which leaves out the deck's first setting (band 8, from which it estimates the band on its own), steps the kicks at 10 ps instead of 2.5 ps and holds the tank at 8 bias points instead of 16. The kicks keep their count: with 12 the impulse sensitivity's rms fell by 2% and the white part by 0.2 dB, on the optimistic side. Each row below is one run of a copy of the deck (`ngspice -b`, CPU from /usr/bin/time, outside signoff, schematic, development runs), read by the deck's own arithmetic.
+
+| Copy of benches/vco_noise.sp | CPU (s) | L(1 MHz), dBc/Hz | white | flicker | FM | h rms (rad/pC) |
+|---|---|---|---|---|---|---|
+| slow, the deck as its bench runs it (band 13 at v_mid, 24 kicks at 2.5 ps, 16 points) | 514 | −122.26 | −123.57 | −137.35 | −128.68 | 0.156 |
+| slow, band 12 at 0.5978 V given, 2.5 ps, 16 points | 481 | −122.23 | −123.62 | −137.90 | −128.31 | 0.154 |
+| the same with 12 kicks | 324 | −122.37 | −123.82 | −137.80 | −128.31 | 0.151 |
+| 5 ps, 16 points | 317 | −122.24 | −123.64 | −137.83 | −128.31 | 0.154 |
+| 5 ps, 8 points | 258 | −122.22 | −123.60 | −137.89 | −128.31 | 0.154 |
+| 10 ps, 16 points | 207 | −122.22 | −123.61 | −137.90 | −128.31 | 0.155 |
+| 10 ps, 8 points (the model bench's copy) | 182 | −122.22 | −123.60 | −137.94 | −128.31 | 0.155 |
+| tt, band 9 at 0.5983 V given, 2.5 ps, 16 points | 472 | −123.04 | −124.27 | −135.03 | −130.41 | 0.139 |
+| tt, 10 ps, 8 points | 182 | −122.99 | −124.20 | −135.17 | −130.41 | 0.139 |
+
+The kicks are read as the difference of two runs with the same breakpoints, so the tank's slower frequency at a longer step (about 2 MHz at 10 ps) drops out of the phase steps, and the 10 ps copy stays within 0.05 dB of the 2.5 ps deck at both corners. The other new decks are short: the ten pump-mismatch samples take about 7 s each, the edge slopes 3 s, the edge noise 14 s and the pump noise sweep 6 s at slow (development runs).
+
+The whole bench took the following per corner run (cpu_minutes and wall_minutes of the bench itself, schematic, on a machine shared with other runs):
+
+| Run | cpu_minutes | wall_minutes |
+|---|---|---|
+| before: whole CI run of 89f5943, tt, slow, fast (all benches at once on eight cores) | 16.34, 17.27, 17.15 | 16.13, 16.38, 16.38 |
+| before: `signoff sim signoff/lifsynth.toml model --corner slow` at e03ba56 | 14.70 | 7.58 |
+| after: the same at 9a7f2f2, slow | 21.84 | 10.07 |
+| after: the same at 9a7f2f2, tt | 19.86 | 11.18 |
+
+The machine ran other work beside these runs, with a load of about 5 beside the e03ba56 run and 6 to 14 beside the 9a7f2f2 runs, which slows every deck, so the difference holds some of that. The new decks account for about 5 CPU minutes a corner: the VCO noise copy about 3, the ten samples about 1.2, the edges, the pump noise sweep and the model's phase noise table the rest. The wall time grows by the VCO noise copy after the channel, which the gain points, the loop filter, the divider delay and the edge noise run beside.
 
 The model takes only the reset from the detector deck, the mean of the aligned up and dn pulse widths. We ran a copy of the deck at several steps (at most two at a time, outside signoff) and read the second, third and fourth pulse of each run.
 
@@ -183,7 +282,21 @@ Every figure below comes from the model. The corner columns are `lifsynth_model 
 | jitter_no_mismatch_ps, estimate | | 1.22 | 1.18 | 1.44 | |
 | frac_spur_dbc | at most −50, stretch | −50.3 (1872.2 MHz, 200 kHz offset) | −50.6 | −49.2 (not met) | −50.9 (1872.2 MHz) |
 
-The jitter row is judged at slow only, where the estimate is 1.33 ps. It splits into 0.94 ps from the modulator with the 1.5% mismatch (0.73 ps with none), 0.89 ps from the pumps, 0.22 ps from the filter's resistors, op-amp and vcm, 0.17 ps from the VCO and 0.04 ps from the edge budget. At fast the modulator's part is larger (1.40 ps), because the loop is wider there.
+The jitter figures of this table took the VCO's noise, the edge jitter and the pump mismatch as typed-in budgets and the pump noise at 1 MHz only. At fast the modulator's part was larger (1.40 ps), because the loop is wider there. The estimate with every source simulated, and the frozen pump, is under Jitter and phase noise, and the model bench's figures from it follow.
+
+| Figure | tt, CI run of 89f5943 | tt, 9a7f2f2 | slow, CI run of 89f5943 | slow, 9a7f2f2 |
+|---|---|---|---|---|
+| bw_low_mhz | 0.9748 | 0.9751 | 0.8807 | 0.8817 |
+| bw_high_mhz | 1.0602 | 1.0606 | 0.9536 | 0.9551 |
+| pm_deg | 58.78 | 58.70 | 57.34 | 57.19 |
+| cold_start_us | 44.202 | 44.202 | 44.202 | 44.202 |
+| hop_us | 27.452 | 27.452 | 29.135 | 28.894 |
+| jitter_ps, estimate | 1.380 (typed-in sources) | 1.143 | 1.306 (typed-in sources) | 0.879 |
+| jitter_no_mismatch_ps, estimate | 1.265 | 1.075 | 1.178 | 0.823 |
+| frac_spur_dbc | −50.25 | −54.39 | −50.59 | −56.17 |
+| phase noise at 600 kHz, 3 MHz (dBc/Hz) | | −111.7, −112.9 | | −112.0, −114.6 |
+
+The 9a7f2f2 columns are `signoff sim signoff/lifsynth.toml model` at each corner (schematic, with the frozen pump). The bandwidth, phase margin and hop moved by at most 0.2%, 0.15° and 0.24 µs, because the frozen pump's currents at each trim code, its output capacitance and the detector's reset and skew on its load changed a little, while the model's loop is as it was. The fractional spur fell by 4 to 6 dB, because its runs take the pumps' sampled 3σ (0.69 to 0.75% and 3.27 to 3.53%) instead of the budgets of 1.5% and 5%. At tt the jitter channel is 1805.0 MHz with 0.75% and 3.53%, the VCO's deck gives −123.0 dBc/Hz at 1 MHz (band 9 at 0.5983 V), the edges 208 and 212 fs, and the modulator carries 1.10 of the 1.14 ps. Fast was not run with the simulated sources.
 
 The bandwidth sits inside its window at every corner. It first missed the 1.2 MHz limit at tt and fast (1.265 and 1.349 MHz), because the VCO's settled Kp was 38.0 MHz/V in band 9 at tt against the 30 MHz/V of the loop values. A development copy of the loop bench's fit deck at tt (band 9, the real loads, 10 ps step, not kept as a bench) then held vprop 0.1 V above vcm after a settled start and read 35.9 MHz/V at 75 ns after the step and 36.1 MHz/V at 1.5 µs, so Kp(s) has no slow part to speak of and the model's Kp was right. The Kp section was made smaller (doc/vco.md), which brought Kp to 31.2, 31.8 and 30.3 MHz/V and the bandwidth to the figures above.
 
@@ -208,8 +321,10 @@ When these figures were made, each corner's bench took 29 to 31 CPU minutes (cpu
 
 ## What the model leaves out
 
-The pumps switch instantly and carry no switch charge, charge sharing or equalizer dynamics, so the 0.8 to 0.85 gain and the lag that DR-14 measured on the pump's real load do not appear, and the static offset comes only from the table's up/dn mismatch. The divider has one fixed delay. The VCO has no amplitude, and its tuning is taken from settled frequencies with a small-signal lead-lag, not from a run under oscillation. At tt that lead-lag gives ratios of 0.86 (Ki) and 0.92 (Kp) with 40 and 18 ns, while DR-17 measured 0.76 to 0.8 under oscillation, so the model's phase margin is likely a little high. Kp is read at one band and scaled as f³, and the pump's down current is scaled from code 32. Noise enters the jitter estimate only, never the time-domain runs.
+The pumps switch instantly and carry no switch charge, charge sharing or equalizer dynamics, so the 0.8 to 0.85 gain and the lag that DR-14 measured on the pump's real load do not appear, and the static offset comes only from the table's up/dn mismatch. The divider has one fixed delay. The VCO has no amplitude, and its tuning is taken from settled frequencies with a small-signal lead-lag, not from a run under oscillation. At tt that lead-lag gives ratios of 0.86 (Ki) and 0.92 (Kp) with 40 and 18 ns, while DR-17 measured 0.76 to 0.8 under oscillation, so the model's phase margin is likely a little high. Kp is read at one band and scaled as f³, and the pump's down current is scaled from code 32. Noise enters the jitter estimate only, never the time-domain runs. The noise estimate's own limits are under Jitter and phase noise.
 
 ## Tests
 
-`make model-test` runs tests/unit/model_*_test.cpp: parameter files (the nominal set, garbled and missing files, a file with one band or two, and bands left incomplete), margins (a loop whose fc and PM follow by hand, the architecture's values at 1.005 MHz and 59.5°, the state equation against the closed form, the integral pump's sign, extremes in both orders, a Ki bump at one channel that the sweep reports there), the loop (channel ratios, settling within 1 kHz on a known decay, the divider period with the loop held, the rail flag at presets on both sides of its set points at both ends of vint, a cold start that locks at 44.2 µs, tone and spectrum of a sampled phase), the comparison (an identical run scores 0, a shifted sequence is realigned, Kp × 1.5 scores above 20%, trace files that are missing or garbled fail, a one-band file scores 0 against the full one, and figures, logic and a missing --band refuse a one-band file) and the design review's sweeps (locked 1214 to 1220 cycles after closure at three channels, cal_fail at 1976 MHz and a failed lock with pumps a thousand times too weak both counted, the counts in both orders, the trim two codes either side giving 1.08 in fc for 1.09 in Icp and failing beyond codes 0 and 63, the Kv offset moving exactly the v_hi count and the trim by the logic's own formula, and an offset beyond ±8 or an unreachable channel failing).
+`make model-test` runs tests/unit/model_*_test.cpp: parameter files (the nominal set, garbled and missing files, a file with one band or two, and bands left incomplete), margins (a loop whose fc and PM follow by hand, the architecture's values at 1.005 MHz and 59.5°, the state equation against the closed form, the integral pump's sign, extremes in both orders, a Ki bump at one channel that the sweep reports there), the loop (channel ratios, settling within 1 kHz on a known decay, the divider period with the loop held, the rail flag at presets on both sides of its set points at both ends of vint, a cold start that locks at 44.2 µs, tone and spectrum of a sampled phase), the comparison (an identical run scores 0, a shifted sequence is realigned, Kp × 1.5 scores above 20%, trace files that are missing or garbled fail, a one-band file scores 0 against the full one, and figures, logic and a missing --band refuse a one-band file) and the design review's sweeps (locked 1214 to 1220 cycles after closure at three channels, cal_fail at 1976 MHz and a failed lock with pumps a thousand times too weak both counted, the counts in both orders, the trim two codes either side giving 1.08 in fc for 1.09 in Icp and failing beyond codes 0 and 63, the Kv offset moving exactly the v_hi count and the trim by the logic's own formula, and an offset beyond ±8 or an unreachable channel failing), and the noise (a spectrum read in log-log and held at its ends, the figures' group refused in part and each of its names and tables left out alone, garbled noise rows, spans and signs, 3σ of known samples in two orders and from each column, a pump's white density times the duty and its flicker times the duty squared, the VCO's white, flicker and FM parts at known slopes, the integral pump's noise in band at 2πN·i/Icp_int with the proportional pump's shaped away, the edges in band at (2πf)²·2(σref² + σdiv²)/fref, the VCO suppressed in band and free far outside it, groups added in rms, and a power law's integral).
+
+`make measure-test` holds the VCO noise arithmetic's tests (tests/unit/vco_noise_test.cpp), among them the FM sweep squared into the model's table at known slopes, and a sweep that is missing, garbled, outside the offset or off the 1 MHz run by a factor of 2 or 4 in density failing.
