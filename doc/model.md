@@ -227,6 +227,7 @@ The whole bench took the following per corner run (cpu_minutes and wall_minutes 
 | before: `signoff sim signoff/lifsynth.toml model --corner slow` at e03ba56 | 14.70 | 7.58 |
 | after: the same at 9a7f2f2, slow | 21.84 | 10.07 |
 | after: the same at 9a7f2f2, tt | 19.86 | 11.18 |
+| after: the same at 9a7f2f2, fast | 22.88 | 10.83 |
 
 The machine ran other work beside these runs, with a load of about 5 beside the e03ba56 run and 6 to 14 beside the 9a7f2f2 runs, which slows every deck, so the difference holds some of that. The new decks account for about 5 CPU minutes a corner: the VCO noise copy about 3, the ten samples about 1.2, the edges, the pump noise sweep and the model's phase noise table the rest. The wall time grows by the VCO noise copy after the channel, which the gain points, the loop filter, the divider delay and the edge noise run beside.
 
@@ -284,19 +285,19 @@ Every figure below comes from the model. The corner columns are `lifsynth_model 
 
 The jitter figures of this table took the VCO's noise, the edge jitter and the pump mismatch as typed-in budgets and the pump noise at 1 MHz only. At fast the modulator's part was larger (1.40 ps), because the loop is wider there. The estimate with every source simulated, and the frozen pump, is under Jitter and phase noise, and the model bench's figures from it follow.
 
-| Figure | tt, CI run of 89f5943 | tt, 9a7f2f2 | slow, CI run of 89f5943 | slow, 9a7f2f2 |
-|---|---|---|---|---|
-| bw_low_mhz | 0.9748 | 0.9751 | 0.8807 | 0.8817 |
-| bw_high_mhz | 1.0602 | 1.0606 | 0.9536 | 0.9551 |
-| pm_deg | 58.78 | 58.70 | 57.34 | 57.19 |
-| cold_start_us | 44.202 | 44.202 | 44.202 | 44.202 |
-| hop_us | 27.452 | 27.452 | 29.135 | 28.894 |
-| jitter_ps, estimate | 1.380 (typed-in sources) | 1.143 | 1.306 (typed-in sources) | 0.879 |
-| jitter_no_mismatch_ps, estimate | 1.265 | 1.075 | 1.178 | 0.823 |
-| frac_spur_dbc | −50.25 | −54.39 | −50.59 | −56.17 |
-| phase noise at 600 kHz, 3 MHz (dBc/Hz) | | −111.7, −112.9 | | −112.0, −114.6 |
+| Figure | tt, CI run of 89f5943 | tt, 9a7f2f2 | slow, CI run of 89f5943 | slow, 9a7f2f2 | fast, CI run of 89f5943 | fast, 9a7f2f2 |
+|---|---|---|---|---|---|---|
+| bw_low_mhz | 0.9748 | 0.9751 | 0.8807 | 0.8817 | 1.0524 | 1.0519 |
+| bw_high_mhz | 1.0602 | 1.0606 | 0.9536 | 0.9551 | 1.1510 | 1.1507 |
+| pm_deg | 58.78 | 58.70 | 57.34 | 57.19 | 60.11 | 60.03 |
+| cold_start_us | 44.202 | 44.202 | 44.202 | 44.202 | 44.202 | 44.202 |
+| hop_us | 27.452 | 27.452 | 29.135 | 28.894 | 24.087 | 24.019 |
+| jitter_ps, estimate | 1.380 (typed-in sources) | 1.143 | 1.306 (typed-in sources) | 0.879 | 1.618 (typed-in sources) | 1.438 |
+| jitter_no_mismatch_ps, estimate | 1.265 | 1.075 | 1.178 | 0.823 | 1.484 | 1.376 |
+| frac_spur_dbc | −50.25 | −54.39 | −50.59 | −56.17 | −49.04 | −51.67 |
+| phase noise at 600 kHz, 3 MHz (dBc/Hz) | | −111.7, −112.9 | | −112.0, −114.6 | | −112.6, −111.5 |
 
-The 9a7f2f2 columns are `signoff sim signoff/lifsynth.toml model` at each corner (schematic, with the frozen pump). The bandwidth, phase margin and hop moved by at most 0.2%, 0.15° and 0.24 µs, because the frozen pump's currents at each trim code, its output capacitance and the detector's reset and skew on its load changed a little, while the model's loop is as it was. The fractional spur fell by 4 to 6 dB, because its runs take the pumps' sampled 3σ (0.69 to 0.75% and 3.27 to 3.53%) instead of the budgets of 1.5% and 5%. At tt the jitter channel is 1805.0 MHz with 0.75% and 3.53%, the VCO's deck gives −123.0 dBc/Hz at 1 MHz (band 9 at 0.5983 V), the edges 208 and 212 fs, and the modulator carries 1.10 of the 1.14 ps. Fast was not run with the simulated sources.
+The 9a7f2f2 columns are `signoff sim signoff/lifsynth.toml model` at each corner (schematic, with the frozen pump), the others the same bench in the whole CI run of 89f5943. The bandwidth, phase margin and hop moved by at most 0.2%, 0.15° and 0.24 µs at every corner, because the frozen pump's currents at each trim code, its output capacitance and the detector's reset and skew on its load changed a little, while the model's loop is as it was. The fractional spur fell by 3 to 6 dB, because its runs take the pumps' sampled 3σ (0.69 to 0.84% and 3.27 to 4.07%) instead of the budgets of 1.5% and 5%, and at fast it now meets the stretch row's −50 dBc. At tt the jitter channel is 1805.0 MHz with 0.75% and 3.53%, the VCO's deck gives −123.0 dBc/Hz at 1 MHz (band 9 at 0.5983 V), the edges 208 and 212 fs, and the modulator carries 1.10 of the 1.14 ps. At fast (1806.6 MHz, 0.84% and 4.07%, −122.7 dBc/Hz, 143 and 146 fs) the modulator carries 1.41 of the 1.44 ps, because the loop is widest there.
 
 The bandwidth sits inside its window at every corner. It first missed the 1.2 MHz limit at tt and fast (1.265 and 1.349 MHz), because the VCO's settled Kp was 38.0 MHz/V in band 9 at tt against the 30 MHz/V of the loop values. A development copy of the loop bench's fit deck at tt (band 9, the real loads, 10 ps step, not kept as a bench) then held vprop 0.1 V above vcm after a settled start and read 35.9 MHz/V at 75 ns after the step and 36.1 MHz/V at 1.5 µs, so Kp(s) has no slow part to speak of and the model's Kp was right. The Kp section was made smaller (doc/vco.md), which brought Kp to 31.2, 31.8 and 30.3 MHz/V and the bandwidth to the figures above.
 
