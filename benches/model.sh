@@ -45,7 +45,7 @@ else
   corner_header "$corner" > "$header"
   vdd=$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$header")
   temp=$(awk '/^\.temp / { print $2 }' "$header")
-  cat ip/{bias,pfd,chargepump,loopfilter,vco,coil,div23_cml,div23,lobuf,railflag}.spice > "$cells"
+  for cell in bias pfd chargepump loopfilter vco coil div23_cml div23 lobuf railflag; do cat "$(cell_file "$cell")" || exit 1; done > "$cells"
 fi
 cp ip/mmd.spice "$work/mmd.spice"
 
