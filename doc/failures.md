@@ -469,3 +469,15 @@ To give the loop bench's critical path more of a core under CI's load, a first c
 ### Divider delay run cut short of its fourth edge at slow
 
 To save CPU, the divider delay deck was cut from 70 ns to 48 ns, because its fourth div edge, the last it reads, came at 40.6 ns in the loop bench at tt. A model bench run at slow outside signoff then stopped in that deck: the third div edge came at 43.5 ns and the fourth after the end, because the divider starts about 12 ns later at slow. The deck runs 70 ns again.
+
+### Pump matching set by one-eighth replicas
+
+The equalizer makes the replica's up and down currents equal, so each pump's up/dn mismatch is that of its output sources against their replica copies. With replicas at one eighth and 0.5 µm up sources, 30 kit-mismatch samples at slow (DR-26, reproduced with benches/pumpmm.sp on e03ba56) gave σ 1.32% at vdd/2 for the proportional pump and a worst of 3.35% over vdd/2 ± 0.25 V, against the 1.5% that every sample must meet, and σ 3.5% for the integral pump. Two kit effects dominated: the 2 nm length mismatch, which does not shrink with area (0.4% at 0.5 µm), and the Vt mismatch of 1 µm sinks in weak inversion. The replicas are now full copies, the sinks 2 µm and the up sources 1 µm long, and the row's 30 samples give at most 0.64%.
+
+### Full replica left the equalizer in triode at the top of out's range
+
+The first resized cell had a 128/1 µm up source. Its Vsg put pg lower, and with out at vdd/2 + 0.25 V at slow the NMOS pair's device on pg went into triode, rep settled 26 mV from out, and the up source, near triode itself, turned that into -0.9% of systematic mismatch and a worst sample of 1.73%. A 192 µm up source and a narrow, long NMOS pair (4/1 µm) bring it to -0.43%.
+
+### Full replica rang the equalizing loop
+
+A full-size replica has eight times the transconductance from pg into rep, and pg now carries two 192 µm gates, so the replica loop's crossover came close to the pole at pg. With the first cell's tails a current kick into rep rang, with an undershoot of about 40% of the step in the proportional pump at fast, where the first cell's settled with none. The replica capacitors grew (73 to 100 µm and 26 to 52 µm squares) and the equalizer's tails shrank to a quarter and an eighth of a unit, which leaves one undershoot of about a third of the step at fast.

@@ -104,21 +104,65 @@ The cell chargepump holds both pumps with fixed sizes, because a drawn and extra
 
 ### Operation
 
-The up (PMOS) and down (NMOS, cascoded) sources are always on. Switches steer each of them either to out or to a dummy node, and a unity-gain follower holds the dummy node at out. A replica of the output stage at one eighth, with its switches held on, sits between copies of the two sources. Its node rep tells the equalizer whether up and down are balanced.
+The up (PMOS) and down (NMOS, cascoded) sources are always on. Switches steer each of them either to out or to a dummy node, and a unity-gain follower holds the dummy node at out. A replica of the output stage, a full copy of both sources, the down cascode and both switches with the switches held on, sits beside it. Its node rep tells the equalizer whether up and down are balanced.
 
 The equalizer compares rep with outlp, which is out through 0.6 MΩ of rhigh and 0.5 pF (0.3 µs), and it corrects the gate pg of the up source. Within a reference cycle the up current is therefore fixed, and the pulses on out cannot drive the equalizing loop. The first version compared rep with out itself, and on the Rp-Cp load that made the proportional pump a relaxation oscillator at about 3.4 MHz. rhigh keeps the low-pass branch's load on out fifty times below Rp's, where 0.1 MΩ of rppd would have been a tenth of it.
 
 pg is a diode that carries a fixed unit and a correction. An NMOS pair and a PMOS pair each compare outlp with rep, and mirrors add their two differences to the unit. At balance the pairs' currents cancel, so the up current does not depend on the tails. Near either rail one pair runs out of common-mode range, which only costs loop gain. With the NMOS pair alone the up current collapsed below about 0.35 V at slow.
 
-The dummy follower uses the same complementary input. Its input devices are small (4 µm) because their gates load out.
+The dummy follower uses the same complementary input. In the proportional pump its input devices are small (4 µm) because their gates load out.
+
+### Matching
+
+The equalizer makes the replica's up and down currents equal, so the output's up/dn mismatch is only as small as each output source matches its own copy in the replica: the up source against the replica's up source (they share pg), and the down source against the replica's sink (they share nt). Every other error, in the trim, the fixed unit or the equalizer's tails, moves up and down together. The first cell had replicas at one eighth, so each source was compared with a device of an eighth of its area, and 30 kit-mismatch samples at slow gave σ 1.54% for the proportional pump (DR-26).
+
+The replicas are now full copies of the output stage, switches and cascode included, so the replica sees the drain voltages that the output sees. Two kit effects set the sizes. The kit's length mismatch is 2 nm whatever the area, which is 0.4% of current at 0.5 µm, and the Vt mismatch costs most in weak inversion, where the old 1 µm sinks ran (gm/Id about 15 at slow). So the sinks are 2 µm long and the up sources 1 µm.
+
+| Device | Before | After | Why |
+|---|---|---|---|
+| proportional up source xpup | 96/0.5 µm | 192/1 µm | 1 µm for the length mismatch; 192 µm keeps its W/L, and so its headroom at slow with out at vdd/2 + 0.25 V (128 µm left the equalizer 27 mV off and 0.9% of mismatch there) |
+| proportional replica up source xprep | 12/0.5 µm | 192/1 µm | full copy of xpup |
+| proportional sink xndn and replica sink xnrep | 256/1 µm and 32/1 µm | 256/2 µm each | 2 µm long, out of weak inversion (gm/Id 12), full copy |
+| proportional replica switches, cascode | 2.5, 1 and 4 µm | 20, 8 and 32 µm | full copies of the output's switches and cascode |
+| proportional nt, fixed unit, tails, follower tail | 1 µm long | 2 µm long | the same length as the sinks they mirror to |
+| proportional pg diode xapd | 12/0.5 µm | 24/1 µm | one eighth of xpup |
+| proportional equalizer tails, NMOS pair | half a unit each, 16/0.5 µm pair | a quarter and an eighth of a unit, 4/1 µm pair | loop gain and xen1's headroom, see below |
+| proportional replica capacitor | 73 × 73 µm | 100 × 100 µm | loop stability, see below |
+| integral sink xndn and replica sink xnrep | 32/1 µm and 4/1 µm | 64/2 µm each | 2 µm long at twice one eighth's width, full copy |
+| integral replica up source xprep | 6/1 µm | 48/1 µm | full copy of xpup (48/1 µm, unchanged) |
+| integral replica switches, cascode | 0.31, 0.15 and 4 µm | 2.5, 1 and 32 µm | full copies |
+| integral follower inputs, loads | 2/0.26 µm, 3/0.5 and 1.5/0.5 µm | 8/1 µm, 6/1 and 3/1 µm | offset of a few mV |
+| integral nt, fixed unit, tail mirrors, follower tail | 1 µm long | 2 µm long, twice as wide | the same density as the sinks |
+| integral equalizer tails | half a unit each | a quarter of a unit each | loop stability |
+| integral replica capacitor | 26 × 26 µm | 52 × 52 µm | loop stability |
+
+A full-size replica has eight times the old transconductance from pg into rep, while pg itself now carries the gates of two 192 µm sources. The replica loop's crossover moved up towards the pole at pg, and a current kick into rep rang. The replica capacitor is larger and the pairs' tails are smaller. A 4 µA, 20 ns current kick into rep with out held at vdd/2 (development runs, schematic) now settles in about 60 ns with one undershoot of about a third of the step at fast and an eighth at slow in the proportional pump, and a quarter at fast in the integral pump, where the first cell's settled with none. The NMOS pair is narrow and long (4/1 µm) for a higher Vgs, because with out at the top of its range xen1's drain sits at pg, a Vsg below vdd. With a 128 µm up source xen1 went into triode there, rep settled 26 mV from out, and the up source, itself at the edge of saturation, turned that into -0.9% of mismatch. The wider up source and the longer pair leave -0.43% at vdd/2 + 0.25 V at slow.
+
+In the integral pump the follower's input pairs are 8/1 µm and its mirror loads 1 µm long. iint sits on the op-amp's virtual ground, so the larger gates cost nothing there. The follower offset in the table below is read with both sources steered to the dummy, so it includes the follower's response to the sources' own small imbalance.
+
+benches/pumpmm.sp measures one mismatch sample per run. It holds both outputs at eleven points from vdd/2 − 0.25 V to vdd/2 + 0.25 V, 0.05 V apart, through 0 V meters, with up and then dn asserted through rppd and kit cells as in pumpdc, and both pumps at code 32. mismatch_pct is the largest |up − dn| over their mean for the proportional pump over those points, which the pump_mismatch row judges (at most 1.5% in every one of 10 samples at each corner), and int_mismatch_pct is the integral pump's. The deck also prints the signed mismatch at vdd/2 (mid_mismatch_pct, int_mid_mismatch_pct) and the follower offsets, dummy less out. It checks its search on two known cases before it measures, and it stops if a sweep has the wrong number of points or a current lies outside a broad range around its nominal (150 to 600 µA, 19 to 75 µA). On a copy with the up source 2% narrower it printed -1.95% at vdd/2, with the sink 2% narrower +2.57%, and on the doubled-mirror fault patch it stopped. A run takes about 6 s of CPU, so the row's 30 runs take about 3 CPU minutes.
+
+The figures come from `signoff sim signoff/chargepump.toml pumpmm --corner tt,slow,fast --schematic` with the row's 10 samples at each corner, on commit 2e96839 (schematic; the layout is not drawn yet). σ is over the 10 samples, and the worst is the largest magnitude among them.
+
+| Figure (10 samples) | tt | slow | fast |
+|---|---|---|---|
+| proportional, worst over the range, mismatch_pct (%) | 0.51 | 0.64 | 0.47 |
+| proportional at vdd/2, σ (%) | 0.25 | 0.23 | 0.28 |
+| proportional at vdd/2, worst (%) | 0.39 | 0.35 | 0.44 |
+| integral, worst over the range (%) | 2.29 | 2.28 | 2.41 |
+| integral at vdd/2, σ (%) | 1.18 | 1.09 | 1.36 |
+| proportional follower offset, σ (mV) | 3.1 | 3.0 | 3.1 |
+| integral follower offset, σ (mV) | 4.4 | 4.4 | 4.4 |
+
+Without mismatch the same deck gives -0.23%, -0.43% and -0.13% for the proportional pump and 0.13%, 0.24% and 0.07% for the integral pump, at the top or bottom of the range. The first cell gave, with the same deck at slow and 30 samples (seeds 1 to 30, development run on e03ba56), σ 1.32% for the proportional pump at vdd/2 and worst 3.35% over the range, and σ 3.52% and worst 9.9% for the integral pump, with a follower offset of σ 14.6 mV. The resized cell over the same 30 samples at slow gave σ 0.38% at vdd/2 and worst 1.29% over the range (one sample, 2.6σ), and σ 0.84% and worst 2.28% for the integral pump. The 10 samples of the row are seeds 1 to 10 and miss that sample. A 3σ of about 0.8% for the proportional pump and 3.5% for the integral pump at vdd/2 follows from these runs.
 
 ### Output capacitance
 
-The drain nodes of the sources (nup, ndn) follow out while their switch is on, and when the switch opens their charge goes into the dummy. The idle source's node also follows the dummy while the other source is on out, and it jumps to out at the reset overlap. Both effects take charge away from out in proportion to the pulse, so they appear as lost gain. With a 384 µm up source, a 256 µm cascode and full switches, the proportional pump delivered 0.87 of Icp·Δt under the modulator (pumptf, sequence case, tt). The up source is now 96 µm by 0.5 µm, the down source sits behind a 32 µm cascode, the switches are 20 µm (PMOS) and 8 µm (NMOS), and the dummy has 5.8 pF. Under the modulator the pump then delivers 0.93 to 0.95 of Icp·Δt. The cost is a larger frozen mismatch. The short up source follows out more, so with the equalizer held the proportional pump's mismatch moves by about 1% for every 0.1 V that out moves from outlp (see the DC figures).
+The drain nodes of the sources (nup, ndn) follow out while their switch is on, and when the switch opens their charge goes into the dummy. The idle source's node also follows the dummy while the other source is on out, and it jumps to out at the reset overlap. Both effects take charge away from out in proportion to the pulse, so they appear as lost gain. With a 384 µm up source, a 256 µm cascode and full switches, the proportional pump delivered 0.87 of Icp·Δt under the modulator (pumptf, sequence case, tt). The up source was then cut to 96 µm by 0.5 µm, the down source sits behind a 32 µm cascode, the switches are 20 µm (PMOS) and 8 µm (NMOS), and the dummy has 5.8 pF. Under the modulator the pump then delivered 0.93 to 0.95 of Icp·Δt. For matching the up source is now 192 µm by 1 µm (see Matching), which doubles its drain area on nup, but the charge per cycle in the pdgain testbench did not fall with it (below).
 
 ### Integral pump
 
-The integral pump is the same circuit with every width that the unit current scales divided by eight. Its switches and replica switches are one eighth of the proportional pump's, except the NMOS replica switch, which is at the kit's least width of 0.15 µm. Full-width switches put its zero net charge near +90 ps in the first version, and full-width sources behind one-eighth switches made its small-signal charge about 20% high. Gate loads hang on the four PFD outputs in place of the missing seven eighths. They were sized on the pfd testbench for equal edges, because with their channel at a rail they draw more gate charge than a switch does.
+The integral pump is the same circuit with every width that the unit current scales divided by eight, except the sinks, which are twice that for matching. Its switches are one eighth of the proportional pump's, and its replica is a full copy of its own output stage. Full-width switches put its zero net charge near +90 ps in the first version, and full-width sources behind one-eighth switches made its small-signal charge about 20% high. Gate loads hang on the four PFD outputs in place of the missing seven eighths. They were sized on the pfd testbench for equal edges, because with their channel at a rail they draw more gate charge than a switch does.
 
 ### Trim
 
@@ -131,24 +175,26 @@ The figures below come from `signoff sim` runs of benches/pumpdc.sp on the schem
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | ibias_p, ibias_i from the bias cell (µA) | 39.9, 5.04 | 33.8, 4.29 | 47.3, 5.97 |
-| proportional up, dn at vdd/2 (µA) | 317.1, 317.1 | 264.2, 264.3 | 382.4, 382.4 |
-| integral up, dn at vdd/2 (µA) | 41.3, 41.1 | 34.6, 34.3 | 49.6, 49.4 |
-| proportional up over ibias_p | 7.95 | 7.82 | 8.09 |
-| integral up over ibias_i | 8.18 | 8.08 | 8.31 |
-| proportional mismatch, worst within the window (%) | -0.28 | -0.57 | -0.16 |
-| integral mismatch, worst within the window (%) | 1.66 | 2.13 | 1.00 |
-| proportional window of 1.5% (V) | 0.20 to 0.94 | 0.20 to 0.87 | 0.20 to 1.00 |
-| integral window of 5% (V) | 0.20 to 1.00 | 0.20 to 0.97 | 0.20 to 1.00 |
-| proportional current at codes 0, 8, 16, 24, 32, 40, 48, 56, 63 (µA) | 161, 191, 226, 268, 317, 375, 443, 521, 595 | 135, 159, 189, 224, 264, 311, 366, 429, 489 | 194, 230, 273, 323, 382, 452, 535, 631, 722 |
-| mean step a code between those codes (%) | 1.92 to 2.16 | 1.90 to 2.15 | 1.93 to 2.15 |
-| proportional ratio to code 32 at codes 0 and 63 | 0.507, 1.877 | 0.509, 1.851 | 0.508, 1.888 |
-| integral ratio to code 32 at codes 0 and 63 | 0.503, 1.890 | 0.508, 1.851 | 0.501, 1.916 |
-| supply power of both pumps at code 32 (mW) | 0.91 | 0.71 | 1.19 |
-| supply current with en low, both pumps (nA) | 78 | 229 | 12 |
+| proportional up, dn at vdd/2 (µA) | 317.1, 317.2 | 264.5, 264.6 | 382.1, 382.1 |
+| integral up, dn at vdd/2 (µA) | 41.4, 41.4 | 34.7, 34.7 | 49.8, 49.8 |
+| proportional up over ibias_p | 7.95 | 7.83 | 8.08 |
+| integral up over ibias_i | 8.21 | 8.10 | 8.35 |
+| proportional mismatch, worst over vdd/2 ± 0.25 V (%) | -0.23 | -0.43 | -0.13 |
+| integral mismatch, worst over vdd/2 ± 0.25 V (%) | 0.13 | 0.24 | -0.07 |
+| proportional window of 1.5% (V) | 0.21 to 0.95 | 0.22 to 0.88 | 0.20 to 1.00 |
+| integral window of 5% (V) | 0.20 to 1.00 | 0.20 to 0.96 | 0.20 to 1.00 |
+| proportional current at codes 0, 8, 16, 24, 32, 40, 48, 56, 63 (µA) | 161, 191, 226, 268, 317, 375, 443, 522, 598 | 135, 159, 189, 224, 265, 312, 367, 431, 493 | 194, 230, 273, 323, 382, 452, 535, 631, 724 |
+| mean step a code between those codes (%) | 1.97 to 2.16 | 1.94 to 2.16 | 1.97 to 2.16 |
+| proportional ratio to code 32 at codes 0 and 63 | 0.507, 1.885 | 0.508, 1.864 | 0.507, 1.895 |
+| integral ratio to code 32 at codes 0 and 63 | 0.503, 1.907 | 0.505, 1.877 | 0.501, 1.921 |
+| supply power of both pumps at code 32 (mW) | 1.23 | 0.96 | 1.57 |
+| supply current with en low, both pumps (nA) | 74 | 222 | 11 |
 
-The proportional pump stays within 1.5% over vdd/2 ± 0.25 V at every corner, as DR-14 asks (0.32 to 0.82 V at slow, where the window reaches 0.87 V). The tt and slow rows come from the full listing of a run of the same circuit and bench made before the final `signoff sim` runs, whose summary lines agree with it in every printed figure.
+These come from `signoff sim benches/lifsynth_benches.toml pumpdc` at each corner on commit 2e96839, about 25 s of CPU each. The proportional pump stays within 1.5% over vdd/2 ± 0.25 V at every corner, as DR-14 asks (0.32 to 0.82 V at slow, where the window reaches 0.88 V). The first cell gave -0.28, -0.57 and -0.16% for the proportional pump and 1.66, 2.13 and 1.00% for the integral pump, whose one-eighth replica switches did not copy its output's.
 
-The window is measured with the equalizer settled at each point. Within a reference cycle the equalizer holds, because its input is the 0.3 µs low-pass of out, so the mismatch that a pulse sees depends on how far out has moved from that average. A development copy of the DC bench with the low-pass node held at 0.6 V and out swept (not kept as a bench) gave, for the proportional pump at tt, +0.86% at 0.5 V and -1.09% at 0.7 V, and +2.4% at 0.4 V and -2.8% at 0.8 V, about 1% for every 0.1 V.
+The full replicas carry the output current a second time, which adds 0.32 mW at tt (0.91 to 1.23 mW for both pumps), 0.25 mW at slow and 0.38 mW at fast, almost all of it the proportional pump's 280 µA more at tt. With the loop filter's op-amp (256 µA at tt, 0.31 mW) the pumps and filter take about 1.54 mW, within the architecture's 2.1 mW for both at tt.
+
+The window is measured with the equalizer settled at each point. Within a reference cycle the equalizer holds, because its input is the 0.3 µs low-pass of out, so the mismatch that a pulse sees depends on how far out has moved from that average. A development copy of the DC bench with the low-pass node held at 0.6 V and out swept (not kept as a bench) gave, for the first cell's proportional pump at tt, +0.86% at 0.5 V and -1.09% at 0.7 V, and +2.4% at 0.4 V and -2.8% at 0.8 V, about 1% for every 0.1 V. The matched cell gives +0.66% and -0.76%, and +1.94% and -1.91%, about 0.7% for every 0.1 V, because its longer up source follows out less.
 
 ### Transfer on the loop filter
 
@@ -156,14 +202,16 @@ benches/pdgain.sp runs the PFD and both pumps into the loop filter, with the bia
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| proportional pump, zero net charge (ps) | 8.7 | 13.7 | 5.8 |
-| integral pump, zero net charge (ps) | 3.0 | 13.6 | 1.7 |
-| proportional gain over ±100 ps, ±800 ps (µA) | 326, 302 | 272, 249 | 407, 367 |
-| integral gain over ±100 ps, ±800 ps (µA) | -41.8, -39.9 | -35.4, -33.6 | -49.4, -47.6 |
-| proportional charge with the edges aligned (fC) | -3.4 | -3.7 | -2.4 |
-| integral charge with the edges aligned (fC) | 0.14 | 0.50 | 0.09 |
+| proportional pump, zero net charge (ps) | 1.4 | 0.9 | 0.8 |
+| integral pump, zero net charge (ps) | 1.2 | 7.6 | 1.5 |
+| proportional gain over ±100 ps, ±800 ps (µA) | 313, 289 | 262, 240 | 386, 348 |
+| integral gain over ±100 ps, ±800 ps (µA) | -42.6, -40.3 | -36.2, -34.0 | -50.4, -48.1 |
+| proportional charge with the edges aligned (fC) | -0.49 | -0.23 | -0.31 |
+| integral charge with the edges aligned (fC) | 0.06 | 0.29 | 0.08 |
 
-In lock the integrator sets the offset where the integral pump's charge is zero, so on this schematic, without mismatch, the loop's static offset is 3.0 ps at tt and 13.6 ps at slow, well under the 80 ps row (which reads the extracted pfdcp bench, not built yet). The first cell, whose integral pump had the proportional pump's switches, put it at +90 ps (DR-15).
+These come from `signoff sim benches/lifsynth_benches.toml pdgain` at each corner on commit 2e96839, about 5.5 CPU minutes each. In lock the integrator sets the offset where the integral pump's charge is zero, so on this schematic, without mismatch, the loop's static offset is 1.2 ps at tt and 7.6 ps at slow, well under the 80 ps row (which reads the extracted pfdcp bench, not built yet). The first cell, whose integral pump had the proportional pump's switches, put it at +90 ps (DR-15), and the cell before the matched replicas at 3.0 and 13.6 ps.
+
+The proportional gain over ±100 ps is now 0.99 of Icp at tt and slow and 1.01 at fast, where the cell before the matched replicas gave 326, 272 and 407 µA, 1.03 to 1.06 of Icp. Its up current rose as out moved away from its 0.3 µs average over the five cycles before the measured one, so its charge grew from cycle to cycle. In a development run at tt with div 800 ps late, that cell's charge rose from 233 to 247 fC over the five cycles while the matched cell's stayed within 231 to 237 fC. A cell with the first cell's replica and only the up source at 192/1 µm gave 324 µA, so the wider up source costs no gain here.
 
 benches/pumptf.sh is the pump transfer testbench. It runs the same fixture with ref from a 104 MHz PWL edge train and div from a second PWL train whose edges carry the offsets, both with 100 ps edges. Icp is read in the same bench by a DC run of the cell with its outputs at vdd/2. `lifsynth_measure pump` integrates the metered current over one reference period centred on each ref edge, pairs it with that cycle's div-to-ref offset taken from the record, and compares the charge with Icp·Δt. There are three cases.
 
@@ -186,12 +234,25 @@ The first eight cycles of the second and third cases are left out while the pump
 
 Every case meets its bound at every corner. The proportional pump delivers 0.91 to 0.95 of Icp·Δt for a constant 100 ps, because the drain nodes of its sources share charge with out (see Output capacitance), while the small-signal sine sees the full gain. The first cell's equalizer made the constant case a relaxation oscillation at about 3.4 MHz (doc/failures.md). The runs are `signoff sim` at each corner, each about 25 CPU minutes.
 
+### Noise
+
+With both pumps held conducting, as in the detector's reset overlap, the output current noise is the density that benches/model/pumpnoise.sp reads. The model bench reads it at 1 MHz only. A copy of that deck with the kit's corner libraries outside signoff (development runs, schematic) gave the following before and after the matched replicas, in pA/√Hz.
+
+| Pump, corner | 10 kHz before, after | 100 kHz before, after | 1 MHz before, after |
+|---|---|---|---|
+| proportional, tt | 352, 89 | 116, 32 | 51.8, 18.4 |
+| proportional, slow | 314, 79 | 104, 29 | 49.0, 17.9 |
+| integral, tt | 75, 29 | 27, 11 | 15.5, 7.3 |
+| integral, slow | 66, 26 | 24, 9.9 | 14.9, 7.3 |
+
+The noise of everything that up and down share (the bias input, the trim mirrors, nt and the fixed unit) now reaches the replica exactly as it reaches the output, so the equalizer cancels it within its bandwidth. What remains comes from the four source devices themselves. At slow and 1 MHz in the proportional pump, xpup and xprep give about 28% each of the power, mostly thermal, and xndn and xnrep about 15% each, and at 10 kHz the flicker of xpup and xprep gives about three quarters. Filtering the gates of the bias and mirror lines would therefore gain nothing, and source degeneration would take headroom from sources that have none to spare at slow with out at vdd/2 ± 0.25 V. Neither was added.
+
 ## Open items
 
 The reset pulse at fast is 293 to 299 ps, just under the 0.3 ns end of the budget of DR-11.
 
-The mismatch figures are systematic only. Nothing here has been simulated with layout parasitics or with the kit's mismatch models, so the 3σ mismatch of DR-4 (1.5% proportional, 5% integral) is assumed in the model and not yet shown.
+The pumps' up/dn mismatch with the kit's mismatch models is measured on the schematic only (Matching). The drawn cell's samples, the pfdcp bench with 10 samples at slow, and the model taking each pump's 3σ from the samples rather than the budgets of DR-4 (1.5% and 5%) are not done yet.
 
 vcm sits 5 to 7 mV above vdd/2, from the bias buffer's systematic offset. Everything that uses vcm takes it as its reference, so this only shifts the operating point.
 
-Within a reference cycle the proportional pump's mismatch follows out's distance from its 0.3 µs average by about 1% for every 0.1 V (DC figures above), and under the modulator out moves by up to about 0.17 V a cycle. The pumptf sequence case includes this effect, but the loop model does not.
+Within a reference cycle the proportional pump's mismatch follows out's distance from its 0.3 µs average by about 0.7% for every 0.1 V (DC figures above), and under the modulator out moves by up to about 0.17 V a cycle. The pumptf sequence case includes this effect, but the loop model does not.
