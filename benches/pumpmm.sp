@@ -43,12 +43,6 @@ let high = vddv/2 + 0.25
 set low = "$&low"
 set high = "$&high"
 
-* follower offsets, every source steered to its dummy
-let offp = 1e3*(v(xcp.xprop.dummy) - v(pout))
-let offi = 1e3*(v(xcp.xint.dummy) - v(iout))
-echo "prop_follower_offset_mv = $&offp"
-echo "int_follower_offset_mv = $&offi"
-
 * up only, then dn only, out from vdd/2 - 0.25 V to vdd/2 + 0.25 V
 alterparam sup = 1
 alterparam sdn = 0

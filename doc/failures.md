@@ -476,7 +476,7 @@ The equalizer makes the replica's up and down currents equal, so each pump's up/
 
 ### Full replica left the equalizer in triode at the top of out's range
 
-The first resized cell had a 128/1 µm up source. Its Vsg put pg lower, and with out at vdd/2 + 0.25 V at slow the NMOS pair's device on pg went into triode, rep settled 26 mV from out, and the up source, near triode itself, turned that into -0.9% of systematic mismatch and a worst sample of 1.73%. A 192 µm up source and a narrow, long NMOS pair (4/1 µm) bring it to -0.43%.
+The first resized cell had a 128/1 µm up source. Its Vsg put pg lower, and with out at vdd/2 + 0.25 V at slow the NMOS pair's device on pg went into triode, rep settled 27 mV from out, and the up source, near triode itself, turned that into -0.9% of systematic mismatch and a worst sample of 1.73%. A 192 µm up source and a narrow, long NMOS pair (4/1 µm) bring it to -0.43%.
 
 ### Full replica rang the equalizing loop
 

@@ -136,11 +136,11 @@ The replicas are now full copies of the output stage, switches and cascode inclu
 | integral equalizer tails | half a unit each | a quarter of a unit each | loop stability |
 | integral replica capacitor | 26 × 26 µm | 52 × 52 µm | loop stability |
 
-A full-size replica has eight times the old transconductance from pg into rep, while pg itself now carries the gates of two 192 µm sources. The replica loop's crossover moved up towards the pole at pg, and a current kick into rep rang. The replica capacitor is larger and the pairs' tails are smaller. A 4 µA, 20 ns current kick into rep with out held at vdd/2 (development runs, schematic) now settles in about 60 ns with one undershoot of about a third of the step at fast and an eighth at slow in the proportional pump, and a quarter at fast in the integral pump, where the first cell's settled with none. The NMOS pair is narrow and long (4/1 µm) for a higher Vgs, because with out at the top of its range xen1's drain sits at pg, a Vsg below vdd. With a 128 µm up source xen1 went into triode there, rep settled 26 mV from out, and the up source, itself at the edge of saturation, turned that into -0.9% of mismatch. The wider up source and the longer pair leave -0.43% at vdd/2 + 0.25 V at slow.
+A full-size replica has eight times the old transconductance from pg into rep, while pg itself now carries the gates of two 192 µm sources. The replica loop's crossover moved up towards the pole at pg, and a current kick into rep rang. The replica capacitor is larger and the pairs' tails are smaller. A 4 µA, 20 ns current kick into rep with out held at vdd/2 (development runs, schematic) now settles in about 60 ns with one undershoot of about a third of the step at fast and an eighth at slow in the proportional pump, and a quarter at fast in the integral pump, where the first cell's settled with none. The NMOS pair is narrow and long (4/1 µm) for a higher Vgs, because with out at the top of its range xen1's drain sits at pg, a Vsg below vdd. With a 128 µm up source xen1 went into triode there, rep settled 27 mV from out, and the up source, itself at the edge of saturation, turned that into -0.9% of mismatch. The wider up source and the longer pair leave -0.43% at vdd/2 + 0.25 V at slow.
 
-In the integral pump the follower's input pairs are 8/1 µm and its mirror loads 1 µm long. iint sits on the op-amp's virtual ground, so the larger gates cost nothing there. The follower offset in the table below is read with both sources steered to the dummy, so it includes the follower's response to the sources' own small imbalance.
+In the integral pump the follower's input pairs are 8/1 µm and its mirror loads 1 µm long. iint sits on the op-amp's virtual ground, so the larger gates cost nothing there. The follower offset in the table below was read with both sources steered to the dummy, so it includes the follower's response to the sources' own small imbalance.
 
-benches/pumpmm.sp measures one mismatch sample per run. It holds both outputs at eleven points from vdd/2 − 0.25 V to vdd/2 + 0.25 V, 0.05 V apart, through 0 V meters, with up and then dn asserted through rppd and kit cells as in pumpdc, and both pumps at code 32. mismatch_pct is the largest |up − dn| over their mean for the proportional pump over those points, which the pump_mismatch row judges (at most 1.5% in every one of 10 samples at each corner), and int_mismatch_pct is the integral pump's. The deck also prints the signed mismatch at vdd/2 (mid_mismatch_pct, int_mid_mismatch_pct) and the follower offsets, dummy less out. It checks its search on two known cases before it measures, and it stops if a sweep has the wrong number of points or a current lies outside a broad range around its nominal (150 to 600 µA, 19 to 75 µA). On a copy with the up source 2% narrower it printed -1.95% at vdd/2, with the sink 2% narrower +2.57%, and on the doubled-mirror fault patch it stopped. A run takes about 6 s of CPU, so the row's 30 runs take about 3 CPU minutes.
+benches/pumpmm.sp measures one mismatch sample per run. It holds both outputs at eleven points from vdd/2 − 0.25 V to vdd/2 + 0.25 V, 0.05 V apart, through 0 V meters, with up and then dn asserted through rppd and kit cells as in pumpdc, and both pumps at code 32. mismatch_pct is the largest |up − dn| over their mean for the proportional pump over those points, which the pump_mismatch row judges (at most 1.5% in every one of 10 samples at each corner), and int_mismatch_pct is the integral pump's. The deck also prints the signed mismatch at vdd/2 (mid_mismatch_pct, int_mid_mismatch_pct). The follower offsets below (dummy less out) come from the same runs with two more lines that probed the dummy nodes. The deck no longer reads them, because the drawn cell's extracted netlist is flat, its inner nets lose their hierarchical names, and a missing vector would void the row's run. It checks its search on two known cases before it measures, and it stops if a sweep has the wrong number of points or a current lies outside a broad range around its nominal (150 to 600 µA, 19 to 75 µA). On a copy with the up source 2% narrower it printed -1.95% at vdd/2, with the sink 2% narrower +2.57%, and on the doubled-mirror fault patch it stopped. A run takes about 6 s of CPU, so the row's 30 runs take about 3 CPU minutes.
 
 The figures come from `signoff sim signoff/chargepump.toml pumpmm --corner tt,slow,fast --schematic` with the row's 10 samples at each corner, on commit 2e96839 (schematic; the layout is not drawn yet). σ is over the 10 samples, and the worst is the largest magnitude among them.
 
@@ -154,7 +154,7 @@ The figures come from `signoff sim signoff/chargepump.toml pumpmm --corner tt,sl
 | proportional follower offset, σ (mV) | 3.1 | 3.0 | 3.1 |
 | integral follower offset, σ (mV) | 4.4 | 4.4 | 4.4 |
 
-Without mismatch the same deck gives -0.23%, -0.43% and -0.13% for the proportional pump and 0.13%, 0.24% and 0.07% for the integral pump, at the top or bottom of the range. The first cell gave, with the same deck at slow and 30 samples (seeds 1 to 30, development run on e03ba56), σ 1.32% for the proportional pump at vdd/2 and worst 3.35% over the range, and σ 3.52% and worst 9.9% for the integral pump, with a follower offset of σ 14.6 mV. The resized cell over the same 30 samples at slow gave σ 0.38% at vdd/2 and worst 1.29% over the range (one sample, 2.6σ), and σ 0.84% and worst 2.28% for the integral pump. The 10 samples of the row are seeds 1 to 10 and miss that sample. A 3σ of about 0.8% for the proportional pump and 3.5% for the integral pump at vdd/2 follows from these runs.
+Without mismatch the same deck gives -0.23%, -0.43% and -0.13% for the proportional pump and 0.13%, 0.24% and 0.07% for the integral pump, at the top or bottom of the range. The first cell gave, with the same deck at slow and 30 samples (seeds 1 to 30, development run on e03ba56), σ 1.32% for the proportional pump at vdd/2 and worst 3.35% over the range, and σ 3.52% and worst 9.9% for the integral pump, with a follower offset of σ 14.6 mV. The resized cell over the same 30 samples at slow gave σ 0.38% at vdd/2 and worst 1.29% over the range (one sample, 2.6σ), and σ 0.84% and worst 2.28% for the integral pump. The 10 samples of the row are seeds 1 to 10 and miss that sample. The 3σ at vdd/2 is 1.1% for the proportional pump and 2.5% for the integral pump from the 30 samples at slow, and 0.7 to 0.8% and 3.3 to 4.1% from the 10 samples at each corner.
 
 ### Output capacitance
 
