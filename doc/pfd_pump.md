@@ -57,17 +57,17 @@ The figures below come from `signoff sim` runs of benches/pfd.sp on the schemati
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| up pulse width, both inputs together (ps) | 412 | 580 | 299 |
-| dn pulse width, both inputs together (ps) | 403 | 566 | 293 |
-| skew of up against dn, rising (ps) | 0.3 | -0.2 | 0.8 |
-| skew of up_b against dn_b, falling (ps) | 0.0 | 2.0 | -1.4 |
-| up_b fall after up rise (ps) | 21.0 | 31.4 | 13.7 |
+| up pulse width, both inputs together (ps) | 410 | 577 | 297 |
+| dn pulse width, both inputs together (ps) | 404 | 567 | 293 |
+| skew of up against dn, rising (ps) | 1.6 | 1.7 | 1.6 |
+| skew of up_b against dn_b, falling (ps) | -1.8 | -0.6 | -2.6 |
+| up_b fall after up rise (ps) | 18.0 | 27.3 | 11.7 |
 | up peak over vdd | 1.025 | 1.026 | 1.024 |
 | dn peak over vdd | 1.029 | 1.030 | 1.027 |
-| up width, div 200 ps late (ps) | 597 | 761 | 487 |
+| up width, div 200 ps late (ps) | 595 | 758 | 486 |
 | dn width, div 200 ps late (ps) | 385 | 543 | 279 |
 
-The pulse widths are 0.29 to 0.58 ns, inside the 0.3 to 0.8 ns budget of DR-11 except at fast, where they are 7 to 1 ps short of 0.3 ns. The skews within 2 ps follow from the integral pump's gate loads, which were sized on this bench (doc/failures.md, Gate loads at the rail).
+These come from `signoff sim benches/lifsynth_benches.toml pfd` at each corner with the matched pumps of 2e96839 (commit c6cb61e), about 5.5 CPU minutes each. The pulse widths are 0.29 to 0.58 ns, inside the 0.3 to 0.8 ns budget of DR-11 except at fast, where they are 7 to 3 ps short of 0.3 ns. The integral pump's gate loads, sized on this bench for the earlier cell (Design failures, Gate loads at the rail), held the skews within 2 ps at tt and slow and to 0.3, -0.2 and 0.8 ps rising. With the matched pumps the rising skew is 1.6 to 1.7 ps at every corner and the falling skew reaches -2.6 ps at fast, well inside the 10 ps budget. The gate loads were not resized.
 
 The reset is just under 0.3 ns at fast, and the outputs still reach the rail there.
 
@@ -223,16 +223,16 @@ The first eight cycles of the second and third cases are left out while the pump
 
 | Figure | tt | slow | fast | Bound |
 |---|---|---|---|---|
-| Icp, proportional and integral (µA) | 317.1, 41.2 | 264.2, 34.5 | 382.4, 49.5 | |
-| constant case: charge over Icp·Δt, proportional | 0.942 | 0.907 | 0.946 | |
-| constant case: largest tone (% of the mean charge), tone_pct | 1.00 | 1.66 | 0.55 | under 5 |
-| constant case: spread, largest less smallest (%) | 3.2 | 5.3 | 1.8 | |
-| sequence case: rms error (% of the rms of Icp·Δt), charge_rms_error_pct | 5.19 | 3.47 | 7.82 | within 10 |
-| sequence case: static charge (fC) | -2.96 | -3.44 | -3.75 | |
-| sine case: gain, phase (°) | 1.027, -4.0 | 1.011, -5.0 | 1.026, -2.7 | within 10%, 10° |
-| integral pump: constant gain, sequence error (%), sine gain | 1.005, 1.30, 1.001 | 0.894, 1.36, 1.008 | 1.025, 3.26, 0.986 | |
+| Icp, proportional and integral (µA) | 317.1, 41.4 | 264.5, 34.7 | 382.1, 49.8 | |
+| constant case: charge over Icp·Δt, proportional | 0.992 | 0.999 | 0.982 | |
+| constant case: largest tone (% of the mean charge), tone_pct | 0.011 | 0.090 | 0.035 | under 5 |
+| constant case: spread, largest less smallest (%) | 0.04 | 0.28 | 0.11 | |
+| sequence case: rms error (% of the rms of Icp·Δt), charge_rms_error_pct | 4.86 | 3.47 | 6.87 | within 10 |
+| sequence case: static charge (fC) | -0.30 | -0.17 | -0.82 | |
+| sine case: gain, phase (°) | 0.976, -1.1 | 0.978, -1.3 | 0.967, -0.9 | within 10%, 10° |
+| integral pump: constant gain, sequence error (%), sine gain | 1.043, 1.45, 1.012 | 0.979, 3.80, 1.021 | 1.045, 7.18, 0.998 | |
 
-Every case meets its bound at every corner. The proportional pump delivers 0.91 to 0.95 of Icp·Δt for a constant 100 ps, because the drain nodes of its sources share charge with out (see Output capacitance), while the small-signal sine sees the full gain. The first cell's equalizer made the constant case a relaxation oscillation at about 3.4 MHz (doc/failures.md). The runs are `signoff sim` at each corner, each about 25 CPU minutes.
+These come from `signoff sim benches/lifsynth_benches.toml pumptf` at each corner on commit c6cb61e (the cell of 2e96839), about 25 CPU minutes each. Every case meets its bound at every corner. The cell before the matched replicas gave 0.942, 0.907 and 0.946 of Icp·Δt for a constant 100 ps, tones of 0.55 to 1.66%, sequence errors of 5.19, 3.47 and 7.82%, static charges of -3.0 to -3.8 fC and sine gains of 1.011 to 1.027 with -2.7 to -5.0°. The matched pump now delivers 0.98 to 1.00 of Icp·Δt for a constant offset with almost no spread, because its current no longer follows out's distance from its slow average over the cycles (see Transfer on the loop filter), and its small-signal gain is 2 to 3% under Icp. The integral pump's sequence error rose from 1.36 to 3.80% at slow and from 3.26 to 7.18% at fast, where it has no bound. The slower follower (8/1 µm inputs, 1 µm loads) and the replica loop's undershoot at fast are the likely causes, and neither has been separated by a run. The first cell's equalizer made the constant case a relaxation oscillation at about 3.4 MHz (Design failures, Equalizer fed from out within the cycle).
 
 ### Noise
 
@@ -249,9 +249,11 @@ The noise of everything that up and down share (the bias input, the trim mirrors
 
 ## Open items
 
-The reset pulse at fast is 293 to 299 ps, just under the 0.3 ns end of the budget of DR-11.
+The reset pulse at fast is 293 to 297 ps, just under the 0.3 ns end of the budget of DR-11.
 
 The pumps' up/dn mismatch with the kit's mismatch models is measured on the schematic only (Matching). The drawn cell's samples, the pfdcp bench with 10 samples at slow, and the model taking each pump's 3σ from the samples rather than the budgets of DR-4 (1.5% and 5%) are not done yet.
+
+The integral pump's sequence error in pumptf grew to 3.8% at slow and 7.2% at fast with the matched cell. No row bounds it, and the cause (the slower integral follower or the replica loop's undershoot) has not been separated.
 
 vcm sits 5 to 7 mV above vdd/2, from the bias buffer's systematic offset. Everything that uses vcm takes it as its reference, so this only shifts the operating point.
 
