@@ -192,7 +192,7 @@ The figures below come from `signoff sim` runs of benches/pumpdc.sp on the schem
 
 These come from `signoff sim benches/lifsynth_benches.toml pumpdc` at each corner on commit 2e96839, about 25 s of CPU each. The proportional pump stays within 1.5% over vdd/2 ± 0.25 V at every corner, as DR-14 asks (0.32 to 0.82 V at slow, where the window reaches 0.88 V). The first cell gave -0.28, -0.57 and -0.16% for the proportional pump and 1.66, 2.13 and 1.00% for the integral pump, whose one-eighth replica switches did not copy its output's.
 
-The full replicas carry the output current a second time, which adds 0.32 mW at tt (0.91 to 1.23 mW for both pumps), 0.25 mW at slow and 0.38 mW at fast, almost all of it the proportional pump's 280 µA more at tt. With the loop filter's op-amp (256 µA at tt, 0.31 mW) the pumps and filter take about 1.54 mW, within the architecture's 2.1 mW for both at tt.
+The full replicas carry the output current a second time, which adds 0.32 mW at tt (0.91 to 1.23 mW for both pumps), 0.25 mW at slow and 0.38 mW at fast, almost all of it the proportional pump's 280 µA more at tt. With the loop filter's op-amp (256 µA at tt, 0.31 mW) the pumps and filter take about 1.54 mW, within the architecture's 2.1 mW for both at tt. The larger gates on nt and pg and the larger replica capacitors do not slow the enable: with en stepped at slow and up asserted into vdd/2 (development run, schematic, bias cell included) the proportional and integral currents come within 1% of their final values 1.73 and 1.75 µs after en, against 1.70 and 1.97 µs before, mostly the bias cell's start-up, and inside the 3 µs that the sequencer waits.
 
 The window is measured with the equalizer settled at each point. Within a reference cycle the equalizer holds, because its input is the 0.3 µs low-pass of out, so the mismatch that a pulse sees depends on how far out has moved from that average. A development copy of the DC bench with the low-pass node held at 0.6 V and out swept (not kept as a bench) gave, for the first cell's proportional pump at tt, +0.86% at 0.5 V and -1.09% at 0.7 V, and +2.4% at 0.4 V and -2.8% at 0.8 V, about 1% for every 0.1 V. The matched cell gives +0.66% and -0.76%, and +1.94% and -1.91%, about 0.7% for every 0.1 V, because its longer up source follows out less.
 
