@@ -835,10 +835,10 @@ INT_PMOS = [
 # capacitors (device, x, y, side of their vias) and resistor (device, x, y,
 # segments), at the lower left of the MIM and of the resistor body; the
 # capacitors lie over the trim cells and the rows
-PROP_CAPS = [("xcrep", 1000, -40000, -1), ("xcdum", 106000, -40000, -1), ("xclp", 106000, 28500, -1)]
+PROP_CAPS = [("xcrep", 1000, -40000, -1), ("xcdum", 106000, -40000, -1), ("xclp", 106000, 34500, -1)]
 PROP_RESISTORS = [("xrlp", 153500, -38000, 8)]
 INT_CAPS = [("xcrep", 1500, -40000, -1), ("xcdum", 58000, -40000, -1), ("xclp", 82000, -40000, -1)]
-INT_RESISTORS = [("xrlp", 61000, 48000, 16)]
+INT_RESISTORS = [("xrlp", 61000, 51500, 16)]
 
 
 PUMP_PORTS = ["up", "up_b", "dn", "dn_b", "ibias", "trim0", "trim1", "trim2", "trim3",
@@ -859,8 +859,13 @@ HIGH = {
     "trim": ["dp1"],
     "pump": ["ept", "bpt", "prep", "", "nup", ""],
 }
-PORTS = ["ibias", "trim0", "trim1", "trim2", "trim4", "trim5", "en_b", "nt", "dn",
-         "dn_b", "up", "up_b", "en", "p1", "out", "trim3"]
+# the switch controls swing fully every reference cycle, so each has a
+# grounded shield on either side with a free slot between
+CONTROLS = ["dn", "dn_b", "up", "up_b"]
+SHIELDS = ["shield0", "shield1", "shield2", "shield3", "shield4"]
+PORTS = ["ibias", "trim0", "trim1", "trim2", "trim4", "trim5", "en_b", "nt",
+         "shield0", "", "dn", "", "shield1", "", "dn_b", "", "shield2", "", "up", "", "shield3", "",
+         "up_b", "", "shield4", "en", "p1", "out", "trim3"]
 SWAP = {"up": "dn", "up_b": "dn_b", "dn": "up", "dn_b": "up_b"}
 
 
@@ -968,9 +973,31 @@ def build_top(trim):
         top.place(block, x, nets)
         for local, net in nets.items():
             top.slots[net] = block.slots[local]
-    top.tracks(TOP_PORTS)
+    for shield in SHIELDS:
+        top.slots[shield] = prop.slots[shield]
+    controls(top)
+    top.tracks(TOP_PORTS + SHIELDS)
     label(top, TOP_PORTS)
     return top
+
+
+def controls(top):
+    """Gives the four control tracks one length, from the first switch drop to
+    the last, and ties the shields between them to vss with one Metal3 column
+    at the bus's left end."""
+    x1 = min(min(top.reach[net]) for net in CONTROLS)
+    x2 = max(max(top.reach[net]) for net in CONTROLS)
+    for net in CONTROLS:
+        top.reach[net] += [x1, x2]
+    low, high = top.track_y("vss"), top.track_y(SHIELDS[-1])
+    x = top.columns.take("vss", x1 - 20 * PITCH, x1 - PITCH, low - PAD // 2, high + PAD // 2, x1 - PITCH)
+    assert x is not None, "no column for the shields' tie"
+    box(top.cell, "metal3", x - WIRE // 2, low - PAD // 2, x + WIRE // 2, high + PAD // 2)
+    for net in ["vss"] + SHIELDS:
+        via_stack(top.cell, x, top.track_y(net), 3, 4)
+        top.reach.setdefault(net, []).append(x)
+    for shield in SHIELDS:
+        top.reach[shield].append(x2)
 
 
 def label(block, nets):
