@@ -211,6 +211,11 @@ def levels(spans):
 
 MAX_LEVELS = 3     # gate or source buses beside a row before it falls back to local straps
 
+# switches and the gate loads on the switch controls: every slice's gate goes
+# straight up or down to its control track, so that no two controls (nor a
+# control and the replica switch's enable) share a bus height along the row
+DIRECT = {"xsdo", "xsdd", "xsuo", "xsud", "xsrn", "xsrp", "xldn", "xldnb", "xlup", "xlupb"}
+
 
 def row_parts(kind, slices, devices):
     rail = "vss" if kind == "n" else "vdd"
@@ -222,7 +227,7 @@ def row_parts(kind, slices, devices):
         else:
             dkind, wf, l, _, *nets = devices[name]
             assert dkind == kind, name
-        parts.append((Mos(kind, wf, l, nf), tuple(nets)))
+        parts.append((Mos(kind, wf, l, nf), tuple(nets), name in DIRECT))
     return parts
 
 
@@ -231,7 +236,7 @@ def slice_width(mos, nets):
 
 
 def row_width(parts):
-    return sum(slice_width(mos, nets) + UNIT_GAP for mos, nets in parts) - UNIT_GAP
+    return sum(slice_width(mos, nets) + UNIT_GAP for mos, nets, _ in parts) - UNIT_GAP
 
 
 def draw_row(name, kind, parts, width):
@@ -242,17 +247,24 @@ def draw_row(name, kind, parts, width):
     cell = layout.create_cell(name)
     x = (width - row_width(parts)) // 2 // 10 * 10
     pieces = []
-    for mos, nets in parts:
+    for mos, nets, direct in parts:
         pieces.append(draw_slice(cell, mos, x, nets))
+        pieces[-1].direct = direct
         x += slice_width(mos, nets) + UNIT_GAP
     live = [p for p in pieces if not p.tied]
     straps = []
+    direct = [p for p in live if p.direct]
+    if direct:
+        straps += local_straps(cell, [(p.nets[1], p.x1, p.x2, p.mos.ygate) for p in direct], 1, +1)
 
     # gates: a Metal1 stub from each local strap up to its net's Metal2 bus
-    gate_level, gate_extent = levels([(p.nets[1], p.x1, p.x2) for p in live])
+    bused = [p for p in live if not p.direct]
+    gate_level, gate_extent = levels([(p.nets[1], p.x1, p.x2) for p in bused])
     base = max(p.mos.ygate for p in live)
-    if max(gate_level.values()) < MAX_LEVELS:
-        for p in live:
+    if not bused:
+        top = base + STRAP // 2
+    elif max(gate_level.values()) < MAX_LEVELS:
+        for p in bused:
             y = base + gate_level[p.nets[1]] * PITCH
             sx = (p.gate[0] + p.gate[1]) // 2
             box(cell, "metal1", sx - PAD // 2, p.mos.ygate - STRAP // 2, sx + PAD // 2, y + PAD // 2)
@@ -263,7 +275,7 @@ def draw_row(name, kind, parts, width):
             straps.append(Strap(net, 2, y, x1, x2))
         top = base + max(gate_level.values()) * PITCH + STRAP // 2
     else:
-        straps += local_straps(cell, [(p.nets[1], p.x1, p.x2, p.mos.ygate) for p in live], 1, +1)
+        straps += local_straps(cell, [(p.nets[1], p.x1, p.x2, p.mos.ygate) for p in bused], 1, +1)
         top = base + STRAP // 2
     top = max(top, max(p.mos.ygate for p in pieces) + 220)
 
