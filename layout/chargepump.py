@@ -378,10 +378,19 @@ class Columns:
     def __init__(self):
         self.used = {}
 
-    def free(self, column, net, y1, y2):
+    def free(self, column, net, y1, y2, apart=True):
         for a, b, other in self.used.get(column, []):
             if other != net and y1 < b + 230 and a < y2 + 230:
                 return False
+        if not apart:
+            return True
+        # where it can, a control drop runs beside no other signal's drop for more than 2 um
+        for side in (column - 1, column + 1):
+            for a, b, other in self.used.get(side, []):
+                near = net in CONTROLS or other in CONTROLS
+                quiet = "vss" in (net, other) or "vdd" in (net, other) or other == net
+                if near and not quiet and min(b, y2) - max(a, y1) > 2000:
+                    return False
         return True
 
     def take(self, net, x1, x2, y1, y2, target):
@@ -389,10 +398,11 @@ class Columns:
         last = (x2 - PAD // 2) // PITCH
         shared = lambda c: not any(other == net for _, _, other in self.used.get(c, []))
         candidates = sorted(range(first, last + 1), key=lambda c: (shared(c), abs(c * PITCH - target)))
-        for column in candidates:
-            if self.free(column, net, y1, y2):
-                self.used.setdefault(column, []).append((y1, y2, net))
-                return column * PITCH
+        for apart in (True, False):
+            for column in candidates:
+                if self.free(column, net, y1, y2, apart):
+                    self.used.setdefault(column, []).append((y1, y2, net))
+                    return column * PITCH
         return None
 
 
@@ -834,8 +844,8 @@ INT_NMOS = [
      ("dummy:4:2", 1), ("dummy:6:2", 1), ("xbnt", 2), ("dummy:6:2", 1)],
 ]
 INT_PMOS = [
-    [("xeninvp", 1), ("xptboff", 1), ("xpgoff", 1), ("xpmoff", 1), ("xpaoff", 1), ("xpbc", 11)],
     flanked(("xsrp", 2), [("xsuo", 2), ("xsud", 2)], 1, "dummy:1.25:0.13") + [("xlup", 7), ("xlupb", 7)],
+    [("xeninvp", 1), ("xptboff", 1), ("xpgoff", 1), ("xpmoff", 1), ("xpaoff", 1), ("xpbc", 11)],
     flanked(("xprep", 8), [("xpup", 8), ("xapd", 1)], 2, "dummy:6:1"),
     centroid([("xptb", 2), ("xept", 1), ("xbpt", 6)], 2, "dummy:1:1")
     + [("xpm", 1), ("xpmo", 2), ("xpm", 1), ("dummy:1:1", 1)],
