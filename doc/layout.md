@@ -58,6 +58,19 @@ The wiring capacitance of the switch controls, summed from build/extracted/charg
 
 About 31 to 34 fF of each is to vss: the shields, and the dummy capacitor's Metal5 plate, which lies over the bus for 63 µm. The remaining couplings of about 1 to 2 fF come from the drops, where a control drop crosses other tracks and drain lines or runs beside a drop it could not keep away from. When the four tracks still lay side by side next to en and nt, each carried 76 to 92 fF, with up to 40 fF between two controls and 30 fF from up_b into en, and the extracted pump lost its charge balance (15 fF of charge at aligned edges in the proportional pump).
 
+The detector-and-pump bench on the extracted cell (`signoff sim benches/lifsynth_benches.toml pdgain --corner tt -j 1`, commit f2cf668, 8.5 CPU minutes) against the same bench on the schematic:
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| cpp_gain_100ps_ua | 313.75 | 333.33 |
+| cpi_gain_100ps_ua | -42.37 | -50.05 |
+| cpp_zero_charge_ps | 0.99 | -16.49 |
+| cpi_zero_charge_ps | 1.22 | 37.04 |
+| cpp_charge_aligned_fc | -0.35 | 5.95 |
+| cpi_charge_aligned_fc | 0.06 | 2.05 |
+
+The remaining offset comes from the controls' load to ground, not from their coupling. In development runs of the same bench on copies of the merged netlist, removing only the couplings from the controls to other signals left cpi_zero_charge_ps at 29.2 ps, removing every capacitor on the four controls brought it to 1.6 ps (cpp 4.6 ps), and putting back an equal 12 fF or 44 fF from each control to vss gave 11.3 ps or 40.5 ps (cpp -2.5 ps or -15.2 ps). Equal loads do not cancel, because they slow the detector's edges and the PMOS and NMOS switches turn at different points of those edges. The integral pump moves by about 0.9 ps and the proportional pump by about 0.45 ps for each femtofarad on every control, so the cell meets the detector's 5 fF budget only if both pumps' switch rows stand side by side, which this floorplan does not allow.
+
 The wiring capacitance on the nets that set the pump's gain and balance, against the schematic's estimates:
 
 | Net | Proportional pump (fF) | Integral pump (fF) | Estimate (fF) |
