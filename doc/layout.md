@@ -69,7 +69,7 @@ The detector-and-pump bench on the extracted cell (`signoff sim benches/lifsynth
 | cpp_charge_aligned_fc | -0.35 | 5.95 |
 | cpi_charge_aligned_fc | 0.06 | 2.05 |
 
-The remaining offset comes from the controls' load to ground, not from their coupling. In development runs of the same bench on copies of the merged netlist, removing only the couplings from the controls to other signals left cpi_zero_charge_ps at 29.2 ps, removing every capacitor on the four controls brought it to 1.6 ps (cpp 4.6 ps), and putting back an equal 12 fF or 44 fF from each control to vss gave 11.3 ps or 40.5 ps (cpp -2.5 ps or -15.2 ps). Equal loads do not cancel, because they slow the detector's edges and the PMOS and NMOS switches turn at different points of those edges. The integral pump moves by about 0.9 ps and the proportional pump by about 0.45 ps for each femtofarad on every control, so the cell meets the detector's 5 fF budget only if both pumps' switch rows stand side by side, which this floorplan does not allow.
+The remaining offset comes from the controls' load to ground, not from their coupling. In development runs of the same bench on copies of the merged netlist, removing only the couplings from the controls to other signals left cpi_zero_charge_ps at 29.2 ps, removing every capacitor on the four controls brought it to 1.6 ps (cpp 4.6 ps), and putting back an equal 12 fF or 44 fF from each control to vss gave 11.3 ps or 40.5 ps (cpp -2.5 ps or -15.2 ps). Equal loads do not cancel, because they slow the detector's edges and the PMOS and NMOS switches turn at different points of those edges. The integral pump moves by about 0.9 ps and the proportional pump by about 0.45 ps for each femtofarad on every control, so the figures come within a few picoseconds only with control wiring near the detector's 5 fF budget. In this floorplan the two pumps' switch rows lie 160 µm apart, and every control runs that far.
 
 The wiring capacitance on the nets that set the pump's gain and balance, against the schematic's estimates:
 
