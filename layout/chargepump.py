@@ -211,6 +211,11 @@ def levels(spans):
 
 MAX_LEVELS = 3     # gate or source buses beside a row before it falls back to local straps
 
+# switches and the gate loads on the switch controls: every slice's gate goes
+# straight up or down to its control track, so that no two controls (nor a
+# control and the replica switch's enable) share a bus height along the row
+DIRECT = {"xsdo", "xsdd", "xsuo", "xsud", "xsrn", "xsrp", "xldn", "xldnb", "xlup", "xlupb"}
+
 
 def row_parts(kind, slices, devices):
     rail = "vss" if kind == "n" else "vdd"
@@ -222,7 +227,7 @@ def row_parts(kind, slices, devices):
         else:
             dkind, wf, l, _, *nets = devices[name]
             assert dkind == kind, name
-        parts.append((Mos(kind, wf, l, nf), tuple(nets)))
+        parts.append((Mos(kind, wf, l, nf), tuple(nets), name in DIRECT))
     return parts
 
 
@@ -231,7 +236,7 @@ def slice_width(mos, nets):
 
 
 def row_width(parts):
-    return sum(slice_width(mos, nets) + UNIT_GAP for mos, nets in parts) - UNIT_GAP
+    return sum(slice_width(mos, nets) + UNIT_GAP for mos, nets, _ in parts) - UNIT_GAP
 
 
 def draw_row(name, kind, parts, width):
@@ -242,17 +247,24 @@ def draw_row(name, kind, parts, width):
     cell = layout.create_cell(name)
     x = (width - row_width(parts)) // 2 // 10 * 10
     pieces = []
-    for mos, nets in parts:
+    for mos, nets, direct in parts:
         pieces.append(draw_slice(cell, mos, x, nets))
+        pieces[-1].direct = direct
         x += slice_width(mos, nets) + UNIT_GAP
     live = [p for p in pieces if not p.tied]
     straps = []
+    direct = [p for p in live if p.direct]
+    if direct:
+        straps += local_straps(cell, [(p.nets[1], p.x1, p.x2, p.mos.ygate) for p in direct], 1, +1)
 
     # gates: a Metal1 stub from each local strap up to its net's Metal2 bus
-    gate_level, gate_extent = levels([(p.nets[1], p.x1, p.x2) for p in live])
+    bused = [p for p in live if not p.direct]
+    gate_level, gate_extent = levels([(p.nets[1], p.x1, p.x2) for p in bused])
     base = max(p.mos.ygate for p in live)
-    if max(gate_level.values()) < MAX_LEVELS:
-        for p in live:
+    if not bused:
+        top = base + STRAP // 2
+    elif max(gate_level.values()) < MAX_LEVELS:
+        for p in bused:
             y = base + gate_level[p.nets[1]] * PITCH
             sx = (p.gate[0] + p.gate[1]) // 2
             box(cell, "metal1", sx - PAD // 2, p.mos.ygate - STRAP // 2, sx + PAD // 2, y + PAD // 2)
@@ -263,7 +275,7 @@ def draw_row(name, kind, parts, width):
             straps.append(Strap(net, 2, y, x1, x2))
         top = base + max(gate_level.values()) * PITCH + STRAP // 2
     else:
-        straps += local_straps(cell, [(p.nets[1], p.x1, p.x2, p.mos.ygate) for p in live], 1, +1)
+        straps += local_straps(cell, [(p.nets[1], p.x1, p.x2, p.mos.ygate) for p in bused], 1, +1)
         top = base + STRAP // 2
     top = max(top, max(p.mos.ygate for p in pieces) + 220)
 
@@ -366,10 +378,19 @@ class Columns:
     def __init__(self):
         self.used = {}
 
-    def free(self, column, net, y1, y2):
+    def free(self, column, net, y1, y2, apart=True):
         for a, b, other in self.used.get(column, []):
             if other != net and y1 < b + 230 and a < y2 + 230:
                 return False
+        if not apart:
+            return True
+        # where it can, a control drop runs beside no other signal's drop for more than 2 um
+        for side in (column - 1, column + 1):
+            for a, b, other in self.used.get(side, []):
+                near = net in CONTROLS or other in CONTROLS
+                quiet = "vss" in (net, other) or "vdd" in (net, other) or other == net
+                if near and not quiet and min(b, y2) - max(a, y1) > 2000:
+                    return False
         return True
 
     def take(self, net, x1, x2, y1, y2, target):
@@ -377,10 +398,11 @@ class Columns:
         last = (x2 - PAD // 2) // PITCH
         shared = lambda c: not any(other == net for _, _, other in self.used.get(c, []))
         candidates = sorted(range(first, last + 1), key=lambda c: (shared(c), abs(c * PITCH - target)))
-        for column in candidates:
-            if self.free(column, net, y1, y2):
-                self.used.setdefault(column, []).append((y1, y2, net))
-                return column * PITCH
+        for apart in (True, False):
+            for column in candidates:
+                if self.free(column, net, y1, y2, apart):
+                    self.used.setdefault(column, []).append((y1, y2, net))
+                    return column * PITCH
         return None
 
 
@@ -822,8 +844,8 @@ INT_NMOS = [
      ("dummy:4:2", 1), ("dummy:6:2", 1), ("xbnt", 2), ("dummy:6:2", 1)],
 ]
 INT_PMOS = [
-    [("xeninvp", 1), ("xptboff", 1), ("xpgoff", 1), ("xpmoff", 1), ("xpaoff", 1), ("xpbc", 11)],
     flanked(("xsrp", 2), [("xsuo", 2), ("xsud", 2)], 1, "dummy:1.25:0.13") + [("xlup", 7), ("xlupb", 7)],
+    [("xeninvp", 1), ("xptboff", 1), ("xpgoff", 1), ("xpmoff", 1), ("xpaoff", 1), ("xpbc", 11)],
     flanked(("xprep", 8), [("xpup", 8), ("xapd", 1)], 2, "dummy:6:1"),
     centroid([("xptb", 2), ("xept", 1), ("xbpt", 6)], 2, "dummy:1:1")
     + [("xpm", 1), ("xpmo", 2), ("xpm", 1), ("dummy:1:1", 1)],
@@ -835,10 +857,10 @@ INT_PMOS = [
 # capacitors (device, x, y, side of their vias) and resistor (device, x, y,
 # segments), at the lower left of the MIM and of the resistor body; the
 # capacitors lie over the trim cells and the rows
-PROP_CAPS = [("xcrep", 1000, -40000, -1), ("xcdum", 106000, -40000, -1), ("xclp", 106000, 28500, -1)]
+PROP_CAPS = [("xcrep", 1000, -40000, -1), ("xcdum", 106000, -40000, -1), ("xclp", 106000, 34500, -1)]
 PROP_RESISTORS = [("xrlp", 153500, -38000, 8)]
 INT_CAPS = [("xcrep", 1500, -40000, -1), ("xcdum", 58000, -40000, -1), ("xclp", 82000, -40000, -1)]
-INT_RESISTORS = [("xrlp", 61000, 48000, 16)]
+INT_RESISTORS = [("xrlp", 61000, 51500, 16)]
 
 
 PUMP_PORTS = ["up", "up_b", "dn", "dn_b", "ibias", "trim0", "trim1", "trim2", "trim3",
@@ -859,8 +881,13 @@ HIGH = {
     "trim": ["dp1"],
     "pump": ["ept", "bpt", "prep", "", "nup", ""],
 }
-PORTS = ["ibias", "trim0", "trim1", "trim2", "trim4", "trim5", "en_b", "nt", "dn",
-         "dn_b", "up", "up_b", "en", "p1", "out", "trim3"]
+# the switch controls swing fully every reference cycle, so each has a
+# grounded shield on either side with a free slot between
+CONTROLS = ["dn", "dn_b", "up", "up_b"]
+SHIELDS = ["shield0", "shield1", "shield2", "shield3", "shield4"]
+PORTS = ["ibias", "trim0", "trim1", "trim2", "trim4", "trim5", "en_b", "nt",
+         "shield0", "", "dn", "", "shield1", "", "dn_b", "", "shield2", "", "up", "", "shield3", "",
+         "up_b", "", "shield4", "en", "p1", "out", "trim3"]
 SWAP = {"up": "dn", "up_b": "dn_b", "dn": "up", "dn_b": "up_b"}
 
 
@@ -968,9 +995,31 @@ def build_top(trim):
         top.place(block, x, nets)
         for local, net in nets.items():
             top.slots[net] = block.slots[local]
-    top.tracks(TOP_PORTS)
+    for shield in SHIELDS:
+        top.slots[shield] = prop.slots[shield]
+    controls(top)
+    top.tracks(TOP_PORTS + SHIELDS)
     label(top, TOP_PORTS)
     return top
+
+
+def controls(top):
+    """Gives the four control tracks one length, from the first switch drop to
+    the last, and ties the shields between them to vss with one Metal3 column
+    at the bus's left end."""
+    x1 = min(min(top.reach[net]) for net in CONTROLS)
+    x2 = max(max(top.reach[net]) for net in CONTROLS)
+    for net in CONTROLS:
+        top.reach[net] += [x1, x2]
+    low, high = top.track_y("vss"), top.track_y(SHIELDS[-1])
+    x = top.columns.take("vss", x1 - 20 * PITCH, x1 - PITCH, low - PAD // 2, high + PAD // 2, x1 - PITCH)
+    assert x is not None, "no column for the shields' tie"
+    box(top.cell, "metal3", x - WIRE // 2, low - PAD // 2, x + WIRE // 2, high + PAD // 2)
+    for net in ["vss"] + SHIELDS:
+        via_stack(top.cell, x, top.track_y(net), 3, 4)
+        top.reach.setdefault(net, []).append(x)
+    for shield in SHIELDS:
+        top.reach[shield].append(x2)
 
 
 def label(block, nets):
