@@ -49,7 +49,7 @@ Rows not met, and rows of the specification not built yet (static phase error an
 
 ## Set-up and use
 
-The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and `vlnggen`, Icarus Verilog, Verilator, g++, make and gawk. benches/plots.sh also needs gnuplot (Debian's gnuplot-nox), which CI does not use. It also needs `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and `vlnggen`, Icarus Verilog, Verilator, g++, make, gawk and a python3 with KLayout's `klayout` module (the pump's layout script). benches/plots.sh also needs gnuplot (Debian's gnuplot-nox), which CI does not use. It also needs `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run the main job, the loop bench at the typical corner (band search, the oscillator fit, the settling run and ten cycles of the whole loop on transistors side by side, and the comparison with the model; 20.5 minutes of wall time and 44 of CPU in a run of the bench as committed in fac1a90 on an eight-core machine that ran little else, up to four ngspice processes at once):
 
@@ -59,7 +59,7 @@ Run the tests (the RTL testbenches and reset test, the d_cosim smoke tests, and 
 
     make -j$(nproc) test
 
-The design benches of the blocks, whose figures no row reads (bias, pfd, pfdskew, pdgain, pumpdc, pumptf, lfac, vcmkick, vco_cap, vco_step, vco_noise, railflag), are kept out of CI and run one at a time with `signoff sim benches/lifsynth_benches.toml BENCH --corner tt` (or slow, fast). `make loop-transistor` runs the whole loop on transistors at tt from the settling run's start, outside CI (hours of CPU, doc/loop.md), and ends with the model's comparison with its record (`bash benches/loop_transistor.sh --compare FIT WORK` repeats that step on a finished run), and `make crossings` runs each block's shortest bench at the four crossings of the ranges that CI's corners leave out, also outside CI (about an hour on two cores, doc/crossings.md). CI (`.ci/run`) installs the Debian packages it uses, runs `make -j$(nproc) test`, then `signoff run signoff/lifsynth.toml` at every corner, and prints `signoff/pending`. The last whole `.ci/run` on a fresh clone measured here, of commit 89f5943 with an empty HOME, ended with SIGNOFF OPEN (every failure on the pending list, every fault failing its row) and exit status 0 in 2683 s on eight cores, under the 60 minutes that CI must stay under. The spec runs took 1959 s and the faults 676 s, and the loop bench 31 to 33 minutes a corner, over the 30 asked (signoff/pending, loop_run_time). The run of fac1a90 before it took 2839 s. doc/run_time.md gives each bench's time at each corner in that run.
+The design benches of the blocks, whose figures no row reads (bias, pfd, pfdskew, pdgain, pumpdc, pumptf, lfac, vcmkick, vco_cap, vco_step, vco_noise, railflag), are kept out of CI and run one at a time with `signoff sim benches/lifsynth_benches.toml BENCH --corner tt` (or slow, fast). `make loop-transistor` runs the whole loop on transistors at tt from the settling run's start, outside CI (hours of CPU, doc/loop.md), and ends with the model's comparison with its record (`bash benches/loop_transistor.sh --compare FIT WORK` repeats that step on a finished run), and `make crossings` runs each block's shortest bench at the four crossings of the ranges that CI's corners leave out, also outside CI (about an hour on two cores, doc/crossings.md). CI (`.ci/run`) installs the Debian packages it uses, runs `make -j$(nproc) test`, draws the charge pump and extracts it (`make extract`: layout/chargepump.py, `signoff extract` and layout/merge_fingers.py, which merges Magic's parallel fingers into devices with m so that the extracted pump simulates as fast as its schematic), signs off the drawn cell with `signoff run signoff/chargepump.toml` (DRC, LVS, extraction, pump_mismatch over 10 kit-mismatch samples, and the layout fault), then runs `signoff run signoff/lifsynth.toml` at every corner on the extracted pump, and prints `signoff/pending`. The figures below predate the drawn pump; no whole CI of the drawn pump has finished yet. The last whole `.ci/run` on a fresh clone measured here, of commit 89f5943 with an empty HOME, ended with SIGNOFF OPEN (every failure on the pending list, every fault failing its row) and exit status 0 in 2683 s on eight cores, under the 60 minutes that CI must stay under. The spec runs took 1959 s and the faults 676 s, and the loop bench 31 to 33 minutes a corner, over the 30 asked (signoff/pending, loop_run_time). The run of fac1a90 before it took 2839 s. doc/run_time.md gives each bench's time at each corner in that run.
 
 ## Layout of the repository
 
