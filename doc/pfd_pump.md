@@ -209,7 +209,7 @@ benches/pdgain.sp runs the PFD and both pumps into the loop filter, with the bia
 | proportional charge with the edges aligned (fC) | -0.49 | -0.23 | -0.31 |
 | integral charge with the edges aligned (fC) | 0.06 | 0.29 | 0.08 |
 
-These come from `signoff sim benches/lifsynth_benches.toml pdgain` at each corner on commit 2e96839, about 5.5 CPU minutes each. In lock the integrator sets the offset where the integral pump's charge is zero, so on this schematic, without mismatch, the loop's static offset is 1.2 ps at tt and 7.6 ps at slow, well under the 80 ps row (which reads the extracted pfdcp bench, not built yet). The first cell, whose integral pump had the proportional pump's switches, put it at +90 ps (DR-15), and the cell before the matched replicas at 3.0 and 13.6 ps.
+These come from `signoff sim benches/lifsynth_benches.toml pdgain` at each corner on commit 2e96839, about 5.5 CPU minutes each. In lock the integrator sets the offset where the integral pump's charge is zero, so on this schematic, without mismatch, the loop's static offset is 1.2 ps at tt and 7.6 ps at slow, well under the 80 ps row, which the pfdcp bench reads with mismatch (Static phase error and reference spur). The first cell, whose integral pump had the proportional pump's switches, put it at +90 ps (DR-15), and the cell before the matched replicas at 3.0 and 13.6 ps.
 
 The proportional gain over ±100 ps is now 0.99 of Icp at tt and slow and 1.01 at fast, where the cell before the matched replicas gave 326, 272 and 407 µA, 1.03 to 1.06 of Icp. Its up current rose as out moved away from its 0.3 µs average over the five cycles before the measured one, so its charge grew from cycle to cycle. In a development run at tt with div 800 ps late, that cell's charge rose from 233 to 247 fC over the five cycles while the matched cell's stayed within 231 to 237 fC. A cell with the first cell's replica and only the up source at 192/1 µm gave 324 µA, so the wider up source costs no gain here.
 
@@ -246,18 +246,6 @@ With both pumps held conducting, as in the detector's reset overlap, the output 
 | integral, slow | 66, 26 | 24, 9.9 | 14.9, 7.3 |
 
 The noise of everything that up and down share (the bias input, the trim mirrors, nt and the fixed unit) now reaches the replica exactly as it reaches the output, so the equalizer cancels it within its bandwidth. What remains comes from the four source devices themselves. At slow and 1 MHz in the proportional pump, xpup and xprep give about 28% each of the power, mostly thermal, and xndn and xnrep about 15% each, and at 10 kHz the flicker of xpup and xprep gives about three quarters. Filtering the gates of the bias and mirror lines would therefore gain nothing, and source degeneration would take headroom from sources that have none to spare at slow with out at vdd/2 ± 0.25 V. Neither was added.
-
-## Open items
-
-The reset pulse at fast is 293 to 297 ps, just under the 0.3 ns end of the budget of DR-11.
-
-The pumps' up/dn mismatch with the kit's mismatch models is measured on the schematic only (Matching). The drawn cell's samples, the pfdcp bench with 10 samples at slow, and the model taking each pump's 3σ from the samples rather than the budgets of DR-4 (1.5% and 5%) are not done yet.
-
-The integral pump's sequence error in pumptf grew to 3.8% at slow and 7.2% at fast with the matched cell. No row bounds it, and the cause (the slower integral follower or the replica loop's undershoot) has not been separated.
-
-vcm sits 5 to 7 mV above vdd/2, from the bias buffer's systematic offset. Everything that uses vcm takes it as its reference, so this only shifts the operating point.
-
-Within a reference cycle the proportional pump's mismatch follows out's distance from its 0.3 µs average by about 0.7% for every 0.1 V (DC figures above), and under the modulator out moves by up to about 0.17 V a cycle. The pumptf sequence case includes this effect, but the loop model does not.
 
 ## Static phase error and reference spur
 
@@ -324,4 +312,16 @@ The spur is -83 dBc at worst (fast), 38 dB under the -45 dBc limit and near the 
 
 ### What is not run
 
-Both benches run on the schematic. The extracted pump will come in through the layout key of signoff/lifsynth.toml with no change to the decks. The pump bench runs without mismatch, and pfdcp runs its ten samples at slow only, as the row asks.
+The figures above come from the schematic. Under signoff both benches now simulate the extracted pump through the layout key of signoff/lifsynth.toml, and no finished run of them on it is recorded here. The pump bench runs without mismatch, and pfdcp runs its ten samples at slow only, as the row asks.
+
+## Open items
+
+The reset pulse at fast is 293 to 297 ps, just under the 0.3 ns end of the budget of DR-11.
+
+The figures in Matching come from the schematic. In development runs of the drawn cell of 2a9ce61 (`signoff sim signoff/chargepump.toml pumpmm --corner tt --samples 30`), the extracted proportional pump gave a signed spread of 0.595% against 0.546% for the schematic, worst 1.43% and 1.22%. The drawn cell's switch controls carry 42 to 46 fF of wiring each against the 5 fF the top budgets, which moves the integral pump's zero net charge to 37 ps at tt on the extracted cell (doc/layout.md). No fix is built.
+
+The integral pump's sequence error in pumptf grew to 3.8% at slow and 7.2% at fast with the matched cell. No row bounds it, and the cause (the slower integral follower or the replica loop's undershoot) has not been separated.
+
+vcm sits 5 to 7 mV above vdd/2, from the bias buffer's systematic offset. Everything that uses vcm takes it as its reference, so this only shifts the operating point.
+
+Within a reference cycle the proportional pump's mismatch follows out's distance from its 0.3 µs average by about 0.7% for every 0.1 V (DC figures above), and under the modulator out moves by up to about 0.17 V a cycle. The pumptf sequence case includes this effect, but the loop model does not.
