@@ -70,5 +70,34 @@ echo "hi_error_mv = $&hi_error_mv"
 echo "mid_error_mv = $&mid_error_mv"
 echo "error_mv = $&error_mv"
 echo "span_error_pct = $&span_error_pct"
+
+* For the loop model: the taps, settled before the first change, and the time
+* constant with which the loop filter's op-amp output approaches v_hi after the
+* step from v_lo, from its last crossings of 90 % and 99 % of the step
+let tap_lo = -1
+let tap_mid = -1
+let tap_hi = -1
+meas tran tap_lo find v(xtop.xctl.v_lo) at=0.19u
+meas tran tap_mid find v(xtop.xctl.v_mid) at=0.19u
+meas tran tap_hi find v(xtop.xctl.v_hi) at=0.19u
+if tap_lo <= 0 or tap_mid <= tap_lo or tap_hi <= tap_mid
+  echo "error: no settled taps before the first change"
+  quit 1
+end
+let level90 = tap_hi - 0.1*(tap_hi - tap_lo)
+let level99 = tap_hi - 0.01*(tap_hi - tap_lo)
+let t90 = -1
+let t99 = -1
+meas tran t90 when v(xtop.xctl.xlf.opout)=$&level90 cross=last from=1.2u to=2.2u
+meas tran t99 when v(xtop.xctl.xlf.opout)=$&level99 cross=last from=1.2u to=2.2u
+if t90 <= 1.2u or t99 <= t90
+  echo "error: the op-amp output does not settle towards v_hi"
+  quit 1
+end
+let tau_ns = (t99 - t90)/ln(10)*1e9
+echo "tap_lo_v = $&tap_lo"
+echo "tap_mid_v = $&tap_mid"
+echo "tap_hi_v = $&tap_hi"
+echo "tau_ns = $&tau_ns"
 .endc
 .end

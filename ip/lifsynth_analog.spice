@@ -2,7 +2,7 @@
 .include mmd.spice
 
 * bias, detector, pumps and loop filter
-.subckt lifsynth_control ref div en close hold vpre
+.subckt lifsynth_control ref div en close hold vpre_sel0 vpre_sel1
 + trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimi0 trimi1 trimi2 trimi3 trimi4 trimi5
 + vint vprop ivco idiv ilo vdd vss
 
@@ -22,6 +22,9 @@ xpfd ref_pfd div close up up_b dn dn_b vdd vss pfd
 xcp up up_b dn dn_b icpp icpi trimp0 trimp1 trimp2 trimp3 trimp4 trimp5
 + trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 en iprop iint vdd vss chargepump
 
+* preset tap onto the loop filter while hold is high
+xpre v_lo v_mid v_hi vpre_sel0 vpre_sel1 vpre vdd vss preset
+
 xlf iint iprop vcm vpre hold en ilf vint vprop vdd vss loopfilter
 
 * estimated wire loads
@@ -33,13 +36,14 @@ cw_upb up_b vss 5f
 cw_dnb dn_b vss 5f
 cw_iprop iprop vss 10f
 cw_iint iint vss 10f
+cw_vpre vpre vss 10f
 .ends
 
 .subckt lifsynth_analog ref p0 p1 p2 p3 p4 band0 band1 band2 band3
 + trimp0 trimp1 trimp2 trimp3 trimp4 trimp5 trimi0 trimi1 trimi2 trimi3 trimi4 trimi5
-+ en close hold vpre lp ln lo_p lo_n div vint_rail vdd vss
++ en close hold vpre_sel0 vpre_sel1 lp ln lo_p lo_n div vint_rail vdd vss
 
-xctl ref div en close hold vpre trimp0 trimp1 trimp2 trimp3 trimp4 trimp5
+xctl ref div en close hold vpre_sel0 vpre_sel1 trimp0 trimp1 trimp2 trimp3 trimp4 trimp5
 + trimi0 trimi1 trimi2 trimi3 trimi4 trimi5 vint vprop ivco idiv ilo vdd vss lifsynth_control
 
 xvco vint vprop band0 band1 band2 band3 en ivco outp outn lp ln vdd vss vco

@@ -70,11 +70,13 @@ xoutp amp hold_d opout vdd sg13_lv_pmos w=20u l=0.13u ng=4
 * Preset. While hold is high the op-amp output is cut from Ci and the op-amp
 * is a unity follower of vref, so it holds iint at vref and never fights vpre,
 * which charges Ci to vpre - vref. On release the charge on Ci carries vint on
-* from vpre.
-xfbn iint hold amp vss sg13_lv_nmos w=1u l=0.13u
-xfbp iint hold_b amp vdd sg13_lv_pmos w=2u l=0.13u
-xpren vpre hold opout vss sg13_lv_nmos w=4u l=0.13u
-xprep vpre hold_b opout vdd sg13_lv_pmos w=8u l=0.13u
+* from vpre. Ci's charging current returns through the feedback switch, so both
+* switches are wide enough that Ci follows a change of tap well inside the 52
+* cycles before a count.
+xfbn iint hold amp vss sg13_lv_nmos w=8u l=0.13u ng=2
+xfbp iint hold_b amp vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xpren vpre hold opout vss sg13_lv_nmos w=16u l=0.13u ng=4
+xprep vpre hold_b opout vdd sg13_lv_pmos w=32u l=0.13u ng=8
 
 * proportional path
 * Rp is 11.4 kohm, so that with Rv and the buffer's 90 ohm it still makes the
