@@ -1,6 +1,7 @@
 lifsynth bias testbench
 .include ip/bias.spice
 .include ip/loopfilter.spice
+.include ip/preset.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * enable held high from the start for the small-signal runs
@@ -39,17 +40,19 @@ xddiv ddiv ddiv vss vss sg13_lv_nmos w=2u l=0.5u m=5
 vmlo lo dlo 0
 xdlo dlo dlo vss vss sg13_lv_nmos w=2u l=0.5u m=5
 
-* vcm load, the loop filter
+* vcm load, the loop filter, preset at v_mid through the selector
 * A 0 V meter sits between the buffer and the filter, so that the buffer's
 * own output impedance can be read apart from its load. The integrator has no
 * DC path of its own, so 1 Gohm from vint to iint sets its operating point.
+* The selector runs from the filter's supply, so the power figures are the
+* bias cell's own.
 vmvcm vcm vcmf 0
 xlf iint iprop vcmf vpre hold en lfin vint vprop vddlf vss loopfilter
 vhold holdraw 0 0
 xrhold holdraw holdin vss rppd w=1u l=4u
 xholdbuf hold holdin vddl vss sg13g2_buf_1
-vpreraw preraw 0 {vdd/2}
-xrpre preraw vpre vss rppd w=1u l=3.6u
+xlow low vddl vss sg13g2_tielo
+xpre v_lo v_mid v_hi low low vpre vddlf vss preset
 rservo vint iint 1g
 cpumpi iint vss 50f
 cpumpp iprop vss 50f

@@ -41,7 +41,7 @@ corner_folder() {
   spice_env "$work"
   corner_header "$corner" > "$work/header.spice"
   {
-    for cell in bias pfd chargepump loopfilter vco coil div23_cml div23 mmd lobuf railflag; do cat "$(cell_file "$cell")" || return 1; done
+    for cell in bias pfd chargepump loopfilter preset vco coil div23_cml div23 mmd lobuf railflag; do cat "$(cell_file "$cell")" || return 1; done
     grep -v '^\.include' ip/lifsynth_analog.spice
   } > "$work/cells.spice"
 }

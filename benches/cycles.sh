@@ -29,19 +29,19 @@ if [ "$mode" = run ]; then
   whole_loop_setup "$start_file" "$(realpath "$2/cycles")"
 
   # The loop starts where the fit's short runs settled the oscillator, at the
-  # fit's vint0 and with hold tying vprop to vcm, and vint starts below the preset
-  # by the step that the tank's start puts on it. The reference is trimmed to the
-  # open tank there.
-  vpre=$(field vint0_v "$start_file")
+  # fit's vint0 (the v_mid tap) and with hold tying vprop to vcm, and vint starts
+  # below the top's own preset by the step that the tank's start puts on it. The
+  # reference is trimmed to the open tank there.
   echo "vcm_v = $(whole_loop_vcm)"
-  echo "vint_preset_v = $vpre"
+  echo "fit_vint0_v = $(field vint0_v "$start_file")"
   whole_loop_start "$start_file"
-  whole_loop_vint_start "$vpre"
+  whole_loop_vint_start
+  echo "vint_preset_v = $vint_preset"
   echo "vint_kick_v = $vint_kick"
   echo "vint_start_v = $vint_start"
 
   span=$(awk -v t=$tref -v n=$cycles -v l=${LIFSYNTH_LEAD_NS:-20} 'BEGIN { printf "%.6e", (l + 20) * 1e-9 + (n + 1) * t }')
-  { whole_loop_top "$vpre"
+  { whole_loop_top
     whole_loop_close "$span" trim
     cat <<DECK
 let last_edge = first + $cycles*period

@@ -1,6 +1,7 @@
 lifsynth loop filter ac, noise and preset testbench
 .include ip/bias.spice
 .include ip/loopfilter.spice
+.include ip/preset.spice
 .include ip/vco.spice
 .include ip/coil.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -19,14 +20,20 @@ vhold holdraw 0 pwl(0 0 2u 0 2.05u {vdd} 4u {vdd} 4.05u 0)
 xrhold holdraw holdin vss rppd w=1u l=4u
 xholdbuf hold holdin vdd vss sg13g2_buf_1
 
-* preset voltage through 1 kohm, set for each run below
-vpreraw preraw 0 0.85
-xrpre preraw vpre vss rppd w=1u l=3.6u
+* vpre_sel through kit buffers, code 0 (v_mid) until the preset runs below
+vsel0 sel0raw 0 0
+xrsel0 sel0raw sel0in vss rppd w=1u l=4u
+xsel0buf sel0 sel0in vdd vss sg13g2_buf_1
+vsel1 sel1raw 0 0
+xrsel1 sel1raw sel1in vss rppd w=1u l=4u
+xsel1buf sel1 sel1in vdd vss sg13g2_buf_1
 
-* bias cells, one for the filter and its VCO, one for the op-amp replica
+* bias cells, one for the filter, its preset and its VCO, one for the
+* op-amp replica
 * A 0 V meter between the bias cell and the filter gives the buffer's own
-* output impedance.
+* output impedance. The selector is on vdd, so vddlf carries the filter alone.
 xbias en vcmb v_lo v_mid v_hi cpp cpi ilf ivco idiv ilo vdd vss bias
+xpre v_lo v_mid v_hi sel0 sel1 vpre vdd vss preset
 vmvcm vcmb vcm 0
 xbias2 en vcm2 v_lo2 v_mid2 v_hi2 cpp2 cpi2 ilf2 ivco2 idiv2 ilo2 vdd vss bias
 
@@ -555,8 +562,10 @@ if abs(fnoise - 1e6) > 1
 end
 print fnoise amp_noise_nv
 
-* Preset and release at both ends of the output range, 0.25 V and
-* vdd - 0.25 V, with the VCOs disabled so that the tanks do not run for 6 us.
+* Preset and release at v_lo and v_hi (vpre_sel 1 and 2), the taps nearest
+* the ends of the output range, with the VCOs disabled so that the tanks do
+* not run for 6 us. The servo is set to the tap, which the operating point
+* gives on vpre.
 alter vvcoen dc = $&const.vddv
 alter vvcoen2 dc = $&const.vddv
 setplot const
@@ -566,16 +575,23 @@ if run_presets = 0
 end
 while pass < 2
   setplot const
-  let vend = 0.25
+  let sel0 = vddv
+  let sel1 = 0
   set endname = low
   if pass = 1
-    let vend = vddv - 0.25
+    let sel0 = 0
+    let sel1 = vddv
     set endname = high
   end
-  alter vpreraw dc = $&vend
+  alter vsel0 dc = $&sel0
+  alter vsel1 dc = $&sel1
   op
-  let vsvnext = 2*v(xdut.vref) - const.vend
+  let vtap = v(vpre)
+  set tapstring = "$&vtap"
+  let vsvnext = 2*v(xdut.vref) - vtap
   alter vsv dc = $&vsvnext
+  setplot const
+  let vend = $tapstring
   tran 2n 6u
   let vint_held = const.miss
   let vint_after = const.miss

@@ -46,7 +46,7 @@ ftarget=$(awk -v n=$int_ratio -v f=$frac -v r=$fref 'BEGIN { printf "%.6f", r * 
 tvco=$(awk -v f=$ftarget 'BEGIN { printf "%.6e", 1 / f }')
 
 # models and cells
-bench_models "$work" "$corner" bias pfd chargepump loopfilter vco coil div23_cml div23 lobuf railflag
+bench_models "$work" "$corner" bias pfd chargepump loopfilter preset vco coil div23_cml div23 lobuf railflag
 cp ip/mmd.spice "$work/mmd.spice"
 grep -v '^\.include' ip/lifsynth_analog.spice > "$work/analog.spice"
 
@@ -147,16 +147,20 @@ read -r band fband < <(awk -v t=$ftarget '
   }' "$work/bands.txt") || { echo "band search measured nothing" >&2; exit 1; }
 echo "band = $band"
 
-# 2. oscillator fit about the channel's vint, from the band's frequency at v_mid and
-# the plan's Ki of 65 MHz/V. Its first short runs leave the settled start in
-# vcofit_start.txt, from which the ten cycles and the divider delay start while
-# the fit goes on. A reused fit has its start already.
+# 2. oscillator fit about v_mid, the tap that the sequencer presets before it closes
+# the loop, so that the settling run and the ten cycles start inside it. The
+# channel's vint, from the band's frequency at v_mid and the plan's Ki of
+# 65 MHz/V, lies within half a band step of it. The fit's first short runs leave
+# the settled start in vcofit_start.txt, from which the ten cycles and the divider
+# delay start while the fit goes on. A reused fit has its start already.
 vprop0=$(awk -v v=$vdd 'BEGIN { print v / 2 }')
-vint0=$(awk -v v=$vdd -v f=$fband -v t=$ftarget 'BEGIN {
+vint0=$(awk -v v=$vdd 'BEGIN { print v / 2 }')
+vint_channel=$(awk -v v=$vdd -v f=$fband -v t=$ftarget 'BEGIN {
   x = v / 2 + (t - f) / 65e6
   if (x < 0.3) x = 0.3
   if (x > v - 0.3) x = v - 0.3
   printf "%.4f", x }')
+echo "vint_channel_estimate_v = $vint_channel"
 
 # The top's loads on the control pins: the loop filter's C4 caps and the wire.
 # The varactors' ripple on them moves the tank (doc/loop.md), so the fit carries them.
@@ -180,10 +184,10 @@ pin_loads=$(awk '
 
 # the model's decks of the other blocks, for the comparison and the prediction, one
 # at a time beside the fit, the ten cycles and the settling run; the loop filter's
-# deck reads its op-amp at this band and the fit's starting vint
+# deck reads its op-amp at this band and the channel's vint
 model_work=$work/model
 mkdir -p "$model_work"
-( LIFSYNTH_CORNER=$corner LIFSYNTH_MODEL_WORK=$model_work LIFSYNTH_CHANNEL="$band $vint0" \
+( LIFSYNTH_CORNER=$corner LIFSYNTH_MODEL_WORK=$model_work LIFSYNTH_CHANNEL="$band $vint_channel" \
   bash benches/model.sh blocks > "$model_work/blocks.log" 2>&1 ) &
 model_blocks=$!
 
@@ -226,7 +230,6 @@ fit=$work/fit.txt
   --target "$ftarget" --out "$fit" | tee "$work/vcofit_figures.txt"
 echo "div_delay_ns = $(awk -v d=$div_delay 'BEGIN { print d * 1e9 }')"
 echo "tank_peak_v = $tank_peak"
-vpre=$(value vint_preset_v "$work/vcofit_figures.txt")
 awk -F' = ' 'NF == 2 { printf ".param %s=%s\n", $1, $2 }' "$fit" > "$work/fit.param"
 
 # 4. settling run, first open for 60 ns to find the div and reference edges. Everything
@@ -235,9 +238,11 @@ awk -F' = ' 'NF == 2 { printf ".param %s=%s\n", $1, $2 }' "$fit" > "$work/fit.pa
 tref=$(awk -v r=$fref 'BEGIN { printf "%.9e", 1 / r }')
 probe_delay=0.2e-9
 deck settle_open benches/settle.sp \
-  "vpre=$vpre tref_delay=0 tclose=1 tstop=60e-9 tmax=$settle_step divider_delay=$probe_delay probe_from=40e-9 check_from=1 check_step=1 checks=0" \
+  "tref_delay=0 tclose=1 tstop=60e-9 tmax=$settle_step divider_delay=$probe_delay probe_from=40e-9 check_from=1 check_step=1 checks=0" \
   "$work/mmd.spice" "$work/analog.spice" "$root/benches/behav/vco.spice" "$work/fit.param"
 div_edge=$(value div_edge_s "$work/settle_open.log")
+vpre=$(value vint_preset_v "$work/settle_open.log")
+echo "vint_preset_v = $vpre"
 ref_edge=$(value ref_edge_s "$work/settle_open.log")
 buffer_delay=$(value buffer_delay_s "$work/settle_open.log")
 
@@ -290,7 +295,7 @@ checks=$(awk -v l=$settle_length -v f=$settle_check_from -v s=$settle_check_step
 check_from=$(awk -v c=$tclose -v f=$settle_check_from 'BEGIN { printf "%.6e", c + f }')
 rm -f "$work/judge.ng"
 deck settle benches/settle.sp \
-  "vpre=$vpre tref_delay=$tref_delay tclose=$tclose tstop=$tstop tmax=$settle_step divider_delay=$divider_delay probe_from=$tclose check_from=$check_from check_step=$settle_check_step checks=$checks" \
+  "tref_delay=$tref_delay tclose=$tclose tstop=$tstop tmax=$settle_step divider_delay=$divider_delay probe_from=$tclose check_from=$check_from check_step=$settle_check_step checks=$checks" \
   "$work/mmd.spice" "$work/analog.spice" "$root/benches/behav/vco.spice" "$work/fit.param"
 settle_end=$(awk 'NR > 1 { t = $1 } END { printf "%.6e", t }' "$work/settle_record.txt")
 settle_us=$(awk -v e=$settle_end -v c=$tclose 'BEGIN { printf "%.3f", (e - c) * 1e6 }')

@@ -36,8 +36,7 @@ recorded_compare() {
     echo "recorded comparison left out: the record holds $cycles reference cycles after closure, under 32" >&2
     return 0
   fi
-  vpre=$(awk '$1 == "vpresrc" && $2 == "vpresrc" && $3 == 0 { v = $4; n++ } END { if (n != 1) exit 1; print v }' "$work/loop.sp") \
-    || { echo "no single vpresrc line in $work/loop.sp" >&2; return 1; }
+  vpre=$(value vint_preset_v "$work/vint_start.log") || return 1
   quantization=$(value quantization_ps "$work/loop.log")
   compare_params "$fit" "$(dirname "$fit")/model/blocks.params" "$vdd" > "$work/recorded_compare.params"
   "$model" compare --params "$work/recorded_compare.params" --trace "$work/lock_trace.txt" \
@@ -71,15 +70,13 @@ run_us=${LIFSYNTH_RUN_US:-8}
 check_us=${LIFSYNTH_CHECK_US:-1}
 checks=$(awk -v r=$run_us -v c=$check_us 'BEGIN { n = int(r / c); if (n * c < r) n++; print n }')
 
-# the settling run's start: vint where the fit gives the channel at vprop0, the
-# reference 250 ps early, the oscillator started where the fit's short runs
-# settled it (at the fit's vint0, a few millivolts away), and vint started below
+# the settling run's start: vint preset to the v_mid tap through the top's
+# selector, the reference 250 ps early, the oscillator started where the fit's
+# short runs settled it (at the fit's vint0, the same tap), and vint started below
 # the preset by the step that the tank's start puts on it, as in the ten cycles
-ftarget=$(awk -v n=$int_ratio -v f=$frac -v r=$fref 'BEGIN { printf "%.1f", r * (n + f / 16777216) }')
-vpre=$(fit_vint "$ftarget" "$(field vprop0_v "$fit")")
-echo "vint_preset_v = $vpre"
 whole_loop_start "$(dirname "$fit")/vcofit_start.txt"
-whole_loop_vint_start "$vpre"
+whole_loop_vint_start
+echo "vint_preset_v = $vint_preset"
 echo "vint_kick_v = $vint_kick"
 
 # Lock is judged on the record so far at every check; judge.sh takes the closing
@@ -90,7 +87,7 @@ lock_measure=("$measure" lock --record "$work/loop_record.txt" --ref 'v(xtop.xct
 lock_judge_script "$work/judge.sh" "$work/lock.txt" "${lock_measure[@]}" --trace "$work/lock_trace.txt" --start
 
 span=$(awk -v r=$run_us -v l=${LIFSYNTH_LEAD_NS:-20} 'BEGIN { printf "%.6e", (l + 40) * 1e-9 + r * 1e-6 }')
-{ whole_loop_top "$vpre"
+{ whole_loop_top
   whole_loop_close "$span"
   cat <<DECK
 echo "closing_s = \$&closing"

@@ -7,15 +7,14 @@ vddc vddc 0 {vdd}
 vddf vddf 0 {vdd}
 vss vss 0 0
 
-* enable, hold and preset through kit buffers
+* enable and hold through kit buffers, vpre_sel at v_mid from a tie cell
 venraw enraw 0 {vdd}
 xren enraw enin vss rppd w=1u l=4u
 xben en enin vdd vss sg13g2_buf_1
 vholdraw holdraw 0 pwl(0 {vdd} {trelease} {vdd} {trelease+100p} 0)
 xrhold holdraw holdin vss rppd w=1u l=4u
 xbhold hold holdin vdd vss sg13g2_buf_1
-vpreraw preraw 0 {vdd/2}
-xrpre preraw vpre vss rppd w=1u l=4u
+xlow low vdd vss sg13g2_tielo
 
 * ref and div through rppd (about 1 kohm) into kit buffers
 xrref refsrc refin vss rppd w=1u l=4u
@@ -31,6 +30,7 @@ xcp up up_b dn dn_b icpp icpi vss vss vss vss vss en vss vss vss vss vss en
 + en pout iout vddc vss chargepump
 vmprop pout iprop 0
 vmint iout iint 0
+xpre v_lo v_mid v_hi low low vpre vddf vss preset
 xlf iint iprop vcm vpre hold en ilf vint vprop vddf vss loopfilter
 
 * varactor halves as MIM equivalents of the vco_cap readings at mid-range:

@@ -4,6 +4,7 @@ lifsynth detector input skew, ref and div driven as in the loop
 .include ip/chargepump.spice
 .include ip/bias.spice
 .include ip/loopfilter.spice
+.include ip/preset.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param tref=9.615n lag=0
@@ -11,12 +12,11 @@ lifsynth detector input skew, ref and div driven as in the loop
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-* enable, trims at code 32, vint preset
+* enable, trims at code 32, vpre_sel at v_mid from a tie cell
 ven en 0 {vdd}
 vtlo tlo 0 0
 vthi thi 0 {vdd}
-vpresrc vpresrc 0 {vdd/2}
-xrpre vpresrc vpre 0 rppd w=1u l=4u
+xlow low vddd 0 sg13g2_tielo
 
 * The detector is enabled at 3 ns and hold stays high, so the filter rests at its
 * preset while the pumps load the detector's outputs.
@@ -42,7 +42,7 @@ xbdiv rq divr vddd 0 sg13g2_buf_1
 xdivout rq en div vdda 0 mmd_output
 xclock div_clock div vddd 0 sg13g2_buf_4
 
-xctl ref_in div en close hold vpre tlo tlo tlo tlo tlo thi tlo tlo tlo tlo tlo thi
+xctl ref_in div en close hold low low tlo tlo tlo tlo tlo thi tlo tlo tlo tlo tlo thi
 + vint vprop ivco idiv ilo vdda 0 lifsynth_control
 
 * bias inputs of the VCO, the divider and the LO buffer

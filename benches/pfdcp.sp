@@ -4,6 +4,7 @@ lifsynth detector and pumps, static phase error under the modulator
 .include ip/chargepump.spice
 .include ip/bias.spice
 .include ip/loopfilter.spice
+.include ip/preset.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * one lead-in cycle, then 11 judged ones of the recorded sequence at 1842 MHz
@@ -22,7 +23,8 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vss vss 0 0
 
-* enable, detector enable at 3 ns, filter released from its preset at 4 ns, trims at code 32
+* enable, detector enable at 3 ns, filter released from its preset (v_mid) at 4 ns, trims
+* at code 32
 venraw enraw 0 {vdd}
 xren enraw enin vss rppd w=1u l=4u
 xben en enin vddd vss sg13g2_buf_1
@@ -32,8 +34,7 @@ xbclose close closer vddd vss sg13g2_buf_1
 vholdsrc holdsrc 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
 xrhold holdsrc holdr vss rppd w=1u l=2u
 xbhold hold holdr vddd vss sg13g2_buf_1
-vpresrc presrc 0 {vdd/2}
-xrpre presrc vpre vss rppd w=1u l=4u
+xlow low vddd vss sg13g2_tielo
 vtlo tlo 0 0
 vthi thi 0 {vdd}
 
@@ -63,6 +64,7 @@ xcp up up_b dn dn_b icpp icpi tlo tlo tlo tlo tlo thi tlo tlo tlo tlo tlo thi
 + en pout iout vdda vss chargepump
 vmprop pout iprop 0
 vmint iout iint 0
+xpre v_lo v_mid v_hi low low vpre vdda vss preset
 xlf iint iprop vcm vpre hold en ilf vint vprop vdda vss loopfilter
 cw_ref ref_pfd vss 8f
 cw_div div vss 8f
@@ -72,6 +74,7 @@ cw_upb up_b vss 5f
 cw_dnb dn_b vss 5f
 cw_iprop iprop vss 10f
 cw_iint iint vss 10f
+cw_vpre vpre vss 10f
 
 * varactor halves as MIM equivalents of the vco_cap readings at mid-range (Ki 1.39 pF,
 * Kp 0.2 pF), with the top's wire loads

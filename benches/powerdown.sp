@@ -3,6 +3,7 @@ lifsynth analog top with every enable low, and the VCO's restart after a short p
 .include ip/coil.spice
 .include ip/vco.spice
 .include ip/bias.spice
+.include ip/preset.spice
 .include benches/polyphase_load.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -12,14 +13,10 @@ vddd vddd 0 {vdd}
 * every logic input held low by a kit tie cell on its own supply
 xlow low vddd 0 sg13g2_tielo
 
-* integrator preset
-vpre vpresrc 0 {vdd/2}
-xrpre vpresrc vpre 0 rppd w=1u l=4u
-
-* enables, closure and hold low, inputs parked low
+* enables, closure and hold low, inputs parked low, vpre_sel at v_mid
 xtop low low low low low low low low low low
 + low low low low low low low low low low low low
-+ low low low vpre lp ln lo_p lo_n div vint_rail vdda 0 lifsynth_analog
++ low low low low low lp ln lo_p lo_n div vint_rail vdda 0 lifsynth_analog
 xcoil lp ln coil
 xrailload rail_sync vint_rail vddd 0 sg13g2_buf_1
 xload lo_p lo_n pin_p pin_n 0 polyphase_load

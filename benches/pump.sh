@@ -17,7 +17,7 @@ channel_mhz=1842
 gain_band=8
 
 # models and cells
-bench_models "$work" "$corner" bias pfd chargepump loopfilter vco coil
+bench_models "$work" "$corner" bias pfd chargepump loopfilter preset vco coil
 half=$(awk -v v=$vdd 'BEGIN { print v / 2 }')
 
 # deck NAME SOURCE: the source's title, the models, cells and kit cells, then its body

@@ -16,14 +16,14 @@ first=10e-9
 mash=$root/tests/cases/mash_y_1842.txt
 
 # models and cells
-bench_models "$work" "$corner" bias pfd chargepump loopfilter
+bench_models "$work" "$corner" bias pfd chargepump loopfilter preset
 half=$(awk -v v=$vdd 'BEGIN { print v / 2 }')
 
 # kit cells: signoff's netlist carries those the blocks use, the bench adds its own
 kit=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 if [ -n "${SIGNOFF_HEADER:-}" ]; then
   : > "$work/kit.spice"
-  for cell in sg13g2_buf_1 sg13g2_inv_1; do
+  for cell in sg13g2_buf_1 sg13g2_inv_1 sg13g2_tielo; do
     grep -qi "^\.subckt $cell " "$cells" || awk -v c="$cell" 'tolower($1) == ".subckt" && $2 == c { on = 1 } on { print } on && tolower($1) == ".ends" { on = 0 }' "$kit" >> "$work/kit.spice"
   done
 else

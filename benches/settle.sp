@@ -1,6 +1,6 @@
 lifsynth loop settling run
 * benches/loop.sh adds the models, the cells, the divider's output stage, the analog
-* top's levels, the oscillator fit as parameters, and vdd_run, vpre, tref_delay, tclose,
+* top's levels, the oscillator fit as parameters, and vdd_run, tref_delay, tclose,
 * tstop, tmax, divider_delay, probe_from, and check_from, check_step and checks for the
 * lock checks. lifsynth_control (bias, reference buffer, PFD, both pumps, loop filter)
 * is on transistors; the VCO and the divider are behavioural (benches/behav).
@@ -15,9 +15,9 @@ ven en 0 {vdd_run}
 vtlo tlo 0 0
 vthi thi 0 {vdd_run}
 
-* vint preset, through the sequencer's source resistance
-vpresrc vpresrc 0 {vpre}
-xrpre vpresrc vpre 0 rppd w=1u l=4u
+* preset tap v_mid (vpre_sel 0), from a kit tie cell as the logic holds it after
+* calibration
+xselmid selmid vddd 0 sg13g2_tielo
 
 * close and hold from the sequencer
 vclosesrc closesrc 0 pwl(0 0 {tclose} 0 {tclose+100p} {vdd_run})
@@ -34,7 +34,7 @@ xrref refsrc refr 0 rppd w=1u l=2u
 xbref1 ref_b1 refr vddd 0 sg13g2_buf_4
 xbref2 ref_in ref_b1 vddd 0 sg13g2_buf_4
 
-xctl ref_in div_pfd en close hold vpre tlo tlo tlo tlo tlo thi tlo tlo tlo tlo tlo thi
+xctl ref_in div_pfd en close hold selmid selmid tlo tlo tlo tlo tlo thi tlo tlo tlo tlo tlo thi
 + vint vprop ivco idiv ilo vdda 0 lifsynth_control
 
 * bias inputs of the VCO, the divider and the LO buffer
@@ -164,6 +164,11 @@ echo "div_index = $&div_index"
 echo "div_edge_s = $&div_edge"
 echo "ref_edge_s = $&ref_edge"
 echo "buffer_delay_s = $&buffer_delay"
+
+* the start's preset, vint at the operating point, read in the open run, which
+* keeps every point from t = 0
+let preset = v(vint)[0]
+echo "vint_preset_v = $&preset"
 
 wrdata settle_record.txt v(xctl.ref_pfd) v(div_pfd) v(p0) v(p1) v(p2) v(p3) v(p4) v(vint) v(vprop)
 eprint osc > settle_osc.txt

@@ -1,6 +1,7 @@
 lifsynth vcm under proportional pump pulses, bias and loop filter testbench
 .include ip/bias.spice
 .include ip/loopfilter.spice
+.include ip/preset.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * pulse times
@@ -12,17 +13,17 @@ vddlf vddlf 0 {vdd}
 vddk vddk 0 {vdd}
 vss vss 0 0
 
-* enable through a kit buffer, hold low
+* enable through a kit buffer, hold low, vpre_sel at v_mid from a tie cell
 ven enraw 0 {vdd}
 xren enraw enin vss rppd w=1u l=4u
 xenbuf en enin vdd vss sg13g2_buf_1
 vhold holdraw 0 0
 xrhold holdraw holdin vss rppd w=1u l=4u
 xholdbuf hold holdin vdd vss sg13g2_buf_1
-vpreraw preraw 0 {vdd/2}
-xrpre preraw vpre vss rppd w=1u l=3.6u
+xlow low vdd vss sg13g2_tielo
 
 xbias en vcm v_lo v_mid v_hi cpp cpi ilf ivco idiv ilo vdd vss bias
+xpre v_lo v_mid v_hi low low vpre vddlf vss preset
 xdut iint iprop vcm vpre hold en ilf vint vprop vddlf vss loopfilter
 
 * pump output capacitance and wire load, estimated

@@ -17,7 +17,7 @@ stop=$(awk -v n="$ratio" 'BEGIN { t = (3 * n + 3) * 0.6; if (t < 30) t = 30; pri
 
 spice_env "$work"
 corner_header "$corner" > "$work/models.spice"
-for cell in bias pfd chargepump loopfilter vco coil div23_cml div23 lobuf railflag mmd; do cat "$(cell_file "$cell")" || exit 1; done > "$work/cells.spice"
+for cell in bias pfd chargepump loopfilter preset vco coil div23_cml div23 lobuf railflag mmd; do cat "$(cell_file "$cell")" || exit 1; done > "$work/cells.spice"
 grep -v '^\.include' ip/lifsynth_analog.spice > "$work/analog.spice"
 
 {
@@ -33,7 +33,7 @@ lifsynth divider start, whole analog top with the loop open
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-* controls through kit buffers: enabled, loop open, integrator held at vpre
+* controls through kit buffers: enabled, loop open, integrator held at the v_mid tap
 vhigh high 0 {vdd}
 xrhigh high highr 0 rppd w=1u l=4u
 xben en highr vddd 0 sg13g2_buf_1
@@ -41,8 +41,6 @@ xbhold hold highr vddd 0 sg13g2_buf_1
 xtlo lowtie vddd 0 sg13g2_tielo
 xbclose close lowtie vddd 0 sg13g2_buf_1
 xbref ref_pfd lowtie vddd 0 sg13g2_buf_1
-vpresrc vpresrc 0 {vdd/2}
-xrpre vpresrc vpre 0 rppd w=1u l=4u
 
 * band and mid trims
 vb0 band0 0 {vdd*(floor(band/1)-2*floor(band/2))}
@@ -54,7 +52,7 @@ vthi thi 0 {vdd}
 
 xtop ref_pfd p0 p1 p2 p3 p4 band0 band1 band2 band3
 + tlo tlo tlo tlo tlo thi tlo tlo tlo tlo tlo thi
-+ en close hold vpre lp ln lo_p lo_n div vint_rail vdda 0 lifsynth_analog
++ en close hold lowtie lowtie lp ln lo_p lo_n div vint_rail vdda 0 lifsynth_analog
 xcoil lp ln coil
 xrailload rail_sync vint_rail vddd 0 sg13g2_buf_1
 xload lo_p lo_n pin_p pin_n 0 polyphase_load

@@ -1,6 +1,6 @@
 # Whole analog top on transistors, started open and closed 250 ps early; sourced by the benches
 # usage: whole_loop_setup FIT WORK, whole_loop_start START, then a deck of
-# whole_loop_top VPRE, whole_loop_close SPAN [trim] and the caller's own control lines
+# whole_loop_top, whole_loop_close SPAN [trim] and the caller's own control lines
 
 # channel 1842.0 MHz, fractional
 int_ratio=17
@@ -38,7 +38,7 @@ whole_loop_setup() {
   tstep=$(field tstep_s "$fit")
 
   # models and cells
-  bench_models "$work" "$corner" bias pfd chargepump loopfilter vco coil div23_cml div23 lobuf railflag
+  bench_models "$work" "$corner" bias pfd chargepump loopfilter preset vco coil div23_cml div23 lobuf railflag
   cp ip/mmd.spice "$work/mmd.spice"
   vmid=$(awk -v v=$vdd 'BEGIN { print v / 2 }')
 
@@ -89,7 +89,7 @@ whole_loop_setup() {
   local kit=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
   if [ -n "${SIGNOFF_HEADER:-}" ]; then
     : > "$work/kit.spice"
-    for file in sg13g2_dfrbpq_1 sg13g2_buf_4 sg13g2_buf_2; do
+    for file in sg13g2_dfrbpq_1 sg13g2_buf_4 sg13g2_buf_2 sg13g2_tielo; do
       grep -qi "^\.subckt $file " "$cells" || awk -v c="$file" 'tolower($1) == ".subckt" && $2 == c { on = 1 } on { print } on && tolower($1) == ".ends" { on = 0 }' "$kit" >> "$work/kit.spice"
     done
   else
@@ -97,7 +97,7 @@ whole_loop_setup() {
   fi
 
   save_list="v(ref_pfd) v(xtop.xctl.ref_pfd) v(refsrc) v(div) v(lp) v(ln) v(p0) v(p1) v(p2) v(p3) v(p4) v(d0) v(d1) v(d2) v(d3) v(d4)
-+ v(xtop.xctl.vcm) v(close) v(hold) i(vdda) i($meter_prefix.vmeter_prop) i($meter_prefix.vmeter_int)
++ v(xtop.xctl.vcm) v(xtop.xctl.vpre) v(close) v(hold) i(vdda) i($meter_prefix.vmeter_prop) i($meter_prefix.vmeter_int)
 + v(xtop.vint) v(xtop.vprop) v(xtop.xvco.tail) v(xtop.xvco.tg)"
 }
 
@@ -124,11 +124,11 @@ whole_loop_run() {
   fi
 }
 
-# whole_loop_top VPRE: the whole top, loop open (hold high, detector off), the
-# oscillator started settled (whole_loop_start) and every latch started from an
-# explicit state
+# whole_loop_top: the whole top, loop open (hold high, detector off, the
+# integrator preset to v_mid through the top's selector), the oscillator started
+# settled (whole_loop_start) and every latch started from an explicit state
 whole_loop_top() {
-  local vpre=$1 flop
+  local flop
   cat <<DECK
 .param vdd_run=$vdd band=$band tref=$tref
 vdda vdda 0 {vdd_run}
@@ -151,12 +151,13 @@ xbclose close closer vddd 0 sg13g2_buf_2
 vholdsrc holdsrc 0 pulse({vdd_run} 0 1 100p 100p 1 2)
 xrhold holdsrc holdr 0 rppd w=1u l=2u
 xbhold hold holdr vddd 0 sg13g2_buf_2
-vpresrc vpresrc 0 $vpre
-xrpre vpresrc vpre 0 rppd w=1u l=4u
+
+* preset tap v_mid, code 0, from a kit tie cell as the logic holds it after calibration
+xselmid selmid vddd 0 sg13g2_tielo
 
 xtop ref_pfd p0 p1 p2 p3 p4 band0 band1 band2 band3
 + tlo tlo tlo tlo tlo thi tlo tlo tlo tlo tlo thi
-+ en close hold vpre lp ln lo_p lo_n div vint_rail vdda 0 lifsynth_analog
++ en close hold selmid selmid lp ln lo_p lo_n div vint_rail vdda 0 lifsynth_analog
 xcoil lp ln coil
 xrailload rail_sync vint_rail vddd 0 sg13g2_buf_2
 
@@ -248,9 +249,10 @@ whole_loop_start() {
     || { echo "the oscillator start has no positive tank difference ($start_kick V)" >&2; return 1; }
 }
 
-# whole_loop_vint_start VPRE: an .ic line in start.ic that starts vint below the
+# whole_loop_vint_start: an .ic line in start.ic that starts vint below the
 # preset by the step that the oscillation's start puts on it, found in one short
-# open run of the whole top. Leaves vint_start and vint_kick.
+# open run of the whole top. The preset is the v_mid tap on the top's own vpre
+# node in the same run. Leaves vint_preset, vint_start and vint_kick.
 #
 # When the tank starts on its orbit, the varactors' mean channel charge changes
 # and the charge lands on the C4 cap of vint, about 7 mV at fast. It then leaks
@@ -258,8 +260,7 @@ whole_loop_start() {
 # through the lead-in and the cycles. The step is the mean of vint over nine tank
 # periods from 1 ns less the preset, and vint starts that much lower.
 whole_loop_vint_start() {
-  local vpre=$1
-  { whole_loop_top "$vpre"
+  { whole_loop_top
     cat <<DECK
 .control
 set num_threads=1
@@ -268,6 +269,7 @@ tran 5p 7n 0 $tstep
 let ta = -1
 let tb = -1
 let average = -1
+let preset = -1
 meas tran ta when v(lp)=v(ln) rise=1 td=1n
 meas tran tb when v(lp)=v(ln) rise=10 td=1n
 if ta < 0 or tb <= ta
@@ -275,18 +277,21 @@ if ta < 0 or tb <= ta
   quit 1
 end
 meas tran average avg v(xtop.vint) from=\$&ta to=\$&tb
-if average < 0
-  echo "error: no mean of vint in the start run"
+meas tran preset avg v(xtop.xctl.vpre) from=\$&ta to=\$&tb
+if average < 0 or preset < 0
+  echo "error: no mean of vint or of the preset in the start run"
   quit 1
 end
-let kick = average - $vpre
+let kick = average - preset
+echo "vint_preset_v = \$&preset"
 echo "vint_kick_v = \$&kick"
 .endc
 .end
 DECK
   } | whole_loop_run vint_start || return 1
+  vint_preset=$(value vint_preset_v "$work/vint_start.log") || return 1
   vint_kick=$(value vint_kick_v "$work/vint_start.log") || return 1
-  vint_start=$(awk -v v="$vpre" -v k="$vint_kick" 'BEGIN { if (k > 0.05 || k < -0.05) exit 1; printf "%.6f", v - k }') \
+  vint_start=$(awk -v v="$vint_preset" -v k="$vint_kick" 'BEGIN { if (k > 0.05 || k < -0.05) exit 1; printf "%.6f", v - k }') \
     || { echo "vint moved by $vint_kick V in the start run" >&2; return 1; }
   echo ".ic v(xtop.vint)=$vint_start" >> "$work/start.ic"
 }
@@ -430,41 +435,8 @@ alter @vholdsrc[pulse] = [ $vdd 0 \$&closing 100p 100p 1 2 ]
 DECK
 }
 
-# fit_vint TARGET_HZ VPROP: vint at which the fit's static polynomial gives TARGET_HZ
-fit_vint() {
-  awk -v target="$1" -v vp="$2" -v f0="$(field f0_hz "$fit")" \
-      -v vi0="$(field vint0_v "$fit")" -v vp0="$(field vprop0_v "$fit")" \
-      -v ki="$(field ki_hz_per_v "$fit")" -v kp="$(field kp_hz_per_v "$fit")" \
-      -v kii="$(field kii_hz_per_v2 "$fit")" -v kpp="$(field kpp_hz_per_v2 "$fit")" \
-      -v kip="$(field kip_hz_per_v2 "$fit")" -v vdd="$vdd" '
-    function f(di, dp) { return f0 + ki * di + kp * dp + kii * di * di + kpp * dp * dp + kip * di * dp }
-    BEGIN {
-      dp = vp - vp0
-      di = 0
-      for (i = 0; i < 20; i++) {
-        slope = ki + 2 * kii * di + kip * dp
-        if (slope <= 0) exit 1
-        di -= (f(di, dp) - target) / slope
-      }
-      v = vi0 + di
-      if (v < 0.2 || v > vdd - 0.2) exit 1
-      printf "%.5f\n", v
-    }' || { echo "no vint in range gives $1 Hz at vprop = $2 V in $fit" >&2; return 1; }
-}
-
 # cpu_seconds DECKNAME...: CPU of the decks run so far
 cpu_seconds() {
   local name
   for name in "$@"; do cat "$work/$name.cpu"; done | awk '{ s += $1 } END { printf "%.0f\n", s }'
-}
-
-# fit_frequency VINT VPROP: the fit's static polynomial
-fit_frequency() {
-  awk -v vi="$1" -v vp="$2" -v f0="$(field f0_hz "$fit")" \
-      -v vi0="$(field vint0_v "$fit")" -v vp0="$(field vprop0_v "$fit")" \
-      -v ki="$(field ki_hz_per_v "$fit")" -v kp="$(field kp_hz_per_v "$fit")" \
-      -v kii="$(field kii_hz_per_v2 "$fit")" -v kpp="$(field kpp_hz_per_v2 "$fit")" \
-      -v kip="$(field kip_hz_per_v2 "$fit")" 'BEGIN {
-    di = vi - vi0; dp = vp - vp0
-    printf "%.1f\n", f0 + ki * di + kp * dp + kii * di * di + kpp * dp * dp + kip * di * dp }'
 }

@@ -509,7 +509,7 @@ VcoFit fit_vco(const VcoRecord& record, double from, double vint0, double vprop0
     return fit;
 }
 
-double preset_offset(const VcoFit& fit, double target)
+double channel_offset(const VcoFit& fit, double target)
 {
     const double gap = target - fit.f0;
     double offset = gap / fit.ki;
@@ -577,10 +577,10 @@ int run_vcofit(const std::vector<std::string>& arguments, std::ostream& out, std
     figures << "fit_cycles = " << fit.cycles << "\n";
     figures << "fit_plateaus = " << fit.plateaus << "\n";
     if (options.has("target")) {
-        const double offset = preset_offset(fit, options.number("target"));
+        const double offset = channel_offset(fit, options.number("target"));
         if (std::fabs(offset) > 0.3)
-            throw MeasureError("the preset lies " + std::to_string(offset) + " V from vint0, outside the fit");
-        figures << std::setprecision(5) << "vint_preset_v = " << vint0 + offset << "\n";
+            throw MeasureError("the channel's vint lies " + std::to_string(offset) + " V from vint0, outside the fit");
+        figures << std::setprecision(5) << "vint_channel_v = " << vint0 + offset << "\n";
     }
 
     std::ofstream file(path);

@@ -64,7 +64,7 @@ std::vector<double> lowpass(const std::vector<double>& time, const std::vector<d
 VcoFit fit_vco(const VcoRecord& record, double from, double vint0, double vprop0);
 
 // vint offset from vint0 at which the settled fit gives target with vprop at vprop0
-double preset_offset(const VcoFit& fit, double target);
+double channel_offset(const VcoFit& fit, double target);
 
 int run_vcofit(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);
 

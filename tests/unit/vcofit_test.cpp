@@ -275,16 +275,16 @@ test::Register falling_fit("vcofit: an oscillator that falls with its controls f
     expect_refusal(check, [&] { lifsynth::fit_vco(make_record(truth, false), 20e-9, truth.vint0, truth.vprop0); }, "a falling oscillator was fitted", "must rise");
 });
 
-test::Register preset("vcofit: preset solves the settled fit", [](test::Checker& check) {
+test::Register channel("vcofit: the channel's vint solves the settled fit", [](test::Checker& check) {
     lifsynth::VcoFit fit;
     fit.f0 = 1.840e9;
     fit.ki = 60e6;
     fit.kii = -80e6;
-    const double offset = lifsynth::preset_offset(fit, 1.842e9);
-    check.near(fit.frequency(offset, 0.0), 1.842e9, 1.0, "frequency at the preset");
+    const double offset = lifsynth::channel_offset(fit, 1.842e9);
+    check.near(fit.frequency(offset, 0.0), 1.842e9, 1.0, "frequency at the channel's vint");
     check(offset > 0.0 && offset < 0.1, "offset " + std::to_string(offset));
     fit.kii = 0.0;
-    check.near(lifsynth::preset_offset(fit, 1.838e9), -2e6 / 60e6, 1e-12, "linear fit, below f0");
+    check.near(lifsynth::channel_offset(fit, 1.838e9), -2e6 / 60e6, 1e-12, "linear fit, below f0");
 });
 
 test::Register command_fit("vcofit command: fit file in its fixed form", [](test::Checker& check) {
@@ -314,13 +314,13 @@ test::Register command_fit("vcofit command: fit file in its fixed form", [](test
     check.near(fit.at("cprop_f"), truth.cprop, 0.02 * truth.cprop, "cprop_f");
     check.near(fit.at("div_delay_s"), 4.5e-10, 1e-20, "div_delay_s");
 
-    // the preset lands on the target through the fitted polynomial
+    // the channel's vint lands on the target through the fitted polynomial
     lifsynth::VcoFit model;
     model.f0 = fit.at("f0_hz");
     model.ki = fit.at("ki_hz_per_v");
     model.kii = fit.at("kii_hz_per_v2");
-    check.near(model.frequency(result.figure("vint_preset_v") - truth.vint0, 0.0), 1.8435e9, 20e3,
-               "frequency at vint_preset_v");
+    check.near(model.frequency(result.figure("vint_channel_v") - truth.vint0, 0.0), 1.8435e9, 20e3,
+               "frequency at vint_channel_v");
 });
 
 test::Register command_flat("vcofit command: unstepped vprop, missing column or one pin column fails", [](test::Checker& check) {
