@@ -45,9 +45,10 @@ else
   corner_header "$corner" > "$header"
   vdd=$(awk '/^\.param vdd=/ { sub(/.*=/, ""); print }' "$header")
   temp=$(awk '/^\.temp / { print $2 }' "$header")
-  for cell in bias pfd chargepump loopfilter vco coil div23_cml div23 lobuf railflag; do cat "$(cell_file "$cell")" || exit 1; done > "$cells"
+  for cell in bias pfd chargepump loopfilter preset vco coil div23_cml div23 lobuf railflag; do cat "$(cell_file "$cell")" || exit 1; done > "$cells"
 fi
 cp ip/mmd.spice "$work/mmd.spice"
+grep -v '^\.include' ip/lifsynth_analog.spice > "$work/analog.spice"
 
 # deck NAME SOURCE [PARAMETERS]: the source's title, the models, cells and kit cells,
 # then its body without its own includes of cells; other includes are made absolute
@@ -56,6 +57,17 @@ deck() {
   block_body "$source" "$work/$name.body"
   kit_cells "$work/$name.body" "$cells" "$work/$name.kit.spice"
   block_deck "$source" "$header" "$cells" "$work/$name.kit.spice" "$work/$name.body" "$parameters" > "$work/$name.sp"
+}
+
+# top_deck NAME SOURCE: a deck of the analog top or its control part, with the
+# divider's and the top's own netlists included after the kit cells, which are
+# looked up in them as well
+top_deck() {
+  local name=$1 source=$2
+  block_body "$source" "$work/$name.own"
+  { echo ".include $work/mmd.spice"; echo ".include $work/analog.spice"; cat "$work/$name.own"; } > "$work/$name.body"
+  kit_cells "$work/$name.body" "$cells" "$work/$name.kit.spice"
+  block_deck "$source" "$header" "$cells" "$work/$name.kit.spice" "$work/$name.body" > "$work/$name.sp"
 }
 
 # run AT_ONCE NAME...: runs the decks, at most AT_ONCE ngspice processes at a time
@@ -79,7 +91,8 @@ run() {
   for name in "$@"; do
     if [ "$(cat "$work/$name.status" 2>/dev/null)" != 0 ]; then
       echo "ngspice failed in $name, see $work/$name.log and $name.err" >&2; status=1
-    elif grep -Eiq '^(error|fatal)|timestep too small|simulation\(s\) aborted' "$work/$name.log" "$work/$name.err"; then
+    # a figure such as error_mv is not an error line
+    elif grep -Eiq '^(error|fatal)([^a-z_]|$)|timestep too small|simulation\(s\) aborted' "$work/$name.log" "$work/$name.err"; then
       echo "ngspice reported an error in $name, see $work/$name.log and $name.err" >&2; status=1
     fi
   done
@@ -124,9 +137,9 @@ sed -i 's/^\.tran 2p 42n$/.tran 8p 42n/' "$work/pfd.sp"
 grep -q '^\.tran 8p 42n$' "$work/pfd.sp" || { echo "no .tran 2p 42n in benches/pfd.sp to run at 8 ps" >&2; exit 1; }
 # the detector's input skew with ref and div driven as in the loop, on the top's own
 # detector level and the divider's output stage
-deck pfdskew benches/pfd_skew.sp
-grep -v '^\.include' ip/lifsynth_analog.spice > "$work/analog.spice"
-sed -i "s|^\.include $work/pfdskew.kit.spice|&\n.include $work/mmd.spice\n.include $work/analog.spice|" "$work/pfdskew.sp"
+top_deck pfdskew benches/pfd_skew.sp
+# the preset taps and the op-amp output's approach to a new tap, through the top
+top_deck preset benches/preset.sp
 deck bias benches/bias.sp
 deck pumpnoise benches/model/pumpnoise.sp
 # The model reads only the op-amp's and the vcm buffer's figures from the loop
@@ -185,7 +198,7 @@ if [ "$parts" = all ]; then
     sample_deck "mismatch_$seed" "$mismatch_deck" "$seed"
     samples+=("mismatch_$seed")
   done
-  run 3 vco_low vco_high pfdskew pfd pumpdc vco_cap bias varlag pumpnoise passives edgeslope "${samples[@]}"
+  run 3 vco_low vco_high pfdskew preset pfd pumpdc vco_cap bias varlag pumpnoise passives edgeslope "${samples[@]}"
 
   # the channel from the two halves of the table: the band nearest 1842 MHz at v_mid,
   # between vint steps 3 and 4 as the whole deck chooses its gain band, and the vint
@@ -255,7 +268,7 @@ else
   # decks one at a time beside its own
   read -r channel_band channel_vint <<< "${LIFSYNTH_CHANNEL:?the blocks part needs LIFSYNTH_CHANNEL, the band and vint}"
   lfac_deck "$channel_band" "$channel_vint"
-  run 1 pfdskew pfd lfac pumpdc bias pumpnoise passives
+  run 1 pfdskew preset pfd lfac pumpdc bias pumpnoise passives
 fi
 spice_seconds=$((SECONDS - start_seconds))
 
@@ -267,8 +280,14 @@ blocks=$work/blocks.params
   echo "# from the block decks in this folder (schematic)"
   echo "fref_hz = 104e6"
   awk -v v=$vdd -v t=$temp -v cm="$(value vcm_mv "$work/bias.log")" 'BEGIN {
-    printf "vdd_v = %s\nvcm_v = %.6g\nv_lo_v = %.6g\nv_mid_v = %.6g\nv_hi_v = %.6g\n", v, cm / 1000, v / 4, v / 2, 3 * v / 4
+    printf "vdd_v = %s\nvcm_v = %.6g\n", v, cm / 1000
     printf "vint_min_v = 0.25\nvint_max_v = %.6g\ntemperature_k = %.6g\n", v - 0.25, t + 273.15 }'
+  # the taps as the preset deck settles them, and its op-amp output's time constant
+  # towards v_hi after the step from v_lo
+  echo "v_lo_v = $(value tap_lo_v "$work/preset.log")"
+  echo "v_mid_v = $(value tap_mid_v "$work/preset.log")"
+  echo "v_hi_v = $(value tap_hi_v "$work/preset.log")"
+  echo "preset_tau_s = $(awk -v t="$(value tau_ns "$work/preset.log")" 'BEGIN { print t * 1e-9 }')"
 
   # filter passives as drawn at this corner, the varactor loads, the pump's own
   # output capacitance and the top's wire estimate

@@ -2,14 +2,19 @@
 # usage: compare_params FIT BLOCKS_PARAMS VDD > FILE
 
 # compare_params FIT BLOCKS_PARAMS VDD: the other blocks' part that benches/model.sh
-# leaves in blocks mode, then the fit's band: its tuning about the fit's vint, its
-# Kp, lags, varactor loads and divider delay
+# leaves in blocks mode, with the preset deck's taps and time constant, then the
+# fit's band: its tuning about the fit's vint, its Kp, lags, varactor loads and
+# divider delay
 compare_params() {
   local fit=$1 blocks=$2 vdd=$3 vcm
   [ -s "$fit" ] || { echo "missing or empty fit $fit" >&2; return 1; }
   [ -s "$blocks" ] || { echo "missing or empty $blocks" >&2; return 1; }
   vcm=$(awk '$1 == "vcm_v" && $2 == "=" { v = $3 } END { if (v == "") exit 1; print v }' "$blocks") \
     || { echo "no vcm_v in $blocks" >&2; return 1; }
+  # the preset deck's part, which an older blocks file lacks
+  for name in v_lo_v v_mid_v v_hi_v preset_tau_s; do
+    grep -Eq "^$name = [^ ]+\$" "$blocks" || { echo "no $name in $blocks" >&2; return 1; }
+  done
   cat "$blocks"
   echo
   echo "# oscillator and divider, from the loop bench's fit ($fit)"

@@ -4,11 +4,29 @@
 #include <cmath>
 #include <cstdint>
 #include <cstring>
+#include <initializer_list>
 
 namespace lifsynth::model {
 
 namespace {
+
 constexpr int cache_bits = 8;
+
+// A time constant within 1 ppm of another would divide the closed form of the
+// held state by almost zero, so it is moved 10 ppm away from it.
+double apart(double tau, std::initializer_list<double> others)
+{
+    for (std::size_t pass = 0; pass <= others.size(); ++pass) {
+        bool close = false;
+        for (double other : others)
+            close = close || std::fabs(tau - other) < 1e-6 * other;
+        if (!close)
+            break;
+        tau *= 1.0 + 1e-5;
+    }
+    return tau;
+}
+
 }  // namespace
 
 Vector Propagator::apply(const Vector& x, double i_prop, double i_int) const
@@ -144,32 +162,38 @@ double Filter::vprop_effective(const Vector& x) const
     return parameters_.vcm + r * x[s_vprop] + (1.0 - r) * x[s_lag_prop];
 }
 
-Vector Filter::preset(const Vector& x, double vpre) const
+Vector Filter::preset(const Vector& x) const
 {
     Vector held{};
-    held[s_opout] = vpre - parameters_.vcm;
-    held[s_vint] = x[s_vint];
-    held[s_lag_int] = x[s_lag_int];
-    held[s_lag_prop] = x[s_lag_prop];
+    for (int i : {s_opout, s_vint, s_lag_int, s_lag_prop})
+        held[i] = x[i];
     return held;
 }
 
-Vector Filter::held(const Vector& x, double t) const
+Vector Filter::held(const Vector& x, double vpre, double t) const
 {
     const LoopParameters& p = parameters_;
-    const double out = x[s_opout];
+    const double tap = std::clamp(vpre - p.vcm, p.vint_min - p.vcm, p.vint_max - p.vcm);
     const double tau_vint = p.r4i * p.c4i_total();
-    double tau_lag = p.ki_tau;
-    if (std::fabs(tau_lag - tau_vint) < 1e-6 * tau_vint)
-        tau_lag *= 1.0 + 1e-5;
+    const double tau_lag = apart(p.ki_tau, {tau_vint});
+    const double tau_out = apart(p.preset_tau, {tau_vint, tau_lag});
+    const double e_out = std::exp(-t / tau_out);
+    const double e_vint = std::exp(-t / tau_vint);
+    const double e_lag = std::exp(-t / tau_lag);
 
-    // vint follows the output through R4i-C4i, and its lag follows vint
-    const double step = x[s_vint] - out;
-    const double weight = step * tau_vint / (tau_vint - tau_lag);
+    // distance from the tap: the output's own pole, vint's after R4i-C4i, the
+    // lag's after that
+    const double out = x[s_opout] - tap;
+    const double vint_out = out * tau_out / (tau_out - tau_vint);
+    const double vint_own = x[s_vint] - tap - vint_out;
+    const double lag_out = vint_out * tau_out / (tau_out - tau_lag);
+    const double lag_vint = vint_own * tau_vint / (tau_vint - tau_lag);
+    const double lag_own = x[s_lag_int] - tap - lag_out - lag_vint;
+
     Vector result = x;
-    result[s_vint] = out + step * std::exp(-t / tau_vint);
-    result[s_lag_int] = out + weight * std::exp(-t / tau_vint)
-                        + (x[s_lag_int] - out - weight) * std::exp(-t / tau_lag);
+    result[s_opout] = tap + out * e_out;
+    result[s_vint] = tap + vint_out * e_out + vint_own * e_vint;
+    result[s_lag_int] = tap + lag_out * e_out + lag_vint * e_vint + lag_own * e_lag;
     result[s_lag_prop] = x[s_lag_prop] * std::exp(-t / p.kp_tau);
     return result;
 }

@@ -68,11 +68,13 @@ public:
     double vprop_effective(const Vector& x) const;
     double vint(const Vector& x) const { return parameters_.vcm + x[s_vint]; }
 
-    // State set by the preset switches: the op-amp output at vpre, vint
-    // following it through R4i, and every other node at vcm
-    Vector preset(const Vector& x, double vpre) const;
-    // The preset state after t more of hold
-    Vector held(const Vector& x, double t) const;
+    // State set by the preset switches: every node but the op-amp output, vint
+    // and the lags at vcm
+    Vector preset(const Vector& x) const;
+    // The preset state after t more of hold: the op-amp output approaching vpre
+    // with the preset's time constant, vint following it through R4i and the
+    // lags following vint
+    Vector held(const Vector& x, double vpre, double t) const;
 
     // Output clamp of the op-amp
     void clamp(Vector& x) const;

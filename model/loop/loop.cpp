@@ -161,10 +161,11 @@ bool Loop::advance_held(double t)
 {
     const double span = t - time_;
     const LoopParameters& p = parameters_;
-    const double shortest = std::min({p.r4i * p.c4i_total(), p.ki_tau, p.kp_tau});
-    const Vector settled = filter_.held(x_, 1e3 * shortest);
+    const double vpre = tap();
+    const double shortest = std::min({p.preset_tau, p.r4i * p.c4i_total(), p.ki_tau, p.kp_tau});
+    const Vector settled = filter_.held(x_, vpre, 1e3 * shortest);
     double moving = 0.0;
-    for (int i : {s_vint, s_lag_int, s_lag_prop})
+    for (int i : {s_opout, s_vint, s_lag_int, s_lag_prop})
         moving = std::max(moving, std::fabs(x_[i] - settled[i]));
 
     // Settled, the tank runs at one frequency and the crossing is exact.
@@ -186,8 +187,8 @@ bool Loop::advance_held(double t)
     const double start = time_;
     for (int k = 0; k < steps; ++k) {
         const Vector xa = x_;
-        const Vector xm = filter_.held(xa, 0.5 * h);
-        const Vector xb = filter_.held(xa, h);
+        const Vector xm = filter_.held(xa, vpre, 0.5 * h);
+        const Vector xb = filter_.held(xa, vpre, h);
         if (running_) {
             const double fa = tank(xa);
             const double fm = tank(xm);
@@ -195,7 +196,7 @@ bool Loop::advance_held(double t)
             const double step = h / 6.0 * (fa + 4.0 * fm + fb);
             if (phase_ + step >= target_) {
                 const double s = crossing_time(fa, fm, fb, h, target_ - phase_);
-                crossing(start + k * h + s, filter_.held(xa, s));
+                crossing(start + k * h + s, filter_.held(xa, vpre, s));
                 return true;
             }
             phase_ += step;
@@ -227,7 +228,7 @@ void Loop::apply_outputs(const ControlOutputs& before)
         divider_rise_at_ = never;
     }
     if (now.en && now.hold && (!before.hold || !before.en || now.vpre_sel != before.vpre_sel))
-        x_ = filter_.preset(x_, tap());
+        x_ = filter_.preset(x_);
     if (!now.close) {
         up_ = false;
         down_ = false;

@@ -211,6 +211,7 @@ LoopParameters LoopParameters::from(const ParameterFile& file)
     p.v_lo = positive(file, "v_lo_v");
     p.v_mid = positive(file, "v_mid_v");
     p.v_hi = positive(file, "v_hi_v");
+    p.preset_tau = positive(file, "preset_tau_s");
     p.vint_min = positive(file, "vint_min_v");
     p.vint_max = positive(file, "vint_max_v");
     p.temperature = positive(file, "temperature_k");

@@ -57,6 +57,7 @@ struct LoopParameters {
     double v_lo = 0.3;
     double v_mid = 0.6;
     double v_hi = 0.9;
+    double preset_tau = 45e-9;
     double vint_min = 0.25;
     double vint_max = 0.95;
     double temperature = 300.15;

@@ -94,6 +94,7 @@ std::string replaced(const std::string& from, const std::string& to)
 test::Register nominal("model parameters: nominal file", [](test::Checker& check) {
     const LoopParameters p = LoopParameters::read(nominal_path());
     check.near(p.rp, 11.42e3, 1e-6, "rp");
+    check.near(p.preset_tau, 38e-9, 1e-18, "preset time constant");
     check.near(p.c4i_total(), 3.0e-12, 1e-18, "C4i'");
     check.near(p.c4p_total(), 0.7e-12, 1e-18, "C4p'");
     check.near(p.tuning[8].at(0.6), 1840e6, 1.0, "band 8 at v_mid");
@@ -156,6 +157,12 @@ test::Register garbled("model parameters: garbled files fail", [](test::Checker&
         {"pfd_skew_s = 0", "", "pfd_skew_s is missing"},
         {"pfd_skew_s = 0", "pfd_skew_s = 12ps", "not a number"},
         {"pfd_skew_s = 0", "pfd_skew_s = -0.5e-9", "smaller than the detector's reset"},
+        {"preset_tau_s = 38e-9", "", "preset_tau_s is missing"},
+        {"preset_tau_s = 38e-9", "preset_tau_s = 38ns", "not a number"},
+        {"preset_tau_s = 38e-9", "preset_tau_s = inf", "not a number"},
+        {"preset_tau_s = 38e-9", "preset_tau_s = nan", "not a number"},
+        {"preset_tau_s = 38e-9", "preset_tau_s = 0", "must be positive"},
+        {"preset_tau_s = 38e-9", "preset_tau_s = -38e-9", "must be positive"},
     };
     for (const auto& entry : cases) {
         const std::string text = replaced(entry.from, entry.to);

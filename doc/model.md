@@ -31,7 +31,7 @@ The detector is the tri-state PFD: a reference edge raises up, a divider edge ra
 
 ## Events
 
-The model steps from event to event: rising and falling reference edges (the logic samples the divider's Gray count on the falling one), divider edges, their falling edges, the detector's reset, and the VCO start after en rises. Between events the pump currents are constant, so the filter advances exactly through the matrix exponential of [[A, B], [0, 0]]. The exponentials are kept in a small table by their exact step, because most spans between events recur to the bit, which saves more than half of them and changes no result. The VCO phase is the integral of f over the state, which the model takes by Simpson's rule on sub-steps of at most 0.25 ns, and a divider edge is placed where the phase reaches the next count, solved on the quadratic that the sub-step's three frequencies define. The divider output follows that crossing by the divider's delay and clocks the logic, whose new p sets the next count. While hold is high the op-amp output sits at the preset tap, vint follows it through R4i and the lags follow vint, all in closed form, so a calibration costs about 0.08 s.
+The model steps from event to event: rising and falling reference edges (the logic samples the divider's Gray count on the falling one), divider edges, their falling edges, the detector's reset, and the VCO start after en rises. Between events the pump currents are constant, so the filter advances exactly through the matrix exponential of [[A, B], [0, 0]]. The exponentials are kept in a small table by their exact step, because most spans between events recur to the bit, which saves more than half of them and changes no result. The VCO phase is the integral of f over the state, which the model takes by Simpson's rule on sub-steps of at most 0.25 ns, and a divider edge is placed where the phase reaches the next count, solved on the quadratic that the sub-step's three frequencies define. The divider output follows that crossing by the divider's delay and clocks the logic, whose new p sets the next count. While hold is high the op-amp output approaches the selected tap exponentially with the preset's time constant (preset_tau_s), starting from the value it had when hold rose or the tap changed, and a tap beyond vint_min or vint_max is approached only up to that limit. vint follows the output through R4i and the Ki lag follows vint, so the held state is three cascaded poles in closed form. Where two of the time constants lie within 1 ppm of each other, one is moved 10 ppm away to keep the closed form finite. A calibration at 1842.0 MHz on the nominal set takes about 0.015 s of CPU.
 
 The twin run replaces p by the exact ratio that the logic has loaded into its divider domain (INT + FRAC/2^24 in fractional mode), so its frequency settles without the modulator's dither. The logic still runs in the twin, and calibration is identical in both.
 
@@ -52,7 +52,7 @@ The pump_mismatch and vco_fm tables, the VCO's white and flicker phase noise at 
 
 The tuning and kp tables may hold some of the 16 bands only. The loop bench writes such a file for the comparison, with the one band of its oscillator fit. Every band that appears must be complete in both tables, with at least two points and its frequency rising, and any use of a band that the file lacks stops the model with an error that names the band. `figures` and `logic` sweep the bands, so they refuse a file that lacks any band and list the missing ones. `compare` only checks that the band given by --band is there.
 
-tests/cases/model_nominal.params is the nominal set that the logic bench and the unit tests use. It is typed from the architecture's loop values with a synthetic tuning table, and its header says so. The model bench writes its own file at each corner.
+tests/cases/model_nominal.params is the nominal set that the logic bench and the unit tests use. It is typed from the architecture's loop values with a synthetic tuning table, and its header says so. Its preset_tau_s of 38 ns is the preset deck's figure at tt (below). The model bench writes its own file at each corner.
 
 ## Figures
 
@@ -171,6 +171,7 @@ benches/model.sh (signoff bench model, every block in cell) takes every paramete
 | detector input skew | benches/pfd_skew.sp, lifsynth_control with ref and div driven as in the loop (doc/pfd_pump.md) |
 | op-amp gain, unity-gain frequency and input noise, vcm buffer resistance | benches/lfac.sp, at the channel's band and vint (below) |
 | vcm noise, bias start-up | benches/bias.sp |
+| taps v_lo, v_mid and v_hi, preset time constant | benches/preset.sp through the analog top: the taps settled before the first change of vpre_sel, and the time constant with which the op-amp output approaches v_hi after the step from v_lo, from its last crossings of 90% and 99% of the step |
 | Rp, Cp, R4p, C4p, Rv, C_vcmp, C_vcm, Ci, R4i, C4i, Rref, Cref | benches/model/passives.sp, each device of the loop filter's netlist with its own w and l at the corner |
 | lead-lag ratio and time constant of both halves | benches/model/varlag.sp, small-signal from control to varactor gate |
 | pump output capacitance, and each pump's output noise current from 1 kHz to 10 GHz | benches/model/pumpnoise.sp, both pumps conducting |
@@ -181,9 +182,35 @@ benches/model.sh (signoff bench model, every block in cell) takes every paramete
 
 No source of the jitter estimate is typed in. The pump mismatch comes from samples that the bench draws itself: signoff applies the mismatch libraries only to rows with samples, so the bench writes each sample's deck with the corner's MOS, resistor, capacitor and HBT libraries switched to their mismatch sections and `.option seed` set to the sample's number, as signoff does for its own samples. The model takes 3σ about the samples' mean, in the direction that adds to the pump's systematic mismatch from benches/pumpdc.sp, and uses the mismatch at out = vdd/2, where the pump sits in lock (vcm ± 0.11 V), rather than pumpmm's worst case over vdd/2 ± 0.25 V.
 
+### Preset
+
+The model takes the taps and the op-amp output's time constant from the preset deck at its corner. Run as the model bench builds it, outside signoff (schematic with the extracted pump, development runs), the deck gives:
+
+| Corner | tap_lo_v | tap_mid_v | tap_hi_v | tau_ns |
+|---|---|---|---|---|
+| tt | 0.300025 | 0.600051 | 0.900047 | 37.7 |
+| slow | 0.284971 | 0.569943 | 0.854859 | 46.7 |
+| fast | 0.315102 | 0.630204 | 0.945295 | 30.4 |
+
+The figures below come from `LIFSYNTH_CORNER=tt bash benches/model.sh` outside signoff (schematic, in two goes, the second reusing the finished decks of the first). The first column is the model before the preset took a time constant, on the same parameter file with the taps at vdd/4, vdd/2 and 3·vdd/4 and without preset_tau_s. The second is the present model with the deck's taps and preset_tau_s set to 1 ns, which on the nominal set gives the old model's figures to the last printed digit.
+
+| Figure | ideal preset, vdd fractions | deck's taps, 1 ns | deck's taps, 37.7 ns |
+|---|---|---|---|
+| bw_low_mhz | 0.9712 (cold start, 1876.6 MHz) | 0.9810 (cold start, 1811.0 MHz) | 0.9582 (cold start, 1870.0 MHz) |
+| bw_high_mhz | 1.0603 | 1.0602 | 1.0602 |
+| pm_deg | 58.53 | 58.53 | 58.55 |
+| cold_start_us | 44.202 | 44.202 | 44.202 |
+| hop_us | 27.750 | 27.779 | 27.875 |
+| jitter_ps (channel) | 1.2263 (1805.0 MHz) | 1.2084 (1806.8 MHz) | 1.2084 (1806.8 MHz) |
+| frac_spur_dbc | −52.81 | −52.81 | −52.81 |
+| channel_cal_fail, channel_lock_fail | 0, 0 | 0, 0 | 0, 0 |
+| Kv span and trim at 1805.2 MHz | 25, 31 | 24, 33 | 24, 33 |
+
+Each difference goes back to a Kv count. A count is the number of divider edges in its window, so it moves by one when the VCO's phase at the start of the window moves by a fraction of a divider cycle, and the 25 to 51 µV between the deck's taps and the vdd fractions, or the slower approach to a tap, is enough to do that at some channels. One count of span moves the trim by two codes and that channel's bandwidth by about 4%. The jitter channel moved with the highest bandwidth, which 1805.0 and 1806.8 MHz share to within 0.1 kHz.
+
 ### Run time
 
-The vco deck is the longest, and the bench runs it in three parts, as copies of the deck that run only some of its points: bands 0 to 7 and bands 8 to 15 side by side, with the other decks one at a time beside them, and then the four gain points and the swing point, in the band nearest 1842 MHz at v_mid that the two halves of the table give (the same choice the whole deck makes). Each part starts its first point cold, as the whole deck does its point 0. The loop filter's deck takes the channel's band and vint from the two halves and runs beside the gain points, and the divider delay deck takes the tank's swing from the gain points and runs after them. The edge slopes and the ten pump-mismatch samples run with the other decks beside the two halves. The VCO noise deck's copy starts in the background as soon as the channel is known, the gain points and the loop filter's deck run beside it, and then the divider delay beside the edge noise deck. The bench therefore never has more than three ngspice processes at once. Its blocks part, which the loop bench runs beside its own decks, runs them one at a time. The loop filter's deck (lfac) searches for the band and vint of 1842 MHz with seven tank transients and ends with two preset runs, while the model reads only its op-amp and vcm buffer figures. The model's copies are therefore given the channel and leave out the presets: the model bench gives the band that the vco deck reads Ki in and the vint of 1842 MHz in it, interpolated between the two table points around it, and the loop bench gives its own band and the fit's starting vint. On its own (`signoff sim benches/lifsynth_benches.toml lfac`) the deck still searches and runs the presets. The table gives each deck's CPU from its own ngspice process in `LIFSYNTH_CORNER=tt bash benches/model.sh` outside signoff (schematic, a machine shared with other runs), at 50c66d7 with the detector deck at 2 ps and at e060206 with it at 8 ps.
+The vco deck is the longest, and the bench runs it in three parts, as copies of the deck that run only some of its points: bands 0 to 7 and bands 8 to 15 side by side, with the other decks one at a time beside them, and then the four gain points and the swing point, in the band nearest 1842 MHz at v_mid that the two halves of the table give (the same choice the whole deck makes). Each part starts its first point cold, as the whole deck does its point 0. The loop filter's deck takes the channel's band and vint from the two halves and runs beside the gain points, and the divider delay deck takes the tank's swing from the gain points and runs after them. The preset deck, the edge slopes and the ten pump-mismatch samples run with the other decks beside the two halves. The VCO noise deck's copy starts in the background as soon as the channel is known, the gain points and the loop filter's deck run beside it, and then the divider delay beside the edge noise deck. The bench therefore never has more than three ngspice processes at once. Its blocks part, which the loop bench runs beside its own decks, runs them one at a time. The loop filter's deck (lfac) searches for the band and vint of 1842 MHz with seven tank transients and ends with two preset runs, while the model reads only its op-amp and vcm buffer figures. The model's copies are therefore given the channel and leave out the presets: the model bench gives the band that the vco deck reads Ki in and the vint of 1842 MHz in it, interpolated between the two table points around it, and the loop bench gives its own band and the fit's starting vint. On its own (`signoff sim benches/lifsynth_benches.toml lfac`) the deck still searches and runs the presets. The table gives each deck's CPU from its own ngspice process in `LIFSYNTH_CORNER=tt bash benches/model.sh` outside signoff (schematic, a machine shared with other runs), at 50c66d7 with the detector deck at 2 ps and at e060206 with it at 8 ps.
 
 | Deck | CPU at tt (s), 2 ps detector | CPU at tt (s), 8 ps detector |
 |---|---|---|
@@ -270,11 +297,11 @@ benches/logic.sh (signoff bench logic, no corners) runs `lifsynth_model logic` o
 
 ## Results
 
-Every figure below comes from the model. The corner columns are `lifsynth_model figures` on the parameter files that the model bench wrote outside signoff (`benches/model.sh` with LIFSYNTH_CORNER set, build/model/bench2/CORNER), from the block decks on the schematic at that corner with the circuits as committed (Kp section of 36 µm). At slow and fast the files were written before the bench took vcm from the bias deck, so their vcm_v line was replaced by the bias deck's vcm of the same run (577.1 and 635.2 mV) before the figures were run. The nominal column is the same command on tests/cases/model_nominal.params, the architecture's loop values with a synthetic tuning table. The cold-start sweep waits for lock at each channel, so the next channel's calibration starts from the state that lock leaves.
+Every figure below comes from the model. The corner columns are `lifsynth_model figures` on the parameter files that the model bench wrote outside signoff (`benches/model.sh` with LIFSYNTH_CORNER set, build/model/bench2/CORNER), from the block decks on the schematic at that corner with the circuits as committed (Kp section of 36 µm). At slow and fast the files were written before the bench took vcm from the bias deck, so their vcm_v line was replaced by the bias deck's vcm of the same run (577.1 and 635.2 mV) before the figures were run. The nominal column is the same command on tests/cases/model_nominal.params, the architecture's loop values with a synthetic tuning table, run again with the preset's time constant of 38 ns. Against the ideal preset only the lowest bandwidth of the cold sweep moved (0.992 MHz at 1865.0 MHz before), because there the count at v_hi fell by one and the trim rose two codes, and with it the ranges at two trim codes either side. The cold-start sweep waits for lock at each channel, so the next channel's calibration starts from the state that lock leaves.
 
 | Figure | Limit | tt | slow | fast | nominal set |
 |---|---|---|---|---|---|
-| bw_low_mhz | at least 0.8 | 0.972 (after hops, 1880.0 MHz) | 0.881 (after hops, 1880.0 MHz) | 1.047 (cold start, 1868.4 MHz) | 0.992 (1865.0 MHz) |
+| bw_low_mhz | at least 0.8 | 0.972 (after hops, 1880.0 MHz) | 0.881 (after hops, 1880.0 MHz) | 1.047 (cold start, 1868.4 MHz) | 1.002 (after hops, 1875.0 MHz) |
 | bw_high_mhz | at most 1.2 | 1.062 (cold start, 1805.2 MHz) | 0.964 (cold start, 1812.4 MHz) | 1.146 (cold start, 1871.0 MHz) | 1.129 (1825.8 MHz) |
 | pm_deg | at least 50 | 58.8 (1815.0 MHz) | 57.3 (1809.6 MHz) | 60.0 (1873.8 MHz) | 54.7 (1828.8 MHz) |
 | cold_start_us | at most 50 | 44.2 | 44.2 | 44.2 | 44.2 |
@@ -308,9 +335,9 @@ The design review's checks come from the same runs.
 | channel_cal_fail, channel_lock_fail (DR-8) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | channel_lock_latest_cycles | 1217 | 1217 | 1217 | 1217 |
 | pm_trim_minus2_deg (DR-3) | 59.4 (1815.0 MHz) | 57.9 (1809.6 MHz) | 60.5 (1873.8 MHz) | 55.5 (1828.8 MHz) |
-| bandwidth, trim two codes under | 0.935 to 1.022 | 0.848 to 0.929 | 1.007 to 1.103 | 0.955 to 1.087 |
+| bandwidth, trim two codes under | 0.935 to 1.022 | 0.848 to 0.929 | 1.007 to 1.103 | 0.964 to 1.087 |
 | pm_trim_plus2_deg (DR-3) | 58.1 (1815.0 MHz) | 56.7 (1809.6 MHz) | 59.4 (1873.8 MHz) | 53.9 (1828.6 MHz) |
-| bandwidth, trim two codes over | 1.010 to 1.103 | 0.915 to 1.000 | 1.088 to 1.191 | 1.032 to 1.173 |
+| bandwidth, trim two codes over | 1.010 to 1.103 | 0.915 to 1.000 | 1.088 to 1.191 | 1.041 to 1.173 |
 | Kv span at 1805.2 MHz, −2, none, +2 (DR-10) | 23, 25, 27 | 23, 25, 27 | 21, 23, 25 | 19, 21, 23 |
 | band and trims | 6: 35, 31, 27 | 9: 35, 31, 27 | 2: 39, 35, 31 | 5: 44, 39, 35 |
 | kv_*_bw_mhz | 1.062, 0.984, 0.910 | 0.988, 0.918, 0.851 | 1.200, 1.111, 1.029 | 1.217, 1.108, 1.026 |
@@ -326,6 +353,6 @@ The pumps switch instantly and carry no switch charge, charge sharing or equaliz
 
 ## Tests
 
-`make model-test` runs tests/unit/model_*_test.cpp: parameter files (the nominal set, garbled and missing files, a file with one band or two, and bands left incomplete), margins (a loop whose fc and PM follow by hand, the architecture's values at 1.005 MHz and 59.5°, the state equation against the closed form, the integral pump's sign, extremes in both orders, a Ki bump at one channel that the sweep reports there), the loop (channel ratios, settling within 1 kHz on a known decay, the divider period with the loop held, the rail flag at presets on both sides of its set points at both ends of vint, a cold start that locks at 44.2 µs, tone and spectrum of a sampled phase), the comparison (an identical run scores 0, a shifted sequence is realigned, Kp × 1.5 scores above 20%, trace files that are missing or garbled fail, a one-band file scores 0 against the full one, and figures, logic and a missing --band refuse a one-band file) and the design review's sweeps (locked 1214 to 1220 cycles after closure at three channels, cal_fail at 1976 MHz and a failed lock with pumps a thousand times too weak both counted, the counts in both orders, the trim two codes either side giving 1.08 in fc for 1.09 in Icp and failing beyond codes 0 and 63, the Kv offset moving exactly the v_hi count and the trim by the logic's own formula, and an offset beyond ±8 or an unreachable channel failing), and the noise (a spectrum read in log-log and held at its ends, the figures' group refused in part and each of its names and tables left out alone, garbled noise rows, spans and signs, 3σ of known samples in two orders and from each column, a pump's white density times the duty and its flicker times the duty squared, the VCO's white, flicker and FM parts at known slopes, the integral pump's noise in band at 2πN·i/Icp_int with the proportional pump's shaped away, the edges in band at (2πf)²·2(σref² + σdiv²)/fref, the VCO suppressed in band and free far outside it, groups added in rms, and a power law's integral).
+`make model-test` runs tests/unit/model_*_test.cpp: parameter files (the nominal set, garbled and missing files, a preset_tau_s that is missing, garbled, infinite, zero or negative, a file with one band or two, and bands left incomplete), the preset (the op-amp output at e^−1 of a step up and of a step down after preset_tau_s, vint on the closed form of the two cascaded poles at 20 and 90 ns, equal time constants giving the double and triple pole, hold starting from the output it finds, and the output clamp), margins (a loop whose fc and PM follow by hand, the architecture's values at 1.005 MHz and 59.5°, the state equation against the closed form, the integral pump's sign, extremes in both orders, a Ki bump at one channel that the sweep reports there), the loop (channel ratios, settling within 1 kHz on a known decay, the divider period with the loop held, the rail flag at presets on both sides of its set points at both ends of vint, a cold start that locks at 44.2 µs, tone and spectrum of a sampled phase), the comparison (an identical run scores 0, a shifted sequence is realigned, Kp × 1.5 scores above 20%, trace files that are missing or garbled fail, a one-band file scores 0 against the full one, and figures, logic and a missing --band refuse a one-band file) and the design review's sweeps (locked 1214 to 1220 cycles after closure at three channels, cal_fail at 1976 MHz and a failed lock with pumps a thousand times too weak both counted, the counts in both orders, the trim two codes either side giving 1.08 in fc for 1.09 in Icp and failing beyond codes 0 and 63, the Kv offset moving exactly the v_hi count and the trim by the logic's own formula, and an offset beyond ±8 or an unreachable channel failing), and the noise (a spectrum read in log-log and held at its ends, the figures' group refused in part and each of its names and tables left out alone, garbled noise rows, spans and signs, 3σ of known samples in two orders and from each column, a pump's white density times the duty and its flicker times the duty squared, the VCO's white, flicker and FM parts at known slopes, the integral pump's noise in band at 2πN·i/Icp_int with the proportional pump's shaped away, the edges in band at (2πf)²·2(σref² + σdiv²)/fref, the VCO suppressed in band and free far outside it, groups added in rms, and a power law's integral).
 
 `make measure-test` holds the VCO noise arithmetic's tests (tests/unit/vco_noise_test.cpp), among them the FM sweep squared into the model's table at known slopes, and a sweep that is missing, garbled, outside the offset or off the 1 MHz run by a factor of 2 or 4 in density failing.
