@@ -61,7 +61,7 @@ a broken one.
        Ci 29 pF).
      - The lfac bench prints the filter's transimpedances with the VCO's varactors
        attached at three corners against Zp (with Rv and the buffer in series) and
-       Zi: fc 1.007, 0.993 and 1.019 MHz, PM 60.4°, 58.2° and 61.8° (tt, slow,
+       Zi: fc 1.008, 0.995 and 1.021 MHz, PM 60.9°, 58.7° and 62.3° (tt, slow,
        fast, schematic). The model bench prints the phase margin over all channels
        (58.8°, 57.3° and 60.0° at tt, slow and fast) and again with the trim
        forced two codes under and over the logic's choice (59.4° and 58.1° at tt,
@@ -304,7 +304,7 @@ a broken one.
        500 Ω to 10 MHz, and Zp carries Rv and the buffer's impedance in series
        with Rp (Rp 11.4 kΩ).
      - bias bench: buffer output impedance at 10 MHz 182, 322 and 91 Ω (tt, slow,
-       fast). lfac with the formula of Zp: fc 1.007, 0.993 and 1.019 MHz. The
+       fast). lfac with the formula of Zp: fc 1.008, 0.995 and 1.021 MHz. The
        model's filter holds Rv, vcmp and the buffer.
    * - DR-24
      - Even without a tank the settling run would cost 80 to 190 minutes a corner
@@ -424,7 +424,7 @@ a broken one.
      - A synchronised rail flag (vint within 50 mV of either end of its range)
        holds locked low and sets lost. A start with an INT that the divider
        cannot follow, or mode 3, powers down and sets cfg_err.
-     - Logic bench cases "1 to 2 MHz short at both rails" (1.39 MHz short,
+     - Logic bench cases "1 to 2 MHz short at both rails" (1.42 MHz short,
        locked never asserts in 7678 cycles, lost set; with the flag held low in
        a copy the case fails), INT 10, INT 28 and mode 3 refused; RTL
        testbenches lock_detect_tb and ctrl_tb; the reset test with vint_rail
@@ -488,3 +488,9 @@ a broken one.
        2839 s (spec 2115 s, faults 669 s), against 3729 s for 8a10f3e and
        6476 s before. The loop bench took 33 to 35 minutes a corner in it,
        over the 30 asked (pending: loop_run_time).
+   * - Preset
+     - Nothing drove the loop filter's vpre pin, so every preset came from an
+       undriven node.
+     - serious
+     - A selector on vpre_sel takes the bias cell's own preset taps onto vpre.
+     - preset bench, rows preset_error and preset_span.

@@ -28,7 +28,7 @@ The submodules each have their own file in rtl/, and rtl/lifsynth_ctrl.f lists t
 | en | out | ref | analog enable |
 | close | out | ref | PFD enable, loop closed |
 | hold | out | ref | loop filter preset |
-| vpre_sel[1:0] | out | ref | preset tap: 0 v_mid, 1 v_lo, 2 v_hi |
+| vpre_sel[1:0] | out | ref | preset tap, to the analog top's vpre_sel1 and vpre_sel0: 0 v_mid, 1 v_lo, 2 v_hi (the top also takes 3 as v_mid) |
 | band[3:0] | out | ref | VCO band |
 | trimp[5:0], trimi[5:0] | out | ref | trim codes of the proportional and integral pumps (the same code) |
 | p[4:0] | out | div | divider ratio, from a register clocked by div_clk |
@@ -161,4 +161,4 @@ Yosys (generic cells, `make ctrl-synth`) gives 5403 cells for the whole block, f
 
 The reset test (tests/rtl/reset_test.sh) holds rst_n low for 2 µs with every input driven and both clocks running, releases it, programs a fractional cold start, asserts reset again in mid-sequence, then writes two refused starts (INT 28 in fractional mode and mode 3) and runs an integer start, a hop and power-down. vint_rail pulses high for 0.29 µs every 2 µs, unrelated to either clock. It samples every output bit just after each edge of both clocks and prints the number of bits that were ever x or z. `signoff sim signoff/lifsynth.toml reset` gave unknowns = 0, and so does `bash tests/rtl/reset_test.sh build/rtl` with the rail flag and cfg_err in. A copy of the logic with the reset of the trial band removed gave 8 (the band outputs and their STATUS bits), which shows that the test sees a missing reset.
 
-The logic bench, which closes the logic's loops around the C++ model (rows logic_bench and logic_cases), is described in doc/model.md. Four of its 14 cases cover the rail flag and refused starts. In "1 to 2 MHz short at both rails" the band whose v_mid frequency lies 35 MHz under 1842 MHz is forced (band 5 in the nominal set). A first run with the channel 30 MHz above its top finds the highest vprop that the pump reaches, and the channel is placed 1.25 MHz above the frequency at that vprop with vint at its rail. The VCO then runs 1.39 MHz short on average, with a slip about every 1320 cycles, and over the 7678 cycles after the settle wait locked never asserts, vint stays at its rail and lost is set. In a copy of the model whose logic always sees the flag low, the same case failed with locked asserted 6 times, which shows that the flag and not the slip count is what holds it low. The three refused starts (INT 10 and INT 28 in fractional mode, mode 3) are written to a loop locked at 1842.0 MHz, and each must set cfg_err, power down, keep the loop open and locked low for 20 µs, and keep p and the divider domain's INT within 8 to 31. Its cases do not yet include a sweep of every channel at every corner (DR-8) or Kv counts forced two counts off (DR-10). The logic has not been through the OpenROAD flow yet.
+The logic bench, which closes the logic's loops around the C++ model (rows logic_bench and logic_cases), is described in doc/model.md. Four of its 14 cases cover the rail flag and refused starts. In "1 to 2 MHz short at both rails" the band whose v_mid frequency lies 35 MHz under 1842 MHz is forced (band 5 in the nominal set). A first run with the channel 30 MHz above its top finds the highest vprop that the pump reaches, and the channel is placed 1.25 MHz above the frequency at that vprop with vint at its rail. The VCO then runs 1.42 MHz short on average, with a slip about every 1294 cycles, and over the 7678 cycles after the settle wait locked never asserts, vint stays at its rail and lost is set. In a copy of the model whose logic always sees the flag low, the same case failed with locked asserted 6 times, which shows that the flag and not the slip count is what holds it low. The three refused starts (INT 10 and INT 28 in fractional mode, mode 3) are written to a loop locked at 1842.0 MHz, and each must set cfg_err, power down, keep the loop open and locked low for 20 µs, and keep p and the divider domain's INT within 8 to 31. Its cases do not yet include a sweep of every channel at every corner (DR-8) or Kv counts forced two counts off (DR-10). The logic has not been through the OpenROAD flow yet.

@@ -41,7 +41,7 @@ The architecture gives the block powers as budgets at tt (the architecture, Veri
 
 ## Results
 
-The crossings columns come from the crossings run of 21 December 2026. The tt, slow and fast columns come from the block notes (doc/vco.md, doc/mmd.md, doc/pfd_pump.md, doc/loopfilter.md, doc/lobuf.md), except for vco_start and the short mmd run, which the same script ran at tt, slow and fast (`LIFSYNTH_BENCHES="mmd vco_start" bash benches/crossings.sh tt slow fast`). A figure in bold misses its row or budget. Every VCO column is with the Kp section of 36 µm (doc/vco.md).
+The crossings columns come from the crossings run of 21 December 2026, made before the top had its preset selector and the bias cell its preset string, so its bias power and powerdown current lack the string's 0.3 mA and its header's leakage, and its lfac preset ran from a voltage source at 0.25 V and vdd − 0.25 V. The tt, slow and fast columns come from the block notes (doc/vco.md, doc/mmd.md, doc/pfd_pump.md, doc/loopfilter.md, doc/lobuf.md), except for vco_start and the short mmd run, which the same script ran at tt, slow and fast (`LIFSYNTH_BENCHES="mmd vco_start" bash benches/crossings.sh tt slow fast`). A figure in bold misses its row or budget. Every VCO column is with the Kp section of 36 µm (doc/vco.md).
 
 ### VCO
 

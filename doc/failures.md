@@ -192,6 +192,14 @@ A bench computed a figure with `let` and printed it after a later analysis. Each
 
 `if $x eq high` in an ngspice control block compares vectors, not strings, so a branch on a text setting was not taken as written. The bench now branches on a number.
 
+### No circuit drove the preset
+
+The loop filter's vpre pin was a bare port of lifsynth_control and lifsynth_analog, the top had no vpre_sel input, and the bias cell's v_lo and v_hi reached no device. On a chip every band trial, both Kv windows and every hop would have preset vint from an undriven node. The block and loop benches drove vpre from an ideal source through rppd, and the model put the op-amp's output exactly at the tap, so no run showed it. The preset deck, written first on the analog top as it stood, could not be built (too many parameters for lifsynth_analog). The preset selector (doc/analog_top.md) now takes the bias cell's taps onto vpre under vpre_sel, and every bench presets through it.
+
+### Preset too slow through the feedback switch
+
+The first selector, fed from a string of 1.5 kΩ segments, left vint 15.1 mV from v_mid and the v_hi to v_lo span 1.0% short at slow, 52 cycles after each change (preset deck outside signoff, schematic with the extracted pump). Ci's charge returns through the loop filter's feedback switch, which at 1/2 µm had about 6 kΩ at slow, and the preset switch at 4/8 µm added about 1.4 kΩ. Widening the feedback switch alone changed nothing, because the string and the preset switch then set the time constant. With the feedback switch at 8/16 µm, the preset switch at 16/32 µm and 1 kΩ segments the errors fell to 2.1 mV and −0.25%, and the rest of the span error was the 5 Ω of the string's header, removed by shortening its top segment by as much (−0.12%).
+
 ## LO buffer
 
 ### Supply current in power-down
@@ -374,7 +382,7 @@ The model's comparison with the 1.0 µs whole transistor run at tt stopped, beca
 
 ### Rail case held by vprop alone
 
-The first version of the logic bench's case for DR-31 placed the channel 1.5 MHz above the mean frequency of the forced band, measured in a run with the channel 30 MHz away. The loop then held the channel with no slip (0.01 MHz short), with vint at its rail and vprop at 1.03 V. With vint pinned, the proportional path alone is a type-1 loop, and it holds the channel with a static phase offset. In the far run the fast slips had kept vprop off its top for part of every cycle, so its mean frequency was too low a reference. The case now places the channel 1.25 MHz above the frequency at the highest vprop that the pump reaches in that run, and the VCO falls 1.39 MHz short.
+The first version of the logic bench's case for DR-31 placed the channel 1.5 MHz above the mean frequency of the forced band, measured in a run with the channel 30 MHz away. The loop then held the channel with no slip (0.01 MHz short), with vint at its rail and vprop at 1.03 V. With vint pinned, the proportional path alone is a type-1 loop, and it holds the channel with a static phase offset. In the far run the fast slips had kept vprop off its top for part of every cycle, so its mean frequency was too low a reference. The case now places the channel 1.25 MHz above the frequency at the highest vprop that the pump reaches in that run, and the VCO falls 1.42 MHz short.
 
 ### lost set again in the cycle after a start
 

@@ -49,7 +49,7 @@ The fit transient then holds (vint0, vprop0) for 50 ns and steps the controls on
 | 5 | 0 | -0.1 V |
 | 6 | 0 | +0.05 V |
 
-vprop0 is vdd/2, and vint0 is v_mid plus the band's distance from the target at v_mid over the plan's Ki of 65 MHz/V, so that the fit is centred near the channel's vint.
+vprop0 and vint0 are vdd/2. vint0 is the v_mid tap, which the sequencer presets before it closes the loop, so that the settling run and the ten cycles start at the fit's centre. The channel's vint lies within about half a band step of it, 14 to 60 mV over the corners, which the ±50 mV plateaus and the second-order terms cover (in a run of the bench at slow outside signoff, with the extracted pump, the fit put the channel 50 mV above v_mid).
 
 ### Fit
 
@@ -124,7 +124,7 @@ The bias outputs that fed the VCO, the divider and the LO buffer (ivco, idiv, il
 
 `benches/settle.sp` is the settling run. It holds lifsynth_control on transistors (bias, reference buffer, PFD, both pumps, loop filter), the behavioural VCO and divider, the reference through rppd and two sg13g2_buf_4 into the reference buffer, and close and hold from PWL sources through rppd and an sg13g2_buf_1 each (DR-20). Both pumps run at trim code 32, since the trim logic does not exist yet, and en is high from the start. The PFD's flip-flops start from their reset state through `.ic` of their internal nodes, and the behavioural divider from its reset, so no latch depends on a free operating point (DR-19).
 
-The start is the one the sequencer will leave after calibration. The band is the one of the band search, and vint is preset through the loop filter's preset switches to the value at which the fit gives the target with vprop at vprop0. The operating point is solved with hold high, so vint starts at the preset. A first run of 60 ns with the loop open gives the time and the index of a div edge near 50 ns and the time of the reference edge before it. Everything before closure is the same in both runs except the divider's delay, so the closed run knows where that div edge will be.
+The start is the one the sequencer leaves after calibration. The band is the one of the band search, and vint is preset to the v_mid tap through the top's own preset path (vpre_sel held at 0 by a kit tie cell, the bias cell's preset string, the selector and the loop filter's preset switch). The operating point is solved with hold high, so vint starts at the tap, and the open run prints it as vint_preset_v. The loop therefore starts off frequency by the band's distance from the channel at v_mid, up to about half a band step, and the settling run includes pulling vint to the channel. A first run of 60 ns with the loop open gives the time and the index of a div edge near 50 ns and the time of the reference edge before it. Everything before closure is the same in both runs except the divider's delay, so the closed run knows where that div edge will be.
 
 The phase error that the loop removes is the mean ref-to-div error, and the modulator's accumulated quantization phase moves each div edge by up to about a nanosecond from it. The bench therefore runs the behavioural divider alone from the same reset (`benches/behav/sequence.sp`, a few seconds), takes the ratio of every period of the run from it, and finds the mean quantization phase from that div edge on, T_vco times the mean of S in the notation of doc/measure.md. It was -469 ps for this channel and reset at every corner. The reference source is placed so that its edge at the PFD comes 250 ps before the mean div phase, which puts the first edge's raw error at 250 ps less that mean (about 720 ps), and close rises and hold falls 1 ns before the first of the two edges. The closed run stops 2 µs after lock. From 2.5 µs after closure the deck pauses every 0.5 µs, writes the record so far and runs the lock measurement on it (`judge.sh` in the work folder, which leaves its verdict in an ngspice script that the deck sources), and it ends at the first check at which the loop has locked and held for 2 µs. Without a lock it runs to 7 µs after closure, which shows a lock as late as the 5 µs of the lock rows.
 
@@ -136,7 +136,7 @@ Without a tank the step follows the edges. The run has no 10 ps cap (DR-24), onl
 
 ### Results
 
-The table below comes from earlier runs of `benches/loop.sh` at each corner outside signoff (schematic), before the reference buffer, the settled band trials and the fit's control-pin loads. The whole CI run of 8a10f3e gave lock_us 0.415, 1.309 and 0.424 µs at tt, slow and fast with the bench as it stands now (README, doc/run_time.md), and its fits and trials are in that run's folders.
+The table below comes from earlier runs of `benches/loop.sh` at each corner outside signoff (schematic), before the reference buffer, the settled band trials and the fit's control-pin loads, and before the top had its preset selector, when the bench preset vint to the channel's vint from a voltage source. The whole CI run of 8a10f3e gave lock_us 0.415, 1.309 and 0.424 µs at tt, slow and fast with the bench as it stands now (README, doc/run_time.md), and its fits and trials are in that run's folders.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -163,6 +163,22 @@ The table below comes from earlier runs of `benches/loop.sh` at each corner outs
 The band search of this table read each band after 250 ns and 120 ns of an unsettled start. The settled trials of the present bench read 8: 1829.9, 12: 1874.6, 10: 1851.7 and 9: 1840.6 MHz at tt, and 8: 1790.5, 12: 1838.3, 14: 1863.2 and 13: 1850.4 MHz at slow, about 1 MHz higher, and choose the same bands. With them the fit centres on vint0 0.6223 V at tt (f0 1841.46 MHz) and 0.6269 V at slow (f0 1842.23 MHz), and the settling run gave lock_us 0.434 at tt and 1.280 at slow.
 
 Every corner locks well inside the 5 µs of the lock rows. The fit's kp now agrees with the vco bench's settled Kp within 5% (31.2, 31.8 and 30.3 MHz/V, doc/vco.md), since the fit steps vprop by ±0.1 V. The fit starts from settled values of the slow nodes, so its first plateau is flat and the lead-lags are short (the gate RC of the varactors).
+
+With the start at the v_mid tap, runs of the bench outside signoff (`LIFSYNTH_CORNER=tt|slow bash benches/loop.sh`, schematic with the drawn pump's extracted netlist) gave:
+
+| Figure | tt | slow |
+|---|---|---|
+| band, channel's vint by the fit (V), vint preset (V) | 9, 0.6250, 0.6000 | 12, 0.6203, 0.5699 |
+| lock_us | 1.049 | 2.415 |
+| settled vint, vprop (V) | 0.6144, 0.6218 | 0.6044, 0.6096 |
+| settling run, CPU (min) and simulated time after closure (µs) | 6.1, 4.0 | 7.1, 4.5 |
+| ten cycles: count, sign and tracking errors | 0, 0, 0 | 0, 0, 0 |
+| offset_change_ps, predicted_change_ps | −67.0, −69.0 | −55.3, −57.6 |
+| channel after the reference trim (MHz) | 1840.567 | 1838.572 |
+| power_mw | 13.32 | 10.48 |
+| model_error_pct | 24.6 | 25.0 |
+
+The first cycles now carry the pull-in from v_mid, 1.6 MHz at tt and 3.7 MHz at slow by the fit, as well as the reference's 250 ps, and the settling run's rms corrected error over its first 2 µs rose to 68 ps at tt and 146 ps at slow.
 
 The corrected phase error below is the mean of the 32 cycles ending at each time after the first cycle (ps). It starts from the anchor of the first paired edge, so its final value is not the static phase error (doc/measure.md). The raw error of the first cycle was 719 ps at tt, which is 250 ps ahead of the mean div phase as intended.
 
@@ -226,17 +242,17 @@ The loop starts open, with hold high and the detector disabled, and every node t
 | tank nodes xtop.outp, xtop.outn | the settled common mode plus and minus half the tank difference that drives the coil's orbit current (about 0.09 V) |
 | tail xtop.xvco.tail, tail gate xtop.xvco.tg | their settled averages |
 | six varactor gates, taps tap50 and tap75, eight bank plates | the fit's start values, whose cycle averages sit at their operating-point values |
-| vint | below the preset (vint0 of the fit, through the loop filter's preset switches) by the step that the tank's start puts on it |
+| vint | below the preset (the v_mid tap through the top's own preset path, the fit's vint0) by the step that the tank's start puts on it |
 | vprop | vcm, to which hold ties it |
 | divider, p register, detector | the start of a ratio-17 cycle under the tank's starting difference and the p register holding 17 (`benches/lib/mmd_start.sh`), both detector flip-flops cleared |
 
-When the tank starts on its orbit, the varactors' mean channel charge changes, and in the top that charge lands on C4i. vint then jumps by about 7 mV (fast) and leaks back to the preset through R4i with about 40 ns (R4i with C4i and the varactors), which moved the open tank by 0.5 MHz over the lead-in and on through the cycles. `cycles.sh` therefore runs the whole top open for 7 ns first (`whole_loop_vint_start`), takes the mean of vint over nine tank periods from 1 ns less the preset (printed as vint_kick_v) and starts vint that much lower (vint_start_v). vint's mean then stays within 0.6 mV of the preset through the lead-in, and from 8 ns on the open tank moves by under 0.02 MHz (fast and slow). vprop's jump decays within a few nanoseconds through the hold switches, so it needs no such start.
+When the tank starts on its orbit, the varactors' mean channel charge changes, and in the top that charge lands on C4i. vint then jumps by about 7 mV (fast) and leaks back to the preset through R4i with about 40 ns (R4i with C4i and the varactors), which moved the open tank by 0.5 MHz over the lead-in and on through the cycles. `cycles.sh` therefore runs the whole top open for 7 ns first (`whole_loop_vint_start`), takes the mean of vint over nine tank periods from 1 ns less the mean of the top's own vpre node over the same periods (printed as vint_preset_v and vint_kick_v) and starts vint that much lower (vint_start_v). vint's mean then stays within 0.6 mV of the preset through the lead-in, and from 8 ns on the open tank moves by under 0.02 MHz (fast and slow). vprop's jump decays within a few nanoseconds through the hold switches, so it needs no such start.
 
 vprop starts at vcm where the fit settled at vdd/2 (7 mV away at tt), and the divider is the whole mmd where the fit has its input cell alone, which the start does not cover.
 
 The open loop runs for a lead-in of 20 ns (LIFSYNTH_LEAD_NS) and stops 0.6 ns after the first div edge after it, which is the third div edge after the modulator's reset at 5 ns. The quantization phase below needs that edge, and the tank period is measured over the 20 tank cycles that end 0.6 ns before it. From the ratio in the p register (latency 0) and that period, the control section predicts the next div edge. A locked loop holds each div edge off its mean place by the modulator's accumulated quantization, T_vco (S - mean S) with S = Σ(y - FRAC/2^24), up to about a nanosecond, so the reference is placed 250 ps ahead of that mean place rather than of the edge itself. Otherwise the loop would see a step anywhere between about -0.9 and +1.3 ns. S comes from the p codes in the record since the modulator's reset, checked against the sequence recorded from the RTL (tests/cases/mash_y_1842.txt), and is printed as quantization_ps.
 
-The reference period is trimmed at the same point to the ratio times the open tank's period, at vint0 and vcm, with no allowance for any later move of vint or vprop (printed as channel_mhz, 1842.0 MHz untrimmed). So the loop starts on frequency, and nothing in the start hands it a frequency offset that would move the phase the way the loop corrects it (DR-29). An earlier start trimmed the reference for vprop's later move to its settled value, and that trim alone moved the offset by about 2 ps a cycle in the direction of the correction. The control section moves the reference pulse with `alter`, raises close and drops hold 1 ns before the edge, and resumes for ten reference periods and 2 ns. The record holds ref and div at the detector, lp and ln, the p register, vint, vprop and both meters.
+The reference period is trimmed at the same point to the ratio times the open tank's period, at the v_mid tap and vcm, with no allowance for any later move of vint or vprop (printed as channel_mhz, 1842.0 MHz untrimmed). The tank at v_mid lies up to about half a band step from the channel, so the trimmed reference can be up to about 0.3% from 104 MHz. So the loop starts on frequency, and nothing in the start hands it a frequency offset that would move the phase the way the loop corrects it (DR-29). An earlier start trimmed the reference for vprop's later move to its settled value, and that trim alone moved the offset by about 2 ps a cycle in the direction of the correction. The control section moves the reference pulse with `alter`, raises close and drops hold 1 ns before the edge, and resumes for ten reference periods and 2 ns. The record holds ref and div at the detector, lp and ln, the p register, vint, vprop and both meters.
 
 ### Measurement
 
@@ -265,7 +281,7 @@ power_mw is the analog supply's power averaged over the ten cycles, printed by t
 
 ### Results
 
-All figures come from the schematic (nothing is drawn yet), from one run of `benches/loop.sh` at each corner outside signoff (folders `build/loop/CORNER`, LIFSYNTH_REUSE=1 over the band search and the divider delay of an earlier run of the same bench), with the fit's pins loaded as in the top and vint's start step above. The fit and the prediction come from the same run.
+All figures come from the schematic (nothing was drawn then), from one run of `benches/loop.sh` at each corner outside signoff (folders `build/loop/CORNER`, LIFSYNTH_REUSE=1 over the band search and the divider delay of an earlier run of the same bench), with the fit's pins loaded as in the top and vint's start step above, before the top had its preset selector, when the ten cycles started at the fit's vint0 near the channel from a voltage source on vpre. The fit and the prediction come from the same run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -328,9 +344,9 @@ Before equal edges the run ended below the model, by 27 ps at tt over the last 6
 
 ## Whole transistor loop
 
-`make loop-transistor` runs the whole loop on transistors at one corner (CORNER, tt by default) outside CI, from the settling run's start: the fit's band, vint where the fit gives the channel at vprop0, vprop at vcm, the reference at 104 MHz and 250 ps ahead of the mean place of a div edge, and the same explicit latch states, settled oscillator start and 20 ns open lead-in as the ten cycles. It takes the fit that `make loop` leaves in build/loop/CORNER/fit.txt (LOOP_FIT) and the settled start beside it (vcofit_start.txt), which the fit made at its vint0, a few millivolts from this preset. The deck judges lock every microsecond of simulated time (LIFSYNTH_CHECK_US) with `lifsynth_measure lock` on the record so far, and stops once the loop has locked and held for 2 µs, or after 8 µs (LIFSYNTH_RUN_US). It prints lock_us with the lock measurement's other figures, power_mw over the last 2 µs and its CPU time, and leaves the per-cycle trace in build/loop-transistor/CORNER/lock_trace.txt. When the record holds at least 32 reference cycles after closure, the script then compares the model with it (DR-25). The parameter file is built from the fit and the block decks that the loop bench left beside it, and the model starts from the run's vint preset with its first div edge 250 ps plus the closing edge's quantization phase after the reference, as the deck placed it. The figures are printed with the prefix recorded_, and `bash benches/loop_transistor.sh --compare FIT WORK` repeats this step on a finished run.
+`make loop-transistor` runs the whole loop on transistors at one corner (CORNER, tt by default) outside CI, from the settling run's start: the fit's band, vint preset to the v_mid tap through the top's own preset path, vprop at vcm, the reference at 104 MHz and 250 ps ahead of the mean place of a div edge, and the same explicit latch states, settled oscillator start and 20 ns open lead-in as the ten cycles. It takes the fit that `make loop` leaves in build/loop/CORNER/fit.txt (LOOP_FIT) and the settled start beside it (vcofit_start.txt), which the fit made at its vint0, the same tap. The deck judges lock every microsecond of simulated time (LIFSYNTH_CHECK_US) with `lifsynth_measure lock` on the record so far, and stops once the loop has locked and held for 2 µs, or after 8 µs (LIFSYNTH_RUN_US). It prints lock_us with the lock measurement's other figures, power_mw over the last 2 µs and its CPU time, and leaves the per-cycle trace in build/loop-transistor/CORNER/lock_trace.txt. When the record holds at least 32 reference cycles after closure, the script then compares the model with it (DR-25). The parameter file is built from the fit and the block decks that the loop bench left beside it, and the model starts from the run's vint preset with its first div edge 250 ps plus the closing edge's quantization phase after the reference, as the deck placed it. The figures are printed with the prefix recorded_, and `bash benches/loop_transistor.sh --compare FIT WORK` repeats this step on a finished run.
 
-No run has yet reached lock and its 2 µs hold, which at 115 to 125 CPU minutes per simulated µs would take about five hours. The run below was made before the ten cycles' start changed, with three open runs that settled the varactor gates and a 90 ns lead-in. It ran at tt with LIFSYNTH_RUN_US=1 and LIFSYNTH_CHECK_US=1, from the loop bench's tt fit of the results above (band 9, vint preset 0.6306 V, Kp section of 36 µm), on a machine shared with eight to twelve other ngspice jobs. It ran 1.0 µs after closure, 103 reference cycles, in 125 CPU minutes with its 90 ns lead-in (open runs 3.8 minutes more). The lock measurement at its end gave no verdict, because the record is shorter than a lock and its hold. It found no slip and no ratio error, and the 32-cycle mean of the corrected error stayed within 20 ps of its final value from 0.49 µs after the first edge, where the settling run at tt locked at 0.43 µs. The analog supply took 12.65 mW over the last microsecond.
+No run has yet reached lock and its 2 µs hold, which at 115 to 125 CPU minutes per simulated µs would take about five hours. The run below was made before the top had its preset selector (vint preset near the channel from a voltage source) and before the ten cycles' start changed, with three open runs that settled the varactor gates and a 90 ns lead-in. It ran at tt with LIFSYNTH_RUN_US=1 and LIFSYNTH_CHECK_US=1, from the loop bench's tt fit of the results above (band 9, vint preset 0.6306 V, Kp section of 36 µm), on a machine shared with eight to twelve other ngspice jobs. It ran 1.0 µs after closure, 103 reference cycles, in 125 CPU minutes with its 90 ns lead-in (open runs 3.8 minutes more). The lock measurement at its end gave no verdict, because the record is shorter than a lock and its hold. It found no slip and no ratio error, and the 32-cycle mean of the corrected error stayed within 20 ps of its final value from 0.49 µs after the first edge, where the settling run at tt locked at 0.43 µs. The analog supply took 12.65 mW over the last microsecond.
 
 The corrected error (doc/measure.md, anchored at the first edge, the mean of 32 cycles from 0.5 µs and single cycles before) went as follows (ps), and doc/whole_loop_transient.png plots it:
 

@@ -7,7 +7,7 @@ The loop filter has two paths that meet only at the VCO's split varactor. The in
 | iint | in | integral pump output, held at vref by the op-amp |
 | iprop | in | proportional pump output |
 | vcm | in | vdd/2 from the bias cell |
-| vpre | in | preset level for vint |
+| vpre | in | preset level for vint, a tap of the bias cell (v_lo, v_mid or v_hi) from the preset selector |
 | hold | in | preset while high |
 | en | in | enable, active high |
 | ibias | in | 10 µA from ibias_lf into a diode-connected NMOS stack |
@@ -40,7 +40,7 @@ vref settles with a time constant of 2 µs, so it needs about 13 µs after enabl
 
 The vco_cap bench (tt, schematic) gives 1.39 pF on vint at v_mid and 0.20 pF on vprop at vcm, against the 0.8 pF and 0.4 pF that the loop values first assumed. C4i and C4p were re-placed so that the totals stay at C4i' = 3.0 pF and C4p' = 0.7 pF. Across the vint range the Ki varactor runs from 2.05 pF (0.25 V) to 0.44 pF (0.95 V), so C4i' spans 3.66 to 2.05 pF. Evaluated with the architecture's loop-gain formula at tt, that moves fc from 1.001 to 1.018 MHz and PM from 60.0° to 59.7°, which is why we kept R4i and did not enlarge C4i further.
 
-With Kp 30 MHz/V, Ki 65 MHz/V, Icp_p 320 µA, B = 8, N = 17.71, half a reference period of delay and Zp including Rv and the buffer, lfac gives at tt fc = 1.007 MHz and PM = 60.4° from the simulated impedances, and 1.007 MHz and 60.5° from the formulas. The architecture's 12 kΩ with the buffer left out gives 1.008 MHz and 59.8°.
+With Kp 30 MHz/V, Ki 65 MHz/V, Icp_p 320 µA, B = 8, N = 17.71, half a reference period of delay and Zp including Rv and the buffer, lfac gives at tt fc = 1.008 MHz and PM = 60.9° from the simulated impedances, and 1.007 MHz and 60.5° from the formulas. The architecture's 12 kΩ with the buffer left out gives 1.008 MHz and 59.8°.
 
 ## Op-amp
 
@@ -54,43 +54,47 @@ In the loop the op-amp sees Ci back to its own input, so its unity-gain frequenc
 
 While hold is high, a switch ties the op-amp output to its inverting input, so the op-amp follows vref and holds iint there. A second switch cuts the op-amp output from Ci and R4i, and a third drives that node to vpre, so Ci charges to vpre minus vref and the op-amp never fights the preset. iprop and vprop are tied to vcmp, so Rp and Cp carry no charge when hold falls. When hold falls, the output switch closes two inverter delays after the others open, so that Ci cannot discharge through both switches at once. The charge on Ci then carries vint on from vpre.
 
+vpre is driven by the preset selector (ip/preset.spice) in lifsynth_control. It decodes vpre_sel from the control logic (1 v_lo, 2 v_hi, 0 and 3 v_mid) and switches that tap of the bias cell onto vpre through a transmission gate (10/20 µm). The taps come from the bias cell's preset string of four 1 kΩ segments, which leaves at most 0.75 kΩ behind a tap (Bias, PFD and charge pumps, Bias section). A change of tap moves 9 to 17 pC into Ci, and the string keeps that charge off the reference ladder, whose mid node sets vcm and every unit current.
+
+The charging current of Ci flows from the tap through the selector and the preset switch, and returns through the feedback switch into the op-amp, so all of them are in series with the 29 pF. The feedback switch is therefore 8/16 µm and the preset switch 16/32 µm (NMOS/PMOS width, minimum length). With these sizes Ci's output node (opout) approaches v_hi after a step from v_lo with a time constant of 46.7 ns at slow (`signoff sim signoff/lifsynth.toml preset --corner slow`, schematic with the drawn pump's extracted netlist), so a full step settles to 1 mV in about 0.3 µs, inside the 52 reference cycles (0.5 µs) that the sequencer holds the preset before a count.
+
 With en low, the ibias stack is pulled to vss and the first-stage output is pulled to vdd, so the op-amp draws leakage only and its output floats on Ci.
 
 ## Testbenches
 
-benches/lfac.sp loads the filter with the VCO (ip/vco.spice with its coil, bias and 30 fF on each tank node) and takes vcm from the bias cell. It first finds the band nearest 1842 MHz at v_mid and the vint of 1842 MHz in it, from transients of 10.8 ns at a 10 ps step read as in the vco bench, and then runs the AC analyses at that vint with the tank not oscillating. The integrator has no DC path of its own, so two 1 GΩ resistors into iint set vint (pole near 10 Hz). Zp and Zi are compared with the architecture's formulas, evaluated with this corner's sheet resistance and MIM capacitance (measured on reference devices in the same run) and the varactors' tt values from vco_cap. The Zp formula has Rv plus the buffer's output impedance (measured in the same run, with the 10 pF on vcm) in series with Rp, and the vcmp capacitor across them. ωu in Zi is the replica's measured crossover. The loop figures use the loop values of tt with Icp scaled by the resistor corner, because the pump current is v_mid over rppd. The preset runs disable the VCOs, so that the tanks do not run for 6 µs.
+benches/lfac.sp loads the filter with the VCO (ip/vco.spice with its coil, bias and 30 fF on each tank node) and takes vcm from the bias cell. It first finds the band nearest 1842 MHz at v_mid and the vint of 1842 MHz in it, from transients of 10.8 ns at a 10 ps step read as in the vco bench, and then runs the AC analyses at that vint with the tank not oscillating. The integrator has no DC path of its own, so two 1 GΩ resistors into iint set vint (pole near 10 Hz). Zp and Zi are compared with the architecture's formulas, evaluated with this corner's sheet resistance and MIM capacitance (measured on reference devices in the same run) and the varactors' tt values from vco_cap. The Zp formula has Rv plus the buffer's output impedance (measured in the same run, with the 10 pF on vcm) in series with Rp, and the vcmp capacitor across them. ωu in Zi is the replica's measured crossover. The loop figures use the loop values of tt with Icp scaled by the resistor corner, because the pump current is vdd/2 over rppd. vpre comes from the preset selector, fed by the filter's own bias cell, with vpre_sel from kit buffers. It selects v_mid for the search and the AC runs, where hold is low. The preset runs select v_lo and then v_hi, the taps nearest the ends of the op-amp's output range, with hold high from 2 to 4 µs, and they disable the VCOs, so that the tanks do not run for 6 µs.
 
-benches/vcmkick.sp loads the bias cell with the filter as the loop does (Rv, vcmp, the 10 pF and vref's RC) and the varactors as MIM capacitors of their vco_cap values, because the VCO would oscillate in the transient. The AC run drives iprop with a test current. The pulse run steers an ideal 320 µA source into iprop for 1 ns through kit switches (20 µm PMOS, 10 µm NMOS), which kit buffers and inverters drive from a 1 kΩ source, once up and once down, and reads the charge through a 0 V meter.
+benches/vcmkick.sp loads the bias cell with the filter as the loop does (Rv, vcmp, the 10 pF and vref's RC, with vpre at v_mid through the selector and hold low) and the varactors as MIM capacitors of their vco_cap values, because the VCO would oscillate in the transient. The AC run drives iprop with a test current. The pulse run steers an ideal 320 µA source into iprop for 1 ns through kit switches (20 µm PMOS, 10 µm NMOS), which kit buffers and inverters drive from a 1 kΩ source, once up and once down, and reads the charge through a 0 V meter.
 
 ## Results
 
-All figures come from the schematic, from `signoff sim` runs of benches lfac, vcmkick and bias at the corner named (tt, slow = ss, 1.14 V, 85 °C, resistors and capacitors worst case, fast = ff, 1.26 V, -40 °C, best case).
+All figures come from the schematic, from `signoff sim benches/lifsynth_benches.toml lfac|vcmkick|bias --corner tt|slow|fast` with the preset selector in place (slow = ss, 1.14 V, 85 °C, resistors and capacitors worst case, fast = ff, 1.26 V, -40 °C, best case).
 
 | Figure (lfac) | tt | slow | fast | Requirement |
 |---|---|---|---|---|
-| band, vint of 1842 MHz (V) | 9, 0.617 | 12, 0.513 | 7, 0.624 | |
+| band, vint of 1842 MHz (V) | 9, 0.623 | 12, 0.595 | 6, 0.669 | |
 | op-amp DC gain (dB) | 63.3 | 61.3 | 65.4 | ≥ 60 |
 | op-amp unity-gain frequency with Ci and load (MHz) | 67.6 | 44.9 | 106.1 | ≥ 30 |
 | phase margin of that loop (°) | 77.6 | 80.7 | 71.2 | |
 | op-amp input noise at 1 MHz, own devices (nV/√Hz) | 9.0 | 11.5 | 6.7 | ≤ 15 |
-| op-amp supply current (µA) | 256 | 214 | 307 | |
-| supply current with en low (µA) | 0.008 | 0.025 | 0.001 | leakage |
+| op-amp supply current (µA) | 256 | 213 | 307 | |
+| supply current with en low (µA) | 0.008 | 0.026 | 0.001 | leakage |
 | buffer output impedance at 1 MHz, 10 MHz (Ω) | 88, 183 | 141, 323 | 50, 91 | under about 500 to 10 MHz |
-| fc (MHz), PM (°) from the simulated impedances | 1.007, 60.4 | 0.993, 58.2 | 1.019, 61.8 | |
+| fc (MHz), PM (°) from the simulated impedances | 1.008, 60.9 | 0.995, 58.7 | 1.021, 62.3 | |
 | fc (MHz), PM (°) from the formulas | 1.007, 60.5 | 0.992, 58.0 | 1.021, 62.3 | |
 
 | Path | Frequency | tt \|Z\| (kΩ), error | slow \|Z\| (kΩ), error | fast \|Z\| (kΩ), error |
 |---|---|---|---|---|
-| Zi | 125 kHz | 43.85, −0.1%, 0.0° | 39.84, −0.1%, 0.0° | 48.73, −0.1%, −0.1° |
-| Zi | 1 MHz | 5.27, −0.2%, −0.1° | 4.74, +0.2%, 0.0° | 5.89, −0.7%, −0.5° |
-| Zi | 3.5 MHz | 1.16, +4.1%, +1.5° | 1.02, +10.0%, +1.3° | 1.33, −0.8%, +0.8° |
-| Zi | 10 MHz | 0.261, +44%, +1.5° | 0.262, +86%, +0.8° | 0.280, +19%, +2.3° |
-| Zp | 125 kHz | 11.97, 0.0%, 0.0° | 13.33, 0.0%, 0.0° | 10.67, +0.1%, −0.1° |
-| Zp | 1 MHz | 11.49, −0.1%, −0.1° | 12.60, +0.1%, +0.2° | 10.35, −0.2%, −0.6° |
-| Zp | 3.5 MHz | 8.14, −0.3%, −0.2° | 8.16, +0.7%, +0.4° | 7.91, −1.7%, −1.3° |
-| Zp | 10 MHz | 3.02, −0.7%, −0.2° | 2.66, +1.1%, +0.2° | 3.33, −3.7%, −1.0° |
+| Zi | 125 kHz | 43.85, −0.1%, 0.0° | 39.85, −0.1%, 0.0° | 48.74, −0.1%, −0.1° |
+| Zi | 1 MHz | 5.29, +0.1%, −0.2° | 4.78, +1.0%, +0.3° | 5.92, −0.2%, −0.5° |
+| Zi | 3.5 MHz | 1.15, +3.7%, −0.1° | 1.04, +12.0%, +0.5° | 1.33, −0.3%, −0.7° |
+| Zi | 10 MHz | 0.250, +38%, +1.1° | 0.273, +94%, +1.0° | 0.267, +14%, +1.2° |
+| Zp | 125 kHz | 11.97, 0.0%, +0.1° | 13.33, 0.0%, +0.1° | 10.67, +0.1%, 0.0° |
+| Zp | 1 MHz | 11.52, +0.2%, +0.5° | 12.64, +0.4%, +0.8° | 10.38, +0.1%, 0.0° |
+| Zp | 3.5 MHz | 8.29, +1.5%, +0.9° | 8.31, +2.5%, +1.3° | 8.06, +0.2%, 0.0° |
+| Zp | 10 MHz | 3.12, +2.6%, +0.5° | 2.74, +4.2%, +0.9° | 3.46, −0.1%, −0.2° |
 
-At 10 MHz the integral path's excess is the op-amp's closed-loop output impedance, which the formula does not hold. It does not matter to the loop, because there the integral path carries about 3% of the proportional path's gain. Zp now follows its formula within 1.2% and 0.4° at tt and slow. At fast Zp is 3.7% and 1.0° off at 10 MHz. The formula takes the varactors' tt values, and their capacitance at the other corners has not been measured.
+At 10 MHz the integral path's excess is the op-amp's closed-loop output impedance, which the formula does not hold. It does not matter to the loop, because there the integral path carries about 3% of the proportional path's gain. Zp follows its formula within 0.4% and 0.8° up to 1 MHz at every corner, and within 4.2% and 1.3° up to 10 MHz. The formulas take the varactors' tt values from vco_cap (Ki at v_mid, Kp at vcm), and their capacitance at the other corners and at the channel's vint has not been measured.
 
 | Figure (vcmkick) | tt | slow | fast | Requirement |
 |---|---|---|---|---|
@@ -102,44 +106,46 @@ At 10 MHz the integral path's excess is the op-amp's closed-loop output impedanc
 | vcmp kick, up and dn (mV) | 11.7, 11.9 | 10.7, 10.9 | 12.8, 12.9 | |
 | movement of vref, the op-amp's + input (mV) | 0.019 | 0.024 | 0.015 | < 5 |
 
-The preset was run with vpre at 0.25 V and at vdd − 0.25 V, hold high from 2 to 4 µs. vint settles to within 1 mV of vpre during hold. After release it moves by up to 31 mV while the op-amp takes over, and 2 µs later it sits within 0.35 mV of the held value. iint is then within 1.1 mV of vref, which shows that the op-amp holds its loop at both ends of the output range.
+The preset runs hold vint at v_lo and then at v_hi, each through the selector, with hold high from 2 to 4 µs. vint settles to within 0.7 mV of vpre during hold. After release it moves by up to 24 mV while the op-amp takes over, and 2 µs later it sits within 0.5 mV of the held value. iint is then within 1 mV of vref, so the op-amp holds its loop at both taps.
 
 | Preset figure (lfac) | tt | slow | fast |
 |---|---|---|---|
-| upper end of the range (V) | 0.95 | 0.89 | 1.01 |
-| step 2 µs after release at 0.25 V (mV) | +0.28 | +0.34 | +0.22 |
-| step 2 µs after release at the upper end (mV) | −0.29 | −0.33 | −0.26 |
-| largest excursion after release (mV) | 29.5 | 29.5 | 30.8 |
+| v_lo, v_hi on vpre (V) | 0.300, 0.900 | 0.285, 0.855 | 0.315, 0.945 |
+| vint less vpre at the end of hold, v_lo and v_hi (mV) | +0.19, −0.02 | +0.02, −0.02 | +0.61, −0.01 |
+| step 2 µs after release at v_lo (mV) | +0.13 | +0.22 | −0.17 |
+| step 2 µs after release at v_hi (mV) | −0.34 | −0.35 | −0.45 |
+| largest excursion after release (mV) | 21.6 | 23.7 | 19.5 |
+| iint less vref 2 µs after release, v_lo and v_hi (mV) | 0.82, 0.37 | 0.97, 0.43 | 0.63, 0.27 |
 | vprop minus vcmp during hold (mV) | 0.00 | 0.00 | 0.00 |
 
 ## Noise
 
-lfac reads the noise at vint and vprop with the filter open (no loop), from .noise at the AC operating point. These densities feed the jitter estimate, which is an estimate from simulated device noise and not a measured jitter. The buffer line holds the vcm buffer's devices and the seed, the ladder line the four ladder segments that the buffer copies through v_mid, and R4 both R4i and R4p.
+lfac reads the noise at vint and vprop with the filter open (no loop), from .noise at the AC operating point. These densities feed the jitter estimate, which is an estimate from simulated device noise and not a measured jitter. The buffer line holds the vcm buffer's devices and the seed, the ladder line the four segments of the reference ladder that the buffer copies through its mid node, and R4 both R4i and R4p.
 
 | Density at 1 MHz (nV/√Hz) | vint tt | vint slow | vint fast | vprop tt | vprop slow | vprop fast |
 |---|---|---|---|---|---|---|
-| Rv | 0.003 | 0.005 | 0.002 | 2.78 | 3.15 | 2.35 |
-| vref RC (100 kΩ) | 3.09 | 2.90 | 3.25 | 0.03 | 0.06 | 0.02 |
-| vcm buffer | 0.85 | 0.90 | 0.78 | 10.8 | 13.7 | 7.9 |
-| ladder | 0.76 | 0.63 | 0.93 | 9.3 | 9.0 | 9.1 |
-| op-amp | 8.7 | 11.0 | 6.6 | 0.001 | 0.001 | 0.001 |
-| Rp | 0.000 | 0.000 | 0.001 | 13.2 | 14.9 | 11.1 |
-| R4 | 15.1 | 17.2 | 12.7 | 24.9 | 28.4 | 20.9 |
-| total | 17.8 | 20.7 | 14.7 | 31.7 | 36.2 | 26.7 |
+| Rv | 0.003 | 0.005 | 0.002 | 2.79 | 3.16 | 2.36 |
+| vref RC (100 kΩ) | 3.10 | 2.92 | 3.27 | 0.03 | 0.06 | 0.02 |
+| vcm buffer | 0.85 | 0.91 | 0.79 | 10.8 | 13.8 | 7.9 |
+| ladder | 0.75 | 0.62 | 0.92 | 9.3 | 9.0 | 9.2 |
+| op-amp | 8.8 | 11.1 | 6.6 | 0.001 | 0.001 | 0.001 |
+| Rp | 0.000 | 0.000 | 0.000 | 13.2 | 15.0 | 11.1 |
+| R4 | 15.2 | 17.3 | 12.7 | 25.0 | 28.5 | 21.0 |
+| total | 17.8 | 20.8 | 14.8 | 31.8 | 36.3 | 26.7 |
 
 | Density at tt (nV/√Hz) | vint 100 kHz | vint 10 MHz | vprop 100 kHz | vprop 10 MHz |
 |---|---|---|---|---|
-| Rv | 0.002 | 0.003 | 2.88 | 0.96 |
+| Rv | 0.002 | 0.002 | 2.88 | 0.99 |
 | vref RC | 25.4 | 0.11 | 0.02 | 0.03 |
-| vcm buffer | 12.1 | 0.05 | 19.3 | 3.5 |
-| ladder | 12.7 | 0.04 | 20.2 | 0.38 |
-| op-amp | 14.3 | 3.0 | 0.000 | 0.001 |
-| Rp | 0.000 | 0.000 | 13.7 | 3.4 |
-| R4 | 15.8 | 5.6 | 25.7 | 11.3 |
-| total | 37.5 | 7.3 | 40.6 | 12.5 |
+| vcm buffer | 12.1 | 0.03 | 19.3 | 3.6 |
+| ladder | 12.7 | 0.005 | 20.2 | 0.39 |
+| op-amp | 14.3 | 2.9 | 0.000 | 0.000 |
+| Rp | 0.000 | 0.000 | 13.7 | 3.5 |
+| R4 | 15.8 | 5.3 | 25.7 | 11.7 |
+| total | 37.5 | 6.3 | 40.6 | 12.8 |
 
-vcm reaches vprop almost whole below 10 MHz (0.96 at 1 MHz), because vcmp follows vcm there, so the buffer and the ladder add about as much at vprop as Rp does. At vint the vref RC removes most of it above 100 kHz.
+vcm reaches vprop almost whole below 10 MHz (0.97 at 1 MHz), because vcmp follows vcm there, so the buffer and the ladder add about as much at vprop as Rp does. At vint the vref RC removes most of it above 100 kHz.
 
 ## Not yet run
 
-The crossings of the corners, mismatch samples and layout parasitics have not been run. The varactor load is the one at the DC operating point with the tank not oscillating; under oscillation it is the average over the cycle and will differ. The pulse bench uses one pulse each way and no train, so a slow drift of vcm's mean under many pulses has not been looked for.
+The crossings of the corners, mismatch samples and layout parasitics have not been run. The preset runs stop at v_lo and v_hi, 35 to 65 mV inside the 0.25 V and vdd − 0.25 V that bound the op-amp's output range, because the selector can reach only the three taps. No run therefore shows the op-amp holding its loop at the ends of that range. The varactor load is the one at the DC operating point with the tank not oscillating; under oscillation it is the average over the cycle and will differ. The pulse bench uses one pulse each way and no train, so a slow drift of vcm's mean under many pulses has not been looked for.

@@ -77,7 +77,7 @@ The whole transistor loop starts every latch from an explicit state with `.ic` i
 
 At ratio 17 the chain is at q = 0, 0, 0, 1 and modout = 0, 0, 1, 0 (first cell first). From this state the first div rising edge follows the (N − 1)-th rising zero crossing of the tank after t = 0 by the delay above, and every later one N crossings further on.
 
-`benches/lib/mmd_start_check.sh CORNER [RATIO]` tests the functions on the whole analog top with the loop open (close low, hold high, vpre at vdd/2, band 9, mid trims, en, close and hold through kit buffers). It starts from an operating point with the tank kick (0.2 V), the mmd's state and the register's state as `.ic`, with p from the five kit flip-flops clocked by div and their D inputs tied to kit tie cells. It runs three div edges (about 32 ns at ratio 17), counts the tank cycles in every div period from the first edge, and prints the delays, the tank's peak, and how the operating point was reached.
+`benches/lib/mmd_start_check.sh CORNER [RATIO]` tests the functions on the whole analog top with the loop open (close low, hold high, vint held at the v_mid tap through the top's preset selector, band 9, mid trims, en, close and hold through kit buffers). It starts from an operating point with the tank kick (0.2 V), the mmd's state and the register's state as `.ic`, with p from the five kit flip-flops clocked by div and their D inputs tied to kit tie cells. It runs three div edges (about 32 ns at ratio 17), counts the tank cycles in every div period from the first edge, and prints the delays, the tank's peak, and how the operating point was reached.
 
 | Corner (ratio 17) | tt | slow | fast |
 |---|---|---|---|
@@ -120,7 +120,7 @@ The powerdown bench holds every enable of the whole analog top low and reads the
 
 | Supply current with every enable low (µA) | tt | slow | fast |
 |---|---|---|---|
-| current_ua, powerdown bench | 1.02 | 2.77 | 0.24 |
+| current_ua, powerdown bench | 1.03 | 2.79 | 0.24 |
 | VCO | 0.95 | 2.59 | 0.21 |
 | charge pumps | 0.037 | 0.12 | 0.007 |
 | loop filter | 0.008 | 0.027 | 0.001 |
@@ -128,5 +128,7 @@ The powerdown bench holds every enable of the whole analog top low and reads the
 | bias | 0.003 | 0.009 | 0.001 |
 | PFD | 0.002 | 0.002 | 0.004 |
 | mmd | 0.005 | 0.005 | 0.006 |
+
+The shares were read before the bias cell had its preset string, whose header now adds 0.015, 0.022 and 0.006 µA to the bias line, which the total above includes.
 
 Before the power-down devices the same bench gave 48.97 µA (tt), 19.28 µA (slow) and 109.7 µA (fast), almost all of it in the three CMOS cells.
