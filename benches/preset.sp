@@ -34,7 +34,11 @@ xb3 band3 vddd 0 sg13g2_tiehi
 
 * The coil is replaced by its DC path, about 10 ohm, which holds the tank at its
 * common-mode bias without oscillating, so the run needs no small step. The
-* varactors then load vint with their capacitance at that bias.
+* varactors then load vint with their capacitance at that bias. With no clock the
+* divider's CML and TSPC latches have no DC solution of their own, so ngspice
+* reaches the operating point only through its transient fallback, which signoff
+* notes. Explicit latch states did not help (doc/analog_top.md). The divider
+* does not load any node that the preset reads.
 xrcoil lp ln 0 rppd w=13u l=0.5u
 xrailload rail_sync vint_rail vddd 0 sg13g2_buf_1
 xload lo_p lo_n pin_p pin_n 0 polyphase_load

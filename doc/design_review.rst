@@ -484,10 +484,10 @@ a broken one.
        the nodeset of the others (366 s of CPU against 560 s at tt); the
        detector skew deck runs to 22 ns at 4 ps (within 0.02 ps of 2 ps); and
        make test builds in parallel.
-     - doc/run_time.md, from a whole .ci/run on a fresh clone of fac1a90:
-       2839 s (spec 2115 s, faults 669 s), against 3729 s for 8a10f3e and
-       6476 s before. The loop bench took 33 to 35 minutes a corner in it,
-       over the 30 asked (pending: loop_run_time).
+     - doc/run_time.md, from a whole .ci/run on a fresh clone of f2ad980:
+       1623 s (spec 1210 s, faults 343 s), against 2839 s for fac1a90, 3729 s
+       for 8a10f3e and 6476 s before. The loop bench took 19.3 to 19.6
+       minutes a corner in it.
    * - Preset
      - Nothing drove the loop filter's vpre pin, so every preset came from an
        undriven node.

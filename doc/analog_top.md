@@ -36,7 +36,7 @@ Ci's charge comes through the string, the tap switch and the loop filter's prese
 
 ## Preset testbench
 
-benches/preset.sp runs the analog top as the logic drives it during calibration: en and hold high, close low, ratio 8, band 8 and both trims at code 32 from kit tie cells, and vpre_sel from two sg13g2_buf_1 fed through rppd, with no source on any preset node. The coil is replaced by its DC path (about 10 Ω of rppd), which holds the tank at its common-mode bias without oscillating, so the run needs no small step. The varactors then load vint with their capacitance at that bias rather than their average under oscillation. The reference is parked low, because the detector is off.
+benches/preset.sp runs the analog top as the logic drives it during calibration: en and hold high, close low, ratio 8, band 8 and both trims at code 32 from kit tie cells, and vpre_sel from two sg13g2_buf_1 fed through rppd, with no source on any preset node. The coil is replaced by its DC path (about 10 Ω of rppd), which holds the tank at its common-mode bias without oscillating, so the run needs no small step. The varactors then load vint with their capacitance at that bias rather than their average under oscillation. The reference is parked low, because the detector is off. Without a clock the divider's CML and TSPC latches have no DC solution of their own, so ngspice finds the operating point only through its transient fallback, and signoff notes that for this bench. Starting the divider's latches and the detector's flip-flops from explicit states, as the loop decks do, did not converge either (tried at tt outside signoff). The divider loads none of the nodes that the bench reads, and the taps read before the first change sit within 0.3 mV of their shares of vdd at every corner.
 
 vpre_sel steps as the sequencer does: v_mid, then v_lo from 0.2 µs, v_hi from 1.2 µs and v_mid again from 2.2 µs. vint is read 0.5 µs (52 reference cycles) after each change and compared with vdd/4, 3vdd/4 and vdd/2, the shares that the trim and the band search assume. The sequencer holds each Kv tap for 5.5 µs, so the 1 µs of the bench starts each step from a slightly less settled level than the product does.
 

@@ -1,6 +1,6 @@
 # Closed loop
 
-The whole analog top on transistors costs 25 to 30 minutes of CPU for each simulated microsecond at the 5 ps step that the tank needs on a lightly loaded machine, and up to four times that on a loaded one, so a run from a start near lock to 2 µs after lock would take hours a corner. The loop bench (`benches/loop.sh`, signoff bench `loop`) therefore makes two runs at each corner, as the specification allows. The settling run keeps the detector, both pumps, the loop filter and the bias cell on transistors (the level `lifsynth_control` of `ip/lifsynth_analog.spice`) and replaces the VCO and the divider with behavioural models fitted at the same corner. It gives lock_us. The ten-cycle run (`benches/cycles.sh`) runs the whole top on transistors for ten reference cycles, started in lock from the settled oscillator state that the fit's first short runs find. Both run at 1842.0 MHz in fractional mode (INT 17, FRAC 11937634), which crosses ratio 16, with the modulator acting through d_cosim and the 104 MHz reference through a 2 µm rppd and two sg13g2_buf_4.
+The whole analog top on transistors costs 25 to 30 minutes of CPU for each simulated microsecond at the 5 ps step that the tank needs on a lightly loaded machine, and up to four times that on a loaded one, so a run from a start near lock to 2 µs after lock would take hours a corner. The loop bench (`benches/loop.sh`, signoff bench `loop`) therefore makes two runs at each corner, as the specification allows. The settling run keeps the detector, both pumps, the loop filter, the preset selector and the bias cell on transistors (the level `lifsynth_control` of `ip/lifsynth_analog.spice`) and replaces the VCO and the divider with behavioural models fitted at the same corner. It gives lock_us. The ten-cycle run (`benches/cycles.sh`) runs the whole top on transistors for ten reference cycles, started in lock from the settled oscillator state that the fit's first short runs find. Both run at 1842.0 MHz in fractional mode (INT 17, FRAC 11937634), which crosses ratio 16, with the modulator acting through d_cosim and the 104 MHz reference through a 2 µm rppd and two sg13g2_buf_4.
 
 `make loop` runs everything at tt into `build/loop/tt`. Under signoff the same script runs at every corner in `$SIGNOFF_DIR`. Some steps run side by side, and any step that fails stops the script with a non-zero status:
 
