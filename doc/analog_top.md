@@ -20,13 +20,12 @@
 
 ## Preset
 
-While hold is high the loop is open and vint sits at a tap that the logic chooses: v_mid for the band trials and before the loop closes, v_lo and v_hi for the two Kv windows (doc/control.md). The taps come from the bias cell, the preset selector (`ip/preset.spice`) switches one of them onto the loop filter's vpre node, and the loop filter's preset switch drives the op-amp's output node from it, so that Ci charges to the tap less vref (doc/loopfilter.md).
+While hold is high the loop is open and vint sits at a tap that the logic chooses: v_mid for the band trials and before the loop closes, v_lo and v_hi for the two Kv windows (doc/control.md). The preset selector (`ip/preset.spice`) switches one of the bias cell's taps onto the loop filter's vpre node, and the loop filter's preset switch drives the op-amp's output node from it, so that Ci charges to the tap less vref (doc/loopfilter.md).
 
-The bias cell has two strings. The reference ladder (four 25 kΩ rppd segments) sets mid, which the vcm buffer and the current reference follow through a 12 pF filter. The preset taps v_lo, v_mid and v_hi come from a string of their own, four 1 kΩ rppd segments (0.3 mA), because each change of tap moves 9 to 17 pC into Ci within a few tens of nanoseconds. Drawn from the reference ladder, that charge would kick mid, and with it vcm, vprop and every unit current, while the count that follows runs. Both strings are shares of the same vdd made of the same rppd, so the span between v_lo and v_hi still tracks Icp·Rp, as the trim's arithmetic assumes. The string's top segment is shorter by the 5 Ω of its enable header, which would otherwise shrink that span by 0.13%.
+The taps come from the bias cell's preset string, four 1 kΩ rppd segments beside its reference ladder, kept apart so that the preset's charge (9 to 17 pC for each change of tap) does not kick the node that sets vcm and every unit current (doc/pfd_pump.md, Bias). Both strings are shares of the same vdd made of the same rppd, so the span between v_lo and v_hi still tracks Icp·Rp, as the trim's arithmetic assumes.
 
 | Part | Device | Why |
 |---|---|---|
-| preset string | four rppd 4 × 15 µm (the top one 14.92 µm), PMOS header 400/0.13 µm | at most 0.75 kΩ behind a tap |
 | tap switches | NMOS 10/0.13 µm and PMOS 20/0.13 µm for each tap | well under the loop filter's preset switch |
 | decoder | two inverters, three NOR gates, three inverters | codes 0 and 3 both select v_mid |
 
@@ -52,7 +51,7 @@ The trim takes Kv from the span between the counts at v_lo and v_hi. One trim st
 
 ## Results
 
-The figures come from `signoff sim signoff/lifsynth.toml preset --corner tt|slow|fast`, with every block a schematic except the drawn pump, which is its extracted netlist.
+The figures come from the preset bench in the whole CI runs of f2ad980 and 529134f, which gave the same values, with every block a schematic except the drawn pump, which is its extracted netlist.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|

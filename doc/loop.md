@@ -164,7 +164,7 @@ The band search of this table read each band after 250 ns and 120 ns of an unset
 
 Every corner locks well inside the 5 µs of the lock rows. The fit's kp now agrees with the vco bench's settled Kp within 5% (31.2, 31.8 and 30.3 MHz/V, doc/vco.md), since the fit steps vprop by ±0.1 V. The fit starts from settled values of the slow nodes, so its first plateau is flat and the lead-lags are short (the gate RC of the varactors).
 
-With the start at the v_mid tap, runs of the bench outside signoff (`LIFSYNTH_CORNER=tt|slow bash benches/loop.sh`, schematic with the drawn pump's extracted netlist) gave:
+With the start at the v_mid tap, runs of the bench outside signoff (`LIFSYNTH_CORNER=tt|slow bash benches/loop.sh` on the tree of 132ba84, schematic with the drawn pump's extracted netlist) gave the figures below, and the whole CI runs of f2ad980 and 529134f gave the same lock_us, ten-cycle figures, power and model_error_pct:
 
 | Figure | tt | slow |
 |---|---|---|

@@ -54,9 +54,7 @@ In the loop the op-amp sees Ci back to its own input, so its unity-gain frequenc
 
 While hold is high, a switch ties the op-amp output to its inverting input, so the op-amp follows vref and holds iint there. A second switch cuts the op-amp output from Ci and R4i, and a third drives that node to vpre, so Ci charges to vpre minus vref and the op-amp never fights the preset. iprop and vprop are tied to vcmp, so Rp and Cp carry no charge when hold falls. When hold falls, the output switch closes two inverter delays after the others open, so that Ci cannot discharge through both switches at once. The charge on Ci then carries vint on from vpre.
 
-vpre is driven by the preset selector (ip/preset.spice) in lifsynth_control. It decodes vpre_sel from the control logic (1 v_lo, 2 v_hi, 0 and 3 v_mid) and switches that tap of the bias cell onto vpre through a transmission gate (10/20 µm). The taps come from the bias cell's preset string of four 1 kΩ segments, which leaves at most 0.75 kΩ behind a tap (Bias, PFD and charge pumps, Bias section). A change of tap moves 9 to 17 pC into Ci, and the string keeps that charge off the reference ladder, whose mid node sets vcm and every unit current.
-
-The charging current of Ci flows from the tap through the selector and the preset switch, and returns through the feedback switch into the op-amp, so all of them are in series with the 29 pF. The feedback switch is therefore 8/16 µm and the preset switch 16/32 µm (NMOS/PMOS width, minimum length). With these sizes Ci's output node (opout) approaches v_hi after a step from v_lo with a time constant of 46.7 ns at slow (`signoff sim signoff/lifsynth.toml preset --corner slow`, schematic with the drawn pump's extracted netlist), so a full step settles to 1 mV in about 0.3 µs, inside the 52 reference cycles (0.5 µs) that the sequencer holds the preset before a count.
+vpre is driven by the preset selector from the bias cell's taps (doc/analog_top.md, Preset). Ci's charging current flows from the tap through the selector and the preset switch and returns through the feedback switch into the op-amp, so all of them sit in series with the 29 pF. The feedback switch is therefore 8/16 µm and the preset switch 16/32 µm (NMOS/PMOS width, minimum length), which let the op-amp's output node follow a change of tap within the 52 reference cycles that the sequencer waits before a count.
 
 With en low, the ibias stack is pulled to vss and the first-stage output is pulled to vdd, so the op-amp draws leakage only and its output floats on Ci.
 
@@ -68,7 +66,7 @@ benches/vcmkick.sp loads the bias cell with the filter as the loop does (Rv, vcm
 
 ## Results
 
-All figures come from the schematic, from `signoff sim benches/lifsynth_benches.toml lfac|vcmkick|bias --corner tt|slow|fast` with the preset selector in place (slow = ss, 1.14 V, 85 °C, resistors and capacitors worst case, fast = ff, 1.26 V, -40 °C, best case).
+All figures come from the schematic, from `signoff sim benches/lifsynth_benches.toml lfac|vcmkick|bias --corner tt|slow|fast` on the decks and cells as committed in 132ba84 (slow = ss, 1.14 V, 85 °C, resistors and capacitors worst case, fast = ff, 1.26 V, -40 °C, best case).
 
 | Figure (lfac) | tt | slow | fast | Requirement |
 |---|---|---|---|---|

@@ -184,13 +184,7 @@ No source of the jitter estimate is typed in. The pump mismatch comes from sampl
 
 ### Preset
 
-The model takes the taps and the op-amp output's time constant from the preset deck at its corner. Run as the model bench builds it, outside signoff (schematic with the extracted pump, development runs), the deck gives:
-
-| Corner | tap_lo_v | tap_mid_v | tap_hi_v | tau_ns |
-|---|---|---|---|---|
-| tt | 0.300025 | 0.600051 | 0.900047 | 37.7 |
-| slow | 0.284971 | 0.569943 | 0.854859 | 46.7 |
-| fast | 0.315102 | 0.630204 | 0.945295 | 30.4 |
+The model takes the taps and the op-amp output's time constant from the preset deck at its corner, whose figures are in doc/analog_top.md (Results).
 
 The figures below come from `LIFSYNTH_CORNER=tt bash benches/model.sh` outside signoff (schematic, in two goes, the second reusing the finished decks of the first). The first column is the model before the preset took a time constant, on the same parameter file with the taps at vdd/4, vdd/2 and 3·vdd/4 and without preset_tau_s. The second is the present model with the deck's taps and preset_tau_s set to 1 ns, which on the nominal set gives the old model's figures to the last printed digit.
 

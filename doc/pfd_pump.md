@@ -19,7 +19,7 @@ The currents come from a single reference. A second op-amp forces mid across 60 
 | ibias_lf | 10 µA |
 | ibias_vco, ibias_div, ibias_lo | 50 µA each |
 
-The figures below come from `signoff sim` runs of benches/bias.sp on the schematic at each corner. The loads on ibias_cpp and ibias_cpi copy the pump's input stack, ibias_lf feeds the loop filter itself, and the other pins see generic diode-connected NMOS loads. The taps feed the preset selector, whose code is held at 0 (v_mid) by a kit tie cell, and the selector runs from the filter's supply, so the power and the off current are the bias cell's own. vcm is loaded by the loop filter cell as in the loop (the 10 pF, Rv and vcmp, and the op-amp's input RC), through a 0 V meter so that the buffer's own output impedance can be read apart from the node's. A source that steps by 0.45 V either way drives iprop through 3 kΩ and draws about 30 µA through Rp, Rv and the buffer, as a large phase step does. The noise is the density on vcm with that source held.
+The figures below come from `signoff sim` runs of benches/bias.sp on the schematic at each corner, on the deck and cells as committed in 132ba84. The loads on ibias_cpp and ibias_cpi copy the pump's input stack, ibias_lf feeds the loop filter itself, and the other pins see generic diode-connected NMOS loads. The taps feed the preset selector, whose code is held at 0 (v_mid) by a kit tie cell, and the selector runs from the filter's supply, so the power and the off current are the bias cell's own. vcm is loaded by the loop filter cell as in the loop (the 10 pF, Rv and vcmp, and the op-amp's input RC), through a 0 V meter so that the buffer's own output impedance can be read apart from the node's. A source that steps by 0.45 V either way drives iprop through 3 kΩ and draws about 30 µA through Rp, Rv and the buffer, as a large phase step does. The noise is the density on vcm with that source held.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -79,7 +79,7 @@ The flip-flop's clock-to-Q grows by about 0.5 ps for every picosecond of clock e
 
 benches/pfd_skew.sp measures the skew on lifsynth_control as built, with its pumps and filter (hold high, so the filter stays at its preset, v_mid with vpre_sel held at 0 by a kit tie cell). ref comes from a pulse source through a 2 µm rppd and two sg13g2_buf_4, as the loop benches drive it. div comes from a pulse source through rppd and an sg13g2_buf_1 into mmd_output, whose input edge stands for the retimer's rq, and div carries the clock root's buffer. A first run finds how far apart the two paths bring the edges to the pins, and a second moves div's source by that much, so that both pins switch within 2 ps of each other (the deck fails otherwise). pfd_skew_ps is dn's delay after div less up's delay after ref, positive when dn fires late. In lock the pumps balance at the outputs, so div then leads ref at the pins by the skew. The model bench passes the figure to the model's detector (pfd_skew_s, doc/model.md).
 
-The figures come from `signoff sim benches/lifsynth_benches.toml pfdskew --corner tt|slow|fast`, once with `--schematic` and once on the drawn pump's extracted netlist, which signoff simulates by default. Every other block is its schematic in both.
+The figures come from `signoff sim benches/lifsynth_benches.toml pfdskew --corner tt|slow|fast` on the deck and cells as committed in 132ba84, once with `--schematic` and once on the drawn pump's extracted netlist, which signoff simulates by default. Every other block is its schematic in both.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|

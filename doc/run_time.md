@@ -1,6 +1,6 @@
 # Sign-off run time
 
-The figures below come from one whole `.ci/run` on a fresh clone of commit f2ad980 (empty HOME, `env -i` with PATH and PDK_ROOT, `nproc` 8, eight signoff workers, nothing else running on the machine). It took 1623 s (27.1 minutes). `make -j8 test`, the pump's drawing and extraction and its own sign-off took about 1.5 minutes, the loop configuration's spec runs 1210 s and its faults 343 s. bash's `time` of the whole run gave 182.3 minutes of user CPU and 1.8 of system CPU. The run ended with SIGNOFF FAIL and exit status 1: every failed row was on the pending list, but the pump fault, now caught, still had a pending row, which signoff rejects.
+The figures below come from one whole `.ci/run` on a fresh clone of commit f2ad980 (empty HOME, `env -i` with PATH and PDK_ROOT, `nproc` 8, eight signoff workers, nothing else running on the machine). It took 1623 s (27.1 minutes). `make -j8 test`, the pump's drawing and extraction and its own sign-off took about 1.5 minutes, the loop configuration's spec runs 1210 s and its faults 343 s. bash's `time` of the whole run gave 182.3 minutes of user CPU and 1.8 of system CPU. The run ended with SIGNOFF FAIL and exit status 1: every failed row was on the pending list, but the pump fault, now caught, still had a pending row, which signoff rejects. The next whole run, of 529134f with that row replaced, ended with SIGNOFF OPEN and exit status 0 in 1618 s and 183.5 minutes of user CPU, with every row's value the same.
 
 A bench's wall time below runs from the first to the last file that its run folder received, read from the folder after the run, so it leaves out a last step that writes nothing and is good to a few seconds. The start is counted from the start of `.ci/run`. The loop and model benches print their own CPU figures.
 
