@@ -494,3 +494,10 @@ a broken one.
      - serious
      - A selector on vpre_sel takes the bias cell's own preset taps onto vpre.
      - preset bench, rows preset_error and preset_span.
+   * - p timing
+     - Nothing bounded when p must reach the divider after div, so the
+       flow's clock tree could miscount ratios.
+     - serious
+     - A requirement for the flow: p settled at the divider within 0.55 ns
+       of div, every corner.
+     - Flow timing, pending.

@@ -31,7 +31,7 @@ The submodules each have their own file in rtl/, and rtl/lifsynth_ctrl.f lists t
 | vpre_sel[1:0] | out | ref | preset tap, to the analog top's vpre_sel1 and vpre_sel0: 0 v_mid, 1 v_lo, 2 v_hi (the top also takes 3 as v_mid) |
 | band[3:0] | out | ref | VCO band |
 | trimp[5:0], trimi[5:0] | out | ref | trim codes of the proportional and integral pumps (the same code) |
-| p[4:0] | out | div | divider ratio, from a register clocked by div_clk |
+| p[4:0] | out | div | divider ratio, from a register clocked by div_clk. p must settle at the divider's pins no later than 0.55 ns after div rises at the analog top's pin, at every corner; the p register's clock tree and wiring must keep within it (doc/mmd.md, Output and load window) |
 | locked, lost, cal_done, cal_fail | out | ref | status |
 
 The C++ model wraps this port list. vint_rail comes from the window comparator on vint in the analog top (ip/railflag.spice, doc/railflag.md). The model computes the flag from its own vint at the comparator's set points and leaves out its hysteresis.
@@ -133,10 +133,11 @@ Note that a VCO short at the rail of vint does not always slip. vprop can still 
 
 The reference domain keeps the ratio for the divider (INT, FRAC, fractional) in registers that change only when the phase changes between calibration and the channel, and flips a toggle with each change. The divider domain synchronises the toggle in two flip-flops and loads all 30 bits at once when it differs from the last one taken, which is two divider cycles after the bits settled. The modulator then runs from the loaded copy, so p never sees a mixture of old and new bits. The divider domain's reset is released through its own two-flop synchroniser, so with div_clk stopped it stays in reset and p rests at 8.
 
-The flow needs these exceptions, which are not written yet:
+The flow needs these constraints and exceptions, which are not written yet:
 
 | Path | Constraint |
 |---|---|
+| div at the analog top's pin to p[4:0] at the divider's pins | p must settle no later than 0.55 ns after div rises, at every corner; the p register's clock tree and wiring must keep within it |
 | ratio registers to the divider domain's copy | max delay of one divider period at ratio 8 (3.5 ns) |
 | Gray register to the first falling-edge sampler | max delay well under one divider period, so that only one bit is in flight |
 | toggle, reset and vint_rail into their synchronisers | asynchronous |

@@ -5,7 +5,7 @@ The divider counts the VCO down by a ratio N = p[4:0] from 8 to 31. It is a chai
 | Port | Direction | Use |
 |---|---|---|
 | inp, inn | in | VCO tank nodes, 0.6 to 1.2 V differential around 0.6 V |
-| p0 to p4 | in | ratio, CMOS levels, p0 the LSB, from a register clocked by div |
+| p0 to p4 | in | ratio, CMOS levels, p0 the LSB, from a register clocked by div. p must settle at the divider's pins no later than 0.55 ns after div rises at the analog top's pin, at every corner; the p register's clock tree and wiring must keep within it (Output and load window) |
 | en | in | enable, active high |
 | ibias | in | 50 µA from ibias_div into a diode-connected NMOS |
 | div | out | CMOS output, one rising edge per cycle, to the PFD and the p register |
@@ -29,7 +29,7 @@ Each cycle ends on the input edge E at which q0, q1 and q2 all fall. The cells r
 
 div is taken there. A TSPC retimer clocked on the rising edge of q0 loads q1 and q2 and modin2, which are high together only across the last q0 pulse of a cycle. div therefore leaves the retimer on the q0 edge one input cycle before E at every ratio, and it falls two input cycles later. Other taps were rejected in an edge-level model of the chain. A tap on the rise of q2 moves with the ratio at 9 to 11, and a tap after E would give p3 one more cycle of latency than the other bits.
 
-Through the CML latch, the converter, the retimer and the output stage, div rises 0.33 ns (fast) to 0.59 ns (slow) after that input edge, which at slow is just after E. The p register (kit flip-flops clocked by div) settles p another 0.12 ns (fast) to 0.24 ns (slow) later. The window closes at the last cell's clock, which comes through the chain 0.45 ns (fast) to 0.78 ns (slow) after E, and p had settled at least 0.44 ns (fast) and 0.37 ns (slow) before it. The window opens at the first cell's read at E − 1 for ratio 8, which p follows by more than 0.8 ns. These margins were read from 30-period runs of the version before the power-down devices, which added only the junctions of three minimum-size devices to each CMOS cell and one to the retimer's output. The full mmd bench (below) checks every ratio and change with the present cells.
+Through the CML latch, the converter, the retimer and the output stage, div rises 0.33 ns (fast) to 0.59 ns (slow) after that input edge, which at slow is just after E. The p register (kit flip-flops clocked by div) settles p another 0.12 ns (fast) to 0.24 ns (slow) later. The window closes at the last cell's clock, which comes through the chain 0.45 ns (fast) to 0.78 ns (slow) after E, and p had settled at least 0.44 ns (fast) and 0.37 ns (slow) before it. The window thus closes no earlier than 0.56 ns (fast) and 0.61 ns (slow) after div, and the fast corner sets the requirement on p in the port table, 0.55 ns after div at every corner. The window opens at the first cell's read at E − 1 for ratio 8, which p follows by more than 0.8 ns. These margins were read from 30-period runs of the version before the power-down devices, which added only the junctions of three minimum-size devices to each CMOS cell and one to the retimer's output. The full mmd bench (below) checks every ratio and change with the present cells.
 
 With p sampled in the middle of div period j, the number of input cycles in div period j equals that sample, so the latency is L = 0.
 
