@@ -29,6 +29,12 @@ behav-test: $(DIVIDER_SO)
 	@grep -qx '[0-9]* passed, 0 failed' $(BUILD)/behav/divider_check.log
 test: behav-test
 
+# the check of ngspice's logs that the bench scripts share
+.PHONY: spice-failed-test
+spice-failed-test:
+	bash tests/benches/spice_failed_test.sh $(BUILD)/tests/spice_failed
+test: spice-failed-test
+
 # settling run and ten cycles at one corner, outside signoff
 loop: all extract
 	LIFSYNTH_WORK=$(CURDIR)/$(BUILD)/loop/$(CORNER) LIFSYNTH_CORNER=$(CORNER) bash benches/loop.sh

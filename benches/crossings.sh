@@ -101,7 +101,7 @@ for corner in "${corners[@]}"; do
     log=$top/$corner/$bench.log
     if [ "$(cat "$top/$corner/$bench.status" 2>/dev/null)" != 0 ]; then
       echo "crossings: ngspice failed in $bench at $corner, see $log" >&2; failed=1
-    elif grep -Eiqs '^(error|fatal):|timestep too small|simulation\(s\) aborted' "$log" "${log%.log}.err"; then
+    elif spice_failed "$log" "${log%.log}.err"; then
       echo "crossings: ngspice reported an error in $bench at $corner, see $log" >&2; failed=1
     fi
   done

@@ -85,7 +85,7 @@ deck() {
     tail -n +2 "$template"
   } > "$work/$name.next"
   if [ "$reuse" = 1 ] && cmp -s "$work/$name.next" "$work/$name.sp" && [ -s "$work/$name.cpu" ] \
-     && [ -f "$work/$name.err" ] && ! grep -Eiq "$failure" "$work/$name.log" "$work/$name.err"; then
+     && ! spice_failed -e "$failure" "$work/$name.log" "$work/$name.err" 2> /dev/null; then
     echo "reusing the run of $name.sp" >&2
     rm "$work/$name.next"
     return
@@ -94,12 +94,13 @@ deck() {
   local TIMEFORMAT=%U
   { time (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2> "$name.err"); } 2> "$work/$name.cpu" \
     || { rm -f "$work/$name.cpu"; echo "ngspice failed in $name, see $work/$name.log and $name.err" >&2; exit 1; }
-  if grep -Eiq "$failure" "$work/$name.log" "$work/$name.err"; then
+  if spice_failed -e "$failure" "$work/$name.log" "$work/$name.err"; then
     rm -f "$work/$name.cpu"
     echo "ngspice reported an error in $name, see $work/$name.log and $name.err" >&2; exit 1
   fi
 }
-failure='^(error|fatal)|timestep too small|simulation\(s\) aborted|in the past|impossible delay'
+# the mixed-mode run's own errors, beside ngspice's (spice_failed)
+failure='in the past|impossible delay'
 
 # value NAME FILE: the last 'NAME = number' of a log
 value() {
@@ -154,7 +155,7 @@ echo "band = $band"
 # the settled start in vcofit_start.txt, from which the ten cycles and the divider
 # delay start while the fit goes on. A reused fit has its start already.
 vprop0=$(awk -v v=$vdd 'BEGIN { print v / 2 }')
-vint0=$(awk -v v=$vdd 'BEGIN { print v / 2 }')
+vint0=$vprop0
 vint_channel=$(awk -v v=$vdd -v f=$fband -v t=$ftarget 'BEGIN {
   x = v / 2 + (t - f) / 65e6
   if (x < 0.3) x = 0.3

@@ -91,8 +91,7 @@ run() {
   for name in "$@"; do
     if [ "$(cat "$work/$name.status" 2>/dev/null)" != 0 ]; then
       echo "ngspice failed in $name, see $work/$name.log and $name.err" >&2; status=1
-    # a figure such as error_mv is not an error line
-    elif grep -Eiq '^(error|fatal)([^a-z_]|$)|timestep too small|simulation\(s\) aborted' "$work/$name.log" "$work/$name.err"; then
+    elif spice_failed "$work/$name.log" "$work/$name.err"; then
       echo "ngspice reported an error in $name, see $work/$name.log and $name.err" >&2; status=1
     fi
   done

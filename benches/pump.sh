@@ -33,7 +33,7 @@ run() {
   local name=$1
   (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2> "$name.err") \
     || { echo "ngspice failed in $name, see $work/$name.log and $name.err" >&2; exit 1; }
-  if grep -Eiq '^(error|fatal)|timestep too small|simulation\(s\) aborted' "$work/$name.log" "$work/$name.err"; then
+  if spice_failed "$work/$name.log" "$work/$name.err"; then
     echo "ngspice reported an error in $name, see $work/$name.log and $name.err" >&2; exit 1
   fi
 }

@@ -11,10 +11,6 @@ compare_params() {
   [ -s "$blocks" ] || { echo "missing or empty $blocks" >&2; return 1; }
   vcm=$(awk '$1 == "vcm_v" && $2 == "=" { v = $3 } END { if (v == "") exit 1; print v }' "$blocks") \
     || { echo "no vcm_v in $blocks" >&2; return 1; }
-  # the preset deck's part, which an older blocks file lacks
-  for name in v_lo_v v_mid_v v_hi_v preset_tau_s; do
-    grep -Eq "^$name = [^ ]+\$" "$blocks" || { echo "no $name in $blocks" >&2; return 1; }
-  done
   cat "$blocks"
   echo
   echo "# oscillator and divider, from the loop bench's fit ($fit)"

@@ -125,7 +125,7 @@ DECK
 } > "$work/run.sp"
 
 (cd "$work" && ngspice -b run.sp > run.log 2> run.err) || { echo "ngspice failed, see $work/run.log and run.err" >&2; exit 1; }
-if grep -Eiq '^(error|fatal)|timestep too small|simulation\(s\) aborted' "$work/run.log" "$work/run.err"; then
+if spice_failed "$work/run.log" "$work/run.err"; then
   echo "ngspice reported an error, see $work/run.log and run.err" >&2; exit 1
 fi
 

@@ -70,3 +70,22 @@ bench_models() {
     for cell in "$@"; do cat "$(cell_file "$cell")" || return 1; done > "$cells"
   fi
 }
+
+# spice_failed [-e PATTERN] FILE...: true when one of a run's files (its log, its
+# stderr) is missing or unreadable, or holds an ngspice error: a line that starts
+# with the word error or fatal, a time step too small, an aborted simulation, or
+# PATTERN, the bench's own. A figure whose name starts with error_, such as
+# error_mv, is not an error line.
+spice_failed() {
+  local extra= file status
+  if [ "${1:-}" = -e ]; then extra="|$2"; shift 2; fi
+  [ $# -gt 0 ] || { echo "spice_failed: no file given" >&2; return 0; }
+  for file in "$@"; do
+    [ -f "$file" ] && [ -r "$file" ] || { echo "missing $file" >&2; return 0; }
+  done
+  grep -Eiq "^(error|fatal)([^a-z_]|\$)|timestep too small|simulation\\(s\\) aborted$extra" "$@" && return 0
+  status=$?
+  [ $status -eq 1 ] && return 1
+  echo "spice_failed: grep could not read $*" >&2
+  return 0
+}

@@ -119,7 +119,7 @@ whole_loop_run() {
   local TIMEFORMAT=%U
   { time (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2> "$name.err"); } 2> "$work/$name.cpu" \
     || { echo "ngspice failed in $name, see $work/$name.log and $name.err" >&2; return 1; }
-  if grep -Eiq '^(error|fatal)|timestep too small|simulation\(s\) aborted|no such vector|measure.*failed' "$work/$name.log" "$work/$name.err"; then
+  if spice_failed -e 'no such vector|measure.*failed' "$work/$name.log" "$work/$name.err"; then
     echo "ngspice reported an error in $name, see $work/$name.log and $name.err" >&2; return 1
   fi
 }

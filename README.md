@@ -59,7 +59,7 @@ Run the main job, the loop bench at the typical corner (band search, the oscilla
 
     make loop
 
-Run the tests (the RTL testbenches and reset test, the d_cosim smoke tests, and the unit tests of the measurement code and the model):
+Run the tests (the RTL testbenches and reset test, the d_cosim smoke tests, the unit tests of the measurement code and the model, and the test of the bench scripts' ngspice log check):
 
     make -j$(nproc) test
 
@@ -74,7 +74,7 @@ The design benches of the blocks, whose figures no row reads (bias, pfd, pfdskew
 | model/measure/ | measurements of the benches (C++) |
 | model/loop/ | loop model around the Verilated control logic (C++) |
 | benches/ | ngspice testbenches, the loop bench and the model bench |
-| tests/ | unit tests, RTL testbenches, test cases, fault patches |
+| tests/ | unit tests, RTL testbenches, the bench scripts' log check test, test cases, fault patches |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | block notes, design review, failure notes, plots |
 

@@ -376,6 +376,10 @@ powerdown_current is 27.5 µA at fast_hot_low, 24.8 µA of it in the VCO's tail.
 
 In the first crossings run a note that ngspice wrote to stderr landed in the middle of lfac's `preset_high_error_mv` line in the combined log, and the error check then read the rest of the line as an error. Every bench script now writes ngspice's stderr to NAME.err beside its log, reads figures from the log alone and applies its failure check to both files.
 
+### A figure read as an ngspice error
+
+The preset deck prints error_mv, and the model bench's failure check, which took any line that starts with "error" for an ngspice error, took that figure for one. Only the model bench's pattern was narrowed at first, and the other bench scripts kept patterns of their own. The check now stands once, as spice_failed in benches/lib/spice_env.sh, which every bench script calls: a line must start with the word error or fatal, and a missing log or stderr file counts as a failed run (tests/benches/spice_failed_test.sh).
+
 ### A short record matched the modulator twice
 
 The model's comparison with the 1.0 µs whole transistor run at tt stopped, because the run's 99 divider codes appeared at cycles 10 and 114 of the modulator's first 4096. FRAC at 1842.0 MHz lies within half an LSB of 37/52 of 2^24, so the sequence repeats every 104 cycles for a long time, and a search over 4096 cycles only separates records longer than about 2 µs. The search length is now an option of `lifsynth_model compare` (--search-cycles, 4096 by default), and a run that closes soon after the modulator's reset, as the whole transistor run does about 13 cycles after it, is searched over 64 cycles.
