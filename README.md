@@ -63,7 +63,7 @@ Run the tests (the RTL testbenches and reset test, the d_cosim smoke tests, the 
 
     make -j$(nproc) test
 
-The design benches of the blocks, whose figures no row reads (bias, pfd, pfdskew, pdgain, pumpdc, pumptf, lfac, vcmkick, vco_cap, vco_step, vco_noise, railflag), are kept out of CI and run one at a time with `signoff sim benches/lifsynth_benches.toml BENCH --corner tt` (or slow, fast). `make loop-transistor` runs the whole loop on transistors at tt from the settling run's start, outside CI (hours of CPU, doc/loop.md), and ends with the model's comparison with its record (`bash benches/loop_transistor.sh --compare FIT WORK` repeats that step on a finished run), and `make crossings` runs each block's shortest bench at the four crossings of the ranges that CI's corners leave out, also outside CI (about an hour on two cores, doc/crossings.md). CI (`.ci/run`) installs the Debian packages it uses, runs `make -j$(nproc) test`, draws the charge pump and extracts it (`make extract`: layout/chargepump.py, `signoff extract` and layout/merge_fingers.py, which merges Magic's parallel fingers into devices with m so that the extracted pump simulates as fast as its schematic), signs off the drawn cell with `signoff run signoff/chargepump.toml` (DRC, LVS, extraction, pump_mismatch over 10 kit-mismatch samples at each corner, and the layout fault), then runs `signoff run signoff/lifsynth.toml` at every corner on the extracted pump, and prints `signoff/pending`. Whole `.ci/run`s on fresh clones, with an empty HOME and only PATH and PDK_ROOT set, on eight cores: f2ad980 took 1623 s and 182 minutes of user CPU, with the loop bench at 19.3 to 19.6 minutes a corner, and ended with SIGNOFF FAIL and exit status 1, because the pump fault, now caught, still had a pending row; that row was replaced by one that records the fault's narrow margin. The runs of 529134f, 82f9526 and 8fd62f7 gave every row the same value and ended with SIGNOFF OPEN and exit status 0, in 1618 s (183.5 minutes of user CPU), 1523 s (171) and 1915 s (214.7). In the run of 8fd62f7 the loop and model benches' own CPU figures were 4 to 37 % above those of f2ad980 for the same decks, so the machine ran slower, and the run missed the 30 minutes that the specification aims at (signoff/pending, ci_run_time). doc/run_time.md gives each bench's time at each corner in the run of f2ad980.
+The design benches of the blocks, whose figures no row reads (bias, pfd, pfdskew, pdgain, pumpdc, pumptf, lfac, vcmkick, vco_cap, vco_step, vco_noise, railflag), are kept out of CI and run one at a time with `signoff sim benches/lifsynth_benches.toml BENCH --corner tt` (or slow, fast). `make loop-transistor` runs the whole loop on transistors at tt from the settling run's start, outside CI (hours of CPU, doc/loop.md), and ends with the model's comparison with its record (`bash benches/loop_transistor.sh --compare FIT WORK` repeats that step on a finished run), and `make crossings` runs each block's shortest bench at the four crossings of the ranges that CI's corners leave out, also outside CI (about an hour on two cores, doc/crossings.md). CI (`.ci/run`) installs the Debian packages it uses, runs `make -j$(nproc) test`, draws the charge pump and extracts it (`make extract`: layout/chargepump.py, `signoff extract` and layout/merge_fingers.py, which merges Magic's parallel fingers into devices with m so that the extracted pump simulates as fast as its schematic), signs off the drawn cell with `signoff run signoff/chargepump.toml` (DRC, LVS, extraction, pump_mismatch over 10 kit-mismatch samples at each corner, and the layout fault), then runs `signoff run signoff/lifsynth.toml` at every corner on the extracted pump, and prints `signoff/pending`. Whole `.ci/run`s on fresh clones, with an empty HOME and only PATH and PDK_ROOT set, on eight cores: f2ad980 took 1623 s and 182 minutes of user CPU, with the loop bench at 19.3 to 19.6 minutes a corner, and ended with SIGNOFF FAIL and exit status 1, because the pump fault, now caught, still had a pending row; that row was replaced by one that records the fault's narrow margin. The runs of 529134f, 82f9526, 8fd62f7 and bf9fa62 gave every row the same value and ended with SIGNOFF OPEN and exit status 0, in 1618 s (183.5 minutes of user CPU), 1523 s (171), 1915 s (214.7) and 1650 s (188.0). In the run of 8fd62f7 the loop and model benches' own CPU figures were 4 to 37 % above those of f2ad980 for the same decks, so the machine ran slower that day, and that run alone went over 30 minutes. doc/run_time.md gives each bench's time at each corner in the run of f2ad980.
 
 ## Layout of the repository
 

@@ -1,6 +1,6 @@
 # Sign-off run time
 
-The figures below come from one whole `.ci/run` on a fresh clone of commit f2ad980 (empty HOME, `env -i` with PATH and PDK_ROOT, `nproc` 8, eight signoff workers, nothing else running on the machine). It took 1623 s (27.1 minutes). `make -j8 test`, the pump's drawing and extraction and its own sign-off took about 1.5 minutes, the loop configuration's spec runs 1210 s and its faults 343 s. bash's `time` of the whole run gave 182.3 minutes of user CPU and 1.8 of system CPU. The run ended with SIGNOFF FAIL and exit status 1: every failed row was on the pending list, but the pump fault, now caught, still had a pending row, which signoff rejects. The next whole run, of 529134f with that row replaced, ended with SIGNOFF OPEN and exit status 0 in 1618 s and 183.5 minutes of user CPU, with every row's value the same. The whole runs of 82f9526 and 8fd62f7 also gave every row's value the same, in 1523 s (171 minutes of user CPU) and 1915 s (214.7 minutes). In the run of 8fd62f7 the loop bench's decks took, at tt, slow and fast: fit 5.50, 5.36 and 6.04 CPU minutes, settling run 8.30, 9.15 and 7.90, and the ten cycles 8.9, 8.7 and 9.2, and the model bench 12.2, 12.3 and 12.8 against 11.8, 11.5 and 11.4 here, 4 to 37 % more for the same decks, and the loop bench took 22.4 to 23.2 minutes a corner.
+The figures below come from one whole `.ci/run` on a fresh clone of commit f2ad980 (empty HOME, `env -i` with PATH and PDK_ROOT, `nproc` 8, eight signoff workers, nothing else running on the machine). It took 1623 s (27.1 minutes). `make -j8 test`, the pump's drawing and extraction and its own sign-off took about 1.5 minutes, the loop configuration's spec runs 1210 s and its faults 343 s. bash's `time` of the whole run gave 182.3 minutes of user CPU and 1.8 of system CPU. The run ended with SIGNOFF FAIL and exit status 1: every failed row was on the pending list, but the pump fault, now caught, still had a pending row, which signoff rejects. The next whole run, of 529134f with that row replaced, ended with SIGNOFF OPEN and exit status 0 in 1618 s and 183.5 minutes of user CPU, with every row's value the same. The whole runs of 82f9526, 8fd62f7 and bf9fa62 also gave every row's value the same, in 1523 s (171 minutes of user CPU), 1915 s (214.7 minutes) and 1650 s (188.0 minutes, the loop bench 20.3 to 20.8 minutes a corner). In the run of 8fd62f7 the loop bench's decks took, at tt, slow and fast: fit 5.50, 5.36 and 6.04 CPU minutes, settling run 8.30, 9.15 and 7.90, and the ten cycles 8.9, 8.7 and 9.2, and the model bench 12.2, 12.3 and 12.8 against 11.8, 11.5 and 11.4 here, 4 to 37 % more for the same decks, and the loop bench took 22.4 to 23.2 minutes a corner.
 
 A bench's wall time below runs from the first to the last file that its run folder received, read from the folder after the run, so it leaves out a last step that writes nothing and is good to a few seconds. The start is counted from the start of `.ci/run`. The loop and model benches print their own CPU figures.
 
